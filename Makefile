@@ -1,0 +1,56 @@
+SHELL := /bin/bash
+PYTHON ?= python3
+VENV ?= .venv
+JOBS ?= $(shell nproc)
+BUILD := build
+CORNER := tt_025C_1v80
+VARIANT := plain
+CELLS := sky130_fd_sc_hd__ebufn_1 sky130_fd_sc_hd__einvp_1
+KIT_LIB := sky130_fd_sc_hd__$(CORNER)
+CELL_DIR := $(BUILD)/lib/$(VARIANT)/$(CORNER)
+LIBRARY := $(BUILD)/lib/$(VARIANT)/$(CORNER).lib
+SAMPLE := lib/$(KIT_LIB)_unfloat_$(VARIANT).lib
+
+# the package runs from this tree, so a patched copy of the project runs its own code
+RUN := PYTHONPATH=$(CURDIR)/src $(VENV)/bin/python -m unfloat_audit --build $(BUILD) -j $(JOBS)
+
+.PHONY: all venv calibrate characterise write merge report test ci sample clean
+
+all: merge report
+
+venv: $(VENV)/ready
+
+$(VENV)/ready: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check numpy scipy matplotlib liberty-parser pytest
+	touch $@
+
+calibrate: venv
+	$(RUN) calibrate --report reports/calibration.txt
+
+characterise: calibrate
+	$(RUN) characterise --corner $(CORNER) --variant $(VARIANT) --cells $(CELLS)
+
+write: characterise
+	$(RUN) write --corner $(CORNER) --variant $(VARIANT) --cells $(CELLS)
+
+# one cell a file, merged under the corner's header
+merge: write
+	cat $(CELL_DIR)/header.part $(sort $(wildcard $(CELL_DIR)/*.cell)) > $(LIBRARY).partial
+	printf '}\n' >> $(LIBRARY).partial
+	mv $(LIBRARY).partial $(LIBRARY)
+
+report: write
+	$(RUN) report --corner $(CORNER) --variant $(VARIANT) --cells $(CELLS) --output reports/disable_$(CORNER).md
+
+sample: merge
+	cp $(LIBRARY) $(SAMPLE)
+
+test: venv
+	PYTHONPATH=$(CURDIR)/src $(VENV)/bin/python -m pytest -q tests
+
+ci: merge report
+	bash tests/ci_checks.sh
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,188 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .decks import alterparams, number, pwl_points, render, waveform_parameters
+from .pool import Deck
+from .results import SimulationError
+
+RELTOL = 1e-4
+START = 20e-12
+TAIL_FRACTION = 0.632120
+
+
+@dataclass
+class Setup:
+    """Everything a bench needs to know about one cell at one corner and netlist variant."""
+
+    cell: object
+    header: object
+    netlist: Path
+    subcircuit: str
+    variant: str
+    index_1: np.ndarray
+    index_2: np.ndarray
+    supplies: dict
+    library: str
+    short_name: str
+    extra: str = ""
+
+    @property
+    def vdd(self):
+        return self.header.voltage
+
+    @property
+    def tag(self):
+        return f"{self.short_name}.{self.header.corner}.{self.variant}"
+
+    def common(self):
+        return {
+            "cell": self.subcircuit,
+            "corner": self.header.corner,
+            "variant": self.variant,
+            "library": self.library,
+            "extra": self.extra,
+            "netlist": self.netlist,
+            "temperature": number(self.header.temperature),
+            "vdd": number(self.vdd),
+            "reltol": number(RELTOL),
+            "ports": " ".join(self.node(port) for port in self.cell.ports),
+        }
+
+    def node(self, port):
+        if port == self.cell.data:
+            return "in_data"
+        if port == self.cell.enable:
+            return "in_enable"
+        if port == self.cell.output:
+            return "out"
+        if port in (self.supplies["power"], self.supplies["nwell"]):
+            return "vdd"
+        if port in (self.supplies["ground"], self.supplies["pwell"]):
+            return "vss"
+        raise ValueError(f"{self.cell.name}: port {port} is neither a signal nor a supply")
+
+    def edge_times(self, slew):
+        levels, times = self.header.waveform.edge(slew)
+        return levels, times
+
+    def ramp(self, slew):
+        return float(self.edge_times(slew)[1][-1])
+
+    def waveform_values(self, slew):
+        levels, times = self.edge_times(slew)
+        return dict(zip(waveform_parameters(len(levels)), times))
+
+    def edge(self, start, end):
+        levels = self.header.waveform.levels
+        return pwl_points(start, end, levels, waveform_parameters(len(levels)))
+
+    def midpoint(self, slew):
+        """Time from the start of the input edge to its crossing of half the swing."""
+        levels, times = self.edge_times(slew)
+        return float(np.interp(0.5, levels, times))
+
+
+def level(setup, logic):
+    return setup.vdd if logic else 0.0
+
+
+def edge_levels(edge):
+    return (0, 1) if edge == "rise" else (1, 0)
+
+
+def transient(stop, step):
+    return f"tran {number(min(step, 1e-12))} {number(stop)} 0 {number(step)}"
+
+
+ARCS = ("combinational", "enable")
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def grid_points(index_1, index_2):
+    return [(float(slew), float(load)) for slew in index_1 for load in index_2]
+
+
+def arcs_deck(setup, r_on, c_out, points, label):
+    """Combinational and enable arcs at the given (slew, load) points, one transient per point and output edge."""
+    cell = setup.cell
+    vdd = setup.vdd
+    lines = []
+    names = []
+    by_slew = {}
+    for n, (slew, load) in enumerate(points):
+        by_slew.setdefault(slew, []).append((n, load))
+    for slew, loads in by_slew.items():
+        ramp = setup.ramp(slew)
+        for arc in ARCS:
+            for edge in ("rise", "fall"):
+                out_from, out_to = edge_levels(edge)
+                if arc == "combinational":
+                    data = (cell.data_level(out_from), cell.data_level(out_to))
+                    enable = (cell.enable_level(True),) * 2
+                    source, switching = "in_data", data
+                else:
+                    data = (cell.data_level(out_to),) * 2
+                    enable = (cell.enable_level(False), cell.enable_level(True))
+                    source, switching = "in_enable", enable
+                input_edge = "rise" if switching[1] else "fall"
+                values = {
+                    **setup.waveform_values(slew),
+                    "data_from": level(setup, data[0]),
+                    "data_to": level(setup, data[1]),
+                    "enable_from": level(setup, enable[0]),
+                    "enable_to": level(setup, enable[1]),
+                    "out_start": level(setup, out_from),
+                }
+                lines += [alterparams(values), "reset"]
+                threshold_in = vdd * setup.header.threshold("input_threshold", input_edge)
+                threshold_out = vdd * setup.header.threshold("output_threshold", edge)
+                lower = vdd * setup.header.threshold("slew_lower_threshold", edge)
+                upper = vdd * setup.header.threshold("slew_upper_threshold", edge)
+                for n, load in loads:
+                    name = f"{arc[:3]}_{edge}_{n}"
+                    stop = START + ramp + 8 * r_on * (load + c_out) + 200e-12
+                    lines += [
+                        f"alter cload={number(load)}",
+                        transient(stop, 10e-12),
+                        f"meas tran {name}_in when v({source})={number(threshold_in)} {input_edge}=1",
+                        f"meas tran {name}_out when v(out)={number(threshold_out)} {edge}=1",
+                        f"meas tran {name}_lo when v(out)={number(lower)} {edge}=1",
+                        f"meas tran {name}_hi when v(out)={number(upper)} {edge}=1",
+                    ]
+                    names.append(name)
+    text = render(
+        "arcs.sp",
+        **setup.common(),
+        start=number(START),
+        waveform_parameters=" ".join(f"{k}=0" for k in waveform_parameters(len(setup.header.waveform.levels))),
+        data_edge=setup.edge("data_from", "data_to"),
+        enable_edge=setup.edge("enable_from", "enable_to"),
+        load=number(points[0][1]),
+        body="\n".join(lines),
+    )
+    return Deck(f"{label}.{setup.tag}", text), names
+
+
+def arc_values(setup, values, names, count, deck):
+    """Delay and slew of both arcs at each point, in seconds, as arrays over the points."""
+    missing = [f"{name}_{s}" for name in names for s in ("in", "out", "lo", "hi") if f"{name}_{s}" not in values]
+    if missing:
+        raise SimulationError(f"{deck}: {len(missing)} measurement(s) missing from the ngspice output: {', '.join(missing[:6])}")
+    derate = setup.header.slew_derate
+    result = {(arc, table): np.full(count, np.nan) for arc in ARCS for table in TABLES}
+    for name in names:
+        prefix, edge, n = name.split("_")
+        arc = "combinational" if prefix == "com" else "enable"
+        n = int(n)
+        result[(arc, f"cell_{edge}")][n] = values[f"{name}_out"] - values[f"{name}_in"]
+        result[(arc, f"{edge}_transition")][n] = abs(values[f"{name}_hi"] - values[f"{name}_lo"]) / derate
+    return result
+
+
+def as_tables(measured, shape):
+    tables = {arc: {} for arc in ARCS}
+    for (arc, table), values in measured.items():
+        tables[arc][table] = values.reshape(shape)
+    return tables

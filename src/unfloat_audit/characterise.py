@@ -1,0 +1,214 @@
+import json
+from pathlib import Path
+
+import numpy as np
+
+from . import offgrid
+from .bench import ARCS, TABLES, Setup, arc_values, arcs_deck, as_tables, grid_points
+from .capacitance import capacitance_deck, capacitance_result
+from .disable import disable_deck, disable_points, disable_tables
+from .liberty import LibertyError
+from .netlist import write_plain
+
+VARIANTS = ("plain",)
+
+
+class CharacterisationError(Exception):
+    pass
+
+
+def kit_grid(liberty_cell, cell):
+    """Index grid of the cell's own combinational tables in the kit file."""
+    pin = liberty_cell.pins.get(cell.output)
+    if pin is None:
+        raise LibertyError(f"{liberty_cell.name}: no pin {cell.output}")
+    for arc in pin.arcs:
+        if arc.timing_type == "combinational" and "cell_rise" in arc.tables:
+            table = arc.tables["cell_rise"]
+            return table.index_1, table.index_2
+    raise LibertyError(f"{liberty_cell.name}: no combinational cell_rise table to take the index grid from")
+
+
+def prepare(kit, corner, cell, variant, build):
+    if variant not in VARIANTS:
+        raise CharacterisationError(f"netlist variant {variant!r} is not built (variants: {', '.join(VARIANTS)})")
+    header = corner.header
+    liberty_cell = corner.primary.cell(cell.name)
+    index_1, index_2 = kit_grid(liberty_cell, cell)
+    netlist = write_plain(kit, cell, Path(build).resolve() / "netlists" / variant)
+    return Setup(
+        cell=cell,
+        header=header,
+        netlist=netlist,
+        subcircuit=cell.name,
+        variant=variant,
+        index_1=index_1,
+        index_2=index_2,
+        supplies=kit.supplies,
+        library=f'.lib "{kit.models}" {kit.model_section(header.process)}',
+        short_name=cell.name.removeprefix(kit.library + "__"),
+    ), liberty_cell
+
+
+def characterise(kit, corner, cells, variant, build, pool):
+    """Capacitance first, since its drive resistances set the windows and pull resistances of the other benches.
+
+    The delay and slew grid starts at the kit's indices and gains a point in the middle of every interval
+    whose interpolation misses the refinement target, for a bounded number of rounds.
+    """
+    prepared = [prepare(kit, corner, cell, variant, build) for cell in cells]
+    setups = [setup for setup, _ in prepared]
+
+    cap_decks = [capacitance_deck(setup) for setup in setups]
+    capacitances = [
+        capacitance_result(setup, values, deck.name) for setup, deck, values in zip(setups, cap_decks, pool.run(cap_decks))
+    ]
+
+    states = []
+    for setup, capacitance in zip(setups, capacitances):
+        states.append({"index_1": setup.index_1, "index_2": setup.index_2, "rounds": 0, "open": True})
+
+    disable_results = {}
+    for round_number in range(1, offgrid.MAX_ROUNDS + 1):
+        decks, jobs = [], []
+        for k, (setup, capacitance) in enumerate(zip(setups, capacitances)):
+            state = states[k]
+            if not state["open"]:
+                continue
+            r_on, c_out = max(capacitance.on_resistance.values()), capacitance.output_written
+            grid = grid_points(state["index_1"], state["index_2"])
+            found = offgrid.probes(state["index_1"], state["index_2"])
+            grid_deck, grid_names = arcs_deck(setup, r_on, c_out, grid, f"arcs{round_number}")
+            probe_deck, probe_names = arcs_deck(setup, r_on, c_out, [(p.slew, p.load) for p in found], f"offgrid{round_number}")
+            decks += [grid_deck, probe_deck]
+            jobs.append((k, grid, grid_deck, grid_names, found, probe_deck, probe_names))
+            if round_number == 1:
+                disable, plan = disable_deck(setup, capacitance)
+                decks.append(disable)
+                disable_results[k] = (disable, plan)
+        if not jobs:
+            break
+        print(f"characterisation round {round_number}: {len(jobs)} cell(s), {len(decks)} deck(s)", flush=True)
+        outputs = dict(zip((deck.name for deck in decks), pool.run(decks)))
+        if round_number == 1:
+            for k, (disable, plan) in disable_results.items():
+                points = disable_points(setups[k], outputs[disable.name], plan, capacitances[k], disable.name)
+                disable_results[k] = (points, *disable_tables(setups[k], points))
+        for k, grid, grid_deck, grid_names, found, probe_deck, probe_names in jobs:
+            state = states[k]
+            shape = (len(state["index_1"]), len(state["index_2"]))
+            measured = arc_values(setups[k], outputs[grid_deck.name], grid_names, len(grid), grid_deck.name)
+            tables = as_tables(measured, shape)
+            direct = arc_values(setups[k], outputs[probe_deck.name], probe_names, len(found), probe_deck.name)
+            comparisons = offgrid.compare(tables, state["index_1"], state["index_2"], found, direct)
+            new_1, new_2, changed = offgrid.refine(state["index_1"], state["index_2"], comparisons)
+            state.update(tables=tables, comparisons=comparisons, rounds=round_number)
+            if changed and round_number < offgrid.MAX_ROUNDS:
+                state.update(index_1=new_1, index_2=new_2)
+            else:
+                state["open"] = False
+
+    results = []
+    for k, ((setup, liberty_cell), capacitance) in enumerate(zip(prepared, capacitances)):
+        points, disable, converged = disable_results[k]
+        results.append(result_record(setup, liberty_cell, states[k], capacitance, points, disable, converged))
+    return results
+
+
+def offgrid_record(comparisons):
+    record = {}
+    for arc in ARCS:
+        for table in TABLES:
+            chosen = [c for c in comparisons if c.arc == arc and c.table == table]
+            miss = offgrid.worst(chosen)
+            record.setdefault(arc, {})[table] = {
+                "probes": len(chosen),
+                "worst_share": miss.share,
+                "worst_error": miss.error,
+                "worst_direct": miss.direct,
+                "slew": miss.probe.slew,
+                "load": miss.probe.load,
+                "passed": miss.share <= 1.0,
+            }
+    return record
+
+
+def listed(array):
+    return np.asarray(array, dtype=float).tolist()
+
+
+def result_record(setup, liberty_cell, state, capacitance, points, disable, converged):
+    return {
+        "cell": setup.cell.name,
+        "corner": setup.header.corner,
+        "variant": setup.variant,
+        "area": liberty_cell.area,
+        "vdd": setup.vdd,
+        "kit_index_1": listed(setup.index_1),
+        "kit_index_2": listed(setup.index_2),
+        "index_1": listed(state["index_1"]),
+        "index_2": listed(state["index_2"]),
+        "rounds": state["rounds"],
+        "arcs": {arc: {name: listed(table) for name, table in group.items()} for arc, group in state["tables"].items()},
+        "offgrid": offgrid_record(state["comparisons"]),
+        "disable": {
+            "tables": {name: listed(table) for name, table in disable.items()},
+            "converged": converged,
+            "points": [
+                {
+                    "edge": point.edge,
+                    "i": i,
+                    "j": j,
+                    "slew": point.slew,
+                    "load": point.load,
+                    "resistances": listed(point.resistances),
+                    "v0": listed(point.v0),
+                    "crossing": listed(point.crossing),
+                    "tail": listed(point.tail),
+                    "constant": point.constant,
+                    "pair_constants": listed(point.pair_constants),
+                    "spread": point.spread,
+                    "raw_intercept": point.raw_intercept,
+                    "extra_capacitance": point.extra_capacitance,
+                    "converged": point.converged,
+                    "reasons": point.reasons,
+                }
+                for (edge, i, j), point in sorted(points.items())
+            ],
+        },
+        "capacitance": {
+            "data_rise": capacitance.data_rise,
+            "data_fall": capacitance.data_fall,
+            "enable_rise": capacitance.enable_rise,
+            "enable_fall": capacitance.enable_fall,
+            "output_data_low": capacitance.output[0],
+            "output_data_high": capacitance.output[1],
+            "output": capacitance.output_written,
+            "curve_edges": listed(capacitance.curve_edges),
+            "curve_data_low": listed(capacitance.curves[0]),
+            "curve_data_high": listed(capacitance.curves[1]),
+            "on_resistance_low": capacitance.on_resistance[0],
+            "on_resistance_high": capacitance.on_resistance[1],
+        },
+    }
+
+
+def result_path(build, variant, corner, cell):
+    return Path(build) / "results" / variant / corner / f"{cell}.json"
+
+
+def save(build, record):
+    path = result_path(build, record["variant"], record["corner"], record["cell"])
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(record, indent=1) + "\n")
+    return path
+
+
+def load(build, variant, corner, cell):
+    path = result_path(build, variant, corner, cell)
+    if not path.is_file():
+        raise CharacterisationError(f"no results for {cell} at {corner} ({variant}): {path} is missing; run characterise first")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise CharacterisationError(f"{path}: does not parse: {error}") from None

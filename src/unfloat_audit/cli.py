@@ -1,0 +1,175 @@
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import characterise as characterisation
+from .calibration import calibration_deck, calibration_figures, calibration_report
+from .kit import KitError, load_kit
+from .liberty import LibertyError, discover_corners, find_corner
+from .pool import Pool
+from .report import disable_report
+from .results import SimulationError
+from .synthetic import Driver, run_synthetic
+from .tables import TableError
+from .writer import cell_text, header_text
+
+SYNTHETIC_BOUND = 1e-12
+SYNTHETIC_SLEWS = (10e-12, 1.5e-9)
+SYNTHETIC_LOADS = (2e-15, 20e-15)
+
+
+def calibrate(arguments, pool):
+    deck = calibration_deck()
+    [values] = pool.run([deck])
+    figures = calibration_figures(values)
+    text = calibration_report(figures, "unfloat-audit calibrate")
+    if arguments.report:
+        Path(arguments.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(arguments.report).write_text(text)
+    print(text, end="")
+    if not all(figure.passed for figure in figures):
+        raise SystemExit("calibration failed: no cell is characterised on an uncalibrated bench")
+
+
+def synthetic_check(pool):
+    """The disable method must return the release delay of a driver whose conductance is known."""
+    driver = Driver(conductance=1 / 8.4e3, junction_capacitance=2e-15, release_delay=30e-12)
+    _, _, points, tables, converged = run_synthetic(pool, driver, SYNTHETIC_SLEWS, SYNTHETIC_LOADS)
+    worst = max(abs(point.constant - driver.release_delay) for point in points.values())
+    print(f"synthetic driver, instant release of {driver.release_delay * 1e12:.1f} ps: worst error {worst * 1e12:.3f} ps over {len(points)} points")
+    if worst > SYNTHETIC_BOUND or not all(converged.values()):
+        raise SystemExit(f"the disable method misses the synthetic driver by {worst * 1e12:.3f} ps; no disable arc is written")
+
+
+def selected_cells(kit, names):
+    return [kit.cell(name) for name in names] if names else list(kit.cells)
+
+
+def characterise(arguments, pool):
+    kit = load_kit(arguments.kit)
+    corners = discover_corners(kit.liberty_dir, kit.liberty_glob)
+    corner = find_corner(corners, arguments.corner)
+    calibrate(argparse.Namespace(report=None), pool)
+    synthetic_check(pool)
+    cells = selected_cells(kit, arguments.cells)
+    records = characterisation.characterise(kit, corner, cells, arguments.variant, arguments.build, pool)
+    for record in records:
+        path = characterisation.save(arguments.build, record)
+        print(f"{record['cell']}: results in {path}")
+    print(f"ngspice decks simulated {pool.simulated}, taken from the cache {pool.reused}")
+
+
+def write(arguments, pool):
+    kit = load_kit(arguments.kit)
+    corner = find_corner(discover_corners(kit.liberty_dir, kit.liberty_glob), arguments.corner)
+    header = corner.header
+    folder = Path(arguments.build) / "lib" / arguments.variant / corner.name
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("*.cell"):
+        stale.unlink()
+    shapes = []
+    omitted = []
+    for cell in selected_cells(kit, arguments.cells):
+        record = characterisation.load(arguments.build, arguments.variant, corner.name, cell.name)
+        place = f"{cell.name}/{corner.name}/{arguments.variant}"
+        groups = []
+        index_1, index_2 = np.array(record["index_1"]), np.array(record["index_2"])
+        for arc, timing_type, related in (("combinational", "combinational", cell.data), ("enable", "three_state_enable", cell.enable)):
+            checks = record["offgrid"][arc]
+            failed = {name: check for name, check in checks.items() if not check["passed"]}
+            if failed:
+                name, check = max(failed.items(), key=lambda item: item[1]["worst_share"])
+                omitted.append(
+                    f"{place} {timing_type}: {name} misses the off-grid bound by a factor of {check['worst_share']:.2f} "
+                    f"({check['worst_error'] * 1e12:+.2f} ps at slew {check['slew'] * 1e12:.1f} ps, load {check['load'] * 1e15:.3f} fF)"
+                )
+                continue
+            tables = {name: np.array(t) for name, t in record["arcs"][arc].items()}
+            groups.append((related, timing_type, tables, index_1, index_2))
+        disable = record["disable"]
+        if all(disable["converged"].values()):
+            tables = {name: np.array(t) for name, t in disable["tables"].items()}
+            groups.append((cell.enable, "three_state_disable", tables, np.array(record["kit_index_1"]), np.array(record["kit_index_2"])))
+        else:
+            spread = max(p["spread"] for p in disable["points"] if not p["converged"])
+            count = sum(not p["converged"] for p in disable["points"])
+            omitted.append(
+                f"{place} three_state_disable: {count} of {len(disable['points'])} points do not converge, "
+                f"worst spread {spread * 1e12:.1f} ps"
+            )
+        if not groups:
+            omitted.append(f"{place}: no arc meets its bounds, so the cell is left out")
+            continue
+        text = cell_text(kit, cell, header, record["area"], groups, dict(record["capacitance"]))
+        (folder / f"{cell.name}.cell").write_text(text)
+        shapes += [(len(group[3]), len(group[4])) for group in groups]
+    (folder / "header.part").write_text(header_text(kit, header, arguments.variant, shapes))
+    (folder / "omitted.txt").write_text("".join(line + "\n" for line in omitted))
+    for line in omitted:
+        print(f"left out: {line}")
+    print(f"cells written to {folder}")
+
+
+def report(arguments, pool):
+    kit = load_kit(arguments.kit)
+    records = [
+        characterisation.load(arguments.build, arguments.variant, arguments.corner, cell.name)
+        for cell in selected_cells(kit, arguments.cells)
+    ]
+    path = Path(arguments.output)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    command = f"unfloat-audit report --corner {arguments.corner} --variant {arguments.variant}"
+    path.write_text(disable_report(records, command))
+    print(f"disable report written to {path}")
+
+
+def corners(arguments, pool):
+    kit = load_kit(arguments.kit)
+    for corner in discover_corners(kit.liberty_dir, kit.liberty_glob):
+        process, voltage, temperature = corner.key
+        files = ", ".join(f.path.name for f in corner.files)
+        print(f"{corner.name:<16} {process:<4} {voltage:5.2f} V {temperature:6.1f} C  {files}")
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="unfloat-audit", description="Three-state arc characterisation against the kit's Liberty.")
+    top.add_argument("--kit", default="sky130")
+    top.add_argument("--build", default="build")
+    top.add_argument("-j", "--jobs", type=int, default=None, help="ngspice processes at once (default: the number of cores)")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    commands.add_parser("corners", help="list the installed corners, keyed by operating conditions")
+
+    calibration = commands.add_parser("calibrate", help="run the two ideal RC circuits and check them")
+    calibration.add_argument("--report", default=None)
+
+    for name, help_text in (("characterise", "measure every arc of the cells at one corner"), ("write", "write one Liberty cell file each and the corner header"), ("report", "write the disable report of a corner")):
+        command = commands.add_parser(name, help=help_text)
+        command.add_argument("--corner", required=True)
+        command.add_argument("--variant", default="plain")
+        command.add_argument("--cells", nargs="*", default=None)
+        if name == "report":
+            command.add_argument("--output", required=True)
+    return top
+
+
+HANDLERS = {"corners": corners, "calibrate": calibrate, "characterise": characterise, "write": write, "report": report}
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    if arguments.jobs is not None and arguments.jobs < 1:
+        raise SystemExit("-j takes a positive count")
+    pool = Pool(arguments.build, jobs=arguments.jobs)
+    try:
+        HANDLERS[arguments.command](arguments, pool)
+    except (KitError, LibertyError, SimulationError, TableError, characterisation.CharacterisationError) as error:
+        print(f"unfloat-audit: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,19 @@
+unfloat-audit @cell delay and slew bench, @corner, @variant netlist
+@library
+.include "@netlist"
+.temp @temperature
+.param vdd=@vdd t0=@start @waveform_parameters
+.param data_from=0 data_to=0 enable_from=0 enable_to=0 out_start=0
+vdd vdd 0 {vdd}
+vss vss 0 0
+vdata in_data 0 pwl(@data_edge)
+venable in_enable 0 pwl(@enable_edge)
+xdut @ports @cell
+cload out 0 @load
+.ic v(out)={out_start}
+.control
+set num_threads=1
+option reltol=@reltol
+@body
+.endc
+.end

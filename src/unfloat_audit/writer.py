@@ -1,0 +1,172 @@
+import numpy as np
+
+from .liberty import unquote
+
+PG_TYPES = {"power": "primary_power", "ground": "primary_ground", "nwell": "nwell", "pwell": "pwell"}
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def format_number(value):
+    if not np.isfinite(value):
+        raise ValueError("a table value is not finite")
+    return f"{value:.7g}"
+
+
+def row(values):
+    return ", ".join(format_number(v) for v in values)
+
+
+def template_name(table):
+    return f"unfloat_delay_{table.shape[0]}x{table.shape[1]}"
+
+
+def table_text(name, index_1, index_2, values, time_unit, capacitance_unit, indent):
+    pad = " " * indent
+    lines = [
+        f'{pad}{name} ("{template_name(values)}") {{',
+        f'{pad}    index_1 ("{row(np.asarray(index_1) / time_unit)}");',
+        f'{pad}    index_2 ("{row(np.asarray(index_2) / capacitance_unit)}");',
+        f"{pad}    values ( \\",
+    ]
+    scaled = np.asarray(values) / time_unit
+    body = [f'{pad}        "{row(r)}"' for r in scaled]
+    lines.append(", \\\n".join(body) + " \\")
+    lines.append(f"{pad}    );")
+    lines.append(f"{pad}}}")
+    return "\n".join(lines)
+
+
+def timing_sense(cell, timing_type):
+    if timing_type == "combinational":
+        return "negative_unate" if cell.inverting else "positive_unate"
+    enable_rises = cell.enable_active_high
+    if timing_type == "three_state_enable":
+        return "positive_unate" if enable_rises else "negative_unate"
+    return "negative_unate" if enable_rises else "positive_unate"
+
+
+def timing_group(cell, related_pin, timing_type, tables, index_1, index_2, header):
+    lines = [
+        "            timing () {",
+        f'                related_pin : "{related_pin}";',
+        f"                timing_sense : {timing_sense(cell, timing_type)};",
+        f"                timing_type : {timing_type};",
+    ]
+    for name in TABLES:
+        if name in tables:
+            lines.append(table_text(name, index_1, index_2, tables[name], header.time_unit, header.capacitance_unit, 16))
+    lines.append("            }")
+    return "\n".join(lines)
+
+
+def cell_text(kit, cell, header, area, groups, capacitance):
+    """One cell group; groups holds (related pin, timing type, tables, index_1, index_2) for each arc written."""
+    max_slew = max(group[3][-1] for group in groups)
+    max_load = max(group[4][-1] for group in groups)
+    c_unit = header.capacitance_unit
+    supplies = kit.supplies
+    lines = [f'    cell ("{cell.name}") {{', f"        area : {format_number(area)};"]
+    for role in ("ground", "pwell", "nwell", "power"):
+        port = supplies[role]
+        lines += [
+            f'        pg_pin ("{port}") {{',
+            f"            pg_type : {PG_TYPES[role]};",
+            f'            voltage_name : "{port}";',
+            "        }",
+        ]
+    for pin, rise, fall in (
+        (cell.data, capacitance["data_rise"], capacitance["data_fall"]),
+        (cell.enable, capacitance["enable_rise"], capacitance["enable_fall"]),
+    ):
+        lines += [
+            f'        pin ("{pin}") {{',
+            "            direction : input;",
+            f"            capacitance : {format_number(max(rise, fall) / c_unit)};",
+            f"            rise_capacitance : {format_number(rise / c_unit)};",
+            f"            fall_capacitance : {format_number(fall / c_unit)};",
+            f"            max_transition : {format_number(max_slew / header.time_unit)};",
+            f'            related_power_pin : "{supplies["power"]}";',
+            f'            related_ground_pin : "{supplies["ground"]}";',
+            "        }",
+        ]
+    lines += [
+        f'        pin ("{cell.output}") {{',
+        "            direction : output;",
+        f'            function : "{cell.function}";',
+        f'            three_state : "{cell.three_state}";',
+        f"            capacitance : {format_number(capacitance['output'] / c_unit)};",
+        f"            max_capacitance : {format_number(max_load / c_unit)};",
+        f'            related_power_pin : "{supplies["power"]}";',
+        f'            related_ground_pin : "{supplies["ground"]}";',
+    ]
+    for related_pin, timing_type, tables, index_1, index_2 in groups:
+        lines.append(timing_group(cell, related_pin, timing_type, tables, index_1, index_2, header))
+    lines += ["        }", "    }", ""]
+    return "\n".join(lines)
+
+
+def attribute_value(value):
+    if isinstance(value, (list, tuple)):
+        return "(" + ", ".join(str(v) for v in value) + ")"
+    return f" : {value};"
+
+
+def header_text(kit, header, variant, shapes):
+    """Library header from the kit file's conditions, under the kit's library name with the variant suffix."""
+    name = f"{header.library}_unfloat_{variant}"
+    lines = [
+        f'library ("{name}") {{',
+        '    technology ("cmos");',
+        "    delay_model : table_lookup;",
+    ]
+    for key, value in header.units.items():
+        if isinstance(value, (list, tuple)):
+            unit = f'{value[0]}, "{unquote(value[1])}"'
+            lines.append(f"    {key} ({unit});")
+        else:
+            lines.append(f'    {key} : "{unquote(value)}";')
+    for key, value in header.thresholds.items():
+        lines.append(f"    {key} : {format_number(value)};")
+    lines += [
+        f"    slew_derate_from_library : {format_number(header.slew_derate)};",
+        f"    nom_process : 1;",
+        f"    nom_voltage : {format_number(header.voltage)};",
+        f"    nom_temperature : {format_number(header.temperature)};",
+        f'    default_operating_conditions : "{header.corner}";',
+        f'    operating_conditions ("{header.corner}") {{',
+        "        process : 1;",
+        f"        voltage : {format_number(header.voltage)};",
+        f"        temperature : {format_number(header.temperature)};",
+        "    }",
+    ]
+    for role in ("power", "ground", "nwell", "pwell"):
+        volts = header.voltage if role in ("power", "nwell") else 0.0
+        lines.append(f'    voltage_map ("{kit.supplies[role]}", {format_number(volts)});')
+    for shape in sorted(set(shapes)):
+        lines += [
+            f"    lu_table_template (unfloat_delay_{shape[0]}x{shape[1]}) {{",
+            "        variable_1 : input_net_transition;",
+            "        variable_2 : total_output_net_capacitance;",
+            f'        index_1 ("{", ".join(str(k + 1) for k in range(shape[0]))}");',
+            f'        index_2 ("{", ".join(str(k + 1) for k in range(shape[1]))}");',
+            "    }",
+        ]
+    if header.waveform.from_library:
+        waveform = header.waveform
+        lines += [
+            "    lu_table_template (unfloat_driver_waveform) {",
+            "        variable_1 : input_net_transition;",
+            "        variable_2 : normalized_voltage;",
+            f'        index_1 ("{", ".join(str(k + 1) for k in range(len(waveform.slews)))}");',
+            f'        index_2 ("{", ".join(str(k + 1) for k in range(len(waveform.levels)))}");',
+            "    }",
+            "    normalized_driver_waveform (unfloat_driver_waveform) {",
+            f'        index_1 ("{row(waveform.slews / header.time_unit)}");',
+            f'        index_2 ("{row(waveform.levels)}");',
+            "        values ( \\",
+            ", \\\n".join(f'            "{row(r / header.time_unit)}"' for r in waveform.times) + " \\",
+            "        );",
+            "    }",
+        ]
+    lines.append("")
+    return "\n".join(lines)
