@@ -59,6 +59,8 @@ def characterise(arguments, pool):
         path = characterisation.save(arguments.build, record)
         print(f"{record['cell']}: results in {path}")
     print(f"ngspice decks simulated {pool.simulated}, taken from the cache {pool.reused}")
+    if arguments.expect_cached and pool.simulated:
+        raise SystemExit(f"{pool.simulated} deck(s) were simulated again although the cache should hold every one")
 
 
 def write(arguments, pool):
@@ -73,7 +75,7 @@ def write(arguments, pool):
     omitted = []
     for cell in selected_cells(kit, arguments.cells):
         record = characterisation.load(arguments.build, arguments.variant, corner.name, cell.name)
-        place = f"{cell.name}/{corner.name}/{arguments.variant}"
+        scope = f"{corner.name}/{arguments.variant}"
         groups = []
         index_1, index_2 = np.array(record["index_1"]), np.array(record["index_2"])
         for arc, timing_type, related in (("combinational", "combinational", cell.data), ("enable", "three_state_enable", cell.enable)):
@@ -82,8 +84,9 @@ def write(arguments, pool):
             if failed:
                 name, check = max(failed.items(), key=lambda item: item[1]["worst_share"])
                 omitted.append(
-                    f"{place} {timing_type}: {name} misses the off-grid bound by a factor of {check['worst_share']:.2f} "
-                    f"({check['worst_error'] * 1e12:+.2f} ps at slew {check['slew'] * 1e12:.1f} ps, load {check['load'] * 1e15:.3f} fF)"
+                    f"offgrid:{cell.name}.{timing_type}/{scope} {name} misses the off-grid bound by a factor of "
+                    f"{check['worst_share']:.2f} ({check['worst_error'] * 1e12:+.2f} ps at slew {check['slew'] * 1e12:.1f} ps, "
+                    f"load {check['load'] * 1e15:.3f} fF)"
                 )
                 continue
             tables = {name: np.array(t) for name, t in record["arcs"][arc].items()}
@@ -96,11 +99,11 @@ def write(arguments, pool):
             spread = max(p["spread"] for p in disable["points"] if not p["converged"])
             count = sum(not p["converged"] for p in disable["points"])
             omitted.append(
-                f"{place} three_state_disable: {count} of {len(disable['points'])} points do not converge, "
-                f"worst spread {spread * 1e12:.1f} ps"
+                f"disable:{cell.name}/{scope} three_state_disable left out: {count} of {len(disable['points'])} points "
+                f"do not converge, worst spread {spread * 1e12:.1f} ps"
             )
         if not groups:
-            omitted.append(f"{place}: no arc meets its bounds, so the cell is left out")
+            omitted.append(f"cell:{cell.name}/{scope} no arc meets its bounds, so the cell is left out")
             continue
         text = cell_text(kit, cell, header, record["area"], groups, dict(record["capacitance"]))
         (folder / f"{cell.name}.cell").write_text(text)
@@ -110,6 +113,41 @@ def write(arguments, pool):
     for line in omitted:
         print(f"left out: {line}")
     print(f"cells written to {folder}")
+
+
+def check_pending(arguments, pool):
+    """Every arc that write left out stands in the pending list, and no row stands for an arc that was written."""
+    folder = Path(arguments.build) / "lib" / arguments.variant / arguments.corner
+    omitted_path = folder / "omitted.txt"
+    if not omitted_path.is_file():
+        raise SystemExit(f"{omitted_path} is missing; run write first")
+    omitted = {line.split(" ", 1)[0] for line in omitted_path.read_text().splitlines() if line.strip()}
+    rows = pending_rows(Path(arguments.pending))
+    scope = f"/{arguments.corner}/{arguments.variant}"
+    listed = {key for key in rows if key.startswith(("disable:", "offgrid:", "cell:")) and key.endswith(scope)}
+    unlisted = sorted(omitted - listed)
+    stale = sorted(listed - omitted)
+    for key in unlisted:
+        print(f"left out but not pending: {key}")
+    for key in stale:
+        print(f"pending but written: {key}")
+    if unlisted or stale:
+        raise SystemExit(f"{arguments.pending} does not match what write left out")
+    print(f"{len(omitted)} left-out arc(s) at {arguments.corner} ({arguments.variant}), each listed in {arguments.pending}")
+
+
+def pending_rows(path):
+    if not path.is_file():
+        raise SystemExit(f"pending list {path} is missing")
+    rows = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        key, _, reason = line.strip().partition(" ")
+        if not reason.strip():
+            raise SystemExit(f"{path}:{number}: row {key} has no reason")
+        rows[key] = reason.strip()
+    return rows
 
 
 def report(arguments, pool):
@@ -145,17 +183,34 @@ def parser():
     calibration = commands.add_parser("calibrate", help="run the two ideal RC circuits and check them")
     calibration.add_argument("--report", default=None)
 
-    for name, help_text in (("characterise", "measure every arc of the cells at one corner"), ("write", "write one Liberty cell file each and the corner header"), ("report", "write the disable report of a corner")):
+    jobs = (
+        ("characterise", "measure every arc of the cells at one corner"),
+        ("write", "write one Liberty cell file each and the corner header"),
+        ("report", "write the disable report of a corner"),
+        ("check-pending", "check that every arc left out stands in the pending list"),
+    )
+    for name, help_text in jobs:
         command = commands.add_parser(name, help=help_text)
         command.add_argument("--corner", required=True)
         command.add_argument("--variant", default="plain")
         command.add_argument("--cells", nargs="*", default=None)
         if name == "report":
             command.add_argument("--output", required=True)
+        if name == "characterise":
+            command.add_argument("--expect-cached", action="store_true", help="fail if any deck has to be simulated")
+        if name == "check-pending":
+            command.add_argument("--pending", default="signoff/pending")
     return top
 
 
-HANDLERS = {"corners": corners, "calibrate": calibrate, "characterise": characterise, "write": write, "report": report}
+HANDLERS = {
+    "corners": corners,
+    "calibrate": calibrate,
+    "characterise": characterise,
+    "write": write,
+    "report": report,
+    "check-pending": check_pending,
+}
 
 
 def main(argv=None):

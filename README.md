@@ -1,0 +1,42 @@
+# unfloat-audit
+
+unfloat-audit characterises the three-state timing arcs of the sky130_fd_sc_hd enable buffers and inverters in ngspice, compares them with the kit's Liberty, and writes a re-characterised Liberty that OpenSTA and Yosys read. Every number in a written table comes from the project's own ngspice runs.
+
+The package writes SPICE decks from the templates in `src/unfloat_audit/decks/`, runs ngspice in batch with one process and one run folder a worker, caches what ngspice printed, and derives delays, slews, disable times and capacitances from the cache on every run. The reference manual is `doc/manual.rst`.
+
+## Set-up and use
+
+Two commands do all set-up on a fresh machine.
+
+| Command | What it does |
+|---|---|
+| `make` | creates the Python environment in `.venv` if missing, calibrates the bench, characterises the cells at the corner, writes and merges the corner library, writes the disable report, checks the list of left-out arcs and runs `signoff` on the result |
+| `make test` | runs the unit tests (pytest) |
+
+`make ci` is what CI runs after `make test`: the main job, then a second characterisation that must take every deck from the cache, then it prints `signoff/pending`. `.ci/run` installs what it needs and calls both.
+
+The build today covers sky130_fd_sc_hd__ebufn_1 and sky130_fd_sc_hd__einvp_1 at `tt_025C_1v80` on the kit's plain netlist. Everything else in the specification stands in `signoff/pending`.
+
+## Tools the project needs
+
+| Tool | Use |
+|---|---|
+| Python 3.11 with venv | the package; numpy, scipy, matplotlib and liberty-parser come from PyPI |
+| ngspice | every simulation |
+| `signoff` | the project's sign-off, configured in `signoff/unfloat_sky130.toml` |
+| the sky130A kit in `$PDK_ROOT` | Liberty corners, cell netlists and the combined device models |
+
+`signoff run signoff/unfloat_sky130.toml -D variant=plain` judges the written library. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, and no release is cut while that list holds a row.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `unfloat-audit corners` | lists the installed Liberty corners, keyed by operating conditions |
+| `unfloat-audit calibrate` | runs the two ideal RC circuits and checks them |
+| `unfloat-audit characterise --corner C --cells ...` | calibrates, checks the disable method on the synthetic driver, then measures every arc |
+| `unfloat-audit write --corner C --cells ...` | writes one Liberty cell file each and the corner header, leaving out what misses a bound |
+| `unfloat-audit report --corner C --output F` | writes the disable report of a corner |
+| `unfloat-audit check-pending --corner C` | fails unless every left-out arc stands in `signoff/pending` |
+
+`-j N` sets the number of ngspice processes (default: the number of cores). `make` runs the package from `src/` with `python -m unfloat_audit`.
