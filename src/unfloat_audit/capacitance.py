@@ -106,6 +106,8 @@ def capacitance_result(setup, values, deck):
     def get(name):
         if name not in values:
             raise SimulationError(f"{deck}: measurement {name} missing from the ngspice output")
+        if not np.isfinite(values[name]):
+            raise SimulationError(f"{deck}: measurement {name} is not a finite number")
         return values[name]
 
     output = {}

@@ -8,6 +8,7 @@ from . import characterise as characterisation
 from .calibration import calibration_deck, calibration_figures, calibration_report
 from .kit import KitError, load_kit
 from .liberty import LibertyError, discover_corners, find_corner
+from .netlist import NetlistError
 from .pool import Pool
 from .report import disable_report
 from .results import SimulationError
@@ -220,7 +221,7 @@ def main(argv=None):
     pool = Pool(arguments.build, jobs=arguments.jobs)
     try:
         HANDLERS[arguments.command](arguments, pool)
-    except (KitError, LibertyError, SimulationError, TableError, characterisation.CharacterisationError) as error:
+    except (KitError, LibertyError, NetlistError, SimulationError, TableError, characterisation.CharacterisationError) as error:
         print(f"unfloat-audit: {error}", file=sys.stderr)
         return 1
     return 0

@@ -133,7 +133,7 @@ def tail_time(edges, curve, v0, final, resistance):
     """
     threshold = v0 + TAIL_FRACTION * (final - v0)
     low, high = min(v0, threshold), max(v0, threshold)
-    if low < edges[0] or high > edges[-1]:
+    if not (np.isfinite(low) and np.isfinite(high)) or low < edges[0] or high > edges[-1]:
         raise SimulationError(f"tail from {v0:.4g} V to {threshold:.4g} V leaves the measured curve")
     total = 0.0
     for k, capacitance in enumerate(curve):
@@ -159,6 +159,11 @@ def fit_point(point, vdd):
     point.raw_intercept = pair_constant(point.resistances[0], point.crossing[0], point.resistances[1], point.crossing[1])
     rail = vdd * DRIVEN[point.edge]
     reasons = []
+    measured = np.concatenate([point.crossing, point.tail, point.v0])
+    if not np.all(np.isfinite(measured)):
+        point.reasons = ["a measurement is not a finite number"]
+        point.converged = False
+        return point
     deficit = np.max(np.abs(point.v0 - rail)) / vdd
     if deficit > RAIL_TOLERANCE:
         reasons.append(f"V0 {100 * deficit:.2f} % from the rail")

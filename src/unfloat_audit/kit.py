@@ -76,8 +76,11 @@ def load_kit(name):
     path = kits_folder() / f"{name}.toml"
     if not path.is_file():
         raise KitError(f"no kit description {path} for kit {name!r}")
-    with open(path, "rb") as handle:
-        data = tomllib.load(handle)
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise KitError(f"{path}: does not parse: {error}") from None
     try:
         cells = tuple(
             Cell(

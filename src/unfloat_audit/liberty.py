@@ -30,7 +30,7 @@ def unquote(value):
 
 
 def parse_unit(text, base, where):
-    match = re.fullmatch(r"\s*([0-9.]+)\s*([fpnum]?)" + base + r"\s*", unquote(text), re.IGNORECASE)
+    match = re.fullmatch(r"\s*([0-9]*\.?[0-9]+)\s*([fpnum]?)" + base + r"\s*", unquote(text), re.IGNORECASE)
     if not match:
         raise LibertyError(f"{where}: unit {text!r} is not a multiple of {base}")
     return float(match.group(1)) * UNIT_SCALE[match.group(2).lower()]
@@ -68,6 +68,7 @@ class Header:
     waveform: Waveform
     text: str
     units: dict = field(default_factory=dict)
+    templates: dict = field(default_factory=dict)
 
     @property
     def key(self):
@@ -150,7 +151,7 @@ def parse_header(path, text=None):
         text = read_header_text(path)
     where = str(path)
     try:
-        library = parse_liberty(text.rstrip().rstrip("}") + "\n}\n")
+        library = parse_liberty(text + "\n}\n")
     except Exception as error:
         raise LibertyError(f"{where}: header does not parse: {error}") from None
     name = unquote(library.args[0]) if library.args else ""
@@ -163,8 +164,8 @@ def parse_header(path, text=None):
     time_unit = parse_unit(attribute(library, "time_unit", where), "s", where + " time_unit")
     load_unit = attribute(library, "capacitive_load_unit", where)
     try:
-        capacitance_unit = float(load_unit[0]) * UNIT_SCALE[unquote(load_unit[1]).lower()[0]]
-    except (TypeError, IndexError, KeyError, ValueError):
+        capacitance_unit = parse_unit(f"{float(load_unit[0])}{unquote(load_unit[1])}", "f", where)
+    except (TypeError, IndexError, ValueError, LibertyError):
         raise LibertyError(f"{where}: capacitive_load_unit {load_unit!r} does not parse") from None
     voltage_unit = parse_unit(attribute(library, "voltage_unit", where), "V", where + " voltage_unit")
     leakage_unit = parse_unit(attribute(library, "leakage_power_unit", where), "W", where + " leakage_power_unit")
@@ -179,6 +180,10 @@ def parse_header(path, text=None):
     process = corner.split("_", 1)[0]
 
     waveform = read_waveform(library, thresholds, derate, time_unit, where)
+    templates = {
+        unquote(group.args[0]): tuple(unquote(group[key]) for key in ("variable_1", "variable_2") if key in group)
+        for group in library.get_groups("lu_table_template")
+    }
     units = {
         name: library[name]
         for name in ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit", "capacitive_load_unit")
@@ -200,6 +205,7 @@ def parse_header(path, text=None):
         waveform=waveform,
         text=text,
         units=units,
+        templates=templates,
     )
 
 
@@ -244,13 +250,30 @@ def cell_block(text, name, where):
     raise LibertyError(f"{where}: cell {name} is not closed")
 
 
-def read_table(group, time_unit, capacitance_unit):
-    values = np.atleast_2d(np.asarray(group.get_array("values"), dtype=float))
+def axis_scale(variable, header, where):
+    if "transition" in variable:
+        return header.time_unit
+    if "capacitance" in variable:
+        return header.capacitance_unit
+    raise LibertyError(f"{where}: table variable {variable!r} is neither a transition nor a capacitance")
+
+
+def read_table(group, header, where):
+    """A timing table in seconds, with each axis scaled by the variable its template names."""
+    values = np.atleast_2d(np.asarray(group.get_array("values"), dtype=float)) * header.time_unit
     if "index_1" not in group:
         return Table(group.group_name, np.array([]), np.array([]), values)
-    index_1 = axis(group, "index_1") * time_unit
-    index_2 = axis(group, "index_2") * capacitance_unit if "index_2" in group else np.array([])
-    return Table(group.group_name, index_1, index_2, values * time_unit)
+    template = unquote(group.args[0]) if group.args else ""
+    variables = header.templates.get(template)
+    if variables is None:
+        raise LibertyError(f"{where}: table {group.group_name} names no known lu_table_template ({template!r})")
+    indices = [axis(group, key) for key in ("index_1", "index_2") if key in group]
+    if len(indices) != len(variables):
+        raise LibertyError(f"{where}: table {group.group_name} has {len(indices)} indices for a template of {len(variables)} variables")
+    scaled = [index * axis_scale(variable, header, where) for index, variable in zip(indices, variables)]
+    index_1 = scaled[0]
+    index_2 = scaled[1] if len(scaled) > 1 else np.array([])
+    return Table(group.group_name, index_1, index_2, values)
 
 
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -276,9 +299,9 @@ def parse_cell(text, header, name):
             for table_name in TIMING_TABLES:
                 tables = timing.get_groups(table_name)
                 if tables:
-                    arc.tables[table_name] = read_table(tables[0], header.time_unit, header.capacitance_unit)
+                    arc.tables[table_name] = read_table(tables[0], header, where)
             arcs.append(arc)
-        capacitance = float(pin["capacitance"]) * header.capacitance_unit if "capacitance" in pin else None
+        capacitance = number(pin, "capacitance", f"{where} pin {pin_name}") * header.capacitance_unit if "capacitance" in pin else None
         pins[pin_name] = Pin(
             name=pin_name,
             direction=unquote(pin["direction"]) if "direction" in pin else "",
@@ -288,7 +311,7 @@ def parse_cell(text, header, name):
             arcs=arcs,
         )
     pg_pins = {unquote(p.args[0]): unquote(p["pg_type"]) if "pg_type" in p else "" for p in group.get_groups("pg_pin")}
-    area = float(group["area"]) if "area" in group else None
+    area = number(group, "area", where) if "area" in group else None
     return LibertyCell(name=name, pins=pins, pg_pins=pg_pins, area=area)
 
 

@@ -14,8 +14,13 @@ def subcircuit(text, name, source):
 
 
 def ports(block):
-    header = block.splitlines()[0].split()
-    return [p for p in header[2:] if "=" not in p]
+    lines = block.splitlines()
+    words = lines[0].split()[2:]
+    for line in lines[1:]:
+        if not line.startswith("+"):
+            break
+        words += line[1:].split()
+    return [word for word in words if "=" not in word]
 
 
 def write_plain(kit, cell, folder):

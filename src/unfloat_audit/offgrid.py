@@ -40,7 +40,8 @@ class Miss:
 
     @property
     def share(self):
-        return abs(self.error) / self.allowed
+        share = abs(self.error) / self.allowed
+        return share if np.isfinite(share) else np.inf
 
 
 def probes(index_1, index_2):

@@ -30,12 +30,18 @@ def ngspice_version():
     return result.stdout.strip()
 
 
-@lru_cache(maxsize=None)
 def file_digest(path):
     """Digest of a file and of everything it includes, followed through .include and .lib."""
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"included file {path} does not exist")
+    status = path.stat()
+    return stamped_digest(path, status.st_mtime_ns, status.st_size)
+
+
+# keyed by time and size as well, so a file rewritten during a run is read again
+@lru_cache(maxsize=None)
+def stamped_digest(path, modified, size):
     text = path.read_text(errors="replace")
     digest = hashlib.sha256(text.encode())
     for included in INCLUDE.findall(text):
@@ -48,7 +54,8 @@ def resolve(name, folder):
     return candidate if candidate.is_absolute() else (folder / candidate).resolve()
 
 
-def deck_key(deck, folder=Path.cwd()):
+def deck_key(deck, folder=None):
+    folder = Path.cwd() if folder is None else Path(folder)
     digest = hashlib.sha256(deck.text.encode())
     for included in INCLUDE.findall(deck.text):
         digest.update(file_digest(resolve(included, folder)).encode())

@@ -1,3 +1,4 @@
+import math
 import re
 
 VALUE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)")
@@ -18,9 +19,12 @@ def parse_output(text, deck):
         match = VALUE_LINE.match(line.strip())
         if match:
             try:
-                values[match.group(1)] = float(match.group(2))
+                value = float(match.group(2))
             except ValueError:
                 continue
+            if not math.isfinite(value):
+                raise SimulationError(f"{deck}: ngspice printed {match.group(1)} = {match.group(2)}")
+            values[match.group(1)] = value
     return values
 
 

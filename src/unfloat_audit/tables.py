@@ -9,7 +9,7 @@ def bracket(axis, value):
     axis = np.asarray(axis, dtype=float)
     if axis.size < 2 or np.any(np.diff(axis) <= 0):
         raise TableError(f"axis {axis.tolist()} is not strictly increasing with two or more points")
-    if value < axis[0] or value > axis[-1]:
+    if not np.isfinite(value) or value < axis[0] or value > axis[-1]:
         raise TableError(f"{value:g} lies outside the axis {axis[0]:g} to {axis[-1]:g}")
     upper = int(np.searchsorted(axis, value, side="right"))
     upper = min(max(upper, 1), axis.size - 1)
@@ -21,6 +21,8 @@ def bracket(axis, value):
 def interpolate_1d_rows(axis, rows, value):
     """Row of a table at a value of its first axis, linear between neighbours."""
     rows = np.asarray(rows, dtype=float)
+    if len(rows) != len(axis):
+        raise TableError(f"{len(rows)} rows do not match an axis of {len(axis)} points")
     lower, upper, weight = bracket(axis, value)
     return rows[lower] + weight * (rows[upper] - rows[lower])
 
@@ -35,15 +37,3 @@ def interpolate(index_1, index_2, values, x, y):
     low = values[i0, j0] + w * (values[i0, j1] - values[i0, j0])
     high = values[i1, j0] + w * (values[i1, j1] - values[i1, j0])
     return float(low + u * (high - low))
-
-
-def interpolate_curve(x_points, y_points, x):
-    """Linear interpolation on a sampled curve, for values inside its range only."""
-    x_points = np.asarray(x_points, dtype=float)
-    y_points = np.asarray(y_points, dtype=float)
-    x = np.atleast_1d(np.asarray(x, dtype=float))
-    if x_points.size < 2 or np.any(np.diff(x_points) <= 0):
-        raise TableError("curve abscissae are not strictly increasing")
-    if np.any(x < x_points[0] - 1e-12) or np.any(x > x_points[-1] + 1e-12):
-        raise TableError(f"{x.min():g} to {x.max():g} lies outside the curve {x_points[0]:g} to {x_points[-1]:g}")
-    return np.interp(x, x_points, y_points)
