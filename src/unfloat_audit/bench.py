@@ -63,25 +63,16 @@ class Setup:
             return "vss"
         raise ValueError(f"{self.cell.name}: port {port} is neither a signal nor a supply")
 
-    def edge_times(self, slew):
-        levels, times = self.header.waveform.edge(slew)
-        return levels, times
-
     def ramp(self, slew):
-        return float(self.edge_times(slew)[1][-1])
+        return float(self.header.waveform.edge(slew)[1][-1])
 
     def waveform_values(self, slew):
-        levels, times = self.edge_times(slew)
+        levels, times = self.header.waveform.edge(slew)
         return dict(zip(waveform_parameters(len(levels)), times))
 
     def edge(self, start, end):
         levels = self.header.waveform.levels
         return pwl_points(start, end, levels, waveform_parameters(len(levels)))
-
-    def midpoint(self, slew):
-        """Time from the start of the input edge to its crossing of half the swing."""
-        levels, times = self.edge_times(slew)
-        return float(np.interp(0.5, levels, times))
 
 
 def level(setup, logic):

@@ -2,8 +2,6 @@ import argparse
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from . import characterise as characterisation
 from .calibration import calibration_deck, calibration_figures, calibration_report
 from .kit import KitError, load_kit
@@ -14,7 +12,8 @@ from .report import disable_report
 from .results import SimulationError
 from .synthetic import Driver, run_synthetic
 from .tables import TableError
-from .writer import cell_text, header_text
+from .pending import PendingError, compare, read_rows
+from .writer import cell_text, header_text, select_groups
 
 SYNTHETIC_BOUND = 1e-12
 SYNTHETIC_SLEWS = (10e-12, 1.5e-9)
@@ -37,7 +36,7 @@ def calibrate(arguments, pool):
 def synthetic_check(pool):
     """The disable method must return the release delay of a driver whose conductance is known."""
     driver = Driver(conductance=1 / 8.4e3, junction_capacitance=2e-15, release_delay=30e-12)
-    _, _, points, tables, converged = run_synthetic(pool, driver, SYNTHETIC_SLEWS, SYNTHETIC_LOADS)
+    _, _, points, _, converged = run_synthetic(pool, driver, SYNTHETIC_SLEWS, SYNTHETIC_LOADS)
     worst = max(abs(point.constant - driver.release_delay) for point in points.values())
     print(f"synthetic driver, instant release of {driver.release_delay * 1e12:.1f} ps: worst error {worst * 1e12:.3f} ps over {len(points)} points")
     if worst > SYNTHETIC_BOUND or not all(converged.values()):
@@ -77,32 +76,12 @@ def write(arguments, pool):
     for cell in selected_cells(kit, arguments.cells):
         record = characterisation.load(arguments.build, arguments.variant, corner.name, cell.name)
         scope = f"{corner.name}/{arguments.variant}"
-        groups = []
-        index_1, index_2 = np.array(record["index_1"]), np.array(record["index_2"])
-        for arc, timing_type, related in (("combinational", "combinational", cell.data), ("enable", "three_state_enable", cell.enable)):
-            checks = record["offgrid"][arc]
-            failed = {name: check for name, check in checks.items() if not check["passed"]}
-            if failed:
-                name, check = max(failed.items(), key=lambda item: item[1]["worst_share"])
-                omitted.append(
-                    f"offgrid:{cell.name}.{timing_type}/{scope} {name} misses the off-grid bound by a factor of "
-                    f"{check['worst_share']:.2f} ({check['worst_error'] * 1e12:+.2f} ps at slew {check['slew'] * 1e12:.1f} ps, "
-                    f"load {check['load'] * 1e15:.3f} fF)"
-                )
-                continue
-            tables = {name: np.array(t) for name, t in record["arcs"][arc].items()}
-            groups.append((related, timing_type, tables, index_1, index_2))
-        disable = record["disable"]
-        if all(disable["converged"].values()):
-            tables = {name: np.array(t) for name, t in disable["tables"].items()}
-            groups.append((cell.enable, "three_state_disable", tables, np.array(record["kit_index_1"]), np.array(record["kit_index_2"])))
-        else:
-            spread = max(p["spread"] for p in disable["points"] if not p["converged"])
-            count = sum(not p["converged"] for p in disable["points"])
-            omitted.append(
-                f"disable:{cell.name}/{scope} three_state_disable left out: {count} of {len(disable['points'])} points "
-                f"do not converge, worst spread {spread * 1e12:.1f} ps"
-            )
+        try:
+            groups, left_out = select_groups(cell, record, scope)
+        except (KeyError, ValueError) as error:
+            path = characterisation.result_path(arguments.build, arguments.variant, corner.name, cell.name)
+            raise characterisation.CharacterisationError(f"{path}: garbled results ({error})") from None
+        omitted += left_out
         if not groups:
             omitted.append(f"cell:{cell.name}/{scope} no arc meets its bounds, so the cell is left out")
             continue
@@ -123,11 +102,8 @@ def check_pending(arguments, pool):
     if not omitted_path.is_file():
         raise SystemExit(f"{omitted_path} is missing; run write first")
     omitted = {line.split(" ", 1)[0] for line in omitted_path.read_text().splitlines() if line.strip()}
-    rows = pending_rows(Path(arguments.pending))
-    scope = f"/{arguments.corner}/{arguments.variant}"
-    listed = {key for key in rows if key.startswith(("disable:", "offgrid:", "cell:")) and key.endswith(scope)}
-    unlisted = sorted(omitted - listed)
-    stale = sorted(listed - omitted)
+    rows = read_rows(Path(arguments.pending))
+    unlisted, stale = compare(omitted, rows, arguments.corner, arguments.variant)
     for key in unlisted:
         print(f"left out but not pending: {key}")
     for key in stale:
@@ -135,20 +111,6 @@ def check_pending(arguments, pool):
     if unlisted or stale:
         raise SystemExit(f"{arguments.pending} does not match what write left out")
     print(f"{len(omitted)} left-out arc(s) at {arguments.corner} ({arguments.variant}), each listed in {arguments.pending}")
-
-
-def pending_rows(path):
-    if not path.is_file():
-        raise SystemExit(f"pending list {path} is missing")
-    rows = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        key, _, reason = line.strip().partition(" ")
-        if not reason.strip():
-            raise SystemExit(f"{path}:{number}: row {key} has no reason")
-        rows[key] = reason.strip()
-    return rows
 
 
 def report(arguments, pool):
@@ -160,7 +122,11 @@ def report(arguments, pool):
     path = Path(arguments.output)
     path.parent.mkdir(parents=True, exist_ok=True)
     command = f"unfloat-audit report --corner {arguments.corner} --variant {arguments.variant}"
-    path.write_text(disable_report(records, command))
+    try:
+        text = disable_report(records, command)
+    except (KeyError, ValueError) as error:
+        raise characterisation.CharacterisationError(f"garbled results for the disable report ({error})") from None
+    path.write_text(text)
     print(f"disable report written to {path}")
 
 
@@ -221,7 +187,7 @@ def main(argv=None):
     pool = Pool(arguments.build, jobs=arguments.jobs)
     try:
         HANDLERS[arguments.command](arguments, pool)
-    except (KitError, LibertyError, NetlistError, SimulationError, TableError, characterisation.CharacterisationError) as error:
+    except (KitError, LibertyError, NetlistError, PendingError, SimulationError, TableError, characterisation.CharacterisationError) as error:
         print(f"unfloat-audit: {error}", file=sys.stderr)
         return 1
     return 0

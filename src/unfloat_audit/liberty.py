@@ -5,6 +5,8 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
+from .tables import interpolate_1d_rows
+
 THRESHOLDS = (
     "input_threshold_pct_rise",
     "input_threshold_pct_fall",
@@ -46,8 +48,6 @@ class Waveform:
     from_library: bool
 
     def edge(self, slew):
-        from .tables import interpolate_1d_rows
-
         return self.levels, interpolate_1d_rows(self.slews, self.times, slew)
 
 

@@ -1,5 +1,7 @@
 from collections import defaultdict
 
+import numpy as np
+
 EDGE_NAMES = {"rise": "cell_rise (0 to Z)", "fall": "cell_fall (1 to Z)"}
 
 
@@ -8,6 +10,13 @@ def span(values, scale, digits=1):
     if round(low, digits) == round(high, digits):
         return f"{low:.{digits}f}"
     return f"{low:.{digits}f} to {high:.{digits}f}"
+
+
+def finite_max(values, what):
+    values = np.asarray(values, dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"a {what} in the results is not a finite number")
+    return float(values.max())
 
 
 def disable_report(records, command):
@@ -25,6 +34,8 @@ def disable_report(records, command):
         "",
     ]
     for record in records:
+        verdicts = record["disable"]["converged"]
+        written = all([verdicts["cell_rise"], verdicts["cell_fall"]])
         by_arc = defaultdict(lambda: defaultdict(list))
         for point in record["disable"]["points"]:
             by_arc[point["edge"]][point["i"]].append(point)
@@ -32,7 +43,8 @@ def disable_report(records, command):
             rows = by_arc[edge]
             total = sum(len(points) for points in rows.values())
             good = sum(p["converged"] for points in rows.values() for p in points)
-            verdict = "written" if record["disable"]["converged"][f"cell_{edge}"] else "left out"
+            # the writer keeps three_state_disable only when both edges converge
+            verdict = "written" if written else "left out"
             lines += [
                 f"## {record['cell']} three_state_disable {EDGE_NAMES[edge]}",
                 "",
@@ -45,11 +57,13 @@ def disable_report(records, command):
                 points = sorted(rows[i], key=lambda p: p["j"])
                 rail = record["vdd"] if edge == "fall" else 0.0
                 resistances = [r for p in points for r in p["resistances"]]
-                off_rail = max(abs(v - rail) for p in points for v in p["v0"]) / record["vdd"]
-                intercept = sum(p["raw_intercept"] for p in points[:2]) / 2
+                off_rail = finite_max([abs(v - rail) for p in points for v in p["v0"]], "V0") / record["vdd"]
+                if len(points) < 2:
+                    raise ValueError(f"{record['cell']} {edge} slew {i}: the two-load intercept needs two loads")
+                intercept = (points[0]["raw_intercept"] + points[1]["raw_intercept"]) / 2
                 lines.append(
                     f"| {points[0]['slew'] * 1e12:.1f} | {span(resistances, 1e-3, 0)} | {100 * off_rail:.2f} "
-                    f"| {span([p['constant'] for p in points], 1e12)} | {max(p['spread'] for p in points) * 1e12:.1f} "
+                    f"| {span([p['constant'] for p in points], 1e12)} | {finite_max([p['spread'] for p in points], 'spread') * 1e12:.1f} "
                     f"| {span([p['extra_capacitance'] for p in points], 1e15, 3)} | {intercept * 1e12:.1f} |"
                 )
             lines.append("")

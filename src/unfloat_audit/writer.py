@@ -170,3 +170,39 @@ def header_text(kit, header, variant, shapes):
         ]
     lines.append("")
     return "\n".join(lines)
+
+
+def select_groups(cell, record, scope):
+    """Timing groups that meet their bounds, and a pending row for each arc left out."""
+    groups = []
+    left_out = []
+    index_1, index_2 = np.array(record["index_1"]), np.array(record["index_2"])
+    for arc, timing_type, related in (("combinational", "combinational", cell.data), ("enable", "three_state_enable", cell.enable)):
+        checks = record["offgrid"][arc]
+        failed = [(name, checks[name]) for name in TABLES if not checks[name]["passed"]]
+        if failed:
+            name, check = max(failed, key=lambda item: item[1]["worst_share"])
+            left_out.append(
+                f"offgrid:{cell.name}.{timing_type}/{scope} {name} misses the off-grid bound by a factor of "
+                f"{check['worst_share']:.2f} ({check['worst_error'] * 1e12:+.2f} ps at slew {check['slew'] * 1e12:.1f} ps, "
+                f"load {check['load'] * 1e15:.3f} fF)"
+            )
+            continue
+        tables = {name: np.array(t) for name, t in record["arcs"][arc].items()}
+        groups.append((related, timing_type, tables, index_1, index_2))
+
+    disable = record["disable"]
+    if all([disable["converged"]["cell_rise"], disable["converged"]["cell_fall"]]):
+        tables = {name: np.array(t) for name, t in disable["tables"].items()}
+        groups.append((cell.enable, "three_state_disable", tables, np.array(record["kit_index_1"]), np.array(record["kit_index_2"])))
+    else:
+        missed = [p for p in disable["points"] if not p["converged"]]
+        spreads = np.array([p["spread"] for p in missed], dtype=float)
+        if not np.all(np.isfinite(spreads)):
+            raise ValueError(f"{cell.name}/{scope}: a disable spread in the results is not a finite number")
+        spread = spreads.max()
+        left_out.append(
+            f"disable:{cell.name}/{scope} three_state_disable left out: {len(missed)} of {len(disable['points'])} points "
+            f"do not converge, worst spread {spread * 1e12:.1f} ps"
+        )
+    return groups, left_out

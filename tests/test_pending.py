@@ -1,0 +1,118 @@
+import re
+
+import pytest
+
+from unfloat_audit.pending import PendingError, compare, read_rows
+
+CORNER = "tt_025C_1v80"
+VARIANT = "plain"
+
+EBUFN_DISABLE = "disable:sky130_fd_sc_hd__ebufn_1/tt_025C_1v80/plain"
+EINVP_DISABLE = "disable:sky130_fd_sc_hd__einvp_1/tt_025C_1v80/plain"
+EBUFN_ENABLE = "offgrid:sky130_fd_sc_hd__ebufn_1.three_state_enable/tt_025C_1v80/plain"
+EINVP_COMBINATIONAL = "offgrid:sky130_fd_sc_hd__einvp_1.combinational/tt_025C_1v80/plain"
+EINVP_CELL = "cell:sky130_fd_sc_hd__einvp_1/tt_025C_1v80/plain"
+
+
+def pending(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    return path
+
+
+# reading
+
+def test_rows_parse_into_key_and_reason(tmp_path):
+    path = pending(
+        tmp_path,
+        f"{EBUFN_DISABLE} three_state_disable left out: 82 of 98 points do not converge\n"
+        "\n"
+        "   \n"
+        "unbuilt:cells:sky130_fd_sc_hd__ebufn_2   not characterised yet  \n",
+    )
+
+    rows = read_rows(path)
+
+    assert rows == {
+        EBUFN_DISABLE: "three_state_disable left out: 82 of 98 points do not converge",
+        "unbuilt:cells:sky130_fd_sc_hd__ebufn_2": "not characterised yet",
+    }
+
+
+@pytest.mark.parametrize("bare", [EINVP_DISABLE, EINVP_DISABLE + "    "])
+def test_a_row_without_a_reason_fails_naming_its_line(tmp_path, bare):
+    path = pending(tmp_path, f"{EBUFN_DISABLE} waiting on the estimator\n\n{bare}\n")
+
+    with pytest.raises(PendingError, match=re.escape(f"{path}:3: row {EINVP_DISABLE} has no reason")):
+        read_rows(path)
+
+
+def test_a_duplicated_key_fails_naming_its_line(tmp_path):
+    path = pending(tmp_path, f"{EBUFN_DISABLE} first reason\n{EINVP_DISABLE} other cell\n{EBUFN_DISABLE} second reason\n")
+
+    with pytest.raises(PendingError, match=re.escape(f"{path}:3: row {EBUFN_DISABLE} stands twice")):
+        read_rows(path)
+
+
+def test_a_missing_list_fails(tmp_path):
+    path = tmp_path / "pending"
+
+    with pytest.raises(PendingError, match="is missing"):
+        read_rows(path)
+
+
+# comparing
+
+def rows(*keys):
+    return {key: "reason" for key in keys}
+
+
+def test_every_left_out_arc_listed_matches():
+    omitted = {EBUFN_DISABLE, EINVP_COMBINATIONAL}
+
+    assert compare(omitted, rows(EINVP_COMBINATIONAL, EBUFN_DISABLE), CORNER, VARIANT) == ([], [])
+
+
+def test_left_out_arcs_without_a_row_come_back_sorted():
+    omitted = {EINVP_DISABLE, EBUFN_ENABLE, EBUFN_DISABLE}
+
+    unlisted, stale = compare(omitted, rows(EINVP_DISABLE), CORNER, VARIANT)
+
+    assert unlisted == [EBUFN_DISABLE, EBUFN_ENABLE]
+    assert stale == []
+
+
+def test_rows_for_written_arcs_come_back_sorted():
+    omitted = {EBUFN_DISABLE}
+
+    unlisted, stale = compare(omitted, rows(EINVP_CELL, EBUFN_DISABLE, EINVP_COMBINATIONAL), CORNER, VARIANT)
+
+    assert unlisted == []
+    assert stale == [EINVP_CELL, EINVP_COMBINATIONAL]
+
+
+def test_rows_outside_this_corner_and_variant_are_ignored():
+    others = rows(
+        "disable:sky130_fd_sc_hd__ebufn_1/ss_100C_1v60/plain",
+        "offgrid:sky130_fd_sc_hd__einvp_1.combinational/ff_n40C_1v95/plain",
+        "disable:sky130_fd_sc_hd__ebufn_1/tt_025C_1v80/extracted",
+        "cell:sky130_fd_sc_hd__einvp_1/tt_025C_1v80/plain_extracted",
+    )
+
+    assert compare(set(), others, CORNER, VARIANT) == ([], [])
+
+
+def test_unbuilt_rows_are_ignored():
+    unbuilt = rows(
+        "unbuilt:disable:estimator",
+        "unbuilt:corners:ss_100C_1v60",
+        "unbuilt:disable:sky130_fd_sc_hd__ebufn_1/tt_025C_1v80/plain",
+    )
+
+    assert compare({EBUFN_DISABLE}, unbuilt | rows(EBUFN_DISABLE), CORNER, VARIANT) == ([], [])
+
+
+def test_left_out_arc_with_a_row_of_another_corner_is_unlisted():
+    listed = rows("disable:sky130_fd_sc_hd__ebufn_1/ss_100C_1v60/plain")
+
+    assert compare({EBUFN_DISABLE}, listed, CORNER, VARIANT) == ([EBUFN_DISABLE], [])

@@ -1,0 +1,339 @@
+import math
+
+import numpy as np
+import pytest
+
+from unfloat_audit.bench import ARCS, TABLES
+from unfloat_audit.characterise import offgrid_record
+from unfloat_audit.kit import Cell
+from unfloat_audit.offgrid import Miss, Probe
+from unfloat_audit.writer import select_groups
+
+EBUFN = Cell("sky130_fd_sc_hd__ebufn_1", ("A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"), "A", "TE_B", "Z", "A", "TE_B")
+SCOPE = "tt_025C_1v80/plain"
+
+KIT_SLEWS = [10e-12, 100e-12]
+KIT_LOADS = [1e-15, 5e-15]
+SLEWS = [10e-12, 55e-12, 100e-12]
+LOADS = [1e-15, 3e-15, 5e-15]
+
+
+def check(share=0.4, error=2e-12, slew=55e-12, load=3e-15):
+    return {"probes": 16, "worst_share": share, "worst_error": error, "worst_direct": 100e-12, "slew": slew, "load": load, "passed": share <= 1.0}
+
+
+def disable_point(edge, i, j, converged=True, spread=0.3e-12):
+    return {
+        "edge": edge,
+        "i": i,
+        "j": j,
+        "slew": KIT_SLEWS[i],
+        "load": KIT_LOADS[j],
+        "resistances": [840e3, 1680e3, 3360e3],
+        "v0": [1.79, 1.78, 1.77] if edge == "fall" else [0.01, 0.02, 0.03],
+        "crossing": [40e-12, 50e-12, 70e-12],
+        "tail": [1e-12, 2e-12, 4e-12],
+        "constant": 30e-12,
+        "pair_constants": [30e-12, 30e-12 + spread],
+        "spread": spread,
+        "raw_intercept": 29e-12,
+        "extra_capacitance": 0.1e-15,
+        "converged": converged,
+        "reasons": [] if converged else [f"pair constants spread {spread * 1e12:.2f} ps over 1.00 ps"],
+    }
+
+
+def disable_points(*replaced):
+    keys = {(point["edge"], point["i"], point["j"]) for point in replaced}
+    kept = [disable_point(edge, i, j) for edge in ("fall", "rise") for i in range(2) for j in range(2) if (edge, i, j) not in keys]
+    return kept + list(replaced)
+
+
+def passing_offgrid():
+    return {arc: {table: check() for table in TABLES} for arc in ARCS}
+
+
+def record(offgrid=None, points=None, converged=None):
+    grid = np.arange(9, dtype=float).reshape(3, 3) * 1e-12 + 20e-12
+    kit_grid = np.arange(4, dtype=float).reshape(2, 2) * 1e-12 + 30e-12
+    return {
+        "cell": EBUFN.name,
+        "corner": "tt_025C_1v80",
+        "variant": "plain",
+        "area": 10.0096,
+        "vdd": 1.8,
+        "kit_index_1": KIT_SLEWS,
+        "kit_index_2": KIT_LOADS,
+        "index_1": SLEWS,
+        "index_2": LOADS,
+        "rounds": 2,
+        "arcs": {arc: {table: (grid * (1 + k)).tolist() for k, table in enumerate(TABLES)} for arc in ARCS},
+        "offgrid": offgrid if offgrid is not None else passing_offgrid(),
+        "disable": {
+            "tables": {"cell_rise": kit_grid.tolist(), "cell_fall": (2 * kit_grid).tolist()},
+            "converged": converged if converged is not None else {"cell_rise": True, "cell_fall": True},
+            "points": points if points is not None else disable_points(),
+        },
+    }
+
+
+def timing_types(groups):
+    return [group[1] for group in groups]
+
+
+# written arcs
+
+def test_arcs_that_pass_are_all_written():
+    groups, left_out = select_groups(EBUFN, record(), SCOPE)
+
+    assert left_out == []
+    assert timing_types(groups) == ["combinational", "three_state_enable", "three_state_disable"]
+    assert [group[0] for group in groups] == ["A", "TE_B", "TE_B"]
+
+    combinational = groups[0][2]
+    assert sorted(combinational) == sorted(TABLES)
+    assert combinational["cell_fall"][2, 1] == pytest.approx(2 * 27e-12)
+
+
+def test_disable_tables_take_the_kit_grid():
+    groups, _ = select_groups(EBUFN, record(), SCOPE)
+
+    for related, timing_type, tables, index_1, index_2 in groups:
+        if timing_type == "three_state_disable":
+            assert index_1 == pytest.approx(KIT_SLEWS)
+            assert index_2 == pytest.approx(KIT_LOADS)
+            assert sorted(tables) == ["cell_fall", "cell_rise"]
+            assert tables["cell_fall"].shape == (2, 2)
+            assert tables["cell_fall"][1, 1] == pytest.approx(66e-12)
+        else:
+            assert index_1 == pytest.approx(SLEWS)
+            assert index_2 == pytest.approx(LOADS)
+            assert tables["cell_rise"].shape == (3, 3)
+
+
+# off-grid bound
+
+@pytest.mark.parametrize("share, written", [(0.999, True), (1.001, False)])
+def test_one_table_at_the_bound(share, written):
+    offgrid = passing_offgrid()
+    offgrid["combinational"]["cell_fall"] = check(share=share)
+
+    groups, left_out = select_groups(EBUFN, record(offgrid=offgrid), SCOPE)
+
+    assert ("combinational" in timing_types(groups)) is written
+    assert "three_state_enable" in timing_types(groups)
+    assert [row.startswith("offgrid:") for row in left_out] == ([] if written else [True])
+
+
+def test_one_failing_table_leaves_its_arc_out_with_a_row():
+    offgrid = passing_offgrid()
+    offgrid["enable"]["rise_transition"] = check(share=1.3, error=-6.5e-12, slew=55e-12, load=3e-15)
+
+    groups, left_out = select_groups(EBUFN, record(offgrid=offgrid), SCOPE)
+
+    assert timing_types(groups) == ["combinational", "three_state_disable"]
+    assert left_out == [
+        "offgrid:sky130_fd_sc_hd__ebufn_1.three_state_enable/tt_025C_1v80/plain rise_transition misses the off-grid bound "
+        "by a factor of 1.30 (-6.50 ps at slew 55.0 ps, load 3.000 fF)"
+    ]
+
+
+@pytest.mark.parametrize("worse_first", [True, False])
+def test_the_row_names_the_worse_of_two_failing_tables(worse_first):
+    worse = ("cell_rise", check(share=2.4, error=12e-12, slew=10e-12, load=3e-15))
+    milder = ("fall_transition", check(share=1.6, error=-8e-12, slew=55e-12, load=5e-15))
+    failing = [worse, milder] if worse_first else [milder, worse]
+    offgrid = passing_offgrid()
+    offgrid["combinational"] = {table: check() for table in ("cell_fall", "rise_transition")} | dict(failing)
+
+    groups, left_out = select_groups(EBUFN, record(offgrid=offgrid), SCOPE)
+
+    assert timing_types(groups) == ["three_state_enable", "three_state_disable"]
+    [row] = left_out
+    assert row.startswith("offgrid:sky130_fd_sc_hd__ebufn_1.combinational/tt_025C_1v80/plain cell_rise ")
+    assert "factor of 2.40 (+12.00 ps at slew 10.0 ps, load 3.000 fF)" in row
+
+
+def test_both_arcs_failing_give_two_rows():
+    offgrid = {arc: {table: check(share=1.2) for table in TABLES} for arc in ARCS}
+
+    groups, left_out = select_groups(EBUFN, record(offgrid=offgrid), SCOPE)
+
+    assert timing_types(groups) == ["three_state_disable"]
+    assert [row.split(" ")[0] for row in left_out] == [
+        "offgrid:sky130_fd_sc_hd__ebufn_1.combinational/tt_025C_1v80/plain",
+        "offgrid:sky130_fd_sc_hd__ebufn_1.three_state_enable/tt_025C_1v80/plain",
+    ]
+
+
+# disable convergence
+
+@pytest.mark.parametrize("edge, i, j", [("rise", 0, 1), ("fall", 1, 0)])
+def test_disable_needs_both_edges(edge, i, j):
+    points = disable_points(disable_point(edge, i, j, converged=False, spread=3.4e-12))
+    converged = {"cell_rise": edge != "rise", "cell_fall": edge != "fall"}
+
+    groups, left_out = select_groups(EBUFN, record(points=points, converged=converged), SCOPE)
+
+    assert timing_types(groups) == ["combinational", "three_state_enable"]
+    assert left_out == [
+        "disable:sky130_fd_sc_hd__ebufn_1/tt_025C_1v80/plain three_state_disable left out: "
+        "1 of 8 points do not converge, worst spread 3.4 ps"
+    ]
+
+
+@pytest.mark.parametrize("wider_first", [True, False])
+def test_disable_row_counts_and_takes_the_widest_spread(wider_first):
+    wide = disable_point("fall", 1, 0, converged=False, spread=7.3e-12)
+    narrow = disable_point("rise", 0, 1, converged=False, spread=2.5e-12)
+    also = disable_point("rise", 1, 1, converged=False, spread=4.0e-12)
+    points = disable_points(*([wide, narrow, also] if wider_first else [narrow, also, wide]))
+
+    _, left_out = select_groups(EBUFN, record(points=points, converged={"cell_rise": False, "cell_fall": False}), SCOPE)
+
+    [row] = left_out
+    assert row.endswith("three_state_disable left out: 3 of 8 points do not converge, worst spread 7.3 ps")
+
+
+@pytest.mark.parametrize(
+    "garbled_first",
+    [True, False],
+)
+def test_disable_row_does_not_hide_a_garbled_spread(garbled_first):
+    garbled = disable_point("fall", 0, 0, converged=False, spread=math.nan)
+    fine = disable_point("rise", 1, 1, converged=False, spread=2.5e-12)
+    points = disable_points(*([garbled, fine] if garbled_first else [fine, garbled]))
+
+    with pytest.raises(ValueError, match="not a finite number"):
+        select_groups(EBUFN, record(points=points, converged={"cell_rise": False, "cell_fall": False}), SCOPE)
+
+
+# missing or garbled records
+
+def test_a_record_without_offgrid_checks_fails():
+    made = record()
+    del made["offgrid"]
+
+    with pytest.raises(KeyError):
+        select_groups(EBUFN, made, SCOPE)
+
+
+def test_a_record_without_an_arc_check_fails():
+    made = record()
+    del made["offgrid"]["enable"]
+
+    with pytest.raises(KeyError):
+        select_groups(EBUFN, made, SCOPE)
+
+
+def test_a_check_without_a_verdict_fails():
+    made = record()
+    del made["offgrid"]["combinational"]["cell_rise"]["passed"]
+
+    with pytest.raises(KeyError):
+        select_groups(EBUFN, made, SCOPE)
+
+
+def test_an_arc_missing_a_table_check_is_not_written():
+    made = record()
+    del made["offgrid"]["combinational"]["cell_fall"]
+
+    with pytest.raises(KeyError):
+        select_groups(EBUFN, made, SCOPE)
+
+
+@pytest.mark.parametrize(
+    "converged",
+    [
+        pytest.param({"cell_rise": True}, id="no-fall"),
+        pytest.param({}, id="empty"),
+    ],
+)
+def test_disable_is_not_written_without_both_verdicts(converged):
+    with pytest.raises(KeyError):
+        select_groups(EBUFN, record(converged=converged), SCOPE)
+
+
+# off-grid record
+
+def miss(arc, table, share, slew=55e-12, load=3e-15, direct=100e-12):
+    return Miss(arc, table, Probe("centre", 0, 0, slew, load), direct + share * 0.05 * direct, direct)
+
+
+def all_tables(share=0.2):
+    return [miss(arc, table, share) for arc in ARCS for table in TABLES]
+
+
+@pytest.mark.parametrize("worse_first", [True, False])
+def test_offgrid_record_keeps_the_worst_probe_per_table(worse_first):
+    worse = miss("enable", "cell_fall", 0.9, slew=10e-12, load=5e-15)
+    milder = miss("enable", "cell_fall", 0.5, slew=100e-12, load=1e-15)
+    comparisons = all_tables() + ([worse, milder] if worse_first else [milder, worse])
+
+    made = offgrid_record(comparisons)
+
+    assert sorted(made) == sorted(ARCS)
+    assert all(sorted(made[arc]) == sorted(TABLES) for arc in ARCS)
+    entry = made["enable"]["cell_fall"]
+    assert entry["probes"] == 3
+    assert entry["worst_share"] == pytest.approx(0.9)
+    assert entry["worst_error"] == pytest.approx(4.5e-12)
+    assert entry["worst_direct"] == pytest.approx(100e-12)
+    assert (entry["slew"], entry["load"]) == (10e-12, 5e-15)
+    assert entry["passed"]
+
+    # other tables untouched
+    assert made["enable"]["cell_rise"]["worst_share"] == pytest.approx(0.2)
+    assert made["combinational"]["cell_fall"]["probes"] == 1
+
+
+@pytest.mark.parametrize("worse_first", [True, False])
+def test_offgrid_record_takes_an_error_of_either_sign(worse_first):
+    below = Miss("combinational", "rise_transition", Probe("slew", 1, 0, 55e-12, 1e-15), 88e-12, 100e-12)
+    above = miss("combinational", "rise_transition", 1.5)
+    comparisons = all_tables() + ([below, above] if worse_first else [above, below])
+
+    entry = offgrid_record(comparisons)["combinational"]["rise_transition"]
+
+    assert entry["worst_share"] == pytest.approx(2.4)
+    assert entry["worst_error"] == pytest.approx(-12e-12)
+    assert not entry["passed"]
+
+
+@pytest.mark.parametrize(
+    "table_value, passed",
+    [
+        (2e-12, True),
+        (1.998e-12, True),
+        (2.002e-12, False),
+        (100e-12 + 0.999 * 5e-12, True),
+        (100e-12 + 1.001 * 5e-12, False),
+    ],
+)
+def test_offgrid_record_passes_up_to_a_share_of_one(table_value, passed):
+    direct = 100e-12 if table_value > 50e-12 else 0.0
+    chosen = Miss("enable", "fall_transition", Probe("load", 0, 1, 100e-12, 3e-15), table_value, direct)
+    comparisons = [c for c in all_tables() if (c.arc, c.table) != ("enable", "fall_transition")] + [chosen]
+
+    entry = offgrid_record(comparisons)["enable"]["fall_transition"]
+
+    assert entry["passed"] is passed
+    assert entry["worst_share"] == pytest.approx(chosen.share)
+
+
+def test_offgrid_record_fails_a_garbled_direct_value():
+    garbled = Miss("combinational", "cell_rise", Probe("slew", 0, 0, 55e-12, 1e-15), 100e-12, math.nan)
+    comparisons = all_tables() + [garbled]
+
+    entry = offgrid_record(comparisons)["combinational"]["cell_rise"]
+
+    assert entry["worst_share"] == math.inf
+    assert not entry["passed"]
+
+
+def test_offgrid_record_needs_every_arc_and_table():
+    comparisons = [c for c in all_tables() if (c.arc, c.table) != ("enable", "rise_transition")]
+
+    # worst of no comparison is None
+    with pytest.raises(AttributeError):
+        offgrid_record(comparisons)
