@@ -41,7 +41,7 @@ merge: write
 	mv $(LIBRARY).partial $(LIBRARY)
 
 report: write
-	$(RUN) report --corner $(CORNER) --variant $(VARIANT) --cells $(CELLS) --output reports/disable_$(CORNER).md
+	$(RUN) report --corner $(CORNER) --variant $(VARIANT) --cells $(CELLS) --output reports/disable_$(CORNER).md --cells-output reports/cells_$(CORNER).md
 
 pending: write
 	$(RUN) check-pending --corner $(CORNER) --variant $(VARIANT) --cells $(CELLS)

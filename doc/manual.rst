@@ -24,7 +24,7 @@ capacitance            input pins rise and fall, Z with the driver off at both d
 arcs and off-grid      combinational and enable tables on the cell's kit grid, refined where interpolation misses
 disable                three pull resistances at every table point, fitted after the output's own tail is removed
 write and merge        one cell file each, merged by make under the corner header
-report                 ``reports/disable_<corner>.md``
+report                 ``reports/disable_<corner>.md`` and ``reports/cells_<corner>.md``
 check-pending          every left-out arc stands in ``signoff/pending``
 sign                   ``signoff run signoff/unfloat_sky130.toml -D variant=plain``
 =====================  ==========================================================================================

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from unfloat_audit.report import disable_report
+from unfloat_audit.report import cell_report, disable_report
 
 VDD = 1.8
 CELL = "sky130_fd_sc_hd__ebufn_1"
@@ -203,3 +203,51 @@ def test_a_garbled_v0_is_not_hidden(garbled_first):
 
     with pytest.raises(ValueError, match="not a finite number"):
         disable_report([record(points=points, converged={"cell_rise": False, "cell_fall": False})], COMMAND)
+
+
+# capacitance and off-grid report
+
+def cell_record():
+    made = record()
+    made.update(
+        index_1=[1e-11, 2e-11, 3e-11],
+        index_2=[1e-15, 2e-15],
+        rounds=2,
+        capacitance={
+            "data_rise": 1.25e-15,
+            "data_fall": 1.5e-15,
+            "enable_rise": 2.25e-15,
+            "enable_fall": 2.5e-15,
+            "output_data_low": 1.75e-15,
+            "output_data_high": 1.625e-15,
+            "output": 1.75e-15,
+        },
+        offgrid={
+            "combinational": {
+                "cell_rise": {"worst_share": 0.5, "worst_error": -2.5e-12, "worst_direct": 100e-12, "slew": 15e-12, "load": 1.5e-15}
+            }
+        },
+    )
+    return made
+
+
+def test_cell_report_gives_each_capacitance_in_femtofarads():
+    text = cell_report([cell_record()], COMMAND)
+
+    row = next(line for line in text.splitlines() if line.startswith(f"| {CELL} | 1.250"))
+    assert row == f"| {CELL} | 1.250 | 1.500 | 2.250 | 2.500 | 1.750 | 1.625 | 1.750 |"
+
+
+def test_cell_report_gives_the_off_grid_worst_in_picoseconds():
+    text = cell_report([cell_record()], COMMAND)
+
+    row = next(line for line in text.splitlines() if "| combinational | cell_rise |" in line)
+    assert row == f"| {CELL} | 3 x 2 | 2 | combinational | cell_rise | 0.50 | -2.50 | 100.0 | 15.0 | 1.500 |"
+
+
+def test_cell_report_without_capacitance_fails():
+    made = cell_record()
+    del made["capacitance"]["enable_fall"]
+
+    with pytest.raises(KeyError):
+        cell_report([made], COMMAND)

@@ -8,7 +8,7 @@ from .kit import KitError, load_kit
 from .liberty import LibertyError, discover_corners, find_corner
 from .netlist import NetlistError
 from .pool import Pool
-from .report import disable_report
+from .report import cell_report, disable_report
 from .results import SimulationError
 from .synthetic import Driver, run_synthetic
 from .tables import TableError
@@ -51,9 +51,13 @@ def characterise(arguments, pool):
     kit = load_kit(arguments.kit)
     corners = discover_corners(kit.liberty_dir, kit.liberty_glob)
     corner = find_corner(corners, arguments.corner)
+    cells = selected_cells(kit, arguments.cells)
+    if arguments.variant not in characterisation.VARIANTS:
+        raise characterisation.CharacterisationError(
+            f"netlist variant {arguments.variant!r} is not built (variants: {', '.join(characterisation.VARIANTS)})"
+        )
     calibrate(argparse.Namespace(report=None), pool)
     synthetic_check(pool)
-    cells = selected_cells(kit, arguments.cells)
     records = characterisation.characterise(kit, corner, cells, arguments.variant, arguments.build, pool)
     for record in records:
         path = characterisation.save(arguments.build, record)
@@ -123,11 +127,15 @@ def report(arguments, pool):
     path.parent.mkdir(parents=True, exist_ok=True)
     command = f"unfloat-audit report --corner {arguments.corner} --variant {arguments.variant}"
     try:
-        text = disable_report(records, command)
+        disable_text = disable_report(records, command)
+        cell_text_report = cell_report(records, command)
     except (KeyError, ValueError) as error:
-        raise characterisation.CharacterisationError(f"garbled results for the disable report ({error})") from None
-    path.write_text(text)
+        raise characterisation.CharacterisationError(f"garbled results for the reports ({error})") from None
+    path.write_text(disable_text)
     print(f"disable report written to {path}")
+    if arguments.cells_output:
+        Path(arguments.cells_output).write_text(cell_text_report)
+        print(f"capacitance and off-grid report written to {arguments.cells_output}")
 
 
 def corners(arguments, pool):
@@ -162,7 +170,8 @@ def parser():
         command.add_argument("--variant", default="plain")
         command.add_argument("--cells", nargs="*", default=None)
         if name == "report":
-            command.add_argument("--output", required=True)
+            command.add_argument("--output", required=True, help="disable report")
+            command.add_argument("--cells-output", default=None, help="capacitance and off-grid report")
         if name == "characterise":
             command.add_argument("--expect-cached", action="store_true", help="fail if any deck has to be simulated")
         if name == "check-pending":

@@ -68,3 +68,41 @@ def disable_report(records, command):
                 )
             lines.append("")
     return "\n".join(lines)
+
+
+def cell_report(records, command):
+    """Capacitances and the off-grid comparison of the combinational and enable tables."""
+    lines = [
+        f"# Capacitance and delay tables at {records[0]['corner']}, {records[0]['variant']} netlist",
+        "",
+        f"Written by `{command}` from the cached ngspice runs.",
+        "",
+        "Capacitances are charge over swing in fF. Z is measured with the driver off at both data levels, and the larger",
+        "is written.",
+        "",
+        "| cell | data rise | data fall | enable rise | enable fall | Z, data low | Z, data high | Z written |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for record in records:
+        c = record["capacitance"]
+        figures = [c["data_rise"], c["data_fall"], c["enable_rise"], c["enable_fall"], c["output_data_low"], c["output_data_high"], c["output"]]
+        lines.append(f"| {record['cell']} | " + " | ".join(f"{value * 1e15:.3f}" for value in figures) + " |")
+    lines += [
+        "",
+        "Each table is compared with direct runs at the middle of every slew interval, the middle of every load interval",
+        "and every cell centre of its final grid. The share is the worst error over the bound of 5 % or 2 ps, whichever is",
+        "larger, so a share above 1 misses. The grid gains points where a share exceeds 0.6, for at most three rounds.",
+        "",
+        "| cell | grid | rounds | arc | table | worst share | error ps | direct ps | slew ps | load fF |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for record in records:
+        grid = f"{len(record['index_1'])} x {len(record['index_2'])}"
+        for arc, tables in record["offgrid"].items():
+            for table, check in tables.items():
+                lines.append(
+                    f"| {record['cell']} | {grid} | {record['rounds']} | {arc} | {table} | {check['worst_share']:.2f} "
+                    f"| {check['worst_error'] * 1e12:+.2f} | {check['worst_direct'] * 1e12:.1f} "
+                    f"| {check['slew'] * 1e12:.1f} | {check['load'] * 1e15:.3f} |"
+                )
+    return "\n".join(lines) + "\n"

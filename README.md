@@ -10,7 +10,7 @@ Two commands do all set-up on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make` | creates the Python environment in `.venv` if missing, calibrates the bench, characterises the cells at the corner, writes and merges the corner library, writes the disable report, checks the list of left-out arcs and runs `signoff` on the result |
+| `make` | creates the Python environment in `.venv` if missing, calibrates the bench, characterises the cells at the corner, writes and merges the corner library, writes the disable and capacitance reports, checks the list of left-out arcs and runs `signoff` on the result |
 | `make test` | runs the unit tests (pytest) |
 
 `make ci` is what CI runs after `make test`: the main job, then a second characterisation that must take every deck from the cache, then it prints `signoff/pending`. `.ci/run` installs what it needs and calls both.
@@ -36,7 +36,7 @@ The build today covers sky130_fd_sc_hd__ebufn_1 and sky130_fd_sc_hd__einvp_1 at 
 | `unfloat-audit calibrate` | runs the two ideal RC circuits and checks them |
 | `unfloat-audit characterise --corner C --cells ...` | calibrates, checks the disable method on the synthetic driver, then measures every arc |
 | `unfloat-audit write --corner C --cells ...` | writes one Liberty cell file each and the corner header, leaving out what misses a bound |
-| `unfloat-audit report --corner C --output F` | writes the disable report of a corner |
+| `unfloat-audit report --corner C --output F --cells-output G` | writes the disable report of a corner, and the capacitance and off-grid report |
 | `unfloat-audit check-pending --corner C` | fails unless every left-out arc stands in `signoff/pending` |
 
 `-j N` sets the number of ngspice processes (default: the number of cores). `make` runs the package from `src/` with `python -m unfloat_audit`.
