@@ -30,37 +30,35 @@ def test_check_pending_without_write_fails(tmp_path):
         main(["--build", str(tmp_path), "check-pending", "--corner", "tt_025C_1v80"])
 
 
-def test_check_pending_finds_an_unlisted_arc(tmp_path, capsys):
+def check_pending(tmp_path, omitted, pending):
     folder = tmp_path / "lib" / "plain" / "tt_025C_1v80"
     folder.mkdir(parents=True)
-    (folder / "omitted.txt").write_text("disable:sky130_fd_sc_hd__ebufn_1/tt_025C_1v80/plain spread 9 ps\n")
-    pending = tmp_path / "pending"
-    pending.write_text("unbuilt:audit:attributes not built\n")
+    (folder / "omitted.txt").write_text(omitted)
+    rows = tmp_path / "pending"
+    rows.write_text(pending)
+    return main(["--build", str(tmp_path), "check-pending", "--corner", "tt_025C_1v80", "--pending", str(rows)])
 
+
+EBUFN_ROW = "disable:sky130_fd_sc_hd__ebufn_1/tt_025C_1v80/plain spread 9 ps\n"
+EINVP_ROW = "disable:sky130_fd_sc_hd__einvp_1/tt_025C_1v80/plain spread 9 ps\n"
+UNBUILT_ROW = "unbuilt:audit:attributes not built\n"
+
+
+def test_check_pending_finds_an_unlisted_arc(tmp_path, capsys):
     with pytest.raises(SystemExit, match="does not match"):
-        main(["--build", str(tmp_path), "check-pending", "--corner", "tt_025C_1v80", "--pending", str(pending)])
+        check_pending(tmp_path, EBUFN_ROW, UNBUILT_ROW)
+
     assert "left out but not pending: disable:sky130_fd_sc_hd__ebufn_1/tt_025C_1v80/plain" in capsys.readouterr().out
 
 
 def test_check_pending_finds_a_stale_row(tmp_path, capsys):
-    folder = tmp_path / "lib" / "plain" / "tt_025C_1v80"
-    folder.mkdir(parents=True)
-    (folder / "omitted.txt").write_text("")
-    pending = tmp_path / "pending"
-    pending.write_text("disable:sky130_fd_sc_hd__einvp_1/tt_025C_1v80/plain spread 9 ps\n")
-
     with pytest.raises(SystemExit, match="does not match"):
-        main(["--build", str(tmp_path), "check-pending", "--corner", "tt_025C_1v80", "--pending", str(pending)])
+        check_pending(tmp_path, "", EINVP_ROW)
+
     assert "pending but written: disable:sky130_fd_sc_hd__einvp_1/tt_025C_1v80/plain" in capsys.readouterr().out
 
 
 def test_check_pending_passes_when_lists_agree(tmp_path, capsys):
-    folder = tmp_path / "lib" / "plain" / "tt_025C_1v80"
-    folder.mkdir(parents=True)
-    row = "disable:sky130_fd_sc_hd__ebufn_1/tt_025C_1v80/plain spread 9 ps\n"
-    (folder / "omitted.txt").write_text(row)
-    pending = tmp_path / "pending"
-    pending.write_text(row + "unbuilt:audit:attributes not built\n")
+    assert check_pending(tmp_path, EBUFN_ROW, EBUFN_ROW + UNBUILT_ROW) == 0
 
-    assert main(["--build", str(tmp_path), "check-pending", "--corner", "tt_025C_1v80", "--pending", str(pending)]) == 0
     assert "1 left-out arc(s)" in capsys.readouterr().out
