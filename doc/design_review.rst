@@ -56,7 +56,12 @@ Case   Finding                                                                  
                                                                                    in ``signoff/pending``.
 2      The convergence rules accept a constant bias of R_on times the change of     Fixed. The tail from the measured C(v) is subtracted at every point
        C(v) between the rail and the threshold, since V0 moves with R.              and an extra capacitance is fitted, for real cells and the synthetic
-                                                                                   driver alike. ``tests/test_disable.py`` builds the case from a known
-                                                                                   two-level C(v) with R_on = 8.4 kOhm: the subtracted fit returns the
-                                                                                   release time, and the raw two-resistance intercept is biased.
+                                                                                   driver alike. The synthetic-driver decks that ``unfloat-audit
+                                                                                   characterise`` runs first show the case in ngspice: with a release
+                                                                                   of 30 ps and a junction of 1.85 fF near 0.1 V and 1.14 fF near
+                                                                                   1.7 V, the straight line through the raw crossings reads 23.6 to
+                                                                                   24.3 ps for 0 to Z and 32.9 to 33.0 ps for 1 to Z at both loads,
+                                                                                   and the subtracted fit is within 0.52 ps of 30 ps.
+                                                                                   ``tests/test_disable.py`` keeps the case with a known two-level C(v)
+                                                                                   and R_on = 8.4 kOhm, where the raw intercept is off by 16.8 ps.
 =====  ===========================================================================  ===================================================================

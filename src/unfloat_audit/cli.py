@@ -39,6 +39,9 @@ def synthetic_check(pool):
     _, _, points, _, converged = run_synthetic(pool, driver, SYNTHETIC_SLEWS, SYNTHETIC_LOADS)
     worst = max(abs(point.constant - driver.release_delay) for point in points.values())
     print(f"synthetic driver, instant release of {driver.release_delay * 1e12:.1f} ps: worst error {worst * 1e12:.3f} ps over {len(points)} points")
+    for edge in ("rise", "fall"):
+        raw = [point.raw_intercept * 1e12 for (name, _, _), point in points.items() if name == edge]
+        print(f"  {edge}: straight line through the raw crossings, without the C(v) tail, {min(raw):.2f} to {max(raw):.2f} ps")
     if worst > SYNTHETIC_BOUND or not all(converged.values()):
         raise SystemExit(f"the disable method misses the synthetic driver by {worst * 1e12:.3f} ps; no disable arc is written")
 
