@@ -58,9 +58,9 @@ Disable arcs
 
 For each point the output's own share of the tail is computed from the measured C(v) bins at the arc's data level, as R times the integral of C(v)/|v - V_final| from V0 to the threshold. That part is always subtracted, because V0 moves with R and leaves a constant bias of about R_on times the change of C(v) otherwise. The rest is fitted as ``t - tail = t_release + R (C + C_extra)`` over three resistances, R0, 2 R0 and 4 R0. R0 is the larger of 100 times the drive resistance and four times the input ramp over the load, so that V0 stays within 1 % of the rail and R C is long against the ramp.
 
-A point is a value when the constants of the two successive resistance pairs agree within 1 ps or 2 %, whichever is larger, and V0 lies within 2 % of the rail. An arc with any point that is not a value is left out of the library and listed with its spread. An unconnected PWL source puts breakpoints every twentieth of the input ramp and at growing intervals after it, and the largest step is R C/400, so that the solver's error scales with R and goes into the fitted slope.
+A point is a value when the constants of the two successive resistance pairs agree within 1 ps or 2 %, whichever is larger, and V0 lies within 2 % of the rail. An arc with any point that is not a value is left out of the library and listed with its spread. When every point of both edges is a value, the same bench runs at the middle of every slew interval, the middle of every load interval and every cell centre, and the fitted constants there must match bilinear interpolation of the tables within 5 % or 2 ps, whichever is larger. A probe point that does not converge counts as a miss. An unconnected PWL source puts breakpoints every twentieth of the input ramp and at growing intervals after it, and the largest step is R C/400, so that the solver's error scales with R and goes into the fitted slope.
 
-The synthetic driver, ``decks/synthetic_driver.spice``, is a conductance of 1/8.4 kOhm that steps to zero 30 ps after the midpoint of the enable ramp, with a reverse-biased junction on its output. It runs through the same capacitance and disable benches before any cell, and the method must return 30 ps within 1 ps at every point.
+The synthetic driver, ``decks/synthetic_driver.spice``, is a conductance of 1/8.4 kOhm that steps to zero 30 ps after the midpoint of the enable ramp, with a reverse-biased junction on its output. It runs through the same capacitance and disable benches before any cell, and the method must return 30 ps within 1 ps at every point. The off-grid disable check then runs on it, so that check has worked on a known answer before any cell reaches it.
 
 Written library
 ---------------
@@ -77,6 +77,7 @@ calibration                           0.1 %                              ``unflo
 synthetic driver                      1 ps                               ``unfloat-audit characterise``, each run
 combinational and enable off-grid     5 % or 2 ps                        ``unfloat-audit characterise``, each run
 disable convergence                   1 ps or 2 %, V0 within 2 %         ``unfloat-audit characterise``, each run
+disable off-grid                      5 % or 2 ps                        ``unfloat-audit characterise``, each run
 left-out arcs listed                  every one                          ``unfloat-audit check-pending``
 cache holds every deck                no deck simulated again            ``make ci``
 Liberty, logic, arcs, median, faults  signoff's                          ``signoff run``

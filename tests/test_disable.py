@@ -7,10 +7,12 @@ from scipy.integrate import quad
 from unfloat_audit.capacitance import Capacitance, curve_edges
 from unfloat_audit.disable import (
     Point,
+    compare_probes,
     disable_points,
     disable_tables,
     fit_point,
     pair_constant,
+    probe_setups,
     resistances,
     tail_time,
 )
@@ -335,3 +337,64 @@ def test_points_need_every_measurement(missing):
 
     with pytest.raises(SimulationError, match=missing):
         disable_points(setup(), values, {("fall", 0, 0): list(RESISTANCES)}, hand_capacitance(), "disable.hand")
+
+
+# off-grid probes of the disable tables
+
+def fitted_probe(edge, constant, converged=True):
+    made = point(edge, [constant + 1e-9, constant + 2e-9, constant + 4e-9])
+    made.constant = constant
+    made.converged = converged
+    return made
+
+
+def probe_tables():
+    # corners all differ: 10, 14, 30 and 46 ps
+    return {
+        "cell_rise": np.array([[10e-12, 14e-12], [30e-12, 46e-12]]),
+        "cell_fall": np.array([[20e-12, 24e-12], [40e-12, 56e-12]]),
+    }
+
+
+def test_probe_setups_sit_between_the_index_points():
+    bench = setup(slews=(10e-12, 30e-12, 70e-12), loads=(1e-15, 5e-15))
+    probes = probe_setups(bench)
+
+    np.testing.assert_allclose(probes["slew"].index_1, [20e-12, 50e-12])
+    np.testing.assert_allclose(probes["slew"].index_2, [1e-15, 5e-15])
+    np.testing.assert_allclose(probes["load"].index_1, [10e-12, 30e-12, 70e-12])
+    np.testing.assert_allclose(probes["load"].index_2, [3e-15])
+    np.testing.assert_allclose(probes["centre"].index_1, [20e-12, 50e-12])
+    np.testing.assert_allclose(probes["centre"].index_2, [3e-15])
+
+
+def test_probe_compares_with_the_bilinear_table():
+    bench = setup(slews=(10e-12, 30e-12), loads=(2e-15, 6e-15))
+    centre = setup(slews=(20e-12,), loads=(4e-15,))
+
+    # at the centre: (10 + 14 + 30 + 46) / 4 = 25 ps
+    [comparison] = compare_probes(bench, probe_tables(), {"centre": (centre, {("rise", 0, 0): fitted_probe("rise", 26e-12)})})
+
+    assert comparison.table_value == pytest.approx(25e-12)
+    assert comparison.error == pytest.approx(-1e-12)
+    assert comparison.share == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("direct, passed", [(25e-12 + 1.99e-12, True), (25e-12 + 2.01e-12, False)])
+def test_probe_just_inside_and_past_the_bound(direct, passed):
+    bench = setup(slews=(10e-12, 30e-12), loads=(2e-15, 6e-15))
+    centre = setup(slews=(20e-12,), loads=(4e-15,))
+
+    [comparison] = compare_probes(bench, probe_tables(), {"centre": (centre, {("rise", 0, 0): fitted_probe("rise", direct)})})
+
+    assert (comparison.share <= 1.0) == passed
+
+
+def test_probe_that_does_not_converge_misses():
+    bench = setup(slews=(10e-12, 30e-12), loads=(2e-15, 6e-15))
+    centre = setup(slews=(20e-12,), loads=(4e-15,))
+
+    [comparison] = compare_probes(bench, probe_tables(), {"centre": (centre, {("fall", 0, 0): fitted_probe("fall", 35e-12, converged=False)})})
+
+    assert comparison.table == "cell_fall"
+    assert comparison.share == math.inf

@@ -53,7 +53,7 @@ def passing_offgrid():
     return {arc: {table: check() for table in TABLES} for arc in ARCS}
 
 
-def record(offgrid=None, points=None, converged=None):
+def record(offgrid=None, points=None, converged=None, disable_offgrid=None):
     grid = np.arange(9, dtype=float).reshape(3, 3) * 1e-12 + 20e-12
     kit_grid = np.arange(4, dtype=float).reshape(2, 2) * 1e-12 + 30e-12
     return {
@@ -73,6 +73,7 @@ def record(offgrid=None, points=None, converged=None):
             "tables": {"cell_rise": kit_grid.tolist(), "cell_fall": (2 * kit_grid).tolist()},
             "converged": converged if converged is not None else {"cell_rise": True, "cell_fall": True},
             "points": points if points is not None else disable_points(),
+            "offgrid": disable_offgrid if disable_offgrid is not None else {table: check() for table in ("cell_rise", "cell_fall")},
         },
     }
 
@@ -337,3 +338,34 @@ def test_offgrid_record_needs_every_arc_and_table():
     # worst of no comparison is None
     with pytest.raises(AttributeError):
         offgrid_record(comparisons)
+
+
+# disable off-grid check
+
+def test_disable_missing_its_off_grid_check_is_left_out():
+    made = record(disable_offgrid={"cell_rise": check(), "cell_fall": check(share=1.01, error=-3.5e-12)})
+
+    groups, left_out = select_groups(EBUFN, made, SCOPE)
+
+    assert "three_state_disable" not in timing_types(groups)
+    [row] = left_out
+    assert row.startswith(f"offgrid:{EBUFN.name}.three_state_disable/{SCOPE} cell_fall misses the off-grid bound by a factor of 1.01")
+
+
+@pytest.mark.parametrize("rise_worse", [True, False])
+def test_disable_row_names_the_worse_edge(rise_worse):
+    worse, better = check(share=2.5), check(share=1.5)
+    checks = {"cell_rise": worse, "cell_fall": better} if rise_worse else {"cell_rise": better, "cell_fall": worse}
+
+    _, [row] = select_groups(EBUFN, record(disable_offgrid=checks), SCOPE)
+
+    assert f" {'cell_rise' if rise_worse else 'cell_fall'} misses" in row
+    assert "factor of 2.50" in row
+
+
+def test_converged_disable_without_an_off_grid_check_fails():
+    made = record()
+    del made["disable"]["offgrid"]
+
+    with pytest.raises(KeyError):
+        select_groups(EBUFN, made, SCOPE)

@@ -6,7 +6,7 @@ import numpy as np
 from . import offgrid
 from .bench import ARCS, TABLES, Setup, arc_values, arcs_deck, as_tables, grid_points
 from .capacitance import capacitance_deck, capacitance_result
-from .disable import disable_deck, disable_points, disable_tables
+from .disable import compare_probes, disable_deck, disable_points, disable_tables, probe_setups
 from .liberty import LibertyError
 from .netlist import write_plain
 
@@ -108,28 +108,61 @@ def characterise(kit, corner, cells, variant, build, pool):
             else:
                 state["open"] = False
 
+    disable_checks = check_disable(setups, capacitances, disable_results, pool)
+
     results = []
     for k, ((setup, liberty_cell), capacitance) in enumerate(zip(prepared, capacitances)):
         points, disable, converged = disable_results[k]
-        results.append(result_record(setup, liberty_cell, states[k], capacitance, points, disable, converged))
+        record = result_record(setup, liberty_cell, states[k], capacitance, points, disable, converged)
+        record["disable"]["offgrid"] = disable_checks.get(k)
+        results.append(record)
     return results
+
+
+def check_disable(setups, capacitances, disable_results, pool):
+    """Direct disable runs between the index points, for every cell whose disable tables converged everywhere."""
+    decks, jobs = [], []
+    for k, (setup, capacitance) in enumerate(zip(setups, capacitances)):
+        _, tables, converged = disable_results[k]
+        if not all(converged.values()):
+            continue
+        for kind, probe_setup in probe_setups(setup).items():
+            deck, plan = disable_deck(probe_setup, capacitance, f"disable_{kind}")
+            decks.append(deck)
+            jobs.append((k, kind, probe_setup, deck, plan))
+    if not decks:
+        return {}
+    print(f"disable off-grid check: {len(decks)} deck(s)", flush=True)
+    outputs = dict(zip((deck.name for deck in decks), pool.run(decks)))
+    probes = {}
+    for k, kind, probe_setup, deck, plan in jobs:
+        points = disable_points(probe_setup, outputs[deck.name], plan, capacitances[k], deck.name)
+        probes.setdefault(k, {})[kind] = (probe_setup, points)
+    checks = {}
+    for k, found in probes.items():
+        comparisons = compare_probes(setups[k], disable_results[k][1], found)
+        checks[k] = {table: worst_record([c for c in comparisons if c.table == table]) for table in ("cell_rise", "cell_fall")}
+    return checks
+
+
+def worst_record(chosen):
+    miss = offgrid.worst(chosen)
+    return {
+        "probes": len(chosen),
+        "worst_share": miss.share,
+        "worst_error": miss.error,
+        "worst_direct": miss.direct,
+        "slew": miss.probe.slew,
+        "load": miss.probe.load,
+        "passed": miss.share <= 1.0,
+    }
 
 
 def offgrid_record(comparisons):
     record = {}
     for arc in ARCS:
         for table in TABLES:
-            chosen = [c for c in comparisons if c.arc == arc and c.table == table]
-            miss = offgrid.worst(chosen)
-            record.setdefault(arc, {})[table] = {
-                "probes": len(chosen),
-                "worst_share": miss.share,
-                "worst_error": miss.error,
-                "worst_direct": miss.direct,
-                "slew": miss.probe.slew,
-                "load": miss.probe.load,
-                "passed": miss.share <= 1.0,
-            }
+            record.setdefault(arc, {})[table] = worst_record([c for c in comparisons if c.arc == arc and c.table == table])
     return record
 
 

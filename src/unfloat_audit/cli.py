@@ -36,7 +36,7 @@ def calibrate(arguments, pool):
 def synthetic_check(pool):
     """The disable method must return the release delay of a driver whose conductance is known."""
     driver = Driver(conductance=1 / 8.4e3, junction_capacitance=2e-15, release_delay=30e-12)
-    _, _, points, _, converged = run_synthetic(pool, driver, SYNTHETIC_SLEWS, SYNTHETIC_LOADS)
+    setup, capacitance, points, tables, converged = run_synthetic(pool, driver, SYNTHETIC_SLEWS, SYNTHETIC_LOADS)
     worst = max(abs(point.constant - driver.release_delay) for point in points.values())
     print(f"synthetic driver, instant release of {driver.release_delay * 1e12:.1f} ps: worst error {worst * 1e12:.3f} ps over {len(points)} points")
     for edge in ("rise", "fall"):
@@ -44,6 +44,13 @@ def synthetic_check(pool):
         print(f"  {edge}: straight line through the raw crossings, without the C(v) tail, {min(raw):.2f} to {max(raw):.2f} ps")
     if worst > SYNTHETIC_BOUND or not all(converged.values()):
         raise SystemExit(f"the disable method misses the synthetic driver by {worst * 1e12:.3f} ps; no disable arc is written")
+
+    # the off-grid disable check runs on the synthetic driver too, so it is exercised before any cell reaches it
+    checks = characterisation.check_disable([setup], [capacitance], {0: (points, tables, converged)}, pool)[0]
+    share = max(check["worst_share"] for check in checks.values())
+    print(f"  off-grid disable points: worst share of the bound {share:.3f}")
+    if share > 1.0:
+        raise SystemExit(f"the synthetic driver's disable tables miss their own off-grid runs by a factor of {share:.2f}")
 
 
 def selected_cells(kit, names):

@@ -1,11 +1,13 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
 from .bench import START, TAIL_FRACTION, level
 from .decks import alterparams, number, render, waveform_parameters
 from .pool import Deck
+from .offgrid import Miss, Probe
 from .results import SimulationError
+from .tables import interpolate
 
 PULL_RATIO = 100
 RAMP_RATIO = 4
@@ -72,7 +74,7 @@ def midpoint_expression(setup):
     return f"t0+{names[lower]}+{number(share)}*({names[upper]}-{names[lower]})"
 
 
-def disable_deck(setup, capacitance):
+def disable_deck(setup, capacitance, label="disable"):
     """Disable transients at every index point, each at several pull resistances."""
     cell = setup.cell
     vdd = setup.vdd
@@ -123,7 +125,7 @@ def disable_deck(setup, capacitance):
         grid=time_grid(setup),
         body="\n".join(lines),
     )
-    return Deck(f"disable.{setup.tag}", text), plan
+    return Deck(f"{label}.{setup.tag}", text), plan
 
 
 def tail_time(edges, curve, v0, final, resistance):
@@ -222,3 +224,30 @@ def disable_tables(setup, points):
         tables[f"cell_{edge}"] = table
         converged[f"cell_{edge}"] = ok
     return tables, converged
+
+
+def probe_setups(setup):
+    """Grids of points between the index points: mid-slew on each load, mid-load on each slew, and cell centres."""
+    middle_1 = (setup.index_1[:-1] + setup.index_1[1:]) / 2
+    middle_2 = (setup.index_2[:-1] + setup.index_2[1:]) / 2
+    return {
+        "slew": replace(setup, index_1=middle_1),
+        "load": replace(setup, index_2=middle_2),
+        "centre": replace(setup, index_1=middle_1, index_2=middle_2),
+    }
+
+
+def compare_probes(setup, tables, probes):
+    """Interpolated disable tables against the fitted constant of direct runs at each probe point.
+
+    A probe point that does not converge compares as a missing value, so it always misses.
+    """
+    result = []
+    for kind, (probe_setup, points) in probes.items():
+        for (edge, i, j), point in sorted(points.items()):
+            slew, load = float(probe_setup.index_1[i]), float(probe_setup.index_2[j])
+            table = f"cell_{edge}"
+            interpolated = interpolate(setup.index_1, setup.index_2, tables[table], slew, load)
+            direct = point.constant if point.converged else np.nan
+            result.append(Miss("disable", table, Probe(kind, i, j, slew, load), interpolated, direct))
+    return result

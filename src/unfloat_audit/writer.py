@@ -172,6 +172,15 @@ def header_text(kit, header, variant, shapes):
     return "\n".join(lines)
 
 
+def offgrid_row(cell, timing_type, scope, failed):
+    name, check = max(failed, key=lambda item: item[1]["worst_share"])
+    return (
+        f"offgrid:{cell.name}.{timing_type}/{scope} {name} misses the off-grid bound by a factor of "
+        f"{check['worst_share']:.2f} ({check['worst_error'] * 1e12:+.2f} ps at slew {check['slew'] * 1e12:.1f} ps, "
+        f"load {check['load'] * 1e15:.3f} fF)"
+    )
+
+
 def select_groups(cell, record, scope):
     """Timing groups that meet their bounds, and a pending row for each arc left out."""
     groups = []
@@ -181,20 +190,20 @@ def select_groups(cell, record, scope):
         checks = record["offgrid"][arc]
         failed = [(name, checks[name]) for name in TABLES if not checks[name]["passed"]]
         if failed:
-            name, check = max(failed, key=lambda item: item[1]["worst_share"])
-            left_out.append(
-                f"offgrid:{cell.name}.{timing_type}/{scope} {name} misses the off-grid bound by a factor of "
-                f"{check['worst_share']:.2f} ({check['worst_error'] * 1e12:+.2f} ps at slew {check['slew'] * 1e12:.1f} ps, "
-                f"load {check['load'] * 1e15:.3f} fF)"
-            )
+            left_out.append(offgrid_row(cell, timing_type, scope, failed))
             continue
         tables = {name: np.array(t) for name, t in record["arcs"][arc].items()}
         groups.append((related, timing_type, tables, index_1, index_2))
 
     disable = record["disable"]
     if all([disable["converged"]["cell_rise"], disable["converged"]["cell_fall"]]):
-        tables = {name: np.array(t) for name, t in disable["tables"].items()}
-        groups.append((cell.enable, "three_state_disable", tables, np.array(record["kit_index_1"]), np.array(record["kit_index_2"])))
+        checks = disable["offgrid"]
+        failed = [(name, checks[name]) for name in ("cell_rise", "cell_fall") if not checks[name]["passed"]]
+        if failed:
+            left_out.append(offgrid_row(cell, "three_state_disable", scope, failed))
+        else:
+            tables = {name: np.array(t) for name, t in disable["tables"].items()}
+            groups.append((cell.enable, "three_state_disable", tables, np.array(record["kit_index_1"]), np.array(record["kit_index_2"])))
     else:
         missed = [p for p in disable["points"] if not p["converged"]]
         spreads = np.array([p["spread"] for p in missed], dtype=float)
