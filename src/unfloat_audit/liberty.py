@@ -59,6 +59,7 @@ class Header:
     process: str
     voltage: float
     temperature: float
+    process_factor: float
     thresholds: dict
     slew_derate: float
     time_unit: float
@@ -177,6 +178,7 @@ def parse_header(path, text=None):
     condition = conditions[0]
     voltage = number(condition, "voltage", where + " operating_conditions") * voltage_unit
     temperature = number(condition, "temperature", where + " operating_conditions")
+    process_factor = number(condition, "process", where + " operating_conditions")
     process = corner.split("_", 1)[0]
 
     waveform = read_waveform(library, thresholds, derate, time_unit, where)
@@ -196,6 +198,7 @@ def parse_header(path, text=None):
         process=process,
         voltage=voltage,
         temperature=temperature,
+        process_factor=process_factor,
         thresholds=thresholds,
         slew_derate=derate,
         time_unit=time_unit,

@@ -44,6 +44,7 @@ def synthetic_header(vdd):
         process="typical",
         voltage=vdd,
         temperature=25.0,
+        process_factor=1.0,
         thresholds=thresholds,
         slew_derate=1.0,
         time_unit=1e-9,

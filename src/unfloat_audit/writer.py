@@ -129,12 +129,12 @@ def header_text(kit, header, variant, shapes):
         lines.append(f"    {key} : {format_number(value)};")
     lines += [
         f"    slew_derate_from_library : {format_number(header.slew_derate)};",
-        f"    nom_process : 1;",
+        f"    nom_process : {format_number(header.process_factor)};",
         f"    nom_voltage : {format_number(header.voltage)};",
         f"    nom_temperature : {format_number(header.temperature)};",
         f'    default_operating_conditions : "{header.corner}";',
         f'    operating_conditions ("{header.corner}") {{',
-        "        process : 1;",
+        f"        process : {format_number(header.process_factor)};",
         f"        voltage : {format_number(header.voltage)};",
         f"        temperature : {format_number(header.temperature)};",
         "    }",
