@@ -168,3 +168,17 @@ def test_two_decks_with_one_name_fail(tmp_path):
 
     assert runner.simulated == 0
     assert not (tmp_path / "build" / "run").exists()
+
+
+def test_key_changes_when_a_nested_include_changes(tmp_path):
+    inner = tmp_path / "inner.inc"
+    inner.write_text("c1 out 0 1p\n")
+    outer = tmp_path / "outer.inc"
+    outer.write_text(f'.include "{inner}"\n')
+    deck = Deck("nested", f'nested include\n.include "{outer}"\n.end\n')
+    before = deck_key(deck)
+
+    # the outer file keeps its text, time and size
+    inner.write_text("c1 out 0 2p\n")
+
+    assert deck_key(deck) != before

@@ -29,9 +29,13 @@ def kit_grid(liberty_cell, cell):
     raise LibertyError(f"{liberty_cell.name}: no combinational cell_rise table to take the index grid from")
 
 
-def prepare(kit, corner, cell, variant, build):
+def check_variant(variant):
     if variant not in VARIANTS:
         raise CharacterisationError(f"netlist variant {variant!r} is not built (variants: {', '.join(VARIANTS)})")
+
+
+def prepare(kit, corner, cell, variant, build):
+    check_variant(variant)
     header = corner.header
     liberty_cell = corner.primary.cell(cell.name)
     index_1, index_2 = kit_grid(liberty_cell, cell)

@@ -7,12 +7,12 @@ from .calibration import calibration_deck, calibration_figures, calibration_repo
 from .kit import KitError, load_kit
 from .liberty import LibertyError, discover_corners, find_corner
 from .netlist import NetlistError
+from .pending import PendingError, compare, read_rows
 from .pool import Pool
 from .report import cell_report, disable_report
 from .results import SimulationError
 from .synthetic import Driver, run_synthetic
 from .tables import TableError
-from .pending import PendingError, compare, read_rows
 from .writer import cell_text, header_text, select_groups
 
 SYNTHETIC_BOUND = 1e-12
@@ -62,10 +62,7 @@ def characterise(arguments, pool):
     corners = discover_corners(kit.liberty_dir, kit.liberty_glob)
     corner = find_corner(corners, arguments.corner)
     cells = selected_cells(kit, arguments.cells)
-    if arguments.variant not in characterisation.VARIANTS:
-        raise characterisation.CharacterisationError(
-            f"netlist variant {arguments.variant!r} is not built (variants: {', '.join(characterisation.VARIANTS)})"
-        )
+    characterisation.check_variant(arguments.variant)
     calibrate(argparse.Namespace(report=None), pool)
     synthetic_check(pool)
     records = characterisation.characterise(kit, corner, cells, arguments.variant, arguments.build, pool)

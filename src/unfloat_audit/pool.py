@@ -31,22 +31,26 @@ def ngspice_version():
 
 
 def file_digest(path):
-    """Digest of a file and of everything it includes, followed through .include and .lib."""
+    """Digest of a file and of everything it includes, followed through .include and .lib.
+
+    Each file is stat'ed on every call, so a changed file anywhere below the deck changes the digest.
+    """
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"included file {path} does not exist")
     status = path.stat()
-    return stamped_digest(path, status.st_mtime_ns, status.st_size)
+    own, included = read_digest(path, status.st_mtime_ns, status.st_size)
+    digest = hashlib.sha256(own.encode())
+    for name in included:
+        digest.update(file_digest(resolve(name, path.parent)).encode())
+    return digest.hexdigest()
 
 
 # keyed by time and size as well, so a file rewritten during a run is read again
 @lru_cache(maxsize=None)
-def stamped_digest(path, modified, size):
+def read_digest(path, modified, size):
     text = path.read_text(errors="replace")
-    digest = hashlib.sha256(text.encode())
-    for included in INCLUDE.findall(text):
-        digest.update(file_digest(resolve(included, path.parent)).encode())
-    return digest.hexdigest()
+    return hashlib.sha256(text.encode()).hexdigest(), tuple(INCLUDE.findall(text))
 
 
 def resolve(name, folder):
