@@ -11,10 +11,13 @@ CELL_DIR := $(BUILD)/lib/$(VARIANT)/$(CORNER)
 LIBRARY := $(BUILD)/lib/$(VARIANT)/$(CORNER).lib
 SAMPLE := lib/$(KIT_LIB)_unfloat_$(VARIANT).lib
 
+# off-grid disable probes: every one under make, the last intervals and three cell centres in CI
+PROBES := full
+
 # the package runs from this tree, so a patched copy of the project runs its own code
 RUN := PYTHONPATH=$(CURDIR)/src $(VENV)/bin/python -m unfloat_audit --build $(BUILD) -j $(JOBS)
 
-.PHONY: all venv calibrate characterise write merge report pending sign test ci sample clean
+.PHONY: all venv calibrate synthetic characterise write merge report pending sign test ci sample clean
 
 all: merge report pending sign
 
@@ -28,8 +31,11 @@ $(VENV)/ready: pyproject.toml
 calibrate: venv
 	$(RUN) calibrate --report reports/calibration.txt
 
-characterise: calibrate
-	$(RUN) characterise --corner $(CORNER) --variant $(VARIANT) --cells $(CELLS)
+synthetic: calibrate
+	$(RUN) synthetic --corner $(CORNER) --report reports/synthetic.txt
+
+characterise: synthetic
+	$(RUN) characterise --corner $(CORNER) --variant $(VARIANT) --cells $(CELLS) --probes $(PROBES)
 
 write: characterise
 	$(RUN) write --corner $(CORNER) --variant $(VARIANT) --cells $(CELLS)
@@ -56,8 +62,9 @@ sample: merge
 test: venv
 	PYTHONPATH=$(CURDIR)/src $(VENV)/bin/python -m pytest -q tests
 
+ci: PROBES := ci
 ci: all
-	$(RUN) characterise --corner $(CORNER) --variant $(VARIANT) --cells $(CELLS) --expect-cached
+	$(RUN) characterise --corner $(CORNER) --variant $(VARIANT) --cells $(CELLS) --probes $(PROBES) --expect-cached
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -9,14 +9,12 @@ First review
 =====  ===========================================================================  ===================================================================
 No.    Finding                                                                      Test or run that covers it
 =====  ===========================================================================  ===================================================================
-DR1    With a fixed R C cap and a slope rule no disable arc could be written; the  Partly built. Pull resistances are chosen per cell, corner, slew and
-       constant part depends on slew and load.                                     load, convergence rules decide each point, and the report lists the
-                                                                                   spread of every point (``reports/disable_tt_025C_1v80.md``). The
-                                                                                   instant-release synthetic driver is recovered within 1 ps
-                                                                                   (``tests/test_synthetic.py`` and each ``characterise``). Not built:
-                                                                                   the linear-release synthetic driver and the case at the slowest slew
-                                                                                   of ``ss_n40C_1v28``. On ebufn_1 at tt the pair constants still drift
-                                                                                   with R, so both cells' disable arcs are left out and listed.
+DR1    With a fixed R C cap and a slope rule no disable arc could be written; the  Built as the disable estimator below (DE1 to DE4). Pull resistances
+       constant part depends on slew and load.                                     are chosen per cell, corner, slew and load, convergence rules decide
+                                                                                   each point, and ``reports/disable_tt_025C_1v80.md`` lists every
+                                                                                   arc's figures. At tt the points of both cells converge up to the
+                                                                                   282 ps slew on ebufn_1, and miss at the two slowest slews, so both
+                                                                                   cells' disable arcs are left out and listed.
 DR2    The kit's tables are faster than the C-extracted netlist by more than the    Not built: the extracted variant stands in ``signoff/pending``.
        10 % median bound.
 DR3    The sg13g2 Liberty files lack a driver waveform, name processes differently  Partly built. The Liberty default ramp is used where a header lacks the
@@ -54,14 +52,42 @@ Case   Finding                                                                  
                                                                                    showed the case: einvp_1's A to Z fall table read 5.7 % fast between
                                                                                    0.65 and 1.5 ns. The other cells and corners are not built and stand
                                                                                    in ``signoff/pending``.
-2      The convergence rules accept a constant bias of R_on times the change of     Fixed. The tail from the measured C(v) is subtracted at every point
-       C(v) between the rail and the threshold, since V0 moves with R.              and an extra capacitance is fitted, for real cells and the synthetic
-                                                                                   driver alike. The synthetic-driver decks that ``unfloat-audit
-                                                                                   characterise`` runs first show the case in ngspice: with a release
-                                                                                   of 30 ps and a junction of 1.85 fF near 0.1 V and 1.14 fF near
-                                                                                   1.7 V, the straight line through the raw crossings reads 23.6 to
-                                                                                   24.3 ps for 0 to Z and 32.9 to 33.0 ps for 1 to Z at both loads,
-                                                                                   and the subtracted fit is within 0.52 ps of 30 ps.
-                                                                                   ``tests/test_disable.py`` keeps the case with a known two-level C(v)
-                                                                                   and R_on = 8.4 kOhm, where the raw intercept is off by 16.8 ps.
+2      The convergence rules accept a constant bias of R_on times the change of     Superseded. The quasi-static C(v) tail that fixed it first is replaced
+       C(v) between the rail and the threshold, since V0 moves with R.              by the matched tail, which starts at the same V0 as its run, so the
+                                                                                   bias does not arise. The straight line through the raw crossings
+                                                                                   stays in the disable report, where it reads 9.8 ps against a fitted
+                                                                                   16.5 to 19.8 ps on ebufn_1 (0 to Z, 10 ps slew), and
+                                                                                   ``tests/test_synthetic.py`` keeps the case on the instant synthetic
+                                                                                   driver, whose straight line misses its release time.
+=====  ===========================================================================  ===================================================================
+
+Disable estimator
+-----------------
+
+A third review, of the changed disable method, ran short ngspice checks on ebufn_1 and einvp_1 at tt.
+
+=====  ===========================================================================  ===================================================================
+No.    Finding                                                                      Test or run that covers it
+=====  ===========================================================================  ===================================================================
+DE1    ``option reltol`` inside ``.control`` is lost at every ``reset``, so every   Fixed. Every deck sets its solver options on a ``.options`` line.
+       deck ran at ngspice's default of 1e-3.                                       ``tests/test_solver_options.py`` shows that changing a deck's
+                                                                                   ``reltol`` changes its number of time points, and that an ``option``
+                                                                                   command before ``reset`` is lost. The solver check of every cell,
+                                                                                   corner and edge runs inside ``characterise`` and is reported.
+DE2    The model c + a R + b R ln R cannot carry a release spread over the ramp,    Fixed. The model has a 1/R term, eleven resistances span 32, and the
+       and the leave-out rule accepted it with a 33 ps bias at 8.33 ns.             lowest R C is four input ramps. ``tests/test_synthetic.py`` runs the
+                                                                                   linear release at the shortest ramp and at 8.3 ns with the loads of
+                                                                                   ``ss_n40C_1v28``, and keeps the case without the 1/R term, which
+                                                                                   must miss. The longest ramp installed is 16.7 ns, not 8.3 ns (10 ns
+                                                                                   slews at ``ss_100C_1v40``, ``ss_n40C_1v35`` and ``ss_n40C_1v40``);
+                                                                                   that case stands in ``signoff/pending``. Slow-slew points of the
+                                                                                   real cells that do not converge leave their arcs out, listed.
+DE3    References and off-grid checks as first built cost more than CI's time.     Fixed. Each matched tail runs once per load, resistance and edge.
+                                                                                   ``make ci`` probes the last interval of each axis and the three cell
+                                                                                   centres of largest estimated curvature; ``make`` probes all. The
+                                                                                   wall time of ``.ci/run`` on all cores and pinned to two is in the
+                                                                                   closing note of the change.
+DE4    The held-current turn-off is set by the enable edge's coupling, not by the   Reported only, for every arc and slew, in the disable report. The
+       driver.                                                                      synthetic drivers release the two edges at different known times
+                                                                                   and are the reference for ``t_release`` (``tests/test_synthetic.py``).
 =====  ===========================================================================  ===================================================================

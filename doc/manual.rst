@@ -19,10 +19,10 @@ Normal operation
 Step                   What happens
 =====================  ==========================================================================================
 calibrate              the two ideal RC circuits of Lab 03, Part 1; a miss stops the run
-synthetic driver       the disable method on a driver of known conductance; a miss of more than 1 ps stops the run
+synthetic drivers      the disable method on three drivers of known release; a miss of more than 1 ps stops the run
 capacitance            input pins rise and fall, Z with the driver off at both data levels, drive resistances
 arcs and off-grid      combinational and enable tables on the cell's kit grid, refined where interpolation misses
-disable                three pull resistances at every table point, fitted after the output's own tail is removed
+disable                the solver check, then eleven pull resistances and their matched tails at every table point
 write and merge        one cell file each, merged by make under the corner header
 report                 ``reports/disable_<corner>.md`` and ``reports/cells_<corner>.md``
 check-pending          every left-out arc stands in ``signoff/pending``
@@ -54,13 +54,41 @@ Input capacitance is charge over swing on a ramp of the middle index slew, rise 
 Disable arcs
 ~~~~~~~~~~~~
 
-``three_state_disable`` rise is the 0 to Z transition and fall the 1 to Z transition. The cell drives Z against a pull resistor R to the other rail, with the load C. An operating point gives V0, and a DC source set to V0 + 0.632120 (V_final - V0) marks the crossing, so the threshold keeps its full precision. The crossing time t is taken from the midpoint of the enable ramp.
+``three_state_disable`` rise is the 0 to Z transition and fall the 1 to Z transition. The cell drives Z against a pull resistor R to the other rail, with the load C, so that Z sits at a level V0. An operating point gives V0, and a DC source set to V0 + 0.632120 (V_final - V0) marks the crossing, so the threshold keeps its full precision. The crossing time is taken from the midpoint of the enable ramp.
 
-For each point the output's own share of the tail is computed from the measured C(v) bins at the arc's data level, as R times the integral of C(v)/|v - V_final| from V0 to the threshold. That part is always subtracted, because V0 moves with R and leaves a constant bias of about R_on times the change of C(v) otherwise. The rest is fitted as ``t - tail = t_release + R (C + C_extra)`` over three resistances, R0, 2 R0 and 4 R0. R0 is the larger of 100 times the drive resistance and four times the input ramp over the load, so that V0 stays within 1 % of the rail and R C is long against the ramp.
+Every disable transient is paired with a matched tail at the same R, load and V0. In the matched tail the enable input holds the disabled level from the start, and Z is held at V0 through 1 S until the hold opens at the start time, after which Z relaxes as it does after a release. The hold's source sits the pull current over 1 S beyond V0, so that Z starts at V0 exactly. The residue, the crossing less the matched tail's crossing, is what the cell adds to the tail. Neither V0 nor the matched tail depends on the slew, so each matched tail runs once per load, resistance and edge. The residue is fitted by
 
-A point is a value when the constants of the two successive resistance pairs agree within 1 ps or 2 %, whichever is larger, and V0 lies within 2 % of the rail. An arc with any point that is not a value is left out of the library and listed with its spread. When every point of both edges is a value, the same bench runs at the middle of every slew interval, the middle of every load interval and every cell centre, and the fitted constants there must match bilinear interpolation of the tables within 5 % or 2 ps, whichever is larger. A probe point that does not converge counts as a miss. An unconnected PWL source puts breakpoints every twentieth of the input ramp and at growing intervals after it, and the largest step is R C/400, so that the solver's error scales with R and goes into the fitted slope.
+``residue = t_release + a R + b R ln R + d / R``
 
-The synthetic driver, ``decks/synthetic_driver.spice``, is a conductance of 1/8.4 kOhm that steps to zero 30 ps after the midpoint of the enable ramp, with a reverse-biased junction on its output. It runs through the same capacitance and disable benches before any cell, and the method must return 30 ps within 1 ps at every point. The off-grid disable check then runs on it, so that check has worked on a known answer before any cell reaches it.
+and the constant is ``t_release``, the value written. The 1/R term carries a release spread over the ramp, which leaves about w^2/(R C) for a spread w. The four-term model is always used. A model with fewer terms would be allowed by the specification where it meets the same rules, but the design review found a three-term fit accepted by those rules with a 33 ps bias, so fewer terms are used only by the test that keeps that case.
+
+Each point has eleven pull resistances a factor of root two apart, a span of 32. The lowest is the first rung of 60 times the drive resistance times a power of root two at which R times the load plus the off-state capacitance of Z reaches four input ramps. At 60 drive resistances V0 lies within about 1.6 % of the rail. A point is a value when the constants fitted with the lowest and with the highest resistance left out agree with the full fit within 1 ps or 2 %, whichever is larger, and V0 lies within 2 % of the rail. An arc with any point that is not a value is left out of the library and listed with its worst leave-out move.
+
+The crossing is found by meas, whose result ngspice prints and keeps to seven digits, which is 0.1 ps at a crossing 1 us out. The deck therefore counts the time points before the threshold and interpolates between the last of them and the next, along a straight line in the logarithm of the distance to the final level. Python checks that meas's crossing lies in the same interval. The ``.options`` line of the deck sets ``vntol`` to 1 nV and ``gmin`` to 1e-15 S. By hand, the default ``vntol`` of 1 uV is 0.7 ps at the crossing of a 1.8 V tail of 440 ns. The default ``gmin`` of 1 pS is comparable with the leakage that sets the floating node between two off transistors of a disabled cell. With it, the solver check of einvp_1 (0 to Z, slowest slew, smallest load, at tt) found that node 75 mV apart at ``reltol`` 1e-8 and 1e-9, and one matched tail 17 ps apart.
+
+The solver's relative tolerance and largest step, as a fraction of R C, are found per cell, corner and edge. The check point is the slowest slew at the smallest load. Starting at ``reltol`` 1e-6 with a step of R C/200, a setting is used when dividing ``reltol`` by ten and halving the step moves none of the three constants (the full fit and both leave-outs) by more than 0.2 ps. Otherwise the next tighter setting is tried. When ``reltol`` 1e-8 against 1e-9 still moves a constant more than 0.2 ps, the run stops with the deck named. An unconnected PWL source puts 101 breakpoints across the input ramp and growing intervals after it.
+
+The held current is also reported for each arc and slew. A source holds Z at the V0 of the lowest resistance, and the time at which the driver current into it has fallen by 0.632120 is taken from the input midpoint. It is not a check, because the enable edge couples more current into the held node than the driver carries.
+
+When every point of both edges is a value, the same bench runs between the index points and the fitted constants there must match bilinear interpolation of the tables within 5 % or 2 ps, whichever is larger. Under ``make`` the probes are the middle of every slew interval at every load, the middle of every load interval at every slew, and every cell centre. ``make ci`` runs only the last slew interval, the last load interval and the three cell centres whose bilinear error, estimated from the table's second differences, is largest. A probe point that does not converge counts as a miss.
+
+Synthetic drivers
+~~~~~~~~~~~~~~~~~
+
+Before any cell, ``unfloat-audit synthetic`` and each ``characterise`` run the disable bench on three drivers built from ideal elements, and each fitted constant must lie within 1 ps of the release time that the elements give. The two edges release at different times, so a swapped edge fails.
+
+=========  ===========================================================================  ==============================================
+Driver     Elements                                                                     Release time
+=========  ===========================================================================  ==============================================
+instant    1/8.4 kOhm stepping to zero, a junction of 2 fF on Z                          30 ps (0 to Z) and 45 ps (1 to Z) after the
+                                                                                        input midpoint
+linear     1/8.4 kOhm falling linearly to zero over the whole input ramp w, from the     d + w/2 + C/g - J, with J the charge-weighted
+           ramp start plus d                                                            time that the falling conductance holds Z
+stack      1/2 kOhm stepping to zero; a 1 fF node reaching Z through 100 uS that falls   400 ps (0 to Z) and 450 ps (1 to Z) after the
+           by e for each 0.1 V that Z leaves A; 0.5 fF from the enable input into it    input midpoint
+=========  ===========================================================================  ==============================================
+
+The linear driver runs at the shortest and the longest ramp of the corner being characterised, at the smallest and the largest load of its cells. ``d`` is 0 ps for 0 to Z and 50 ps for 1 to Z. The stack driver releases nine driver time constants after the enable edge's kick into its node, so the kick has decayed and the release time is the whole answer. ``reports/synthetic.txt`` holds the last result.
 
 Written library
 ---------------
@@ -74,7 +102,8 @@ Checks
 Check                                 Bound                              Where
 ====================================  =================================  =============================================
 calibration                           0.1 %                              ``unfloat-audit calibrate``, each run
-synthetic driver                      1 ps                               ``unfloat-audit characterise``, each run
+synthetic drivers                     1 ps                               ``unfloat-audit characterise``, each run
+disable solver                        0.2 ps, reltol down to 1e-8        ``unfloat-audit characterise``, each run
 combinational and enable off-grid     5 % or 2 ps                        ``unfloat-audit characterise``, each run
 disable convergence                   1 ps or 2 %, V0 within 2 %         ``unfloat-audit characterise``, each run
 disable off-grid                      5 % or 2 ps                        ``unfloat-audit characterise``, each run
@@ -86,4 +115,4 @@ Liberty, logic, arcs, median, faults  signoff's                          ``signo
 Pending list
 ------------
 
-``signoff/pending`` holds one row for each figure not yet met and each part of the specification not yet built. Rows keyed ``disable:``, ``offgrid:`` and ``cell:`` name what the writer left out at a corner, with the measured error. Rows keyed ``unbuilt:`` name parts not built. CI prints the list.
+``signoff/pending`` holds one row for each figure not yet met and each part of the specification not yet built. Rows keyed ``disable:``, ``offgrid:`` and ``cell:`` name what the writer left out at a corner, with the measured error. Rows keyed ``unbuilt:`` name parts not built, and rows keyed ``miss:`` name a test case or a check that is built and misses, with its measured figure. CI prints the list.

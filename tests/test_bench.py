@@ -11,7 +11,7 @@ from unfloat_audit.results import SimulationError
 from unfloat_audit.synthetic import Driver, synthetic_cell, synthetic_header, synthetic_setup
 
 VDD = 1.8
-DRIVER = Driver(conductance=1 / 8.4e3, junction_capacitance=2e-15, release_delay=30e-12)
+DRIVER = Driver("instant", 1 / 8.4e3, 2e-15, (30e-12, 45e-12))
 SLEWS = (10e-12, 100e-12, 1.5e-9)
 LOADS = (2e-15, 20e-15)
 EINVP = Cell("sky130_fd_sc_hd__einvp_1", ("A", "TE", "VGND", "VNB", "VPB", "VPWR", "Z"), "A", "TE", "Z", "!A", "!TE")
@@ -31,7 +31,7 @@ THRESHOLDS = {
 
 def setup(cell=None, slews=SLEWS, loads=LOADS, **header):
     made = synthetic_setup(DRIVER, slews, loads)
-    return replace(made, cell=cell or synthetic_cell(), header=replace(synthetic_header(VDD), **header))
+    return replace(made, cell=cell or synthetic_cell("instant"), header=replace(synthetic_header(VDD), **header))
 
 
 def deck_for(made, points=None):

@@ -12,7 +12,7 @@ ON_LOW, ON_HIGH = 8.4e3, 12e3
 
 
 def setup():
-    return synthetic_setup(Driver(conductance=1 / 8.4e3, junction_capacitance=2e-15, release_delay=30e-12), (10e-12, 1.5e-9), (2e-15, 20e-15))
+    return synthetic_setup(Driver("instant", 1 / 8.4e3, 2e-15, (30e-12, 45e-12)), (10e-12, 1.5e-9), (2e-15, 20e-15))
 
 
 def divider(driven, pull, on_resistance):

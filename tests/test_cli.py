@@ -1,9 +1,14 @@
+import math
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
 from unfloat_audit import cli
 from unfloat_audit.cli import main
-from unfloat_audit.disable import Point
+from unfloat_audit.disable import Point, Solver
+from unfloat_audit.offgrid import Miss, Probe
+from unfloat_audit.synthetic import Driver, synthetic_setup, synthetic_slew
 
 
 @pytest.mark.parametrize(
@@ -42,8 +47,8 @@ def check_pending(tmp_path, omitted, pending):
     return main(["--build", str(tmp_path), "check-pending", "--corner", "tt_025C_1v80", "--pending", str(rows)])
 
 
-EBUFN_ROW = "disable:sky130_fd_sc_hd__ebufn_1/tt_025C_1v80/plain spread 9 ps\n"
-EINVP_ROW = "disable:sky130_fd_sc_hd__einvp_1/tt_025C_1v80/plain spread 9 ps\n"
+EBUFN_ROW = "disable:sky130_fd_sc_hd__ebufn_1/tt_025C_1v80/plain worst leave-out move 9 ps\n"
+EINVP_ROW = "disable:sky130_fd_sc_hd__einvp_1/tt_025C_1v80/plain worst leave-out move 9 ps\n"
 UNBUILT_ROW = "unbuilt:audit:attributes not built\n"
 
 
@@ -69,65 +74,201 @@ def test_check_pending_passes_when_lists_agree(tmp_path, capsys):
 
 # synthetic driver gate
 
-def synthetic_points(constants):
+SYNTHETIC_CORNER = SimpleNamespace(name="tt_025C_1v80")
+LINEAR = Driver("linear", 1 / 8.4e3, 2e-15, (0.0, 50e-12))
+LINEAR_SLEWS = [synthetic_slew(15e-12), synthetic_slew(2.5e-9)]
+LINEAR_LOADS = (1.5e-15, 60e-15)
+KINDS = ("instant", "linear", "stack")
+
+
+def synthetic_result(driver, slews, loads, scope, share):
+    """A disable result of two edges over the given points; off-grid comparisons only where the gate asks for them."""
     points = {}
-    for n, constant in enumerate(constants):
-        point = Point("fall" if n % 2 else "rise", 10e-12, 2e-15, np.ones(3), np.ones(3), np.ones(3), np.zeros(3))
-        point.constant = constant
-        point.raw_intercept = constant
-        point.converged = True
-        points[(point.edge, n, 0)] = point
-    return points
+    for edge in ("rise", "fall"):
+        for slew in slews:
+            for load in loads:
+                point = Point(edge, float(slew), float(load), np.ones(11), np.zeros(11), np.ones(11), np.zeros(11))
+                point.constant = driver.delay(edge)
+                point.leave_out = (point.constant + 0.1e-12, point.constant - 0.2e-12)
+                point.converged = True
+                points[(edge, float(slew), float(load))] = point
+    solvers = {edge: Solver(1e-6, 200) for edge in ("rise", "fall")}
+    offgrid = None
+    if scope is not None:
+        # no direct value, so the bound is 2 ps and the share is the error over 2 ps
+        probe = Probe("centre", 0, 0, float(np.mean(slews)), float(np.mean(loads)))
+        comparisons = [
+            Miss("disable", "cell_rise", probe, 2e-12 * share, 0.0),
+            Miss("disable", "cell_fall", probe, 0.2e-12, 0.0),
+        ]
+        offgrid = {"scope": scope, "comparisons": comparisons, "points": {}}
+    return SimpleNamespace(points=points, solvers=solvers, offgrid=offgrid)
 
 
-def fake_synthetic(monkeypatch, constants, share=0.1):
-    points = synthetic_points(constants)
-    monkeypatch.setattr(cli, "run_synthetic", lambda *arguments: (None, None, points, {}, {"cell_rise": True, "cell_fall": True}))
-    checks = {0: {"cell_rise": {"worst_share": share}, "cell_fall": {"worst_share": 0.0}}}
-    monkeypatch.setattr(cli.characterisation, "check_disable", lambda *arguments: checks)
+def fake_synthetic(monkeypatch, errors=None, share=0.1):
+    """errors maps a driver kind to its release errors, in the order the points are listed; the rest are 0.2 ps."""
+    errors = errors or {}
+    calls = []
+
+    def run_synthetic(pool, driver, slews, loads, scope):
+        calls.append((driver.kind, scope))
+        setup = synthetic_setup(driver, slews, loads)
+        return setup, None, synthetic_result(driver, slews, loads, scope, share)
+
+    def release_errors(driver, setup, result):
+        keys = list(result.points)
+        chosen = list(errors.get(driver.kind, ()))
+        chosen += [0.2e-12] * (len(keys) - len(chosen))
+        return dict(zip(keys, chosen))
+
+    def linear_case(kit, corner):
+        assert (kit, corner) == ("kit", SYNTHETIC_CORNER)
+        return LINEAR, LINEAR_SLEWS, LINEAR_LOADS
+
+    monkeypatch.setattr(cli, "run_synthetic", run_synthetic)
+    monkeypatch.setattr(cli, "release_errors", release_errors)
+    monkeypatch.setattr(cli, "linear_case", linear_case)
+    return calls
 
 
+def gate(report=None):
+    cli.synthetic_check(None, "kit", SYNTHETIC_CORNER, report)
+
+
+def test_synthetic_gate_runs_every_driver_and_checks_off_grid_on_the_instant_one(monkeypatch, tmp_path, capsys):
+    calls = fake_synthetic(monkeypatch)
+
+    gate(tmp_path / "reports" / "synthetic.txt")
+
+    assert calls == [("instant", "full"), ("linear", None), ("stack", None)]
+    text = (tmp_path / "reports" / "synthetic.txt").read_text()
+    assert text == capsys.readouterr().out
+    assert text.count("worst error 0.200 ps over 8 points") == 3
+    assert text.count("off-grid disable points: worst share of the bound 0.100") == 1
+    assert "ramps 15.0 ps and 2.50 ns, loads and 1.80 V of tt_025C_1v80" in text
+
+
+@pytest.mark.parametrize("kind", KINDS)
 @pytest.mark.parametrize("worse_first", [True, False])
-def test_synthetic_gate_passes_just_inside_one_picosecond(monkeypatch, worse_first):
-    constants = [30.99e-12, 30.2e-12] if worse_first else [30.2e-12, 30.99e-12]
-    fake_synthetic(monkeypatch, constants)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_synthetic_gate_passes_an_error_of_exactly_one_picosecond(monkeypatch, capsys, kind, worse_first, sign):
+    chosen = [sign * 1e-12, 0.3e-12] if worse_first else [0.3e-12, sign * 1e-12]
+    fake_synthetic(monkeypatch, errors={kind: chosen})
 
-    cli.synthetic_check(None)
+    gate()
+
+    assert "worst error 1.000 ps over 8 points" in capsys.readouterr().out
 
 
+@pytest.mark.parametrize("kind", KINDS)
 @pytest.mark.parametrize("worse_first", [True, False])
-def test_synthetic_gate_fails_just_past_one_picosecond(monkeypatch, worse_first):
-    constants = [28.99e-12, 30.2e-12] if worse_first else [30.2e-12, 28.99e-12]
-    fake_synthetic(monkeypatch, constants)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_synthetic_gate_fails_an_error_of_1_001_picoseconds(monkeypatch, kind, worse_first, sign):
+    chosen = [sign * 1.001e-12, 0.3e-12] if worse_first else [0.3e-12, sign * 1.001e-12]
+    fake_synthetic(monkeypatch, errors={kind: chosen})
 
-    with pytest.raises(SystemExit, match="misses the synthetic driver by 1.010 ps"):
-        cli.synthetic_check(None)
+    with pytest.raises(SystemExit, match=f"^the disable method misses the {kind} synthetic driver by 1.001 ps; no disable arc is written$"):
+        gate()
+
+
+@pytest.mark.parametrize("kind", KINDS)
+@pytest.mark.parametrize("nan_first", [True, False])
+def test_synthetic_gate_fails_a_point_that_does_not_converge(monkeypatch, kind, nan_first):
+    chosen = [math.nan, 0.3e-12] if nan_first else [0.3e-12, math.nan]
+    fake_synthetic(monkeypatch, errors={kind: chosen})
+
+    with pytest.raises(SystemExit, match=f"misses the {kind} synthetic driver by inf ps"):
+        gate()
+
+
+def test_synthetic_gate_names_every_driver_that_misses(monkeypatch):
+    fake_synthetic(monkeypatch, errors={"instant": [2e-12], "stack": [-3e-12]}, share=1.5)
+
+    with pytest.raises(SystemExit) as raised:
+        gate()
+
+    assert str(raised.value) == (
+        "the instant driver's disable tables miss their own off-grid runs by a factor of 1.50; "
+        "the disable method misses the instant synthetic driver by 2.000 ps; "
+        "the disable method misses the stack synthetic driver by 3.000 ps; no disable arc is written"
+    )
 
 
 @pytest.mark.parametrize("share, passed", [(1.0, True), (1.001, False)])
-def test_synthetic_gate_holds_the_off_grid_bound(monkeypatch, share, passed):
-    fake_synthetic(monkeypatch, [30e-12, 30e-12], share=share)
+def test_synthetic_gate_holds_the_off_grid_bound(monkeypatch, capsys, share, passed):
+    fake_synthetic(monkeypatch, share=share)
 
     if passed:
-        cli.synthetic_check(None)
+        gate()
+        assert "worst share of the bound 1.000" in capsys.readouterr().out
     else:
-        with pytest.raises(SystemExit, match="off-grid runs"):
-            cli.synthetic_check(None)
+        with pytest.raises(SystemExit, match="the instant driver's disable tables miss their own off-grid runs by a factor of 1.00"):
+            gate()
+
+
+def test_synthetic_command_needs_a_corner(tmp_path, capsys):
+    with pytest.raises(SystemExit) as raised:
+        main(["--build", str(tmp_path), "synthetic"])
+
+    assert raised.value.code == 2
+    assert "the following arguments are required: --corner" in capsys.readouterr().err
+
+
+def test_synthetic_command_runs_the_gate_at_its_corner(monkeypatch, tmp_path):
+    seen = []
+    monkeypatch.setattr(cli, "synthetic_check", lambda pool, kit, corner, report: seen.append((corner.name, report)))
+
+    assert main(["--build", str(tmp_path), "synthetic", "--corner", "tt_025C_1v80", "--report", "out.txt"]) == 0
+
+    assert seen == [("tt_025C_1v80", "out.txt")]
+
+
+# characterise options
+
+def fake_characterise(monkeypatch, simulated=0):
+    seen = []
+    monkeypatch.setattr(cli, "calibrate", lambda *arguments: None)
+    monkeypatch.setattr(cli, "synthetic_check", lambda pool, kit, corner: None)
+
+    def characterise(kit, corner, cells, variant, build, pool, probes):
+        seen.append(probes)
+        pool.simulated = simulated
+        return []
+
+    monkeypatch.setattr(cli.characterisation, "characterise", characterise)
+    return seen
+
+
+CHARACTERISE = ["characterise", "--corner", "tt_025C_1v80", "--cells", "ebufn_1"]
+
+
+@pytest.mark.parametrize("given, probes", [([], "full"), (["--probes", "full"], "full"), (["--probes", "ci"], "ci")])
+def test_characterise_passes_the_probe_scope_on(monkeypatch, tmp_path, given, probes):
+    seen = fake_characterise(monkeypatch)
+
+    assert main(["--build", str(tmp_path), *CHARACTERISE, *given]) == 0
+
+    assert seen == [probes]
+
+
+@pytest.mark.parametrize("scope", ["none", "CI", "Full", ""])
+def test_characterise_rejects_any_other_probe_scope(monkeypatch, tmp_path, capsys, scope):
+    seen = fake_characterise(monkeypatch)
+
+    with pytest.raises(SystemExit) as raised:
+        main(["--build", str(tmp_path), *CHARACTERISE, "--probes", scope])
+
+    assert raised.value.code == 2
+    assert "argument --probes: invalid choice" in capsys.readouterr().err
+    assert seen == []
 
 
 # cache gate
 
 @pytest.mark.parametrize("simulated, passed", [(0, True), (1, False)])
 def test_expect_cached_fails_when_a_deck_is_simulated(monkeypatch, tmp_path, simulated, passed):
-    monkeypatch.setattr(cli, "calibrate", lambda *arguments: None)
-    monkeypatch.setattr(cli, "synthetic_check", lambda pool: None)
-
-    def characterise(kit, corner, cells, variant, build, pool):
-        pool.simulated = simulated
-        return []
-
-    monkeypatch.setattr(cli.characterisation, "characterise", characterise)
-    arguments = ["--build", str(tmp_path), "characterise", "--corner", "tt_025C_1v80", "--cells", "ebufn_1", "--expect-cached"]
+    fake_characterise(monkeypatch, simulated)
+    arguments = ["--build", str(tmp_path), *CHARACTERISE, "--expect-cached"]
 
     if passed:
         assert main(arguments) == 0

@@ -83,3 +83,49 @@ def test_require_fails_naming_the_missing_measurement_and_the_deck():
 def test_require_on_empty_output_fails():
     with pytest.raises(SimulationError, match="input_mid"):
         require(parse_output("", "calibration"), ["input_mid"], "calibration")
+
+
+# operating-point fallbacks
+
+FALLBACKS = [
+    "Warning: Dynamic gmin stepping failed",
+    "Warning: True gmin stepping failed",
+    "Warning: source stepping failed",
+]
+
+
+@pytest.mark.parametrize("line", FALLBACKS, ids=["dynamic gmin", "true gmin", "source"])
+def test_an_operating_point_fallback_alone_passes(line):
+    values = parse_output(OUTPUT + line + "\n", "disable.ebufn_1.tt_025C_1v80.plain")
+
+    assert values == {"input_mid": 1.005e-09, "divider_final": 1.2, "rc_cross_time": 1.100505e-08}
+
+
+def test_all_three_fallbacks_together_pass():
+    text = OUTPUT + "".join(f"  {line}  \n" for line in FALLBACKS)
+
+    assert parse_output(text, "disable")["divider_final"] == 1.2
+
+
+def test_a_fallback_followed_by_an_aborted_analysis_fails():
+    text = OUTPUT + "Warning: Dynamic gmin stepping failed\nop simulation(s) aborted\n"
+
+    with pytest.raises(SimulationError, match=r"^disable: ngspice reported 1 failure\(s\): op simulation\(s\) aborted$"):
+        parse_output(text, "disable")
+
+
+@pytest.mark.parametrize(
+    "line",
+    [
+        "Warning: Dynamic gmin stepping failed, and so did the transient",
+        "Warning: True gmin stepping failed; op aborted",
+        "Warning: source stepping failed.",
+        "Error: Warning: source stepping failed",
+    ],
+    ids=["more after dynamic gmin", "more after true gmin", "trailing full stop", "text before"],
+)
+def test_a_line_that_merely_contains_a_fallback_fails(line):
+    with pytest.raises(SimulationError, match="ngspice reported 1 failure") as raised:
+        parse_output(OUTPUT + line + "\n", "disable")
+
+    assert line in str(raised.value)

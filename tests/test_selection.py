@@ -1,10 +1,12 @@
 import math
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 from unfloat_audit.bench import ARCS, TABLES
-from unfloat_audit.characterise import offgrid_record
+from unfloat_audit.characterise import disable_offgrid_record, offgrid_record, point_record
+from unfloat_audit.disable import FULL_MODEL, Point
 from unfloat_audit.kit import Cell
 from unfloat_audit.offgrid import Miss, Probe
 from unfloat_audit.writer import select_groups
@@ -22,25 +24,24 @@ def check(share=0.4, error=2e-12, slew=55e-12, load=3e-15):
     return {"probes": 16, "worst_share": share, "worst_error": error, "worst_direct": 100e-12, "slew": slew, "load": load, "passed": share <= 1.0}
 
 
-def disable_point(edge, i, j, converged=True, spread=0.3e-12):
-    return {
-        "edge": edge,
-        "i": i,
-        "j": j,
-        "slew": KIT_SLEWS[i],
-        "load": KIT_LOADS[j],
-        "resistances": [840e3, 1680e3, 3360e3],
-        "v0": [1.79, 1.78, 1.77] if edge == "fall" else [0.01, 0.02, 0.03],
-        "crossing": [40e-12, 50e-12, 70e-12],
-        "tail": [1e-12, 2e-12, 4e-12],
-        "constant": 30e-12,
-        "pair_constants": [30e-12, 30e-12 + spread],
-        "spread": spread,
-        "raw_intercept": 29e-12,
-        "extra_capacitance": 0.1e-15,
-        "converged": converged,
-        "reasons": [] if converged else [f"pair constants spread {spread * 1e12:.2f} ps over 1.00 ps"],
-    }
+def disable_point(edge, i, j, converged=True, moves=(0.3e-12, 0.2e-12), constant=30e-12, v0=None):
+    """A disable point as characterise records it; leave_out sits the given moves below and above the constant."""
+    made = Point(
+        edge,
+        KIT_SLEWS[i],
+        KIT_LOADS[j],
+        np.array([840e3 * 2 ** (k / 2) for k in range(11)]),
+        np.array(v0 if v0 is not None else [1.79] * 11 if edge == "fall" else [0.01] * 11),
+        np.linspace(40e-12, 90e-12, 11),
+        np.linspace(10e-12, 60e-12, 11),
+        constant=constant,
+        model=FULL_MODEL,
+        residual=0.05e-12,
+        leave_out=(constant - moves[0], constant + moves[1]),
+        converged=converged,
+        reasons=[] if converged else [f"leave-out moves the constant {max(moves) * 1e12:.2f} ps, over 1.00 ps"],
+    )
+    return point_record(SimpleNamespace(vdd=1.8), made, i, j)
 
 
 def disable_points(*replaced):
@@ -169,44 +170,94 @@ def test_both_arcs_failing_give_two_rows():
 
 # disable convergence
 
+def row_of(count, move, allowed, edge, slew, load):
+    return (
+        f"disable:sky130_fd_sc_hd__ebufn_1/tt_025C_1v80/plain three_state_disable left out: {count} of 8 points do not converge, "
+        f"worst leave-out move {move} ps against {allowed} ps ({edge}, slew {slew} ps, load {load} fF)"
+    )
+
+
 @pytest.mark.parametrize("edge, i, j", [("rise", 0, 1), ("fall", 1, 0)])
 def test_disable_needs_both_edges(edge, i, j):
-    points = disable_points(disable_point(edge, i, j, converged=False, spread=3.4e-12))
+    points = disable_points(disable_point(edge, i, j, converged=False, moves=(3.4e-12, 0.5e-12)))
     converged = {"cell_rise": edge != "rise", "cell_fall": edge != "fall"}
 
     groups, left_out = select_groups(EBUFN, record(points=points, converged=converged), SCOPE)
 
     assert timing_types(groups) == ["combinational", "three_state_enable"]
-    assert left_out == [
-        "disable:sky130_fd_sc_hd__ebufn_1/tt_025C_1v80/plain three_state_disable left out: "
-        "1 of 8 points do not converge, worst spread 3.4 ps"
-    ]
+    edge_name = {"rise": "0 to Z", "fall": "1 to Z"}[edge]
+    assert left_out == [row_of(1, "3.4", "1.0", edge_name, f"{KIT_SLEWS[i] * 1e12:.1f}", f"{KIT_LOADS[j] * 1e15:.2f}")]
 
 
-@pytest.mark.parametrize("wider_first", [True, False])
-def test_disable_row_counts_and_takes_the_widest_spread(wider_first):
-    wide = disable_point("fall", 1, 0, converged=False, spread=7.3e-12)
-    narrow = disable_point("rise", 0, 1, converged=False, spread=2.5e-12)
-    also = disable_point("rise", 1, 1, converged=False, spread=4.0e-12)
-    points = disable_points(*([wide, narrow, also] if wider_first else [narrow, also, wide]))
+@pytest.mark.parametrize("worst_first", [True, False])
+def test_disable_row_counts_and_takes_the_point_furthest_over_its_allowance(worst_first):
+    # 6.9 ps over 1.0 ps is further over its allowance than 7.3 ps over 1.6 ps, so the smaller move is named
+    worst = disable_point("rise", 0, 1, converged=False, moves=(6.9e-12, 0.1e-12), constant=20e-12)
+    larger = disable_point("fall", 1, 0, converged=False, moves=(0.4e-12, 7.3e-12), constant=80e-12)
+    also = disable_point("rise", 1, 1, converged=False, moves=(4.0e-12, 4.1e-12), constant=60e-12)
+    points = disable_points(*([worst, larger, also] if worst_first else [larger, also, worst]))
 
     _, left_out = select_groups(EBUFN, record(points=points, converged={"cell_rise": False, "cell_fall": False}), SCOPE)
 
-    [row] = left_out
-    assert row.endswith("three_state_disable left out: 3 of 8 points do not converge, worst spread 7.3 ps")
+    assert left_out == [row_of(3, "6.9", "1.0", "0 to Z", "10.0", "5.00")]
 
 
+@pytest.mark.parametrize("worst_first", [True, False])
+def test_disable_row_takes_the_worst_of_two_close_shares(worst_first):
+    # 2.26 over 2.0 ps and 2.24 over 1.0 ps: the second is further over its allowance
+    milder = disable_point("rise", 0, 0, converged=False, moves=(2.26e-12, 0.1e-12), constant=100e-12)
+    worst = disable_point("fall", 1, 1, converged=False, moves=(0.1e-12, 2.24e-12), constant=30e-12)
+    points = disable_points(*([worst, milder] if worst_first else [milder, worst]))
+
+    _, [row] = select_groups(EBUFN, record(points=points, converged={"cell_rise": False, "cell_fall": False}), SCOPE)
+
+    assert row == row_of(2, "2.2", "1.0", "1 to Z", "100.0", "5.00")
+
+
+def test_disable_row_counts_a_point_missed_on_its_rail():
+    # V0 5 % off the rail: the point misses although its leave-out moves are small
+    railed = disable_point("fall", 0, 1, converged=False, moves=(0.2e-12, 0.3e-12), v0=[1.71] * 11)
+    assert railed["rail_deficit"] == pytest.approx(0.05)
+
+    _, [row] = select_groups(EBUFN, record(points=disable_points(railed), converged={"cell_rise": True, "cell_fall": False}), SCOPE)
+
+    assert row == row_of(1, "0.3", "1.0", "1 to Z", "10.0", "5.00") + "; 1 with V0 more than 2 % from the rail"
+
+
+@pytest.mark.parametrize("garbled_first", [True, False])
 @pytest.mark.parametrize(
-    "garbled_first",
-    [True, False],
+    "moves",
+    [
+        pytest.param((math.nan, 0.2e-12), id="lowest-R"),
+        pytest.param((math.nan, math.nan), id="both"),
+        pytest.param((math.inf, 0.2e-12), id="infinite"),
+    ],
 )
-def test_disable_row_does_not_hide_a_garbled_spread(garbled_first):
-    garbled = disable_point("fall", 0, 0, converged=False, spread=math.nan)
-    fine = disable_point("rise", 1, 1, converged=False, spread=2.5e-12)
+def test_disable_row_does_not_hide_a_garbled_move(garbled_first, moves):
+    garbled = disable_point("fall", 0, 0, converged=False)
+    garbled["moves"] = list(moves)
+    fine = disable_point("rise", 1, 1, converged=False, moves=(2.5e-12, 0.1e-12))
     points = disable_points(*([garbled, fine] if garbled_first else [fine, garbled]))
 
-    with pytest.raises(ValueError, match="not a finite number"):
+    with pytest.raises(ValueError, match="leave-out moves are not finite numbers"):
         select_groups(EBUFN, record(points=points, converged={"cell_rise": False, "cell_fall": False}), SCOPE)
+
+
+@pytest.mark.parametrize("garbled_first", [True, False])
+def test_disable_row_does_not_hide_a_garbled_highest_r_move(garbled_first):
+    garbled = disable_point("fall", 0, 0, converged=False)
+    garbled["moves"] = [0.2e-12, math.nan]
+    fine = disable_point("rise", 1, 1, converged=False, moves=(2.5e-12, 0.1e-12))
+    points = disable_points(*([garbled, fine] if garbled_first else [fine, garbled]))
+
+    with pytest.raises(ValueError, match="leave-out moves are not finite numbers"):
+        select_groups(EBUFN, record(points=points, converged={"cell_rise": False, "cell_fall": False}), SCOPE)
+
+
+@pytest.mark.parametrize("converged", [{"cell_rise": False, "cell_fall": True}, {"cell_rise": True, "cell_fall": False}])
+def test_disable_tables_not_converged_need_a_point_that_misses(converged):
+    with pytest.raises(ValueError, match="did not converge but every point did"):
+        select_groups(EBUFN, record(points=disable_points(), converged=converged), SCOPE)
 
 
 # missing or garbled records
@@ -342,6 +393,46 @@ def test_offgrid_record_needs_every_arc_and_table():
 
 # disable off-grid check
 
+def disable_offgrid(rise_share=0.3, fall_share=0.3, scope="full"):
+    """The off-grid record characterise writes, from comparisons whose direct value is 0, so the bound is 2 ps."""
+    comparisons = []
+    for table, share in (("cell_rise", rise_share), ("cell_fall", fall_share)):
+        comparisons += [
+            Miss("disable", table, Probe("slew", 0, 0, 55e-12, 1e-15), 0.1e-12, 0.0),
+            Miss("disable", table, Probe("centre", 0, 0, 55e-12, 3e-15), -2e-12 * share, 0.0),
+        ]
+    return disable_offgrid_record(SimpleNamespace(offgrid={"scope": scope, "comparisons": comparisons, "points": {}}))
+
+
+@pytest.mark.parametrize("table", ["cell_rise", "cell_fall"])
+@pytest.mark.parametrize("share, written", [(1.0, True), (1.001, False)])
+def test_disable_at_the_off_grid_bound(table, share, written):
+    checks = disable_offgrid(**{f"{table.split('_')[1]}_share": share})
+    assert checks[table]["worst_share"] == pytest.approx(share, rel=1e-12)
+
+    groups, left_out = select_groups(EBUFN, record(disable_offgrid=checks), SCOPE)
+
+    assert ("three_state_disable" in timing_types(groups)) is written
+    if written:
+        assert left_out == []
+    else:
+        assert left_out == [
+            f"offgrid:{EBUFN.name}.three_state_disable/{SCOPE} {table} misses the off-grid bound by a factor of 1.00 "
+            "(-2.00 ps at slew 55.0 ps, load 3.000 fF)"
+        ]
+
+
+@pytest.mark.parametrize("converged", [{"cell_rise": False, "cell_fall": True}, {"cell_rise": True, "cell_fall": False}])
+def test_disable_needs_both_edges_even_with_a_passing_off_grid_record(converged):
+    edge = "rise" if not converged["cell_rise"] else "fall"
+    points = disable_points(disable_point(edge, 0, 0, converged=False, moves=(1.5e-12, 0.0)))
+
+    groups, [row] = select_groups(EBUFN, record(points=points, converged=converged, disable_offgrid=disable_offgrid()), SCOPE)
+
+    assert "three_state_disable" not in timing_types(groups)
+    assert row.startswith(f"disable:{EBUFN.name}/{SCOPE} three_state_disable left out: 1 of 8 points")
+
+
 def test_disable_missing_its_off_grid_check_is_left_out():
     made = record(disable_offgrid={"cell_rise": check(), "cell_fall": check(share=1.01, error=-3.5e-12)})
 
@@ -368,4 +459,12 @@ def test_converged_disable_without_an_off_grid_check_fails():
     del made["disable"]["offgrid"]
 
     with pytest.raises(KeyError):
+        select_groups(EBUFN, made, SCOPE)
+
+
+def test_converged_disable_with_a_null_off_grid_check_fails_as_garbled():
+    made = record()
+    made["disable"]["offgrid"] = None
+
+    with pytest.raises((KeyError, ValueError)):
         select_groups(EBUFN, made, SCOPE)

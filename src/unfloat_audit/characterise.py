@@ -3,10 +3,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import offgrid
+from . import disable, offgrid
 from .bench import ARCS, TABLES, Setup, arc_values, arcs_deck, as_tables, grid_points
 from .capacitance import capacitance_deck, capacitance_result
-from .disable import compare_probes, disable_deck, disable_points, disable_tables, probe_setups
 from .liberty import LibertyError
 from .netlist import write_plain
 
@@ -54,11 +53,12 @@ def prepare(kit, corner, cell, variant, build):
     ), liberty_cell
 
 
-def characterise(kit, corner, cells, variant, build, pool):
+def characterise(kit, corner, cells, variant, build, pool, probes="full"):
     """Capacitance first, since its drive resistances set the windows and pull resistances of the other benches.
 
     The delay and slew grid starts at the kit's indices and gains a point in the middle of every interval
-    whose interpolation misses the refinement target, for a bounded number of rounds.
+    whose interpolation misses the refinement target, for a bounded number of rounds. The disable tables
+    stay on the kit's grid.
     """
     prepared = [prepare(kit, corner, cell, variant, build) for cell in cells]
     setups = [setup for setup, _ in prepared]
@@ -72,7 +72,6 @@ def characterise(kit, corner, cells, variant, build, pool):
     for setup, capacitance in zip(setups, capacitances):
         states.append({"index_1": setup.index_1, "index_2": setup.index_2, "rounds": 0, "open": True})
 
-    disable_results = {}
     for round_number in range(1, offgrid.MAX_ROUNDS + 1):
         decks, jobs = [], []
         for k, (setup, capacitance) in enumerate(zip(setups, capacitances)):
@@ -86,18 +85,10 @@ def characterise(kit, corner, cells, variant, build, pool):
             probe_deck, probe_names = arcs_deck(setup, r_on, c_out, [(p.slew, p.load) for p in found], f"offgrid{round_number}")
             decks += [grid_deck, probe_deck]
             jobs.append((k, grid, grid_deck, grid_names, found, probe_deck, probe_names))
-            if round_number == 1:
-                disable, plan = disable_deck(setup, capacitance)
-                decks.append(disable)
-                disable_results[k] = (disable, plan)
         if not jobs:
             break
         print(f"characterisation round {round_number}: {len(jobs)} cell(s), {len(decks)} deck(s)", flush=True)
         outputs = dict(zip((deck.name for deck in decks), pool.run(decks)))
-        if round_number == 1:
-            for k, (disable, plan) in disable_results.items():
-                points = disable_points(setups[k], outputs[disable.name], plan, capacitances[k], disable.name)
-                disable_results[k] = (points, *disable_tables(setups[k], points))
         for k, grid, grid_deck, grid_names, found, probe_deck, probe_names in jobs:
             state = states[k]
             shape = (len(state["index_1"]), len(state["index_2"]))
@@ -112,41 +103,22 @@ def characterise(kit, corner, cells, variant, build, pool):
             else:
                 state["open"] = False
 
-    disable_checks = check_disable(setups, capacitances, disable_results, pool)
+    disabled = disable.run_disable(dict(enumerate(zip(setups, capacitances))), pool, probes)
 
     results = []
     for k, ((setup, liberty_cell), capacitance) in enumerate(zip(prepared, capacitances)):
-        points, disable, converged = disable_results[k]
-        record = result_record(setup, liberty_cell, states[k], capacitance, points, disable, converged)
-        record["disable"]["offgrid"] = disable_checks.get(k)
-        results.append(record)
+        results.append(result_record(setup, liberty_cell, states[k], capacitance, disabled[k]))
     return results
 
 
-def check_disable(setups, capacitances, disable_results, pool):
-    """Direct disable runs between the index points, for every cell whose disable tables converged everywhere."""
-    decks, jobs = [], []
-    for k, (setup, capacitance) in enumerate(zip(setups, capacitances)):
-        _, tables, converged = disable_results[k]
-        if not all(converged.values()):
-            continue
-        for kind, probe_setup in probe_setups(setup).items():
-            deck, plan = disable_deck(probe_setup, capacitance, f"disable_{kind}")
-            decks.append(deck)
-            jobs.append((k, kind, probe_setup, deck, plan))
-    if not decks:
-        return {}
-    print(f"disable off-grid check: {len(decks)} deck(s)", flush=True)
-    outputs = dict(zip((deck.name for deck in decks), pool.run(decks)))
-    probes = {}
-    for k, kind, probe_setup, deck, plan in jobs:
-        points = disable_points(probe_setup, outputs[deck.name], plan, capacitances[k], deck.name)
-        probes.setdefault(k, {})[kind] = (probe_setup, points)
-    checks = {}
-    for k, found in probes.items():
-        comparisons = compare_probes(setups[k], disable_results[k][1], found)
-        checks[k] = {table: worst_record([c for c in comparisons if c.table == table]) for table in ("cell_rise", "cell_fall")}
-    return checks
+def disable_offgrid_record(result):
+    if result.offgrid is None:
+        return None
+    comparisons = result.offgrid["comparisons"]
+    record = {"scope": result.offgrid["scope"]}
+    for table in ("cell_rise", "cell_fall"):
+        record[table] = worst_record([c for c in comparisons if c.table == table])
+    return record
 
 
 def worst_record(chosen):
@@ -174,7 +146,7 @@ def listed(array):
     return np.asarray(array, dtype=float).tolist()
 
 
-def result_record(setup, liberty_cell, state, capacitance, points, disable, converged):
+def result_record(setup, liberty_cell, state, capacitance, result):
     return {
         "cell": setup.cell.name,
         "corner": setup.header.corner,
@@ -188,31 +160,7 @@ def result_record(setup, liberty_cell, state, capacitance, points, disable, conv
         "rounds": state["rounds"],
         "arcs": {arc: {name: listed(table) for name, table in group.items()} for arc, group in state["tables"].items()},
         "offgrid": offgrid_record(state["comparisons"]),
-        "disable": {
-            "tables": {name: listed(table) for name, table in disable.items()},
-            "converged": converged,
-            "points": [
-                {
-                    "edge": point.edge,
-                    "i": i,
-                    "j": j,
-                    "slew": point.slew,
-                    "load": point.load,
-                    "resistances": listed(point.resistances),
-                    "v0": listed(point.v0),
-                    "crossing": listed(point.crossing),
-                    "tail": listed(point.tail),
-                    "constant": point.constant,
-                    "pair_constants": listed(point.pair_constants),
-                    "spread": point.spread,
-                    "raw_intercept": point.raw_intercept,
-                    "extra_capacitance": point.extra_capacitance,
-                    "converged": point.converged,
-                    "reasons": point.reasons,
-                }
-                for (edge, i, j), point in sorted(points.items())
-            ],
-        },
+        "disable": disable_record(setup, result),
         "capacitance": {
             "data_rise": capacitance.data_rise,
             "data_fall": capacitance.data_fall,
@@ -227,6 +175,54 @@ def result_record(setup, liberty_cell, state, capacitance, points, disable, conv
             "on_resistance_low": capacitance.on_resistance[0],
             "on_resistance_high": capacitance.on_resistance[1],
         },
+    }
+
+
+def point_record(setup, point, i, j):
+    return {
+        "edge": point.edge,
+        "i": i,
+        "j": j,
+        "slew": point.slew,
+        "load": point.load,
+        "resistances": listed(point.resistances),
+        "v0": listed(point.v0),
+        "crossing": listed(point.crossing),
+        "reference": listed(point.reference),
+        "residue": listed(point.residue),
+        "model": list(point.model),
+        "constant": point.constant,
+        "leave_out": listed(point.leave_out),
+        "moves": listed(point.moves),
+        "allowed": point.allowed,
+        "residual": point.residual,
+        "rail_deficit": point.rail_deficit(setup.vdd),
+        "converged": point.converged,
+        "reasons": point.reasons,
+    }
+
+
+def disable_record(setup, result):
+    points = []
+    for i, slew in enumerate(setup.index_1):
+        for j, load in enumerate(setup.index_2):
+            for edge in disable.DRIVEN:
+                points.append(point_record(setup, result.points[(edge, float(slew), float(load))], i, j))
+    straight = {}
+    for edge in disable.DRIVEN:
+        straight[edge] = [
+            disable.straight_line([result.points[(edge, float(slew), float(load))] for load in setup.index_2[:2]]) for slew in setup.index_1
+        ]
+    return {
+        "solvers": {edge: {"reltol": solver.reltol, "divisions": solver.divisions} for edge, solver in result.solvers.items()},
+        "solver_checks": result.checks,
+        "transients": result.transients,
+        "tables": {name: listed(table) for name, table in result.tables.items()},
+        "converged": result.converged,
+        "points": points,
+        "straight_line": straight,
+        "held": {edge: [result.held[(edge, float(slew))] for slew in setup.index_1] for edge in disable.DRIVEN},
+        "offgrid": disable_offgrid_record(result),
     }
 
 

@@ -2,6 +2,8 @@ import argparse
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import characterise as characterisation
 from .calibration import calibration_deck, calibration_figures, calibration_report
 from .kit import KitError, load_kit
@@ -11,13 +13,16 @@ from .pending import PendingError, compare, read_rows
 from .pool import Pool
 from .report import cell_report, disable_report
 from .results import SimulationError
-from .synthetic import Driver, run_synthetic
+from .synthetic import Driver, expected_release, release_errors, run_synthetic, synthetic_slew
 from .tables import TableError
 from .writer import cell_text, header_text, select_groups
 
 SYNTHETIC_BOUND = 1e-12
-SYNTHETIC_SLEWS = (10e-12, 1.5e-9)
-SYNTHETIC_LOADS = (2e-15, 20e-15)
+INSTANT = (Driver("instant", 1 / 8.4e3, 2e-15, (30e-12, 45e-12)), (10e-12, 1.5e-9), (2e-15, 20e-15))
+
+# the release comes nine driver time constants after the enable edge's kick into the stack node, so the kick has
+# decayed and the release time is the whole answer
+STACK = (Driver("stack", 1 / 2e3, 2e-15, (400e-12, 450e-12)), (10e-12, 60e-12), (2e-15, 20e-15))
 
 
 def calibrate(arguments, pool):
@@ -33,24 +38,72 @@ def calibrate(arguments, pool):
         raise SystemExit("calibration failed: no cell is characterised on an uncalibrated bench")
 
 
-def synthetic_check(pool):
-    """The disable method must return the release delay of a driver whose conductance is known."""
-    driver = Driver(conductance=1 / 8.4e3, junction_capacitance=2e-15, release_delay=30e-12)
-    setup, capacitance, points, tables, converged = run_synthetic(pool, driver, SYNTHETIC_SLEWS, SYNTHETIC_LOADS)
-    worst = max(abs(point.constant - driver.release_delay) for point in points.values())
-    print(f"synthetic driver, instant release of {driver.release_delay * 1e12:.1f} ps: worst error {worst * 1e12:.3f} ps over {len(points)} points")
-    for edge in ("rise", "fall"):
-        raw = [point.raw_intercept * 1e12 for (name, _, _), point in points.items() if name == edge]
-        print(f"  {edge}: straight line through the raw crossings, without the C(v) tail, {min(raw):.2f} to {max(raw):.2f} ps")
-    if worst > SYNTHETIC_BOUND or not all(converged.values()):
-        raise SystemExit(f"the disable method misses the synthetic driver by {worst * 1e12:.3f} ps; no disable arc is written")
+def linear_case(kit, corner):
+    """The linear release at the shortest and the longest ramp of a corner, at the smallest and the largest load of its cells."""
+    ramps, loads = [], []
+    for cell in kit.cells:
+        index_1, index_2 = characterisation.kit_grid(corner.primary.cell(cell.name), cell)
+        ramps += [float(corner.header.waveform.edge(slew)[1][-1]) for slew in (index_1[0], index_1[-1])]
+        loads += [float(index_2[0]), float(index_2[-1])]
+    driver = Driver("linear", 1 / 8.4e3, 2e-15, (0.0, 50e-12), vdd=corner.header.voltage)
+    return driver, [synthetic_slew(min(ramps)), synthetic_slew(max(ramps))], (min(loads), max(loads))
 
-    # the off-grid disable check runs on the synthetic driver too, so it is exercised before any cell reaches it
-    checks = characterisation.check_disable([setup], [capacitance], {0: (points, tables, converged)}, pool)[0]
-    share = max(check["worst_share"] for check in checks.values())
-    print(f"  off-grid disable points: worst share of the bound {share:.3f}")
-    if share > 1.0:
-        raise SystemExit(f"the synthetic driver's disable tables miss their own off-grid runs by a factor of {share:.2f}")
+
+def synthetic_check(pool, kit, corner, report=None):
+    """The disable method must return the release time of each synthetic driver within SYNTHETIC_BOUND.
+
+    The linear release runs at the ramps and loads of the corner being characterised, so the estimator is shown
+    on the conditions of the tables it writes.
+    """
+    driver, slews, loads = linear_case(kit, corner)
+    cases = [INSTANT + ("full",), (driver, slews, loads, None), STACK + (None,)]
+    lines = [
+        f"Synthetic drivers on the disable bench, written by `unfloat-audit synthetic --corner {corner.name}`.",
+        "Each fitted t_release must lie within 1 ps of the release time that the driver's elements give.",
+        "",
+    ]
+    failed = []
+    for driver, slews, loads, scope in cases:
+        setup, capacitance, result = run_synthetic(pool, driver, slews, loads, scope)
+        errors = release_errors(driver, setup, result)
+        worst = max(abs(error) for error in errors.values()) if all(np.isfinite(list(errors.values()))) else np.inf
+        solvers = ", ".join(f"{edge} {solver.name}" for edge, solver in result.solvers.items())
+        lines.append(f"{driver.kind} release, {driver.delay('rise') * 1e12:.0f} ps (0 to Z) and {driver.delay('fall') * 1e12:.0f} ps (1 to Z):")
+        if driver.kind == "linear":
+            lines.append(f"  ramps {setup.ramp(slews[0]) * 1e12:.1f} ps and {setup.ramp(slews[1]) * 1e9:.2f} ns, loads and {driver.vdd:.2f} V of {corner.name}")
+        for (edge, slew, load), error in sorted(errors.items()):
+            point = result.points[(edge, slew, load)]
+            expected = expected_release(driver, edge, setup.ramp(slew), load)
+            lines.append(
+                f"  {edge:<4} ramp {setup.ramp(slew) * 1e12:9.1f} ps  load {load * 1e15:6.1f} fF  expected {expected * 1e12:9.3f} ps  "
+                f"fitted {point.constant * 1e12:9.3f} ps  error {error * 1e12:7.3f} ps  leave-out {max(point.moves) * 1e12:.3f} ps"
+            )
+        lines.append(f"  worst error {worst * 1e12:.3f} ps over {len(errors)} points; solvers {solvers}")
+        if result.offgrid is not None:
+            share = max(record["worst_share"] for record in disable_offgrid_shares(result))
+            lines.append(f"  off-grid disable points: worst share of the bound {share:.3f}")
+            if share > 1.0:
+                failed.append(f"the {driver.kind} driver's disable tables miss their own off-grid runs by a factor of {share:.2f}")
+        if not worst <= SYNTHETIC_BOUND:
+            failed.append(f"the disable method misses the {driver.kind} synthetic driver by {worst * 1e12:.3f} ps")
+    text = "".join(line + "\n" for line in lines)
+    print(text, end="")
+    if report:
+        Path(report).parent.mkdir(parents=True, exist_ok=True)
+        Path(report).write_text(text)
+    if failed:
+        raise SystemExit("; ".join(failed) + "; no disable arc is written")
+
+
+def disable_offgrid_shares(result):
+    record = characterisation.disable_offgrid_record(result)
+    return [record["cell_rise"], record["cell_fall"]]
+
+
+def synthetic(arguments, pool):
+    kit = load_kit(arguments.kit)
+    corner = find_corner(discover_corners(kit.liberty_dir, kit.liberty_glob), arguments.corner)
+    synthetic_check(pool, kit, corner, arguments.report)
 
 
 def selected_cells(kit, names):
@@ -64,8 +117,8 @@ def characterise(arguments, pool):
     cells = selected_cells(kit, arguments.cells)
     characterisation.check_variant(arguments.variant)
     calibrate(argparse.Namespace(report=None), pool)
-    synthetic_check(pool)
-    records = characterisation.characterise(kit, corner, cells, arguments.variant, arguments.build, pool)
+    synthetic_check(pool, kit, corner)
+    records = characterisation.characterise(kit, corner, cells, arguments.variant, arguments.build, pool, arguments.probes)
     for record in records:
         path = characterisation.save(arguments.build, record)
         print(f"{record['cell']}: results in {path}")
@@ -130,11 +183,18 @@ def report(arguments, pool):
         characterisation.load(arguments.build, arguments.variant, arguments.corner, cell.name)
         for cell in selected_cells(kit, arguments.cells)
     ]
+    corner = find_corner(discover_corners(kit.liberty_dir, kit.liberty_glob), arguments.corner)
+    kit_tables = {}
+    for cell in selected_cells(kit, arguments.cells):
+        pin = corner.primary.cell(cell.name).pins.get(cell.output)
+        for arc in pin.arcs if pin else ():
+            if arc.timing_type == "three_state_disable":
+                kit_tables[cell.name] = arc.tables
     path = Path(arguments.output)
     path.parent.mkdir(parents=True, exist_ok=True)
     command = f"unfloat-audit report --corner {arguments.corner} --variant {arguments.variant}"
     try:
-        disable_text = disable_report(records, command)
+        disable_text = disable_report(records, command, kit_tables)
         cell_text_report = cell_report(records, command)
     except (KeyError, ValueError) as error:
         raise characterisation.CharacterisationError(f"garbled results for the reports ({error})") from None
@@ -165,6 +225,10 @@ def parser():
     calibration = commands.add_parser("calibrate", help="run the two ideal RC circuits and check them")
     calibration.add_argument("--report", default=None)
 
+    drivers = commands.add_parser("synthetic", help="run the disable method on the synthetic drivers and check their release times")
+    drivers.add_argument("--corner", required=True, help="corner whose ramps and loads the linear release takes")
+    drivers.add_argument("--report", default=None)
+
     jobs = (
         ("characterise", "measure every arc of the cells at one corner"),
         ("write", "write one Liberty cell file each and the corner header"),
@@ -181,6 +245,9 @@ def parser():
             command.add_argument("--cells-output", default=None, help="capacitance and off-grid report")
         if name == "characterise":
             command.add_argument("--expect-cached", action="store_true", help="fail if any deck has to be simulated")
+            command.add_argument(
+                "--probes", choices=("full", "ci"), default="full", help="off-grid disable probes: all, or the last intervals and three centres"
+            )
         if name == "check-pending":
             command.add_argument("--pending", default="signoff/pending")
     return top
@@ -189,6 +256,7 @@ def parser():
 HANDLERS = {
     "corners": corners,
     "calibrate": calibrate,
+    "synthetic": synthetic,
     "characterise": characterise,
     "write": write,
     "report": report,

@@ -2,6 +2,8 @@ from collections import defaultdict
 
 import numpy as np
 
+from .tables import interpolate
+
 EDGE_NAMES = {"rise": "cell_rise (0 to Z)", "fall": "cell_fall (1 to Z)"}
 
 
@@ -19,52 +21,120 @@ def finite_max(values, what):
     return float(values.max())
 
 
-def disable_report(records, command):
+def kit_value(kit_tables, cell, table, slew, load):
+    """The kit's table at the point, interpolated as OpenSTA would; n/a where the kit has no such table."""
+    tables = kit_tables.get(cell)
+    if tables is None or table not in tables:
+        return np.nan
+    kit = tables[table]
+    return float(interpolate(kit.index_1, kit.index_2, kit.values, slew, load))
+
+
+def ps(value, digits=1):
+    return "n/a" if not np.isfinite(value) else f"{value * 1e12:.{digits}f}"
+
+
+REVIEW_CASE = ("ebufn_1", "fall", -1)
+
+
+def disable_report(records, command, kit_tables):
+    """Per arc and slew: the fit of t_release over the pull resistances, beside the reported-only figures and the kit."""
     lines = [
         f"# Disable arcs at {records[0]['corner']}, {records[0]['variant']} netlist",
         "",
         f"Written by `{command}` from the cached ngspice runs.",
         "",
-        "Each table point is fitted over three pull resistances at its own load. The output's own tail, from the measured",
-        "off-state C(v) of Z, is subtracted at every point before the fit. A point is a value when the constants of successive",
-        "resistance pairs agree within 1 ps or 2 %, whichever is larger, and V0 is within 2 % of the rail. One row covers the",
-        "seven loads of one slew. The intercept column is the straight line through the raw crossings at the two smallest",
-        "resistances, at the two smallest loads, without the C(v) subtraction. Times are in ps, resistances in kOhm and",
-        "capacitances in fF.",
+        "Every disable transient is paired with a matched tail at the same pull resistance, load and V0, with the driver",
+        "already disabled and Z held at V0 until the hold opens. The residue, the crossing less that of its matched tail,",
+        "is fitted over eleven resistances a factor of root two apart by a constant and terms in R, R ln R and 1/R.",
+        "The constant is t_release. A point is a value when the constants fitted with the lowest and with the highest",
+        "resistance left out agree with the full fit within 1 ps or 2 %, whichever is larger, and V0 is within 2 % of the",
+        "rail. An arc is written only when every point of both edges converges and the off-grid check passes.",
+        "",
+        "One row covers the loads of one slew. Where a column gives a range, it runs from the smallest to the largest load.",
+        "The straight line is the intercept of the raw crossings against R at the two lowest resistances, averaged over the",
+        "two smallest loads, without the matched tail.",
+        "The held current is the time at which the driver current into a source holding Z at V0 has fallen by 0.632120,",
+        "which is reported only. Times are in ps and resistances in kOhm.",
         "",
     ]
     for record in records:
-        verdicts = record["disable"]["converged"]
-        written = all([verdicts["cell_rise"], verdicts["cell_fall"]])
+        disable = record["disable"]
+        verdicts = disable["converged"]
+        offgrid = disable["offgrid"]
+        both = [verdicts["cell_rise"], verdicts["cell_fall"]]
+        written = all(both) and offgrid is not None and offgrid["cell_rise"]["passed"] and offgrid["cell_fall"]["passed"]
+        cell = record["cell"]
+        lines += [f"## {cell}", ""]
+        lines += [
+            f"{disable['transients']} transients, matched tails and held-current runs included. The solver check runs at the",
+            "slowest slew and the smallest load.",
+            "",
+            "| edge | reltol | largest step | constants ps | tighter constants ps | move ps | holds |",
+            "|---|---|---|---|---|---|---|",
+        ]
+        for check in disable["solver_checks"]:
+            lines.append(
+                f"| {EDGE_NAMES[check['edge']]} | {check['reltol']:.0e} | tau/{check['divisions']} "
+                f"| {', '.join(ps(v, 2) for v in check['constants'])} | {', '.join(ps(v, 2) for v in check['tighter_constants'])} "
+                f"| {ps(check['move'], 3)} | {'yes' if check['held'] else 'no'} |"
+            )
+        lines.append("")
+        if offgrid is not None:
+            lines.append(f"Off-grid check ({offgrid['scope']} probes):")
+            lines.append("")
+            for table in ("cell_rise", "cell_fall"):
+                check = offgrid[table]
+                lines.append(
+                    f"- {table}: {check['probes']} probes, worst share {check['worst_share']:.2f} "
+                    f"({check['worst_error'] * 1e12:+.2f} ps at slew {check['slew'] * 1e12:.1f} ps, load {check['load'] * 1e15:.2f} fF)"
+                )
+            lines.append("")
         by_arc = defaultdict(lambda: defaultdict(list))
-        for point in record["disable"]["points"]:
+        for point in disable["points"]:
             by_arc[point["edge"]][point["i"]].append(point)
         for edge in ("rise", "fall"):
             rows = by_arc[edge]
             total = sum(len(points) for points in rows.values())
             good = sum(p["converged"] for points in rows.values() for p in points)
-            # the writer keeps three_state_disable only when both edges converge
             verdict = "written" if written else "left out"
             lines += [
-                f"## {record['cell']} three_state_disable {EDGE_NAMES[edge]}",
+                f"### three_state_disable {EDGE_NAMES[edge]}",
                 "",
                 f"{good} of {total} points converge; the arc is {verdict}.",
                 "",
-                "| slew | R | worst V0 off rail % | t_release | worst spread | extra C | two-load intercept |",
-                "|---|---|---|---|---|---|---|",
+                "| slew | R | worst V0 off rail % | t_release | worst leave-out move | worst residual | converged | straight line | held current | kit |",
+                "|---|---|---|---|---|---|---|---|---|---|",
             ]
             for i in sorted(rows):
                 points = sorted(rows[i], key=lambda p: p["j"])
-                rail = record["vdd"] if edge == "fall" else 0.0
                 resistances = [r for p in points for r in p["resistances"]]
-                off_rail = finite_max([abs(v - rail) for p in points for v in p["v0"]], "V0") / record["vdd"]
-                if len(points) < 2:
-                    raise ValueError(f"{record['cell']} {edge} slew {i}: the two-load intercept needs two loads")
-                intercept = (points[0]["raw_intercept"] + points[1]["raw_intercept"]) / 2
+                off_rail = finite_max([p["rail_deficit"] for p in points], "V0 deficit")
+                moves = finite_max([m for p in points for m in p["moves"]], "leave-out move")
+                residual = finite_max([p["residual"] for p in points], "fit residual")
+                kit = [kit_value(kit_tables, cell, f"cell_{edge}", p["slew"], p["load"]) for p in points]
                 lines.append(
                     f"| {points[0]['slew'] * 1e12:.1f} | {span(resistances, 1e-3, 0)} | {100 * off_rail:.2f} "
-                    f"| {span([p['constant'] for p in points], 1e12)} | {finite_max([p['spread'] for p in points], 'spread') * 1e12:.1f} "
-                    f"| {span([p['extra_capacitance'] for p in points], 1e15, 3)} | {intercept * 1e12:.1f} |"
+                    f"| {span([p['constant'] for p in points], 1e12)} | {moves * 1e12:.2f} | {residual * 1e12:.3f} "
+                    f"| {sum(p['converged'] for p in points)} of {len(points)} "
+                    f"| {ps(disable['straight_line'][edge][i])} | {ps(disable['held'][edge][i])} "
+                    f"| {span(kit, 1e12) if all(np.isfinite(kit)) else 'n/a'} |"
+                )
+            lines.append("")
+        if cell.endswith(REVIEW_CASE[0]):
+            edge, i = REVIEW_CASE[1], REVIEW_CASE[2]
+            points = sorted(by_arc[edge][sorted(by_arc[edge])[i]], key=lambda p: p["j"])
+            lines += [
+                f"### Design-review case: {EDGE_NAMES[edge]} at {points[0]['slew'] * 1e12:.0f} ps slew",
+                "",
+                "| load fF | R | V0 off rail % | t_release | lowest R left out | highest R left out | allowed | residual | kit |",
+                "|---|---|---|---|---|---|---|---|---|",
+            ]
+            for p in points:
+                lines.append(
+                    f"| {p['load'] * 1e15:.2f} | {span(p['resistances'], 1e-3, 0)} | {100 * p['rail_deficit']:.2f} | {ps(p['constant'])} "
+                    f"| {ps(p['leave_out'][0])} | {ps(p['leave_out'][1])} | {ps(p['allowed'])} | {ps(p['residual'], 3)} "
+                    f"| {ps(kit_value(kit_tables, cell, f'cell_{edge}', p['slew'], p['load']))} |"
                 )
             lines.append("")
     return "\n".join(lines)

@@ -4,13 +4,17 @@ import re
 VALUE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)")
 FAILURE = re.compile(r"error|failed|aborted|singular|timestep too small|no convergence", re.IGNORECASE)
 
+# ngspice tries dynamic and true gmin stepping, then source stepping, then a transient to find the operating point;
+# only when the last fails does it abort the analysis, which the failure pattern catches
+FALLBACK = re.compile(r"^warning: (dynamic gmin|true gmin|source) stepping failed$", re.IGNORECASE)
+
 
 class SimulationError(Exception):
     pass
 
 
 def parse_output(text, deck):
-    failures = [line.strip() for line in text.splitlines() if FAILURE.search(line)]
+    failures = [line.strip() for line in text.splitlines() if FAILURE.search(line) and not FALLBACK.match(line.strip())]
     if failures:
         shown = "; ".join(failures[:5])
         raise SimulationError(f"{deck}: ngspice reported {len(failures)} failure(s): {shown}")

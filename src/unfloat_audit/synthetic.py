@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 from importlib import resources
 
@@ -5,28 +6,70 @@ import numpy as np
 
 from .bench import Setup
 from .capacitance import capacitance_deck, capacitance_result
-from .decks import number
-from .disable import disable_deck, disable_points, disable_tables, midpoint_expression
+from .decks import number, waveform_parameters
+from .disable import midpoint_expression, run_disable
 from .kit import Cell
 from .liberty import Header, Waveform
 
-SUBCIRCUIT = "unfloat_synthetic_driver"
 PORTS = ("A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z")
 SUPPLIES = {"power": "VPWR", "ground": "VGND", "nwell": "VPB", "pwell": "VNB"}
 
 
-@dataclass
-class Driver:
-    """A voltage-controlled conductance whose value is known, with a reverse-biased junction on its output."""
+JUNCTION_POTENTIAL = 0.7
+JUNCTION_GRADING = 0.45
+SUBCIRCUITS = {"instant": "unfloat_synthetic_driver", "linear": "unfloat_synthetic_driver", "stack": "unfloat_synthetic_stack"}
+NETLISTS = {"instant": "synthetic_driver.spice", "linear": "synthetic_driver.spice", "stack": "synthetic_stack.spice"}
 
+
+@dataclass(frozen=True)
+class Driver:
+    """A voltage-controlled conductance whose value is known, with a reverse-biased junction on its output.
+
+    The release delay of each edge counts from the input midpoint for an instant release, and from the start of
+    the input ramp for a linear one, which then falls to zero over the whole ramp.
+    """
+
+    kind: str
     conductance: float
     junction_capacitance: float
-    release_delay: float
+    delays: tuple
     vdd: float = 1.8
+    stack_capacitance: float = 1e-15
+    coupling_capacitance: float = 0.5e-15
+    stack_conductance: float = 100e-6
+    stack_voltage: float = 0.1
+
+    def delay(self, edge):
+        return self.delays[0] if edge == "rise" else self.delays[1]
+
+    def junction(self, voltage):
+        return self.junction_capacitance / (1 + voltage / JUNCTION_POTENTIAL) ** JUNCTION_GRADING
 
 
-def synthetic_cell():
-    return Cell(name=SUBCIRCUIT, ports=PORTS, data="A", enable="TE_B", output="Z", function="A", three_state="TE_B")
+def expected_release(driver, edge, ramp, load):
+    """t_release that the driver gives by construction, timed from the input midpoint.
+
+    A conductance g falling linearly to zero over w holds Z until its time constant C/g catches up with the
+    remaining time. With R large, Z leaves the fall J = sigma sqrt(pi/2) erf(w / (sigma sqrt 2)) + (C/g) exp(-g w / 2C)
+    times the pull current over C away from the rail, against C/g for a driver that was simply on, so the
+    release lies J - C/g before the end of the fall. sigma**2 = w C / g, and C is the load plus the junction
+    at the driven rail.
+    """
+    if driver.kind in ("instant", "stack"):
+        return driver.delay(edge)
+    if driver.kind != "linear":
+        raise ValueError(f"no synthetic driver of kind {driver.kind!r}")
+    rail = driver.vdd if edge == "fall" else 0.0
+    capacitance = load + driver.junction(rail)
+    g = driver.conductance
+    sigma = math.sqrt(ramp * capacitance / g)
+    spread = sigma * math.sqrt(math.pi / 2) * math.erf(ramp / (sigma * math.sqrt(2)))
+    held = capacitance / g * math.exp(-g * ramp / (2 * capacitance))
+    return driver.delay(edge) + ramp / 2 - (spread + held - capacitance / g)
+
+
+def synthetic_cell(kind):
+    return Cell(name=SUBCIRCUITS[kind], ports=PORTS, data="A", enable="TE_B", output="Z", function="A", three_state="TE_B")
 
 
 def synthetic_header(vdd):
@@ -56,43 +99,70 @@ def synthetic_header(vdd):
     )
 
 
+def synthetic_slew(ramp):
+    """Slew whose straight ramp on the synthetic header lasts the given time."""
+    header = synthetic_header(1.0)
+    return ramp * (header.threshold("slew_upper_threshold", "rise") - header.threshold("slew_lower_threshold", "rise")) / header.slew_derate
+
+
 def synthetic_setup(driver, slews, loads):
-    netlist = resources.files(__package__).joinpath("decks", "synthetic_driver.spice")
+    netlist = resources.files(__package__).joinpath("decks", NETLISTS[driver.kind])
     return Setup(
-        cell=synthetic_cell(),
+        cell=synthetic_cell(driver.kind),
         header=synthetic_header(driver.vdd),
         netlist=str(netlist),
-        subcircuit=SUBCIRCUIT,
+        subcircuit=SUBCIRCUITS[driver.kind],
         variant="synthetic",
         index_1=np.asarray(slews, dtype=float),
         index_2=np.asarray(loads, dtype=float),
         supplies=SUPPLIES,
         library="* ideal elements, no device models",
-        short_name="instant",
+        short_name=driver.kind,
     )
 
 
-def parameters(driver, on, release):
-    return (
-        f".param synthetic_conductance={number(driver.conductance)} "
-        f"synthetic_junction_cap={number(driver.junction_capacitance)} synthetic_fall=1e-15\n"
-        f".param synthetic_on={on} synthetic_release={release}"
-    )
+def parameters(driver, on, release, fall):
+    lines = [
+        f".param synthetic_conductance={number(driver.conductance)} synthetic_junction_cap={number(driver.junction_capacitance)}",
+        f".param synthetic_on={on} synthetic_release={release} synthetic_fall={fall}",
+    ]
+    if driver.kind == "stack":
+        lines.append(
+            f".param stack_capacitance={number(driver.stack_capacitance)} coupling_capacitance={number(driver.coupling_capacitance)} "
+            f"stack_conductance={number(driver.stack_conductance)} stack_voltage={number(driver.stack_voltage)}"
+        )
+    return "\n".join(lines)
 
 
-def run_synthetic(pool, driver, slews, loads):
-    """t_release from the disable method on the synthetic driver, beside the answer it must return."""
+def release_parameters(driver, setup):
+    """Release start and fall time of the gate; the data level tells the edges apart, high for 1 to Z."""
+    delay = f"(data_level > vdd/2 ? {number(driver.delay('fall'))} : {number(driver.delay('rise'))})"
+    if driver.kind == "linear":
+        last = waveform_parameters(len(setup.header.waveform.levels))[-1]
+        return f"{{t0+{delay}}}", f"{{{last}}}"
+    return f"{{{midpoint_expression(setup)}+{delay}}}", "1e-15"
+
+
+def run_synthetic(pool, driver, slews, loads, scope="full"):
+    """t_release from the disable method on a synthetic driver, beside the answer it must return."""
     setup = synthetic_setup(driver, slews, loads)
 
     # the driver is on only where the bench holds the enable input at its enabled level
-    setup.extra = parameters(driver, "{enable_high < vdd/2 ? 1 : 0}", "1")
+    setup.extra = parameters(driver, "{enable_high < vdd/2 ? 1 : 0}", "1", "1e-15")
     cap_deck = capacitance_deck(setup)
     [cap_values] = pool.run([cap_deck])
     capacitance = capacitance_result(setup, cap_values, cap_deck.name)
 
-    setup.extra = parameters(driver, "1", f"{{{midpoint_expression(setup)}+{number(driver.release_delay)}}}")
-    deck, plan = disable_deck(setup, capacitance)
-    [values] = pool.run([deck])
-    points = disable_points(setup, values, plan, capacitance, deck.name)
-    tables, converged = disable_tables(setup, points)
-    return setup, capacitance, points, tables, converged
+    # a matched tail holds the enable input disabled, so the driver is off throughout
+    setup.extra = parameters(driver, "{enable_from < vdd/2 ? 1 : 0}", *release_parameters(driver, setup))
+    result = run_disable({0: (setup, capacitance)}, pool, scope)[0]
+    return setup, capacitance, result
+
+
+def release_errors(driver, setup, result):
+    """Fitted constant less the expected release at every point, in seconds; a point that does not converge is NaN."""
+    errors = {}
+    for (edge, slew, load), point in result.points.items():
+        expected = expected_release(driver, edge, setup.ramp(slew), load)
+        errors[(edge, slew, load)] = point.constant - expected if point.converged else np.nan
+    return errors

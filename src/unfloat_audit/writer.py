@@ -1,5 +1,7 @@
 import numpy as np
 
+from .disable import RAIL_TOLERANCE
+
 from .liberty import unquote
 
 PG_TYPES = {"power": "primary_power", "ground": "primary_ground", "nwell": "nwell", "pwell": "pwell"}
@@ -173,6 +175,9 @@ def header_text(kit, header, variant, shapes):
     return "\n".join(lines)
 
 
+EDGE_NAMES = {"rise": "0 to Z", "fall": "1 to Z"}
+
+
 def offgrid_row(cell, timing_type, scope, failed):
     name, check = max(failed, key=lambda item: item[1]["worst_share"])
     return (
@@ -180,6 +185,29 @@ def offgrid_row(cell, timing_type, scope, failed):
         f"{check['worst_share']:.2f} ({check['worst_error'] * 1e12:+.2f} ps at slew {check['slew'] * 1e12:.1f} ps, "
         f"load {check['load'] * 1e15:.3f} fF)"
     )
+
+
+def disable_row(cell, disable, scope):
+    """Pending row of a disable arc whose points do not all converge, naming the point furthest over its allowance."""
+    missed = [p for p in disable["points"] if not p["converged"]]
+    shares = []
+    for point in missed:
+        moves = np.asarray(point["moves"], dtype=float)
+        if moves.size == 0 or not np.all(np.isfinite(moves)) or not point["allowed"] > 0:
+            raise ValueError(f"{cell.name}/{scope}: a disable point's leave-out moves are not finite numbers")
+        shares.append(moves.max() / point["allowed"])
+    if not missed:
+        raise ValueError(f"{cell.name}/{scope}: the disable tables did not converge but every point did")
+    worst = missed[int(np.argmax(shares))]
+    off_rail = sum(not p["rail_deficit"] <= RAIL_TOLERANCE for p in missed)
+    row = (
+        f"disable:{cell.name}/{scope} three_state_disable left out: {len(missed)} of {len(disable['points'])} points "
+        f"do not converge, worst leave-out move {max(worst['moves']) * 1e12:.1f} ps against {worst['allowed'] * 1e12:.1f} ps "
+        f"({EDGE_NAMES[worst['edge']]}, slew {worst['slew'] * 1e12:.1f} ps, load {worst['load'] * 1e15:.2f} fF)"
+    )
+    if off_rail:
+        row += f"; {off_rail} with V0 more than 2 % from the rail"
+    return row
 
 
 def select_groups(cell, record, scope):
@@ -199,6 +227,8 @@ def select_groups(cell, record, scope):
     disable = record["disable"]
     if all([disable["converged"]["cell_rise"], disable["converged"]["cell_fall"]]):
         checks = disable["offgrid"]
+        if checks is None:
+            raise ValueError(f"{cell.name}/{scope}: the disable tables converged but hold no off-grid check")
         failed = [(name, checks[name]) for name in ("cell_rise", "cell_fall") if not checks[name]["passed"]]
         if failed:
             left_out.append(offgrid_row(cell, "three_state_disable", scope, failed))
@@ -206,13 +236,5 @@ def select_groups(cell, record, scope):
             tables = {name: np.array(t) for name, t in disable["tables"].items()}
             groups.append((cell.enable, "three_state_disable", tables, np.array(record["kit_index_1"]), np.array(record["kit_index_2"])))
     else:
-        missed = [p for p in disable["points"] if not p["converged"]]
-        spreads = np.array([p["spread"] for p in missed], dtype=float)
-        if not np.all(np.isfinite(spreads)):
-            raise ValueError(f"{cell.name}/{scope}: a disable spread in the results is not a finite number")
-        spread = spreads.max()
-        left_out.append(
-            f"disable:{cell.name}/{scope} three_state_disable left out: {len(missed)} of {len(disable['points'])} points "
-            f"do not converge, worst spread {spread * 1e12:.1f} ps"
-        )
+        left_out.append(disable_row(cell, disable, scope))
     return groups, left_out

@@ -11,9 +11,9 @@ venable in_enable 0 pwl(@enable_edge)
 xdut @ports @cell
 cload out 0 @load
 .ic v(out)={out_start}
+.options reltol=@reltol
 .control
 set num_threads=1
-option reltol=@reltol
 @body
 .endc
 .end

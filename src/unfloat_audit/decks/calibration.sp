@@ -5,10 +5,10 @@ r2 tap 0 @r2
 c1 tap 0 @c1
 r3 in rc @r3
 c3 rc 0 @c3
+.options reltol=@reltol
 .control
 set num_threads=1
 set numdgt=12
-option reltol=@reltol
 tran 1p 160n 0 1p
 meas tran input_mid when v(in)=@vmid rise=1
 meas tran divider_final find v(tap) at=150n

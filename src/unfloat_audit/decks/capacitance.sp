@@ -12,9 +12,9 @@ venable in_enable 0 pwl(0 {enable_low} 1n {enable_low} {1n+ramp} {enable_high} {
 vout force 0 pwl(0 {out_low} 1n {out_low} {1n+ramp} {out_high} {1n+ramp+hold} {out_high} {1n+2*ramp+hold} {out_low})
 rforce force out 1
 xdut @ports @cell
+.options reltol=@reltol
 .control
 set num_threads=1
-option reltol=@reltol
 @body
 .endc
 .end

@@ -1,0 +1,10 @@
+* three-state driver with a known conductance and a stack node, ports in the kit's cell order
+.subckt unfloat_synthetic_stack A TE_B VGND VNB VPB VPWR Z
+vgate gate VGND pwl(0 {synthetic_on} {synthetic_release} {synthetic_on} {synthetic_release+synthetic_fall} 0)
+bdriver A Z i = synthetic_conductance * v(gate) * (v(A) - v(Z))
+djunction VGND Z synthetic_junction
+cstack stack VGND {stack_capacitance}
+ccouple TE_B stack {coupling_capacitance}
+bstack stack Z i = stack_conductance * exp(-abs(v(Z) - v(A)) / stack_voltage) * (v(stack) - v(Z))
+.model synthetic_junction d(is=1e-18 cjo=synthetic_junction_cap vj=0.7 m=0.45 fc=0.5)
+.ends

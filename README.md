@@ -13,7 +13,7 @@ Two commands do all set-up on a fresh machine.
 | `make` | creates the Python environment in `.venv` if missing, calibrates the bench, characterises the cells at the corner, writes and merges the corner library, writes the disable and capacitance reports, checks the list of left-out arcs and runs `signoff` on the result |
 | `make test` | runs the unit tests (pytest) |
 
-`make ci` is what CI runs after `make test`: the main job, then a second characterisation that must take every deck from the cache, then it prints `signoff/pending`. `.ci/run` installs what it needs and calls both.
+`make ci` is what CI runs after `make test`: the main job with the reduced set of off-grid disable probes, then a second characterisation that must take every deck from the cache, then it prints `signoff/pending`. `.ci/run` installs what it needs and calls both. `make synthetic` runs only the calibration and the synthetic drivers.
 
 The build today covers sky130_fd_sc_hd__ebufn_1 and sky130_fd_sc_hd__einvp_1 at `tt_025C_1v80` on the kit's plain netlist. Everything else in the specification stands in `signoff/pending`.
 
@@ -34,7 +34,8 @@ The build today covers sky130_fd_sc_hd__ebufn_1 and sky130_fd_sc_hd__einvp_1 at 
 |---|---|
 | `unfloat-audit corners` | lists the installed Liberty corners, keyed by operating conditions |
 | `unfloat-audit calibrate` | runs the two ideal RC circuits and checks them |
-| `unfloat-audit characterise --corner C --cells ...` | calibrates, checks the disable method on the synthetic driver, then measures every arc |
+| `unfloat-audit synthetic --corner C` | runs the disable method on the three synthetic drivers and checks each release time within 1 ps |
+| `unfloat-audit characterise --corner C --cells ... [--probes full\|ci]` | calibrates, checks the disable method on the synthetic drivers, then measures every arc; `ci` runs the reduced set of off-grid disable probes |
 | `unfloat-audit write --corner C --cells ...` | writes one Liberty cell file each and the corner header, leaving out what misses a bound |
 | `unfloat-audit report --corner C --output F --cells-output G` | writes the disable report of a corner, and the capacitance and off-grid report |
 | `unfloat-audit check-pending --corner C` | fails unless every left-out arc stands in `signoff/pending` |
