@@ -12,9 +12,10 @@ No.    Finding                                                                  
 DR1    With a fixed R C cap and a slope rule no disable arc could be written; the  Built as the disable estimator below (DE1 to DE4). Pull resistances
        constant part depends on slew and load.                                     are chosen per cell, corner, slew and load, convergence rules decide
                                                                                    each point, and ``reports/disable_tt_025C_1v80.md`` lists every
-                                                                                   arc's figures. At tt the points of both cells converge up to the
-                                                                                   282 ps slew on ebufn_1, and miss at the two slowest slews, so both
-                                                                                   cells' disable arcs are left out and listed.
+                                                                                   arc's figures. At tt every point of ebufn_1 converges up to the
+                                                                                   282 ps slew and 18 miss at the two slowest slews; einvp_1 misses
+                                                                                   28 points from the 23 ps slew up. Both cells' disable arcs are left
+                                                                                   out and listed.
 DR2    The kit's tables are faster than the C-extracted netlist by more than the    Not built: the extracted variant stands in ``signoff/pending``.
        10 % median bound.
 DR3    The sg13g2 Liberty files lack a driver waveform, name processes differently  Partly built. The Liberty default ramp is used where a header lacks the
@@ -56,7 +57,7 @@ Case   Finding                                                                  
        C(v) between the rail and the threshold, since V0 moves with R.              by the matched tail, which starts at the same V0 as its run, so the
                                                                                    bias does not arise. The straight line through the raw crossings
                                                                                    stays in the disable report, where it reads 9.8 ps against a fitted
-                                                                                   16.5 to 19.8 ps on ebufn_1 (0 to Z, 10 ps slew), and
+                                                                                   16.6 to 19.8 ps on ebufn_1 (0 to Z, 10 ps slew), and
                                                                                    ``tests/test_synthetic.py`` keeps the case on the instant synthetic
                                                                                    driver, whose straight line misses its release time.
 =====  ===========================================================================  ===================================================================

@@ -225,7 +225,7 @@ def test_solver_checks_and_off_grid_worst_are_listed():
     text = report([record(converged={"cell_rise": True, "cell_fall": True}, disable_offgrid=offgrid(rise_share=0.3, fall_share=0.75))])
 
     lines = text.splitlines()
-    assert "1407 transients, matched tails and held-current runs included. The solver check runs at the" in lines
+    assert "1407 transients, with the matched tails, the held-current runs and the solver check. The solver check runs at the" in lines
     assert "| cell_rise (0 to Z) | 1e-06 | tau/200 | 20.00, 20.50, 19.75 | 20.10, 20.50, 19.70 | 0.100 | yes |" in lines
     assert "| cell_fall (1 to Z) | 1e-06 | tau/200 | 13.70, 13.32, 10.86 | 14.46, 14.20, 11.70 | 0.882 | no |" in lines
     assert "| cell_fall (1 to Z) | 1e-07 | tau/400 | 14.46, 14.20, 11.70 | 14.43, 14.12, 11.83 | 0.128 | yes |" in lines

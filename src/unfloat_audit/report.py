@@ -67,7 +67,7 @@ def disable_report(records, command, kit_tables):
         cell = record["cell"]
         lines += [f"## {cell}", ""]
         lines += [
-            f"{disable['transients']} transients, matched tails and held-current runs included. The solver check runs at the",
+            f"{disable['transients']} transients, with the matched tails, the held-current runs and the solver check. The solver check runs at the",
             "slowest slew and the smallest load.",
             "",
             "| edge | reltol | largest step | constants ps | tighter constants ps | move ps | holds |",

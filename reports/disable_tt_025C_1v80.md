@@ -17,7 +17,7 @@ which is reported only. Times are in ps and resistances in kOhm.
 
 ## sky130_fd_sc_hd__ebufn_1
 
-1429 transients, matched tails and held-current runs included. The solver check runs at the
+1429 transients, with the matched tails, the held-current runs and the solver check. The solver check runs at the
 slowest slew and the smallest load.
 
 | edge | reltol | largest step | constants ps | tighter constants ps | move ps | holds |
@@ -69,7 +69,7 @@ slowest slew and the smallest load.
 
 ## sky130_fd_sc_hd__einvp_1
 
-1429 transients, matched tails and held-current runs included. The solver check runs at the
+1429 transients, with the matched tails, the held-current runs and the solver check. The solver check runs at the
 slowest slew and the smallest load.
 
 | edge | reltol | largest step | constants ps | tighter constants ps | move ps | holds |
