@@ -85,9 +85,10 @@ DE2    The model c + a R + b R ln R cannot carry a release spread over the ramp,
                                                                                    real cells that do not converge leave their arcs out, listed.
 DE3    References and off-grid checks as first built cost more than CI's time.     Fixed. Each matched tail runs once per load, resistance and edge.
                                                                                    ``make ci`` probes the last interval of each axis and the three cell
-                                                                                   centres of largest estimated curvature; ``make`` probes all. The
-                                                                                   wall time of ``.ci/run`` on all cores and pinned to two is in the
-                                                                                   closing note of the change.
+                                                                                   centres of largest estimated curvature; ``make`` probes all. A
+                                                                                   disable table costs 1429 transients per cell and corner. ``.ci/run``
+                                                                                   on a clean clone of commit be29359 took 507 s on eight cores and
+                                                                                   811 s pinned to two.
 DE4    The held-current turn-off is set by the enable edge's coupling, not by the   Reported only, for every arc and slew, in the disable report. The
        driver.                                                                      synthetic drivers release the two edges at different known times
                                                                                    and are the reference for ``t_release`` (``tests/test_synthetic.py``).
