@@ -46,7 +46,7 @@ def linear_case(kit, corner):
         ramps += [float(corner.header.waveform.edge(slew)[1][-1]) for slew in (index_1[0], index_1[-1])]
         loads += [float(index_2[0]), float(index_2[-1])]
     driver = Driver("linear", 1 / 8.4e3, 2e-15, (0.0, 50e-12), vdd=corner.header.voltage)
-    return driver, [synthetic_slew(min(ramps)), synthetic_slew(max(ramps))], (min(loads), max(loads))
+    return driver, (synthetic_slew(min(ramps)), synthetic_slew(max(ramps))), (min(loads), max(loads))
 
 
 def synthetic_check(pool, kit, corner, report=None):
@@ -55,8 +55,8 @@ def synthetic_check(pool, kit, corner, report=None):
     The linear release runs at the ramps and loads of the corner being characterised, so the estimator is shown
     on the conditions of the tables it writes.
     """
-    driver, slews, loads = linear_case(kit, corner)
-    cases = [INSTANT + ("full",), (driver, slews, loads, None), STACK + (None,)]
+    linear = linear_case(kit, corner)
+    cases = [INSTANT + ("full",), linear + (None,), STACK + (None,)]
     lines = [
         f"Synthetic drivers on the disable bench, written by `unfloat-audit synthetic --corner {corner.name}`.",
         "Each fitted t_release must lie within 1 ps of the release time that the driver's elements give.",
