@@ -143,16 +143,19 @@ def ladder(base, ramp, capacitance):
     return [base * LADDER_RATIO ** (n + k) for k in range(LADDER_COUNT)]
 
 
+def point_ladder(setup, capacitance, edge, slew, load):
+    base = ladder_base(capacitance.on_resistance[DRIVEN[edge]])
+    return ladder(base, setup.ramp(slew), load + capacitance.output_written)
+
+
 def point_ladders(setup, capacitance, slews, loads):
     """Pull resistances of every (edge, slew, load) point."""
-    c_out = capacitance.output_written
-    ladders = {}
-    for edge, driven in DRIVEN.items():
-        base = ladder_base(capacitance.on_resistance[driven])
-        for slew in slews:
-            for load in loads:
-                ladders[(edge, float(slew), float(load))] = ladder(base, setup.ramp(slew), load + c_out)
-    return ladders
+    return {
+        (edge, float(slew), float(load)): point_ladder(setup, capacitance, edge, slew, load)
+        for edge in DRIVEN
+        for slew in slews
+        for load in loads
+    }
 
 
 def plan_items(ladders):
@@ -210,10 +213,6 @@ def threshold_line(name, pull):
     return f"alter vthreshold dc = {name}_v0 + {TAIL_FRACTION} * ({number(pull)} - {name}_v0)"
 
 
-def measure(name, condition):
-    return [f"meas tran {name} {condition}"]
-
-
 def crossing(name, edge, pull):
     """Crossing of the output through the threshold, interpolated between time points at full precision.
 
@@ -262,7 +261,7 @@ def run_lines(setup, solver, runs, names, c_out):
             lines += [
                 threshold_line(name, pull),
                 transient(START + ramp + TAIL_SPANS * tau, tau, solver),
-                *measure(f"{name}_mid", f"when v(in_enable)={number(vdd / 2)} {input_edge}=1"),
+                f"meas tran {name}_mid when v(in_enable)={number(vdd / 2)} {input_edge}=1",
                 *crossing(name, edge, pull),
             ]
     return lines
@@ -290,8 +289,8 @@ def held_lines(setup, held, names):
             f"print {name}_i0",
             f"alter vthreshold dc = {number(1 - TAIL_FRACTION)} * {name}_i0",
             f"tran 1p {number(START + 2 * ramp + HELD_WINDOW)} 0 {number(step)}",
-            *measure(f"{name}_mid", f"when v(in_enable)={number(vdd / 2)} {input_edge}=1"),
-            *measure(f"{name}_cross", "when v(sense)=v(threshold) cross=1"),
+            f"meas tran {name}_mid when v(in_enable)={number(vdd / 2)} {input_edge}=1",
+            f"meas tran {name}_cross when v(sense)=v(threshold) cross=1",
         ]
     return lines
 
@@ -710,11 +709,11 @@ def check_offgrid(jobs, results, measured, pool, scope):
             continue
         found = probe_points(setup.index_1, setup.index_2, result.tables, scope)
         known = {item for item in measured[key] if isinstance(item, Reference)}
-        ladders = {}
-        for edge, chosen in found.items():
-            for probe in chosen:
-                base = ladder_base(capacitance.on_resistance[DRIVEN[edge]])
-                ladders[(edge, probe.slew, probe.load)] = ladder(base, setup.ramp(probe.slew), probe.load + capacitance.output_written)
+        ladders = {
+            (edge, probe.slew, probe.load): point_ladder(setup, capacitance, edge, probe.slew, probe.load)
+            for edge, chosen in found.items()
+            for probe in chosen
+        }
         plans[key] = (found, ladders)
         for edge in DRIVEN:
             solver = result.solvers[edge]

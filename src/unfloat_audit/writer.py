@@ -107,12 +107,6 @@ def cell_text(kit, cell, header, area, groups, capacitance):
     return "\n".join(lines)
 
 
-def attribute_value(value):
-    if isinstance(value, (list, tuple)):
-        return "(" + ", ".join(str(v) for v in value) + ")"
-    return f" : {value};"
-
-
 def header_text(kit, header, variant, shapes):
     """Library header from the kit file's conditions, under the kit's library name with the variant suffix."""
     name = f"{header.library}_unfloat_{variant}"
