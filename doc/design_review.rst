@@ -30,9 +30,15 @@ DR6    Six cells in two variants exceed CI's time.                              
                                                                                    arcs, off-grid probes, capacitance and disable are separate decks;
                                                                                    ``.ci/run`` prints its wall time. Not built: the benchmark and the
                                                                                    temperature runs.
-DR7    Z capacitance at one bias misses by 19 %, and Z differs with A.              Partly built: Z is measured at both data levels and the larger is
-                                                                                   written (``tests/test_capacitance.py``). Not built: the AC second
-                                                                                   measurement and the bounds per pin class.
+DR7    Z capacitance at one bias misses by 19 %, and Z differs with A.              Built. Z is measured at both data levels and the larger is written.
+                                                                                   Every charge value is compared with the AC admittance of the same pin
+                                                                                   and state averaged over 144 biases, within 0.05 fF (data input),
+                                                                                   0.30 fF (enable input) and 0.15 fF (three-state output).
+                                                                                   ``tests/test_admittance.py`` doubles the smallest value of each
+                                                                                   class in ``reports/capacitance_tt_025C_1v80.csv`` and shows that it
+                                                                                   fails, and compares the admittance of a synthetic junction with its
+                                                                                   closed form. The fault ``z_cap_driver_on`` is caught by the
+                                                                                   three-state output bound.
 DR8    A cache keyed by the deck text alone misses a changed netlist or kit.        ``tests/test_pool.py``: changing an included file changes the key; a
                                                                                    second run of ``make ci`` simulates nothing.
 DR9    Two ``_ccsnoise`` files repeat two corners.                                  ``tests/test_liberty.py``: 16 corners from the 18 installed files.

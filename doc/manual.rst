@@ -13,20 +13,30 @@ The benches are SPICE templates filled by Python string substitution. Each deck 
 Normal operation
 ----------------
 
-``make`` runs the main job and ``make test`` the unit tests. The main job runs these steps.
+``make`` runs the main job on the six cells and ``make test`` the unit tests. ``make ci`` runs the same steps on the CI sample, ebufn_1 and einvp_1, with the reduced off-grid disable probes, then the benchmark. The make variable ``SET`` chooses the cells (``all`` or ``sample``), and with them the folders, the reports and the signoff configuration.
+
+=======  ==========================  ======================================  =====================================  ==========================================
+SET      Cells                       Library                                 Reports                                Signoff configuration
+=======  ==========================  ======================================  =====================================  ==========================================
+all      the six of the kit          ``build/lib/<variant>/<corner>.lib``    ``reports/``                           ``signoff/unfloat_sky130_cells.toml``
+sample   ebufn_1 and einvp_1         ``build/lib/<variant>/sample/``         ``build/reports/sample/``              ``signoff/unfloat_sky130.toml``
+                                     ``<corner>.lib``
+=======  ==========================  ======================================  =====================================  ==========================================
+
+The main job runs these steps.
 
 =====================  ==========================================================================================
 Step                   What happens
 =====================  ==========================================================================================
 calibrate              the two ideal RC circuits of Lab 03, Part 1; a miss stops the run
 synthetic drivers      the disable method on three drivers of known release; a miss of more than 1 ps stops the run
-capacitance            input pins rise and fall, Z with the driver off at both data levels, drive resistances
+capacitance            charge over swing of every pin against its admittance average; a miss stops the run
 arcs and off-grid      combinational and enable tables on the cell's kit grid, refined where interpolation misses
 disable                the solver check, then eleven pull resistances and their matched tails at every table point
 write and merge        one cell file each, merged by make under the corner header
-report                 ``reports/disable_<corner>.md`` and ``reports/cells_<corner>.md``
-check-pending          every left-out arc stands in ``signoff/pending``
-sign                   ``signoff run signoff/unfloat_sky130.toml -D variant=plain``
+report                 ``disable_<corner>.md``, ``cells_<corner>.md`` and ``capacitance_<corner>.md`` with its CSV
+check-pending          every left-out arc of the set's cells stands in ``signoff/pending``
+sign                   ``signoff run`` on the set's configuration with ``-D variant=plain``
 =====================  ==========================================================================================
 
 Long runs print a line for every deck done with the count still to do.
@@ -51,6 +61,18 @@ Capacitance
 
 Input capacitance is charge over swing on a ramp of the middle index slew, rise and fall separately, with the output free. The data pin is measured with the cell enabled, the enable pin with the data input low. Z is driven through 1 Ohm by a 10 us ramp from 5 % below ground to 5 % above the supply and back, with the driver off, at both data levels. The charge in each of 36 voltage bins on the way up, less the charge on the way down, gives the bin's capacitance with any DC current cancelled. The larger of the two levels' totals is written. The same run gives the drive resistance at each output level against a 100 kOhm pull.
 
+Every one of these capacitances has a second measurement in a deck of its own, the AC admittance of the same pin in the same state, averaged over 144 DC biases at the centres of equal steps across the swing. The inputs are measured at 1 MHz and Z at 100 Hz. Z falls by about 1 % a decade above 10 kHz, and the data inputs of ebufn_2 and ebufn_8 fall by 2 % between 10 and 100 MHz, so no single frequency suits every pin. For the data input of an enabled cell the small-signal capacitance peaks near the switching level through the Miller effect, and the step across the swing has to resolve that peak. At 144 biases the average moves by less than 0.03 % when the count is doubled. Each charge value must lie within the absolute bound of its pin class from the admittance average.
+
+==================  ========  ====================================  ================================
+Pin class           Bound     Worst of the six cells at tt          Smallest value of the class
+==================  ========  ====================================  ================================
+data input          0.05 fF   0.021 fF (einvp_8, rise)              1.32 fF (ebufn_1)
+enable input        0.30 fF   0.135 fF (ebufn_8, rise)              1.88 fF (einvp_1)
+three-state output  0.15 fF   0.072 fF (ebufn_8, data low)          1.34 fF (ebufn_1)
+==================  ========  ====================================  ================================
+
+Each bound is about twice the worst disagreement found on the six cells at ``tt_025C_1v80``, and lies under the smallest value of its class, so a doubled value of the smallest cell fails (``tests/test_admittance.py``). ``unfloat-audit capacitance`` writes ``capacitance_<corner>.md`` and a CSV of the same rows, and stops the run on a miss. The figures above come from that command on the plain netlist at ``tt_025C_1v80``.
+
 Disable arcs
 ~~~~~~~~~~~~
 
@@ -66,7 +88,7 @@ Each point has eleven pull resistances a factor of root two apart, a span of 32.
 
 The crossing is found by meas, whose result ngspice prints and keeps to seven digits, which is 0.1 ps at a crossing 1 us out. The deck therefore counts the time points before the threshold and interpolates between the last of them and the next, along a straight line in the logarithm of the distance to the final level. Python checks that meas's crossing lies in the same interval. The ``.options`` line of the deck sets ``vntol`` to 1 nV and ``gmin`` to 1e-15 S. By hand, the default ``vntol`` of 1 uV is 0.7 ps at the crossing of a 1.8 V tail of 440 ns. The default ``gmin`` of 1 pS is comparable with the leakage that sets the floating node between two off transistors of a disabled cell. With it, the solver check of einvp_1 (0 to Z, slowest slew, smallest load, at tt) found that node 75 mV apart at ``reltol`` 1e-8 and 1e-9, and one matched tail 17 ps apart.
 
-The solver's relative tolerance and largest step, as a fraction of R C, are found per cell, corner and edge. The check point is the slowest slew at the smallest load. Starting at ``reltol`` 1e-6 with a step of R C/200, a setting is used when dividing ``reltol`` by ten and halving the step moves none of the three constants (the full fit and both leave-outs) by more than 0.2 ps. Otherwise the next tighter setting is tried. When ``reltol`` 1e-8 against 1e-9 still moves a constant more than 0.2 ps, the run stops with the deck named. An unconnected PWL source puts 101 breakpoints across the input ramp and growing intervals after it.
+The solver's relative tolerance and largest step, as a fraction of R C, are found per cell, corner and edge. The check point is the slowest slew at the smallest load. Starting at ``reltol`` 1e-6 with a step of R C/200, a setting is used when dividing ``reltol`` by ten and halving the step moves none of the three constants (the full fit and both leave-outs) by more than 0.2 ps. Otherwise the next tighter setting is tried. When ``reltol`` 1e-8 against 1e-9 still moves a constant more than 0.2 ps, the edge keeps the setting whose move was least, the run goes on, and the cell's disable arc is left out and listed with the deck and the moves. Its tables are then reported only. The tightest setting is not kept, because it is not always the safest: on ebufn_8 at tt, 1e-8 against 1e-9 moved a constant by 1.34 ps and a grid transient at 1e-8 stopped on a time step too small, where 1e-7 against 1e-8 moved 0.21 ps. On a synthetic driver the same miss fails the synthetic check. An unconnected PWL source puts 101 breakpoints across the input ramp and growing intervals after it.
 
 The held current is also reported for each arc and slew. A source holds Z at the V0 of the lowest resistance, and the time at which the driver current into it has fallen by 0.632120 is taken from the input midpoint. It is not a check, because the enable edge couples more current into the held node than the driver carries.
 
@@ -93,7 +115,7 @@ The linear driver runs at the shortest and the longest ramp of the corner being 
 Written library
 ---------------
 
-Each cell goes to ``build/lib/<variant>/<corner>/<cell>.cell`` and make merges the files under ``header.part`` into ``build/lib/<variant>/<corner>.lib``. The library name is the kit's with ``_unfloat_<variant>`` added, and the cell names are the kit's. Each table carries its own indices. Pin capacitances, ``max_transition`` and ``max_capacitance`` come from the project's runs and grids, and the header repeats the kit file's thresholds, units, operating conditions and driver waveform. ``lib/`` holds the committed typical corner of the plain variant, copied there by ``make sample``, which signoff's ``[[rebuilt]]`` check compares with each rebuild.
+Each cell goes to ``build/lib/<variant>/<corner>/<cell>.cell`` and make merges the files under ``header.part`` into ``build/lib/<variant>/<corner>.lib``. The CI sample uses the same names under ``build/lib/<variant>/sample/``. The library name is the kit's with ``_unfloat_<variant>`` added, and the cell names are the kit's. Each table carries its own indices. Pin capacitances, ``max_transition`` and ``max_capacitance`` come from the project's runs and grids, and the header repeats the kit file's thresholds, units, operating conditions and driver waveform. ``lib/`` holds the committed typical corner of the plain variant for the CI sample, copied there by ``make sample``, which the ``[[rebuilt]]`` check of ``signoff/unfloat_sky130.toml`` compares with each rebuild. The six-cell library is signed by ``signoff/unfloat_sky130_cells.toml`` and is not committed.
 
 Checks
 ------
@@ -102,6 +124,7 @@ Checks
 Check                                 Bound                              Where
 ====================================  =================================  =============================================
 calibration                           0.1 %                              ``unfloat-audit calibrate``, each run
+capacitance against admittance        one bound per pin class            ``unfloat-audit capacitance``, each run
 synthetic drivers                     1 ps                               ``unfloat-audit characterise``, each run
 disable solver                        0.2 ps, reltol down to 1e-8        ``unfloat-audit characterise``, each run
 combinational and enable off-grid     5 % or 2 ps                        ``unfloat-audit characterise``, each run
@@ -111,6 +134,26 @@ left-out arcs listed                  every one                          ``unflo
 cache holds every deck                no deck simulated again            ``make ci``
 Liberty, logic, arcs, median, faults  signoff's                          ``signoff run``
 ====================================  =================================  =============================================
+
+Faults
+------
+
+Each fault is a patch under ``tests/faults/`` whose first lines say that it is a deliberate test bug, and a ``[[fault]]`` entry of ``signoff/unfloat_sky130.toml``. Signoff applies the patch to a copy of the project with its build folder, runs the entry's command or build, and expects a check that passes on the clean copy to fail. Each command builds only what the patch touches, from the copied cache and results.
+
+=======================  ==================================================  ======================================  ==========================================
+Fault                    What the patch does                                 Command or build                        Caught by
+=======================  ==================================================  ======================================  ==========================================
+drop_ramp_midpoint       times from the start of the input ramp              ``make calibrate``                      calibration, divider 1.07 % off
+pull_rc_as_delay         writes the crossing at the lowest R, tail           ``make synthetic``                      the instant synthetic driver
+                         included, as the disable time
+swap_enable_disable      writes the disable constants under the enable arc   ``make library SET=sample``             signoff ``arcs`` on the enable arc
+                         and the enable delays under the disable arc
+invert_enable_polarity   writes three_state and the enable senses for the    ``make library SET=sample``             signoff ``logic``
+                         other enable level
+z_cap_driver_on          measures Z by charge over swing with the driver on  ``make capacitance SET=sample``         the three-state output bound
+=======================  ==================================================  ======================================  ==========================================
+
+``make library`` writes and merges the library again from the saved results without characterising, since the two writer faults touch nothing else.
 
 Pending list
 ------------

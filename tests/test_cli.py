@@ -81,7 +81,7 @@ LINEAR_LOADS = (1.5e-15, 60e-15)
 KINDS = ("instant", "linear", "stack")
 
 
-def synthetic_result(driver, slews, loads, scope, share):
+def synthetic_result(driver, slews, loads, scope, share, solver_misses=None):
     """A disable result of two edges over the given points; off-grid comparisons only where the gate asks for them."""
     points = {}
     for edge in ("rise", "fall"):
@@ -102,10 +102,10 @@ def synthetic_result(driver, slews, loads, scope, share):
             Miss("disable", "cell_fall", probe, 0.2e-12, 0.0),
         ]
         offgrid = {"scope": scope, "comparisons": comparisons, "points": {}}
-    return SimpleNamespace(points=points, solvers=solvers, offgrid=offgrid)
+    return SimpleNamespace(points=points, solvers=solvers, offgrid=offgrid, solver_misses=solver_misses or {})
 
 
-def fake_synthetic(monkeypatch, errors=None, share=0.1):
+def fake_synthetic(monkeypatch, errors=None, share=0.1, solver_misses=None):
     """errors maps a driver kind to its release errors, in the order the points are listed; the rest are 0.2 ps."""
     errors = errors or {}
     calls = []
@@ -113,7 +113,7 @@ def fake_synthetic(monkeypatch, errors=None, share=0.1):
     def run_synthetic(pool, driver, slews, loads, scope):
         calls.append((driver.kind, scope))
         setup = synthetic_setup(driver, slews, loads)
-        return setup, None, synthetic_result(driver, slews, loads, scope, share)
+        return setup, None, synthetic_result(driver, slews, loads, scope, share, (solver_misses or {}).get(driver.kind))
 
     def release_errors(driver, setup, result):
         keys = list(result.points)
@@ -206,6 +206,15 @@ def test_synthetic_gate_holds_the_off_grid_bound(monkeypatch, capsys, share, pas
             gate()
 
 
+def test_synthetic_gate_fails_a_solver_miss(monkeypatch, capsys):
+    miss = "disable_solver_rise_1e-08.linear.synthetic.synthetic: no solver setting down to reltol 1e-08 holds the rise disable constants"
+    fake_synthetic(monkeypatch, solver_misses={"linear": {"rise": miss}})
+
+    with pytest.raises(SystemExit, match="the linear synthetic driver's rise edge misses the solver check; no disable arc is written"):
+        gate()
+    assert f"  solver check missed: {miss}" in capsys.readouterr().out
+
+
 def test_synthetic_command_needs_a_corner(tmp_path, capsys):
     with pytest.raises(SystemExit) as raised:
         main(["--build", str(tmp_path), "synthetic"])
@@ -229,6 +238,7 @@ def fake_characterise(monkeypatch, simulated=0):
     seen = []
     monkeypatch.setattr(cli, "calibrate", lambda *arguments: None)
     monkeypatch.setattr(cli, "synthetic_check", lambda pool, kit, corner: None)
+    monkeypatch.setattr(cli, "capacitance_check", lambda pool, kit, corner, cells, variant, build: None)
 
     def characterise(kit, corner, cells, variant, build, pool, probes):
         seen.append(probes)
@@ -275,3 +285,55 @@ def test_expect_cached_fails_when_a_deck_is_simulated(monkeypatch, tmp_path, sim
     else:
         with pytest.raises(SystemExit, match="simulated again"):
             main(arguments)
+
+
+# capacitance check
+
+def capacitance_values(output_high=1.6e-15):
+    """Charge and admittance values that agree on every pin; output_high sets the charge of Z with the data input high."""
+    from test_admittance import hand_values as admittance_values
+    from test_capacitance import hand_values as charge_values
+
+    return charge_values(curve_low=1.3e-15, curve_high=output_high), admittance_values()
+
+
+def fake_capacitance(monkeypatch, output_high=1.6e-15):
+    made = synthetic_setup(Driver("instant", 1 / 8.4e3, 2e-15, (30e-12, 45e-12)), (10e-12, 1.5e-9), (2e-15, 20e-15))
+    monkeypatch.setattr(cli.characterisation, "prepare", lambda kit, corner, cell, variant, build: (made, None))
+    charge, admittance = capacitance_values(output_high)
+    charge.update({"dataq_rise": -1.1e-15 * 1.8, "dataq_fall": 1.1e-15 * 1.8, "enableq_rise": -2.2e-15 * 1.8, "enableq_fall": 2.2e-15 * 1.8})
+
+    class Pool:
+        def run(self, decks):
+            names = [deck.name for deck in decks]
+            assert names == ["capacitance.instant.synthetic.synthetic", "admittance.instant.synthetic.synthetic"]
+            return [charge, admittance]
+
+    return Pool(), made
+
+
+def test_capacitance_check_writes_the_report_and_its_rows(monkeypatch, tmp_path, capsys):
+    pool, made = fake_capacitance(monkeypatch)
+    report = tmp_path / "reports" / "capacitance_tt_025C_1v80.md"
+
+    cli.capacitance_check(pool, "kit", SimpleNamespace(name="tt_025C_1v80"), [made.cell], "plain", str(tmp_path), report)
+
+    text = report.read_text()
+    assert text == capsys.readouterr().out
+    assert "The bounds per pin class are data input 0.05 fF, enable input 0.30 fF, three-state output 0.15 fF." in text
+    rows = report.with_suffix(".csv").read_text().splitlines()
+    assert len(rows) == 7 and all(row.endswith(",yes") for row in rows[1:])
+
+
+@pytest.mark.parametrize("output_high, passed", [(1.6e-15 + 0.149e-15, True), (1.6e-15 + 0.151e-15, False), (3.2e-15, False)])
+def test_capacitance_check_stops_on_a_z_value_past_its_bound(monkeypatch, tmp_path, output_high, passed):
+    pool, made = fake_capacitance(monkeypatch, output_high)
+
+    def check():
+        cli.capacitance_check(pool, "kit", SimpleNamespace(name="tt_025C_1v80"), [made.cell], "plain", str(tmp_path))
+
+    if passed:
+        check()
+    else:
+        with pytest.raises(SystemExit, match=r"Z \(A high\) misses the three-state output bound: charge .* admittance 1\.6000 fF, bound 0\.15 fF"):
+            check()

@@ -537,7 +537,7 @@ def solver_constants(rise, fall=(30e-12, 30e-12, 30e-12, 30e-12)):
 def test_solver_check_stops_at_the_first_setting_that_holds():
     pool = FakePool(solver_constants((30e-12, 30.199e-12, 0, 0)))
 
-    solvers, checks, _ = check_solvers({0: (pool.bench, pool.capacitance)}, pool)
+    solvers, checks, _, misses = check_solvers({0: (pool.bench, pool.capacitance)}, pool)
 
     assert solvers == {(0, "rise"): Solver(1e-6, 200), (0, "fall"): Solver(1e-6, 200)}
     assert len(pool.rounds) == 1 and len(pool.rounds[0]) == 4
@@ -548,15 +548,36 @@ def test_solver_check_stops_at_the_first_setting_that_holds():
 def test_solver_check_tightens_past_the_limit():
     pool = FakePool(solver_constants((30e-12, 30.201e-12, 30.2e-12, 0)))
 
-    solvers, _, _ = check_solvers({0: (pool.bench, pool.capacitance)}, pool)
+    solvers, _, _, misses = check_solvers({0: (pool.bench, pool.capacitance)}, pool)
 
     assert solvers == {(0, "rise"): Solver(1e-7, 400), (0, "fall"): Solver(1e-6, 200)}
+    assert misses == {}
     assert pool.rounds[1] == ["disable_solver_rise_1e-08.instant.synthetic.synthetic"]
 
 
-def test_solver_check_fails_when_the_tightest_setting_still_moves():
+def test_solver_check_names_the_deck_when_the_tightest_setting_still_moves():
     pool = FakePool(solver_constants((30e-12, 31e-12, 32e-12, 32.201e-12)))
 
-    with pytest.raises(SimulationError, match=r"disable_solver_rise_1e-08\.instant\.synthetic\.synthetic: no solver setting.*rise"):
-        check_solvers({0: (pool.bench, pool.capacitance)}, pool)
+    solvers, _, _, misses = check_solvers({0: (pool.bench, pool.capacitance)}, pool)
+
+    assert list(misses) == [(0, "rise")]
+    assert re.match(r"disable_solver_rise_1e-08\.instant\.synthetic\.synthetic: no solver setting.*rise.*1e-08: 0\.20 ps", misses[(0, "rise")])
+    assert solvers[(0, "rise")] == Solver(1e-8, 800)
     assert len(pool.rounds) == 3
+
+
+@pytest.mark.parametrize(
+    "constants, kept",
+    [
+        pytest.param((30e-12, 31.33e-12, 31.54e-12, 32.88e-12), Solver(1e-7, 400), id="middle-least"),
+        pytest.param((30e-12, 30.3e-12, 31.64e-12, 31.85e-12), Solver(1e-8, 800), id="last-least"),
+        pytest.param((30e-12, 30.21e-12, 31.55e-12, 32.89e-12), Solver(1e-6, 200), id="first-least"),
+    ],
+)
+def test_a_missed_solver_check_keeps_the_setting_of_least_move(constants, kept):
+    pool = FakePool(solver_constants(constants))
+
+    solvers, _, _, misses = check_solvers({0: (pool.bench, pool.capacitance)}, pool)
+
+    assert list(misses) == [(0, "rise")]
+    assert solvers[(0, "rise")] == kept

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from unfloat_audit.pending import PendingError, compare, read_rows
+from unfloat_audit.pending import PendingError, compare, read_rows, row_cell
 
 CORNER = "tt_025C_1v80"
 VARIANT = "plain"
@@ -63,6 +63,8 @@ def test_a_missing_list_fails(tmp_path):
 
 # comparing
 
+CELLS = ("sky130_fd_sc_hd__ebufn_1", "sky130_fd_sc_hd__einvp_1")
+
 def rows(*keys):
     return {key: "reason" for key in keys}
 
@@ -70,13 +72,13 @@ def rows(*keys):
 def test_every_left_out_arc_listed_matches():
     omitted = {EBUFN_DISABLE, EINVP_COMBINATIONAL}
 
-    assert compare(omitted, rows(EINVP_COMBINATIONAL, EBUFN_DISABLE), CORNER, VARIANT) == ([], [])
+    assert compare(omitted, rows(EINVP_COMBINATIONAL, EBUFN_DISABLE), CORNER, VARIANT, CELLS) == ([], [])
 
 
 def test_left_out_arcs_without_a_row_come_back_sorted():
     omitted = {EINVP_DISABLE, EBUFN_ENABLE, EBUFN_DISABLE}
 
-    unlisted, stale = compare(omitted, rows(EINVP_DISABLE), CORNER, VARIANT)
+    unlisted, stale = compare(omitted, rows(EINVP_DISABLE), CORNER, VARIANT, CELLS)
 
     assert unlisted == [EBUFN_DISABLE, EBUFN_ENABLE]
     assert stale == []
@@ -85,7 +87,7 @@ def test_left_out_arcs_without_a_row_come_back_sorted():
 def test_rows_for_written_arcs_come_back_sorted():
     omitted = {EBUFN_DISABLE}
 
-    unlisted, stale = compare(omitted, rows(EINVP_CELL, EBUFN_DISABLE, EINVP_COMBINATIONAL), CORNER, VARIANT)
+    unlisted, stale = compare(omitted, rows(EINVP_CELL, EBUFN_DISABLE, EINVP_COMBINATIONAL), CORNER, VARIANT, CELLS)
 
     assert unlisted == []
     assert stale == [EINVP_CELL, EINVP_COMBINATIONAL]
@@ -99,7 +101,7 @@ def test_rows_outside_this_corner_and_variant_are_ignored():
         "cell:sky130_fd_sc_hd__einvp_1/tt_025C_1v80/plain_extracted",
     )
 
-    assert compare(set(), others, CORNER, VARIANT) == ([], [])
+    assert compare(set(), others, CORNER, VARIANT, CELLS) == ([], [])
 
 
 def test_unbuilt_rows_are_ignored():
@@ -109,10 +111,38 @@ def test_unbuilt_rows_are_ignored():
         "unbuilt:disable:sky130_fd_sc_hd__ebufn_1/tt_025C_1v80/plain",
     )
 
-    assert compare({EBUFN_DISABLE}, unbuilt | rows(EBUFN_DISABLE), CORNER, VARIANT) == ([], [])
+    assert compare({EBUFN_DISABLE}, unbuilt | rows(EBUFN_DISABLE), CORNER, VARIANT, CELLS) == ([], [])
 
 
 def test_left_out_arc_with_a_row_of_another_corner_is_unlisted():
     listed = rows("disable:sky130_fd_sc_hd__ebufn_1/ss_100C_1v60/plain")
 
-    assert compare({EBUFN_DISABLE}, listed, CORNER, VARIANT) == ([EBUFN_DISABLE], [])
+    assert compare({EBUFN_DISABLE}, listed, CORNER, VARIANT, CELLS) == ([EBUFN_DISABLE], [])
+
+
+def test_rows_of_cells_outside_the_set_are_ignored():
+    others = rows(
+        "disable:sky130_fd_sc_hd__ebufn_8/tt_025C_1v80/plain",
+        "offgrid:sky130_fd_sc_hd__einvn_4.three_state_enable/tt_025C_1v80/plain",
+        "cell:sky130_fd_sc_hd__einvp_8/tt_025C_1v80/plain",
+    )
+
+    assert compare(set(), others, CORNER, VARIANT, CELLS) == ([], [])
+
+
+def test_row_of_a_cell_in_the_set_is_stale_when_written():
+    listed = rows("offgrid:sky130_fd_sc_hd__einvp_1.three_state_enable/tt_025C_1v80/plain")
+
+    assert compare(set(), listed, CORNER, VARIANT, CELLS) == ([], sorted(listed))
+
+
+def test_left_out_arc_of_a_cell_outside_the_set_is_unlisted():
+    omitted = {"disable:sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/plain"}
+
+    assert compare(omitted, rows(*omitted), CORNER, VARIANT, CELLS) == (sorted(omitted), [])
+
+
+def test_cell_is_read_from_each_kind_of_row():
+    assert row_cell("disable:sky130_fd_sc_hd__ebufn_1/tt_025C_1v80/plain") == "sky130_fd_sc_hd__ebufn_1"
+    assert row_cell("offgrid:sky130_fd_sc_hd__einvp_8.combinational/tt_025C_1v80/plain") == "sky130_fd_sc_hd__einvp_8"
+    assert row_cell("cell:sky130_fd_sc_hd__einvn_4/tt_025C_1v80/plain") == "sky130_fd_sc_hd__einvn_4"

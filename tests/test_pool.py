@@ -1,10 +1,19 @@
 import io
 import math
+import time
+from types import SimpleNamespace
 
 import pytest
 
-from unfloat_audit.pool import Deck, Pool, deck_key
+from unfloat_audit.bench import arcs_deck, grid_points
+from unfloat_audit.calibration import calibration_deck
+from unfloat_audit.capacitance import capacitance_deck
+from unfloat_audit.disable import Held, Reference, Run, Solver, count_transients, disable_deck
+from unfloat_audit.pool import Deck, Pool, deck_key, transient_count
 from unfloat_audit.results import SimulationError
+from unfloat_audit.synthetic import Driver, parameters, synthetic_setup
+
+INSTANT = Driver("instant", 1 / 8.4e3, 2e-15, (30e-12, 45e-12))
 
 
 def rc_deck(name, resistance="1k"):
@@ -182,3 +191,180 @@ def test_key_changes_when_a_nested_include_changes(tmp_path):
     inner.write_text("c1 out 0 2p\n")
 
     assert deck_key(deck) != before
+
+
+# counters for the benchmark
+
+def two_transient_deck(name):
+    return Deck(
+        name,
+        """tiny rc, two transients around an operating point
+vin in 0 pwl(0 0 1n 0 1.01n 1)
+r1 in out 1k
+c1 out 0 1p
+.control
+set num_threads=1
+tran 10p 10n
+meas tran out_final find v(out) at=9n
+op
+TRAN 10p 5n
+.endc
+.end
+""",
+    )
+
+
+def initial_solutions(build, name):
+    """Transients that ngspice itself reports in a deck's output, one initial transient solution each."""
+    [output] = build.glob(f"run/*/{name}.out")
+    return output.read_text().count("Initial Transient Solution")
+
+
+def test_a_run_counts_its_process_transients_and_cpu_time(tmp_path):
+    build = tmp_path / "build"
+    runner = pool(build)
+
+    start = time.perf_counter()
+    runner.run([two_transient_deck("two")])
+    wall = time.perf_counter() - start
+
+    assert (runner.processes, runner.transients, runner.uncounted) == (1, 2, [])
+    assert initial_solutions(build, "two") == 2
+    assert 0 < runner.cpu_seconds < wall
+
+
+def test_calibration_deck_counts_as_ngspice_reports_it(tmp_path):
+    build = tmp_path / "build"
+    runner = pool(build)
+
+    runner.run([calibration_deck()])
+
+    assert (runner.processes, runner.transients) == (1, 1)
+    assert initial_solutions(build, "calibration") == 1
+
+
+def test_capacitance_deck_counts_as_ngspice_reports_it(tmp_path):
+    build = tmp_path / "build"
+    runner = pool(build)
+    made = synthetic_setup(INSTANT, (60e-12, 1.5e-9), (2e-15, 20e-15))
+    made.extra = parameters(INSTANT, "{enable_high < vdd/2 ? 1 : 0}", "1", "1e-15")
+    deck = capacitance_deck(made)
+
+    runner.run([deck])
+
+    assert runner.transients == initial_solutions(build, deck.name) > 0
+
+
+def test_cpu_time_of_two_processes_is_summed(tmp_path):
+    runner = pool(tmp_path / "build")
+
+    runner.run([rc_deck("one")])
+    first = runner.cpu_seconds
+    runner.run([rc_deck("two", "2k")])
+
+    assert (runner.processes, runner.transients) == (2, 2)
+    assert runner.cpu_seconds > first > 0
+
+
+def test_a_cache_hit_counts_nothing(tmp_path):
+    build = tmp_path / "build"
+    pool(build).run([two_transient_deck("two")])
+
+    again = pool(build)
+    again.run([two_transient_deck("two")])
+
+    assert (again.reused, again.simulated) == (1, 0)
+    assert (again.processes, again.transients, again.cpu_seconds, again.uncounted) == (0, 0, 0.0, [])
+
+
+def test_a_failing_deck_still_raises_and_counts_its_process_alone(tmp_path):
+    deck = two_transient_deck("meas_out_of_range")
+    deck.text = deck.text.replace("find v(out) at=9n", "when v(out)=5 rise=1")
+    runner = pool(tmp_path / "build")
+
+    with pytest.raises(SimulationError, match="meas_out_of_range.*failure"):
+        runner.run([deck])
+
+    assert (runner.simulated, runner.processes, runner.transients) == (0, 1, 0)
+    assert runner.cpu_seconds > 0
+
+
+def test_a_deck_ngspice_rejects_still_raises(tmp_path):
+    deck = two_transient_deck("unknown_model")
+    deck.text = deck.text.replace("c1 out 0 1p\n", "c1 out 0 1p\nq5 out nowhere\n")
+    runner = pool(tmp_path / "build")
+
+    with pytest.raises(SimulationError, match="unknown_model"):
+        runner.run([deck])
+
+    assert runner.transients == 0
+    assert not list((tmp_path / "build").glob("cache/*.out"))
+
+
+def test_a_looping_deck_runs_but_is_listed_as_uncounted(tmp_path):
+    deck = rc_deck("loop")
+    deck.text = deck.text.replace("tran 10p 10n\n", "repeat 2\ntran 10p 10n\nend\n")
+    runner = pool(tmp_path / "build")
+
+    runner.run([deck])
+
+    assert (runner.simulated, runner.processes, runner.transients, runner.uncounted) == (1, 1, 0, ["loop"])
+
+
+def control(*commands):
+    return "title\nr1 a 0 1k\n.control\n" + "".join(command + "\n" for command in commands) + ".endc\n.end\n"
+
+
+@pytest.mark.parametrize(
+    "text, count",
+    [
+        (control(), 0),
+        (control("tran 1p 1n"), 1),
+        (control("tran 1p 1n", "  Tran 1p 2n 0 1p uic", "op"), 2),
+        (control("meas tran x find v(a) at=1n", "let tran_end = 1", "print tran_end", "* tran 1p 1n"), 0),
+        (control("transient"), 0),
+        ("tran as a title line\nr1 a 0 1k\n.end\n", 0),
+        ("title\ntran a 0 b 0 z0=50 td=1n\n.control\ntran 1p 1n\n.endc\n.end\n", 1),
+        ("title\n.control\ntran 1p 1n\n.endc\n.control\ntran 1p 1n\n.endc\n.end\n", 2),
+    ],
+)
+def test_transient_count_from_the_text(text, count):
+    assert transient_count(text) == count
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        control("repeat 3", "tran 1p 1n", "end"),
+        control("foreach r 1k 2k", "tran 1p 1n", "end"),
+        control("while 1", "tran 1p 1n", "end"),
+        control("dowhile 1", "tran 1p 1n", "end"),
+        control("label again", "tran 1p 1n", "goto again"),
+        control("run"),
+        control("source more.cir"),
+        "title\nr1 a 0 1k\n.tran 1p 1n\n.print tran v(a)\n.end\n",
+        "title\nr1 a 0 1k\n.TRAN 1p 1n\n.control\nrun\n.endc\n.end\n",
+    ],
+)
+def test_a_deck_whose_text_cannot_tell_is_not_counted(text):
+    assert transient_count(text) is None
+
+
+def test_arcs_deck_has_a_transient_for_each_point_arc_and_edge():
+    made = synthetic_setup(INSTANT, (10e-12, 100e-12, 1.5e-9), (2e-15, 20e-15))
+
+    deck, names = arcs_deck(made, 8.4e3, 1.4e-15, grid_points(made.index_1, made.index_2), "arcs1")
+
+    assert transient_count(deck.text) == len(names) == 6 * 2 * 2
+
+
+def test_disable_deck_counts_as_the_disable_bench_does():
+    made = synthetic_setup(INSTANT, (60e-12, 1.5e-9), (2e-15, 20e-15))
+    capacitance = SimpleNamespace(output_written=3e-15)
+    references = [Reference("rise", 2e-15, 5e5), Reference("fall", 20e-15, 1e6)]
+    runs = [Run("rise", 60e-12, 2e-15, 5e5), Run("fall", 1.5e-9, 20e-15, 1e6), Run("fall", 1.5e-9, 20e-15, 2e6)]
+    held = [Held("fall", 60e-12, 1e6)]
+
+    deck, _ = disable_deck(made, capacitance, Solver(1e-7, 400), references, runs, held)
+
+    assert transient_count(deck.text) == count_transients(references, runs, held) == 6

@@ -100,7 +100,7 @@ def solver_checks():
     ]
 
 
-def record(points=None, converged=None, disable_offgrid=None, cell=CELL):
+def record(points=None, converged=None, disable_offgrid=None, cell=CELL, solver_misses=None):
     return {
         "cell": cell,
         "corner": "tt_025C_1v80",
@@ -116,6 +116,7 @@ def record(points=None, converged=None, disable_offgrid=None, cell=CELL):
             "straight_line": {"rise": [18.5e-12, 48.5e-12], "fall": [29.5e-12, 42.0e-12]},
             "held": {"rise": [12.0e-12, 61.3e-12], "fall": [15.5e-12, 70.4e-12]},
             "offgrid": disable_offgrid,
+            "solver_misses": solver_misses or {},
         },
     }
 
@@ -160,6 +161,22 @@ def test_report_names_corner_variant_and_command():
     assert lines[0] == "# Disable arcs at tt_025C_1v80, plain netlist"
     assert f"Written by `{COMMAND}` from the cached ngspice runs." in lines
     assert f"## {CELL}" in lines
+
+
+def test_report_names_the_run_that_made_its_results():
+    run = "make SET=all PROBES=full JOBS=8"
+
+    lines = disable_report([record()], COMMAND, {}, run).splitlines()
+
+    assert f"Written by `{COMMAND}` from the cached ngspice runs of `{run}`." in lines
+
+
+def test_report_states_a_solver_miss_under_the_solver_table():
+    miss = "disable_solver_fall_1e-08.ebufn_1.tt_025C_1v80.plain: no solver setting down to reltol 1e-08 holds the fall disable constants"
+
+    lines = report([record(solver_misses={"fall": miss})]).splitlines()
+
+    assert f"The solver check misses on the cell_fall (1 to Z) edge, so that edge is no value: {miss}." in lines
 
 
 # rows

@@ -54,7 +54,7 @@ def passing_offgrid():
     return {arc: {table: check() for table in TABLES} for arc in ARCS}
 
 
-def record(offgrid=None, points=None, converged=None, disable_offgrid=None):
+def record(offgrid=None, points=None, converged=None, disable_offgrid=None, solver_misses=None):
     grid = np.arange(9, dtype=float).reshape(3, 3) * 1e-12 + 20e-12
     kit_grid = np.arange(4, dtype=float).reshape(2, 2) * 1e-12 + 30e-12
     return {
@@ -75,6 +75,7 @@ def record(offgrid=None, points=None, converged=None, disable_offgrid=None):
             "converged": converged if converged is not None else {"cell_rise": True, "cell_fall": True},
             "points": points if points is not None else disable_points(),
             "offgrid": disable_offgrid if disable_offgrid is not None else {table: check() for table in ("cell_rise", "cell_fall")},
+            "solver_misses": solver_misses if solver_misses is not None else {},
         },
     }
 
@@ -258,6 +259,39 @@ def test_disable_row_does_not_hide_a_garbled_highest_r_move(garbled_first):
 def test_disable_tables_not_converged_need_a_point_that_misses(converged):
     with pytest.raises(ValueError, match="did not converge but every point did"):
         select_groups(EBUFN, record(points=disable_points(), converged=converged), SCOPE)
+
+
+# disable solver check
+
+SOLVER_MISS = (
+    "disable_solver_fall_1e-08.ebufn_1.tt_025C_1v80.plain: no solver setting down to reltol 1e-08 holds the fall disable "
+    "constants within 0.2 ps (moves 1e-06: 1.33 ps; 1e-07: 0.21 ps; 1e-08: 1.34 ps)"
+)
+
+
+def test_solver_miss_leaves_the_arc_out_with_the_deck_named():
+    converged = {"cell_rise": True, "cell_fall": False}
+
+    groups, left_out = select_groups(EBUFN, record(converged=converged, solver_misses={"fall": SOLVER_MISS}), SCOPE)
+
+    assert timing_types(groups) == ["combinational", "three_state_enable"]
+    assert left_out == [f"disable:sky130_fd_sc_hd__ebufn_1/tt_025C_1v80/plain three_state_disable left out: {SOLVER_MISS}"]
+
+
+def test_solver_miss_is_named_beside_points_that_miss():
+    points = disable_points(disable_point("rise", 0, 1, converged=False, moves=(3.4e-12, 0.5e-12)))
+    converged = {"cell_rise": False, "cell_fall": False}
+
+    _, [row] = select_groups(EBUFN, record(points=points, converged=converged, solver_misses={"fall": SOLVER_MISS}), SCOPE)
+
+    assert row == row_of(1, "3.4", "1.0", "0 to Z", "10.0", "5.00") + f"; {SOLVER_MISS}"
+
+
+def test_solver_miss_is_not_written_even_with_both_verdicts_true():
+    groups, [row] = select_groups(EBUFN, record(solver_misses={"rise": SOLVER_MISS}), SCOPE)
+
+    assert "three_state_disable" not in timing_types(groups)
+    assert row.endswith(SOLVER_MISS)
 
 
 # missing or garbled records

@@ -108,8 +108,8 @@ def by_hand(driver, edge, slew, load):
 
 
 def misses(driver, result):
-    """Points whose fitted constant is not within BOUND of the hand answer, or that did not converge."""
-    found = []
+    """Points whose fitted constant is not within BOUND of the hand answer, or that did not converge, and solver misses."""
+    found = [f"{edge}: {miss}" for edge, miss in sorted(result.solver_misses.items())]
     for (edge, slew, load), point in sorted(result.points.items()):
         error = point.constant - by_hand(driver, edge, slew, load)
         if not (point.converged and abs(error) <= BOUND):
@@ -300,9 +300,8 @@ def test_linear_hand_answer_limits():
 @pytest.mark.parametrize("corner_name", LONGEST_RAMP_CORNERS)
 @pytest.mark.xfail(
     strict=True,
-    raises=SimulationError,
     reason=(
-        "listed miss (b): at the 16.7 ns ramp the product's solver check raises SimulationError, no reltol down to 1e-8 "
+        "listed miss (b): at the 16.7 ns ramp the product's solver check misses, no reltol down to 1e-8 "
         "holding the rise constants within 0.2 ps; measured moves 1e-6/1e-7/1e-8: 11.61/0.47/0.60 ps at ss_100C_1v40, "
         "3.89/0.52/0.52 ps at ss_n40C_1v35, 4.90/0.54/0.59 ps at ss_n40C_1v40. With the check bypassed, the reltol 1e-7 "
         "constants at ss_n40C_1v35 were within 0.52 ps of the hand answer"

@@ -1,3 +1,5 @@
+import csv
+import io
 from dataclasses import dataclass
 
 import numpy as np
@@ -140,3 +142,181 @@ def capacitance_result(setup, values, deck):
         curves=curves,
         on_resistance=on_resistance,
     )
+
+
+# Z is measured at 100 Hz, on a plateau of its average, which falls by about 1 % a decade above 10 kHz.
+# The inputs are measured at 1 MHz. The enable input of einvn_4 moves by 1 % between 100 Hz and 1 kHz,
+# and the data inputs of ebufn_2 and ebufn_8 fall by 2 % between 10 and 100 MHz.
+INPUT_FREQUENCY = 1e6
+OUTPUT_FREQUENCY = 100.0
+ADMITTANCE_POINTS = 144
+SECTIONS = ("data", "enable", "output0", "output1")
+SWEPT = {"data": ("vdata", "data_ac"), "enable": ("venable", "enable_ac"), "output0": ("vout", "out_ac"), "output1": ("vout", "out_ac")}
+
+# about twice the worst disagreement of the six cells at tt_025C_1v80, and under the smallest value of each class
+DATA_INPUT_BOUND = 0.05e-15
+ENABLE_INPUT_BOUND = 0.3e-15
+OUTPUT_BOUND = 0.15e-15
+BOUNDS = {"data input": DATA_INPUT_BOUND, "enable input": ENABLE_INPUT_BOUND, "three-state output": OUTPUT_BOUND}
+REPORT_COLUMNS = ("cell", "pin", "class", "state", "charge_fF", "admittance_fF", "error_fF", "bound_fF", "passed")
+
+
+@dataclass
+class Admittance:
+    """Small-signal capacitances in farads, each the mean over the swing of its values at evenly spaced biases."""
+
+    data: float
+    enable: float
+    output: dict
+    frequencies: dict
+    biases: np.ndarray
+    curves: dict
+
+
+def admittance_biases(vdd, points):
+    # bin centres, so that the mean is the midpoint rule over the swing
+    return (np.arange(points) + 0.5) * vdd / points
+
+
+def admittance_levels(setup, section):
+    """Fixed source levels and output resistance of a section, as the charge bench holds them for the same pin."""
+    cell = setup.cell
+    if section == "data":
+        return {"data_level": 0, "enable_level": level(setup, cell.enable_level(True)), "out_level": 0}, OPEN
+    if section == "enable":
+        return {"data_level": 0, "enable_level": 0, "out_level": 0}, OPEN
+    data = level(setup, int(section[-1]))
+    return {"data_level": data, "enable_level": level(setup, cell.enable_level(False)), "out_level": 0}, 1.0
+
+
+def admittance_deck(setup, input_frequency=INPUT_FREQUENCY, output_frequency=OUTPUT_FREQUENCY, points=ADMITTANCE_POINTS):
+    lines = [f"let admittance_points = {points}", "print admittance_points"]
+    for section in SECTIONS:
+        frequency = output_frequency if section.startswith("output") else input_frequency
+        source, magnitude = SWEPT[section]
+        levels, resistance = admittance_levels(setup, section)
+        lines += [
+            alterparams({**levels, "data_ac": 0, "enable_ac": 0, "out_ac": 0, magnitude: 1}),
+            "reset",
+            f"alter rforce={number(resistance)}",
+            f"let frequency_{section} = {number(frequency)}",
+            f"print frequency_{section}",
+        ]
+
+        # the bias moves by alter, since a reset at each point would load the whole deck again
+        for k, bias in enumerate(admittance_biases(setup.vdd, points)):
+            lines += [
+                f"alter {source} dc={number(bias)}",
+                f"ac lin 1 {number(frequency)} {number(frequency)}",
+                f"let branch_{section}_{k} = imag(i({source}))",
+                f"print branch_{section}_{k}",
+            ]
+    text = render("admittance.sp", **setup.common(), body="\n".join(lines))
+    return Deck(f"admittance.{setup.tag}", text)
+
+
+def measured(values, name, deck):
+    if name not in values:
+        raise SimulationError(f"{deck}: measurement {name} missing from the ngspice output")
+    if not np.isfinite(values[name]):
+        raise SimulationError(f"{deck}: measurement {name} is not a finite number")
+    return values[name]
+
+
+def admittance_result(setup, values, deck):
+    points = measured(values, "admittance_points", deck)
+    if points < 1 or points != int(points):
+        raise SimulationError(f"{deck}: {points:.6g} bias points is not a whole positive count")
+    points = int(points)
+
+    frequencies = {}
+    curves = {}
+    for section in SECTIONS:
+        frequency = measured(values, f"frequency_{section}", deck)
+        if frequency <= 0:
+            raise SimulationError(f"{deck}: frequency {frequency:.6g} Hz of the {section} section is not positive")
+
+        # a source's branch current runs into its + node, so the current it gives the pin is the negative
+        susceptance = -np.array([measured(values, f"branch_{section}_{k}", deck) for k in range(points)])
+        frequencies[section] = frequency
+        curves[section] = susceptance / (2 * np.pi * frequency)
+
+    return Admittance(
+        data=float(curves["data"].mean()),
+        enable=float(curves["enable"].mean()),
+        output={0: float(curves["output0"].mean()), 1: float(curves["output1"].mean())},
+        frequencies=frequencies,
+        biases=admittance_biases(setup.vdd, points),
+        curves=curves,
+    )
+
+
+@dataclass(frozen=True)
+class Agreement:
+    """One charge-over-swing capacitance against the admittance average of the same pin and state, in farads."""
+
+    cell: str
+    pin: str
+    pin_class: str
+    state: str
+    charge: float
+    admittance: float
+    error: float
+    bound: float
+    passed: bool
+
+
+def agreement(cell, pin, pin_class, state, charge, admittance):
+    if pin_class not in BOUNDS:
+        raise ValueError(f"{cell} {pin}: no capacitance bound for the pin class {pin_class!r}")
+    for name, value in (("charge", charge), ("admittance", admittance)):
+        if not np.isfinite(value):
+            raise SimulationError(f"{cell} {pin} {state}: {name} capacitance {value} is not a finite number")
+    error = charge - admittance
+    bound = BOUNDS[pin_class]
+    return Agreement(cell, pin, pin_class, state, charge, admittance, error, bound, bool(abs(error) <= bound))
+
+
+def capacitance_agreement(cell, charge, admittance):
+    """Every capacitance of the charge bench against the admittance average of the same pin and state."""
+    data_low, data_high = f"{cell.data} low", f"{cell.data} high"
+    compared = [
+        (cell.data, "data input", "rise", charge.data_rise, admittance.data),
+        (cell.data, "data input", "fall", charge.data_fall, admittance.data),
+        (cell.enable, "enable input", "rise", charge.enable_rise, admittance.enable),
+        (cell.enable, "enable input", "fall", charge.enable_fall, admittance.enable),
+        (cell.output, "three-state output", data_low, charge.output[0], admittance.output[0]),
+        (cell.output, "three-state output", data_high, charge.output[1], admittance.output[1]),
+    ]
+    return [agreement(cell.name, *row) for row in compared]
+
+
+def report_fields(row):
+    return [
+        row.cell,
+        row.pin,
+        row.pin_class,
+        row.state,
+        f"{row.charge * 1e15:.4f}",
+        f"{row.admittance * 1e15:.4f}",
+        f"{row.error * 1e15:+.4f}",
+        f"{row.bound * 1e15:.4f}",
+        "yes" if row.passed else "no",
+    ]
+
+
+def agreement_csv(rows):
+    text = io.StringIO()
+    writer = csv.writer(text, lineterminator="\n")
+    writer.writerow(REPORT_COLUMNS)
+    writer.writerows(report_fields(row) for row in rows)
+    return text.getvalue()
+
+
+def agreement_table(rows):
+    lines = [
+        "| Cell | Pin | Class | State | Charge (fF) | Admittance (fF) | Error (fF) | Bound (fF) | Passed |",
+        "|---|---|---|---|---:|---:|---:|---:|---|",
+    ]
+    lines += ["| " + " | ".join(report_fields(row)) + " |" for row in rows]
+    return "\n".join(lines) + "\n"

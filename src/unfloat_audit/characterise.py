@@ -216,6 +216,7 @@ def disable_record(setup, result):
     return {
         "solvers": {edge: {"reltol": solver.reltol, "divisions": solver.divisions} for edge, solver in result.solvers.items()},
         "solver_checks": result.checks,
+        "solver_misses": dict(result.solver_misses),
         "transients": result.transients,
         "tables": {name: listed(table) for name, table in result.tables.items()},
         "converged": result.converged,

@@ -1,11 +1,27 @@
 import argparse
+import os
+import shlex
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from . import benchmark
 from . import characterise as characterisation
 from .calibration import calibration_deck, calibration_figures, calibration_report
+from .capacitance import (
+    ADMITTANCE_POINTS,
+    BOUNDS,
+    INPUT_FREQUENCY,
+    OUTPUT_FREQUENCY,
+    admittance_deck,
+    admittance_result,
+    agreement_csv,
+    agreement_table,
+    capacitance_agreement,
+    capacitance_deck,
+    capacitance_result,
+)
 from .kit import KitError, load_kit
 from .liberty import LibertyError, discover_corners, find_corner
 from .netlist import NetlistError
@@ -84,6 +100,9 @@ def synthetic_check(pool, kit, corner, report=None):
             lines.append(f"  off-grid disable points: worst share of the bound {share:.3f}")
             if share > 1.0:
                 failed.append(f"the {driver.kind} driver's disable tables miss their own off-grid runs by a factor of {share:.2f}")
+        for edge, miss in sorted(result.solver_misses.items()):
+            lines.append(f"  solver check missed: {miss}")
+            failed.append(f"the {driver.kind} synthetic driver's {edge} edge misses the solver check")
         if not worst <= SYNTHETIC_BOUND:
             failed.append(f"the disable method misses the {driver.kind} synthetic driver by {worst * 1e12:.3f} ps")
     text = "".join(line + "\n" for line in lines)
@@ -106,6 +125,58 @@ def synthetic(arguments, pool):
     synthetic_check(pool, kit, corner, arguments.report)
 
 
+def capacitance_check(pool, kit, corner, cells, variant, build, report=None):
+    """Charge over swing of every pin against its admittance average, within one bound per pin class.
+
+    A miss stops the run like a failed calibration, because it shows a bench that disagrees with itself.
+    """
+    setups = [characterisation.prepare(kit, corner, cell, variant, build)[0] for cell in cells]
+    charge_decks = [capacitance_deck(setup) for setup in setups]
+    admittance_decks = [admittance_deck(setup) for setup in setups]
+    outputs = pool.run(charge_decks + admittance_decks)
+    rows = []
+    for k, setup in enumerate(setups):
+        charge = capacitance_result(setup, outputs[k], charge_decks[k].name)
+        admittance = admittance_result(setup, outputs[len(setups) + k], admittance_decks[k].name)
+        rows += capacitance_agreement(setup.cell, charge, admittance)
+
+    bounds = ", ".join(f"{name} {bound * 1e15:.2f} fF" for name, bound in BOUNDS.items())
+    lines = [
+        f"# Capacitance against its admittance at {corner.name}, {variant} netlist",
+        "",
+        f"Written by `unfloat-audit capacitance --corner {corner.name} --variant {variant}`.",
+        "",
+        "Each charge-over-swing capacitance is compared with the AC admittance of the same pin and state, averaged over",
+        f"{ADMITTANCE_POINTS} biases across the swing, at {INPUT_FREQUENCY / 1e6:g} MHz on the inputs and {OUTPUT_FREQUENCY:g} Hz on Z.",
+        f"The bounds per pin class are {bounds}. Each lies under the smallest value of its class, so a",
+        "doubled value of the smallest cell fails.",
+        "",
+    ]
+    text = "\n".join(lines) + agreement_table(rows)
+    print(text, end="")
+    if report:
+        path = Path(report)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        path.with_suffix(".csv").write_text(agreement_csv(rows))
+    missed = [row for row in rows if not row.passed]
+    if missed:
+        raise SystemExit(
+            "; ".join(
+                f"{row.cell} {row.pin} ({row.state}) misses the {row.pin_class} bound: charge {row.charge * 1e15:.4f} fF, "
+                f"admittance {row.admittance * 1e15:.4f} fF, bound {row.bound * 1e15:.2f} fF"
+                for row in missed
+            )
+        )
+
+
+def capacitance(arguments, pool):
+    kit = load_kit(arguments.kit)
+    corner = find_corner(discover_corners(kit.liberty_dir, kit.liberty_glob), arguments.corner)
+    characterisation.check_variant(arguments.variant)
+    capacitance_check(pool, kit, corner, selected_cells(kit, arguments.cells), arguments.variant, arguments.build, arguments.report)
+
+
 def selected_cells(kit, names):
     return [kit.cell(name) for name in names] if names else list(kit.cells)
 
@@ -118,6 +189,7 @@ def characterise(arguments, pool):
     characterisation.check_variant(arguments.variant)
     calibrate(argparse.Namespace(report=None), pool)
     synthetic_check(pool, kit, corner)
+    capacitance_check(pool, kit, corner, cells, arguments.variant, arguments.build)
     records = characterisation.characterise(kit, corner, cells, arguments.variant, arguments.build, pool, arguments.probes)
     for record in records:
         path = characterisation.save(arguments.build, record)
@@ -127,11 +199,15 @@ def characterise(arguments, pool):
         raise SystemExit(f"{pool.simulated} deck(s) were simulated again although the cache should hold every one")
 
 
+def cell_folder(arguments, corner):
+    return Path(arguments.folder) if arguments.folder else Path(arguments.build) / "lib" / arguments.variant / corner
+
+
 def write(arguments, pool):
     kit = load_kit(arguments.kit)
     corner = find_corner(discover_corners(kit.liberty_dir, kit.liberty_glob), arguments.corner)
     header = corner.header
-    folder = Path(arguments.build) / "lib" / arguments.variant / corner.name
+    folder = cell_folder(arguments, corner.name)
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("*.cell"):
         stale.unlink()
@@ -161,13 +237,13 @@ def write(arguments, pool):
 
 def check_pending(arguments, pool):
     """Every arc that write left out stands in the pending list, and no row stands for an arc that was written."""
-    folder = Path(arguments.build) / "lib" / arguments.variant / arguments.corner
-    omitted_path = folder / "omitted.txt"
+    omitted_path = cell_folder(arguments, arguments.corner) / "omitted.txt"
     if not omitted_path.is_file():
         raise SystemExit(f"{omitted_path} is missing; run write first")
     omitted = {line.split(" ", 1)[0] for line in omitted_path.read_text().splitlines() if line.strip()}
     rows = read_rows(Path(arguments.pending))
-    unlisted, stale = compare(omitted, rows, arguments.corner, arguments.variant)
+    cells = [cell.name for cell in selected_cells(load_kit(arguments.kit), arguments.cells)]
+    unlisted, stale = compare(omitted, rows, arguments.corner, arguments.variant, cells)
     for key in unlisted:
         print(f"left out but not pending: {key}")
     for key in stale:
@@ -194,8 +270,8 @@ def report(arguments, pool):
     path.parent.mkdir(parents=True, exist_ok=True)
     command = f"unfloat-audit report --corner {arguments.corner} --variant {arguments.variant}"
     try:
-        disable_text = disable_report(records, command, kit_tables)
-        cell_text_report = cell_report(records, command)
+        disable_text = disable_report(records, command, kit_tables, arguments.run)
+        cell_text_report = cell_report(records, command, arguments.run)
     except (KeyError, ValueError) as error:
         raise characterisation.CharacterisationError(f"garbled results for the reports ({error})") from None
     path.write_text(disable_text)
@@ -211,6 +287,35 @@ def corners(arguments, pool):
         process, voltage, temperature = corner.key
         files = ", ".join(f.path.name for f in corner.files)
         print(f"{corner.name:<16} {process:<4} {voltage:5.2f} V {temperature:6.1f} C  {files}")
+
+
+def bench(arguments, pool):
+    try:
+        jobs_list = benchmark.job_counts(arguments.jobs_list, os.cpu_count())
+    except benchmark.BenchmarkError as error:
+        raise SystemExit(f"unfloat-audit: {error}") from None
+    kit = load_kit(arguments.kit)
+    corner = find_corner(discover_corners(kit.liberty_dir, kit.liberty_glob), arguments.corner)
+    cells = [kit.cell(name) for name in arguments.cells]
+    characterisation.check_variant(arguments.variant)
+
+    words = ["unfloat-audit", "--kit", arguments.kit, "--build", arguments.build, "bench", "--corner", arguments.corner]
+    words += ["--variant", arguments.variant, "--cells", *arguments.cells, "--probes", arguments.probes]
+    words += ["--jobs-list", *(str(jobs) for jobs in jobs_list)]
+    if arguments.report:
+        words += ["--report", arguments.report]
+    try:
+        results = [
+            (cell.name, benchmark.measure_cell(kit, corner, cell, arguments.variant, arguments.build, jobs_list, arguments.probes))
+            for cell in cells
+        ]
+        text = benchmark.report_text(shlex.join(words), corner.name, arguments.variant, arguments.probes, results)
+    except benchmark.BenchmarkError as error:
+        raise SystemExit(f"unfloat-audit: {error}") from None
+    print(text, end="")
+    if arguments.report:
+        Path(arguments.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(arguments.report).write_text(text)
 
 
 def parser():
@@ -229,6 +334,12 @@ def parser():
     drivers.add_argument("--corner", required=True, help="corner whose ramps and loads the linear release takes")
     drivers.add_argument("--report", default=None)
 
+    pins = commands.add_parser("capacitance", help="check every pin capacitance against its admittance average")
+    pins.add_argument("--corner", required=True)
+    pins.add_argument("--variant", default="plain")
+    pins.add_argument("--cells", nargs="*", default=None)
+    pins.add_argument("--report", default=None, help="markdown report; a CSV of the same rows is written beside it")
+
     jobs = (
         ("characterise", "measure every arc of the cells at one corner"),
         ("write", "write one Liberty cell file each and the corner header"),
@@ -243,6 +354,7 @@ def parser():
         if name == "report":
             command.add_argument("--output", required=True, help="disable report")
             command.add_argument("--cells-output", default=None, help="capacitance and off-grid report")
+            command.add_argument("--run", default=None, help="the run whose cached results the reports hold, as its command line")
         if name == "characterise":
             command.add_argument("--expect-cached", action="store_true", help="fail if any deck has to be simulated")
             command.add_argument(
@@ -250,6 +362,16 @@ def parser():
             )
         if name == "check-pending":
             command.add_argument("--pending", default="signoff/pending")
+        if name in ("write", "check-pending"):
+            command.add_argument("--folder", default=None, help="cell files and omitted.txt (default: BUILD/lib/VARIANT/CORNER)")
+
+    cost = commands.add_parser("bench", help="time the characterisation of each cell at -j 1 and at -j the number of cores, from an empty cache")
+    cost.add_argument("--corner", required=True)
+    cost.add_argument("--variant", default="plain")
+    cost.add_argument("--cells", nargs="+", required=True)
+    cost.add_argument("--probes", choices=("full", "ci"), default="full", help="off-grid disable probes, as for characterise")
+    cost.add_argument("--jobs-list", type=int, nargs="+", default=None, help="job counts to run (default: 1 and the number of cores)")
+    cost.add_argument("--report", default=None)
     return top
 
 
@@ -257,10 +379,12 @@ HANDLERS = {
     "corners": corners,
     "calibrate": calibrate,
     "synthetic": synthetic,
+    "capacitance": capacitance,
     "characterise": characterise,
     "write": write,
     "report": report,
     "check-pending": check_pending,
+    "bench": bench,
 }
 
 

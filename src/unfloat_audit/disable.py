@@ -585,6 +585,7 @@ class Result:
     held: dict = field(default_factory=dict)
     offgrid: dict = None
     transients: int = 0
+    solver_misses: dict = field(default_factory=dict)
 
 
 def count_transients(references, runs, held):
@@ -594,9 +595,12 @@ def count_transients(references, runs, held):
 def check_solvers(jobs, pool):
     """Tighten each edge's solver until the constants at its check points move by no more than SOLVER_AGREE.
 
-    jobs maps a key to (setup, capacitance).
+    jobs maps a key to (setup, capacitance). An edge that no setting down to TIGHTEST_RELTOL holds keeps the
+    setting whose move was least, for the report only, and is returned among the misses with the deck named, so
+    that its arc is left out.
     """
     solvers = {}
+    misses = {}
     checks = {key: [] for key in jobs}
     found = {}
     waiting = {(key, edge): FIRST_SOLVER for key in jobs for edge in DRIVEN}
@@ -647,13 +651,20 @@ def check_solvers(jobs, pool):
                 del waiting[(key, edge)]
             elif solver.reltol <= TIGHTEST_RELTOL * 1.0001:
                 tried = "; ".join(f"{row['reltol']:.0e}: {row['move'] * 1e12:.2f} ps" for row in checks[key] if row["edge"] == edge)
-                raise SimulationError(
+                misses[(key, edge)] = (
                     f"{deck}: no solver setting down to reltol {TIGHTEST_RELTOL:.0e} holds the {edge} disable constants "
                     f"within {SOLVER_AGREE * 1e12:.1f} ps (moves {tried})"
                 )
+                print(f"solver check missed: {misses[(key, edge)]}", flush=True)
+
+                # the tightest setting is not the safest one: on ebufn_8 at tt, 1e-8 against 1e-9 moved 1.34 ps and a
+                # grid transient at 1e-8 stopped with a time step too small, where 1e-7 against 1e-8 moved 0.21 ps
+                least = min((row for row in checks[key] if row["edge"] == edge), key=lambda row: row["move"])
+                solvers[(key, edge)] = Solver(least["reltol"], least["divisions"])
+                del waiting[(key, edge)]
             else:
                 waiting[(key, edge)] = solver.tighter()
-    return solvers, checks, counts
+    return solvers, checks, counts, misses
 
 
 def run_disable(jobs, pool, scope="full"):
@@ -661,8 +672,16 @@ def run_disable(jobs, pool, scope="full"):
 
     jobs maps a key to (setup, capacitance); the result maps the same key to a Result.
     """
-    solvers, checks, counts = check_solvers(jobs, pool)
-    results = {key: Result(solvers={edge: solvers[(key, edge)] for edge in DRIVEN}, checks=checks[key], transients=counts[key]) for key in jobs}
+    solvers, checks, counts, misses = check_solvers(jobs, pool)
+    results = {
+        key: Result(
+            solvers={edge: solvers[(key, edge)] for edge in DRIVEN},
+            checks=checks[key],
+            transients=counts[key],
+            solver_misses={edge: misses[(key, edge)] for edge in DRIVEN if (key, edge) in misses},
+        )
+        for key in jobs
+    }
 
     plans = {}
     decks = []
@@ -692,6 +711,10 @@ def run_disable(jobs, pool, scope="full"):
         result = results[key]
         result.points = build_points(setup, plans[key], runs, references, f"disable.{setup.tag}")
         result.tables, result.converged = disable_tables(setup, result.points)
+
+        # an edge whose solver check missed is no value, however well its points fit
+        for edge in result.solver_misses:
+            result.converged[f"cell_{edge}"] = False
         result.held = {(item.edge, item.slew): value for item, value in items.items() if isinstance(item, Held)}
 
     check_offgrid(jobs, results, measured, pool, scope)

@@ -22,8 +22,16 @@ def read_rows(path):
     return rows
 
 
-def compare(omitted, rows, corner, variant):
-    """Left-out arcs with no row, and rows of this corner and variant for arcs that were written."""
+def row_cell(key):
+    """Cell that a left-out row names: disable:CELL/..., offgrid:CELL.TYPE/... or cell:CELL/..."""
+    kind, _, rest = key.partition(":")
+    name = rest.split("/", 1)[0]
+    return name.split(".", 1)[0] if kind == "offgrid" else name
+
+
+def compare(omitted, rows, corner, variant, cells):
+    """Left-out arcs with no row, and rows of these cells, corner and variant for arcs that were written."""
     scope = f"/{corner}/{variant}"
-    listed = {key for key in rows if key.startswith(KINDS) and key.endswith(scope)}
+    cells = set(cells)
+    listed = {key for key in rows if key.startswith(KINDS) and key.endswith(scope) and row_cell(key) in cells}
     return sorted(set(omitted) - listed), sorted(listed - set(omitted))

@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+import tempfile
 import threading
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
@@ -13,6 +14,12 @@ from .results import SimulationError, parse_output
 
 # .lib with a file and a section includes; .lib with a section name alone opens a section
 INCLUDE = re.compile(r'^\s*\.(?:include|inc\b|lib[ \t]+(?="?[^"\s]+"?[ \t]+\S))[ \t]*"?([^"\s]+)"?', re.IGNORECASE | re.MULTILINE)
+
+
+# control commands whose transients the deck's text cannot count
+UNCOUNTED = re.compile(r"^(repeat|while|dowhile|foreach|goto|run|source)\b", re.IGNORECASE)
+TRANSIENT = re.compile(r"^tran\b", re.IGNORECASE)
+TRANSIENT_CARD = re.compile(r"^\.tran\b", re.IGNORECASE)
 
 
 @dataclass
@@ -67,6 +74,57 @@ def deck_key(deck, folder=None):
     return digest.hexdigest()
 
 
+def transient_count(text):
+    """Transient analyses that a deck runs, taken as the tran commands of its .control block, or None where the text cannot tell.
+
+    A loop, a jump, a run of the netlist's own analyses or a sourced file would make the count depend on what
+    ngspice does at run time, so such a deck is not counted.
+    """
+    count = 0
+    control = False
+    for line in text.splitlines()[1:]:
+        command = line.strip()
+        if command.lower().startswith(".control"):
+            control = True
+        elif command.lower().startswith(".endc"):
+            control = False
+        elif control and TRANSIENT.match(command):
+            count += 1
+        elif control and UNCOUNTED.match(command):
+            return None
+        elif not control and TRANSIENT_CARD.match(command):
+            return None
+    return count
+
+
+def simulate(path, folder):
+    """Exit status, printed output and CPU seconds of one ngspice run of a deck.
+
+    The child is reaped with wait4 rather than by subprocess, so that its own user and system time is read.
+    That figure counts neither this process nor the children of the other workers.
+    """
+    with tempfile.TemporaryFile("w+") as stdout, tempfile.TemporaryFile("w+") as stderr:
+        process = subprocess.Popen(
+            ["ngspice", "-b", path.name],
+            cwd=folder,
+            stdout=stdout,
+            stderr=stderr,
+            stdin=subprocess.DEVNULL,
+            env={**os.environ, "HOME": str(folder)},
+        )
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        except BaseException:
+            process.kill()
+            process.wait()
+            raise
+        process.returncode = os.waitstatus_to_exitcode(status)
+        stdout.seek(0)
+        stderr.seek(0)
+        output = stdout.read() + stderr.read()
+    return process.returncode, output, usage.ru_utime + usage.ru_stime
+
+
 class Pool:
     """Runs decks in ngspice, one process and one run folder a worker, with a cache of what ngspice printed."""
 
@@ -77,6 +135,10 @@ class Pool:
         self.progress = progress
         self.simulated = 0
         self.reused = 0
+        self.processes = 0
+        self.transients = 0
+        self.cpu_seconds = 0.0
+        self.uncounted = []
         self._local = threading.local()
         self._lock = threading.Lock()
         self._workers = 0
@@ -99,25 +161,27 @@ class Pool:
         folder = self._folder()
         path = folder / f"{deck.name}.sp"
         path.write_text(deck.text)
-        result = subprocess.run(
-            ["ngspice", "-b", path.name],
-            cwd=folder,
-            capture_output=True,
-            text=True,
-            stdin=subprocess.DEVNULL,
-            env={**os.environ, "HOME": str(folder)},
-        )
-        output = result.stdout + result.stderr
+        returncode, output, cpu_seconds = simulate(path, folder)
+
+        # a process that fails still took its time, but its transients are counted only once it succeeds
+        with self._lock:
+            self.processes += 1
+            self.cpu_seconds += cpu_seconds
         (folder / f"{deck.name}.out").write_text(output)
-        if result.returncode != 0:
-            raise SimulationError(f"{path}: ngspice exited with status {result.returncode}")
+        if returncode != 0:
+            raise SimulationError(f"{path}: ngspice exited with status {returncode}")
         parse_output(output, path)
         self.cache.mkdir(parents=True, exist_ok=True)
         partial = cached.with_suffix(f".{os.getpid()}.{threading.get_ident()}")
         partial.write_text(output)
         partial.replace(cached)
+        transients = transient_count(deck.text)
         with self._lock:
             self.simulated += 1
+            if transients is None:
+                self.uncounted.append(deck.name)
+            else:
+                self.transients += transients
         return output
 
     def run(self, decks):

@@ -37,12 +37,17 @@ def ps(value, digits=1):
 REVIEW_CASE = ("ebufn_1", "fall", -1)
 
 
-def disable_report(records, command, kit_tables):
+def made_by(command, run):
+    source = f"the cached ngspice runs of `{run}`" if run else "the cached ngspice runs"
+    return f"Written by `{command}` from {source}."
+
+
+def disable_report(records, command, kit_tables, run=None):
     """Per arc and slew: the fit of t_release over the pull resistances, beside the reported-only figures and the kit."""
     lines = [
         f"# Disable arcs at {records[0]['corner']}, {records[0]['variant']} netlist",
         "",
-        f"Written by `{command}` from the cached ngspice runs.",
+        made_by(command, run),
         "",
         "Every disable transient is paired with a matched tail at the same pull resistance, load and V0, with the driver",
         "already disabled and Z held at V0 until the hold opens. The residue, the crossing less that of its matched tail,",
@@ -80,6 +85,8 @@ def disable_report(records, command, kit_tables):
                 f"| {ps(check['move'], 3)} | {'yes' if check['held'] else 'no'} |"
             )
         lines.append("")
+        for edge, miss in sorted(disable["solver_misses"].items()):
+            lines += [f"The solver check misses on the {EDGE_NAMES[edge]} edge, so that edge is no value: {miss}.", ""]
         if offgrid is not None:
             lines.append(f"Off-grid check ({offgrid['scope']} probes):")
             lines.append("")
@@ -140,12 +147,12 @@ def disable_report(records, command, kit_tables):
     return "\n".join(lines)
 
 
-def cell_report(records, command):
+def cell_report(records, command, run=None):
     """Capacitances and the off-grid comparison of the combinational and enable tables."""
     lines = [
         f"# Capacitance and delay tables at {records[0]['corner']}, {records[0]['variant']} netlist",
         "",
-        f"Written by `{command}` from the cached ngspice runs.",
+        made_by(command, run),
         "",
         "Capacitances are charge over swing in fF. Z is measured with the driver off at both data levels, and the larger",
         "is written.",

@@ -160,9 +160,13 @@ def run_synthetic(pool, driver, slews, loads, scope="full"):
 
 
 def release_errors(driver, setup, result):
-    """Fitted constant less the expected release at every point, in seconds; a point that does not converge is NaN."""
+    """Fitted constant less the expected release at every point, in seconds.
+
+    A point that does not converge, or whose edge missed the solver check, is NaN.
+    """
     errors = {}
     for (edge, slew, load), point in result.points.items():
         expected = expected_release(driver, edge, setup.ramp(slew), load)
-        errors[(edge, slew, load)] = point.constant - expected if point.converged else np.nan
+        valid = point.converged and edge not in result.solver_misses
+        errors[(edge, slew, load)] = point.constant - expected if valid else np.nan
     return errors

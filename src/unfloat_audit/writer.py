@@ -182,8 +182,11 @@ def offgrid_row(cell, timing_type, scope, failed):
 
 
 def disable_row(cell, disable, scope):
-    """Pending row of a disable arc whose points do not all converge, naming the point furthest over its allowance."""
+    """Pending row of a disable arc left out, naming each edge whose solver check missed and the point furthest over its allowance."""
+    misses = disable["solver_misses"]
     missed = [p for p in disable["points"] if not p["converged"]]
+    if misses and not missed:
+        return f"disable:{cell.name}/{scope} three_state_disable left out: " + "; ".join(misses[edge] for edge in sorted(misses))
     shares = []
     for point in missed:
         moves = np.asarray(point["moves"], dtype=float)
@@ -201,6 +204,8 @@ def disable_row(cell, disable, scope):
     )
     if off_rail:
         row += f"; {off_rail} with V0 more than 2 % from the rail"
+    for edge in sorted(misses):
+        row += f"; {misses[edge]}"
     return row
 
 
@@ -219,7 +224,7 @@ def select_groups(cell, record, scope):
         groups.append((related, timing_type, tables, index_1, index_2))
 
     disable = record["disable"]
-    if all([disable["converged"]["cell_rise"], disable["converged"]["cell_fall"]]):
+    if all([disable["converged"]["cell_rise"], disable["converged"]["cell_fall"]]) and not disable["solver_misses"]:
         checks = disable["offgrid"]
         if checks is None:
             raise ValueError(f"{cell.name}/{scope}: the disable tables converged but hold no off-grid check")

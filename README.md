@@ -10,12 +10,12 @@ Two commands do all set-up on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make` | creates the Python environment in `.venv` if missing, calibrates the bench, characterises the cells at the corner, writes and merges the corner library, writes the disable and capacitance reports, checks the list of left-out arcs and runs `signoff` on the result |
+| `make` | creates the Python environment in `.venv` if missing, calibrates the bench, checks the capacitances against their admittance, characterises the six cells at the corner, writes and merges the corner library, writes the reports, checks the list of left-out arcs and runs `signoff` on the six-cell library |
 | `make test` | runs the unit tests (pytest) |
 
-`make ci` is what CI runs after `make test`: the main job with the reduced set of off-grid disable probes, then a second characterisation that must take every deck from the cache, then it prints `signoff/pending`. `.ci/run` installs what it needs and calls both. `make synthetic` runs only the calibration and the synthetic drivers.
+`make ci` is what CI runs after `make test`: the main job on the CI sample (ebufn_1 and einvp_1) with the reduced set of off-grid disable probes, the benchmark of ebufn_1, then a second characterisation that must take every deck from the cache, then it prints `signoff/pending`. `.ci/run` installs what it needs and calls both. `make synthetic` runs only the calibration and the synthetic drivers, `make capacitance` only the capacitance check, and `make bench` the benchmark.
 
-The build today covers sky130_fd_sc_hd__ebufn_1 and sky130_fd_sc_hd__einvp_1 at `tt_025C_1v80` on the kit's plain netlist. Everything else in the specification stands in `signoff/pending`.
+The build today covers the six cells at `tt_025C_1v80` on the kit's plain netlist. Everything else in the specification, and every arc left out, stands in `signoff/pending`.
 
 ## Tools the project needs
 
@@ -23,10 +23,10 @@ The build today covers sky130_fd_sc_hd__ebufn_1 and sky130_fd_sc_hd__einvp_1 at 
 |---|---|
 | Python 3.11 with venv | the package; numpy, scipy, matplotlib and liberty-parser come from PyPI |
 | ngspice | every simulation |
-| `signoff` | the project's sign-off, configured in `signoff/unfloat_sky130.toml` |
+| `signoff` | the project's sign-off, configured in `signoff/unfloat_sky130_cells.toml` (six cells) and `signoff/unfloat_sky130.toml` (CI sample, rebuilt sample and faults) |
 | the sky130A kit in `$PDK_ROOT` | Liberty corners, cell netlists and the combined device models |
 
-`signoff run signoff/unfloat_sky130.toml -D variant=plain` judges the written library. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, and no release is cut while that list holds a row.
+`signoff run signoff/unfloat_sky130_cells.toml -D variant=plain` judges the six-cell library that `make` writes, and `signoff run signoff/unfloat_sky130.toml -D variant=plain` the CI sample that `make ci` writes. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, and no release is cut while that list holds a row.
 
 ## Commands
 
@@ -35,9 +35,11 @@ The build today covers sky130_fd_sc_hd__ebufn_1 and sky130_fd_sc_hd__einvp_1 at 
 | `unfloat-audit corners` | lists the installed Liberty corners, keyed by operating conditions |
 | `unfloat-audit calibrate` | runs the two ideal RC circuits and checks them |
 | `unfloat-audit synthetic --corner C` | runs the disable method on the three synthetic drivers and checks each release time within 1 ps |
-| `unfloat-audit characterise --corner C --cells ... [--probes full\|ci]` | calibrates, checks the disable method on the synthetic drivers, then measures every arc; `ci` runs the reduced set of off-grid disable probes |
+| `unfloat-audit capacitance --corner C --cells ... [--report F]` | checks every pin capacitance against its AC admittance averaged over the swing, one bound per pin class, and writes the report and a CSV beside it |
+| `unfloat-audit characterise --corner C --cells ... [--probes full\|ci]` | calibrates, checks the disable method on the synthetic drivers and the capacitances, then measures every arc; `ci` runs the reduced set of off-grid disable probes |
 | `unfloat-audit write --corner C --cells ...` | writes one Liberty cell file each and the corner header, leaving out what misses a bound |
 | `unfloat-audit report --corner C --output F --cells-output G` | writes the disable report of a corner, and the capacitance and off-grid report |
-| `unfloat-audit check-pending --corner C` | fails unless every left-out arc stands in `signoff/pending` |
+| `unfloat-audit check-pending --corner C --cells ...` | fails unless every left-out arc of those cells stands in `signoff/pending` |
+| `unfloat-audit bench --corner C --cells ... [--jobs-list 1 N]` | characterises each cell from an empty cache at each job count and prints transients, ngspice processes, wall time and the ratio of wall time to ngspice CPU time |
 
 `-j N` sets the number of ngspice processes (default: the number of cores). `make` runs the package from `src/` with `python -m unfloat_audit`.
