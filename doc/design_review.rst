@@ -12,10 +12,12 @@ No.    Finding                                                                  
 DR1    With a fixed R C cap and a slope rule no disable arc could be written; the  Built as the disable estimator below (DE1 to DE4). Pull resistances
        constant part depends on slew and load.                                     are chosen per cell, corner, slew and load, convergence rules decide
                                                                                    each point, and ``reports/disable_tt_025C_1v80.md`` lists every
-                                                                                   arc's figures. At tt every point of ebufn_1 converges up to the
-                                                                                   282 ps slew and 18 miss at the two slowest slews; einvp_1 misses
-                                                                                   28 points from the 23 ps slew up. Both cells' disable arcs are left
-                                                                                   out and listed.
+                                                                                   arc's figures for the six cells. At tt the 10 ps points converge on
+                                                                                   both edges of five cells, and ebufn_8 converges on 3 of 7 loads at
+                                                                                   10 ps on its 1 to Z edge. From 18 to 39 points of 98 per cell miss,
+                                                                                   most at the slow slews, and the solver check misses on the 1 to Z
+                                                                                   edge of ebufn_8 and einvn_4. Every disable arc is left out and
+                                                                                   listed.
 DR2    The kit's tables are faster than the C-extracted netlist by more than the    Not built: the extracted variant stands in ``signoff/pending``.
        10 % median bound.
 DR3    The sg13g2 Liberty files lack a driver waveform, name processes differently  Partly built. The Liberty default ramp is used where a header lacks the
@@ -27,9 +29,12 @@ DR4    OpenSTA adds the driver's own pin capacitance to its net load.           
 DR5    ABC cannot map with three-state cells alone, and OpenSTA binds a cell name   Not built: the bus-mux check stands in ``signoff/pending``.
        to the library read last.
 DR6    Six cells in two variants exceed CI's time.                                  Built for CI: the sample is ebufn_1 and einvp_1 at ``tt_025C_1v80``;
-                                                                                   arcs, off-grid probes, capacitance and disable are separate decks;
-                                                                                   ``.ci/run`` prints its wall time. Not built: the benchmark and the
-                                                                                   temperature runs.
+                                                                                   arcs, off-grid probes, capacitance, admittance and disable are
+                                                                                   separate decks; ``.ci/run`` prints its wall time. ``make bench``
+                                                                                   characterises one cell from an empty cache at ``-j 1`` and at ``-j``
+                                                                                   the number of cores, and CI prints it for ebufn_1
+                                                                                   (``reports/bench_tt_025C_1v80.md``). Not built: the temperature
+                                                                                   runs.
 DR7    Z capacitance at one bias misses by 19 %, and Z differs with A.              Built. Z is measured at both data levels and the larger is written.
                                                                                    Every charge value is compared with the AC admittance of the same pin
                                                                                    and state averaged over 144 biases, within 0.05 fF (data input),

@@ -155,6 +155,20 @@ z_cap_driver_on          measures Z by charge over swing with the driver on  ``m
 
 ``make library`` writes and merges the library again from the saved results without characterising, since the two writer faults touch nothing else.
 
+Benchmark
+---------
+
+``make bench`` characterises one cell, ebufn_1 by default, at one corner from an empty cache, once at ``-j 1`` and once at ``-j`` equal to the number of cores, each in its own folder under ``build/bench``. It times the characterisation alone (capacitance, arc rounds with their off-grid runs, the disable solver check, grid and off-grid probes) and leaves out calibration, the synthetic drivers and the admittance check. The pool counts the ngspice processes it starts, the transients from the ``tran`` commands of each deck it simulates, and the user and system time of each ngspice process, read from the process when it is reaped. A run that takes any deck from the cache, or whose deck text cannot tell its transients, gives no figure, and the two runs must agree in their counts. CI prints the benchmark of ebufn_1 at ``-j 1`` and ``-j 2``.
+
+==========  =================  ==========  ========  =============  ==========
+Jobs        ngspice processes  Transients  Wall s    ngspice CPU s  Wall / CPU
+==========  =================  ==========  ========  =============  ==========
+1           25                 2109        538.8     527.1          1.022
+8           25                 2109        168.5     578.6          0.291
+==========  =================  ==========  ========  =============  ==========
+
+These figures come from ``make bench JOBS=8`` on an eight-core machine with nothing else running, and ``reports/bench_tt_025C_1v80.md`` holds them. The count of 2109 transients is more than twice the plan's estimate of about 900 per cell and corner, because each table point of the disable arcs has eleven resistances and the solver check runs two settings or more. Eight jobs give a speed-up of 3.2, because one step at a time has only a few decks to share out. The arc rounds run two decks per cell and the solver check four.
+
 Pending list
 ------------
 

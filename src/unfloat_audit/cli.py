@@ -152,7 +152,7 @@ def capacitance_check(pool, kit, corner, cells, variant, build, report=None):
         "doubled value of the smallest cell fails.",
         "",
     ]
-    text = "\n".join(lines) + agreement_table(rows)
+    text = "\n".join(lines) + "\n" + agreement_table(rows)
     print(text, end="")
     if report:
         path = Path(report)

@@ -1,6 +1,6 @@
 # Disable arcs at tt_025C_1v80, plain netlist
 
-Written by `unfloat-audit report --corner tt_025C_1v80 --variant plain` from the cached ngspice runs.
+Written by `unfloat-audit report --corner tt_025C_1v80 --variant plain` from the cached ngspice runs of `make SET=all PROBES=full JOBS=8`.
 
 Every disable transient is paired with a matched tail at the same pull resistance, load and V0, with the driver
 already disabled and Z held at V0 until the hold opens. The residue, the crossing less that of its matched tail,
@@ -67,6 +67,91 @@ slowest slew and the smallest load.
 | 35.16 | 541 to 17312 | 1.54 | -234.0 | -231.9 | -237.3 | 4.7 | 1.084 | -58.5 |
 | 78.26 | 541 to 17312 | 1.54 | -294.7 | -293.8 | -296.7 | 5.9 | 0.588 | -58.5 |
 
+## sky130_fd_sc_hd__ebufn_2
+
+1484 transients, with the matched tails, the held-current runs and the solver check. The solver check runs at the
+slowest slew and the smallest load.
+
+| edge | reltol | largest step | constants ps | tighter constants ps | move ps | holds |
+|---|---|---|---|---|---|---|
+| cell_rise (0 to Z) | 1e-06 | tau/200 | 0.58, -8.37, 11.41 | -0.62, -10.26, 11.29 | 1.892 | no |
+| cell_fall (1 to Z) | 1e-06 | tau/200 | 39.27, 42.43, 32.54 | 38.42, 41.18, 32.75 | 1.252 | no |
+| cell_rise (0 to Z) | 1e-07 | tau/400 | -0.62, -10.26, 11.29 | 0.21, -9.03, 11.54 | 1.229 | no |
+| cell_fall (1 to Z) | 1e-07 | tau/400 | 38.42, 41.18, 32.75 | 38.65, 41.43, 32.89 | 0.247 | no |
+| cell_rise (0 to Z) | 1e-08 | tau/800 | 0.21, -9.03, 11.54 | 0.19, -9.02, 11.47 | 0.079 | yes |
+| cell_fall (1 to Z) | 1e-08 | tau/800 | 38.65, 41.43, 32.89 | 38.68, 41.44, 33.02 | 0.129 | yes |
+
+### three_state_disable cell_rise (0 to Z)
+
+37 of 49 points converge; the arc is left out.
+
+| slew | R | worst V0 off rail % | t_release | worst leave-out move | worst residual | converged | straight line | held current | kit |
+|---|---|---|---|---|---|---|---|---|---|
+| 10.0 | 85 to 2726 | 1.64 | 20.9 to 26.2 | 0.55 | 0.140 | 7 of 7 | 16.3 | -7.0 | 46.7 |
+| 23.1 | 85 to 2726 | 1.64 | 25.6 to 30.0 | 0.61 | 0.159 | 7 of 7 | 20.1 | 38.3 | 52.0 |
+| 53.1 | 85 to 2726 | 1.64 | 34.1 to 36.4 | 0.82 | 0.216 | 7 of 7 | 27.6 | 49.6 | 63.4 to 63.7 |
+| 122.5 | 85 to 5453 | 1.64 | 43.6 to 44.7 | 0.84 | 0.245 | 7 of 7 | 35.9 | 70.9 | 83.5 |
+| 282.3 | 85 to 10906 | 1.64 | 49.1 to 52.6 | 1.13 | 0.279 | 6 of 7 | 39.6 | 99.7 | 108.4 to 109.4 |
+| 650.7 | 85 to 21811 | 1.64 | 46.1 to 53.7 | 4.23 | 1.099 | 2 of 7 | 33.1 | 132.7 | 137.0 |
+| 1500.0 | 85 to 61691 | 1.64 | -1.7 to 22.4 | 11.34 | 3.021 | 1 of 7 | -22.2 | 161.4 | 157.1 to 159.3 |
+
+### three_state_disable cell_fall (1 to Z)
+
+36 of 49 points converge; the arc is left out.
+
+| slew | R | worst V0 off rail % | t_release | worst leave-out move | worst residual | converged | straight line | held current | kit |
+|---|---|---|---|---|---|---|---|---|---|
+| 10.0 | 269 to 8608 | 1.60 | 4.6 to 9.3 | 0.55 | 0.267 | 7 of 7 | -31.5 | 19.5 | 37.4 to 37.7 |
+| 23.1 | 269 to 8608 | 1.60 | 1.2 to 7.2 | 0.56 | 0.268 | 7 of 7 | -34.0 | 23.2 | 35.8 to 37.1 |
+| 53.1 | 269 to 8608 | 1.60 | -6.2 to 2.8 | 0.73 | 0.262 | 7 of 7 | -40.0 | 34.4 | 35.3 to 38.5 |
+| 122.5 | 269 to 8608 | 1.60 | -22.4 to -7.2 | 1.03 | 0.281 | 6 of 7 | -52.3 | 44.6 | 27.9 to 34.4 |
+| 282.3 | 269 to 12174 | 1.60 | -58.6 to -19.2 | 1.47 | 0.440 | 6 of 7 | -79.8 | 62.4 | 11.9 to 22.7 |
+| 650.7 | 269 to 24347 | 1.60 | -138.0 to -18.3 | 3.56 | 1.014 | 1 of 7 | -124.2 | 84.8 | -23.2 to -2.2 |
+| 1500.0 | 269 to 68864 | 1.60 | -286.3 to 38.7 | 7.05 | 1.936 | 2 of 7 | -161.6 | 430.0 | -103.7 to -60.9 |
+
+## sky130_fd_sc_hd__ebufn_8
+
+1473 transients, with the matched tails, the held-current runs and the solver check. The solver check runs at the
+slowest slew and the smallest load.
+
+| edge | reltol | largest step | constants ps | tighter constants ps | move ps | holds |
+|---|---|---|---|---|---|---|
+| cell_rise (0 to Z) | 1e-06 | tau/200 | 105.14, 95.82, 117.05 | 105.25, 96.07, 116.73 | 0.323 | no |
+| cell_fall (1 to Z) | 1e-06 | tau/200 | 32.12, 33.28, 27.59 | 31.73, 32.50, 28.92 | 1.332 | no |
+| cell_rise (0 to Z) | 1e-07 | tau/400 | 105.25, 96.07, 116.73 | 105.15, 95.88, 116.81 | 0.184 | yes |
+| cell_fall (1 to Z) | 1e-07 | tau/400 | 31.73, 32.50, 28.92 | 31.76, 32.56, 29.13 | 0.208 | no |
+| cell_fall (1 to Z) | 1e-08 | tau/800 | 31.76, 32.56, 29.13 | 30.87, 31.35, 27.78 | 1.342 | no |
+
+The solver check misses on the cell_fall (1 to Z) edge, so that edge is no value: disable_solver_fall_1e-08.ebufn_8.tt_025C_1v80.plain: no solver setting down to reltol 1e-08 holds the fall disable constants within 0.2 ps (moves 1e-06: 1.33 ps; 1e-07: 0.21 ps; 1e-08: 1.34 ps).
+
+### three_state_disable cell_rise (0 to Z)
+
+40 of 49 points converge; the arc is left out.
+
+| slew | R | worst V0 off rail % | t_release | worst leave-out move | worst residual | converged | straight line | held current | kit |
+|---|---|---|---|---|---|---|---|---|---|
+| 10.0 | 21 to 675 | 1.66 | 33.4 to 41.6 | 0.63 | 0.163 | 7 of 7 | 31.5 | 55.5 | 70.5 to 70.6 |
+| 23.1 | 21 to 675 | 1.66 | 38.2 to 45.4 | 0.70 | 0.174 | 7 of 7 | 35.5 | 60.7 | 74.5 to 75.1 |
+| 53.1 | 21 to 675 | 1.66 | 49.1 to 53.1 | 0.85 | 0.224 | 7 of 7 | 45.1 | 72.1 | 84.5 to 85.5 |
+| 122.5 | 21 to 1350 | 1.66 | 67.9 to 70.3 | 0.86 | 0.250 | 7 of 7 | 61.9 | 105.2 | 110.0 to 110.5 |
+| 282.3 | 21 to 2701 | 1.66 | 89.5 to 92.5 | 1.38 | 0.343 | 7 of 7 | 82.4 | 152.9 | 149.1 to 150.2 |
+| 650.7 | 21 to 7639 | 1.66 | 105.5 to 115.3 | 5.10 | 1.303 | 3 of 7 | 89.6 | 221.3 | 201.5 to 201.7 |
+| 1500.0 | 30 to 15278 | 1.17 | 101.4 to 121.9 | 11.48 | 3.075 | 2 of 7 | 78.0 | 292.1 | 251.3 to 253.9 |
+
+### three_state_disable cell_fall (1 to Z)
+
+19 of 49 points converge; the arc is left out.
+
+| slew | R | worst V0 off rail % | t_release | worst leave-out move | worst residual | converged | straight line | held current | kit |
+|---|---|---|---|---|---|---|---|---|---|
+| 10.0 | 65 to 2086 | 1.65 | 5.6 to 7.5 | 1.24 | 0.340 | 3 of 7 | -33.7 | 24.6 | 51.5 to 51.6 |
+| 23.1 | 65 to 2086 | 1.65 | 2.2 to 4.7 | 1.25 | 0.341 | 3 of 7 | -36.1 | 26.3 | 52.6 to 52.7 |
+| 53.1 | 65 to 2086 | 1.65 | -5.3 to 0.1 | 1.27 | 0.345 | 3 of 7 | -41.0 | 44.5 | 53.1 to 53.2 |
+| 122.5 | 65 to 2086 | 1.65 | -21.3 to -10.6 | 1.32 | 0.372 | 3 of 7 | -52.1 | 49.4 | 48.5 |
+| 282.3 | 65 to 2951 | 1.65 | -56.7 to -23.2 | 1.25 | 0.383 | 4 of 7 | -79.3 | 73.8 | 31.9 |
+| 650.7 | 65 to 8346 | 1.65 | -132.4 to -20.8 | 3.76 | 1.036 | 2 of 7 | -125.4 | 148.4 | -0.5 |
+| 1500.0 | 65 to 16691 | 1.65 | -267.1 to 31.7 | 6.59 | 1.845 | 1 of 7 | -166.1 | 419.5 | -68.8 to -68.2 |
+
 ## sky130_fd_sc_hd__einvp_1
 
 1429 transients, with the matched tails, the held-current runs and the solver check. The solver check runs at the
@@ -106,3 +191,88 @@ slowest slew and the smallest load.
 | 282.3 | 541 to 17312 | 1.54 | 115.2 to 128.6 | 3.45 | 0.896 | 4 of 7 | 89.7 | 182.4 | 212.1 |
 | 650.7 | 541 to 34624 | 1.54 | 179.4 to 199.3 | 6.85 | 1.780 | 4 of 7 | 148.2 | 296.7 | 309.0 to 309.2 |
 | 1500.0 | 541 to 97931 | 1.54 | 266.4 to 325.4 | 13.30 | 3.384 | 4 of 7 | 236.0 | 502.5 | 457.1 to 459.5 |
+
+## sky130_fd_sc_hd__einvp_8
+
+1472 transients, with the matched tails, the held-current runs and the solver check. The solver check runs at the
+slowest slew and the smallest load.
+
+| edge | reltol | largest step | constants ps | tighter constants ps | move ps | holds |
+|---|---|---|---|---|---|---|
+| cell_rise (0 to Z) | 1e-06 | tau/200 | 296.07, 302.06, 288.73 | 296.37, 302.34, 289.07 | 0.348 | no |
+| cell_fall (1 to Z) | 1e-06 | tau/200 | 394.67, 376.58, 413.61 | 394.98, 377.14, 412.61 | 1.001 | no |
+| cell_rise (0 to Z) | 1e-07 | tau/400 | 296.37, 302.34, 289.07 | 296.39, 302.30, 289.28 | 0.210 | no |
+| cell_fall (1 to Z) | 1e-07 | tau/400 | 394.98, 377.14, 412.61 | 394.82, 377.01, 412.69 | 0.164 | yes |
+| cell_rise (0 to Z) | 1e-08 | tau/800 | 296.39, 302.30, 289.28 | 296.37, 302.30, 289.28 | 0.020 | yes |
+
+### three_state_disable cell_rise (0 to Z)
+
+29 of 49 points converge; the arc is left out.
+
+| slew | R | worst V0 off rail % | t_release | worst leave-out move | worst residual | converged | straight line | held current | kit |
+|---|---|---|---|---|---|---|---|---|---|
+| 10.0 | 21 to 675 | 1.66 | 0.6 to 2.5 | 0.67 | 0.180 | 7 of 7 | -8.1 | 10.2 | 22.7 |
+| 23.1 | 21 to 675 | 1.66 | 0.1 to 1.1 | 0.66 | 0.180 | 7 of 7 | -8.8 | 20.1 | 25.1 to 25.3 |
+| 53.1 | 21 to 675 | 1.66 | -3.8 to 1.2 | 0.62 | 0.174 | 7 of 7 | -9.8 | 26.8 | 24.2 to 24.8 |
+| 122.5 | 21 to 1350 | 1.66 | -11.9 to 10.5 | 1.13 | 0.311 | 4 of 7 | -10.6 | 51.1 | 26.7 to 28.8 |
+| 282.3 | 21 to 2701 | 1.66 | -25.5 to 36.2 | 1.82 | 0.494 | 2 of 7 | -1.2 | 100.6 | 37.8 to 41.1 |
+| 650.7 | 21 to 7639 | 1.66 | -36.3 to 109.6 | 3.94 | 1.059 | 1 of 7 | 36.6 | 297.4 | 63.8 to 67.6 |
+| 1500.0 | 30 to 15278 | 1.17 | -6.3 to 296.4 | 7.11 | 1.932 | 1 of 7 | 174.0 | 691.7 | 116.1 to 124.5 |
+
+### three_state_disable cell_fall (1 to Z)
+
+38 of 49 points converge; the arc is left out.
+
+| slew | R | worst V0 off rail % | t_release | worst leave-out move | worst residual | converged | straight line | held current | kit |
+|---|---|---|---|---|---|---|---|---|---|
+| 10.0 | 65 to 2086 | 1.65 | 71.8 to 83.3 | 0.62 | 0.177 | 7 of 7 | 40.0 | 129.6 | 149.5 to 150.4 |
+| 23.1 | 65 to 2086 | 1.65 | 78.0 to 86.8 | 1.17 | 0.325 | 7 of 7 | 43.3 | 135.9 | 153.3 to 154.7 |
+| 53.1 | 65 to 2086 | 1.65 | 90.0 to 93.2 | 1.11 | 0.322 | 7 of 7 | 53.8 | 149.4 | 167.2 |
+| 122.5 | 65 to 2086 | 1.65 | 112.1 to 121.8 | 2.08 | 0.517 | 7 of 7 | 83.8 | 181.1 | 196.5 |
+| 282.3 | 65 to 2951 | 1.65 | 171.7 to 182.2 | 4.65 | 1.205 | 4 of 7 | 142.5 | 263.8 | 262.4 to 262.8 |
+| 650.7 | 65 to 8346 | 1.65 | 252.6 to 284.1 | 10.89 | 2.899 | 3 of 7 | 220.1 | 441.3 | 366.7 to 369.4 |
+| 1500.0 | 65 to 16691 | 1.65 | 395.0 to 466.4 | 17.85 | 4.552 | 3 of 7 | 336.6 | 721.2 | 529.8 |
+
+## sky130_fd_sc_hd__einvn_4
+
+1486 transients, with the matched tails, the held-current runs and the solver check. The solver check runs at the
+slowest slew and the smallest load.
+
+| edge | reltol | largest step | constants ps | tighter constants ps | move ps | holds |
+|---|---|---|---|---|---|---|
+| cell_rise (0 to Z) | 1e-06 | tau/200 | 15.37, 6.04, 26.61 | 16.52, 7.50, 27.51 | 1.459 | no |
+| cell_fall (1 to Z) | 1e-06 | tau/200 | 40.86, 43.15, 34.81 | 41.01, 43.29, 35.29 | 0.481 | no |
+| cell_rise (0 to Z) | 1e-07 | tau/400 | 16.52, 7.50, 27.51 | 15.95, 6.68, 27.48 | 0.824 | no |
+| cell_fall (1 to Z) | 1e-07 | tau/400 | 41.01, 43.29, 35.29 | 42.49, 45.51, 33.52 | 2.218 | no |
+| cell_rise (0 to Z) | 1e-08 | tau/800 | 15.95, 6.68, 27.48 | 15.98, 6.73, 27.55 | 0.070 | yes |
+| cell_fall (1 to Z) | 1e-08 | tau/800 | 42.49, 45.51, 33.52 | 41.25, 43.42, 35.43 | 2.090 | no |
+
+The solver check misses on the cell_fall (1 to Z) edge, so that edge is no value: disable_solver_fall_1e-08.einvn_4.tt_025C_1v80.plain: no solver setting down to reltol 1e-08 holds the fall disable constants within 0.2 ps (moves 1e-06: 0.48 ps; 1e-07: 2.22 ps; 1e-08: 2.09 ps).
+
+### three_state_disable cell_rise (0 to Z)
+
+36 of 49 points converge; the arc is left out.
+
+| slew | R | worst V0 off rail % | t_release | worst leave-out move | worst residual | converged | straight line | held current | kit |
+|---|---|---|---|---|---|---|---|---|---|
+| 10.0 | 42 to 1354 | 1.65 | 22.4 to 26.0 | 0.45 | 0.118 | 7 of 7 | 14.7 | 36.4 | 48.4 to 48.5 |
+| 23.1 | 42 to 1354 | 1.65 | 27.2 to 30.9 | 0.52 | 0.136 | 7 of 7 | 19.2 | 41.6 | 53.4 |
+| 53.1 | 42 to 1354 | 1.65 | 36.7 to 38.8 | 0.77 | 0.204 | 7 of 7 | 27.8 | 53.1 | 64.6 to 64.9 |
+| 122.5 | 42 to 2707 | 1.65 | 48.1 to 49.1 | 0.74 | 0.221 | 7 of 7 | 36.8 | 77.7 | 85.1 to 85.9 |
+| 282.3 | 42 to 5414 | 1.65 | 56.4 to 59.4 | 1.37 | 0.342 | 5 of 7 | 44.3 | 110.2 | 113.0 to 113.5 |
+| 650.7 | 42 to 15314 | 1.65 | 49.8 to 63.2 | 4.89 | 1.233 | 2 of 7 | 30.4 | 151.8 | 145.3 to 146.5 |
+| 1500.0 | 42 to 30628 | 1.65 | 14.4 to 37.9 | 11.54 | 3.075 | 1 of 7 | -14.4 | 182.3 | 171.6 |
+
+### three_state_disable cell_fall (1 to Z)
+
+32 of 49 points converge; the arc is left out.
+
+| slew | R | worst V0 off rail % | t_release | worst leave-out move | worst residual | converged | straight line | held current | kit |
+|---|---|---|---|---|---|---|---|---|---|
+| 10.0 | 132 to 4224 | 1.63 | 4.9 to 8.3 | 0.69 | 0.172 | 7 of 7 | -33.9 | 18.8 | 39.1 |
+| 23.1 | 132 to 4224 | 1.63 | 1.5 to 6.2 | 0.74 | 0.189 | 7 of 7 | -36.4 | 24.6 | 40.4 to 40.5 |
+| 53.1 | 132 to 4224 | 1.63 | -5.9 to 1.7 | 0.89 | 0.223 | 7 of 7 | -42.0 | 47.1 | 41.1 to 42.2 |
+| 122.5 | 132 to 4224 | 1.63 | -22.0 to -8.6 | 1.21 | 0.316 | 4 of 7 | -53.9 | 49.6 | 33.4 to 36.0 |
+| 282.3 | 132 to 5974 | 1.63 | -58.3 to -20.3 | 1.41 | 0.430 | 5 of 7 | -81.1 | 78.3 | 18.3 to 22.0 |
+| 650.7 | 132 to 16896 | 1.63 | -137.3 to -15.0 | 4.78 | 1.423 | 1 of 7 | -127.1 | 206.6 | -12.6 to -5.3 |
+| 1500.0 | 132 to 33792 | 1.63 | -284.3 to 40.9 | 6.65 | 1.880 | 1 of 7 | -165.6 | 423.2 | -81.2 to -65.8 |
