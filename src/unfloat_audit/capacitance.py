@@ -101,16 +101,20 @@ def capacitance_deck(setup):
     return Deck(f"capacitance.{setup.tag}", text)
 
 
+def measured(values, name, deck):
+    if name not in values:
+        raise SimulationError(f"{deck}: measurement {name} missing from the ngspice output")
+    if not np.isfinite(values[name]):
+        raise SimulationError(f"{deck}: measurement {name} is not a finite number")
+    return values[name]
+
+
 def capacitance_result(setup, values, deck):
     vdd = setup.vdd
     edges = curve_edges(vdd)
 
     def get(name):
-        if name not in values:
-            raise SimulationError(f"{deck}: measurement {name} missing from the ngspice output")
-        if not np.isfinite(values[name]):
-            raise SimulationError(f"{deck}: measurement {name} is not a finite number")
-        return values[name]
+        return measured(values, name, deck)
 
     output = {}
     curves = {}
@@ -213,14 +217,6 @@ def admittance_deck(setup, input_frequency=INPUT_FREQUENCY, output_frequency=OUT
             ]
     text = render("admittance.sp", **setup.common(), body="\n".join(lines))
     return Deck(f"admittance.{setup.tag}", text)
-
-
-def measured(values, name, deck):
-    if name not in values:
-        raise SimulationError(f"{deck}: measurement {name} missing from the ngspice output")
-    if not np.isfinite(values[name]):
-        raise SimulationError(f"{deck}: measurement {name} is not a finite number")
-    return values[name]
 
 
 def admittance_result(setup, values, deck):
