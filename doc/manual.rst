@@ -163,11 +163,11 @@ Benchmark
 ==========  =================  ==========  ========  =============  ==========
 Jobs        ngspice processes  Transients  Wall s    ngspice CPU s  Wall / CPU
 ==========  =================  ==========  ========  =============  ==========
-1           25                 2109        538.8     527.1          1.022
-8           25                 2109        168.5     578.6          0.291
+1           25                 2109        433.0     422.9          1.024
+8           25                 2109        135.1     519.0          0.260
 ==========  =================  ==========  ========  =============  ==========
 
-These figures come from ``make bench JOBS=8`` on an eight-core machine with nothing else running, and ``reports/bench_tt_025C_1v80.md`` holds them. The count of 2109 transients is more than twice the plan's estimate of about 900 per cell and corner, because each table point of the disable arcs has eleven resistances and the solver check runs two settings or more. Eight jobs give a speed-up of 3.2, because one step at a time has only a few decks to share out. The arc rounds run two decks per cell and the solver check four.
+These figures come from ``make bench JOBS=8`` on an eight-core machine with nothing else running, and ``reports/bench_tt_025C_1v80.md`` holds them. The count of 2109 transients is more than twice the plan's estimate of about 900 per cell and corner, because each table point of the disable arcs has eleven resistances and the solver check runs two settings or more. Eight jobs give a speed-up of 3.2, because each step has only a few decks to share out. The arc rounds run two decks per cell and the solver check four.
 
 Pending list
 ------------

@@ -9,8 +9,8 @@ characterisation. CPU time is the user and system time of the ngspice processes,
 sky130_fd_sc_hd__ebufn_1
 
     jobs  ngspice processes  transients     wall s  ngspice CPU s  wall / CPU
-       1                 25        2109      538.8          527.1       1.022
-       8                 25        2109      168.5          578.6       0.291
+       1                 25        2109      433.0          422.9       1.024
+       8                 25        2109      135.1          519.0       0.260
 
 Every run started 25 ngspice processes and ran 2109 transients.
 The disable tables did not converge on both edges, so no off-grid disable probe ran and none is in these figures.
