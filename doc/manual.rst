@@ -158,7 +158,7 @@ z_cap_driver_on          measures Z by charge over swing with the driver on  ``m
 Benchmark
 ---------
 
-``make bench`` characterises one cell, ebufn_1 by default, at one corner from an empty cache, once at ``-j 1`` and once at ``-j`` equal to the number of cores, each in its own folder under ``build/bench``. It times the characterisation alone (capacitance, arc rounds with their off-grid runs, the disable solver check, grid and off-grid probes) and leaves out calibration, the synthetic drivers and the admittance check. The pool counts the ngspice processes it starts, the transients from the ``tran`` commands of each deck it simulates, and the user and system time of each ngspice process, read from the process when it is reaped. A run that takes any deck from the cache, or whose deck text cannot tell its transients, gives no figure, and the two runs must agree in their counts. CI prints the benchmark of ebufn_1 at ``-j 1`` and ``-j 2``.
+``make bench`` characterises one cell, ebufn_1 by default, at one corner from an empty cache, once at ``-j 1`` and once at ``-j`` equal to the number of cores, each in its own folder under ``build/bench``. It times the characterisation alone (capacitance, arc rounds with their off-grid runs, the disable solver check, grid and off-grid probes) and leaves out calibration, the synthetic drivers and the admittance check. The pool counts the ngspice processes it starts, the transients from the ``tran`` commands of each deck it simulates, and the user and system time of each ngspice process, read from the process when it is reaped. A run that takes any deck from the cache, or whose deck text cannot tell its transients, gives no figure, and the two runs must agree in their counts. CI prints the benchmark of ebufn_1 at ``-j 1`` and at ``-j`` the number of cores, two on the CI machine.
 
 ==========  =================  ==========  ========  =============  ==========
 Jobs        ngspice processes  Transients  Wall s    ngspice CPU s  Wall / CPU
