@@ -3,15 +3,12 @@ from pathlib import Path
 
 import pytest
 
+from unfloat_audit.kit import load_kit
+
 ROOT = Path(__file__).resolve().parents[1]
-ALL = [
-    "sky130_fd_sc_hd__ebufn_1",
-    "sky130_fd_sc_hd__ebufn_2",
-    "sky130_fd_sc_hd__ebufn_8",
-    "sky130_fd_sc_hd__einvp_1",
-    "sky130_fd_sc_hd__einvp_8",
-    "sky130_fd_sc_hd__einvn_4",
-]
+
+# every cell of the kit description, in its order
+ALL = [cell.name for cell in load_kit("sky130").cells]
 SAMPLE = ["sky130_fd_sc_hd__ebufn_1", "sky130_fd_sc_hd__einvp_1"]
 
 
