@@ -20,6 +20,8 @@ CELL_DIR = $(BUILD)/lib/$(VARIANT)/$(if $(sample_set),sample/)$(CORNER)
 LIBRARY = $(CELL_DIR).lib
 REPORTS = $(if $(sample_set),$(BUILD)/reports/sample,reports)
 SIGNOFF = signoff/unfloat_sky130$(if $(sample_set),,_cells).toml
+SIGNOFF_OUT = $(BUILD)/signoff/unfloat_sky130$(if $(sample_set),,_cells)-$(VARIANT)
+PICTURES = $(BUILD)/audit/$(if $(sample_set),sample,all)
 SAMPLE := lib/$(KIT_LIB)_unfloat_$(VARIANT).lib
 BENCH_CELLS := sky130_fd_sc_hd__ebufn_1
 
@@ -29,9 +31,9 @@ PROBES := full
 # the package runs from this tree, so a patched copy of the project runs its own code
 RUN := PYTHONPATH=$(CURDIR)/src $(VENV)/bin/python -m unfloat_audit --build $(BUILD) -j $(JOBS)
 
-.PHONY: all venv calibrate synthetic capacitance characterise write merge library report pending sign bench test ci sample clean
+.PHONY: all venv calibrate synthetic capacitance characterise write merge library report pending sign audit bench test ci sample clean
 
-all: merge report pending sign
+all: merge report pending sign audit
 
 venv: $(VENV)/ready
 
@@ -81,6 +83,12 @@ pending: write
 # only a last line of SIGNOFF PASS is signed off; OPEN exits 0 with every failure listed as pending
 sign: merge
 	signoff run $(SIGNOFF) -D variant=$(VARIANT)
+
+# every installed corner file against the transistors, with histograms from signoff's reference entries
+audit: sign
+	$(RUN) audit --corner $(CORNER) --variant $(VARIANT) --cells $(CELLS) \
+		--reference $(SIGNOFF_OUT)/models/reference.$(CORNER).csv --signoff-report $(SIGNOFF_OUT)/report.json \
+		--pictures $(PICTURES) --output $(REPORTS) --run "make SET=$(SET) PROBES=$(PROBES) JOBS=$(JOBS)"
 
 # characterisation cost of one cell from an empty cache, at -j 1 and at -j the number of cores
 bench: venv

@@ -37,6 +37,7 @@ write and merge        one cell file each, merged by make under the corner heade
 report                 ``disable_<corner>.md``, ``cells_<corner>.md`` and ``capacitance_<corner>.md`` with its CSV
 check-pending          every left-out arc of the set's cells stands in ``signoff/pending``
 sign                   ``signoff run`` on the set's configuration with ``-D variant=plain``
+audit                  every installed corner file of the set's cells against the transistors, and the histograms
 =====================  ==========================================================================================
 
 Long runs print a line for every deck done with the count still to do.
@@ -117,6 +118,32 @@ Written library
 
 Each cell goes to ``build/lib/<variant>/<corner>/<cell>.cell`` and make merges the files under ``header.part`` into ``build/lib/<variant>/<corner>.lib``. The CI sample uses the same names under ``build/lib/<variant>/sample/``. The library name is the kit's with ``_unfloat_<variant>`` added, and the cell names are the kit's. Each table carries its own indices. Pin capacitances, ``max_transition`` and ``max_capacitance`` come from the project's runs and grids, and the header repeats the kit file's thresholds, units, operating conditions and driver waveform. ``lib/`` holds the committed typical corner of the plain variant for the CI sample, copied there by ``make sample``, which the ``[[rebuilt]]`` check of ``signoff/unfloat_sky130.toml`` compares with each rebuild. The six-cell library is signed by ``signoff/unfloat_sky130_cells.toml`` and is not committed.
 
+Audit
+-----
+
+``unfloat-audit audit`` (``make audit``, and the last step of ``make`` and ``make ci``) compares the kit's Liberty with the transistors. It lists the installed corner files, keys them by their operating conditions and runs one deck, ``decks/audit.sp``, for each cell at each of the 16 distinct points, with that point's device models, supply and temperature. The two ``_ccsnoise`` files are audited against the runs of the point they share. The deck first holds each level of the data and enable pins with Z pulled to either rail through 1 MOhm. Z is driven where it stays within 10 % of one rail under both pulls, and floats where it follows the pull. Any other reading is an error. The deck then runs the charge bench of Z with the driver off at both levels of the data pin.
+
+==========================  ==================================================================================
+Kit attribute               Compared with
+==========================  ==================================================================================
+``three_state``             the states in which Z floats, as a Boolean function of the pins
+``function``                the level of Z in every driven state, as a Boolean function of the pins
+``timing_type``             one ``three_state_enable`` and one ``three_state_disable`` arc on Z, and no other
+                            arc from the pin that decides whether Z floats
+``related_pin``             that pin, on both three-state arcs
+``timing_sense``            the enabling edge of that pin, from the level at which Z is driven
+``pg_pin``                  the pg_type that the transistors of the kit's subcircuit give each supply and body
+                            port: the body of a p device is ``nwell``, of an n device ``pwell``, and a source or
+                            drain is ``primary_power`` or ``primary_ground``
+Z ``capacitance``           the larger of the two driver-off values, a finding beyond a factor of 1.35 either way
+==========================  ==================================================================================
+
+Functions and conditions are read in every Liberty syntax (``!``, postfix ``'``, ``^``, ``&``, ``*``, a space, ``|`` and ``+``) and compared by their truth tables. An attribute that does not read, a ``timing_sense``, ``timing_type`` or ``pg_type`` that is not a Liberty value, or a brace out of place fails the audit with the file and the line. It never becomes a finding. The kit description's ``[devices]`` table names the model patterns of n and p transistors.
+
+Each disagreement is a row of ``audit_findings.csv`` with its file, line, corner, cell, pin, item, kit value, measured value and error. ``audit_capacitance.csv`` holds the Z capacitance of every cell in every file, with both driver-off values and the level of the data pin that gives the larger. ``audit.md`` counts the findings per file and item, gives the least and the greatest Z capacitance error of each cell, and names the run that wrote it.
+
+At the typical corner the audit draws an error histogram with matplotlib for each arc class and measure. The combinational and enable entries are the rows of signoff's ``models/reference.<corner>.csv`` whose slew and load are both indices of the kit's table, as relative errors. The disable entries are the converged t_release values against the kit's ``three_state_disable`` tables, as differences in ps, because the kit's disable times cross zero. The project writes no disable slew, so that histogram is not drawn. The pictures go under ``build/audit/``, and those under 100 kB are copied beside the report. The gate for delays and slews stays signoff's reference median, which ``audit.md`` quotes from ``report.json``. The disable class is a finding of each cell, with its median difference.
+
 Checks
 ------
 
@@ -131,6 +158,7 @@ combinational and enable off-grid     5 % or 2 ps                        ``unflo
 disable convergence                   1 ps or 2 %, V0 within 2 %         ``unfloat-audit characterise``, each run
 disable off-grid                      5 % or 2 ps                        ``unfloat-audit characterise``, each run
 left-out arcs listed                  every one                          ``unfloat-audit check-pending``
+kit attributes and Z capacitance      findings, reported                 ``unfloat-audit audit``
 cache holds every deck                no deck simulated again            ``make ci``
 Liberty, logic, arcs, median, faults  signoff's                          ``signoff run``
 ====================================  =================================  =============================================

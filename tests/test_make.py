@@ -34,7 +34,7 @@ def cells_of(lines, command):
     return found[0]
 
 
-@pytest.mark.parametrize("command", ["capacitance", "characterise", "write", "report", "check-pending"])
+@pytest.mark.parametrize("command", ["capacitance", "characterise", "write", "report", "check-pending", "audit"])
 def test_make_runs_the_six_cells_and_ci_the_sample(command):
     assert cells_of(planned(), command) == ALL
     assert cells_of(planned("ci"), command) == SAMPLE
@@ -73,3 +73,15 @@ def test_an_unknown_set_fails():
 
     assert result.returncode != 0
     assert "SET is all or sample, not nokit" in result.stderr
+
+
+def test_the_audit_reads_the_signoff_run_of_its_own_set_after_it():
+    for arguments, name, reports in (((), "unfloat_sky130_cells-plain", "reports"), (("ci",), "unfloat_sky130-plain", "build/reports/sample")):
+        lines = planned(*arguments)
+        sign = next(k for k, line in enumerate(lines) if line.startswith("signoff run"))
+        audit = next(k for k, line in enumerate(lines) if " audit " in line and "unfloat_audit" in line)
+
+        assert sign < audit
+        assert f"--reference build/signoff/{name}/models/reference.tt_025C_1v80.csv" in lines[audit]
+        assert f"--signoff-report build/signoff/{name}/report.json" in lines[audit]
+        assert f"--output {reports} " in lines[audit]

@@ -39,6 +39,50 @@ def curve_edges(vdd):
     return np.linspace(0.0, vdd, CURVE_BINS + 1)
 
 
+def output_lines(setup):
+    """Z with the driver off, at both data levels, ramped up and down through the whole swing."""
+    vdd = setup.vdd
+    low, high = -OUTPUT_OVERSHOOT * vdd, (1 + OUTPUT_OVERSHOOT) * vdd
+    edges = curve_edges(vdd)
+    up = 1e-9 + (edges - low) / (high - low) * OUTPUT_RAMP
+    down = 1e-9 + 2 * OUTPUT_RAMP - (edges - low) / (high - low) * OUTPUT_RAMP
+    lines = []
+    for data_logic in (0, 1):
+        data = level(setup, data_logic)
+        enable = level(setup, setup.cell.enable_level(False))
+        lines += [
+            alterparams({"data_low": data, "data_high": data, "enable_low": enable, "enable_high": enable, "out_low": low, "out_high": high, "ramp": OUTPUT_RAMP, "hold": 0}),
+            "reset",
+            f"tran 10p {number(1e-9 + 2 * OUTPUT_RAMP)} 0 {number(OUTPUT_RAMP / 1000)}",
+        ]
+
+        # charge per voltage bin is far quieter than the current at a point
+        for k in range(len(edges) - 1):
+            lines += [
+                f"meas tran zq_{data_logic}_up_{k} integ i(vout) from={number(up[k])} to={number(up[k + 1])}",
+                f"meas tran zq_{data_logic}_down_{k} integ i(vout) from={number(down[k + 1])} to={number(down[k])}",
+            ]
+    return lines
+
+
+def output_charges(setup, values, deck):
+    """Driver-off Z capacitance of each data level, and its curve as bin averages over the swing."""
+    edges = curve_edges(setup.vdd)
+    output, curves = {}, {}
+    for data_logic in (0, 1):
+        # a source's branch current is positive into its + node, so charge given to the cell is its negative;
+        # the DC current flows the same way on both ramps and drops out of the difference
+        bins = np.array(
+            [
+                (measured(values, f"zq_{data_logic}_down_{k}", deck) - measured(values, f"zq_{data_logic}_up_{k}", deck)) / 2
+                for k in range(len(edges) - 1)
+            ]
+        )
+        curves[data_logic] = bins / np.diff(edges)
+        output[data_logic] = bins.sum() / setup.vdd
+    return output, curves
+
+
 def capacitance_deck(setup):
     cell = setup.cell
     vdd = setup.vdd
@@ -58,26 +102,7 @@ def capacitance_deck(setup):
             f"print drive_{out_level}",
         ]
 
-    # output with the driver off, both data levels, up and down through the whole swing
-    low, high = -OUTPUT_OVERSHOOT * vdd, (1 + OUTPUT_OVERSHOOT) * vdd
-    edges = curve_edges(vdd)
-    up = 1e-9 + (edges - low) / (high - low) * OUTPUT_RAMP
-    down = 1e-9 + 2 * OUTPUT_RAMP - (edges - low) / (high - low) * OUTPUT_RAMP
-    for data_logic in (0, 1):
-        data = level(setup, data_logic)
-        enable = level(setup, cell.enable_level(False))
-        lines += [
-            alterparams({"data_low": data, "data_high": data, "enable_low": enable, "enable_high": enable, "out_low": low, "out_high": high, "ramp": OUTPUT_RAMP, "hold": 0}),
-            "reset",
-            f"tran 10p {number(1e-9 + 2 * OUTPUT_RAMP)} 0 {number(OUTPUT_RAMP / 1000)}",
-        ]
-
-        # charge per voltage bin is far quieter than the current at a point
-        for k in range(len(edges) - 1):
-            lines += [
-                f"meas tran zq_{data_logic}_up_{k} integ i(vout) from={number(up[k])} to={number(up[k + 1])}",
-                f"meas tran zq_{data_logic}_down_{k} integ i(vout) from={number(down[k + 1])} to={number(down[k])}",
-            ]
+    lines += output_lines(setup)
 
     # inputs, the other input held where the output follows the pin
     ramp = setup.ramp(setup.index_1[len(setup.index_1) // 2])
@@ -116,16 +141,7 @@ def capacitance_result(setup, values, deck):
     def get(name):
         return measured(values, name, deck)
 
-    output = {}
-    curves = {}
-    for data_logic in (0, 1):
-        # a source's branch current is positive into its + node, so charge given to the cell is its negative;
-        # the DC current flows the same way on both ramps and drops out of the difference
-        bins = np.array(
-            [(get(f"zq_{data_logic}_down_{k}") - get(f"zq_{data_logic}_up_{k}")) / 2 for k in range(len(edges) - 1)]
-        )
-        curves[data_logic] = bins / np.diff(edges)
-        output[data_logic] = bins.sum() / vdd
+    output, curves = output_charges(setup, values, deck)
 
     on_resistance = {}
     for out_level in (0, 1):

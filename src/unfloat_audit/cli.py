@@ -1,12 +1,16 @@
 import argparse
 import os
 import shlex
+import shutil
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
 
+from . import audit as auditing
 from . import benchmark
+from . import histograms
 from . import characterise as characterisation
 from .calibration import calibration_deck, calibration_figures, calibration_report
 from .capacitance import (
@@ -281,6 +285,59 @@ def report(arguments, pool):
         print(f"capacitance and off-grid report written to {arguments.cells_output}")
 
 
+def audit(arguments, pool):
+    start = time.monotonic()
+    kit = load_kit(arguments.kit)
+    corners = discover_corners(kit.liberty_dir, kit.liberty_glob)
+    typical = find_corner(corners, arguments.corner)
+    cells = selected_cells(kit, arguments.cells)
+    characterisation.check_variant(arguments.variant)
+    files = sum(len(corner.files) for corner in corners)
+    print(f"audit: {len(cells)} cell(s) in {files} files at {len(corners)} points", flush=True)
+
+    measured = auditing.audit_points(pool, kit, corners, cells, arguments.variant, arguments.build)
+    findings, rows = auditing.audit_files(kit, corners, cells, measured)
+
+    # histograms at the typical corner
+    records = [characterisation.load(arguments.build, arguments.variant, typical.name, cell.name) for cell in cells]
+    entries = histograms.reference_entries(arguments.reference, records)
+    skipped = 0
+    for cell, record in zip(cells, records):
+        found, missed = histograms.disable_entries(record, typical.primary.cell(cell.name), cell.output)
+        entries += found
+        skipped += missed
+        differences = [entry.difference for entry in found]
+        if differences:
+            findings.append(
+                auditing.Finding(
+                    typical.primary.path.name, None, typical.name, cell.name, cell.output, "disable",
+                    "three_state_disable cell_rise and cell_fall", f"t_release at {len(differences)} converged points",
+                    f"median {np.median(differences) * 1e12:+.1f} ps",
+                )
+            )
+    summaries = histograms.summarise(entries, typical.name, Path(arguments.pictures))
+    gate = histograms.signoff_median(arguments.signoff_report, typical.name, arguments.variant)
+
+    output = Path(arguments.output)
+    output.mkdir(parents=True, exist_ok=True)
+    committed = []
+    for summary in summaries:
+        if summary.picture is not None and summary.picture.stat().st_size < histograms.COMMIT_LIMIT:
+            shutil.copyfile(summary.picture, output / summary.picture.name)
+            committed.append(summary.picture.name)
+    (output / "audit_findings.csv").write_text(auditing.findings_csv(findings))
+    (output / "audit_capacitance.csv").write_text(auditing.capacitance_csv(rows, cells[0].data))
+    seconds = time.monotonic() - start
+    text = auditing.audit_report(
+        findings=findings, rows=rows, summaries=summaries, corners=corners, cells=cells, typical=typical.name,
+        skipped=skipped, gate=gate, committed=committed, seconds=seconds, jobs=pool.jobs, run=arguments.run,
+        command=shlex.join(["unfloat-audit", "audit", "--cells", *(cell.name for cell in cells)]),
+    )
+    (output / "audit.md").write_text(text)
+    print(text, end="")
+    print(f"audit written to {output / 'audit.md'} in {seconds:.0f} s")
+
+
 def corners(arguments, pool):
     kit = load_kit(arguments.kit)
     for corner in discover_corners(kit.liberty_dir, kit.liberty_glob):
@@ -365,6 +422,16 @@ def parser():
         if name in ("write", "check-pending"):
             command.add_argument("--folder", default=None, help="cell files and omitted.txt (default: BUILD/lib/VARIANT/CORNER)")
 
+    kit_audit = commands.add_parser("audit", help="audit every installed corner file against the transistors, with histograms at one corner")
+    kit_audit.add_argument("--corner", required=True, help="corner of the histograms, whose results and signoff reports are read")
+    kit_audit.add_argument("--variant", default="plain")
+    kit_audit.add_argument("--cells", nargs="*", default=None)
+    kit_audit.add_argument("--reference", required=True, help="signoff's models/reference.CORNER.csv of the corner's library")
+    kit_audit.add_argument("--signoff-report", required=True, help="signoff's report.json of the same run")
+    kit_audit.add_argument("--pictures", required=True, help="folder of the histograms")
+    kit_audit.add_argument("--output", required=True, help="folder of audit.md, the CSV files and the small pictures")
+    kit_audit.add_argument("--run", default=None, help="the run that made the report, as its command line")
+
     cost = commands.add_parser("bench", help="time the characterisation of each cell at -j 1 and at -j the number of cores, from an empty cache")
     cost.add_argument("--corner", required=True)
     cost.add_argument("--variant", default="plain")
@@ -385,6 +452,7 @@ HANDLERS = {
     "report": report,
     "check-pending": check_pending,
     "bench": bench,
+    "audit": audit,
 }
 
 
@@ -395,7 +463,17 @@ def main(argv=None):
     pool = Pool(arguments.build, jobs=arguments.jobs)
     try:
         HANDLERS[arguments.command](arguments, pool)
-    except (KitError, LibertyError, NetlistError, PendingError, SimulationError, TableError, characterisation.CharacterisationError) as error:
+    except (
+        KitError,
+        LibertyError,
+        NetlistError,
+        PendingError,
+        SimulationError,
+        TableError,
+        characterisation.CharacterisationError,
+        auditing.AuditError,
+        histograms.HistogramError,
+    ) as error:
         print(f"unfloat-audit: {error}", file=sys.stderr)
         return 1
     return 0

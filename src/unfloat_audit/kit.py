@@ -46,6 +46,7 @@ class Kit:
     process: dict
     supplies: dict
     cells: tuple = field(default_factory=tuple)
+    devices: dict = field(default_factory=dict)
 
     def cell(self, name):
         for cell in self.cells:
@@ -105,6 +106,7 @@ def load_kit(name):
             process=dict(data["process"]),
             supplies=dict(data["supplies"]),
             cells=cells,
+            devices=dict(data.get("devices", {})),
         )
     except KeyError as missing:
         raise KitError(f"{path}: missing key {missing}") from None

@@ -236,7 +236,7 @@ def read_waveform(library, thresholds, derate, time_unit, where):
     return Waveform(slews, levels, times, False)
 
 
-def cell_block(text, name, where):
+def cell_span(text, name, where):
     match = re.search(r'\n\s*cell\s*\(\s*"?' + re.escape(name) + r'"?\s*\)\s*\{', text)
     if not match:
         raise LibertyError(f"{where}: no cell {name}")
@@ -249,8 +249,123 @@ def cell_block(text, name, where):
         elif character == "}":
             depth -= 1
             if depth == 0:
-                return text[match.start() : position + 1]
-    raise LibertyError(f"{where}: cell {name} is not closed")
+                return match.start(), position + 1
+    line = text.count("\n", 0, match.start()) + 2
+    raise LibertyError(f"{where}:{line}: cell {name} is not closed")
+
+
+def cell_block(text, name, where):
+    start, end = cell_span(text, name, where)
+    return text[start:end]
+
+
+@dataclass
+class Group:
+    """A Liberty group with the line of each statement, for messages that point into the file."""
+
+    kind: str
+    arguments: list
+    line: int
+    attributes: dict = field(default_factory=dict)
+    groups: list = field(default_factory=list)
+
+    def children(self, kind):
+        return [group for group in self.groups if group.kind == kind]
+
+    def value(self, name):
+        found = self.attributes.get(name)
+        return found[-1] if found else None
+
+
+STATEMENT = re.compile(r"([A-Za-z_][\w.\[\]]*)\s*")
+QUOTED_OR_PLAIN = re.compile(r'"(?:[^"\\]|\\.)*"|[^";\n]+')
+
+
+def scan_groups(text, where, first_line=1):
+    """Groups and simple attributes of a Liberty text, each with its line; complex attributes are passed over."""
+    root = Group("", [], first_line)
+    stack = [root]
+    position = 0
+    line = first_line
+
+    def advance(to):
+        nonlocal position, line
+        line += text.count("\n", position, to)
+        position = to
+
+    def fail(what):
+        raise LibertyError(f"{where}:{line}: {what}")
+
+    while True:
+        # blanks, comments and line continuations
+        while position < len(text):
+            if text[position] in " \t\r\n\\;":
+                advance(position + 1)
+            elif text.startswith("/*", position):
+                end = text.find("*/", position + 2)
+                if end < 0:
+                    fail("comment is not closed")
+                advance(end + 2)
+            else:
+                break
+        if position >= len(text):
+            break
+        if text[position] == "}":
+            if len(stack) == 1:
+                fail("'}' closes no group")
+            stack.pop()
+            advance(position + 1)
+            continue
+        match = STATEMENT.match(text, position)
+        if not match:
+            fail(f"cannot read {text[position:position + 20]!r}")
+        name, start_line = match.group(1), line
+        advance(match.end())
+        if text.startswith(":", position):
+            advance(position + 1)
+            while position < len(text) and text[position] in " \t":
+                advance(position + 1)
+            value = QUOTED_OR_PLAIN.match(text, position)
+            if not value:
+                fail(f"attribute {name} has no value")
+            advance(value.end())
+            stack[-1].attributes.setdefault(name, []).append((unquote(value.group(0)), start_line))
+            continue
+        if not text.startswith("(", position):
+            fail(f"{name} is neither an attribute nor a group")
+        end = closing_parenthesis(text, position)
+        if end < 0:
+            fail(f"{name} ( is not closed")
+        arguments = [unquote(word) for word in re.split(r",", text[position + 1 : end]) if word.strip()]
+        advance(end + 1)
+        while position < len(text) and text[position] in " \t\r\n\\":
+            advance(position + 1)
+        if text.startswith("{", position):
+            group = Group(name, arguments, start_line)
+            stack[-1].groups.append(group)
+            stack.append(group)
+            advance(position + 1)
+    if len(stack) > 1:
+        raise LibertyError(f"{where}:{stack[-1].line}: group {stack[-1].kind} is not closed")
+    return root
+
+
+def closing_parenthesis(text, start):
+    depth = 0
+    quoted = False
+    for position in range(start, len(text)):
+        character = text[position]
+        if character == '"':
+            quoted = not quoted
+        elif quoted:
+            continue
+        elif character == "(":
+            depth += 1
+        elif character == ")":
+            depth -= 1
+            if depth == 0:
+                return position
+    return -1
 
 
 def axis_scale(variable, header, where):
@@ -333,12 +448,35 @@ class LibertyFile:
             self._header = parse_header(self.path)
         return self._header
 
+    @property
+    def text(self):
+        if self._text is None:
+            self._text = self.path.read_text(encoding="utf-8", errors="replace")
+        return self._text
+
     def cell(self, name):
         if name not in self._cells:
-            if self._text is None:
-                self._text = self.path.read_text(encoding="utf-8", errors="replace")
-            self._cells[name] = parse_cell(self._text, self.header, name)
+            self._cells[name] = parse_cell(self.text, self.header, name)
         return self._cells[name]
+
+    def cell_groups(self, name):
+        """The cell's group with the file's line of every statement.
+
+        The scan runs to the next cell, or to the library's closing brace, rather than to the brace that balances the
+        cell's, so that a brace missing or added inside the cell fails with its line instead of moving a group.
+        """
+        text = self.text
+        match = re.search(r'\n\s*cell\s*\(\s*"?' + re.escape(name) + r'"?\s*\)\s*\{', text)
+        if not match:
+            raise LibertyError(f"{self.path}: no cell {name}")
+        following = CELL_START.search(text, match.end())
+        end = following.start() if following else text.rfind("}")
+        first_line = text.count("\n", 0, match.start()) + 1
+        root = scan_groups(text[match.start() : end], str(self.path), first_line)
+        cells = root.children("cell")
+        if len(cells) != 1 or root.attributes or len(root.groups) != 1:
+            raise LibertyError(f"{self.path}:{first_line}: cell {name} does not read as one group")
+        return cells[0]
 
 
 @dataclass

@@ -37,3 +37,42 @@ def write_plain(kit, cell, folder):
     if not path.is_file() or path.read_text() != content:
         path.write_text(content)
     return path
+
+
+def instance_lines(block):
+    joined = []
+    for line in block.splitlines()[1:]:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            joined.append(line)
+    return [line for line in joined if line.split()[0][0].upper() in "XM"]
+
+
+def port_roles(block, ports, devices, source):
+    """The pg_type that the transistors give each port: bodies are wells, sources and drains are rails.
+
+    A port that reaches a rail terminal takes the rail's type even when it also biases a body, as a tied well does.
+    """
+    roles = {port: set() for port in ports}
+    for line in instance_lines(block):
+        words = [word for word in line.split() if "=" not in word]
+        model = words[-1]
+        kinds = [kind for kind, pattern in devices.items() if re.search(pattern, model)]
+        if len(kinds) != 1:
+            raise NetlistError(f"{source}: {words[0]} uses model {model}, which the kit description's devices do not name as one of {sorted(devices)}")
+        if len(words) != 6:
+            raise NetlistError(f"{source}: {words[0]} has {len(words) - 2} nodes, not the four of a transistor")
+        drain, gate, source_node, body = words[1:5]
+        rail, well = ("primary_power", "nwell") if kinds[0] == "p" else ("primary_ground", "pwell")
+        for node, role in ((drain, rail), (source_node, rail), (body, well)):
+            if node in roles:
+                roles[node].add(role)
+    types = {}
+    for port, found in roles.items():
+        rails = found & {"primary_power", "primary_ground"}
+        if len(rails) > 1:
+            raise NetlistError(f"{source}: port {port} is the rail of both n and p transistors")
+        if found:
+            types[port] = rails.pop() if rails else found.pop() if len(found) == 1 else "/".join(sorted(found))
+    return types

@@ -1,0 +1,552 @@
+import csv
+import io
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import characterise as characterisation
+from .boolean import BooleanError, evaluate, parse, variables
+from .capacitance import OUTPUT_BOUND, output_charges, output_lines
+from .decks import alterparams, number, render
+from .liberty import LibertyError
+from .netlist import port_roles, subcircuit
+from .pool import Deck
+from .results import SimulationError
+
+# Z through 1 MOhm to either rail: a driven output stays at its rail, a floating one follows the pull
+PULL = 1e6
+RAIL_SHARE = 0.1
+
+# the specification's bound for pin capacitance
+CAPACITANCE_FACTOR = 1.35
+
+TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
+TIMING_TYPES = (
+    "combinational", "combinational_rise", "combinational_fall",
+    "three_state_enable", "three_state_disable",
+    "three_state_enable_rise", "three_state_enable_fall", "three_state_disable_rise", "three_state_disable_fall",
+    "rising_edge", "falling_edge", "preset", "clear",
+    "hold_rising", "hold_falling", "setup_rising", "setup_falling",
+    "recovery_rising", "recovery_falling", "removal_rising", "removal_falling",
+    "skew_rising", "skew_falling", "non_seq_setup_rising", "non_seq_setup_falling",
+    "non_seq_hold_rising", "non_seq_hold_falling", "nochange_high_high", "nochange_high_low",
+    "nochange_low_high", "nochange_low_low", "min_pulse_width", "minimum_period",
+    "max_clock_tree_path", "min_clock_tree_path",
+)
+PG_TYPES = (
+    "primary_power", "primary_ground", "backup_power", "backup_ground",
+    "internal_power", "internal_ground", "pwell", "nwell", "deeppwell", "deepnwell",
+)
+ENABLE_TYPES = ("three_state_enable", "three_state_disable")
+FINDING_COLUMNS = ("file", "line", "corner", "cell", "pin", "item", "kit", "measured", "error")
+
+
+class AuditError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Finding:
+    file: str
+    line: int | None
+    corner: str
+    cell: str
+    pin: str
+    item: str
+    kit: str
+    measured: str
+    error: str
+
+
+@dataclass(frozen=True)
+class Logic:
+    """What ngspice shows on Z for each level of the data and enable pins: "0", "1" or "Z"."""
+
+    cell: str
+    data: str
+    enable: str
+    levels: dict
+
+    def floating(self, data, enable):
+        return self.levels[(data, enable)] == "Z"
+
+    @property
+    def enable_pin(self):
+        """The one pin whose level alone decides whether Z floats."""
+        deciding = []
+        for pin, index in ((self.data, 0), (self.enable, 1)):
+            for other in (0, 1):
+                pair = [(other, level) if index else (level, other) for level in (0, 1)]
+                if self.floating(*pair[0]) != self.floating(*pair[1]):
+                    deciding.append(pin)
+                    break
+        if len(deciding) != 1:
+            table = ", ".join(f"{self.data}={d} {self.enable}={e}: {self.levels[(d, e)]}" for d, e in sorted(self.levels))
+            raise AuditError(f"{self.cell}: no single pin decides whether Z floats ({table})")
+        return deciding[0]
+
+    @property
+    def enabled_level(self):
+        pin = self.enable_pin
+        for (data, enable), level in self.levels.items():
+            if level != "Z":
+                return enable if pin == self.enable else data
+        raise AuditError(f"{self.cell}: Z floats in every state")
+
+
+def audit_deck(setup):
+    """Z at each level of the data and enable pins, pulled to either rail, then Z with the driver off on the charge bench."""
+    lines = []
+    for data in (0, 1):
+        for enable in (0, 1):
+            for pull in (0, 1):
+                levels = {"data_low": setup.vdd * data, "enable_low": setup.vdd * enable, "out_low": setup.vdd * pull}
+                levels.update({"data_high": levels["data_low"], "enable_high": levels["enable_low"], "out_high": levels["out_low"]})
+                lines += [
+                    alterparams(levels),
+                    "reset",
+                    f"alter rforce={number(PULL)}",
+                    "op",
+                    f"let z_{data}_{enable}_{pull} = v(out)",
+                    f"print z_{data}_{enable}_{pull}",
+                ]
+    lines += output_lines(setup)
+    text = render("audit.sp", **setup.common(), body="\n".join(lines))
+    return Deck(f"audit.{setup.tag}", text)
+
+
+def classify(low, high, vdd, where):
+    rail = RAIL_SHARE * vdd
+    if low > vdd - rail and high > vdd - rail:
+        return "1"
+    if low < rail and high < rail:
+        return "0"
+    if low < rail and high > vdd - rail:
+        return "Z"
+    raise SimulationError(f"{where}: Z is neither driven nor floating ({low:.4g} V pulled low, {high:.4g} V pulled high)")
+
+
+def states_result(setup, values, deck):
+    cell = setup.cell
+    levels = {}
+    for data in (0, 1):
+        for enable in (0, 1):
+            voltages = []
+            for pull in (0, 1):
+                name = f"z_{data}_{enable}_{pull}"
+                if name not in values:
+                    raise SimulationError(f"{deck}: measurement {name} missing from the ngspice output")
+                voltages.append(values[name])
+            where = f"{deck} {cell.data}={data} {cell.enable}={enable}"
+            levels[(data, enable)] = classify(*voltages, setup.vdd, where)
+    return Logic(cell.name, cell.data, cell.enable, levels)
+
+
+def supply_types(kit, cell):
+    """pg_type of each supply and body port from the transistors of the kit's subcircuit."""
+    if not kit.devices:
+        raise AuditError(f"kit {kit.name}: the kit description names no [devices], so the pg_pin audit has no transistor kinds")
+    text = kit.spice.read_text()
+    block = subcircuit(text, cell.name, kit.spice)
+    signals = (cell.data, cell.enable, cell.output)
+    return port_roles(block, [port for port in cell.ports if port not in signals], kit.devices, f"{kit.spice} {cell.name}")
+
+
+def boolean_attribute(group, name, where):
+    """A Boolean attribute as a parsed expression and its line, or (None, None) where the group lacks it."""
+    found = group.attributes.get(name)
+    if not found:
+        return None, None
+    text, line = found[-1]
+    try:
+        return parse(text), line
+    except BooleanError as error:
+        raise AuditError(f"{where}:{line}: {name} does not parse: {error}") from None
+
+
+def keyword(group, name, allowed, where):
+    found = group.attributes.get(name)
+    if not found:
+        return None, group.line
+    text, line = found[-1]
+    if text not in allowed:
+        raise AuditError(f"{where}:{line}: {name} {text!r} is not a Liberty value ({', '.join(allowed[:4])}, ...)")
+    return text, line
+
+
+def states_text(assignments, pins):
+    return ", ".join(" ".join(f"{pin}={value}" for pin, value in zip(pins, assignment)) for assignment in assignments)
+
+
+class CellAudit:
+    """The findings of one cell in one kit file against the transistors at the file's point."""
+
+    def __init__(self, path, corner, cell, group, logic, types, output_capacitance, capacitance_unit):
+        self.path = str(path)
+        self.name = Path(path).name
+        self.corner = corner
+        self.cell = cell
+        self.group = group
+        self.logic = logic
+        self.types = types
+        self.output_capacitance = output_capacitance
+        self.capacitance_unit = capacitance_unit
+        self.findings = []
+        self.capacitance = None
+
+    def finding(self, line, pin, item, kit, measured, error):
+        self.findings.append(Finding(self.name, line, self.corner, self.cell.name, pin, item, kit, measured, error))
+
+    def run(self):
+        pins = {group.arguments[0]: group for group in self.group.children("pin") if group.arguments}
+        output = pins.get(self.cell.output)
+        if output is None:
+            raise AuditError(f"{self.path}:{self.group.line}: cell {self.cell.name} has no pin {self.cell.output}")
+        inputs = tuple(pin for pin in pins if pin != self.cell.output)
+        self.three_state(output, inputs)
+        self.function(output, inputs)
+        self.enable_arcs(output)
+        self.pg_pins()
+        self.output_pin_capacitance(output)
+        return self.findings
+
+    def assignments(self):
+        return [(data, enable) for data in (0, 1) for enable in (0, 1)]
+
+    def three_state(self, output, pins):
+        where = self.path
+        expression, line = boolean_attribute(output, "three_state", where)
+        measured = [state for state in self.assignments() if self.logic.floating(*state)]
+        measured_text = states_text(measured, (self.cell.data, self.cell.enable))
+        if expression is None:
+            self.finding(output.line, self.cell.output, "three_state", "none", f"floats at {measured_text}", "the kit gives Z no three_state")
+            return
+        unknown = sorted(set(variables(expression)) - set(pins))
+        if unknown:
+            self.finding(line, self.cell.output, "three_state", output.value("three_state")[0], f"floats at {measured_text}", f"names pins {unknown} that the cell lacks")
+            return
+        wrong = [
+            state for state in self.assignments()
+            if evaluate(expression, self.assignment(state, pins)) != self.logic.floating(*state)
+        ]
+        if wrong:
+            self.finding(
+                line, self.cell.output, "three_state", output.value("three_state")[0], f"floats at {measured_text}",
+                f"disagrees at {states_text(wrong, (self.cell.data, self.cell.enable))}",
+            )
+
+    def assignment(self, state, pins):
+        values = dict.fromkeys(pins, 0)
+        values.update({self.cell.data: state[0], self.cell.enable: state[1]})
+        return values
+
+    def function(self, output, pins):
+        expression, line = boolean_attribute(output, "function", self.path)
+        driven = [(state, int(self.logic.levels[state])) for state in self.assignments() if not self.logic.floating(*state)]
+        measured_text = ", ".join(f"{self.cell.output}={level} at {states_text([state], (self.cell.data, self.cell.enable))}" for state, level in driven)
+        if expression is None:
+            self.finding(output.line, self.cell.output, "function", "none", measured_text, "the kit gives Z no function")
+            return
+        unknown = sorted(set(variables(expression)) - set(pins))
+        if unknown:
+            self.finding(line, self.cell.output, "function", output.value("function")[0], measured_text, f"names pins {unknown} that the cell lacks")
+            return
+        wrong = [state for state, level in driven if evaluate(expression, self.assignment(state, pins)) != level]
+        if wrong:
+            self.finding(
+                line, self.cell.output, "function", output.value("function")[0], measured_text,
+                f"disagrees at {states_text(wrong, (self.cell.data, self.cell.enable))}",
+            )
+
+    def enable_arcs(self, output):
+        enable = self.logic.enable_pin
+        rises = self.logic.enabled_level == 1
+        expected = {
+            "three_state_enable": "positive_unate" if rises else "negative_unate",
+            "three_state_disable": "negative_unate" if rises else "positive_unate",
+        }
+        found = {timing_type: [] for timing_type in ENABLE_TYPES}
+        for timing in output.children("timing"):
+            timing_type, type_line = keyword(timing, "timing_type", TIMING_TYPES, self.path)
+            timing_type = timing_type or "combinational"
+
+            # an enable or disable arc split by edge counts as the arc
+            timing_type = next((base for base in ENABLE_TYPES if timing_type.startswith(base)), timing_type)
+            sense, sense_line = keyword(timing, "timing_sense", TIMING_SENSES, self.path)
+            related = timing.value("related_pin")
+            related_pins = related[0].split() if related else []
+            if timing_type in ENABLE_TYPES:
+                found[timing_type].append((timing, sense, sense_line, related_pins, related))
+            elif enable in related_pins:
+                self.finding(
+                    type_line, self.cell.output, "timing_type", timing_type, " or ".join(ENABLE_TYPES),
+                    f"an arc from the enable pin {enable} is not a three-state arc",
+                )
+        for timing_type, arcs in found.items():
+            if not arcs:
+                self.finding(output.line, self.cell.output, "timing_type", "none", timing_type, f"Z has no {timing_type} arc")
+            for timing, sense, sense_line, related_pins, related in arcs:
+                if related_pins != [enable]:
+                    self.finding(
+                        related[1] if related else timing.line, self.cell.output, "related_pin",
+                        " ".join(related_pins) or "none", enable, f"{timing_type} arc not related to the pin that floats Z",
+                    )
+                if sense != expected[timing_type]:
+                    edge = "rise" if (timing_type == "three_state_enable") == rises else "fall"
+                    self.finding(
+                        sense_line, self.cell.output, "timing_sense", sense or "none", expected[timing_type],
+                        f"{timing_type} arc: Z is {'driven' if timing_type == 'three_state_enable' else 'released'} on the {edge} of {enable}",
+                    )
+
+    def pg_pins(self):
+        groups = {group.arguments[0]: group for group in self.group.children("pg_pin") if group.arguments}
+        for port, measured in self.types.items():
+            group = groups.get(port)
+            if group is None:
+                self.finding(self.group.line, port, "pg_pin", "none", measured, f"subcircuit port {port} has no pg_pin")
+                continue
+            kit_type, line = keyword(group, "pg_type", PG_TYPES, self.path)
+            if kit_type != measured:
+                self.finding(line, port, "pg_pin", kit_type or "none", measured, "pg_type differs from the transistors")
+        for port, group in groups.items():
+            if port not in self.types:
+                self.finding(group.line, port, "pg_pin", port, "none", "pg_pin names no supply or body port of the subcircuit")
+
+    def output_pin_capacitance(self, output):
+        found = output.attributes.get("capacitance")
+        measured = max(self.output_capacitance.values())
+        level = max(self.output_capacitance, key=self.output_capacitance.get)
+        if not found:
+            self.finding(output.line, self.cell.output, "capacitance", "none", f"{measured * 1e15:.4f} fF", "the kit gives Z no capacitance")
+            return
+        text, line = found[-1]
+        try:
+            kit = float(text) * self.capacitance_unit
+        except ValueError:
+            raise AuditError(f"{self.path}:{line}: capacitance {text!r} is not a number") from None
+        error = kit / measured - 1
+        row = CapacitanceRow(self.name, line, self.corner, self.cell.name, kit, self.output_capacitance[0], self.output_capacitance[1], level, error)
+        self.capacitance = row
+        if not 1 / CAPACITANCE_FACTOR <= kit / measured <= CAPACITANCE_FACTOR:
+            self.finding(
+                line, self.cell.output, "capacitance", f"{kit * 1e15:.4f} fF",
+                f"{measured * 1e15:.4f} fF ({row.larger_text(self.cell.data)})", f"{error * 100:+.1f} %",
+            )
+
+
+@dataclass(frozen=True)
+class CapacitanceRow:
+    file: str
+    line: int
+    corner: str
+    cell: str
+    kit: float
+    data_low: float
+    data_high: float
+    larger: int
+    error: float
+
+    @property
+    def resolved(self):
+        """Whether the two data levels lie further apart than the bench agrees with its second measurement."""
+        return abs(self.data_high - self.data_low) > OUTPUT_BOUND
+
+    def larger_text(self, data_pin):
+        if not self.resolved:
+            return f"{data_pin} either, within {OUTPUT_BOUND * 1e15:.2f} fF"
+        return f"{data_pin} {'high' if self.larger else 'low'}"
+
+
+def audit_cell(liberty_file, corner, cell, logic, types, output_capacitance):
+    try:
+        group = liberty_file.cell_groups(cell.name)
+    except LibertyError as error:
+        raise AuditError(str(error)) from None
+    audit = CellAudit(liberty_file.path, corner, cell, group, logic, types, output_capacitance, liberty_file.header.capacitance_unit)
+    findings = audit.run()
+    return findings, audit.capacitance
+
+
+def findings_csv(findings):
+    text = io.StringIO()
+    writer = csv.writer(text, lineterminator="\n")
+    writer.writerow(FINDING_COLUMNS)
+    for row in findings:
+        writer.writerow([row.file, "" if row.line is None else row.line, row.corner, row.cell, row.pin, row.item, row.kit, row.measured, row.error])
+    return text.getvalue()
+
+
+def extremes(rows):
+    """Least and greatest Z capacitance error of each cell over its rows, with the corner of each."""
+    chosen = {}
+    for row in rows:
+        least, greatest = chosen.get(row.cell, (row, row))
+        chosen[row.cell] = (row if row.error < least.error else least, row if row.error > greatest.error else greatest)
+    return chosen
+
+
+def counts(findings):
+    table = {}
+    for row in findings:
+        key = (row.item, row.corner)
+        table[key] = table.get(key, 0) + 1
+    return table
+
+
+def median(values):
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise AuditError("a median of no values")
+    return float(np.median(values))
+
+
+CAPACITANCE_COLUMNS = ("file", "line", "corner", "cell", "kit_fF", "data_low_fF", "data_high_fF", "larger_at", "error_pct")
+
+
+def capacitance_csv(rows, data_pin):
+    text = io.StringIO()
+    writer = csv.writer(text, lineterminator="\n")
+    writer.writerow(CAPACITANCE_COLUMNS)
+    for row in rows:
+        writer.writerow(
+            [
+                row.file, row.line, row.corner, row.cell, f"{row.kit * 1e15:.4f}", f"{row.data_low * 1e15:.4f}",
+                f"{row.data_high * 1e15:.4f}", row.larger_text(data_pin), f"{row.error * 100:+.2f}",
+            ]
+        )
+    return text.getvalue()
+
+
+def audit_points(pool, kit, corners, cells, variant, build):
+    """The logic states and driver-off Z capacitance of each cell at each distinct point, each run once."""
+    jobs = []
+    for corner in corners:
+        for cell in cells:
+            setup = characterisation.prepare(kit, corner, cell, variant, build)[0]
+            jobs.append((corner, cell, setup, audit_deck(setup)))
+    print(f"audit: {len(jobs)} decks, one for each cell and point", flush=True)
+    outputs = pool.run([job[3] for job in jobs])
+    measured = {}
+    for (corner, cell, setup, deck), values in zip(jobs, outputs):
+        output, _ = output_charges(setup, values, deck.name)
+        measured[(corner.name, cell.name)] = (states_result(setup, values, deck.name), output)
+    return measured
+
+
+def audit_files(kit, corners, cells, measured):
+    findings, rows = [], []
+    types = {cell.name: supply_types(kit, cell) for cell in cells}
+    for corner in corners:
+        for liberty_file in corner.files:
+            for cell in cells:
+                logic, output = measured[(corner.name, cell.name)]
+                found, row = audit_cell(liberty_file, corner.name, cell, logic, types[cell.name], output)
+                findings += found
+                if row is not None:
+                    rows.append(row)
+            print(f"audit: {liberty_file.path.name} read, {len(findings)} finding(s) so far", flush=True)
+    return findings, rows
+
+
+ITEMS = ("three_state", "timing_type", "timing_sense", "related_pin", "function", "pg_pin", "capacitance")
+
+
+def findings_table(findings, files):
+    """Count of findings per item in each file, in the order the files were read."""
+    tally = {}
+    for row in findings:
+        tally[(row.file, row.item)] = tally.get((row.file, row.item), 0) + 1
+    lines = [
+        "| File | Corner | " + " | ".join(f"`{item}`" for item in ITEMS) + " | All |",
+        "|---|---|" + "---:|" * (len(ITEMS) + 1),
+    ]
+    for name, corner in files:
+        row = [tally.get((name, item), 0) for item in ITEMS]
+        lines.append(f"| {name} | {corner} | " + " | ".join(str(count) for count in row) + f" | {sum(row)} |")
+    return "\n".join(lines) + "\n"
+
+
+def capacitance_table(rows, data_pin):
+    lines = [
+        "| Cell | Least error | at | Greatest error | at | Larger with A high | Levels within the bound |",
+        "|---|---:|---|---:|---|---:|---:|",
+    ]
+    for cell, (least, greatest) in extremes(rows).items():
+        mine = [row for row in rows if row.cell == cell]
+        high = sum(1 for row in mine if row.resolved and row.larger == 1)
+        close = sum(1 for row in mine if not row.resolved)
+        lines.append(
+            f"| {cell} | {least.error * 100:+.1f} % | {least.corner} | {greatest.error * 100:+.1f} % | {greatest.corner} | "
+            f"{high} of {len(mine)} | {close} |"
+        )
+    return "\n".join(lines).replace("A high", f"{data_pin} high") + "\n"
+
+
+def medians_table(summaries):
+    lines = [
+        "| Class | Measure | Entries | Median error | Median of the magnitude | Picture |",
+        "|---|---|---:|---:|---:|---|",
+    ]
+    for summary in summaries:
+        if summary.count == 0:
+            lines.append(f"| {summary.arc_class} | {summary.measure} | 0 | none | none | none |")
+            continue
+        disable = summary.arc_class == "disable"
+        scale, unit = (1e12, "ps") if disable else (100, "%")
+        picture = f"`{summary.picture.name}`" if summary.picture else "none"
+        lines.append(
+            f"| {summary.arc_class} | {summary.measure} | {summary.count} | {summary.median * scale:+.2f} {unit} | "
+            f"{summary.median_magnitude * scale:.2f} {unit} | {picture} |"
+        )
+    return "\n".join(lines) + "\n"
+
+
+def audit_report(findings, rows, summaries, corners, cells, typical, skipped, gate, committed, seconds, jobs, run, command):
+    files = [(liberty_file.path.name, corner.name) for corner in corners for liberty_file in corner.files]
+    data_pin = cells[0].data
+    made = f" in the run `{run}`" if run else ""
+    disable = [summary for summary in summaries if summary.arc_class == "disable" and summary.measure == "delay"][0]
+    lines = [
+        "# Audit of the kit's Liberty against the transistors",
+        "",
+        f"Written by `{command}`{made}. It read {len(files)} files at {len(corners)} distinct points for {len(cells)} cell(s)",
+        f"and took {seconds:.0f} s of wall time with {jobs} ngspice processes at once.",
+        "",
+        "Each cell runs once at each point, with that point's device models, supply and temperature. Four operating",
+        f"points with Z pulled to each rail through {PULL / 1e6:g} MOhm show whether Z is driven or floats at each level of the",
+        "data and enable pins. The charge bench measures Z with the driver off at both levels of the data pin. Every file",
+        "of a point is compared with the runs of that point. `three_state` and `function` are compared as Boolean functions,",
+        "`pg_pin` with the pg_type that the subcircuit's transistors give each supply and body port, and Z `capacitance`",
+        f"with the larger driver-off value, where a ratio beyond {CAPACITANCE_FACTOR} either way is a finding. Every finding is a row",
+        "of `audit_findings.csv`, with the line of the kit's attribute.",
+        "",
+        f"## Findings per file ({len(findings)} in all)",
+        "",
+        findings_table(findings, files),
+        "## Z capacitance",
+        "",
+        "The error is the kit's Z capacitance over the larger of the two driver-off values, less one. The rows of every file",
+        f"are in `audit_capacitance.csv`. The last two columns count the files at which the value with {data_pin} high is the larger,",
+        f"and those at which the two levels lie within {OUTPUT_BOUND * 1e15:.2f} fF, the bound of the bench against its second measurement.",
+        "",
+        capacitance_table(rows, data_pin),
+        f"## Error histograms at {typical}",
+        "",
+        "Delays and slews of the combinational and enable arcs are signoff's reference entries of the written library at the",
+        "kit's own grid points, as relative errors. The disable class is t_release against the kit's three_state_disable",
+        "tables, as a difference in ps, because the kit's disable times cross zero. Each median below is of the signed",
+        "error, and the next column is the median of its magnitude.",
+        "",
+        medians_table(summaries),
+        f"The gate for delays and slews is signoff's reference median, {gate:.3f} % for this library over all of its entries.",
+        "",
+        f"The disable class compares {disable.count} converged points. {skipped} points whose t_release did not converge are not",
+        "compared. The project writes no disable slew, since Z ends floating, so the disable slew has no histogram. The kit's",
+        "disable slews are single values. The disable class is a finding of each cell in `audit_findings.csv`, with its median,",
+        "because the kit's disable times may follow another definition. The audit does not search for one that reproduces them.",
+        "",
+    ]
+    if committed:
+        lines += ["Pictures under 100 kB are copied beside this report: " + ", ".join(f"`{name}`" for name in committed) + ".", ""]
+    return "\n".join(lines)

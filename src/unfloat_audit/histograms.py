@@ -1,0 +1,202 @@
+import csv
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+CLASSES = ("combinational", "enable", "disable")
+MEASURES = ("delay", "slew")
+TABLE_MEASURES = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "slew", "fall_transition": "slew"}
+TIMING_CLASSES = {"combinational": "combinational", "three_state_enable": "enable", "three_state_disable": "disable"}
+
+# pictures larger than this stay under build/ and are not committed
+COMMIT_LIMIT = 100_000
+BINS = 40
+
+
+class HistogramError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Entry:
+    """One table entry of the project against the kit's at the same grid point, in seconds."""
+
+    cell: str
+    arc_class: str
+    table: str
+    slew: float
+    load: float
+    ours: float
+    kit: float
+
+    @property
+    def measure(self):
+        return TABLE_MEASURES[self.table]
+
+    @property
+    def relative(self):
+        return self.ours / self.kit - 1
+
+    @property
+    def difference(self):
+        return self.ours - self.kit
+
+
+def kit_arc(liberty_cell, output, timing_type):
+    pin = liberty_cell.pins.get(output)
+    arcs = [arc for arc in pin.arcs if arc.timing_type == timing_type] if pin else []
+    if len(arcs) != 1:
+        raise HistogramError(f"{liberty_cell.name}: {len(arcs)} {timing_type} arcs on {output}, not one")
+    return arcs[0]
+
+
+def grid_position(index, value, what):
+    found = np.flatnonzero(np.isclose(index, value, rtol=1e-9, atol=0))
+    if found.size != 1:
+        raise HistogramError(f"{what} {value:.6g} is not a point of the project's index")
+    return int(found[0])
+
+
+def disable_entries(record, liberty_cell, output):
+    """t_release of every converged point against the kit's disable table at the same slew and load.
+
+    Points that did not converge carry no t_release and are counted, not compared.
+    """
+    arc = kit_arc(liberty_cell, output, "three_state_disable")
+    points = {(point["edge"], point["i"], point["j"]): point for point in record["disable"]["points"]}
+    index_1 = np.asarray(record["kit_index_1"], dtype=float)
+    index_2 = np.asarray(record["kit_index_2"], dtype=float)
+    entries, skipped = [], 0
+    for edge in ("rise", "fall"):
+        table = arc.tables.get(f"cell_{edge}")
+        if table is None:
+            raise HistogramError(f"{liberty_cell.name}: the kit's three_state_disable arc has no cell_{edge} table")
+        for a, slew in enumerate(table.index_1):
+            for b, load in enumerate(table.index_2):
+                i = grid_position(index_1, slew, f"{record['cell']} disable slew")
+                j = grid_position(index_2, load, f"{record['cell']} disable load")
+                point = points.get((edge, i, j))
+                if point is None:
+                    raise HistogramError(f"{record['cell']}: no disable point for {edge} at slew {slew:.6g} s, load {load:.6g} F")
+                if not point["converged"]:
+                    skipped += 1
+                    continue
+                entries.append(Entry(record["cell"], "disable", f"cell_{edge}", float(slew), float(load), float(point["constant"]), float(table.values[a, b])))
+    return entries, skipped
+
+
+def errors(entries, arc_class, measure):
+    """Relative errors of the class, or differences in seconds for the disable class, whose kit times cross zero."""
+    chosen = [entry for entry in entries if entry.arc_class == arc_class and entry.measure == measure]
+    if arc_class == "disable":
+        return np.array([entry.difference for entry in chosen])
+    return np.array([entry.relative for entry in chosen])
+
+
+def draw(values, arc_class, measure, corner, path):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    if values.size == 0:
+        raise HistogramError(f"no {arc_class} {measure} entries to draw")
+    disable = arc_class == "disable"
+    shown = values * (1e12 if disable else 100)
+    middle = float(np.median(shown))
+    figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=90)
+    axes.hist(shown, bins=BINS, color="0.45")
+    axes.axvline(middle, color="black", linestyle="--", linewidth=1)
+    unit = "ps" if disable else "%"
+    axes.set_xlabel(f"project - kit ({unit})" if disable else f"project / kit - 1 ({unit})")
+    axes.set_ylabel("table entries")
+    axes.set_title(f"{arc_class} {measure}, {corner}: median {middle:+.1f} {unit}, {values.size} entries", fontsize=9)
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+    pyplot.close(figure)
+    return path
+
+
+@dataclass(frozen=True)
+class Summary:
+    arc_class: str
+    measure: str
+    count: int
+    median: float
+    median_magnitude: float
+    picture: Path | None
+
+
+def summarise(entries, corner, folder):
+    summaries = []
+    for arc_class in CLASSES:
+        for measure in MEASURES:
+            values = errors(entries, arc_class, measure)
+            if values.size == 0:
+                summaries.append(Summary(arc_class, measure, 0, float("nan"), float("nan"), None))
+                continue
+            picture = draw(values, arc_class, measure, corner, Path(folder) / f"audit_{arc_class}_{measure}_{corner}.png")
+            summaries.append(Summary(arc_class, measure, values.size, float(np.median(values)), float(np.median(np.abs(values))), picture))
+    return summaries
+
+
+REFERENCE_COLUMNS = ["cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"]
+
+
+def reference_entries(path, records):
+    """signoff's reference rows of the cells in records, at the kit's own grid points.
+
+    signoff compares every entry of the written tables, the points added between the kit's too. Only entries whose slew and
+    load are both indices of the kit's table are kept here, where the kit's value is its own and not interpolated.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise HistogramError(f"{path} is missing; signoff's reference check writes it")
+    by_cell = {record["cell"]: record for record in records}
+    entries = []
+    with open(path, newline="") as stream:
+        rows = list(csv.reader(stream))
+    if not rows or rows[0] != REFERENCE_COLUMNS:
+        raise HistogramError(f"{path}: the first row is not {', '.join(REFERENCE_COLUMNS)}")
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != len(REFERENCE_COLUMNS):
+            raise HistogramError(f"{path}:{number}: {len(row)} fields, not {len(REFERENCE_COLUMNS)}")
+        cell, _, timing_type, table, index, own, kit = row
+        if cell not in by_cell:
+            continue
+        if timing_type not in TIMING_CLASSES or table not in TABLE_MEASURES:
+            raise HistogramError(f"{path}:{number}: timing type {timing_type!r} or table {table!r} is not one of the audit's")
+        record = by_cell[cell]
+        try:
+            i, j = (int(word) for word in index.split())
+            slew, load = record["index_1"][i], record["index_2"][j]
+            own_value, kit_value = float(own) * 1e-12, float(kit) * 1e-12
+        except (ValueError, IndexError):
+            raise HistogramError(f"{path}:{number}: does not read as two indices of {cell}'s table and two times") from None
+        on_grid = np.any(np.isclose(record["kit_index_1"], slew, rtol=1e-9, atol=0)) and np.any(
+            np.isclose(record["kit_index_2"], load, rtol=1e-9, atol=0)
+        )
+        if on_grid:
+            entries.append(Entry(cell, TIMING_CLASSES[timing_type], table, slew, load, own_value, kit_value))
+    missing = sorted(set(by_cell) - {entry.cell for entry in entries})
+    if missing:
+        raise HistogramError(f"{path}: no entry of {', '.join(missing)} at the kit's grid points")
+    return entries
+
+
+def signoff_median(path, corner, variant):
+    """signoff's reference median of the corner, in percent, from its report.json."""
+    path = Path(path)
+    if not path.is_file():
+        raise HistogramError(f"{path} is missing; run signoff on the corner's library first")
+    try:
+        figures = json.loads(path.read_text())["figures"]
+    except (json.JSONDecodeError, KeyError, TypeError):
+        raise HistogramError(f"{path}: does not read as signoff's report with figures") from None
+    name = f"kit_median_error_{corner}_{variant}_pct"
+    if name not in figures:
+        raise HistogramError(f"{path}: no figure {name}; signoff's reference check did not judge the corner")
+    return float(figures[name])

@@ -1,0 +1,550 @@
+import re
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from unfloat_audit.audit import (
+    CAPACITANCE_FACTOR,
+    AuditError,
+    CapacitanceRow,
+    Logic,
+    audit_cell,
+    classify,
+    extremes,
+    states_result,
+    supply_types,
+)
+from unfloat_audit.kit import load_kit
+from unfloat_audit.liberty import LibertyError, LibertyFile, scan_groups
+from unfloat_audit.netlist import NetlistError, port_roles
+from unfloat_audit.results import SimulationError
+
+CASES = Path(__file__).parent / "cases"
+EBUFN_CASE = CASES / "audit_ebufn.lib"
+INVERTER_CASE = CASES / "audit_inverters.lib"
+CORNER = "tt_025C_1v80"
+VDD = 1.8
+
+TYPES = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
+OUTPUT_CAPACITANCE = {0: 1.34e-15, 1: 1.60e-15}
+
+# Z as the transistors drive it, keyed by (A, enable)
+LEVELS = {
+    "ebufn_1": ("TE_B", {(0, 0): "0", (1, 0): "1", (0, 1): "Z", (1, 1): "Z"}),
+    "einvp_1": ("TE", {(0, 0): "Z", (1, 0): "Z", (0, 1): "1", (1, 1): "0"}),
+    "einvn_4": ("TE_B", {(0, 0): "1", (1, 0): "0", (0, 1): "Z", (1, 1): "Z"}),
+}
+
+ENABLE_SENSE = 'timing_sense : "negative_unate";\n                timing_type : "three_state_enable";'
+DISABLE_SENSE = 'timing_sense : "positive_unate";\n                timing_type : "three_state_disable";'
+DISABLE_RELATED = 'related_pin : "TE_B";\n                timing_sense : "positive_unate";\n                timing_type : "three_state_disable";'
+DISABLE_GROUP = """            timing () {
+                fall_transition ("scalar") {
+                    values("0.0500000000");
+                }
+                related_pin : "TE_B";
+                timing_sense : "positive_unate";
+                timing_type : "three_state_disable";
+            }
+"""
+VNB_TYPE = 'pg_pin ("VNB") {\n            pg_type : "pwell";'
+VPB_GROUP = '        pg_pin ("VPB") {\n            pg_type : "nwell";\n        }\n'
+VPB_TYPE = 'pg_pin ("VPB") {\n            pg_type : "nwell";'
+Z_CAPACITANCE = "capacitance : 0.0018000000;"
+
+# the written attribute of each cell, with enough of its neighbourhood to be the one place in its case file
+THREE_STATE = {"ebufn_1": (EBUFN_CASE, 'three_state : "(TE_B)"'), "einvp_1": (INVERTER_CASE, 'three_state : "(TE\')"')}
+FUNCTION = {
+    "ebufn_1": (EBUFN_CASE, 'function : "(A)";\n            three_state : "(TE_B)"'),
+    "einvn_4": (INVERTER_CASE, 'function : "(!A)";\n            three_state : "(TE_B)"'),
+}
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return load_kit("sky130")
+
+
+def logic_of(cell):
+    enable, levels = LEVELS[cell.name.removeprefix("sky130_fd_sc_hd__")]
+    return Logic(cell.name, "A", enable, levels)
+
+
+def edited(folder, *changes, case=EBUFN_CASE):
+    """A copy of a case file with each (old, new) change made at its one place."""
+    text = case.read_text()
+    for old, new in changes:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    path = folder / case.name
+    path.write_text(text)
+    return path
+
+
+def line_of(path, fragment):
+    lines = [number for number, line in enumerate(Path(path).read_text().splitlines(), 1) if fragment in line]
+    assert len(lines) == 1, fragment
+    return lines[0]
+
+
+def audit(kit, path, name="ebufn_1", output_capacitance=None):
+    cell = kit.cell(name)
+    return audit_cell(LibertyFile(path), CORNER, cell, logic_of(cell), TYPES, output_capacitance or OUTPUT_CAPACITANCE)
+
+
+def items(findings):
+    return [(finding.item, finding.pin, finding.kit, finding.measured) for finding in findings]
+
+
+# clean cells
+
+
+@pytest.mark.parametrize(
+    "path, name, capacitance",
+    [(EBUFN_CASE, "ebufn_1", "0.0018000000"), (INVERTER_CASE, "einvp_1", "0.0018000000"), (INVERTER_CASE, "einvn_4", "0.0017000000")],
+)
+def test_cell_that_agrees_with_the_transistors_gives_no_finding(kit, path, name, capacitance):
+    findings, row = audit(kit, path, name)
+
+    assert findings == []
+    assert row.file == path.name
+    assert row.line == line_of(path, f"capacitance : {capacitance};")
+    assert row.kit == pytest.approx(float(capacitance) * 1e-12, rel=1e-12)
+
+
+@pytest.mark.parametrize("name", ["ebufn_1", "einvp_1"])
+def test_hand_written_types_are_those_of_the_kit_transistors(kit, name):
+    assert supply_types(kit, kit.cell(name)) == TYPES
+
+
+# garbled input
+
+
+@pytest.mark.parametrize(
+    "old, new, garbled",
+    [
+        ('function : "(A)"', 'function : "A &"', '"A &"'),
+        ('three_state : "(TE_B)"', 'three_state : "(TE_B"', '"(TE_B"'),
+        (DISABLE_SENSE, DISABLE_SENSE.replace("positive_unate", "positive_unat"), '"positive_unat"'),
+        (VPB_TYPE, VPB_TYPE.replace('"nwell"', '"nwel"'), '"nwel"'),
+        (Z_CAPACITANCE, "capacitance : 0.00180O0000;", "0.00180O0000"),
+    ],
+    ids=["function", "three_state", "timing_sense", "pg_type", "capacitance"],
+)
+def test_garbled_attribute_fails_naming_file_and_line(kit, tmp_path, old, new, garbled):
+    path = edited(tmp_path, (old, new))
+    line = line_of(path, garbled)
+
+    with pytest.raises(AuditError) as caught:
+        audit(kit, path)
+
+    assert f"{path}:{line}:" in str(caught.value)
+    assert garbled.strip('"') in str(caught.value)
+
+
+def test_text_that_is_not_liberty_fails_naming_file_and_line(kit, tmp_path):
+    path = edited(tmp_path, ('function : "(A)";', 'function : "(A)";\n            @@ not liberty @@'))
+
+    with pytest.raises((LibertyError, AuditError), match=f"{re.escape(str(path))}:{line_of(path, '@@')}: cannot read"):
+        audit(kit, path)
+
+
+@pytest.mark.parametrize(
+    "text, line, message",
+    [
+        ("cell (x) {\n  pin (Z) {\n  }\n  }\n}\n", 5, "'}' closes no group"),
+        ("cell (x) {\n  pin (Z) {\n    timing () {\n  }\n}\n", 1, "group cell is not closed"),
+    ],
+    ids=["stray brace", "unclosed group"],
+)
+def test_scanned_text_with_unbalanced_braces_fails(text, line, message):
+    with pytest.raises(LibertyError, match=f"^case.lib:{line}: {message}$"):
+        scan_groups(text, "case.lib")
+
+
+@pytest.mark.parametrize(
+    "old, new",
+    [
+        pytest.param(
+            'timing_type : "three_state_enable";\n            }\n', 'timing_type : "three_state_enable";\n',
+            id="unclosed timing group",
+        ),
+        pytest.param(
+            'timing_type : "three_state_disable";\n            }\n', 'timing_type : "three_state_disable";\n            }\n            }\n',
+            id="stray brace",
+        ),
+        pytest.param(
+            "    }\n}\n", "",
+            id="unclosed cell",
+        ),
+    ],
+)
+def test_cell_with_unbalanced_braces_fails_naming_file_and_line(kit, tmp_path, old, new):
+    path = edited(tmp_path, (old, new))
+
+    with pytest.raises((LibertyError, AuditError), match=rf"{re.escape(str(path))}:\d+: "):
+        audit(kit, path)
+
+
+# pg_pin
+
+
+def test_missing_pg_pin_is_one_finding(kit, tmp_path):
+    findings, _ = audit(kit, edited(tmp_path, (VPB_GROUP, "")))
+
+    assert items(findings) == [("pg_pin", "VPB", "none", "nwell")]
+    assert findings[0].line == line_of(EBUFN_CASE, 'cell ("sky130_fd_sc_hd__ebufn_1")')
+
+
+def test_swapped_pg_types_are_two_findings(kit, tmp_path):
+    path = edited(tmp_path, (VNB_TYPE, VNB_TYPE.replace("pwell", "nwell")), (VPB_TYPE, VPB_TYPE.replace("nwell", "pwell")))
+
+    findings, _ = audit(kit, path)
+
+    assert items(findings) == [("pg_pin", "VNB", "nwell", "pwell"), ("pg_pin", "VPB", "pwell", "nwell")]
+    assert [finding.line for finding in findings] == [line_of(path, '"nwell"'), line_of(path, '"pwell"')]
+
+
+# three-state arcs
+
+
+def test_flipped_enable_sense_is_one_finding(kit, tmp_path):
+    path = edited(tmp_path, (ENABLE_SENSE, ENABLE_SENSE.replace("negative_unate", "positive_unate")))
+
+    findings, _ = audit(kit, path)
+
+    assert items(findings) == [("timing_sense", "Z", "positive_unate", "negative_unate")]
+    assert findings[0].line == line_of(path, 'timing_type : "three_state_enable"') - 1
+    assert findings[0].file == path.name
+    assert findings[0].corner == CORNER
+
+
+def test_both_senses_flipped_are_two_findings(kit, tmp_path):
+    path = edited(
+        tmp_path,
+        (ENABLE_SENSE, ENABLE_SENSE.replace("negative_unate", "positive_unate")),
+        (DISABLE_SENSE, DISABLE_SENSE.replace("positive_unate", "negative_unate")),
+    )
+
+    findings, _ = audit(kit, path)
+
+    assert items(findings) == [
+        ("timing_sense", "Z", "positive_unate", "negative_unate"),
+        ("timing_sense", "Z", "negative_unate", "positive_unate"),
+    ]
+
+
+def test_disable_arc_related_to_the_data_pin_is_one_finding(kit, tmp_path):
+    path = edited(tmp_path, (DISABLE_RELATED, DISABLE_RELATED.replace('"TE_B"', '"A"')))
+
+    findings, _ = audit(kit, path)
+
+    assert items(findings) == [("related_pin", "Z", "A", "TE_B")]
+    assert findings[0].line == line_of(path, 'timing_type : "three_state_disable"') - 2
+
+
+def test_missing_disable_arc_is_a_timing_type_finding(kit, tmp_path):
+    findings, _ = audit(kit, edited(tmp_path, (DISABLE_GROUP, "")))
+
+    assert items(findings) == [("timing_type", "Z", "none", "three_state_disable")]
+    assert findings[0].line == line_of(EBUFN_CASE, 'pin ("Z")')
+
+
+# three_state and function as Boolean functions
+
+
+@pytest.mark.parametrize(
+    "name, written, finding",
+    [
+        ("ebufn_1", "(TE_B)", False),
+        ("ebufn_1", "TE_B", False),
+        ("ebufn_1", "!(TE_B')", False),
+        ("ebufn_1", "(TE_B')", True),
+        ("ebufn_1", "!TE_B", True),
+        ("einvp_1", "(TE')", False),
+        ("einvp_1", "!TE", False),
+        ("einvp_1", "(TE)", True),
+    ],
+)
+def test_three_state_compared_as_a_function(kit, tmp_path, name, written, finding):
+    case, old = THREE_STATE[name]
+    path = edited(tmp_path, (old, f'three_state : "{written}"'), case=case)
+
+    findings, _ = audit(kit, path, name)
+
+    assert [(finding.item, finding.kit, finding.line) for finding in findings] == (
+        [("three_state", written, line_of(path, f'three_state : "{written}"'))] if finding else []
+    )
+
+
+@pytest.mark.parametrize(
+    "name, written, finding",
+    [
+        ("ebufn_1", "(A)", False),
+        ("ebufn_1", "A", False),
+        ("ebufn_1", "A&1", False),
+        ("ebufn_1", "A|0", False),
+        ("ebufn_1", "(!A)", True),
+        ("einvn_4", "(!A)", False),
+        ("einvn_4", "(A)", True),
+    ],
+)
+def test_function_compared_as_a_function(kit, tmp_path, name, written, finding):
+    case, old = FUNCTION[name]
+    path = edited(tmp_path, (old, f'function : "{written}";\n            three_state : "(TE_B)"'), case=case)
+
+    findings, _ = audit(kit, path, name)
+
+    assert [(finding.item, finding.kit) for finding in findings] == ([("function", written)] if finding else [])
+
+
+def test_function_of_a_pin_the_cell_lacks_is_a_finding(kit, tmp_path):
+    findings, _ = audit(kit, edited(tmp_path, ('function : "(A)"', 'function : "B"')))
+
+    assert [(finding.item, finding.kit) for finding in findings] == [("function", "B")]
+    assert "['B']" in findings[0].error
+
+
+def test_function_of_the_output_itself_is_a_finding(kit, tmp_path):
+    findings, _ = audit(kit, edited(tmp_path, ('function : "(A)"', 'function : "Z"')))
+
+    assert [(finding.item, finding.kit) for finding in findings] == [("function", "Z")]
+
+
+def test_enable_arcs_split_by_edge_count_as_the_arcs(kit, tmp_path):
+    changes = (
+        ('timing_type : "three_state_enable";', 'timing_type : "three_state_enable_rise";'),
+        ('timing_type : "three_state_disable";', 'timing_type : "three_state_disable_fall";'),
+    )
+    findings, _ = audit(kit, edited(tmp_path, *changes))
+
+    assert findings == []
+
+
+def test_split_enable_arc_with_a_flipped_sense_is_a_finding(kit, tmp_path):
+    changes = ((ENABLE_SENSE, ENABLE_SENSE.replace("negative_unate", "positive_unate").replace("three_state_enable", "three_state_enable_fall")),)
+    findings, _ = audit(kit, edited(tmp_path, *changes))
+
+    assert items(findings) == [("timing_sense", "Z", "positive_unate", "negative_unate")]
+
+
+# Z capacitance
+
+
+@pytest.mark.parametrize(
+    "ratio, finding",
+    [
+        (CAPACITANCE_FACTOR * 1.001, True),
+        (CAPACITANCE_FACTOR * 0.999, False),
+        (1 / CAPACITANCE_FACTOR / 1.001, True),
+        (1.001 / CAPACITANCE_FACTOR, False),
+    ],
+    ids=["above", "just below the upper bound", "below", "just above the lower bound"],
+)
+def test_capacitance_past_the_factor_is_a_finding(kit, tmp_path, ratio, finding):
+    larger = max(OUTPUT_CAPACITANCE.values())
+    path = edited(tmp_path, (Z_CAPACITANCE, f"capacitance : {larger * ratio / 1e-12:.10f};"))
+
+    findings, row = audit(kit, path)
+
+    assert [item[0] for item in items(findings)] == (["capacitance"] if finding else [])
+    assert row.kit / larger == pytest.approx(ratio, rel=1e-6)
+    if finding:
+        assert findings[0].line == line_of(EBUFN_CASE, Z_CAPACITANCE)
+        assert findings[0].measured == "1.6000 fF (A high)"
+
+
+@pytest.mark.parametrize(
+    "output_capacitance, larger",
+    [({0: 1.6e-15, 1: 1.3e-15}, 0), ({0: 1.3e-15, 1: 1.6e-15}, 1)],
+    ids=["A low larger", "A high larger"],
+)
+def test_capacitance_row_names_the_larger_level(kit, output_capacitance, larger):
+    _, row = audit(kit, EBUFN_CASE, output_capacitance=output_capacitance)
+
+    assert row.larger == larger
+    assert (row.data_low, row.data_high) == (output_capacitance[0], output_capacitance[1])
+    assert row.error == pytest.approx(row.kit / 1.6e-15 - 1, rel=1e-12)
+    assert row.error == pytest.approx(0.125, rel=1e-9)
+
+
+def row(cell, error):
+    return CapacitanceRow("case.lib", 1, f"corner_{error}", cell, 1e-15, 1e-15, 1e-15, 0, error)
+
+
+@pytest.mark.parametrize("least_first", [True, False], ids=["least first", "least last"])
+def test_extremes_pick_least_and_greatest_error_per_cell(least_first):
+    least, middle, greatest = row("ebufn_1", -0.2), row("ebufn_1", 0.05), row("ebufn_1", 0.3)
+    other = row("einvp_1", 0.4)
+    ordered = [least, middle, greatest] if least_first else [greatest, middle, least]
+
+    chosen = extremes([ordered[0], other, *ordered[1:]])
+
+    assert chosen["ebufn_1"][0] is least
+    assert chosen["ebufn_1"][1] is greatest
+    assert chosen["einvp_1"] == (other, other)
+
+
+# logic states
+
+
+@pytest.mark.parametrize(
+    "low, high, level",
+    [
+        (VDD, VDD, "1"),
+        (0.9 * VDD + 1e-3, 0.9 * VDD + 1e-3, "1"),
+        (0.0, 0.0, "0"),
+        (0.1 * VDD - 1e-3, 0.1 * VDD - 1e-3, "0"),
+        (0.0, VDD, "Z"),
+        (0.1 * VDD - 1e-3, 0.9 * VDD + 1e-3, "Z"),
+    ],
+)
+def test_classify_within_the_rail_limits(low, high, level):
+    assert classify(low, high, VDD, "states.case") == level
+
+
+@pytest.mark.parametrize(
+    "low, high",
+    [
+        (0.9 * VDD - 1e-3, VDD),
+        (VDD, 0.9 * VDD - 1e-3),
+        (0.1 * VDD + 1e-3, 0.0),
+        (0.0, 0.1 * VDD + 1e-3),
+        (0.1 * VDD + 1e-3, VDD),
+        (0.0, 0.9 * VDD - 1e-3),
+    ],
+    ids=["high pulled low", "high pulled high", "low pulled low", "low pulled high", "floating pulled low", "floating pulled high"],
+)
+def test_classify_past_a_rail_limit_fails(low, high):
+    with pytest.raises(SimulationError, match="^states.case: Z is neither driven nor floating"):
+        classify(low, high, VDD, "states.case")
+
+
+@pytest.mark.parametrize("name, enable, level", [("ebufn_1", "TE_B", 0), ("einvp_1", "TE", 1)])
+def test_enable_pin_and_level(kit, name, enable, level):
+    logic = logic_of(kit.cell(name))
+
+    assert logic.enable_pin == enable
+    assert logic.enabled_level == level
+
+
+@pytest.mark.parametrize(
+    "levels",
+    [
+        {(0, 0): "0", (1, 0): "1", (0, 1): "0", (1, 1): "1"},
+        {(0, 0): "0", (1, 0): "1", (0, 1): "1", (1, 1): "Z"},
+        {(0, 0): "Z", (1, 0): "Z", (0, 1): "Z", (1, 1): "Z"},
+    ],
+    ids=["never floats", "both pins decide", "always floats"],
+)
+def test_logic_without_one_enable_pin_fails(levels):
+    logic = Logic("sky130_fd_sc_hd__ebufn_1", "A", "TE_B", levels)
+
+    with pytest.raises(AuditError, match="^sky130_fd_sc_hd__ebufn_1: "):
+        logic.enable_pin
+    with pytest.raises(AuditError, match="^sky130_fd_sc_hd__ebufn_1: "):
+        logic.enabled_level
+
+
+def states_values():
+    values = {}
+    for (data, enable), level in LEVELS["ebufn_1"][1].items():
+        for pull in (0, 1):
+            values[f"z_{data}_{enable}_{pull}"] = VDD * (pull if level == "Z" else int(level))
+    return values
+
+
+def test_states_result_gives_the_logic(kit):
+    setup = SimpleNamespace(cell=kit.cell("ebufn_1"), vdd=VDD)
+
+    logic = states_result(setup, states_values(), "states.case")
+
+    assert logic == logic_of(setup.cell)
+
+
+def test_states_result_with_a_missing_measurement_fails(kit):
+    setup = SimpleNamespace(cell=kit.cell("ebufn_1"), vdd=VDD)
+    values = states_values()
+    del values["z_1_1_0"]
+
+    with pytest.raises(SimulationError, match="^states.case: measurement z_1_1_0 missing"):
+        states_result(setup, values, "states.case")
+
+
+# pg_type from the transistors
+
+DEVICES = {"n": "nfet", "p": "pfet"}
+TIED = """.subckt tied A Z VGND VNB VPB VPWR
+X0 Z A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X1 Z A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X2 Z TE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u
+.ends
+"""
+
+
+def test_body_tied_to_the_power_port_keeps_primary_power():
+    types = port_roles(TIED, ["VGND", "VNB", "VPB", "VPWR"], DEVICES, "tied.spice")
+
+    assert types == {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
+
+
+@pytest.mark.parametrize(
+    "line, message",
+    [
+        ("X3 Z A VGND sky130_fd_pr__res_generic_po w=330000u l=1e+06u", "X3 uses model sky130_fd_pr__res_generic_po"),
+        ("X3 Z A VGND VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u", "port VGND is the rail of both n and p transistors"),
+    ],
+    ids=["unknown model", "rail of both kinds"],
+)
+def test_subcircuit_the_pg_types_cannot_come_from_fails(line, message):
+    block = TIED.replace(".ends", line + "\n.ends")
+
+    with pytest.raises(NetlistError, match=f"^tied.spice: {message}"):
+        port_roles(block, ["VGND", "VNB", "VPB", "VPWR"], DEVICES, "tied.spice")
+
+
+@pytest.mark.parametrize("low, high, text", [(1.30e-15, 1.46e-15, "A high"), (1.46e-15, 1.30e-15, "A low"), (1.30e-15, 1.44e-15, "A either, within 0.15 fF")])
+def test_larger_level_is_named_only_past_the_bound(low, high, text):
+    row = CapacitanceRow("case.lib", 1, CORNER, "ebufn_1", 2e-15, low, high, int(high > low), 0.0)
+
+    assert row.larger_text("A") == text
+
+
+class CountingPool:
+    """Answers each audit deck as ebufn_1 behaves, with 1 fF of driver-off charge per volt, and keeps the decks."""
+
+    def __init__(self):
+        self.decks = []
+
+    def run(self, decks):
+        self.decks += decks
+        answers = []
+        for deck in decks:
+            vdd = float(re.search(r"\.param vdd=(\S+)", deck.text).group(1))
+            values = {}
+            for data in (0, 1):
+                for enable in (0, 1):
+                    for pull in (0, 1):
+                        values[f"z_{data}_{enable}_{pull}"] = vdd * (pull if enable else data)
+            for data in (0, 1):
+                for k in range(36):
+                    values[f"zq_{data}_up_{k}"] = -1e-15 * vdd / 36
+                    values[f"zq_{data}_down_{k}"] = 1e-15 * vdd / 36
+            answers.append(values)
+        return answers
+
+
+def test_each_point_runs_once_for_each_cell_however_many_files_it_has(kit, tmp_path):
+    from unfloat_audit.audit import audit_points
+    from unfloat_audit.liberty import discover_corners
+
+    corners = discover_corners(kit.liberty_dir, kit.liberty_glob)
+    pool = CountingPool()
+    measured = audit_points(pool, kit, corners, [kit.cell("ebufn_1")], "plain", tmp_path)
+
+    assert sum(len(corner.files) for corner in corners) == 18
+    assert len(pool.decks) == len(corners) == 16
+    assert len({deck.name for deck in pool.decks}) == 16
+    logic, output = measured[("ff_n40C_1v95", "sky130_fd_sc_hd__ebufn_1")]
+    assert logic.enable_pin == "TE_B" and output == pytest.approx({0: 1e-15, 1: 1e-15})

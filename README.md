@@ -10,12 +10,12 @@ Two commands do all set-up on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make` | creates the Python environment in `.venv` if missing, calibrates the bench, checks the capacitances against their admittance, characterises the six cells at the corner, writes and merges the corner library, writes the reports, checks the list of left-out arcs and runs `signoff` on the six-cell library |
+| `make` | creates the Python environment in `.venv` if missing, calibrates the bench, checks the capacitances against their admittance, characterises the six cells at the corner, writes and merges the corner library, writes the reports, checks the list of left-out arcs, runs `signoff` on the six-cell library, and audits every installed corner file of the kit |
 | `make test` | runs the unit tests (pytest) |
 
-`make ci` is what CI runs after `make test`: the main job on the CI sample (ebufn_1 and einvp_1) with the reduced set of off-grid disable probes, the benchmark of ebufn_1, then a second characterisation that must take every deck from the cache, then it prints `signoff/pending`. `.ci/run` installs what it needs and calls both. `make synthetic` runs only the calibration and the synthetic drivers, `make capacitance` only the capacitance check, and `make bench` the benchmark.
+`make ci` is what CI runs after `make test`: the main job on the CI sample (ebufn_1 and einvp_1) with the reduced set of off-grid disable probes, the benchmark of ebufn_1, then a second characterisation that must take every deck from the cache, then it prints `signoff/pending`. `.ci/run` installs what it needs and calls both. `make synthetic` runs only the calibration and the synthetic drivers, `make capacitance` only the capacitance check, and `make bench` the benchmark. `make audit` runs the main job through signoff and then the audit.
 
-The build today covers the six cells at `tt_025C_1v80` on the kit's plain netlist. Everything else in the specification, and every arc left out, stands in `signoff/pending`.
+The build today covers the six cells at `tt_025C_1v80` on the kit's plain netlist, and the audit of the kit's attributes and Z capacitance in all 18 installed corner files. Everything else in the specification, and every arc left out, stands in `signoff/pending`.
 
 ## Tools the project needs
 
@@ -40,6 +40,7 @@ The build today covers the six cells at `tt_025C_1v80` on the kit's plain netlis
 | `unfloat-audit write --corner C --cells ...` | writes one Liberty cell file each and the corner header, leaving out what misses a bound |
 | `unfloat-audit report --corner C --output F --cells-output G` | writes the disable report of a corner, and the capacitance and off-grid report |
 | `unfloat-audit check-pending --corner C --cells ...` | fails unless every left-out arc of those cells stands in `signoff/pending` |
+| `unfloat-audit audit --corner C --cells ... --reference F --signoff-report G --pictures D --output E` | compares `three_state`, `function`, the enable arcs' `timing_type`, `timing_sense` and `related_pin`, `pg_pin` and Z `capacitance` of every installed corner file with ngspice runs at each of its 16 points, draws the error histograms at corner C from signoff's reference entries and the disable results, and writes `audit.md`, `audit_findings.csv` and `audit_capacitance.csv` into E |
 | `unfloat-audit bench --corner C --cells ... [--jobs-list 1 N]` | characterises each cell from an empty cache at each job count and prints transients, ngspice processes, wall time and the ratio of wall time to ngspice CPU time |
 
 `-j N` sets the number of ngspice processes (default: the number of cores). `make` runs the package from `src/` with `python -m unfloat_audit`.
