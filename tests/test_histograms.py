@@ -8,6 +8,7 @@ from unfloat_audit.histograms import (
     REFERENCE_COLUMNS,
     Entry,
     HistogramError,
+    check_kit_values,
     disable_entries,
     errors,
     reference_entries,
@@ -198,3 +199,25 @@ def test_garbled_or_missing_signoff_report_fails(tmp_path, text):
         signoff_median(path, "tt_025C_1v80", "plain")
     with pytest.raises(HistogramError, match="is missing"):
         signoff_median(tmp_path / "none.json", "tt_025C_1v80", "plain")
+
+
+def combinational_cell():
+    # corners all differ, so a swapped slew and load index reads another value
+    values = np.array([[92.9883e-12, 98.2373e-12], [150.1e-12, 160.7e-12], [400.3e-12, 441.9e-12]])
+    tables = {"cell_fall": Table("cell_fall", np.array(KIT_SLEWS), np.array(KIT_LOADS), values)}
+    arc = Arc("A", "combinational", "positive_unate", tables)
+    return SimpleNamespace(name=CELL, pins={"Z": SimpleNamespace(arcs=[arc])})
+
+
+def test_kit_values_that_match_the_kit_table_pass():
+    entries = [Entry(CELL, "combinational", "cell_fall", 100e-12, 20e-15, 150e-12, 160.7e-12)]
+
+    check_kit_values(entries, {CELL: combinational_cell()}, {CELL: "Z"})
+
+
+@pytest.mark.parametrize("slew, load, kit", [(100e-12, 20e-15, 150.1e-12), (1000e-12, 2e-15, 441.9e-12), (100e-12, 20e-15, 160.7e-9)])
+def test_kit_value_from_a_swapped_axis_or_unit_fails(slew, load, kit):
+    entries = [Entry(CELL, "combinational", "cell_fall", slew, load, 150e-12, kit)]
+
+    with pytest.raises(HistogramError, match="is not the kit's"):
+        check_kit_values(entries, {CELL: combinational_cell()}, {CELL: "Z"})

@@ -502,7 +502,7 @@ def medians_table(summaries):
     return "\n".join(lines) + "\n"
 
 
-def audit_report(findings, rows, summaries, corners, cells, typical, skipped, gate, committed, seconds, jobs, run, command):
+def audit_report(findings, rows, summaries, corners, cells, typical, skipped, gate, committed, seconds, jobs, decks, run, command):
     files = [(liberty_file.path.name, corner.name) for corner in corners for liberty_file in corner.files]
     data_pin = cells[0].data
     made = f" in the run `{run}`" if run else ""
@@ -511,7 +511,8 @@ def audit_report(findings, rows, summaries, corners, cells, typical, skipped, ga
         "# Audit of the kit's Liberty against the transistors",
         "",
         f"Written by `{command}`{made}. It read {len(files)} files at {len(corners)} distinct points for {len(cells)} cell(s)",
-        f"and took {seconds:.0f} s of wall time with {jobs} ngspice processes at once.",
+        f"and took {seconds:.0f} s of wall time with {jobs} ngspice processes at once. Of its decks, {decks[0]} were simulated",
+        f"and {decks[1]} taken from the cache.",
         "",
         "Each cell runs once at each point, with that point's device models, supply and temperature. Four operating",
         f"points with Z pulled to each rail through {PULL / 1e6:g} MOhm show whether Z is driven or floats at each level of the",

@@ -301,6 +301,8 @@ def audit(arguments, pool):
     # histograms at the typical corner
     records = [characterisation.load(arguments.build, arguments.variant, typical.name, cell.name) for cell in cells]
     entries = histograms.reference_entries(arguments.reference, records)
+    kit_cells = {cell.name: typical.primary.cell(cell.name) for cell in cells}
+    histograms.check_kit_values(entries, kit_cells, {cell.name: cell.output for cell in cells})
     skipped = 0
     for cell, record in zip(cells, records):
         found, missed = histograms.disable_entries(record, typical.primary.cell(cell.name), cell.output)
@@ -330,7 +332,8 @@ def audit(arguments, pool):
     seconds = time.monotonic() - start
     text = auditing.audit_report(
         findings=findings, rows=rows, summaries=summaries, corners=corners, cells=cells, typical=typical.name,
-        skipped=skipped, gate=gate, committed=committed, seconds=seconds, jobs=pool.jobs, run=arguments.run,
+        skipped=skipped, gate=gate, committed=committed, seconds=seconds, jobs=pool.jobs,
+        decks=(pool.simulated, pool.reused), run=arguments.run,
         command=shlex.join(["unfloat-audit", "audit", "--cells", *(cell.name for cell in cells)]),
     )
     (output / "audit.md").write_text(text)

@@ -106,10 +106,18 @@ def draw(values, arc_class, measure, corner, path):
     disable = arc_class == "disable"
     shown = values * (1e12 if disable else 100)
     middle = float(np.median(shown))
+    # kit delays near zero at the slowest slews give relative errors of thousands of percent, so the picture spans
+    # the middle 98 % of the entries and counts the others
+    low, high = np.percentile(shown, [1, 99])
+    margin = 0.05 * (high - low) or 1.0
+    span = (low - margin, high + margin)
+    outside = int(np.count_nonzero((shown < span[0]) | (shown > span[1])))
     figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=90)
-    axes.hist(shown, bins=BINS, color="0.45")
+    axes.hist(shown, bins=BINS, range=span, color="0.45")
     axes.axvline(middle, color="black", linestyle="--", linewidth=1)
     unit = "ps" if disable else "%"
+    if outside:
+        axes.text(0.98, 0.95, f"{outside} outside the range shown", transform=axes.transAxes, ha="right", va="top", fontsize=8)
     axes.set_xlabel(f"project - kit ({unit})" if disable else f"project / kit - 1 ({unit})")
     axes.set_ylabel("table entries")
     axes.set_title(f"{arc_class} {measure}, {corner}: median {middle:+.1f} {unit}, {values.size} entries", fontsize=9)
@@ -200,3 +208,28 @@ def signoff_median(path, corner, variant):
     if name not in figures:
         raise HistogramError(f"{path}: no figure {name}; signoff's reference check did not judge the corner")
     return float(figures[name])
+
+
+CLASS_TIMING_TYPES = {arc_class: timing_type for timing_type, arc_class in TIMING_CLASSES.items()}
+
+
+def check_kit_values(entries, kit_cells, outputs):
+    """Each kit value that signoff wrote must be the kit's own table entry at that slew and load.
+
+    This catches a misread axis or unit in the reference rows before they are drawn.
+    """
+    for entry in entries:
+        if entry.arc_class == "disable":
+            continue
+        arc = kit_arc(kit_cells[entry.cell], outputs[entry.cell], CLASS_TIMING_TYPES[entry.arc_class])
+        table = arc.tables.get(entry.table)
+        if table is None:
+            raise HistogramError(f"{entry.cell}: the kit's {arc.timing_type} arc has no {entry.table} table")
+        i = grid_position(table.index_1, entry.slew, f"{entry.cell} {entry.table} slew")
+        j = grid_position(table.index_2, entry.load, f"{entry.cell} {entry.table} load")
+        value = float(table.values[i, j])
+        if abs(value - entry.kit) > 1e-5 * abs(value) + 1e-17:
+            raise HistogramError(
+                f"{entry.cell} {arc.timing_type} {entry.table} at {entry.slew * 1e12:.4g} ps and {entry.load * 1e15:.4g} fF: "
+                f"signoff's kit value {entry.kit * 1e12:.6g} ps is not the kit's {value * 1e12:.6g} ps"
+            )

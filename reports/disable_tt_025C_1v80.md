@@ -1,6 +1,6 @@
 # Disable arcs at tt_025C_1v80, plain netlist
 
-Written by `unfloat-audit report --corner tt_025C_1v80 --variant plain` from the cached ngspice runs of `make SET=all PROBES=full JOBS=8`.
+Written by `unfloat-audit report --corner tt_025C_1v80 --variant plain` from the cached ngspice runs of `make SET=all PROBES=full JOBS=6`.
 
 Every disable transient is paired with a matched tail at the same pull resistance, load and V0, with the driver
 already disabled and Z held at V0 until the hold opens. The residue, the crossing less that of its matched tail,
