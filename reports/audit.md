@@ -1,7 +1,7 @@
 # Audit of the kit's Liberty against the transistors
 
 Written by `unfloat-audit audit --cells sky130_fd_sc_hd__ebufn_1 sky130_fd_sc_hd__ebufn_2 sky130_fd_sc_hd__ebufn_8 sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__einvp_8 sky130_fd_sc_hd__einvn_4` in the run `make SET=all PROBES=full JOBS=6`. It read 18 files at 16 distinct points for 6 cell(s)
-and took 74 s of wall time with 6 ngspice processes at once. Of its decks, 0 were simulated
+and took 80 s of wall time with 6 ngspice processes at once. Of its decks, 0 were simulated
 and 96 taken from the cache.
 
 Each cell runs once at each point, with that point's device models, supply and temperature. Four operating
