@@ -140,7 +140,7 @@ Z ``capacitance``           the larger of the two driver-off values, a finding b
 
 Functions and conditions are read in every Liberty syntax (``!``, postfix ``'``, ``^``, ``&``, ``*``, a space, ``|`` and ``+``) and compared by their truth tables. An attribute that does not read, a ``timing_sense``, ``timing_type`` or ``pg_type`` that is not a Liberty value, or a brace out of place fails the audit with the file and the line. It never becomes a finding. The kit description's ``[devices]`` table names the model patterns of n and p transistors.
 
-Each disagreement is a row of ``audit_findings.csv`` with its file, line, corner, cell, pin, item, kit value, measured value and error. ``audit_capacitance.csv`` holds the Z capacitance of every cell in every file, with both driver-off values and the level of the data pin that gives the larger. ``audit.md`` counts the findings per file and item, gives the least and the greatest Z capacitance error of each cell, and names the run that wrote it.
+Each disagreement is a row of ``audit_findings.csv`` with its file, line, corner, cell, pin, item, kit value, measured value and error. ``audit_capacitance.csv`` holds the Z capacitance of every cell in every file, with both driver-off values and the level of the data pin that gives the larger. Where the two values lie within 0.15 fF, the three-state output bound of the capacitance check, neither level is named the larger. ``audit.md`` counts the findings per file and item, gives the least and the greatest Z capacitance error of each cell, and names the run that wrote it.
 
 At the typical corner the audit draws an error histogram with matplotlib for each arc class and measure. The combinational and enable entries are the rows of signoff's ``models/reference.<corner>.csv`` whose slew and load are both indices of the kit's table, as relative errors. The disable entries are the converged t_release values against the kit's ``three_state_disable`` tables, as differences in ps, because the kit's disable times cross zero. The project writes no disable slew, so that histogram is not drawn. The pictures go under ``build/audit/``, and those under 100 kB are copied beside the report. The gate for delays and slews stays signoff's reference median, which ``audit.md`` quotes from ``report.json``. The disable class is a finding of each cell, with its median difference.
 

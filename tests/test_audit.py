@@ -548,3 +548,18 @@ def test_each_point_runs_once_for_each_cell_however_many_files_it_has(kit, tmp_p
     assert len({deck.name for deck in pool.decks}) == 16
     logic, output = measured[("ff_n40C_1v95", "sky130_fd_sc_hd__ebufn_1")]
     assert logic.enable_pin == "TE_B" and output == pytest.approx({0: 1e-15, 1: 1e-15})
+
+
+def test_findings_table_counts_every_item_of_each_file():
+    from unfloat_audit.audit import Finding, findings_table
+
+    findings = [
+        Finding("a.lib", 1, "tt_025C_1v80", "ebufn_1", "Z", "capacitance", "2.26 fF", "1.60 fF", "+41.7 %"),
+        Finding("a.lib", None, "tt_025C_1v80", "ebufn_1", "Z", "disable", "tables", "t_release", "median -37.7 ps"),
+        Finding("b.lib", 9, "ff_100C_1v95", "ebufn_1", "VPB", "pg_pin", "none", "nwell", "no pg_pin"),
+    ]
+
+    rows = findings_table(findings, [("a.lib", "tt_025C_1v80"), ("b.lib", "ff_100C_1v95")]).splitlines()[2:]
+
+    assert [row.split("|")[-2].strip() for row in rows] == ["2", "1"]
+    assert sum(int(cell) for row in rows for cell in row.split("|")[3:-2]) == 3

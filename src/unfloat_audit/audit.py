@@ -3,8 +3,6 @@ import io
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
 from . import characterise as characterisation
 from .boolean import BooleanError, evaluate, parse, variables
 from .capacitance import OUTPUT_BOUND, output_charges, output_lines
@@ -386,25 +384,10 @@ def extremes(rows):
     return chosen
 
 
-def counts(findings):
-    table = {}
-    for row in findings:
-        key = (row.item, row.corner)
-        table[key] = table.get(key, 0) + 1
-    return table
-
-
-def median(values):
-    values = np.asarray(values, dtype=float)
-    if values.size == 0:
-        raise AuditError("a median of no values")
-    return float(np.median(values))
-
-
 CAPACITANCE_COLUMNS = ("file", "line", "corner", "cell", "kit_fF", "data_low_fF", "data_high_fF", "larger_at", "error_pct")
 
 
-def capacitance_csv(rows, data_pin):
+def capacitance_csv(rows, data_pins):
     text = io.StringIO()
     writer = csv.writer(text, lineterminator="\n")
     writer.writerow(CAPACITANCE_COLUMNS)
@@ -412,7 +395,7 @@ def capacitance_csv(rows, data_pin):
         writer.writerow(
             [
                 row.file, row.line, row.corner, row.cell, f"{row.kit * 1e15:.4f}", f"{row.data_low * 1e15:.4f}",
-                f"{row.data_high * 1e15:.4f}", row.larger_text(data_pin), f"{row.error * 100:+.2f}",
+                f"{row.data_high * 1e15:.4f}", row.larger_text(data_pins[row.cell]), f"{row.error * 100:+.2f}",
             ]
         )
     return text.getvalue()
@@ -449,7 +432,7 @@ def audit_files(kit, corners, cells, measured):
     return findings, rows
 
 
-ITEMS = ("three_state", "timing_type", "timing_sense", "related_pin", "function", "pg_pin", "capacitance")
+ITEMS = ("three_state", "timing_type", "timing_sense", "related_pin", "function", "pg_pin", "capacitance", "disable")
 
 
 def findings_table(findings, files):
@@ -467,9 +450,9 @@ def findings_table(findings, files):
     return "\n".join(lines) + "\n"
 
 
-def capacitance_table(rows, data_pin):
+def capacitance_table(rows):
     lines = [
-        "| Cell | Least error | at | Greatest error | at | Larger with A high | Levels within the bound |",
+        "| Cell | Least error | at | Greatest error | at | Larger with the data pin high | Levels within the bound |",
         "|---|---:|---|---:|---|---:|---:|",
     ]
     for cell, (least, greatest) in extremes(rows).items():
@@ -480,7 +463,7 @@ def capacitance_table(rows, data_pin):
             f"| {cell} | {least.error * 100:+.1f} % | {least.corner} | {greatest.error * 100:+.1f} % | {greatest.corner} | "
             f"{high} of {len(mine)} | {close} |"
         )
-    return "\n".join(lines).replace("A high", f"{data_pin} high") + "\n"
+    return "\n".join(lines) + "\n"
 
 
 def medians_table(summaries):
@@ -504,7 +487,6 @@ def medians_table(summaries):
 
 def audit_report(findings, rows, summaries, corners, cells, typical, skipped, gate, committed, seconds, jobs, decks, run, command):
     files = [(liberty_file.path.name, corner.name) for corner in corners for liberty_file in corner.files]
-    data_pin = cells[0].data
     made = f" in the run `{run}`" if run else ""
     disable = [summary for summary in summaries if summary.arc_class == "disable" and summary.measure == "delay"][0]
     lines = [
@@ -528,10 +510,11 @@ def audit_report(findings, rows, summaries, corners, cells, typical, skipped, ga
         "## Z capacitance",
         "",
         "The error is the kit's Z capacitance over the larger of the two driver-off values, less one. The rows of every file",
-        f"are in `audit_capacitance.csv`. The last two columns count the files at which the value with {data_pin} high is the larger,",
-        f"and those at which the two levels lie within {OUTPUT_BOUND * 1e15:.2f} fF, the bound of the bench against its second measurement.",
+        "are in `audit_capacitance.csv`. The last two columns count the files at which the value with the data pin high is",
+        f"the larger, and those at which the two levels lie within {OUTPUT_BOUND * 1e15:.2f} fF, the bound of the bench against its",
+        "second measurement.",
         "",
-        capacitance_table(rows, data_pin),
+        capacitance_table(rows),
         f"## Error histograms at {typical}",
         "",
         "Delays and slews of the combinational and enable arcs are signoff's reference entries of the written library at the",

@@ -305,18 +305,17 @@ def audit(arguments, pool):
     histograms.check_kit_values(entries, kit_cells, {cell.name: cell.output for cell in cells})
     skipped = 0
     for cell, record in zip(cells, records):
-        found, missed = histograms.disable_entries(record, typical.primary.cell(cell.name), cell.output)
+        found, missed = histograms.disable_entries(record, kit_cells[cell.name], cell.output)
         entries += found
         skipped += missed
         differences = [entry.difference for entry in found]
-        if differences:
-            findings.append(
-                auditing.Finding(
-                    typical.primary.path.name, None, typical.name, cell.name, cell.output, "disable",
-                    "three_state_disable cell_rise and cell_fall", f"t_release at {len(differences)} converged points",
-                    f"median {np.median(differences) * 1e12:+.1f} ps",
-                )
+        error = f"median {np.median(differences) * 1e12:+.1f} ps" if differences else "not compared"
+        findings.append(
+            auditing.Finding(
+                typical.primary.path.name, None, typical.name, cell.name, cell.output, "disable",
+                "three_state_disable cell_rise and cell_fall", f"t_release at {len(differences)} converged points", error,
             )
+        )
     summaries = histograms.summarise(entries, typical.name, Path(arguments.pictures))
     gate = histograms.signoff_median(arguments.signoff_report, typical.name, arguments.variant)
 
@@ -324,11 +323,16 @@ def audit(arguments, pool):
     output.mkdir(parents=True, exist_ok=True)
     committed = []
     for summary in summaries:
-        if summary.picture is not None and summary.picture.stat().st_size < histograms.COMMIT_LIMIT:
-            shutil.copyfile(summary.picture, output / summary.picture.name)
-            committed.append(summary.picture.name)
+        if summary.picture is None:
+            continue
+        copy = output / summary.picture.name
+        if summary.picture.stat().st_size < histograms.COMMIT_LIMIT:
+            shutil.copyfile(summary.picture, copy)
+            committed.append(copy.name)
+        else:
+            copy.unlink(missing_ok=True)
     (output / "audit_findings.csv").write_text(auditing.findings_csv(findings))
-    (output / "audit_capacitance.csv").write_text(auditing.capacitance_csv(rows, cells[0].data))
+    (output / "audit_capacitance.csv").write_text(auditing.capacitance_csv(rows, {cell.name: cell.data for cell in cells}))
     seconds = time.monotonic() - start
     text = auditing.audit_report(
         findings=findings, rows=rows, summaries=summaries, corners=corners, cells=cells, typical=typical.name,
