@@ -1,7 +1,7 @@
 # Audit of the kit's Liberty against the transistors
 
 Written by `unfloat-audit audit --cells sky130_fd_sc_hd__ebufn_1 sky130_fd_sc_hd__ebufn_2 sky130_fd_sc_hd__ebufn_8 sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__einvp_8 sky130_fd_sc_hd__einvn_4` in the run `make SET=all PROBES=full JOBS=6`. It read 18 files at 16 distinct points for 6 cell(s)
-and took 80 s of wall time with 6 ngspice processes at once. Of its decks, 0 were simulated
+and took 85 s of wall time with 6 ngspice processes at once. Of its decks, 0 were simulated
 and 96 taken from the cache.
 
 Each cell runs once at each point, with that point's device models, supply and temperature. Four operating
@@ -14,34 +14,35 @@ of `audit_findings.csv`, with the line of the kit's attribute.
 
 ## Findings per file (41 in all)
 
-| File | Corner | `three_state` | `timing_type` | `timing_sense` | `related_pin` | `function` | `pg_pin` | `capacitance` | All |
-|---|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| sky130_fd_sc_hd__ff_100C_1v65.lib | ff_100C_1v65 | 0 | 0 | 0 | 0 | 0 | 0 | 3 | 3 |
-| sky130_fd_sc_hd__ff_100C_1v95.lib | ff_100C_1v95 | 0 | 0 | 0 | 0 | 0 | 0 | 3 | 3 |
-| sky130_fd_sc_hd__ff_n40C_1v56.lib | ff_n40C_1v56 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 1 |
-| sky130_fd_sc_hd__ff_n40C_1v65.lib | ff_n40C_1v65 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 1 |
-| sky130_fd_sc_hd__ff_n40C_1v76.lib | ff_n40C_1v76 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 1 |
-| sky130_fd_sc_hd__ff_n40C_1v95.lib | ff_n40C_1v95 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 1 |
-| sky130_fd_sc_hd__ff_n40C_1v95_ccsnoise.lib | ff_n40C_1v95 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 1 |
-| sky130_fd_sc_hd__ss_100C_1v40.lib | ss_100C_1v40 | 0 | 0 | 0 | 0 | 0 | 0 | 4 | 4 |
-| sky130_fd_sc_hd__ss_100C_1v60.lib | ss_100C_1v60 | 0 | 0 | 0 | 0 | 0 | 0 | 4 | 4 |
-| sky130_fd_sc_hd__ss_n40C_1v28.lib | ss_n40C_1v28 | 0 | 0 | 0 | 0 | 0 | 0 | 2 | 2 |
-| sky130_fd_sc_hd__ss_n40C_1v35.lib | ss_n40C_1v35 | 0 | 0 | 0 | 0 | 0 | 0 | 2 | 2 |
-| sky130_fd_sc_hd__ss_n40C_1v40.lib | ss_n40C_1v40 | 0 | 0 | 0 | 0 | 0 | 0 | 2 | 2 |
-| sky130_fd_sc_hd__ss_n40C_1v44.lib | ss_n40C_1v44 | 0 | 0 | 0 | 0 | 0 | 0 | 2 | 2 |
-| sky130_fd_sc_hd__ss_n40C_1v60.lib | ss_n40C_1v60 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 1 |
-| sky130_fd_sc_hd__ss_n40C_1v60_ccsnoise.lib | ss_n40C_1v60 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 1 |
-| sky130_fd_sc_hd__ss_n40C_1v76.lib | ss_n40C_1v76 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 1 |
-| sky130_fd_sc_hd__tt_025C_1v80.lib | tt_025C_1v80 | 0 | 0 | 0 | 0 | 0 | 0 | 2 | 2 |
-| sky130_fd_sc_hd__tt_100C_1v80.lib | tt_100C_1v80 | 0 | 0 | 0 | 0 | 0 | 0 | 3 | 3 |
+| File | Corner | `three_state` | `timing_type` | `timing_sense` | `related_pin` | `function` | `pg_pin` | `capacitance` | `disable` | All |
+|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| sky130_fd_sc_hd__ff_100C_1v65.lib | ff_100C_1v65 | 0 | 0 | 0 | 0 | 0 | 0 | 3 | 0 | 3 |
+| sky130_fd_sc_hd__ff_100C_1v95.lib | ff_100C_1v95 | 0 | 0 | 0 | 0 | 0 | 0 | 3 | 0 | 3 |
+| sky130_fd_sc_hd__ff_n40C_1v56.lib | ff_n40C_1v56 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 1 |
+| sky130_fd_sc_hd__ff_n40C_1v65.lib | ff_n40C_1v65 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 1 |
+| sky130_fd_sc_hd__ff_n40C_1v76.lib | ff_n40C_1v76 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 1 |
+| sky130_fd_sc_hd__ff_n40C_1v95.lib | ff_n40C_1v95 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 1 |
+| sky130_fd_sc_hd__ff_n40C_1v95_ccsnoise.lib | ff_n40C_1v95 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 1 |
+| sky130_fd_sc_hd__ss_100C_1v40.lib | ss_100C_1v40 | 0 | 0 | 0 | 0 | 0 | 0 | 4 | 0 | 4 |
+| sky130_fd_sc_hd__ss_100C_1v60.lib | ss_100C_1v60 | 0 | 0 | 0 | 0 | 0 | 0 | 4 | 0 | 4 |
+| sky130_fd_sc_hd__ss_n40C_1v28.lib | ss_n40C_1v28 | 0 | 0 | 0 | 0 | 0 | 0 | 2 | 0 | 2 |
+| sky130_fd_sc_hd__ss_n40C_1v35.lib | ss_n40C_1v35 | 0 | 0 | 0 | 0 | 0 | 0 | 2 | 0 | 2 |
+| sky130_fd_sc_hd__ss_n40C_1v40.lib | ss_n40C_1v40 | 0 | 0 | 0 | 0 | 0 | 0 | 2 | 0 | 2 |
+| sky130_fd_sc_hd__ss_n40C_1v44.lib | ss_n40C_1v44 | 0 | 0 | 0 | 0 | 0 | 0 | 2 | 0 | 2 |
+| sky130_fd_sc_hd__ss_n40C_1v60.lib | ss_n40C_1v60 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 1 |
+| sky130_fd_sc_hd__ss_n40C_1v60_ccsnoise.lib | ss_n40C_1v60 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 1 |
+| sky130_fd_sc_hd__ss_n40C_1v76.lib | ss_n40C_1v76 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 1 |
+| sky130_fd_sc_hd__tt_025C_1v80.lib | tt_025C_1v80 | 0 | 0 | 0 | 0 | 0 | 0 | 2 | 6 | 8 |
+| sky130_fd_sc_hd__tt_100C_1v80.lib | tt_100C_1v80 | 0 | 0 | 0 | 0 | 0 | 0 | 3 | 0 | 3 |
 
 ## Z capacitance
 
 The error is the kit's Z capacitance over the larger of the two driver-off values, less one. The rows of every file
-are in `audit_capacitance.csv`. The last two columns count the files at which the value with A high is the larger,
-and those at which the two levels lie within 0.15 fF, the bound of the bench against its second measurement.
+are in `audit_capacitance.csv`. The last two columns count the files at which the value with the data pin high is
+the larger, and those at which the two levels lie within 0.15 fF, the bound of the bench against its
+second measurement.
 
-| Cell | Least error | at | Greatest error | at | Larger with A high | Levels within the bound |
+| Cell | Least error | at | Greatest error | at | Larger with the data pin high | Levels within the bound |
 |---|---:|---|---:|---|---:|---:|
 | sky130_fd_sc_hd__ebufn_1 | +26.9 % | ff_100C_1v95 | +80.2 % | ss_n40C_1v28 | 11 of 18 | 7 |
 | sky130_fd_sc_hd__ebufn_2 | -20.9 % | tt_100C_1v80 | +1.7 % | ss_n40C_1v35 | 12 of 18 | 6 |
