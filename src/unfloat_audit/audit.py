@@ -406,7 +406,7 @@ def audit_points(pool, kit, corners, cells, variant, build):
     jobs = []
     for corner in corners:
         for cell in cells:
-            setup = characterisation.prepare(kit, corner, cell, variant, build)[0]
+            setup = characterisation.bench_setup(kit, corner, cell, variant, build)
             jobs.append((corner, cell, setup, audit_deck(setup)))
     print(f"audit: {len(jobs)} decks, one for each cell and point", flush=True)
     outputs = pool.run([job[3] for job in jobs])

@@ -33,11 +33,10 @@ def check_variant(variant):
         raise CharacterisationError(f"netlist variant {variant!r} is not built (variants: {', '.join(VARIANTS)})")
 
 
-def prepare(kit, corner, cell, variant, build):
+def bench_setup(kit, corner, cell, variant, build, index_1=(), index_2=()):
+    """A bench of one cell at one corner; benches that sweep no slew or load take no index grid."""
     check_variant(variant)
     header = corner.header
-    liberty_cell = corner.primary.cell(cell.name)
-    index_1, index_2 = kit_grid(liberty_cell, cell)
     netlist = write_plain(kit, cell, Path(build).resolve() / "netlists" / variant)
     return Setup(
         cell=cell,
@@ -45,12 +44,18 @@ def prepare(kit, corner, cell, variant, build):
         netlist=netlist,
         subcircuit=cell.name,
         variant=variant,
-        index_1=index_1,
-        index_2=index_2,
+        index_1=np.asarray(index_1, dtype=float),
+        index_2=np.asarray(index_2, dtype=float),
         supplies=kit.supplies,
         library=f'.lib "{kit.models}" {kit.model_section(header.process)}',
         short_name=cell.name.removeprefix(kit.library + "__"),
-    ), liberty_cell
+    )
+
+
+def prepare(kit, corner, cell, variant, build):
+    liberty_cell = corner.primary.cell(cell.name)
+    index_1, index_2 = kit_grid(liberty_cell, cell)
+    return bench_setup(kit, corner, cell, variant, build, index_1, index_2), liberty_cell
 
 
 def characterise(kit, corner, cells, variant, build, pool, probes="full"):

@@ -236,10 +236,15 @@ def read_waveform(library, thresholds, derate, time_unit, where):
     return Waveform(slews, levels, times, False)
 
 
-def cell_span(text, name, where):
+def cell_start(text, name, where):
     match = re.search(r'\n\s*cell\s*\(\s*"?' + re.escape(name) + r'"?\s*\)\s*\{', text)
     if not match:
         raise LibertyError(f"{where}: no cell {name}")
+    return match
+
+
+def cell_block(text, name, where):
+    match = cell_start(text, name, where)
     depth = 0
     start = match.end() - 1
     for position in range(start, len(text)):
@@ -249,14 +254,9 @@ def cell_span(text, name, where):
         elif character == "}":
             depth -= 1
             if depth == 0:
-                return match.start(), position + 1
+                return text[match.start() : position + 1]
     line = text.count("\n", 0, match.start()) + 2
     raise LibertyError(f"{where}:{line}: cell {name} is not closed")
-
-
-def cell_block(text, name, where):
-    start, end = cell_span(text, name, where)
-    return text[start:end]
 
 
 @dataclass
@@ -466,9 +466,7 @@ class LibertyFile:
         cell's, so that a brace missing or added inside the cell fails with its line instead of moving a group.
         """
         text = self.text
-        match = re.search(r'\n\s*cell\s*\(\s*"?' + re.escape(name) + r'"?\s*\)\s*\{', text)
-        if not match:
-            raise LibertyError(f"{self.path}: no cell {name}")
+        match = cell_start(text, name, str(self.path))
         following = CELL_START.search(text, match.end())
         end = following.start() if following else text.rfind("}")
         first_line = text.count("\n", 0, match.start()) + 1
