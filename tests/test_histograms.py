@@ -8,7 +8,9 @@ from unfloat_audit.histograms import (
     REFERENCE_COLUMNS,
     Entry,
     HistogramError,
+    COMMIT_LIMIT,
     check_kit_values,
+    copy_small,
     disable_entries,
     errors,
     reference_entries,
@@ -221,3 +223,28 @@ def test_kit_value_from_a_swapped_axis_or_unit_fails(slew, load, kit):
 
     with pytest.raises(HistogramError, match="is not the kit's"):
         check_kit_values(entries, {CELL: combinational_cell()}, {CELL: "Z"})
+
+
+@pytest.mark.parametrize("scale, passes", [(1 + 0.5e-5, True), (1 + 2e-5, False), (1 - 2e-5, False)])
+def test_kit_value_just_inside_and_just_past_the_reading_tolerance(scale, passes):
+    entries = [Entry(CELL, "combinational", "cell_fall", 100e-12, 20e-15, 150e-12, 160.7e-12 * scale)]
+
+    if passes:
+        check_kit_values(entries, {CELL: combinational_cell()}, {CELL: "Z"})
+    else:
+        with pytest.raises(HistogramError, match="is not the kit's"):
+            check_kit_values(entries, {CELL: combinational_cell()}, {CELL: "Z"})
+
+
+def test_pictures_under_the_limit_are_copied_and_a_grown_one_removed(tmp_path):
+    source, folder = tmp_path / "build", tmp_path / "reports"
+    source.mkdir()
+    folder.mkdir()
+    small, large = source / "small.png", source / "large.png"
+    small.write_bytes(b"x" * (COMMIT_LIMIT - 1))
+    large.write_bytes(b"x" * COMMIT_LIMIT)
+    (folder / "large.png").write_bytes(b"old")
+
+    assert copy_small([small, large], folder) == ["small.png"]
+    assert (folder / "small.png").stat().st_size == COMMIT_LIMIT - 1
+    assert not (folder / "large.png").exists()

@@ -1,7 +1,6 @@
 import argparse
 import os
 import shlex
-import shutil
 import sys
 import time
 from pathlib import Path
@@ -321,16 +320,7 @@ def audit(arguments, pool):
 
     output = Path(arguments.output)
     output.mkdir(parents=True, exist_ok=True)
-    committed = []
-    for summary in summaries:
-        if summary.picture is None:
-            continue
-        copy = output / summary.picture.name
-        if summary.picture.stat().st_size < histograms.COMMIT_LIMIT:
-            shutil.copyfile(summary.picture, copy)
-            committed.append(copy.name)
-        else:
-            copy.unlink(missing_ok=True)
+    committed = histograms.copy_small([summary.picture for summary in summaries if summary.picture is not None], output)
     (output / "audit_findings.csv").write_text(auditing.findings_csv(findings))
     (output / "audit_capacitance.csv").write_text(auditing.capacitance_csv(rows, {cell.name: cell.data for cell in cells}))
     seconds = time.monotonic() - start

@@ -1,5 +1,6 @@
 import csv
 import json
+import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -13,6 +14,19 @@ TIMING_CLASSES = {"combinational": "combinational", "three_state_enable": "enabl
 # pictures larger than this stay under build/ and are not committed
 COMMIT_LIMIT = 100_000
 BINS = 40
+
+
+def copy_small(pictures, folder):
+    """Copy each picture under the size limit into folder, and remove an older copy of any that has grown past it."""
+    copied = []
+    for picture in pictures:
+        copy = Path(folder) / picture.name
+        if picture.stat().st_size < COMMIT_LIMIT:
+            shutil.copyfile(picture, copy)
+            copied.append(copy.name)
+        else:
+            copy.unlink(missing_ok=True)
+    return copied
 
 
 class HistogramError(Exception):
