@@ -49,12 +49,9 @@ def instance_lines(block):
     return [line for line in joined if line.split()[0][0].upper() in "XM"]
 
 
-def port_roles(block, ports, devices, source):
-    """The pg_type that the transistors give each port: bodies are wells, sources and drains are rails.
-
-    A port that reaches a rail terminal takes the rail's type even when it also biases a body, as a tied well does.
-    """
-    roles = {port: set() for port in ports}
+def transistors(block, devices, source):
+    """Each transistor of a subcircuit as its name, its kind by the kit description's devices, and its drain, gate, source and body."""
+    found = []
     for line in instance_lines(block):
         words = [word for word in line.split() if "=" not in word]
         model = words[-1]
@@ -63,8 +60,18 @@ def port_roles(block, ports, devices, source):
             raise NetlistError(f"{source}: {words[0]} uses model {model}, which the kit description's devices do not name as one of {sorted(devices)}")
         if len(words) != 6:
             raise NetlistError(f"{source}: {words[0]} has {len(words) - 2} nodes, not the four of a transistor")
-        drain, gate, source_node, body = words[1:5]
-        rail, well = ("primary_power", "nwell") if kinds[0] == "p" else ("primary_ground", "pwell")
+        found.append((words[0], kinds[0], *words[1:5]))
+    return found
+
+
+def port_roles(block, ports, devices, source):
+    """The pg_type that the transistors give each port: bodies are wells, sources and drains are rails.
+
+    A port that reaches a rail terminal takes the rail's type even when it also biases a body, as a tied well does.
+    """
+    roles = {port: set() for port in ports}
+    for _, kind, drain, _, source_node, body in transistors(block, devices, source):
+        rail, well = ("primary_power", "nwell") if kind == "p" else ("primary_ground", "pwell")
         for node, role in ((drain, rail), (source_node, rail), (body, well)):
             if node in roles:
                 roles[node].add(role)
@@ -76,3 +83,39 @@ def port_roles(block, ports, devices, source):
         if found:
             types[port] = rails.pop() if rails else found.pop() if len(found) == 1 else "/".join(sorted(found))
     return types
+
+
+def rail_pairs(neighbours, path, rail):
+    """The node pairs of every simple path that goes on from path and ends at the rail, never passing through it."""
+    if path[-1] == rail:
+        return {frozenset(step) for step in zip(path, path[1:])}
+    pairs = set()
+    for node in neighbours.get(path[-1], ()):
+        if node not in path:
+            pairs |= rail_pairs(neighbours, path + [node], rail)
+    return pairs
+
+
+def stack_gates(block, output, power, ground, devices, source):
+    """The gate nets of each kind's channel-connected stack from the output to its rail, n to ground and p to power.
+
+    A transistor counts only when it lies on a path that reaches the rail, so a branch that ends short of the rail adds no gate.
+    """
+    if output not in ports(block):
+        raise NetlistError(f"{source}: no output port {output}")
+    found = transistors(block, devices, source)
+    gates = {}
+    for kind, rail in (("n", ground), ("p", power)):
+        channels = {}
+        for _, device_kind, drain, gate, source_node, _ in found:
+            if device_kind == kind and drain != source_node:
+                channels.setdefault(frozenset((drain, source_node)), set()).add(gate)
+        neighbours = {}
+        for pair in channels:
+            for node in pair:
+                neighbours.setdefault(node, set()).update(pair - {node})
+        pairs = rail_pairs(neighbours, [output], rail)
+        if not pairs:
+            raise NetlistError(f"{source}: no {kind} transistor path from output {output} reaches {rail}")
+        gates[kind] = tuple(sorted(set().union(*(channels[pair] for pair in pairs))))
+    return gates
