@@ -103,7 +103,7 @@ test: venv
 
 ci: SET := sample
 ci: PROBES := ci
-ci: all bench
+ci: all
 	$(RUN) characterise --corner $(CORNER) --variant $(VARIANT) --cells $(CELLS) --probes $(PROBES) --expect-cached
 	@echo "signoff/pending:"
 	@cat signoff/pending

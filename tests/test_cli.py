@@ -6,7 +6,7 @@ import pytest
 
 from unfloat_audit import cli
 from unfloat_audit.cli import main
-from unfloat_audit.disable import Point, Solver
+from unfloat_audit.disable import Opening, Point, Result, Solver
 from unfloat_audit.offgrid import Miss, Probe
 from unfloat_audit.synthetic import Driver, synthetic_setup, synthetic_slew
 
@@ -78,10 +78,10 @@ SYNTHETIC_CORNER = SimpleNamespace(name="tt_025C_1v80")
 LINEAR = Driver("linear", 1 / 8.4e3, 2e-15, (0.0, 50e-12))
 LINEAR_SLEWS = [synthetic_slew(15e-12), synthetic_slew(2.5e-9)]
 LINEAR_LOADS = (1.5e-15, 60e-15)
-KINDS = ("instant", "linear", "stack")
+KINDS = ("instant", "linear", "stack", "late")
 
 
-def synthetic_result(driver, slews, loads, scope, share, solver_misses=None):
+def synthetic_result(driver, slews, loads, scope, share, solver_misses=None, opening_misses=None):
     """A disable result of two edges over the given points; off-grid comparisons only where the gate asks for them."""
     points = {}
     for edge in ("rise", "fall"):
@@ -102,10 +102,20 @@ def synthetic_result(driver, slews, loads, scope, share, solver_misses=None):
             Miss("disable", "cell_fall", probe, 0.2e-12, 0.0),
         ]
         offgrid = {"scope": scope, "comparisons": comparisons, "points": {}}
-    return SimpleNamespace(points=points, solvers=solvers, offgrid=offgrid, solver_misses=solver_misses or {})
+    openings = {(edge, float(slew)): Opening("gate", driver.delay(edge), driver.delay(edge)) for edge in ("rise", "fall") for slew in slews}
+    checks = [{"edge": edge, "delay": 500e-12, "move": 0.05e-12} for edge in ("rise", "fall")]
+    return Result(
+        points=points,
+        solvers=solvers,
+        offgrid=offgrid,
+        solver_misses=solver_misses or {},
+        openings=openings,
+        opening_checks=checks,
+        opening_misses=opening_misses or {},
+    )
 
 
-def fake_synthetic(monkeypatch, errors=None, share=0.1, solver_misses=None):
+def fake_synthetic(monkeypatch, errors=None, share=0.1, solver_misses=None, opening_misses=None):
     """errors maps a driver kind to its release errors, in the order the points are listed; the rest are 0.2 ps."""
     errors = errors or {}
     calls = []
@@ -113,7 +123,8 @@ def fake_synthetic(monkeypatch, errors=None, share=0.1, solver_misses=None):
     def run_synthetic(pool, driver, slews, loads, scope):
         calls.append((driver.kind, scope))
         setup = synthetic_setup(driver, slews, loads)
-        return setup, None, synthetic_result(driver, slews, loads, scope, share, (solver_misses or {}).get(driver.kind))
+        found = synthetic_result(driver, slews, loads, scope, share, (solver_misses or {}).get(driver.kind), (opening_misses or {}).get(driver.kind))
+        return setup, None, found
 
     def release_errors(driver, setup, result):
         keys = list(result.points)
@@ -140,10 +151,11 @@ def test_synthetic_gate_runs_every_driver_and_checks_off_grid_on_the_instant_one
 
     gate(tmp_path / "reports" / "synthetic.txt")
 
-    assert calls == [("instant", "full"), ("linear", None), ("stack", None)]
+    assert calls == [("instant", "full"), ("linear", None), ("stack", None), ("late", None)]
     text = (tmp_path / "reports" / "synthetic.txt").read_text()
     assert text == capsys.readouterr().out
-    assert text.count("worst error 0.200 ps over 8 points") == 3
+    assert text.count("worst error 0.200 ps over 8 points") == 4
+    assert text.count("opening check, rise: tails opened 500 ps later move the constants by 0.050 ps") == 4
     assert text.count("off-grid disable points: worst share of the bound 0.100") == 1
     assert "ramps 15.0 ps and 2.50 ns, loads and 1.80 V of tt_025C_1v80" in text
 
@@ -213,6 +225,23 @@ def test_synthetic_gate_fails_a_solver_miss(monkeypatch, capsys):
     with pytest.raises(SystemExit, match="the linear synthetic driver's rise edge misses the solver check; no disable arc is written"):
         gate()
     assert f"  solver check missed: {miss}" in capsys.readouterr().out
+
+
+def test_synthetic_gate_fails_an_opening_miss(monkeypatch):
+    miss = "disable_opening_fall.late.synthetic.synthetic: opening the tails 500 ps later moves the fall disable constants by 0.30 ps"
+    fake_synthetic(monkeypatch, opening_misses={"late": {"fall": miss}})
+
+    with pytest.raises(SystemExit, match="the late synthetic driver's fall edge misses the opening check; no disable arc is written"):
+        gate()
+
+
+def test_the_late_driver_releases_after_a_tail_opened_50ps_after_the_ramp():
+    driver, slews, _ = cli.LATE
+
+    # the late driver's delays count from the end of the ramp
+    assert min(driver.delays) > 50e-12
+    assert driver.delay("rise") != driver.delay("fall")
+    assert list(slews) == [10e-12, 1.5e-9]
 
 
 def test_synthetic_command_needs_a_corner(tmp_path, capsys):

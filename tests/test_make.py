@@ -58,14 +58,14 @@ def test_reports_of_the_sample_stay_out_of_the_committed_folder():
     assert "--output build/reports/sample/disable_tt_025C_1v80.md" in ci
 
 
-def test_ci_runs_the_benchmark_after_signoff_and_the_cache_check_last():
+def test_ci_runs_no_benchmark_and_the_cache_check_last():
     lines = planned("ci")
     sign = next(k for k, line in enumerate(lines) if line.startswith("signoff run"))
-    bench = next(k for k, line in enumerate(lines) if " bench " in line)
     cached = next(k for k, line in enumerate(lines) if "--expect-cached" in line)
 
-    assert sign < bench < cached
-    assert "--cells sky130_fd_sc_hd__ebufn_1 --probes ci --jobs-list 1 2" in lines[bench]
+    assert sign < cached
+    assert not [line for line in lines if " bench " in line]
+    assert any(" bench " in line and "--jobs-list 1 2" in line for line in planned("bench"))
 
 
 def test_an_unknown_set_fails():

@@ -8,7 +8,7 @@ import pytest
 from unfloat_audit.bench import arcs_deck, grid_points
 from unfloat_audit.calibration import calibration_deck
 from unfloat_audit.capacitance import capacitance_deck
-from unfloat_audit.disable import Held, Reference, Run, Solver, count_transients, disable_deck
+from unfloat_audit.disable import Held, Opening, Run, Solver, count_transients, disable_deck
 from unfloat_audit.pool import Deck, Pool, deck_key, transient_count
 from unfloat_audit.results import SimulationError
 from unfloat_audit.synthetic import Driver, parameters, synthetic_setup
@@ -361,10 +361,11 @@ def test_arcs_deck_has_a_transient_for_each_point_arc_and_edge():
 def test_disable_deck_counts_as_the_disable_bench_does():
     made = synthetic_setup(INSTANT, (60e-12, 1.5e-9), (2e-15, 20e-15))
     capacitance = SimpleNamespace(output_written=3e-15)
-    references = [Reference("rise", 2e-15, 5e5), Reference("fall", 20e-15, 1e6)]
     runs = [Run("rise", 60e-12, 2e-15, 5e5), Run("fall", 1.5e-9, 20e-15, 1e6), Run("fall", 1.5e-9, 20e-15, 2e6)]
     held = [Held("fall", 60e-12, 1e6)]
+    openings = {("rise", 60e-12): Opening("gate", 30e-12, 30e-12), ("fall", 1.5e-9): Opening("gate", 45e-12, 45e-12)}
 
-    deck, _ = disable_deck(made, capacitance, Solver(1e-7, 400), references, runs, held)
+    deck, _ = disable_deck(made, capacitance, Solver(1e-7, 400), runs, held, openings)
 
-    assert transient_count(deck.text) == count_transients(references, runs, held) == 6
+    # each run shares its transient with its tail
+    assert transient_count(deck.text) == count_transients(runs, held) == 4

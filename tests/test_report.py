@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from unfloat_audit.characterise import disable_offgrid_record, disable_record, point_record
-from unfloat_audit.disable import FULL_MODEL, Point, Result, Solver
+from unfloat_audit.disable import FULL_MODEL, Opening, Point, Result, Solver
 from unfloat_audit.liberty import Table
 from unfloat_audit.offgrid import Miss, Probe
 from unfloat_audit.report import cell_report, disable_report
@@ -100,7 +100,16 @@ def solver_checks():
     ]
 
 
-def record(points=None, converged=None, disable_offgrid=None, cell=CELL, solver_misses=None):
+def opening_checks():
+    return [
+        {"edge": "rise", "slew": SLEWS[0], "load": LOADS[0], "delay": 500e-12, "constants": [20e-12, 20.5e-12, 19.75e-12],
+         "later_constants": [20.1e-12, 20.5e-12, 19.7e-12], "move": 0.1e-12, "held": True},
+        {"edge": "fall", "slew": SLEWS[0], "load": LOADS[0], "delay": 500e-12, "constants": [30e-12, 30.1e-12, 29.9e-12],
+         "later_constants": [30.7e-12, 30.1e-12, 29.9e-12], "move": 0.7e-12, "held": False},
+    ]
+
+
+def record(points=None, converged=None, disable_offgrid=None, cell=CELL, solver_misses=None, opening_misses=None):
     return {
         "cell": cell,
         "corner": "tt_025C_1v80",
@@ -115,8 +124,14 @@ def record(points=None, converged=None, disable_offgrid=None, cell=CELL, solver_
             "points": points if points is not None else fall_points() + rise_points(),
             "straight_line": {"rise": [18.5e-12, 48.5e-12], "fall": [29.5e-12, 42.0e-12]},
             "held": {"rise": [12.0e-12, 61.3e-12], "fall": [15.5e-12, 70.4e-12]},
+            "gates": {"rise": ["a_193_369#", "a_193_369#"], "fall": ["TE_B", "TE_B"]},
+            "settled": {"rise": [22.4e-12, 74.8e-12], "fall": [7.5e-12, 1125e-12]},
+            "openings": {"rise": [72.4e-12, 124.8e-12], "fall": [57.5e-12, 1175e-12]},
+            "opening_current": {"rise": [0.25e-6, 0.125e-6], "fall": [1.5e-6, 0.0]},
+            "opening_checks": opening_checks(),
             "offgrid": disable_offgrid,
             "solver_misses": solver_misses or {},
+            "opening_misses": opening_misses or {},
         },
     }
 
@@ -177,6 +192,37 @@ def test_report_states_a_solver_miss_under_the_solver_table():
     lines = report([record(solver_misses={"fall": miss})]).splitlines()
 
     assert f"The solver check misses on the cell_fall (1 to Z) edge, so that edge is no value: {miss}." in lines
+
+
+def test_report_states_an_opening_miss_under_the_opening_table():
+    miss = "disable_opening_fall.ebufn_1.tt_025C_1v80.plain: opening the tails 500 ps later moves the fall disable constants by 0.70 ps"
+
+    lines = report([record(opening_misses={"fall": miss})]).splitlines()
+
+    assert f"The opening check misses on the cell_fall (1 to Z) edge, so that edge is no value: {miss}." in lines
+
+
+def test_openings_are_listed_per_edge_and_slew():
+    lines = report([record()]).splitlines()
+
+    assert "| cell_rise (0 to Z) | 10.0 | a_193_369# | 22.4 | 72.4 | 12.0 | 0.250 |" in lines
+    assert "| cell_rise (0 to Z) | 1500.0 | a_193_369# | 74.8 | 124.8 | 61.3 | 0.125 |" in lines
+    assert "| cell_fall (1 to Z) | 10.0 | TE_B | 7.5 | 57.5 | 15.5 | 1.500 |" in lines
+    assert "| cell_fall (1 to Z) | 1500.0 | TE_B | 1125.0 | 1175.0 | 70.4 | 0.000 |" in lines
+
+
+def test_opening_checks_are_listed():
+    lines = report([record()]).splitlines()
+
+    assert "| cell_rise (0 to Z) | 10.0 | 2.00 | 20.00, 20.50, 19.75 | 20.10, 20.50, 19.70 | 0.100 | yes |" in lines
+    assert "| cell_fall (1 to Z) | 10.0 | 2.00 | 30.00, 30.10, 29.90 | 30.70, 30.10, 29.90 | 0.700 | no |" in lines
+
+
+def test_verdict_left_out_on_an_opening_miss_though_every_point_converges():
+    made = record(points=converged_points(), converged={"cell_rise": True, "cell_fall": True}, disable_offgrid=offgrid(), opening_misses={"rise": "moved"})
+
+    assert verdict(report([made]), "rise").endswith("the arc is left out.")
+    assert verdict(report([made]), "fall").endswith("the arc is left out.")
 
 
 # rows
@@ -242,7 +288,7 @@ def test_solver_checks_and_off_grid_worst_are_listed():
     text = report([record(converged={"cell_rise": True, "cell_fall": True}, disable_offgrid=offgrid(rise_share=0.3, fall_share=0.75))])
 
     lines = text.splitlines()
-    assert "1407 transients, with the matched tails, the held-current runs and the solver check. The solver check runs at the" in lines
+    assert "1407 transients, each run sharing one with its tail, with the held runs that find the openings" in lines
     assert "| cell_rise (0 to Z) | 1e-06 | tau/200 | 20.00, 20.50, 19.75 | 20.10, 20.50, 19.70 | 0.100 | yes |" in lines
     assert "| cell_fall (1 to Z) | 1e-06 | tau/200 | 13.70, 13.32, 10.86 | 14.46, 14.20, 11.70 | 0.882 | no |" in lines
     assert "| cell_fall (1 to Z) | 1e-07 | tau/400 | 14.46, 14.20, 11.70 | 14.43, 14.12, 11.83 | 0.128 | yes |" in lines
@@ -266,10 +312,12 @@ def hand_result(intercepts, held):
                 resistances = np.array(ladder(840e3 * (1 + j)))
                 intercept = intercepts[edge][i][j]
                 crossing = intercept + 2e-18 * (1 + i + j) * resistances
-                made = Point(edge, slew, load, resistances, np.full(11, VDD if edge == "fall" else 0.0), crossing, np.zeros(11))
+                # the largest current lies at the last load on one edge and at the first on the other
+                current = np.linspace(0.0, 1e-7 * (1 + i + 2 * (j if edge == "rise" else len(LOADS) - 1 - j)), 11)
+                made = Point(edge, slew, load, resistances, np.full(11, VDD if edge == "fall" else 0.0), crossing, np.zeros(11), current)
                 made.constant, made.leave_out, made.residual, made.converged = intercept, (intercept, intercept), 0.0, True
                 result.points[(edge, slew, load)] = made
-            result.held[(edge, slew)] = held[edge][i]
+            result.openings[(edge, slew)] = Opening(f"gate_{edge}", 10e-12 * (i + 1), held[edge][i])
     result.converged = {"cell_rise": True, "cell_fall": True}
     return result
 
@@ -285,6 +333,12 @@ def test_the_straight_line_takes_the_two_smallest_loads():
     assert made["straight_line"]["rise"] == pytest.approx([12e-12, 45e-12], rel=1e-9)
     assert made["straight_line"]["fall"] == pytest.approx([0.0, 20.5e-12], abs=1e-21)
     assert made["held"] == {"rise": [11e-12, 33e-12], "fall": [22e-12, 44e-12]}
+    assert made["gates"] == {"rise": ["gate_rise"] * 2, "fall": ["gate_fall"] * 2}
+    assert made["settled"] == {"rise": [10e-12, 20e-12], "fall": [10e-12, 20e-12]}
+    # the largest over the loads and resistances of each slew
+    assert made["opening_current"] == {"rise": pytest.approx([5e-7, 6e-7]), "fall": pytest.approx([5e-7, 6e-7])}
+    # the tail opens 50 ps after its gate has settled
+    assert made["openings"] == {"rise": pytest.approx([60e-12, 70e-12]), "fall": pytest.approx([60e-12, 70e-12])}
     assert made["offgrid"] is None
     assert len(made["points"]) == 2 * len(SLEWS) * len(LOADS)
     assert made["solvers"] == {"rise": {"reltol": 1e-6, "divisions": 200}, "fall": {"reltol": 1e-7, "divisions": 400}}
@@ -444,7 +498,10 @@ def test_a_point_without_a_figure_fails(key):
         report([record(points=points)])
 
 
-@pytest.mark.parametrize("key", ["straight_line", "held", "solver_checks", "transients", "offgrid"])
+@pytest.mark.parametrize(
+    "key",
+    ["straight_line", "held", "solver_checks", "transients", "offgrid", "gates", "settled", "openings", "opening_current", "opening_checks", "opening_misses"],
+)
 def test_a_record_without_a_figure_fails(key):
     made = record()
     del made["disable"][key]

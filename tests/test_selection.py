@@ -54,7 +54,7 @@ def passing_offgrid():
     return {arc: {table: check() for table in TABLES} for arc in ARCS}
 
 
-def record(offgrid=None, points=None, converged=None, disable_offgrid=None, solver_misses=None):
+def record(offgrid=None, points=None, converged=None, disable_offgrid=None, solver_misses=None, opening_misses=None):
     grid = np.arange(9, dtype=float).reshape(3, 3) * 1e-12 + 20e-12
     kit_grid = np.arange(4, dtype=float).reshape(2, 2) * 1e-12 + 30e-12
     return {
@@ -76,6 +76,7 @@ def record(offgrid=None, points=None, converged=None, disable_offgrid=None, solv
             "points": points if points is not None else disable_points(),
             "offgrid": disable_offgrid if disable_offgrid is not None else {table: check() for table in ("cell_rise", "cell_fall")},
             "solver_misses": solver_misses if solver_misses is not None else {},
+            "opening_misses": opening_misses if opening_misses is not None else {},
         },
     }
 
@@ -171,10 +172,10 @@ def test_both_arcs_failing_give_two_rows():
 
 # disable convergence
 
-def row_of(count, move, allowed, edge, slew, load):
+def row_of(count, edge, slew, load, spread, allowed):
     return (
         f"disable:sky130_fd_sc_hd__ebufn_1/tt_025C_1v80/plain three_state_disable left out: {count} of 8 points do not converge, "
-        f"worst leave-out move {move} ps against {allowed} ps ({edge}, slew {slew} ps, load {load} fF)"
+        f"the first at slew {slew} ps, load {load} fF, {edge}, with a leave-out spread of {spread} ps against {allowed} ps"
     )
 
 
@@ -187,32 +188,42 @@ def test_disable_needs_both_edges(edge, i, j):
 
     assert timing_types(groups) == ["combinational", "three_state_enable"]
     edge_name = {"rise": "0 to Z", "fall": "1 to Z"}[edge]
-    assert left_out == [row_of(1, "3.4", "1.0", edge_name, f"{KIT_SLEWS[i] * 1e12:.1f}", f"{KIT_LOADS[j] * 1e15:.2f}")]
+    assert left_out == [row_of(1, edge_name, f"{KIT_SLEWS[i] * 1e12:.1f}", f"{KIT_LOADS[j] * 1e15:.2f}", "3.40", "1.00")]
 
 
-@pytest.mark.parametrize("worst_first", [True, False])
-def test_disable_row_counts_and_takes_the_point_furthest_over_its_allowance(worst_first):
-    # 6.9 ps over 1.0 ps is further over its allowance than 7.3 ps over 1.6 ps, so the smaller move is named
-    worst = disable_point("rise", 0, 1, converged=False, moves=(6.9e-12, 0.1e-12), constant=20e-12)
-    larger = disable_point("fall", 1, 0, converged=False, moves=(0.4e-12, 7.3e-12), constant=80e-12)
+@pytest.mark.parametrize("first_given", [True, False])
+def test_disable_row_names_the_first_failing_point_by_slew(first_given):
+    # the point at the fastest slew comes first, though another is further over its allowance
+    first = disable_point("fall", 0, 1, converged=False, moves=(1.1e-12, 0.1e-12), constant=20e-12)
+    worse = disable_point("rise", 1, 0, converged=False, moves=(0.4e-12, 7.3e-12), constant=30e-12)
     also = disable_point("rise", 1, 1, converged=False, moves=(4.0e-12, 4.1e-12), constant=60e-12)
-    points = disable_points(*([worst, larger, also] if worst_first else [larger, also, worst]))
+    points = disable_points(*([first, worse, also] if first_given else [worse, also, first]))
 
     _, left_out = select_groups(EBUFN, record(points=points, converged={"cell_rise": False, "cell_fall": False}), SCOPE)
 
-    assert left_out == [row_of(3, "6.9", "1.0", "0 to Z", "10.0", "5.00")]
+    assert left_out == [row_of(3, "1 to Z", "10.0", "5.00", "1.10", "1.00")]
 
 
-@pytest.mark.parametrize("worst_first", [True, False])
-def test_disable_row_takes_the_worst_of_two_close_shares(worst_first):
-    # 2.26 over 2.0 ps and 2.24 over 1.0 ps: the second is further over its allowance
-    milder = disable_point("rise", 0, 0, converged=False, moves=(2.26e-12, 0.1e-12), constant=100e-12)
-    worst = disable_point("fall", 1, 1, converged=False, moves=(0.1e-12, 2.24e-12), constant=30e-12)
-    points = disable_points(*([worst, milder] if worst_first else [milder, worst]))
+@pytest.mark.parametrize("first_given", [True, False])
+def test_disable_row_takes_load_before_edge_at_one_slew(first_given):
+    smaller = disable_point("fall", 1, 0, converged=False, moves=(2.26e-12, 0.1e-12), constant=30e-12)
+    larger = disable_point("rise", 1, 1, converged=False, moves=(0.1e-12, 9.24e-12), constant=30e-12)
+    points = disable_points(*([smaller, larger] if first_given else [larger, smaller]))
 
     _, [row] = select_groups(EBUFN, record(points=points, converged={"cell_rise": False, "cell_fall": False}), SCOPE)
 
-    assert row == row_of(2, "2.2", "1.0", "1 to Z", "100.0", "5.00")
+    assert row == row_of(2, "1 to Z", "100.0", "1.00", "2.26", "1.00")
+
+
+@pytest.mark.parametrize("first_given", [True, False])
+def test_disable_row_takes_0_to_z_before_1_to_z_at_one_point(first_given):
+    rise = disable_point("rise", 0, 0, converged=False, moves=(1.5e-12, 0.1e-12))
+    fall = disable_point("fall", 0, 0, converged=False, moves=(0.1e-12, 5.5e-12))
+    points = disable_points(*([rise, fall] if first_given else [fall, rise]))
+
+    _, [row] = select_groups(EBUFN, record(points=points, converged={"cell_rise": False, "cell_fall": False}), SCOPE)
+
+    assert row == row_of(2, "0 to Z", "10.0", "1.00", "1.50", "1.00")
 
 
 def test_disable_row_counts_a_point_missed_on_its_rail():
@@ -222,7 +233,7 @@ def test_disable_row_counts_a_point_missed_on_its_rail():
 
     _, [row] = select_groups(EBUFN, record(points=disable_points(railed), converged={"cell_rise": True, "cell_fall": False}), SCOPE)
 
-    assert row == row_of(1, "0.3", "1.0", "1 to Z", "10.0", "5.00") + "; 1 with V0 more than 2 % from the rail"
+    assert row == row_of(1, "1 to Z", "10.0", "5.00", "0.30", "1.00") + ", 1 with V0 more than 2 % from the rail"
 
 
 @pytest.mark.parametrize("garbled_first", [True, False])
@@ -257,7 +268,7 @@ def test_disable_row_does_not_hide_a_garbled_highest_r_move(garbled_first):
 
 @pytest.mark.parametrize("converged", [{"cell_rise": False, "cell_fall": True}, {"cell_rise": True, "cell_fall": False}])
 def test_disable_tables_not_converged_need_a_point_that_misses(converged):
-    with pytest.raises(ValueError, match="did not converge but every point did"):
+    with pytest.raises(ValueError, match="did not converge but every point did and no check missed"):
         select_groups(EBUFN, record(points=disable_points(), converged=converged), SCOPE)
 
 
@@ -284,7 +295,7 @@ def test_solver_miss_is_named_beside_points_that_miss():
 
     _, [row] = select_groups(EBUFN, record(points=points, converged=converged, solver_misses={"fall": SOLVER_MISS}), SCOPE)
 
-    assert row == row_of(1, "3.4", "1.0", "0 to Z", "10.0", "5.00") + f"; {SOLVER_MISS}"
+    assert row == row_of(1, "0 to Z", "10.0", "5.00", "3.40", "1.00") + f"; {SOLVER_MISS}"
 
 
 def test_solver_miss_is_not_written_even_with_both_verdicts_true():
@@ -292,6 +303,45 @@ def test_solver_miss_is_not_written_even_with_both_verdicts_true():
 
     assert "three_state_disable" not in timing_types(groups)
     assert row.endswith(SOLVER_MISS)
+
+
+# disable opening check
+
+OPENING_MISS = (
+    "disable_opening_rise.ebufn_1.tt_025C_1v80.plain: opening the tails 500 ps later moves the rise disable constants by 1.00 ps, "
+    "over 0.2 ps (slew 10.0 ps, load 2.76 fF; 15.23, 15.18, 15.31 ps against 16.04, 15.81, 16.32 ps)"
+)
+
+
+def test_opening_miss_leaves_the_arc_out_with_the_moves():
+    groups, left_out = select_groups(EBUFN, record(converged={"cell_rise": False, "cell_fall": True}, opening_misses={"rise": OPENING_MISS}), SCOPE)
+
+    assert timing_types(groups) == ["combinational", "three_state_enable"]
+    assert left_out == [f"disable:sky130_fd_sc_hd__ebufn_1/tt_025C_1v80/plain three_state_disable left out: {OPENING_MISS}"]
+
+
+def test_opening_miss_is_not_written_even_with_both_verdicts_true():
+    groups, [row] = select_groups(EBUFN, record(opening_misses={"rise": OPENING_MISS}), SCOPE)
+
+    assert "three_state_disable" not in timing_types(groups)
+    assert row.endswith(OPENING_MISS)
+
+
+def test_every_miss_is_named_after_the_first_failing_point():
+    points = disable_points(disable_point("rise", 0, 1, converged=False, moves=(3.4e-12, 0.5e-12)))
+    made = record(points=points, converged={"cell_rise": False, "cell_fall": False}, solver_misses={"fall": SOLVER_MISS}, opening_misses={"rise": OPENING_MISS})
+
+    _, [row] = select_groups(EBUFN, made, SCOPE)
+
+    assert row == row_of(1, "0 to Z", "10.0", "5.00", "3.40", "1.00") + f"; {OPENING_MISS}; {SOLVER_MISS}"
+
+
+def test_a_record_without_opening_misses_fails():
+    made = record()
+    del made["disable"]["opening_misses"]
+
+    with pytest.raises(KeyError):
+        select_groups(EBUFN, made, SCOPE)
 
 
 # missing or garbled records

@@ -67,13 +67,14 @@ def with_control_option(text, reltol, where):
 
 
 def disable_text(reltol):
-    """A disable deck of the instant synthetic driver: the matched tail and the run of one resistance, fast slew."""
+    """A disable deck of the instant synthetic driver: the run of the lowest resistance of each edge with its tail, fast slew."""
     setup = synthetic.synthetic_setup(DRIVER, SLEWS, LOADS)
     setup.extra = synthetic.parameters(DRIVER, "{enable_from < vdd/2 ? 1 : 0}", *synthetic.release_parameters(DRIVER, setup))
     capacitance = SimpleNamespace(output_written=1.434e-15, on_resistance={0: 8.4e3, 1: 8.4e3})
     ladders = disable.point_ladders(setup, capacitance, [SLEWS[0]], [LOADS[0]])
-    runs, references = disable.plan_items({key: value for key, value in ladders.items() if key[0] == "rise"})
-    deck, _ = disable.disable_deck(setup, capacitance, disable.Solver(reltol, 200), references[:1], runs[:1])
+    runs = [disable.plan_runs({key: value})[0] for key, value in ladders.items()]
+    openings = {("rise", SLEWS[0]): disable.Opening("gate", 30e-12, 30e-12), ("fall", SLEWS[0]): disable.Opening("gate", 45e-12, 45e-12)}
+    deck, _ = disable.disable_deck(setup, capacitance, disable.Solver(reltol, 200), runs, openings=openings)
     assert f".options reltol={number(reltol)} vntol=1e-9 gmin=1e-15" in deck.text
     return deck.text
 
@@ -111,7 +112,7 @@ def test_arcs_deck_reltol_changes_its_time_points(tmp_path):
                 strict=True,
                 reason=(
                     "the disable deck's time points are set by its largest step (tau/divisions) and the breakpoints of "
-                    "its grid source, not by reltol: reltol 1e-3 and 1e-6 both give 1137 and 1139 points here (1148 and 1146 at 1e-9); "
+                    "its grid source, not by reltol: reltol 1e-3 and 1e-6 both give 1164 and 1160 points here (1175 and 1170 at 1e-9); "
                     "reltol first changes them at 1e-9, so above that the solver check's rungs change the time points through their step alone"
                 ),
             ),

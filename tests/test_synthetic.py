@@ -28,6 +28,11 @@ STACK = Driver("stack", 1 / 2e3, 2e-15, (400e-12, 450e-12))
 STACK_SLEWS = (10e-12, 60e-12)
 STACK_LOADS = (2e-15, 20e-15)
 
+# released 150 and 200 ps after the end of the input ramp
+LATE = Driver("late", 1 / 8.4e3, 2e-15, (150e-12, 200e-12))
+LATE_SLEWS = (10e-12, 1.5e-9)
+LATE_LOADS = (2e-15, 20e-15)
+
 # released 100 and 130 ps after the input midpoint, under one driver time constant (C/g up to 185 ps)
 EARLY_STACK = Driver("stack", 1 / 8.4e3, 2e-15, (100e-12, 130e-12))
 
@@ -100,7 +105,12 @@ def linear_by_hand(driver, edge, ramp, load):
     return driver.delay(edge) + ramp / 2 + c / g - j
 
 
-HAND = {"instant": instant_by_hand, "stack": stack_by_hand, "linear": linear_by_hand}
+def late_by_hand(driver, edge, ramp, load):
+    # the conductance steps to zero the edge's delay after the end of the straight ramp, which ends w/2 after its midpoint
+    return ramp / 2 + driver.delay(edge)
+
+
+HAND = {"instant": instant_by_hand, "stack": stack_by_hand, "linear": linear_by_hand, "late": late_by_hand}
 
 
 def by_hand(driver, edge, slew, load):
@@ -109,7 +119,7 @@ def by_hand(driver, edge, slew, load):
 
 def misses(driver, result):
     """Points whose fitted constant is not within BOUND of the hand answer, or that did not converge, and solver misses."""
-    found = [f"{edge}: {miss}" for edge, miss in sorted(result.solver_misses.items())]
+    found = [f"{edge}: {miss}" for edge, miss in sorted({**result.solver_misses, **result.opening_misses}.items())]
     for (edge, slew, load), point in sorted(result.points.items()):
         error = point.constant - by_hand(driver, edge, slew, load)
         if not (point.converged and abs(error) <= BOUND):
@@ -166,6 +176,12 @@ def stack(pool):
 
 
 @pytest.fixture(scope="module")
+def late(pool):
+    setup, capacitance, result = run_synthetic(pool, LATE, LATE_SLEWS, LATE_LOADS, None)
+    return SimpleNamespace(driver=LATE, setup=setup, capacitance=capacitance, result=result)
+
+
+@pytest.fixture(scope="module")
 def linear(pool, kit):
     """(a): the shortest and the longest ramp of ss_n40C_1v28 at its smallest and largest load, at its supply."""
     corner = kit.corners[LINEAR_CORNER]
@@ -183,6 +199,7 @@ def linear(pool, kit):
 def test_the_gate_runs_the_instant_and_stack_cases_checked_here():
     assert cli.INSTANT == (INSTANT, INSTANT_SLEWS, INSTANT_LOADS)
     assert cli.STACK == (STACK, STACK_SLEWS, STACK_LOADS)
+    assert cli.LATE == (LATE, LATE_SLEWS, LATE_LOADS)
 
 
 def test_the_gate_runs_the_linear_case_checked_here(kit, linear):
@@ -221,7 +238,7 @@ def test_instant_release_is_recovered_within_1ps(instant):
     assert misses(INSTANT, instant.result) == []
 
 
-def test_straight_line_misses_where_the_matched_tail_does_not(instant):
+def test_straight_line_misses_where_the_tail_does_not(instant):
     # second review, case 2: V0 moves with R, so the straight line through the raw crossings is biased
     for edge in EDGES:
         for load in INSTANT_LOADS:
@@ -297,18 +314,27 @@ def test_linear_hand_answer_limits():
     assert linear_by_hand(driver, "rise", w, 2e-15) == pytest.approx(w / 2 + c * 8.4e3 - sigma * math.sqrt(math.pi / 2), rel=1e-9)
 
 
-@pytest.mark.parametrize("corner_name", LONGEST_RAMP_CORNERS)
-@pytest.mark.xfail(
+LONGEST_RAMP_MISS = pytest.mark.xfail(
     strict=True,
     reason=(
-        "listed miss (b): at the 16.7 ns ramp the product's solver check misses, no reltol down to 1e-8 "
-        "holding the rise constants within 0.2 ps; measured moves 1e-6/1e-7/1e-8: 11.61/0.47/0.60 ps at ss_100C_1v40, "
-        "3.89/0.52/0.52 ps at ss_n40C_1v35, 4.90/0.54/0.59 ps at ss_n40C_1v40. With the check bypassed, the reltol 1e-7 "
-        "constants at ss_n40C_1v35 were within 0.52 ps of the hand answer"
+        "listed miss (b): at the 16.7 ns ramp the product's solver check misses, no reltol down to 1e-8 holding the rise "
+        "constants within 0.2 ps; measured moves 1e-6/1e-7/1e-8: 2.85/0.21/0.60 ps at ss_100C_1v40 and 3.53/0.21/0.57 ps "
+        "at ss_n40C_1v40. Every constant at these two corners lay within 0.53 ps of the hand answer"
     ),
+)
+
+
+@pytest.mark.parametrize(
+    "corner_name",
+    [
+        pytest.param("ss_100C_1v40", marks=LONGEST_RAMP_MISS),
+        "ss_n40C_1v35",
+        pytest.param("ss_n40C_1v40", marks=LONGEST_RAMP_MISS),
+    ],
 )
 def test_linear_release_at_the_longest_ramp_of_the_kit(kit, tmp_path, corner_name):
     """(b): the 16.7 ns ramp at the smallest and largest load and the supply of a corner that holds it."""
+    assert corner_name in LONGEST_RAMP_CORNERS
     corner = kit.corners[corner_name]
     ramps, loads = kit.grids[corner_name]
     driver = linear_driver(corner)
@@ -363,16 +389,58 @@ def test_stack_kick_decays_before_the_release():
 
 @pytest.mark.xfail(strict=True, reason="release before the enable kick has decayed: the constant absorbs part of the kick")
 def test_stack_release_before_the_kick_decays(pool):
-    """Measured 3 to 10 ps below the release delay: rise -9.7 to -6.1 ps, fall -7.7 to -3.2 ps."""
+    """Measured under the post-edge tail 3 to 10 ps below the release delay: rise -9.6 to -6.0 ps, fall -7.6 to -3.2 ps."""
     _, _, result = run_synthetic(pool, EARLY_STACK, STACK_SLEWS, STACK_LOADS, None)
 
     assert misses(EARLY_STACK, result) == []
 
 
+# late release
+
+
+def test_late_release_is_recovered_within_1ps(late):
+    assert len(late.result.points) == 2 * len(LATE_SLEWS) * len(LATE_LOADS)
+    assert misses(LATE, late.result) == []
+
+
+def test_late_hand_answer_matches_expected_release():
+    # 1.5 ns slew: a 2.5 ns ramp, so the release comes 1.25 ns plus the delay after the midpoint
+    assert by_hand(LATE, "rise", 1.5e-9, 2e-15) == pytest.approx(1400e-12, rel=1e-12)
+    assert by_hand(LATE, "fall", 10e-12, 2e-15) == expected_release(LATE, "fall", ramp_by_hand(10e-12), 2e-15)
+
+
+@pytest.mark.parametrize("run", ["instant", "late", "stack"])
+def test_a_tail_opens_50ps_after_a_release_that_steps(request, run):
+    case = request.getfixturevalue(run)
+    for (edge, slew), opening in case.result.openings.items():
+        release = by_hand(case.driver, edge, slew, 0.0)
+
+        assert opening.gate == "gate"
+        # the gate steps in 1 fs, so it settles at the release to the step of the held run
+        assert opening.settled == pytest.approx(release, abs=0.01e-12)
+        assert opening.time == pytest.approx(release + 50e-12, abs=0.01e-12)
+
+
+def test_the_late_tails_open_after_a_tail_opened_50ps_after_the_ramp(late):
+    for (edge, slew), opening in late.result.openings.items():
+        assert opening.time > ramp_by_hand(slew) / 2 + 50e-12 + 100e-12
+
+
+def test_the_linear_gate_settles_after_its_conductance_has_reached_zero(linear):
+    # the gate falls from 1 V to 0 over the ramp over 0.75, so it is 5 % of the supply from 0 at (1 - 0.05 vdd) of that
+    for (edge, slew), opening in linear.result.openings.items():
+        ramp = ramp_by_hand(slew)
+        start = linear.driver.delay(edge) - ramp / 2
+        settled = start + (1 - 0.05 * linear.driver.vdd) * ramp / 0.75
+
+        assert opening.settled == pytest.approx(settled, rel=1e-3)
+        assert opening.settled > start + ramp
+
+
 # a swapped edge fails
 
 
-@pytest.mark.parametrize("run", ["instant", "linear", "stack"])
+@pytest.mark.parametrize("run", ["instant", "linear", "stack", "late"])
 def test_each_edge_lies_nearer_its_own_release(request, run):
     case = request.getfixturevalue(run)
     for (edge, slew, load), point in case.result.points.items():
@@ -403,7 +471,7 @@ def gate_result(driver, slews, loads, converged=True):
 
 
 def fake_gate(monkeypatch, errors=None, unconverged=None):
-    """Runs of the three cases with hand-placed errors: errors maps (kind, edge) to an error at one point of that edge."""
+    """Runs of the four cases with hand-placed errors: errors maps (kind, edge) to an error at one point of that edge."""
     monkeypatch.setattr(cli, "linear_case", lambda kit, corner: GATE_LINEAR)
 
     def run(pool, driver, slews, loads, scope):
@@ -432,7 +500,7 @@ CORNER = SimpleNamespace(name=LINEAR_CORNER)
 
 @pytest.mark.parametrize("sign", [1, -1])
 @pytest.mark.parametrize("edge", EDGES)
-@pytest.mark.parametrize("kind", ["instant", "linear", "stack"])
+@pytest.mark.parametrize("kind", ["instant", "linear", "stack", "late"])
 def test_gate_passes_an_error_of_exactly_1ps(monkeypatch, capsys, kind, edge, sign):
     fake_gate(monkeypatch, errors={(kind, edge): sign * 1e-12})
 
@@ -443,7 +511,7 @@ def test_gate_passes_an_error_of_exactly_1ps(monkeypatch, capsys, kind, edge, si
 
 @pytest.mark.parametrize("sign", [1, -1])
 @pytest.mark.parametrize("edge", EDGES)
-@pytest.mark.parametrize("kind", ["instant", "linear", "stack"])
+@pytest.mark.parametrize("kind", ["instant", "linear", "stack", "late"])
 def test_gate_fails_an_error_of_1_001ps(monkeypatch, kind, edge, sign):
     fake_gate(monkeypatch, errors={(kind, edge): sign * 1.001e-12})
 
@@ -452,7 +520,7 @@ def test_gate_fails_an_error_of_1_001ps(monkeypatch, kind, edge, sign):
 
 
 @pytest.mark.parametrize("edge", EDGES)
-@pytest.mark.parametrize("kind", ["instant", "linear", "stack"])
+@pytest.mark.parametrize("kind", ["instant", "linear", "stack", "late"])
 def test_gate_fails_a_point_that_does_not_converge(monkeypatch, kind, edge):
     # the point's constant is the expected release, so only its failed convergence can fail the gate
     fake_gate(monkeypatch, unconverged=(kind, edge))

@@ -28,6 +28,9 @@ class Setup:
     short_name: str
     extra: str = ""
 
+    # per disable edge, the gate nets of the output stack that releases Z and the logic level that turns them off
+    gates: dict = None
+
     @property
     def vdd(self):
         return self.header.voltage

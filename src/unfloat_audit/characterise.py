@@ -7,7 +7,7 @@ from . import disable, offgrid
 from .bench import ARCS, TABLES, Setup, arc_values, arcs_deck, as_tables, grid_points
 from .capacitance import capacitance_deck, capacitance_result
 from .liberty import LibertyError
-from .netlist import write_plain
+from .netlist import stack_gates, subcircuit, write_plain
 
 VARIANTS = ("plain",)
 
@@ -49,7 +49,16 @@ def bench_setup(kit, corner, cell, variant, build, index_1=(), index_2=()):
         supplies=kit.supplies,
         library=f'.lib "{kit.models}" {kit.model_section(header.process)}',
         short_name=cell.name.removeprefix(kit.library + "__"),
+        gates=release_gates(kit, cell, netlist),
     )
+
+
+def release_gates(kit, cell, netlist):
+    """Candidate gates of the released device on each disable edge: the pull-down stack's for 0 to Z, the pull-up's for 1 to Z."""
+    block = subcircuit(Path(netlist).read_text(), cell.name, netlist)
+    supplies = kit.supplies
+    stacks = stack_gates(block, cell.output, supplies["power"], supplies["ground"], kit.devices, f"{netlist} {cell.name}")
+    return {"rise": (stacks["n"], 0), "fall": (stacks["p"], 1)}
 
 
 def prepare(kit, corner, cell, variant, build):
@@ -193,7 +202,8 @@ def point_record(setup, point, i, j):
         "resistances": listed(point.resistances),
         "v0": listed(point.v0),
         "crossing": listed(point.crossing),
-        "reference": listed(point.reference),
+        "tail": listed(point.tail),
+        "opening_current": listed(point.opening_current),
         "residue": listed(point.residue),
         "model": list(point.model),
         "constant": point.constant,
@@ -218,16 +228,29 @@ def disable_record(setup, result):
         straight[edge] = [
             disable.straight_line([result.points[(edge, float(slew), float(load))] for load in setup.index_2[:2]]) for slew in setup.index_1
         ]
+    openings = {
+        edge: [result.openings[(edge, float(slew))] for slew in setup.index_1]
+        for edge in disable.DRIVEN
+    }
     return {
         "solvers": {edge: {"reltol": solver.reltol, "divisions": solver.divisions} for edge, solver in result.solvers.items()},
         "solver_checks": result.checks,
         "solver_misses": dict(result.solver_misses),
+        "opening_checks": result.opening_checks,
+        "opening_misses": dict(result.opening_misses),
         "transients": result.transients,
         "tables": {name: listed(table) for name, table in result.tables.items()},
         "converged": result.converged,
         "points": points,
         "straight_line": straight,
-        "held": {edge: [result.held[(edge, float(slew))] for slew in setup.index_1] for edge in disable.DRIVEN},
+        "gates": {edge: [opening.gate for opening in found] for edge, found in openings.items()},
+        "settled": {edge: [opening.settled for opening in found] for edge, found in openings.items()},
+        "openings": {edge: [opening.time for opening in found] for edge, found in openings.items()},
+        "held": {edge: [opening.held for opening in found] for edge, found in openings.items()},
+        "opening_current": {
+            edge: [float(np.max([result.points[(edge, float(slew), float(load))].opening_current for load in setup.index_2])) for slew in setup.index_1]
+            for edge in disable.DRIVEN
+        },
         "offgrid": disable_offgrid_record(result),
     }
 

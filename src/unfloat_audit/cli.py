@@ -43,6 +43,9 @@ INSTANT = (Driver("instant", 1 / 8.4e3, 2e-15, (30e-12, 45e-12)), (10e-12, 1.5e-
 # decayed and the release time is the whole answer
 STACK = (Driver("stack", 1 / 2e3, 2e-15, (400e-12, 450e-12)), (10e-12, 60e-12), (2e-15, 20e-15))
 
+# released 150 and 200 ps after the end of the input ramp, so that a tail opened 50 ps after the ramp opens too early
+LATE = (Driver("late", 1 / 8.4e3, 2e-15, (150e-12, 200e-12)), (10e-12, 1.5e-9), (2e-15, 20e-15))
+
 
 def calibrate(arguments, pool):
     deck = calibration_deck()
@@ -75,7 +78,7 @@ def synthetic_check(pool, kit, corner, report=None):
     on the conditions of the tables it writes.
     """
     linear = linear_case(kit, corner)
-    cases = [INSTANT + ("full",), linear + (None,), STACK + (None,)]
+    cases = [INSTANT + ("full",), linear + (None,), STACK + (None,), LATE + (None,)]
     lines = [
         f"Synthetic drivers on the disable bench, written by `unfloat-audit synthetic --corner {corner.name}`.",
         "Each fitted t_release must lie within 1 ps of the release time that the driver's elements give.",
@@ -88,6 +91,11 @@ def synthetic_check(pool, kit, corner, report=None):
         worst = max(abs(error) for error in errors.values()) if all(np.isfinite(list(errors.values()))) else np.inf
         solvers = ", ".join(f"{edge} {solver.name}" for edge, solver in result.solvers.items())
         lines.append(f"{driver.kind} release, {driver.delay('rise') * 1e12:.0f} ps (0 to Z) and {driver.delay('fall') * 1e12:.0f} ps (1 to Z):")
+        for (edge, slew), opening in sorted(result.openings.items()):
+            lines.append(
+                f"  {edge:<4} ramp {setup.ramp(slew) * 1e12:9.1f} ps  gate settled {opening.settled * 1e12:9.3f} ps  "
+                f"tail opened {opening.time * 1e12:9.3f} ps after the input midpoint"
+            )
         if driver.kind == "linear":
             lines.append(f"  ramps {setup.ramp(slews[0]) * 1e12:.1f} ps and {setup.ramp(slews[1]) * 1e9:.2f} ns, loads and {driver.vdd:.2f} V of {corner.name}")
         for (edge, slew, load), error in sorted(errors.items()):
@@ -106,6 +114,13 @@ def synthetic_check(pool, kit, corner, report=None):
         for edge, miss in sorted(result.solver_misses.items()):
             lines.append(f"  solver check missed: {miss}")
             failed.append(f"the {driver.kind} synthetic driver's {edge} edge misses the solver check")
+        for check in result.opening_checks:
+            lines.append(
+                f"  opening check, {check['edge']}: tails opened {check['delay'] * 1e12:.0f} ps later move the constants by "
+                f"{check['move'] * 1e12:.3f} ps"
+            )
+        for edge, miss in sorted(result.opening_misses.items()):
+            failed.append(f"the {driver.kind} synthetic driver's {edge} edge misses the opening check")
         if not worst <= SYNTHETIC_BOUND:
             failed.append(f"the disable method misses the {driver.kind} synthetic driver by {worst * 1e12:.3f} ps")
     text = "".join(line + "\n" for line in lines)
@@ -190,16 +205,31 @@ def characterise(arguments, pool):
     corner = find_corner(corners, arguments.corner)
     cells = selected_cells(kit, arguments.cells)
     characterisation.check_variant(arguments.variant)
+    start = time.monotonic()
     calibrate(argparse.Namespace(report=None), pool)
     synthetic_check(pool, kit, corner)
     capacitance_check(pool, kit, corner, cells, arguments.variant, arguments.build)
+    checks = cost(pool, start)
     records = characterisation.characterise(kit, corner, cells, arguments.variant, arguments.build, pool, arguments.probes)
     for record in records:
         path = characterisation.save(arguments.build, record)
         print(f"{record['cell']}: results in {path}")
     print(f"ngspice decks simulated {pool.simulated}, taken from the cache {pool.reused}")
+    whole = cost(pool, start)
+    cells_part = {name: whole[name] - checks[name] for name in whole}
+    for what, figures in (("calibration, synthetic drivers and capacitance", checks), (f"{len(cells)} cell(s) at {corner.name}", cells_part)):
+        print(
+            f"cost of {what}: {figures['transients']} transients in {figures['decks']} simulated deck(s), "
+            f"{figures['wall']:.0f} s wall, {figures['cpu']:.0f} s ngspice CPU, {pool.jobs} job(s)"
+        )
+    if pool.uncounted:
+        print(f"the transients of {len(pool.uncounted)} deck(s) could not be counted from their text: {', '.join(pool.uncounted[:4])}")
     if arguments.expect_cached and pool.simulated:
         raise SystemExit(f"{pool.simulated} deck(s) were simulated again although the cache should hold every one")
+
+
+def cost(pool, start):
+    return {"transients": pool.transients, "decks": pool.simulated, "wall": time.monotonic() - start, "cpu": pool.cpu_seconds}
 
 
 def cell_folder(arguments, corner):

@@ -32,8 +32,13 @@ AGREE_FRACTION = 0.02
 SOLVER_AGREE = 0.2e-12
 TIGHTEST_RELTOL = 1e-8
 
-# V0 of a reference must repeat the V0 of its runs, since both come from the same operating point
-V0_MATCH = 1e-6
+# a tail opens 50 ps after the released device's gate has settled within 5 % of the supply of its off level
+SETTLE_FRACTION = 0.05
+OPENING_MARGIN = 50e-12
+
+# an opening this much later must move no constant of the opening check point by more than OPENING_AGREE
+OPENING_DELAY = 500e-12
+OPENING_AGREE = 0.2e-12
 
 # disable rise is 0 to Z and fall is 1 to Z, as OpenSTA reads three_state_disable
 DRIVEN = {"rise": 0, "fall": 1}
@@ -66,29 +71,39 @@ FIRST_SOLVER = Solver(1e-6, 200)
 
 
 @dataclass(frozen=True)
-class Reference:
-    """The matched tail: driver held off, Z held at V0 until the hold opens at the start time."""
-
-    edge: str
-    load: float
-    resistance: float
-
-
-@dataclass(frozen=True)
 class Run:
+    """A disable transient and its post-edge tail, one instance of the cell each, sharing the transient.
+
+    delay opens the tail that much later than the measured opening, for the opening check.
+    """
+
     edge: str
     slew: float
     load: float
     resistance: float
+    delay: float = 0.0
 
 
 @dataclass(frozen=True)
 class Held:
-    """The driver's current into a source that holds Z at the V0 of one pull resistance."""
+    """Z held at the V0 of one pull resistance through the enable edge: the driver's current and the released gate."""
 
     edge: str
     slew: float
     resistance: float
+
+
+@dataclass(frozen=True)
+class Opening:
+    """The released output device's gate, when it settled near its off level and when the held current fell, from the input midpoint."""
+
+    gate: str
+    settled: float
+    held: float
+
+    @property
+    def time(self):
+        return self.settled + OPENING_MARGIN
 
 
 @dataclass
@@ -107,7 +122,8 @@ class Point:
     resistances: np.ndarray
     v0: np.ndarray
     crossing: np.ndarray
-    reference: np.ndarray
+    tail: np.ndarray
+    opening_current: np.ndarray = None
     constant: float = np.nan
     model: tuple = ()
     residual: float = np.nan
@@ -117,7 +133,7 @@ class Point:
 
     @property
     def residue(self):
-        return self.crossing - self.reference
+        return self.crossing - self.tail
 
     @property
     def moves(self):
@@ -158,14 +174,8 @@ def point_ladders(setup, capacitance, slews, loads):
     }
 
 
-def plan_items(ladders):
-    runs = [Run(edge, slew, load, r) for (edge, slew, load), chosen in ladders.items() for r in chosen]
-    references = sorted({Reference(run.edge, run.load, run.resistance) for run in runs}, key=reference_order)
-    return runs, references
-
-
-def reference_order(item):
-    return (item.edge, item.load, item.resistance)
+def plan_runs(ladders, delay=0.0):
+    return [Run(edge, slew, load, r, delay) for (edge, slew, load), chosen in ladders.items() for r in chosen]
 
 
 def time_grid(setup):
@@ -190,7 +200,13 @@ def midpoint_expression(setup):
     return f"t0+{names[lower]}+{number(share)}*({names[upper]}-{names[lower]})"
 
 
-def edge_values(setup, edge, slew):
+def midpoint(setup, slew):
+    """Time of the input midpoint from the start of the deck, as midpoint_expression puts it."""
+    levels, times = setup.header.waveform.edge(slew)
+    return START + float(np.interp(0.5, levels, times))
+
+
+def edge_values(setup, edge, slew, hold_until):
     cell = setup.cell
     driven = DRIVEN[edge]
     return {
@@ -199,8 +215,7 @@ def edge_values(setup, edge, slew):
         "enable_from": level(setup, cell.enable_level(True)),
         "enable_to": level(setup, cell.enable_level(False)),
         "pull_level": level(setup, 1 - driven),
-        "hold_on": 0,
-        "hold_until": START,
+        "hold_until": hold_until,
     }
 
 
@@ -213,8 +228,8 @@ def threshold_line(name, pull):
     return f"alter vthreshold dc = {name}_v0 + {TAIL_FRACTION} * ({number(pull)} - {name}_v0)"
 
 
-def crossing(name, edge, pull):
-    """Crossing of the output through the threshold, interpolated between time points at full precision.
+def crossing(name, edge, pull, node="out"):
+    """Crossing of a node through the threshold, interpolated between time points at full precision.
 
     meas prints seven digits, 0.1 ps at a crossing 1 us out, so its result only locates the crossing. The tail
     crosses once, so the points on the starting side of the threshold are counted, and the last of them is
@@ -225,16 +240,42 @@ def crossing(name, edge, pull):
     before = "lt" if edge == "rise" else "gt"
     final = number(pull)
     return [
-        f"meas tran {name}_when when v(out)=v(threshold) {crossing_sense(edge)}=1",
-        f"let {name}_dv = v(out) - v(threshold)",
+        f"meas tran {name}_when when v({node})=v(threshold) {crossing_sense(edge)}=1",
+        f"let {name}_dv = v({node}) - v(threshold)",
         f"let {name}_k = floor(mean({name}_dv {before} 0) * length({name}_dv) + 0.5)",
         f"let {name}_ta = time[{name}_k - 1]",
         f"let {name}_tb = time[{name}_k]",
-        f"let {name}_la = ln(abs(v(out)[{name}_k - 1] - {final}))",
-        f"let {name}_lb = ln(abs(v(out)[{name}_k] - {final}))",
+        f"let {name}_la = ln(abs(v({node})[{name}_k - 1] - {final}))",
+        f"let {name}_lb = ln(abs(v({node})[{name}_k] - {final}))",
         f"let {name}_lt = ln(abs(v(threshold)[0] - {final}))",
         f"let {name}_cross = {name}_ta + ({name}_la - {name}_lt) / ({name}_la - {name}_lb) * ({name}_tb - {name}_ta)",
         f"print {name}_ta {name}_tb {name}_cross",
+    ]
+
+
+def gate_node(setup, net):
+    """The deck's node for a gate net of the tail instance: a port's own source, or the net inside the instance."""
+    return setup.node(net) if net in setup.cell.ports else f"xtail.{net}"
+
+
+def settling(setup, name, net, off):
+    """Last time the gate lies more than SETTLE_FRACTION of the supply from its off level, and its first and last values.
+
+    The last point outside the band is joined to the next by a straight line. A gate that never leaves the band,
+    or never comes back into it, gives a time of no meaning, which the first and last values show.
+    """
+    node = gate_node(setup, net)
+    band = number(SETTLE_FRACTION * setup.vdd)
+    return [
+        f"let {name}_distance = abs(v({node}) - {number(off)})",
+        f"let {name}_outside = vecmax(({name}_distance gt {band}) * vector(length({name}_distance)))",
+        f"let {name}_inside = {name}_outside + 1 - ({name}_outside eq length({name}_distance) - 1)",
+        f"let {name}_settled = time[{name}_outside] + ({name}_distance[{name}_outside] - {band}) / "
+        f"({name}_distance[{name}_outside] - {name}_distance[{name}_inside] + ({name}_outside eq {name}_inside)) * "
+        f"(time[{name}_inside] - time[{name}_outside])",
+        f"let {name}_first = v({node})[0]",
+        f"let {name}_last = v({node})[length({name}_distance) - 1]",
+        f"print {name}_first {name}_last {name}_settled",
     ]
 
 
@@ -242,27 +283,40 @@ def transient(stop, tau, solver):
     return f"tran 1p {number(stop)} 0 {number(tau / solver.divisions)}"
 
 
-def operating_point(name, load, resistance):
-    return [f"alter cload={number(load)}", f"alter rpull={number(resistance)}", "op", f"let {name}_v0 = v(out)", f"print {name}_v0"]
+def loads_and_pulls(load, run_resistance, tail_resistance):
+    return [
+        f"alter cload={number(load)}",
+        f"alter ctail={number(load)}",
+        f"alter rpull={number(run_resistance)}",
+        f"alter rtail={number(tail_resistance)}",
+    ]
 
 
-def run_lines(setup, solver, runs, names, c_out):
+def run_lines(setup, solver, runs, names, openings, c_out):
     lines = []
     vdd = setup.vdd
     input_edge = "rise" if setup.cell.enable_level(False) else "fall"
-    for (edge, slew), group in grouped(runs, lambda run: (run.edge, run.slew)):
+    for (edge, slew, delay), group in grouped(runs, lambda run: (run.edge, run.slew, run.delay)):
         pull = level(setup, 1 - DRIVEN[edge])
         ramp = setup.ramp(slew)
-        lines += [alterparams(edge_values(setup, edge, slew)), "reset"]
+        opened = midpoint(setup, slew) + openings[(edge, slew)].time + delay
+        lines += [alterparams(edge_values(setup, edge, slew, opened)), "reset"]
         for run in sorted(group, key=lambda run: (run.load, run.resistance)):
             name = names[run]
             tau = run.resistance * (run.load + c_out)
-            lines += operating_point(name, run.load, run.resistance)
+            lines += loads_and_pulls(run.load, run.resistance, run.resistance)
+            lines += ["op", f"let {name}_v0 = v(out)", f"print {name}_v0"]
             lines += [
+                # the hold carries the pull current once the driver lets go, so its source sits that current over its conductance beyond V0
+                f"alter vhold dc = {name}_v0 - ({number(pull)} - {name}_v0) / {number(run.resistance * HOLD_CONDUCTANCE)}",
                 threshold_line(name, pull),
-                transient(START + ramp + TAIL_SPANS * tau, tau, solver),
+                transient(max(START + ramp, opened) + TAIL_SPANS * tau, tau, solver),
                 f"meas tran {name}_mid when v(in_enable)={number(vdd / 2)} {input_edge}=1",
+                f"meas tran {name}_held find v(tail) at={number(opened)}",
+                f"let {name}_opened = {number(opened)}",
+                f"print {name}_opened",
                 *crossing(name, edge, pull),
+                *crossing(f"{name}_tail", edge, pull, "tail"),
             ]
     return lines
 
@@ -274,50 +328,26 @@ def held_lines(setup, held, names):
     for item in held:
         name = names[item]
         ramp = setup.ramp(item.slew)
-        values = edge_values(setup, item.edge, item.slew)
+        stop = START + 2 * ramp + HELD_WINDOW
         step = min(10e-12, ramp / GRID_RAMP_STEPS)
-        lines += [alterparams(values), "reset"]
-        lines += operating_point(name, setup.index_2[0], item.resistance)
+        nets, off = setup.gates[item.edge]
+        lines += [alterparams(edge_values(setup, item.edge, item.slew, 2 * stop)), "reset"]
+        lines += loads_and_pulls(setup.index_2[0], item.resistance, OPEN_RESISTANCE)
         lines += [
-            alterparams({"hold_on": 1, "hold_until": 1}),
-            "reset",
-            f"alter cload={number(setup.index_2[0])}",
-            f"alter rpull={number(OPEN_RESISTANCE)}",
+            "op",
+            f"let {name}_v0 = v(out)",
+            f"print {name}_v0",
             f"alter vhold dc = {name}_v0",
             "op",
             f"let {name}_i0 = v(sense)",
             f"print {name}_i0",
             f"alter vthreshold dc = {number(1 - TAIL_FRACTION)} * {name}_i0",
-            f"tran 1p {number(START + 2 * ramp + HELD_WINDOW)} 0 {number(step)}",
+            f"tran 1p {number(stop)} 0 {number(step)}",
             f"meas tran {name}_mid when v(in_enable)={number(vdd / 2)} {input_edge}=1",
             f"meas tran {name}_cross when v(sense)=v(threshold) cross=1",
         ]
-    return lines
-
-
-def reference_lines(setup, solver, references, names, c_out):
-    lines = []
-    cell = setup.cell
-    disabled = level(setup, cell.enable_level(False))
-    fastest = float(np.min(setup.index_1))
-    for item in references:
-        name = names[item]
-        pull = level(setup, 1 - DRIVEN[item.edge])
-        tau = item.resistance * (item.load + c_out)
-        values = edge_values(setup, item.edge, fastest)
-        lines += [alterparams(values), "reset"]
-        lines += operating_point(name, item.load, item.resistance)
-        lines += [
-            alterparams({"enable_from": disabled, "enable_to": disabled, "hold_on": 1, "hold_until": START}),
-            "reset",
-            f"alter cload={number(item.load)}",
-            f"alter rpull={number(item.resistance)}",
-            # the hold carries the pull current, so its source sits that current over its conductance beyond V0
-            f"alter vhold dc = {name}_v0 - ({number(pull)} - {name}_v0) / {number(item.resistance * HOLD_CONDUCTANCE)}",
-            threshold_line(name, pull),
-            transient(START + TAIL_SPANS * tau, tau, solver),
-            *crossing(name, item.edge, pull),
-        ]
+        for k, net in enumerate(nets):
+            lines += settling(setup, f"{name}_gate{k}", net, level(setup, off))
     return lines
 
 
@@ -328,24 +358,26 @@ def grouped(items, key):
     return sorted(groups.items())
 
 
-def item_names(references, runs, held):
+def item_names(runs, held):
     names = {}
-    for prefix, items in (("ref", references), ("run", runs), ("held", held)):
+    for prefix, items in (("run", runs), ("held", held)):
         for k, item in enumerate(items):
             names[item] = f"{prefix}{k}"
     return names
 
 
-def disable_deck(setup, capacitance, solver, references=(), runs=(), held=(), label="disable"):
-    """Matched tails, disable transients and held-current runs of one cell, corner and variant."""
+def disable_deck(setup, capacitance, solver, runs=(), held=(), openings=None, label="disable"):
+    """Disable transients with their post-edge tails, and held runs that find the openings, of one cell, corner and variant."""
     c_out = capacitance.output_written
-    names = item_names(references, runs, held)
-    lines = reference_lines(setup, solver, references, names, c_out)
-    lines += run_lines(setup, solver, runs, names, c_out)
+    names = item_names(runs, held)
+    if runs and openings is None:
+        raise ValueError("runs need the openings of their edges and slews")
+    lines = run_lines(setup, solver, runs, names, openings, c_out)
     lines += held_lines(setup, held, names)
     text = render(
         "disable.sp",
         **{**setup.common(), "reltol": number(solver.reltol)},
+        tail_ports=" ".join("tail" if port == setup.cell.output else setup.node(port) for port in setup.cell.ports),
         start=number(START),
         waveform_parameters=" ".join(f"{k}=0" for k in waveform_parameters(len(setup.header.waveform.levels))),
         enable_edge=setup.edge("enable_from", "enable_to"),
@@ -386,17 +418,52 @@ def measured(values, name, deck):
     return value
 
 
-def read_items(values, names, deck):
-    """V0 and crossing of each reference and run, and the held-current fall time, from one deck's output."""
+def released_gate(setup, item, values, name, deck):
+    """The one stack gate that starts away from its off level and ends within SETTLE_FRACTION of the supply of it, and when it settled."""
+    nets, off = setup.gates[item.edge]
+    off_level = level(setup, off)
+    band = SETTLE_FRACTION * setup.vdd
+    found = []
+    for k, net in enumerate(nets):
+        first = measured(values, f"{name}_gate{k}_first", deck)
+        last = measured(values, f"{name}_gate{k}_last", deck)
+        settled = measured(values, f"{name}_gate{k}_settled", deck)
+        if abs(first - off_level) > band and abs(last - off_level) <= band:
+            found.append((net, settled))
+    if len(found) != 1:
+        raise SimulationError(
+            f"{deck}: {len(found)} of the output stack's gates ({', '.join(nets)}) turn off on the {item.edge} edge at slew "
+            f"{item.slew:.4g} s, where one must settle within {100 * SETTLE_FRACTION:.0f} % of the supply of its off level"
+        )
+    return found[0]
+
+
+def opening_current(v0, held):
+    """Current that the cell still drives into the tail's hold when it opens.
+
+    The hold's source sits the pull current over its conductance beyond V0, so a cell that has let go leaves Z at V0,
+    and any current it still drives moves Z by that current over the conductance.
+    """
+    return abs(held - v0) * HOLD_CONDUCTANCE
+
+
+def read_items(setup, values, names, deck):
+    """V0, run crossing, tail crossing and opening current of each run, and the opening of each held run, from one deck's output.
+
+    The run's crossing counts from the input midpoint and the tail's from its own opening, so their difference is
+    what the cell adds to the tail.
+    """
     result = {}
     for item, name in names.items():
-        if isinstance(item, Reference):
-            result[item] = (measured(values, f"{name}_v0", deck), located(values, name, deck) - START)
-        elif isinstance(item, Run):
+        if isinstance(item, Run):
+            v0 = measured(values, f"{name}_v0", deck)
             crossing = located(values, name, deck) - measured(values, f"{name}_mid", deck)
-            result[item] = (measured(values, f"{name}_v0", deck), crossing)
+            tail = located(values, f"{name}_tail", deck) - measured(values, f"{name}_opened", deck)
+            result[item] = (v0, crossing, tail, opening_current(v0, measured(values, f"{name}_held", deck)))
         else:
-            result[item] = measured(values, f"{name}_cross", deck) - measured(values, f"{name}_mid", deck)
+            mid = measured(values, f"{name}_mid", deck)
+            gate, settled = released_gate(setup, item, values, name, deck)
+            result[item] = Opening(gate, settled - mid, measured(values, f"{name}_cross", deck) - mid)
     return result
 
 
@@ -415,7 +482,7 @@ def assess(point, vdd, model=FULL_MODEL):
     """Constant term of the residue fit, with the leave-out and rail rules that make it a value."""
     point.converged = False
     point.model = tuple(model)
-    values = np.concatenate([point.crossing, point.reference, point.v0, point.resistances])
+    values = np.concatenate([point.crossing, point.tail, point.v0, point.resistances])
     if not np.all(np.isfinite(values)):
         point.reasons = ["a measurement is not a finite number"]
         return point
@@ -436,27 +503,19 @@ def assess(point, vdd, model=FULL_MODEL):
     return point
 
 
-def build_points(setup, ladders, measurements, references, deck="disable"):
-    """Points of every ladder, each run paired with the matched tail at its edge, load and resistance."""
+def build_points(setup, ladders, measurements, deck="disable", delay=0.0):
+    """Points of every ladder, from the runs whose tails opened delay after their measured opening."""
     points = {}
     for key, chosen in ladders.items():
         edge, slew, load = key
-        v0, crossing, reference = [], [], []
+        found = []
         for resistance in chosen:
-            run, reference_item = Run(edge, slew, load, resistance), Reference(edge, load, resistance)
-            if run not in measurements or reference_item not in references:
-                raise SimulationError(f"{deck}: no run or no matched tail at {edge}, slew {slew:.4g} s, load {load:.4g} F, {resistance:.4g} Ohm")
-            run_v0, run_cross = measurements[run]
-            ref_v0, ref_cross = references[reference_item]
-            if not abs(ref_v0 - run_v0) <= V0_MATCH:
-                raise SimulationError(
-                    f"{deck}: V0 of the matched tail ({ref_v0:.9g} V) differs from its run ({run_v0:.9g} V) "
-                    f"at {edge}, {load:.4g} F, {resistance:.4g} Ohm"
-                )
-            v0.append(run_v0)
-            crossing.append(run_cross)
-            reference.append(ref_cross)
-        point = Point(edge, slew, load, np.array(chosen), np.array(v0), np.array(crossing), np.array(reference))
+            run = Run(edge, slew, load, resistance, delay)
+            if run not in measurements:
+                raise SimulationError(f"{deck}: no run at {edge}, slew {slew:.4g} s, load {load:.4g} F, {resistance:.4g} Ohm")
+            found.append(measurements[run])
+        v0, crossing, tail, current = (np.array(column) for column in zip(*found))
+        point = Point(edge, slew, load, np.array(chosen), v0, crossing, tail, current)
         points[key] = assess(point, setup.vdd)
     return points
 
@@ -473,6 +532,12 @@ def solver_move(coarse, fine):
 def check_ladders(setup, capacitance):
     """Ladders of the solver check: the slowest slew at the smallest load, where the release falls inside the longest ramp."""
     slew, load = float(np.max(setup.index_1)), float(np.min(setup.index_2))
+    return point_ladders(setup, capacitance, [slew], [load])
+
+
+def opening_ladders(setup, capacitance):
+    """Ladders of the opening check: the fastest slew at the smallest load, where a gate that lags the input lags most against the ramp."""
+    slew, load = float(np.min(setup.index_1)), float(np.min(setup.index_2))
     return point_ladders(setup, capacitance, [slew], [load])
 
 
@@ -579,20 +644,52 @@ class Result:
 
     solvers: dict = field(default_factory=dict)
     checks: list = field(default_factory=list)
+    openings: dict = field(default_factory=dict)
+    opening_checks: list = field(default_factory=list)
     points: dict = field(default_factory=dict)
     tables: dict = field(default_factory=dict)
     converged: dict = field(default_factory=dict)
-    held: dict = field(default_factory=dict)
     offgrid: dict = None
     transients: int = 0
     solver_misses: dict = field(default_factory=dict)
+    opening_misses: dict = field(default_factory=dict)
+
+    @property
+    def missed_edges(self):
+        return set(self.solver_misses) | set(self.opening_misses)
 
 
-def count_transients(references, runs, held):
-    return len(references) + len(runs) + len(held)
+def count_transients(runs, held=()):
+    return len(runs) + len(held)
 
 
-def check_solvers(jobs, pool):
+def measure_openings(jobs, pool, slews_of, known):
+    """Openings at each edge and slew not yet in known, one held run each at the smallest load and the lowest rung of its ladder.
+
+    jobs maps a key to (setup, capacitance) and slews_of a key to the slews wanted; known maps a key to the openings
+    found so far, and gains the new ones. Returns the transients run per key.
+    """
+    decks, counts = [], {key: 0 for key in jobs}
+    for key, (setup, capacitance) in jobs.items():
+        load = float(np.min(setup.index_2))
+        held = [
+            Held(edge, float(slew), point_ladder(setup, capacitance, edge, slew, load)[0])
+            for edge in DRIVEN
+            for slew in slews_of[key]
+            if (edge, float(slew)) not in known[key]
+        ]
+        if held:
+            decks.append((key, disable_deck(setup, capacitance, FIRST_SOLVER, held=held, label="disable_openings")))
+            counts[key] += count_transients((), held)
+    if decks:
+        print(f"disable openings: {len(decks)} deck(s)", flush=True)
+        for (key, (deck, names)), values in zip(decks, pool.run([deck for _, (deck, _) in decks])):
+            for item, opening in read_items(jobs[key][0], values, names, deck.name).items():
+                known[key][(item.edge, item.slew)] = opening
+    return counts
+
+
+def check_solvers(jobs, pool, openings):
     """Tighten each edge's solver until the constants at its check points move by no more than SOLVER_AGREE.
 
     jobs maps a key to (setup, capacitance). An edge that no setting down to TIGHTEST_RELTOL holds keeps the
@@ -610,20 +707,18 @@ def check_solvers(jobs, pool):
         for (key, edge), solver in waiting.items():
             setup, capacitance = jobs[key]
             ladders = {k: v for k, v in check_ladders(setup, capacitance).items() if k[0] == edge}
-            runs, references = plan_items(ladders)
+            runs = plan_runs(ladders)
             for candidate in (solver, solver.tighter()):
                 if (key, edge, candidate) in found:
                     continue
-                deck, names = disable_deck(setup, capacitance, candidate, references, runs, label=f"disable_solver_{edge}_{candidate.reltol:.0e}")
+                deck, names = disable_deck(setup, capacitance, candidate, runs, openings=openings[key], label=f"disable_solver_{edge}_{candidate.reltol:.0e}")
                 decks.append(deck)
                 plans.append((key, edge, candidate, ladders, names, deck))
-                counts[key] += count_transients(references, runs, ())
+                counts[key] += count_transients(runs)
         print(f"disable solver check: {len(decks)} deck(s)", flush=True)
         for (key, edge, candidate, ladders, names, deck), values in zip(plans, pool.run(decks)):
-            items = read_items(values, names, deck.name)
-            references = {item: value for item, value in items.items() if isinstance(item, Reference)}
-            measurements = {item: value for item, value in items.items() if isinstance(item, Run)}
-            found[(key, edge, candidate)] = (build_points(jobs[key][0], ladders, measurements, references, deck.name), deck.name)
+            setup = jobs[key][0]
+            found[(key, edge, candidate)] = (build_points(setup, ladders, read_items(setup, values, names, deck.name), deck.name), deck.name)
         for (key, edge), solver in list(waiting.items()):
             coarse, deck = found[(key, edge, solver)]
             fine, _ = found[(key, edge, solver.tighter())]
@@ -667,17 +762,49 @@ def check_solvers(jobs, pool):
     return solvers, checks, counts, misses
 
 
+def judge_openings(result, later, deck_names):
+    """Compare the constants at each edge's opening check point with the same point opened OPENING_DELAY later."""
+    for edge, points in later.items():
+        for key, point in points.items():
+            base = result.points[key]
+            move = solver_move(base, point)
+            result.opening_checks.append(
+                {
+                    "edge": edge,
+                    "slew": point.slew,
+                    "load": point.load,
+                    "delay": OPENING_DELAY,
+                    "constants": [base.constant, *base.leave_out],
+                    "later_constants": [point.constant, *point.leave_out],
+                    "move": move,
+                    "held": move <= OPENING_AGREE,
+                }
+            )
+            if not move <= OPENING_AGREE:
+                result.opening_misses[edge] = (
+                    f"{deck_names[edge]}: opening the tails {OPENING_DELAY * 1e12:.0f} ps later moves the {edge} disable constants "
+                    f"by {move * 1e12:.2f} ps, over {OPENING_AGREE * 1e12:.1f} ps (slew {point.slew * 1e12:.1f} ps, load "
+                    f"{point.load * 1e15:.2f} fF; {', '.join(f'{v * 1e12:.2f}' for v in [base.constant, *base.leave_out])} ps against "
+                    f"{', '.join(f'{v * 1e12:.2f}' for v in [point.constant, *point.leave_out])} ps)"
+                )
+                print(f"opening check missed: {result.opening_misses[edge]}", flush=True)
+
+
 def run_disable(jobs, pool, scope="full"):
-    """Solver check, matched tails and disable transients on the grid, then direct runs off the grid where both edges converge.
+    """Openings, solver check, disable transients with their post-edge tails on the grid, the opening check, then
+    direct runs off the grid where both edges converge.
 
     jobs maps a key to (setup, capacitance); the result maps the same key to a Result.
     """
-    solvers, checks, counts, misses = check_solvers(jobs, pool)
+    openings = {key: {} for key in jobs}
+    counts = measure_openings(jobs, pool, {key: setup.index_1 for key, (setup, _) in jobs.items()}, openings)
+    solvers, checks, solver_counts, misses = check_solvers(jobs, pool, openings)
     results = {
         key: Result(
             solvers={edge: solvers[(key, edge)] for edge in DRIVEN},
             checks=checks[key],
-            transients=counts[key],
+            openings=openings[key],
+            transients=counts[key] + solver_counts[key],
             solver_misses={edge: misses[(key, edge)] for edge in DRIVEN if (key, edge) in misses},
         )
         for key in jobs
@@ -685,37 +812,43 @@ def run_disable(jobs, pool, scope="full"):
 
     plans = {}
     decks = []
+    opening_decks = {key: {} for key in jobs}
     for key, (setup, capacitance) in jobs.items():
         ladders = point_ladders(setup, capacitance, setup.index_1, setup.index_2)
-        plans[key] = ladders
+        check = opening_ladders(setup, capacitance)
+        plans[key] = (ladders, check)
         for edge in DRIVEN:
             solver = solvers[(key, edge)]
-            runs, references = plan_items({k: v for k, v in ladders.items() if k[0] == edge})
-            decks.append((key, disable_deck(setup, capacitance, solver, references, label=f"disable_tails_{edge}")))
-            results[key].transients += len(references)
+            runs = plan_runs({k: v for k, v in ladders.items() if k[0] == edge})
             for slew in setup.index_1:
                 chosen = [run for run in runs if run.slew == float(slew)]
-                held = [Held(edge, float(slew), ladders[(edge, float(slew), float(np.min(setup.index_2)))][0])]
-                decks.append((key, disable_deck(setup, capacitance, solver, (), chosen, held, label=f"disable_{edge}_{slew * 1e12:.4g}ps")))
-                results[key].transients += count_transients((), chosen, held)
-    print(f"disable grid: {len(decks)} deck(s)", flush=True)
+                decks.append((key, disable_deck(setup, capacitance, solver, chosen, openings=openings[key], label=f"disable_{edge}_{slew * 1e12:.4g}ps")))
+                results[key].transients += count_transients(chosen)
+            later = plan_runs({k: v for k, v in check.items() if k[0] == edge}, OPENING_DELAY)
+            deck = disable_deck(setup, capacitance, solver, later, openings=openings[key], label=f"disable_opening_{edge}")
+            decks.append((key, deck))
+            opening_decks[key][edge] = deck[0].name
+            results[key].transients += count_transients(later)
+    print(f"disable grid and opening check: {len(decks)} deck(s)", flush=True)
     measured = {key: {} for key in jobs}
     outputs = pool.run([deck for _, (deck, _) in decks])
     for (key, (deck, names)), values in zip(decks, outputs):
-        measured[key].update(read_items(values, names, deck.name))
+        measured[key].update(read_items(jobs[key][0], values, names, deck.name))
 
     for key, (setup, capacitance) in jobs.items():
-        items = measured[key]
-        references = {item: value for item, value in items.items() if isinstance(item, Reference)}
-        runs = {item: value for item, value in items.items() if isinstance(item, Run)}
+        ladders, check = plans[key]
         result = results[key]
-        result.points = build_points(setup, plans[key], runs, references, f"disable.{setup.tag}")
+        result.points = build_points(setup, ladders, measured[key], f"disable.{setup.tag}")
         result.tables, result.converged = disable_tables(setup, result.points)
+        later = {
+            edge: build_points(setup, {k: v for k, v in check.items() if k[0] == edge}, measured[key], opening_decks[key][edge], OPENING_DELAY)
+            for edge in DRIVEN
+        }
+        judge_openings(result, later, opening_decks[key])
 
-        # an edge whose solver check missed is no value, however well its points fit
-        for edge in result.solver_misses:
+        # an edge whose solver or opening check missed is no value, however well its points fit
+        for edge in result.missed_edges:
             result.converged[f"cell_{edge}"] = False
-        result.held = {(item.edge, item.slew): value for item, value in items.items() if isinstance(item, Held)}
 
     check_offgrid(jobs, results, measured, pool, scope)
     return results
@@ -725,40 +858,43 @@ def check_offgrid(jobs, results, measured, pool, scope):
     """Direct disable runs between the index points of every cell whose tables converged on both edges."""
     if scope is None:
         return
-    decks, plans = [], {}
+    plans = {}
     for key, (setup, capacitance) in jobs.items():
         result = results[key]
         if not all(result.converged.values()):
             continue
         found = probe_points(setup.index_1, setup.index_2, result.tables, scope)
-        known = {item for item in measured[key] if isinstance(item, Reference)}
         ladders = {
             (edge, probe.slew, probe.load): point_ladder(setup, capacitance, edge, probe.slew, probe.load)
             for edge, chosen in found.items()
             for probe in chosen
         }
         plans[key] = (found, ladders)
-        for edge in DRIVEN:
-            solver = result.solvers[edge]
-            runs, references = plan_items({k: v for k, v in ladders.items() if k[0] == edge})
-            missing = [item for item in references if item not in known]
-            if missing:
-                decks.append((key, disable_deck(setup, capacitance, solver, missing, label=f"disable_offgrid_tails_{edge}")))
-            for slew, group in grouped(runs, lambda run: run.slew):
-                decks.append((key, disable_deck(setup, capacitance, solver, (), group, label=f"disable_offgrid_{edge}_{slew * 1e12:.4g}ps")))
-            result.transients += len(missing) + len(runs)
-    if not decks:
+    if not plans:
         return
+    chosen_jobs = {key: jobs[key] for key in plans}
+    slews = {key: sorted({slew for _, slew, _ in ladders}) for key, (_, ladders) in plans.items()}
+    openings = {key: results[key].openings for key in plans}
+    for key, count in measure_openings(chosen_jobs, pool, slews, openings).items():
+        results[key].transients += count
+
+    decks = []
+    for key, (found, ladders) in plans.items():
+        setup, capacitance = jobs[key]
+        result = results[key]
+        for edge in DRIVEN:
+            runs = [run for run in plan_runs({k: v for k, v in ladders.items() if k[0] == edge}) if run not in measured[key]]
+            for slew, group in grouped(runs, lambda run: run.slew):
+                label = f"disable_offgrid_{edge}_{slew * 1e12:.4g}ps"
+                decks.append((key, disable_deck(setup, capacitance, result.solvers[edge], group, openings=openings[key], label=label)))
+            result.transients += count_transients(runs)
     print(f"disable off-grid check ({scope}): {len(decks)} deck(s)", flush=True)
     outputs = pool.run([deck for _, (deck, _) in decks])
     for (key, (deck, names)), values in zip(decks, outputs):
-        measured[key].update(read_items(values, names, deck.name))
+        measured[key].update(read_items(jobs[key][0], values, names, deck.name))
     for key, (found, ladders) in plans.items():
         setup, _ = jobs[key]
-        items = measured[key]
-        references = {item: value for item, value in items.items() if isinstance(item, Reference)}
-        runs = {item: value for item, value in items.items() if isinstance(item, Run)}
-        points = build_points(setup, ladders, runs, references, f"disable_offgrid.{setup.tag}")
         result = results[key]
+        points = build_points(setup, ladders, measured[key], f"disable_offgrid.{setup.tag}")
         comparisons = compare_probes(setup.index_1, setup.index_2, result.tables, found, points)
         result.offgrid = {"scope": scope, "comparisons": comparisons, "points": points}

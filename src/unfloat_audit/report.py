@@ -49,18 +49,24 @@ def disable_report(records, command, kit_tables, run=None):
         "",
         made_by(command, run),
         "",
-        "Every disable transient is paired with a matched tail at the same pull resistance, load and V0, with the driver",
-        "already disabled and Z held at V0 until the hold opens. The residue, the crossing less that of its matched tail,",
-        "is fitted over eleven resistances a factor of root two apart by a constant and terms in R, R ln R and 1/R.",
-        "The constant is t_release. A point is a value when the constants fitted with the lowest and with the highest",
+        "Every disable transient runs beside its post-edge tail, a second instance of the cell in the same transient with",
+        "the same enable edge, whose Z a 1 S hold keeps at the run's V0 until the opening time. The opening time is taken",
+        "per edge and slew from the output stack's gate that turns off, as the time it settles within 5 % of the supply of",
+        "its off level, plus 50 ps. The residue, the run's crossing from the input midpoint less the tail's crossing from its",
+        "opening, is fitted over eleven resistances a factor of root two apart by a constant and terms in R, R ln R and",
+        "1/R. The constant is t_release. A point is a value when the constants fitted with the lowest and with the highest",
         "resistance left out agree with the full fit within 1 ps or 2 %, whichever is larger, and V0 is within 2 % of the",
-        "rail. An arc is written only when every point of both edges converges and the off-grid check passes.",
+        "rail. The solver check runs at the slowest slew and the smallest load. The opening check runs at the fastest",
+        "slew and the smallest load, where it opens every tail 500 ps later and must move no constant by more than 0.2 ps.",
+        "An arc is written only when every point of both edges converges, both checks hold on both edges and the off-grid",
+        "check passes.",
         "",
         "One row covers the loads of one slew. Where a column gives a range, it runs from the smallest to the largest load.",
         "The straight line is the intercept of the raw crossings against R at the two lowest resistances, averaged over the",
-        "two smallest loads, without the matched tail.",
+        "two smallest loads, without the tail.",
         "The held current is the time at which the driver current into a source holding Z at V0 has fallen by 0.632120,",
-        "which is reported only. Times are in ps and resistances in kOhm.",
+        "which is reported only. The cell current at opening is what the cell still drives into a tail's hold when it opens,",
+        "the largest over the loads and resistances of the slew. Times are in ps and resistances in kOhm.",
         "",
     ]
     for record in records:
@@ -68,12 +74,26 @@ def disable_report(records, command, kit_tables, run=None):
         verdicts = disable["converged"]
         offgrid = disable["offgrid"]
         both = [verdicts["cell_rise"], verdicts["cell_fall"]]
-        written = all(both) and offgrid is not None and offgrid["cell_rise"]["passed"] and offgrid["cell_fall"]["passed"]
+        checks_held = not disable["solver_misses"] and not disable["opening_misses"]
+        written = all(both) and checks_held and offgrid is not None and offgrid["cell_rise"]["passed"] and offgrid["cell_fall"]["passed"]
         cell = record["cell"]
         lines += [f"## {cell}", ""]
         lines += [
-            f"{disable['transients']} transients, with the matched tails, the held-current runs and the solver check. The solver check runs at the",
-            "slowest slew and the smallest load.",
+            f"{disable['transients']} transients, each run sharing one with its tail, with the held runs that find the openings",
+            "and the solver and opening checks.",
+            "",
+            "| edge | slew | gate | gate settled | tail opened | held current | cell current at opening uA |",
+            "|---|---|---|---|---|---|---|",
+        ]
+        slews = sorted({p["slew"] for p in disable["points"]})
+        for edge in ("rise", "fall"):
+            for i, slew in enumerate(slews):
+                lines.append(
+                    f"| {EDGE_NAMES[edge]} | {slew * 1e12:.1f} | {disable['gates'][edge][i]} | {ps(disable['settled'][edge][i])} "
+                    f"| {ps(disable['openings'][edge][i])} | {ps(disable['held'][edge][i])} "
+                    f"| {1e6 * finite_max([disable['opening_current'][edge][i]], 'opening current'):.3f} |"
+                )
+        lines += [
             "",
             "| edge | reltol | largest step | constants ps | tighter constants ps | move ps | holds |",
             "|---|---|---|---|---|---|---|",
@@ -84,7 +104,20 @@ def disable_report(records, command, kit_tables, run=None):
                 f"| {', '.join(ps(v, 2) for v in check['constants'])} | {', '.join(ps(v, 2) for v in check['tighter_constants'])} "
                 f"| {ps(check['move'], 3)} | {'yes' if check['held'] else 'no'} |"
             )
+        lines += [
+            "",
+            "| edge | slew | load fF | constants ps | opened 500 ps later ps | move ps | holds |",
+            "|---|---|---|---|---|---|---|",
+        ]
+        for check in disable["opening_checks"]:
+            lines.append(
+                f"| {EDGE_NAMES[check['edge']]} | {check['slew'] * 1e12:.1f} | {check['load'] * 1e15:.2f} "
+                f"| {', '.join(ps(v, 2) for v in check['constants'])} | {', '.join(ps(v, 2) for v in check['later_constants'])} "
+                f"| {ps(check['move'], 3)} | {'yes' if check['held'] else 'no'} |"
+            )
         lines.append("")
+        for edge, miss in sorted(disable["opening_misses"].items()):
+            lines += [f"The opening check misses on the {EDGE_NAMES[edge]} edge, so that edge is no value: {miss}.", ""]
         for edge, miss in sorted(disable["solver_misses"].items()):
             lines += [f"The solver check misses on the {EDGE_NAMES[edge]} edge, so that edge is no value: {miss}.", ""]
         if offgrid is not None:

@@ -17,16 +17,30 @@ SUPPLIES = {"power": "VPWR", "ground": "VGND", "nwell": "VPB", "pwell": "VNB"}
 
 JUNCTION_POTENTIAL = 0.7
 JUNCTION_GRADING = 0.45
-SUBCIRCUITS = {"instant": "unfloat_synthetic_driver", "linear": "unfloat_synthetic_driver", "stack": "unfloat_synthetic_stack"}
-NETLISTS = {"instant": "synthetic_driver.spice", "linear": "synthetic_driver.spice", "stack": "synthetic_stack.spice"}
+SUBCIRCUITS = {
+    "instant": "unfloat_synthetic_driver",
+    "linear": "unfloat_synthetic_driver",
+    "late": "unfloat_synthetic_driver",
+    "stack": "unfloat_synthetic_stack",
+}
+NETLISTS = {"instant": "synthetic_driver.spice", "linear": "synthetic_driver.spice", "late": "synthetic_driver.spice", "stack": "synthetic_stack.spice"}
+
+# the driver's conductance follows the node gate inside it, which is on at 1 V and off at 0 on both edges
+GATES = {"rise": (("gate",), 0), "fall": (("gate",), 0)}
+
+# Like a transistor, the driver stops conducting at a threshold above its gate's off level, so that the gate settles
+# near that level only after the conductance has reached zero, as the tail's opening time assumes. The linear gate
+# falls for the ramp over one less the threshold, so the conductance still falls linearly over the ramp itself.
+GATE_THRESHOLD = 0.25
 
 
 @dataclass(frozen=True)
 class Driver:
     """A voltage-controlled conductance whose value is known, with a reverse-biased junction on its output.
 
-    The release delay of each edge counts from the input midpoint for an instant release, and from the start of
-    the input ramp for a linear one, which then falls to zero over the whole ramp.
+    The release delay of each edge counts from the input midpoint for an instant or stack release, from the start
+    of the input ramp for a linear one, which then falls to zero over the whole ramp, and from the end of the input
+    ramp for a late one, which releases at once.
     """
 
     kind: str
@@ -57,6 +71,8 @@ def expected_release(driver, edge, ramp, load):
     """
     if driver.kind in ("instant", "stack"):
         return driver.delay(edge)
+    if driver.kind == "late":
+        return ramp / 2 + driver.delay(edge)
     if driver.kind != "linear":
         raise ValueError(f"no synthetic driver of kind {driver.kind!r}")
     rail = driver.vdd if edge == "fall" else 0.0
@@ -118,13 +134,14 @@ def synthetic_setup(driver, slews, loads):
         supplies=SUPPLIES,
         library="* ideal elements, no device models",
         short_name=driver.kind,
+        gates=GATES,
     )
 
 
 def parameters(driver, on, release, fall):
     lines = [
         f".param synthetic_conductance={number(driver.conductance)} synthetic_junction_cap={number(driver.junction_capacitance)}",
-        f".param synthetic_on={on} synthetic_release={release} synthetic_fall={fall}",
+        f".param synthetic_on={on} synthetic_release={release} synthetic_fall={fall} synthetic_threshold={number(GATE_THRESHOLD)}",
     ]
     if driver.kind == "stack":
         lines.append(
@@ -137,9 +154,11 @@ def parameters(driver, on, release, fall):
 def release_parameters(driver, setup):
     """Release start and fall time of the gate; the data level tells the edges apart, high for 1 to Z."""
     delay = f"(data_level > vdd/2 ? {number(driver.delay('fall'))} : {number(driver.delay('rise'))})"
+    last = waveform_parameters(len(setup.header.waveform.levels))[-1]
     if driver.kind == "linear":
-        last = waveform_parameters(len(setup.header.waveform.levels))[-1]
-        return f"{{t0+{delay}}}", f"{{{last}}}"
+        return f"{{t0+{delay}}}", f"{{{last}/{number(1 - GATE_THRESHOLD)}}}"
+    if driver.kind == "late":
+        return f"{{t0+{last}+{delay}}}", "1e-15"
     return f"{{{midpoint_expression(setup)}+{delay}}}", "1e-15"
 
 
@@ -153,7 +172,7 @@ def run_synthetic(pool, driver, slews, loads, scope="full"):
     [cap_values] = pool.run([cap_deck])
     capacitance = capacitance_result(setup, cap_values, cap_deck.name)
 
-    # a matched tail holds the enable input disabled, so the driver is off throughout
+    # the enable input of a disable run starts at its enabled level, low, and the gate releases at its own time
     setup.extra = parameters(driver, "{enable_from < vdd/2 ? 1 : 0}", *release_parameters(driver, setup))
     result = run_disable({0: (setup, capacitance)}, pool, scope)[0]
     return setup, capacitance, result
@@ -162,11 +181,11 @@ def run_synthetic(pool, driver, slews, loads, scope="full"):
 def release_errors(driver, setup, result):
     """Fitted constant less the expected release at every point, in seconds.
 
-    A point that does not converge, or whose edge missed the solver check, is NaN.
+    A point that does not converge, or whose edge missed the solver or the opening check, is NaN.
     """
     errors = {}
     for (edge, slew, load), point in result.points.items():
         expected = expected_release(driver, edge, setup.ramp(slew), load)
-        valid = point.converged and edge not in result.solver_misses
+        valid = point.converged and edge not in result.missed_edges
         errors[(edge, slew, load)] = point.constant - expected if valid else np.nan
     return errors

@@ -182,31 +182,30 @@ def offgrid_row(cell, timing_type, scope, failed):
 
 
 def disable_row(cell, disable, scope):
-    """Pending row of a disable arc left out, naming each edge whose solver check missed and the point furthest over its allowance."""
-    misses = disable["solver_misses"]
+    """Pending row of a disable arc left out: the first point that does not converge, by slew, load and edge, with its
+    leave-out spread, and each edge whose opening or solver check missed."""
+    misses = [disable["opening_misses"][edge] for edge in sorted(disable["opening_misses"])]
+    misses += [disable["solver_misses"][edge] for edge in sorted(disable["solver_misses"])]
     missed = [p for p in disable["points"] if not p["converged"]]
-    if misses and not missed:
-        return f"disable:{cell.name}/{scope} three_state_disable left out: " + "; ".join(misses[edge] for edge in sorted(misses))
-    shares = []
     for point in missed:
         moves = np.asarray(point["moves"], dtype=float)
         if moves.size == 0 or not np.all(np.isfinite(moves)) or not point["allowed"] > 0:
             raise ValueError(f"{cell.name}/{scope}: a disable point's leave-out moves are not finite numbers")
-        shares.append(moves.max() / point["allowed"])
-    if not missed:
-        raise ValueError(f"{cell.name}/{scope}: the disable tables did not converge but every point did")
-    worst = missed[int(np.argmax(shares))]
-    off_rail = sum(not p["rail_deficit"] <= RAIL_TOLERANCE for p in missed)
-    row = (
-        f"disable:{cell.name}/{scope} three_state_disable left out: {len(missed)} of {len(disable['points'])} points "
-        f"do not converge, worst leave-out move {max(worst['moves']) * 1e12:.1f} ps against {worst['allowed'] * 1e12:.1f} ps "
-        f"({EDGE_NAMES[worst['edge']]}, slew {worst['slew'] * 1e12:.1f} ps, load {worst['load'] * 1e15:.2f} fF)"
-    )
-    if off_rail:
-        row += f"; {off_rail} with V0 more than 2 % from the rail"
-    for edge in sorted(misses):
-        row += f"; {misses[edge]}"
-    return row
+    if not missed and not misses:
+        raise ValueError(f"{cell.name}/{scope}: the disable tables did not converge but every point did and no check missed")
+    parts = []
+    if missed:
+        first = min(missed, key=lambda p: (p["slew"], p["load"], list(EDGE_NAMES).index(p["edge"])))
+        part = (
+            f"{len(missed)} of {len(disable['points'])} points do not converge, the first at slew {first['slew'] * 1e12:.1f} ps, "
+            f"load {first['load'] * 1e15:.2f} fF, {EDGE_NAMES[first['edge']]}, with a leave-out spread of "
+            f"{max(first['moves']) * 1e12:.2f} ps against {first['allowed'] * 1e12:.2f} ps"
+        )
+        off_rail = sum(not p["rail_deficit"] <= RAIL_TOLERANCE for p in missed)
+        if off_rail:
+            part += f", {off_rail} with V0 more than 2 % from the rail"
+        parts.append(part)
+    return f"disable:{cell.name}/{scope} three_state_disable left out: " + "; ".join(parts + misses)
 
 
 def select_groups(cell, record, scope):
@@ -224,7 +223,8 @@ def select_groups(cell, record, scope):
         groups.append((related, timing_type, tables, index_1, index_2))
 
     disable = record["disable"]
-    if all([disable["converged"]["cell_rise"], disable["converged"]["cell_fall"]]) and not disable["solver_misses"]:
+    checks_held = not disable["solver_misses"] and not disable["opening_misses"]
+    if all([disable["converged"]["cell_rise"], disable["converged"]["cell_fall"]]) and checks_held:
         checks = disable["offgrid"]
         if checks is None:
             raise ValueError(f"{cell.name}/{scope}: the disable tables converged but hold no off-grid check")

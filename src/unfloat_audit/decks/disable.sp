@@ -3,7 +3,7 @@ unfloat-audit @cell disable bench, @corner, @variant netlist
 .include "@netlist"
 .temp @temperature
 .param vdd=@vdd t0=@start @waveform_parameters
-.param data_level=0 enable_from=0 enable_to=0 pull_level=0 hold_on=0 hold_until=@start
+.param data_level=0 enable_from=0 enable_to=0 pull_level=0 hold_until=@start
 @extra
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -13,7 +13,10 @@ vpull pull 0 {pull_level}
 xdut @ports @cell
 cload out 0 @load
 rpull out pull @resistance
-bhold out hold i = {hold_on} * @hold_conductance * v(hold_gate) * (v(out) - v(hold))
+xtail @tail_ports @cell
+ctail tail 0 @load
+rtail tail pull @resistance
+bhold tail hold i = @hold_conductance * v(hold_gate) * (v(tail) - v(hold))
 vhold hold 0 0
 vhold_gate hold_gate 0 pwl(0 1 {hold_until} 1 {hold_until+@hold_fall} 0)
 hsense sense 0 vhold 1
