@@ -13,7 +13,7 @@ The benches are SPICE templates filled by Python string substitution. Each deck 
 Normal operation
 ----------------
 
-``make`` runs the main job on the six cells and ``make test`` the unit tests. ``make ci`` runs the same steps on the CI sample, ebufn_1 and einvp_1, with the reduced off-grid disable probes, then the benchmark. The make variable ``SET`` chooses the cells (``all`` or ``sample``), and with them the folders, the reports and the signoff configuration.
+``make`` runs the main job on the six cells and ``make test`` the unit tests. ``make ci`` runs the same steps on the CI sample, ebufn_1 and einvp_1, with the reduced off-grid disable probes, then characterises the sample again, which must take every deck from the cache. The make variable ``SET`` chooses the cells (``all`` or ``sample``), and with them the folders, the reports and the signoff configuration.
 
 =======  ==========================  ======================================  =====================================  ==========================================
 SET      Cells                       Library                                 Reports                                Signoff configuration
@@ -29,10 +29,11 @@ The main job runs these steps.
 Step                   What happens
 =====================  ==========================================================================================
 calibrate              the two ideal RC circuits of Lab 03, Part 1; a miss stops the run
-synthetic drivers      the disable method on three drivers of known release; a miss of more than 1 ps stops the run
+synthetic drivers      the disable method on four drivers of known release; a miss of more than 1 ps stops the run
 capacitance            charge over swing of every pin against its admittance average; a miss stops the run
 arcs and off-grid      combinational and enable tables on the cell's kit grid, refined where interpolation misses
-disable                the solver check, then eleven pull resistances and their matched tails at every table point
+disable                the openings, the solver check, then eleven pull resistances with their post-edge tails at
+                       every table point, and the opening check
 write and merge        one cell file each, merged by make under the corner header
 report                 ``disable_<corner>.md``, ``cells_<corner>.md`` and ``capacitance_<corner>.md`` with its CSV
 check-pending          every left-out arc of the set's cells stands in ``signoff/pending``
@@ -79,26 +80,30 @@ Disable arcs
 
 ``three_state_disable`` rise is the 0 to Z transition and fall the 1 to Z transition. The cell drives Z against a pull resistor R to the other rail, with the load C, so that Z sits at a level V0. An operating point gives V0, and a DC source set to V0 + 0.632120 (V_final - V0) marks the crossing, so the threshold keeps its full precision. The crossing time is taken from the midpoint of the enable ramp.
 
-Every disable transient is paired with a matched tail at the same R, load and V0. In the matched tail the enable input holds the disabled level from the start, and Z is held at V0 through 1 S until the hold opens at the start time, after which Z relaxes as it does after a release. The hold's source sits the pull current over 1 S beyond V0, so that Z starts at V0 exactly. The residue, the crossing less the matched tail's crossing, is what the cell adds to the tail. Neither V0 nor the matched tail depends on the slew, so each matched tail runs once per load, resistance and edge. The residue is fitted by
+Every disable transient runs beside its post-edge tail, a second instance of the cell in the same transient. The tail has the same enable edge, and a 1 S switch holds its Z at the run's V0 from the start until the opening time, when the switch opens in 10 fs. The tail's internal nodes therefore start relaxing in the state that the real release leaves them in, and the switch absorbs the enable edge's kick into Z. The switch's source sits the pull current over 1 S beyond V0, so that Z sits at V0 exactly once the driver has let go, and the tail's Z must lie within 1 uV of V0 when the switch opens. The residue is the run's crossing, timed from the input midpoint, less the tail's crossing, timed from its own opening. It is what the cell adds to the tail, and it is fitted by
 
 ``residue = t_release + a R + b R ln R + d / R``
 
 and the constant is ``t_release``, the value written. The 1/R term carries a release spread over the ramp, which leaves about w^2/(R C) for a spread w. The four-term model is always used. A model with fewer terms would be allowed by the specification where it meets the same rules, but the design review found a three-term fit accepted by those rules with a 33 ps bias, so fewer terms are used only by the test that keeps that case.
 
-Each point has eleven pull resistances a factor of root two apart, a span of 32. The lowest is the first rung of 60 times the drive resistance times a power of root two at which R times the load plus the off-state capacitance of Z reaches four input ramps. At 60 drive resistances V0 lies within about 1.6 % of the rail. A point is a value when the constants fitted with the lowest and with the highest resistance left out agree with the full fit within 1 ps or 2 %, whichever is larger, and V0 lies within 2 % of the rail. An arc with any point that is not a value is left out of the library and listed with its worst leave-out move.
+The opening time is measured for each cell, corner, edge and slew before any disable transient, in a held run with the same enable edge and Z held at the V0 of the lowest pull resistance at the smallest load. The candidate gates are those of the transistors in the output stack that drives the edge's level, found in the netlist between Z and the rail through the channels of one transistor kind (the pull-down stack for 0 to Z, the pull-up stack for 1 to Z). The released gate is the one that starts away from its off level and ends within 5 % of the supply of it, and exactly one must. Its settling time is the last time it lies more than 5 % of the supply from its off level, and the tail opens 50 ps after that. At ``tt_025C_1v80`` the released gate of ebufn_1 is TE_B itself on 1 to Z and the internal enable inverter's output on 0 to Z, while einvp_8 releases 1 to Z through its internal inverter, whose output settles 162 ps after the input midpoint at a 10 ps slew.
 
-The crossing is found by meas, whose result ngspice prints and keeps to seven digits, which is 0.1 ps at a crossing 1 us out. The deck therefore counts the time points before the threshold and interpolates between the last of them and the next, along a straight line in the logarithm of the distance to the final level. Python checks that meas's crossing lies in the same interval. The ``.options`` line of the deck sets ``vntol`` to 1 nV and ``gmin`` to 1e-15 S. By hand, the default ``vntol`` of 1 uV is 0.7 ps at the crossing of a 1.8 V tail of 440 ns. The default ``gmin`` of 1 pS is comparable with the leakage that sets the floating node between two off transistors of a disabled cell. With it, the solver check of einvp_1 (0 to Z, slowest slew, smallest load, at tt) found that node 75 mV apart at ``reltol`` 1e-8 and 1e-9, and one matched tail 17 ps apart.
+The opening check runs at the fastest slew and the smallest load of every cell, corner and edge, where a gate that lags the input lags most against the ramp and the tail is shortest. The point's eleven runs are repeated with every tail opened 500 ps later, and none of the three constants (the full fit and both leave-outs) may move by more than 0.2 ps. An edge that misses is left out and listed with the moves, as a solver miss is.
+
+Each point has eleven pull resistances a factor of root two apart, a span of 32. The lowest is the first rung of 60 times the drive resistance times a power of root two at which R times the load plus the off-state capacitance of Z reaches four input ramps. At 60 drive resistances V0 lies within about 1.6 % of the rail. A point is a value when the constants fitted with the lowest and with the highest resistance left out agree with the full fit within 1 ps or 2 %, whichever is larger, and V0 lies within 2 % of the rail. An arc is written only when every point of the kit's index converges on both edges and both checks hold on both edges. Otherwise it is left out of the library, no partial table is written, and its row names the first point that does not converge, by slew, load and edge, with its leave-out spread.
+
+The crossing is found by meas, whose result ngspice prints and keeps to seven digits, which is 0.1 ps at a crossing 1 us out. The deck therefore counts the time points before the threshold and interpolates between the last of them and the next, along a straight line in the logarithm of the distance to the final level. Python checks that meas's crossing lies in the same interval. The ``.options`` line of the deck sets ``vntol`` to 1 nV and ``gmin`` to 1e-15 S. By hand, the default ``vntol`` of 1 uV is 0.7 ps at the crossing of a 1.8 V tail of 440 ns. The default ``gmin`` of 1 pS is comparable with the leakage that sets the floating node between two off transistors of a disabled cell. With it, the solver check of einvp_1 (0 to Z, slowest slew, smallest load, at tt) found that node 75 mV apart at ``reltol`` 1e-8 and 1e-9.
 
 The solver's relative tolerance and largest step, as a fraction of R C, are found per cell, corner and edge. The check point is the slowest slew at the smallest load. Starting at ``reltol`` 1e-6 with a step of R C/200, a setting is used when dividing ``reltol`` by ten and halving the step moves none of the three constants (the full fit and both leave-outs) by more than 0.2 ps. Otherwise the next tighter setting is tried. When ``reltol`` 1e-8 against 1e-9 still moves a constant more than 0.2 ps, the edge keeps the setting whose move was least, the run goes on, and the cell's disable arc is left out and listed with the deck and the moves. Its tables are then reported only. The tightest setting is not kept, because it is not always the safest: on ebufn_8 at tt, 1e-8 against 1e-9 moved a constant by 1.34 ps and a grid transient at 1e-8 stopped on a time step too small, where 1e-7 against 1e-8 moved 0.21 ps. On a synthetic driver the same miss fails the synthetic check. An unconnected PWL source puts 101 breakpoints across the input ramp and growing intervals after it.
 
-The held current is also reported for each arc and slew. A source holds Z at the V0 of the lowest resistance, and the time at which the driver current into it has fallen by 0.632120 is taken from the input midpoint. It is not a check, because the enable edge couples more current into the held node than the driver carries.
+The held current is also reported for each arc and slew. It comes from the held run that finds the opening, with the tail's pull resistor open, as the time at which the driver current into the hold has fallen by 0.632120, taken from the input midpoint. It is not a check, because the enable edge couples more current into the held node than the driver carries.
 
-When every point of both edges is a value, the same bench runs between the index points and the fitted constants there must match bilinear interpolation of the tables within 5 % or 2 ps, whichever is larger. Under ``make`` the probes are the middle of every slew interval at every load, the middle of every load interval at every slew, and every cell centre. ``make ci`` runs only the last slew interval, the last load interval and the three cell centres whose bilinear error, estimated from the table's second differences, is largest. A probe point that does not converge counts as a miss.
+When both edges of an arc would be written, the same bench runs between the index points, with openings measured at the probe slews, and the fitted constants there must match bilinear interpolation of the tables within 5 % or 2 ps, whichever is larger. Under ``make`` the probes are the middle of every slew interval at every load, the middle of every load interval at every slew, and every cell centre. ``make ci`` runs only the last slew interval, the last load interval and the three cell centres whose bilinear error, estimated from the table's second differences, is largest. A probe point that does not converge counts as a miss.
 
 Synthetic drivers
 ~~~~~~~~~~~~~~~~~
 
-Before any cell, ``unfloat-audit synthetic`` and each ``characterise`` run the disable bench on three drivers built from ideal elements, and each fitted constant must lie within 1 ps of the release time that the elements give. The two edges release at different times, so a swapped edge fails.
+Before any cell, ``unfloat-audit synthetic`` and each ``characterise`` run the disable bench on four drivers built from ideal elements, and each fitted constant must lie within 1 ps of the release time that the elements give. The two edges release at different times, so a swapped edge fails. Each driver's conductance follows a gate node inside it, on at 1 V and off at 0 V, above a threshold of 0.25 V, so that, as in a transistor, the conductance is zero before the gate settles near its off level. The held runs find that gate as they find a cell's.
 
 =========  ===========================================================================  ==============================================
 Driver     Elements                                                                     Release time
@@ -106,12 +111,14 @@ Driver     Elements                                                             
 instant    1/8.4 kOhm stepping to zero, a junction of 2 fF on Z                          30 ps (0 to Z) and 45 ps (1 to Z) after the
                                                                                         input midpoint
 linear     1/8.4 kOhm falling linearly to zero over the whole input ramp w, from the     d + w/2 + C/g - J, with J the charge-weighted
-           ramp start plus d                                                            time that the falling conductance holds Z
+           ramp start plus d; the gate falls on to 0 V over w/3 more                    time that the falling conductance holds Z
 stack      1/2 kOhm stepping to zero; a 1 fF node reaching Z through 100 uS that falls   400 ps (0 to Z) and 450 ps (1 to Z) after the
            by e for each 0.1 V that Z leaves A; 0.5 fF from the enable input into it    input midpoint
+late       1/8.4 kOhm stepping to zero after the end of the input ramp                  w/2 plus 150 ps (0 to Z) and 200 ps (1 to Z)
+                                                                                        after the input midpoint
 =========  ===========================================================================  ==============================================
 
-The linear driver runs at the shortest and the longest ramp of the corner being characterised, at the smallest and the largest load of its cells. ``d`` is 0 ps for 0 to Z and 50 ps for 1 to Z. The stack driver releases nine driver time constants after the enable edge's kick into its node, so the kick has decayed and the release time is the whole answer. ``reports/synthetic.txt`` holds the last result.
+The linear driver runs at the shortest and the longest ramp of the corner being characterised, at the smallest and the largest load of its cells. ``d`` is 0 ps for 0 to Z and 50 ps for 1 to Z. The stack driver releases nine driver time constants after the enable edge's kick into its node, so the kick has decayed and the release time is the whole answer. The late driver releases more than 50 ps after the end of its ramp, at 10 ps and 1.5 ns slews and 2 fF and 20 fF, so that a tail opened 50 ps after the ramp, whatever its gate does, opens while the driver still conducts. ``reports/synthetic.txt`` holds the last result with each driver's openings and opening checks.
 
 Written library
 ---------------
@@ -179,6 +186,8 @@ swap_enable_disable      writes the disable constants under the enable arc   ``m
 invert_enable_polarity   writes three_state and the enable senses for the    ``make library SET=sample``             signoff ``logic``
                          other enable level
 z_cap_driver_on          measures Z by charge over swing with the driver on  ``make capacitance SET=sample``         the three-state output bound
+early_tail_opening       opens every post-edge tail 50 ps after the end of   ``make synthetic``                      the synthetic check: the stack driver's
+                         the input ramp, whatever the gate does                                                      tail is not at its V0 when it opens
 =======================  ==================================================  ======================================  ==========================================
 
 ``make library`` writes and merges the library again from the saved results without characterising, since the two writer faults touch nothing else.
@@ -186,7 +195,7 @@ z_cap_driver_on          measures Z by charge over swing with the driver on  ``m
 Benchmark
 ---------
 
-``make bench`` characterises one cell, ebufn_1 by default, at one corner from an empty cache, once at ``-j 1`` and once at ``-j`` equal to the number of cores, each in its own folder under ``build/bench``. It times the characterisation alone (capacitance, arc rounds with their off-grid runs, the disable solver check, grid and off-grid probes) and leaves out calibration, the synthetic drivers and the admittance check. The pool counts the ngspice processes it starts, the transients from the ``tran`` commands of each deck it simulates, and the user and system time of each ngspice process, read from the process when it is reaped. A run that takes any deck from the cache, or whose deck text cannot tell its transients, gives no figure, and the two runs must agree in their counts. CI prints the benchmark of ebufn_1 at ``-j 1`` and at ``-j`` the number of cores, two on the CI machine.
+``make bench`` characterises one cell, ebufn_1 by default, at one corner from an empty cache, once at ``-j 1`` and once at ``-j`` equal to the number of cores, each in its own folder under ``build/bench``. It times the characterisation alone (capacitance, arc rounds with their off-grid runs, the disable solver check, grid and off-grid probes) and leaves out calibration, the synthetic drivers and the admittance check. The pool counts the ngspice processes it starts, the transients from the ``tran`` commands of each deck it simulates, and the user and system time of each ngspice process, read from the process when it is reaped. A run that takes any deck from the cache, or whose deck text cannot tell its transients, gives no figure, and the two runs must agree in their counts. CI does not run the benchmark. Instead each ``characterise`` prints the transients, the simulated decks, the wall time and the ngspice CPU time of its calibration, synthetic drivers and capacitance check, and then of its cells, so the CI log gives the cost of its own characterisation.
 
 ==========  =================  ==========  ========  =============  ==========
 Jobs        ngspice processes  Transients  Wall s    ngspice CPU s  Wall / CPU

@@ -13,7 +13,7 @@ Two commands do all set-up on a fresh machine.
 | `make` | creates the Python environment in `.venv` if missing, calibrates the bench, checks the capacitances against their admittance, characterises the six cells at the corner, writes and merges the corner library, writes the reports, checks the list of left-out arcs, runs `signoff` on the six-cell library, and audits every installed corner file of the kit |
 | `make test` | runs the unit tests (pytest) |
 
-`make ci` is what CI runs after `make test`: the main job on the CI sample (ebufn_1 and einvp_1) with the reduced set of off-grid disable probes, the benchmark of ebufn_1, then a second characterisation that must take every deck from the cache, then it prints `signoff/pending`. `.ci/run` installs what it needs and calls both. `make synthetic` runs only the calibration and the synthetic drivers, `make capacitance` only the capacitance check, and `make bench` the benchmark. `make audit` runs the main job through signoff and then the audit.
+`make ci` is what CI runs after `make test`: the main job on the CI sample (ebufn_1 and einvp_1) with the reduced set of off-grid disable probes, then a second characterisation that must take every deck from the cache, then it prints `signoff/pending`. Each characterisation prints its transients, wall time and ngspice CPU time. `.ci/run` installs what it needs and calls both. `make synthetic` runs only the calibration and the synthetic drivers, `make capacitance` only the capacitance check, and `make bench` the benchmark. `make audit` runs the main job through signoff and then the audit.
 
 The build today covers the six cells at `tt_025C_1v80` on the kit's plain netlist, and the audit of the kit's attributes and Z capacitance in all 18 installed corner files. Everything else in the specification, and every arc left out, stands in `signoff/pending`.
 
@@ -34,7 +34,7 @@ The build today covers the six cells at `tt_025C_1v80` on the kit's plain netlis
 |---|---|
 | `unfloat-audit corners` | lists the installed Liberty corners, keyed by operating conditions |
 | `unfloat-audit calibrate` | runs the two ideal RC circuits and checks them |
-| `unfloat-audit synthetic --corner C` | runs the disable method on the three synthetic drivers and checks each release time within 1 ps |
+| `unfloat-audit synthetic --corner C` | runs the disable method on the four synthetic drivers and checks each release time within 1 ps |
 | `unfloat-audit capacitance --corner C --cells ... [--report F]` | checks every pin capacitance against its AC admittance averaged over the swing, one bound per pin class, and writes the report and a CSV beside it |
 | `unfloat-audit characterise --corner C --cells ... [--probes full\|ci]` | calibrates, checks the disable method on the synthetic drivers and the capacitances, then measures every arc; `ci` runs the reduced set of off-grid disable probes |
 | `unfloat-audit write --corner C --cells ...` | writes one Liberty cell file each and the corner header, leaving out what misses a bound |

@@ -1,8 +1,8 @@
 # Audit of the kit's Liberty against the transistors
 
 Written by `unfloat-audit audit --cells sky130_fd_sc_hd__ebufn_1 sky130_fd_sc_hd__ebufn_2 sky130_fd_sc_hd__ebufn_8 sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__einvp_8 sky130_fd_sc_hd__einvn_4` in the run `make SET=all PROBES=full JOBS=6`. It read 18 files at 16 distinct points for 6 cell(s)
-and took 85 s of wall time with 6 ngspice processes at once. Of its decks, 0 were simulated
-and 96 taken from the cache.
+and took 132 s of wall time with 6 ngspice processes at once. Of its decks, 96 were simulated
+and 0 taken from the cache.
 
 Each cell runs once at each point, with that point's device models, supply and temperature. Four operating
 points with Z pulled to each rail through 1 MOhm show whether Z is driven or floats at each level of the
@@ -64,12 +64,12 @@ error, and the next column is the median of its magnitude.
 | combinational | slew | 588 | +6.92 % | 12.22 % | `audit_combinational_slew_tt_025C_1v80.png` |
 | enable | delay | 588 | -7.80 % | 9.77 % | `audit_enable_delay_tt_025C_1v80.png` |
 | enable | slew | 588 | +6.65 % | 12.75 % | `audit_enable_slew_tt_025C_1v80.png` |
-| disable | delay | 417 | -37.75 ps | 37.85 ps | `audit_disable_delay_tt_025C_1v80.png` |
+| disable | delay | 544 | -43.77 ps | 45.69 ps | `audit_disable_delay_tt_025C_1v80.png` |
 | disable | slew | 0 | none | none | none |
 
 The gate for delays and slews is signoff's reference median, 11.833 % for this library over all of its entries.
 
-The disable class compares 417 converged points. 171 points whose t_release did not converge are not
+The disable class compares 544 converged points. 44 points whose t_release did not converge are not
 compared. The project writes no disable slew, since Z ends floating, so the disable slew has no histogram. The kit's
 disable slews are single values. The disable class is a finding of each cell in `audit_findings.csv`, with its median,
 because the kit's disable times may follow another definition. The audit does not search for one that reproduces them.
