@@ -9,48 +9,47 @@ First review
 =====  ===========================================================================  ===================================================================
 No.    Finding                                                                      Test or run that covers it
 =====  ===========================================================================  ===================================================================
-DR1    With a fixed R C cap and a slope rule no disable arc could be written; the  Built as the disable estimator below (DE1 to DE4). Pull resistances
-       constant part depends on slew and load.                                     are chosen per cell, corner, slew and load, convergence rules decide
-                                                                                   each point, and ``reports/disable_tt_025C_1v80.md`` lists every
-                                                                                   arc's figures for the six cells. At tt the 10 ps points converge on
-                                                                                   both edges of five cells, and ebufn_8 converges on 3 of 7 loads at
-                                                                                   10 ps on its 1 to Z edge. From 18 to 39 points of 98 per cell miss,
-                                                                                   most at the slow slews, and the solver check misses on the 1 to Z
-                                                                                   edge of ebufn_8 and einvn_4. Every disable arc is left out and
-                                                                                   listed.
+DR1    With a fixed R C cap and a slope rule no disable arc could be written; the   Built as the disable estimator below (DE1 to DE8). Pull resistances
+       constant part depends on slew and load.                                      are chosen per cell, corner, slew and load, convergence rules decide
+                                                                                    each point, and ``reports/disable_tt_025C_1v80.md`` lists every
+                                                                                    arc's figures for the six cells. Under the post-edge tail at tt every
+                                                                                    point of einvp_1 converges, einvp_8 misses one point of 98, and the
+                                                                                    other four miss 9 to 13, all on 1 to Z from the 282 ps slew up. Every
+                                                                                    edge misses the opening check (DE5), so every disable arc is left
+                                                                                    out and listed.
 DR2    The kit's tables are faster than the C-extracted netlist by more than the    Not built: the extracted variant stands in ``signoff/pending``.
        10 % median bound.
 DR3    The sg13g2 Liberty files lack a driver waveform, name processes differently  Partly built. The Liberty default ramp is used where a header lacks the
        and use other units and supplies.                                            waveform, every unit comes from the header, process names map through
-                                                                                   the kit description, and a kit named nokit fails
-                                                                                   (``tests/test_liberty.py``, ``tests/test_kit.py``). Not built: the
-                                                                                   header test on a sg13g2 file and the sg13g2 cells.
-DR4    OpenSTA adds the driver's own pin capacitance to its net load.              Not built: the timed-path check stands in ``signoff/pending``.
+                                                                                    the kit description, and a kit named nokit fails
+                                                                                    (``tests/test_liberty.py``, ``tests/test_kit.py``). Not built: the
+                                                                                    header test on a sg13g2 file and the sg13g2 cells.
+DR4    OpenSTA adds the driver's own pin capacitance to its net load.               Not built: the timed-path check stands in ``signoff/pending``.
 DR5    ABC cannot map with three-state cells alone, and OpenSTA binds a cell name   Not built: the bus-mux check stands in ``signoff/pending``.
        to the library read last.
 DR6    Six cells in two variants exceed CI's time.                                  Built for CI: the sample is ebufn_1 and einvp_1 at ``tt_025C_1v80``;
-                                                                                   arcs, off-grid probes, capacitance, admittance and disable are
-                                                                                   separate decks; ``.ci/run`` prints its wall time. ``make bench``
-                                                                                   characterises one cell from an empty cache at ``-j 1`` and at ``-j``
-                                                                                   the number of cores, and CI prints it for ebufn_1
-                                                                                   (``reports/bench_tt_025C_1v80.md``). Not built: the temperature
-                                                                                   runs.
+                                                                                    arcs, off-grid probes, capacitance, admittance and disable are
+                                                                                    separate decks; ``.ci/run`` prints its wall time, and each
+                                                                                    ``characterise`` prints the transients, wall time and ngspice CPU
+                                                                                    time of its own work (DE7). ``make bench`` characterises one cell
+                                                                                    from an empty cache at ``-j 1`` and at ``-j`` the number of cores.
+                                                                                    Not built: the temperature runs.
 DR7    Z capacitance at one bias misses by 19 %, and Z differs with A.              Built. Z is measured at both data levels and the larger is written.
-                                                                                   Every charge value is compared with the AC admittance of the same pin
-                                                                                   and state averaged over 144 biases, within 0.05 fF (data input),
-                                                                                   0.30 fF (enable input) and 0.15 fF (three-state output).
-                                                                                   ``tests/test_admittance.py`` doubles the smallest value of each
-                                                                                   class in ``reports/capacitance_tt_025C_1v80.csv`` and shows that it
-                                                                                   fails, and compares the admittance of a synthetic junction with its
-                                                                                   closed form. The fault ``z_cap_driver_on`` is caught by the
-                                                                                   three-state output bound.
+                                                                                    Every charge value is compared with the AC admittance of the same pin
+                                                                                    and state averaged over 144 biases, within 0.05 fF (data input),
+                                                                                    0.30 fF (enable input) and 0.15 fF (three-state output).
+                                                                                    ``tests/test_admittance.py`` doubles the smallest value of each
+                                                                                    class in ``reports/capacitance_tt_025C_1v80.csv`` and shows that it
+                                                                                    fails, and compares the admittance of a synthetic junction with its
+                                                                                    closed form. The fault ``z_cap_driver_on`` is caught by the
+                                                                                    three-state output bound.
 DR8    A cache keyed by the deck text alone misses a changed netlist or kit.        ``tests/test_pool.py``: changing an included file changes the key; a
-                                                                                   second run of ``make ci`` simulates nothing.
+                                                                                    second run of ``make ci`` simulates nothing.
 DR9    Two ``_ccsnoise`` files repeat two corners.                                  ``tests/test_liberty.py``: 16 corners from the 18 installed files.
-                                                                                   The audit reads the attributes of all 18 files and runs one deck for
-                                                                                   each cell at each of the 16 points, whose results both files of a
-                                                                                   point are compared with. ``reports/audit.md`` counts the findings
-                                                                                   of each file.
+                                                                                    The audit reads the attributes of all 18 files and runs one deck for
+                                                                                    each cell at each of the 16 points, whose results both files of a
+                                                                                    point are compared with. ``reports/audit.md`` counts the findings
+                                                                                    of each file.
 DR10   No kit file exists at -40 C or 125 C at the typical supply.                  Not built: the temperature runs stand in ``signoff/pending``.
 =====  ===========================================================================  ===================================================================
 
@@ -62,49 +61,85 @@ Case   Finding                                                                  
 =====  ===========================================================================  ===================================================================
 1      Cells and corners outside the CI sample would be written with no accuracy    Fixed for every cell that is characterised. The off-grid comparison
        check.                                                                       runs inside ``characterise`` for each cell and corner, adds index
-                                                                                   points where interpolation misses, and ``write`` leaves out any arc
-                                                                                   still outside 5 % or 2 ps and lists it. ``make`` then checks the
-                                                                                   pending list and runs signoff. The first signoff run on the kit grid
-                                                                                   showed the case: einvp_1's A to Z fall table read 5.7 % fast between
-                                                                                   0.65 and 1.5 ns. The other cells and corners are not built and stand
-                                                                                   in ``signoff/pending``.
+                                                                                    points where interpolation misses, and ``write`` leaves out any arc
+                                                                                    still outside 5 % or 2 ps and lists it. ``make`` then checks the
+                                                                                    pending list and runs signoff. The first signoff run on the kit grid
+                                                                                    showed the case: einvp_1's A to Z fall table read 5.7 % fast between
+                                                                                    0.65 and 1.5 ns. The other cells and corners are not built and stand
+                                                                                    in ``signoff/pending``.
 2      The convergence rules accept a constant bias of R_on times the change of     Superseded. The quasi-static C(v) tail that fixed it first is replaced
-       C(v) between the rail and the threshold, since V0 moves with R.              by the matched tail, which starts at the same V0 as its run, so the
-                                                                                   bias does not arise. The straight line through the raw crossings
-                                                                                   stays in the disable report, where it reads 9.8 ps against a fitted
-                                                                                   16.6 to 19.8 ps on ebufn_1 (0 to Z, 10 ps slew), and
-                                                                                   ``tests/test_synthetic.py`` keeps the case on the instant synthetic
-                                                                                   driver, whose straight line misses its release time.
+       C(v) between the rail and the threshold, since V0 moves with R.              by a tail that starts at the same V0 as its run, so the bias does not
+                                                                                    arise. The straight line through the raw crossings stays in the
+                                                                                    disable report, where it reads 9.8 ps against a fitted 15.1 to 15.2 ps
+                                                                                    on ebufn_1 (0 to Z, 10 ps slew), and ``tests/test_synthetic.py``
+                                                                                    keeps the case on the instant synthetic driver, whose straight line
+                                                                                    misses its release time.
 =====  ===========================================================================  ===================================================================
 
 Disable estimator
 -----------------
 
-A third review, of the changed disable method, ran short ngspice checks on ebufn_1 and einvp_1 at tt.
+A third review, of the changed disable method, ran short ngspice checks on ebufn_1  and einvp_1 at tt.
 
 =====  ===========================================================================  ===================================================================
 No.    Finding                                                                      Test or run that covers it
 =====  ===========================================================================  ===================================================================
 DE1    ``option reltol`` inside ``.control`` is lost at every ``reset``, so every   Fixed. Every deck sets its solver options on a ``.options`` line.
        deck ran at ngspice's default of 1e-3.                                       ``tests/test_solver_options.py`` shows that changing a deck's
-                                                                                   ``reltol`` changes its number of time points, and that an ``option``
-                                                                                   command before ``reset`` is lost. The solver check of every cell,
-                                                                                   corner and edge runs inside ``characterise`` and is reported.
+                                                                                    ``reltol`` changes its number of time points, and that an ``option``
+                                                                                    command before ``reset`` is lost. The solver check of every cell,
+                                                                                    corner and edge runs inside ``characterise`` and is reported.
 DE2    The model c + a R + b R ln R cannot carry a release spread over the ramp,    Fixed. The model has a 1/R term, eleven resistances span 32, and the
        and the leave-out rule accepted it with a 33 ps bias at 8.33 ns.             lowest R C is four input ramps. ``tests/test_synthetic.py`` runs the
-                                                                                   linear release at the shortest ramp and at 8.3 ns with the loads of
-                                                                                   ``ss_n40C_1v28``, and keeps the case without the 1/R term, which
-                                                                                   must miss. The longest ramp installed is 16.7 ns, not 8.3 ns (10 ns
-                                                                                   slews at ``ss_100C_1v40``, ``ss_n40C_1v35`` and ``ss_n40C_1v40``);
-                                                                                   that case stands in ``signoff/pending``. Slow-slew points of the
-                                                                                   real cells that do not converge leave their arcs out, listed.
-DE3    References and off-grid checks as first built cost more than CI's time.     Fixed. Each matched tail runs once per load, resistance and edge.
-                                                                                   ``make ci`` probes the last interval of each axis and the three cell
-                                                                                   centres of largest estimated curvature; ``make`` probes all. A
-                                                                                   disable table costs 1429 transients per cell and corner. ``.ci/run``
-                                                                                   on a clean clone of commit be29359 took 507 s on eight cores and
-                                                                                   811 s pinned to two.
+                                                                                    linear release at the shortest ramp and at 8.3 ns with the loads of
+                                                                                    ``ss_n40C_1v28``, and keeps the case without the 1/R term, which
+                                                                                    must miss. The longest ramp installed is 16.7 ns, not 8.3 ns (10 ns
+                                                                                    slews at ``ss_100C_1v40``, ``ss_n40C_1v35`` and ``ss_n40C_1v40``).
+                                                                                    Under the post-edge tail that case passes at ``ss_n40C_1v35`` and
+                                                                                    misses the solver check at the other two, which stand in
+                                                                                    ``signoff/pending``. Slow-slew points of the real cells that do not
+                                                                                    converge leave their arcs out, listed.
+DE3    References and off-grid checks as first built cost more than CI's time.      Fixed, and restated by DE7. ``make ci`` probes the last interval of
+                                                                                    each axis and the three cell centres of largest estimated curvature;
+                                                                                    ``make`` probes all. No disable arc reaches its off-grid probes yet,
+                                                                                    since every edge misses the opening check.
 DE4    The held-current turn-off is set by the enable edge's coupling, not by the   Reported only, for every arc and slew, in the disable report. The
        driver.                                                                      synthetic drivers release the two edges at different known times
-                                                                                   and are the reference for ``t_release`` (``tests/test_synthetic.py``).
+                                                                                    and are the reference for ``t_release`` (``tests/test_synthetic.py``).
+=====  ===========================================================================  ===================================================================
+
+Post-edge tail
+--------------
+
+A fourth review, of the change to a post-edge tail, ran short ngspice and OpenSTA checks of its own.
+
+=====  ===========================================================================  ===================================================================
+No.    Finding                                                                      Test or run that covers it
+=====  ===========================================================================  ===================================================================
+DE5    A tail opened 50 ps after the ramp opens before a release that comes         Built. The opening is the released gate's settling within 5 % of the
+       through an internal enable inverter (einvp_8, 1 to Z, 10 ps: 57.1 ps         supply of its off level, plus 50 ps, per cell, corner, edge and slew.
+       against 77.8 ps with a later opening, both accepted).                        At tt einvp_8 opens its 1 to Z tails 212 ps after the input midpoint
+                                                                                    at 10 ps and returns 70.2 to 78.2 ps over the loads. The opening
+                                                                                    check runs at the fastest slew and the smallest load of each edge,
+                                                                                    and its moves are in the disable report. The late synthetic driver
+                                                                                    (``tests/test_synthetic.py``) and the fault ``early_tail_opening``
+                                                                                    guard the opening. At tt all twelve edges of the six cells miss the
+                                                                                    check, by 0.21 ps (einvp_1, 1 to Z) to 2.72 ps (ebufn_8, 0 to Z), so
+                                                                                    no disable arc is written.
+DE6    A disable table over part of the slews is extrapolated by OpenSTA without    Built. An arc is written only when every point of the kit's index
+       a timing failure.                                                            converges on both edges and both checks hold, and its row in
+                                                                                    ``signoff/pending`` names the first point that does not converge, by
+                                                                                    slew, load and edge, with its leave-out spread
+                                                                                    (``tests/test_selection.py``). No written library holds a partial
+                                                                                    disable table.
+DE7    The post-edge tail needs about 2200 disable transients per cell and corner,  Built. A run and its tail share one transient as two instances of
+       and the one-job benchmark in CI no longer fits 60 minutes on two cores.      the cell, so a cell at tt takes 1180 to 1202 disable transients,
+                                                                                    and the benchmark left CI for ``make bench``. Each ``characterise``
+                                                                                    prints its transients, wall time and ngspice CPU time, and
+                                                                                    ``.ci/run`` its wall time, measured pinned to two cores in the
+                                                                                    closing note of each landing.
+DE8    The longest ramp installed is 16.7 ns, not 8.3 ns.                           The linear synthetic driver runs at the longest ramp read from the
+                                                                                    installed files (``tests/test_synthetic.py``). It passes at
+                                                                                    ``ss_n40C_1v35``, and its misses at ``ss_100C_1v40`` and
+                                                                                    ``ss_n40C_1v40`` stand in ``signoff/pending``.
 =====  ===========================================================================  ===================================================================

@@ -80,7 +80,7 @@ Disable arcs
 
 ``three_state_disable`` rise is the 0 to Z transition and fall the 1 to Z transition. The cell drives Z against a pull resistor R to the other rail, with the load C, so that Z sits at a level V0. An operating point gives V0, and a DC source set to V0 + 0.632120 (V_final - V0) marks the crossing, so the threshold keeps its full precision. The crossing time is taken from the midpoint of the enable ramp.
 
-Every disable transient runs beside its post-edge tail, a second instance of the cell in the same transient. The tail has the same enable edge, and a 1 S switch holds its Z at the run's V0 from the start until the opening time, when the switch opens in 10 fs. The tail's internal nodes therefore start relaxing in the state that the real release leaves them in, and the switch absorbs the enable edge's kick into Z. The switch's source sits the pull current over 1 S beyond V0, so that Z sits at V0 exactly once the driver has let go, and the tail's Z must lie within 1 uV of V0 when the switch opens. The residue is the run's crossing, timed from the input midpoint, less the tail's crossing, timed from its own opening. It is what the cell adds to the tail, and it is fitted by
+Every disable transient runs beside its post-edge tail, a second instance of the cell in the same transient. The tail has the same enable edge, and a 1 S switch holds its Z at the run's V0 from the start until the opening time, when the switch opens in 10 fs. The tail's internal nodes therefore start relaxing in the state that the real release leaves them in, and the switch absorbs the enable edge's kick into Z. The switch's source sits the pull current over 1 S beyond V0, so that Z sits at V0 exactly once the driver has let go. Whatever current the cell still drives into the switch when it opens moves Z by that current over 1 S, and the report gives the largest such current of each edge and slew. The residue is the run's crossing, timed from the input midpoint, less the tail's crossing, timed from its own opening. It is what the cell adds to the tail, and it is fitted by
 
 ``residue = t_release + a R + b R ln R + d / R``
 
@@ -108,11 +108,11 @@ Before any cell, ``unfloat-audit synthetic`` and each ``characterise`` run the d
 =========  ===========================================================================  ==============================================
 Driver     Elements                                                                     Release time
 =========  ===========================================================================  ==============================================
-instant    1/8.4 kOhm stepping to zero, a junction of 2 fF on Z                          30 ps (0 to Z) and 45 ps (1 to Z) after the
+instant    1/8.4 kOhm stepping to zero, a junction of 2 fF on Z                         30 ps (0 to Z) and 45 ps (1 to Z) after the
                                                                                         input midpoint
-linear     1/8.4 kOhm falling linearly to zero over the whole input ramp w, from the     d + w/2 + C/g - J, with J the charge-weighted
+linear     1/8.4 kOhm falling linearly to zero over the whole input ramp w, from the    d + w/2 + C/g - J, with J the charge-weighted
            ramp start plus d; the gate falls on to 0 V over w/3 more                    time that the falling conductance holds Z
-stack      1/2 kOhm stepping to zero; a 1 fF node reaching Z through 100 uS that falls   400 ps (0 to Z) and 450 ps (1 to Z) after the
+stack      1/2 kOhm stepping to zero; a 1 fF node reaching Z through 100 uS that falls  400 ps (0 to Z) and 450 ps (1 to Z) after the
            by e for each 0.1 V that Z leaves A; 0.5 fF from the enable input into it    input midpoint
 late       1/8.4 kOhm stepping to zero after the end of the input ramp                  w/2 plus 150 ps (0 to Z) and 200 ps (1 to Z)
                                                                                         after the input midpoint
@@ -186,8 +186,9 @@ swap_enable_disable      writes the disable constants under the enable arc   ``m
 invert_enable_polarity   writes three_state and the enable senses for the    ``make library SET=sample``             signoff ``logic``
                          other enable level
 z_cap_driver_on          measures Z by charge over swing with the driver on  ``make capacitance SET=sample``         the three-state output bound
-early_tail_opening       opens every post-edge tail 50 ps after the end of   ``make synthetic``                      the synthetic check: the stack driver's
-                         the input ramp, whatever the gate does                                                      tail is not at its V0 when it opens
+early_tail_opening       opens every post-edge tail 50 ps after the end of   ``make synthetic``                      the synthetic check: the late and stack
+                         the input ramp, whatever the gate does                                                      drivers miss their release times and
+                                                                                                                     their opening checks
 =======================  ==================================================  ======================================  ==========================================
 
 ``make library`` writes and merges the library again from the saved results without characterising, since the two writer faults touch nothing else.
@@ -195,16 +196,16 @@ early_tail_opening       opens every post-edge tail 50 ps after the end of   ``m
 Benchmark
 ---------
 
-``make bench`` characterises one cell, ebufn_1 by default, at one corner from an empty cache, once at ``-j 1`` and once at ``-j`` equal to the number of cores, each in its own folder under ``build/bench``. It times the characterisation alone (capacitance, arc rounds with their off-grid runs, the disable solver check, grid and off-grid probes) and leaves out calibration, the synthetic drivers and the admittance check. The pool counts the ngspice processes it starts, the transients from the ``tran`` commands of each deck it simulates, and the user and system time of each ngspice process, read from the process when it is reaped. A run that takes any deck from the cache, or whose deck text cannot tell its transients, gives no figure, and the two runs must agree in their counts. CI does not run the benchmark. Instead each ``characterise`` prints the transients, the simulated decks, the wall time and the ngspice CPU time of its calibration, synthetic drivers and capacitance check, and then of its cells, so the CI log gives the cost of its own characterisation.
+``make bench`` characterises one cell, ebufn_1 by default, at one corner from an empty cache, once at ``-j 1`` and once at ``-j`` equal to the number of cores, each in its own folder under ``build/bench``. It times the characterisation alone (capacitance, arc rounds with their off-grid runs, the disable openings, solver check, grid, opening check and off-grid probes) and leaves out calibration, the synthetic drivers and the admittance check. The pool counts the ngspice processes it starts, the transients from the ``tran`` commands of each deck it simulates, and the user and system time of each ngspice process, read from the process when it is reaped. A run that takes any deck from the cache, or whose deck text cannot tell its transients, gives no figure, and the two runs must agree in their counts. CI does not run the benchmark. Instead each ``characterise`` prints the transients, the simulated decks, the wall time and the ngspice CPU time of its calibration, synthetic drivers and capacitance check, and then of its cells, so the CI log gives the cost of its own characterisation.
 
 ==========  =================  ==========  ========  =============  ==========
 Jobs        ngspice processes  Transients  Wall s    ngspice CPU s  Wall / CPU
 ==========  =================  ==========  ========  =============  ==========
-1           25                 2109        433.0     422.9          1.024
-8           25                 2109        135.1     519.0          0.260
+1           26                 1860        504.4     494.7          1.020
+8           26                 1860        124.7     474.2          0.263
 ==========  =================  ==========  ========  =============  ==========
 
-These figures come from ``make bench JOBS=8`` on an eight-core machine with nothing else running, and ``reports/bench_tt_025C_1v80.md`` holds them. The count of 2109 transients is more than twice the plan's estimate of about 900 per cell and corner, because each table point of the disable arcs has eleven resistances and the solver check runs two settings or more. Eight jobs give a speed-up of 3.2, because each step has only a few decks to share out. The arc rounds run two decks per cell and the solver check four.
+These figures come from ``make bench JOBS=8`` on an eight-core machine with nothing else running, and ``reports/bench_tt_025C_1v80.md`` holds them. Of the 1860 transients, 1180 are the disable arcs', where each run shares its transient with its post-edge tail. The same benchmark under the matched tails of the first build took 2109 transients and 422.9 s of CPU on one job, so the post-edge tail costs about a sixth more CPU in fewer transients, each of which simulates two instances of the cell. Eight jobs give a speed-up of 4.0, because each step has only a few decks to share out. The arc rounds run two decks per cell and the solver check four.
 
 Pending list
 ------------

@@ -242,7 +242,7 @@ def test_crossing_interpolation_recovers_the_rc_crossing_on_a_coarse_grid(tmp_pa
         "a bound of 0.01 ps for each ns of tau holds the interpolation to the exact RC crossing, but ngspice's trapezoidal rule at a step "
         "of tau/50 computes the tail itself 33.3 ps early (tau ln(1/0.36788) (h/tau)**2/12): measured interpolated "
         "-32.75 ps, meas -22.98 ps from the exact crossing, against 10 ps. Not a fault of disable.crossing, whose "
-        "interpolation is within 0.58 ps of the trapezoidal crossing; the disable method subtracts a matched tail "
+        "interpolation is within 0.58 ps of the trapezoidal crossing; the disable method subtracts a post-edge tail "
         "with the same tau and a similar step, which cancels most of this error"
     ),
 )

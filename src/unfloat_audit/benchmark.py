@@ -115,8 +115,8 @@ def report_text(command, corner, variant, probes, results):
         "",
         f"Each run characterises one cell at {corner}, {variant} netlist, with the {probes} set of off-grid disable probes,",
         "in a fresh folder with an empty cache. It covers the capacitance, the arc rounds with their off-grid runs, and",
-        "the disable solver check and grid. The off-grid disable probes run only where the disable tables converge on",
-        "both edges. Calibration and the synthetic drivers are not run. Wall time is taken around the",
+        "the disable openings, solver check, grid and opening check. The off-grid disable probes run only where the",
+        "disable tables converge on both edges. Calibration and the synthetic drivers are not run. Wall time is taken around the",
         "characterisation. CPU time is the user and system time of the ngspice processes, summed.",
     ]
     for cell, rows in results:

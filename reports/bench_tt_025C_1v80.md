@@ -2,15 +2,15 @@ Characterisation cost per cell, written by `unfloat-audit --kit sky130 --build b
 
 Each run characterises one cell at tt_025C_1v80, plain netlist, with the full set of off-grid disable probes,
 in a fresh folder with an empty cache. It covers the capacitance, the arc rounds with their off-grid runs, and
-the disable solver check and grid. The off-grid disable probes run only where the disable tables converge on
-both edges. Calibration and the synthetic drivers are not run. Wall time is taken around the
+the disable openings, solver check, grid and opening check. The off-grid disable probes run only where the
+disable tables converge on both edges. Calibration and the synthetic drivers are not run. Wall time is taken around the
 characterisation. CPU time is the user and system time of the ngspice processes, summed.
 
 sky130_fd_sc_hd__ebufn_1
 
     jobs  ngspice processes  transients     wall s  ngspice CPU s  wall / CPU
-       1                 25        2109      433.0          422.9       1.024
-       8                 25        2109      135.1          519.0       0.260
+       1                 26        1860      504.4          494.7       1.020
+       8                 26        1860      124.7          474.2       0.263
 
-Every run started 25 ngspice processes and ran 2109 transients.
+Every run started 26 ngspice processes and ran 1860 transients.
 The disable tables did not converge on both edges, so no off-grid disable probe ran and none is in these figures.
