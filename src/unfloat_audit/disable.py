@@ -825,9 +825,9 @@ def run_disable(jobs, pool, scope="full"):
                 decks.append((key, disable_deck(setup, capacitance, solver, chosen, openings=openings[key], label=f"disable_{edge}_{slew * 1e12:.4g}ps")))
                 results[key].transients += count_transients(chosen)
             later = plan_runs({k: v for k, v in check.items() if k[0] == edge}, OPENING_DELAY)
-            deck = disable_deck(setup, capacitance, solver, later, openings=openings[key], label=f"disable_opening_{edge}")
-            decks.append((key, deck))
-            opening_decks[key][edge] = deck[0].name
+            deck, names = disable_deck(setup, capacitance, solver, later, openings=openings[key], label=f"disable_opening_{edge}")
+            decks.append((key, (deck, names)))
+            opening_decks[key][edge] = deck.name
             results[key].transients += count_transients(later)
     print(f"disable grid and opening check: {len(decks)} deck(s)", flush=True)
     measured = {key: {} for key in jobs}

@@ -3,6 +3,7 @@ from collections import defaultdict
 import numpy as np
 
 from .tables import interpolate
+from .writer import disable_values
 
 EDGE_NAMES = {"rise": "cell_rise (0 to Z)", "fall": "cell_fall (1 to Z)"}
 
@@ -71,11 +72,8 @@ def disable_report(records, command, kit_tables, run=None):
     ]
     for record in records:
         disable = record["disable"]
-        verdicts = disable["converged"]
         offgrid = disable["offgrid"]
-        both = [verdicts["cell_rise"], verdicts["cell_fall"]]
-        checks_held = not disable["solver_misses"] and not disable["opening_misses"]
-        written = all(both) and checks_held and offgrid is not None and offgrid["cell_rise"]["passed"] and offgrid["cell_fall"]["passed"]
+        written = disable_values(disable) and offgrid is not None and offgrid["cell_rise"]["passed"] and offgrid["cell_fall"]["passed"]
         cell = record["cell"]
         lines += [f"## {cell}", ""]
         lines += [

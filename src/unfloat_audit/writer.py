@@ -208,6 +208,12 @@ def disable_row(cell, disable, scope):
     return f"disable:{cell.name}/{scope} three_state_disable left out: " + "; ".join(parts + misses)
 
 
+def disable_values(disable):
+    """Whether every disable point of both edges converged and both edges held their solver and opening checks."""
+    converged = all([disable["converged"]["cell_rise"], disable["converged"]["cell_fall"]])
+    return converged and not disable["solver_misses"] and not disable["opening_misses"]
+
+
 def select_groups(cell, record, scope):
     """Timing groups that meet their bounds, and a pending row for each arc left out."""
     groups = []
@@ -223,8 +229,7 @@ def select_groups(cell, record, scope):
         groups.append((related, timing_type, tables, index_1, index_2))
 
     disable = record["disable"]
-    checks_held = not disable["solver_misses"] and not disable["opening_misses"]
-    if all([disable["converged"]["cell_rise"], disable["converged"]["cell_fall"]]) and checks_held:
+    if disable_values(disable):
         checks = disable["offgrid"]
         if checks is None:
             raise ValueError(f"{cell.name}/{scope}: the disable tables converged but hold no off-grid check")
