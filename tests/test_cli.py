@@ -290,6 +290,26 @@ def test_characterise_passes_the_probe_scope_on(monkeypatch, tmp_path, given, pr
     assert seen == [probes]
 
 
+def test_characterise_prints_the_cost_of_its_checks_apart_from_its_cells(monkeypatch, tmp_path, capsys):
+    fake_characterise(monkeypatch)
+
+    def spend(pool, transients, decks, cpu):
+        pool.transients += transients
+        pool.simulated += decks
+        pool.cpu_seconds += cpu
+
+    monkeypatch.setattr(cli, "synthetic_check", lambda pool, kit, corner: spend(pool, 10, 2, 3.0))
+    monkeypatch.setattr(cli.characterisation, "characterise", lambda kit, corner, cells, variant, build, pool, probes: spend(pool, 100, 5, 40.0) or [])
+
+    assert main(["--build", str(tmp_path), "-j", "2", *CHARACTERISE]) == 0
+
+    out = capsys.readouterr().out
+    assert "cost of calibration, synthetic drivers and capacitance: 10 transients in 2 simulated deck(s)" in out
+    assert "s wall, 3 s ngspice CPU, 2 job(s)" in out
+    assert "cost of 1 cell(s) at tt_025C_1v80: 100 transients in 5 simulated deck(s)" in out
+    assert "s wall, 40 s ngspice CPU, 2 job(s)" in out
+
+
 @pytest.mark.parametrize("scope", ["none", "CI", "Full", ""])
 def test_characterise_rejects_any_other_probe_scope(monkeypatch, tmp_path, capsys, scope):
     seen = fake_characterise(monkeypatch)
