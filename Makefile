@@ -4,7 +4,14 @@ VENV ?= .venv
 JOBS ?= $(shell nproc)
 BUILD := build
 CORNER := tt_025C_1v80
+
+# make and make ci run every variant, each in a make of its own; a single step takes VARIANT
+VARIANTS := plain extracted
 VARIANT := plain
+
+# variants whose library holds a corner to sign; the extracted tt_025C_1v80 corner misses signoff's 10 % median,
+# so it is left out and listed in signoff/pending, and signoff stops a run that has no corner left
+SIGNED_VARIANTS := plain
 KIT_LIB := sky130_fd_sc_hd__$(CORNER)
 
 # all six cells under make, the fixed two-cell sample under make ci
@@ -18,9 +25,10 @@ sample_set = $(filter sample,$(or $(filter all sample,$(SET)),$(error SET is all
 CELLS = $(if $(sample_set),$(SAMPLE_CELLS),$(ALL_CELLS))
 CELL_DIR = $(BUILD)/lib/$(VARIANT)/$(if $(sample_set),sample/)$(CORNER)
 LIBRARY = $(CELL_DIR).lib
-REPORTS = $(if $(sample_set),$(BUILD)/reports/sample,reports)
-SIGNOFF = signoff/unfloat_sky130$(if $(sample_set),,_cells).toml
-SIGNOFF_OUT = $(BUILD)/signoff/unfloat_sky130$(if $(sample_set),,_cells)-$(VARIANT)
+AUDIT_REPORTS = $(if $(sample_set),$(BUILD)/reports/sample,reports)
+REPORTS = $(AUDIT_REPORTS)$(if $(filter plain,$(VARIANT)),,/$(VARIANT))
+SIGNOFF_NAME = unfloat_sky130$(if $(sample_set),,_cells)
+SIGNOFF = signoff/$(SIGNOFF_NAME).toml
 PICTURES = $(BUILD)/audit/$(if $(sample_set),sample,all)
 SAMPLE := lib/$(KIT_LIB)_unfloat_$(VARIANT).lib
 BENCH_CELLS := sky130_fd_sc_hd__ebufn_1
@@ -31,9 +39,20 @@ PROBES := full
 # the package runs from this tree, so a patched copy of the project runs its own code
 RUN := PYTHONPATH=$(CURDIR)/src $(VENV)/bin/python -m unfloat_audit --build $(BUILD) -j $(JOBS)
 
-.PHONY: all venv calibrate synthetic capacitance characterise write merge library report pending sign audit bench test ci sample clean
+.PHONY: all variant variants median-study venv calibrate synthetic capacitance characterise write merge library report pending sign audit bench test ci sample clean
 
-all: merge report pending sign audit
+all: audit
+
+# every step of one variant up to its signoff run
+variant: merge report pending sign
+
+define each_variant
+	+$(MAKE) --no-print-directory variant VARIANT=$(1) SET=$(SET) PROBES=$(PROBES) JOBS=$(JOBS)
+
+endef
+
+variants: venv
+	$(foreach variant,$(VARIANTS),$(call each_variant,$(variant)))
 
 venv: $(VENV)/ready
 
@@ -82,17 +101,26 @@ pending: write
 
 # only a last line of SIGNOFF PASS is signed off; OPEN exits 0 with every failure listed as pending
 sign: merge
-	signoff run $(SIGNOFF) -D variant=$(VARIANT)
+	$(if $(filter $(VARIANT),$(SIGNED_VARIANTS)),signoff run $(SIGNOFF) -D variant=$(VARIANT),@echo "signoff: no $(VARIANT) corner to sign; $(CORNER) is left out of the $(VARIANT) library and listed in signoff/pending")
 
-# every installed corner file against the transistors, with histograms from signoff's reference entries
-audit: sign
-	$(RUN) audit --corner $(CORNER) --variant $(VARIANT) --cells $(CELLS) \
-		--reference $(SIGNOFF_OUT)/models/reference.$(CORNER).csv --signoff-report $(SIGNOFF_OUT)/report.json \
-		--pictures $(PICTURES) --output $(REPORTS) --run "make SET=$(SET) PROBES=$(PROBES) JOBS=$(JOBS)"
+# every installed corner file against the transistors of each variant, with histograms at the corner
+audit: variants
+	$(RUN) audit --corner $(CORNER) --variants $(VARIANTS) --cells $(CELLS) \
+		--signed $(filter $(VARIANTS),$(SIGNED_VARIANTS)) --signoff-report '$(BUILD)/signoff/$(SIGNOFF_NAME)-{variant}/report.json' \
+		--pictures $(PICTURES) --output $(AUDIT_REPORTS) --run "make SET=$(SET) PROBES=$(PROBES) JOBS=$(JOBS)"
+
+# the extracted median against the kit under other extraction options, model library and load convention
+median-study: venv
+	$(RUN) median-study --corner $(CORNER) --cells $(CELLS) --output $(AUDIT_REPORTS)/extracted/median_study_$(CORNER).md --run "make median-study JOBS=$(JOBS)"
 
 # characterisation cost of one cell from an empty cache, at -j 1 and at -j the number of cores
 bench: venv
 	$(RUN) bench --corner $(CORNER) --variant $(VARIANT) --cells $(BENCH_CELLS) --probes $(PROBES) --jobs-list 1 $(JOBS) --report $(REPORTS)/bench_$(CORNER).md
+
+define cached
+	$(RUN) characterise --corner $(CORNER) --variant $(1) --cells $(CELLS) --probes $(PROBES) --expect-cached
+
+endef
 
 sample: SET := sample
 sample: merge
@@ -104,7 +132,7 @@ test: venv
 ci: SET := sample
 ci: PROBES := ci
 ci: all
-	$(RUN) characterise --corner $(CORNER) --variant $(VARIANT) --cells $(CELLS) --probes $(PROBES) --expect-cached
+	$(foreach variant,$(VARIANTS),$(call cached,$(variant)))
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -34,11 +34,11 @@ from unfloat_audit.results import SimulationError
 from unfloat_audit.synthetic import Driver, parameters, synthetic_setup
 
 VDD = 1.8
-REPORT = Path(__file__).resolve().parents[1] / "reports" / "capacitance_tt_025C_1v80.csv"
+REPORTS = [Path(__file__).resolve().parents[1] / "reports" / folder / "capacitance_tt_025C_1v80.csv" for folder in ("", "extracted")]
 CLASSES = ("data input", "enable input", "three-state output")
 DRIVER = Driver("instant", 1 / 8.4e3, 2e-15, (30e-12, 45e-12))
 HAND_CAPACITANCE = {"data": 1.1e-15, "enable": 2.2e-15, "output0": 1.3e-15, "output1": 1.6e-15}
-HAND_FREQUENCY = {"data": 1e6, "enable": 1e6, "output0": 100.0, "output1": 100.0}
+HAND_FREQUENCY = {"data": 1e6, "enable": 1e6, "output0": 50e3, "output1": 50e3}
 
 # Capacitances stay in farads, and pytest.approx gets abs=0 on them, since its default absolute tolerance
 # of 1e-12 would pass any two femtofarad values.
@@ -348,22 +348,23 @@ def test_synthetic_inputs_carry_no_capacitance(synthetic):
 # the committed report
 
 
-def report_rows():
-    with open(REPORT, newline="") as handle:
+def report_rows(report):
+    with open(report, newline="") as handle:
         rows = list(csv.DictReader(handle))
-    assert rows, f"{REPORT} holds no rows"
+    assert rows, f"{report} holds no rows"
     assert list(rows[0]) == list(REPORT_COLUMNS)
     return rows
 
 
 def smallest(rows, pin_class):
     chosen = [row for row in rows if row["class"] == pin_class]
-    assert chosen, f"{REPORT} has no row of the class {pin_class}"
+    assert chosen, f"no row of the class {pin_class}"
     return min(chosen, key=lambda row: float(row["charge_fF"]))
 
 
-def test_report_rows_are_judged_as_the_check_judges_them():
-    rows = report_rows()
+@pytest.mark.parametrize("report", REPORTS, ids=["plain", "extracted"])
+def test_report_rows_are_judged_as_the_check_judges_them(report):
+    rows = report_rows(report)
 
     assert len(rows) == 36
     for row in rows:
@@ -373,9 +374,10 @@ def test_report_rows_are_judged_as_the_check_judges_them():
         assert row["passed"] == ("yes" if judged.passed else "no")
 
 
+@pytest.mark.parametrize("report", REPORTS, ids=["plain", "extracted"])
 @pytest.mark.parametrize("pin_class", CLASSES)
-def test_doubled_smallest_cell_fails_and_its_own_value_passes(pin_class):
-    row = smallest(report_rows(), pin_class)
+def test_doubled_smallest_cell_fails_and_its_own_value_passes(pin_class, report):
+    row = smallest(report_rows(report), pin_class)
     charge, admittance = float(row["charge_fF"]) * FF, float(row["admittance_fF"]) * FF
 
     assert BOUNDS[pin_class] < charge

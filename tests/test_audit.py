@@ -559,7 +559,59 @@ def test_findings_table_counts_every_item_of_each_file():
         Finding("b.lib", 9, "ff_100C_1v95", "ebufn_1", "VPB", "pg_pin", "none", "nwell", "no pg_pin"),
     ]
 
-    rows = findings_table(findings, [("a.lib", "tt_025C_1v80"), ("b.lib", "ff_100C_1v95")]).splitlines()[2:]
+    rows = findings_table({"plain": findings}, [("a.lib", "tt_025C_1v80"), ("b.lib", "ff_100C_1v95")]).splitlines()[2:]
 
     assert [row.split("|")[-2].strip() for row in rows] == ["2", "1"]
     assert sum(int(cell) for row in rows for cell in row.split("|")[3:-2]) == 3
+
+
+def test_findings_table_gives_each_variant_its_own_count():
+    from unfloat_audit.audit import ITEMS, Finding, findings_table
+
+    capacitance = Finding("a.lib", 1, "tt_025C_1v80", "ebufn_1", "Z", "capacitance", "2.26 fF", "1.60 fF", "+41.7 %")
+    pg_pin = Finding("a.lib", 9, "tt_025C_1v80", "ebufn_1", "VPB", "pg_pin", "none", "nwell", "no pg_pin")
+
+    [row] = findings_table({"plain": [capacitance, pg_pin], "extracted": [pg_pin]}, [("a.lib", "tt_025C_1v80")]).splitlines()[2:]
+
+    cells = [cell.strip() for cell in row.split("|")[3:-1]]
+    assert cells[ITEMS.index("capacitance")] == "1 / 0"
+    assert cells[ITEMS.index("pg_pin")] == "1 / 1"
+    assert cells[-1] == "2 / 1"
+
+
+def pin_case(kit, kit_capacitance=2e-15):
+    cell = kit.cell("ebufn_1")
+    pins = {name: SimpleNamespace(capacitance=value) for name, value in (("A", 1.8e-15), ("TE_B", 3.1e-15), ("Z", kit_capacitance))}
+    kit_cells = {cell.name: SimpleNamespace(name=cell.name, pins=pins)}
+    values = {"data_rise": 1.30e-15, "data_fall": 1.35e-15, "enable_rise": 2.3e-15, "enable_fall": 2.2e-15, "output": 1.6e-15}
+    extracted = {**values, "data_fall": 1.95e-15, "data_rise": 1.98e-15, "output": 3.4e-15}
+    records = {"plain": {cell.name: {"capacitance": values}}, "extracted": {cell.name: {"capacitance": extracted}}}
+    wiring = {cell.name: {"A": 0.48e-15, "TE_B": 0.5e-15, "Z": 0.75e-15}}
+    return cell, kit_cells, records, wiring
+
+
+def test_pin_capacitance_takes_the_larger_edge_against_the_kit_by_hand(kit):
+    from unfloat_audit.audit import pin_capacitances, pin_table
+
+    cell, kit_cells, records, wiring = pin_case(kit)
+
+    pins = {pin.pin: pin for pin in pin_capacitances([cell], kit_cells, records, wiring)}
+
+    # A: plain max(1.30, 1.35) = 1.35 fF against 1.8 fF is -25 %; extracted max(1.98, 1.95) = 1.98 fF is +10 %
+    assert pins["A"].written == {"plain": 1.35e-15, "extracted": 1.98e-15}
+    assert pins["A"].error("plain") == pytest.approx(-0.25, rel=1e-9)
+    assert pins["A"].error("extracted") == pytest.approx(0.10, rel=1e-9)
+    # TE_B: the rise edge is the larger here
+    assert pins["TE_B"].written["plain"] == 2.3e-15
+    assert pins["Z"].error("extracted") == pytest.approx(0.7, rel=1e-9)
+    row = [line for line in pin_table(list(pins.values()), ["plain", "extracted"]).splitlines() if "| A |" in line][0]
+    assert row == "| sky130_fd_sc_hd__ebufn_1 | A | 1.800 | 1.350 | -25.0 % | 1.980 | +10.0 % | 0.480 |"
+
+
+def test_a_kit_pin_without_capacitance_fails(kit):
+    from unfloat_audit.audit import pin_capacitances
+
+    cell, kit_cells, records, wiring = pin_case(kit, kit_capacitance=None)
+
+    with pytest.raises(AuditError, match="the kit gives pin Z no capacitance"):
+        pin_capacitances([cell], kit_cells, records, wiring)

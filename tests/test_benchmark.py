@@ -309,7 +309,7 @@ def bench(tmp_path, *arguments):
         (["--corner", "tt_025C_1v80", "--cells", "ebufn_9"], "no cell ebufn_9"),
         (["--corner", "tt_025C_1v80", "--cells", "ebufn_1", "einvp_9"], "no cell einvp_9"),
         (["--corner", "nocorner", "--cells", "ebufn_1"], "no installed corner nocorner"),
-        (["--corner", "tt_025C_1v80", "--variant", "extracted", "--cells", "ebufn_1"], "variant 'extracted' is not built"),
+        (["--corner", "tt_025C_1v80", "--variant", "rc", "--cells", "ebufn_1"], "variant 'rc' is not built"),
     ],
 )
 def test_bad_input_fails_before_any_run(arguments, message, tmp_path, capsys):

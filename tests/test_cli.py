@@ -17,7 +17,7 @@ from unfloat_audit.synthetic import Driver, synthetic_setup, synthetic_slew
         (["--kit", "nokit", "corners"], "no kit description"),
         (["characterise", "--corner", "nocorner"], "no installed corner nocorner"),
         (["characterise", "--corner", "tt_025C_1v80", "--cells", "ebufn_9"], "no cell ebufn_9"),
-        (["characterise", "--corner", "tt_025C_1v80", "--variant", "extracted", "--cells", "ebufn_1"], "variant 'extracted' is not built"),
+        (["characterise", "--corner", "tt_025C_1v80", "--variant", "rc", "--cells", "ebufn_1"], "variant 'rc' is not built"),
         (["write", "--corner", "tt_100C_1v80", "--cells", "ebufn_1"], "run characterise first"),
     ],
 )
@@ -386,3 +386,19 @@ def test_capacitance_check_stops_on_a_z_value_past_its_bound(monkeypatch, tmp_pa
     else:
         with pytest.raises(SystemExit, match=r"Z \(A high\) misses the three-state output bound: charge .* admittance 1\.6000 fF, bound 0\.15 fF"):
             check()
+
+
+@pytest.mark.parametrize(
+    "signed, report, message",
+    [
+        (["plain", "extracted"], "build/signoff/plain/report.json", r"build/signoff/plain/report.json has no \{variant\}"),
+        (["rc"], "build/signoff/{variant}/report.json", "signed variant\\(s\\) rc are not among the audited plain, extracted"),
+    ],
+)
+def test_the_audit_refuses_signed_variants_it_cannot_tell_apart(tmp_path, signed, report, message):
+    arguments = ["--build", str(tmp_path), "audit", "--corner", "tt_025C_1v80", "--variants", "plain", "extracted", "--cells", "ebufn_1"]
+    arguments += ["--signed", *signed, "--signoff-report", report]
+    arguments += ["--pictures", str(tmp_path / "pictures"), "--output", str(tmp_path / "reports")]
+
+    with pytest.raises(SystemExit, match=message):
+        main(arguments)

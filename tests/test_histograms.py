@@ -5,17 +5,15 @@ import numpy as np
 import pytest
 
 from unfloat_audit.histograms import (
-    REFERENCE_COLUMNS,
     Entry,
     HistogramError,
     COMMIT_LIMIT,
-    check_kit_values,
     copy_small,
     disable_entries,
     errors,
-    reference_entries,
     signoff_median,
     summarise,
+    table_entries,
 )
 from unfloat_audit.liberty import Arc, Table
 
@@ -33,56 +31,67 @@ RECORD = {
 }
 
 
-def reference_file(folder, rows, header=REFERENCE_COLUMNS):
-    path = folder / "reference.tt_025C_1v80.csv"
-    path.write_text("\n".join(",".join(row) for row in [header, *rows]) + "\n")
-    return path
+# corners all differ, so a swapped slew and load index reads another value
+KIT_FALL = [[92.9883e-12, 98.2373e-12], [150.1e-12, 160.7e-12], [400.3e-12, 441.9e-12]]
 
 
-def test_reference_rows_at_the_kit_points_are_kept_and_added_points_dropped(tmp_path):
-    rows = [
-        [CELL, "A->Z", "combinational", "cell_rise", "0 1", "110", "100"],
-        [CELL, "A->Z", "combinational", "cell_rise", "1 1", "999", "1"],
-        [CELL, "TE_B->Z", "three_state_enable", "fall_transition", "3 0", "45", "50"],
-    ]
-    entries = reference_entries(reference_file(tmp_path, rows), [RECORD])
-
-    assert [(entry.arc_class, entry.measure, entry.slew, entry.load) for entry in entries] == [
-        ("combinational", "delay", 10e-12, 20e-15),
-        ("enable", "slew", 1000e-12, 2e-15),
-    ]
-    assert [entry.relative for entry in entries] == pytest.approx([0.10, -0.10])
+def arcs_cell():
+    arcs = []
+    for timing_type, pin in (("combinational", "A"), ("three_state_enable", "TE_B")):
+        tables = {}
+        for k, name in enumerate(("cell_rise", "cell_fall", "rise_transition", "fall_transition")):
+            values = np.array(KIT_FALL) * (1 + k) if timing_type == "combinational" else np.array(KIT_FALL) * (5 + k)
+            tables[name] = Table(name, np.array(KIT_SLEWS), np.array(KIT_LOADS), values)
+        arcs.append(Arc(pin, timing_type, "positive_unate", tables))
+    return SimpleNamespace(name=CELL, pins={"Z": SimpleNamespace(arcs=arcs)})
 
 
-def test_reference_rows_of_other_cells_are_passed_over(tmp_path):
-    rows = [
-        [CELL, "A->Z", "combinational", "cell_rise", "0 0", "110", "100"],
-        ["sky130_fd_sc_hd__einvp_1", "A->Z", "combinational", "cell_rise", "0 0", "1", "100"],
-    ]
-
-    assert len(reference_entries(reference_file(tmp_path, rows), [RECORD])) == 1
-
-
-@pytest.mark.parametrize(
-    "rows, header, message",
-    [
-        ([], ["cell", "arc"], "first row"),
-        ([[CELL, "A->Z", "combinational", "cell_rise", "0 0", "110"]], REFERENCE_COLUMNS, ":2: 6 fields"),
-        ([[CELL, "A->Z", "combinational", "cell_rise", "0", "110", "100"]], REFERENCE_COLUMNS, ":2: does not read"),
-        ([[CELL, "A->Z", "combinational", "cell_rise", "9 0", "110", "100"]], REFERENCE_COLUMNS, ":2: does not read"),
-        ([[CELL, "A->Z", "combinational", "cell_rise", "0 0", "fast", "100"]], REFERENCE_COLUMNS, ":2: does not read"),
-        ([[CELL, "A->Z", "setup_rising", "rise_constraint", "0 0", "110", "100"]], REFERENCE_COLUMNS, ":2: timing type"),
-        ([[CELL, "A->Z", "combinational", "cell_rise", "1 0", "110", "100"]], REFERENCE_COLUMNS, "no entry of"),
-    ],
-)
-def test_garbled_or_empty_reference_fails(tmp_path, rows, header, message):
-    with pytest.raises(HistogramError, match=message):
-        reference_entries(reference_file(tmp_path, rows, header), [RECORD])
+def arcs_record():
+    """The kit's values times 1.1 at the kit's points, and 999 ps at the added slew."""
+    arcs = {}
+    for arc, base in (("combinational", 1), ("enable", 5)):
+        arcs[arc] = {}
+        for k, name in enumerate(("cell_rise", "cell_fall", "rise_transition", "fall_transition")):
+            kit = np.array(KIT_FALL) * (base + k) * 1.1
+            arcs[arc][name] = [list(kit[0]), [999e-12, 999e-12], list(kit[1]), list(kit[2])]
+    return {**RECORD, "arcs": arcs}
 
 
-def test_missing_reference_fails(tmp_path):
-    with pytest.raises(HistogramError, match="is missing"):
-        reference_entries(tmp_path / "reference.tt_025C_1v80.csv", [RECORD])
+def test_table_entries_are_the_kit_points_of_the_projects_tables():
+    entries = table_entries(arcs_record(), arcs_cell(), "Z")
+
+    assert len(entries) == 2 * 4 * 6
+    assert all(entry.relative == pytest.approx(0.1, rel=1e-9) for entry in entries)
+    [entry] = [e for e in entries if e.arc_class == "enable" and e.table == "rise_transition" and e.slew == 1000e-12 and e.load == 2e-15]
+    assert entry.kit == pytest.approx(400.3e-12 * 7, rel=1e-12)
+    assert {entry.slew for entry in entries} == set(KIT_SLEWS)
+
+
+def test_table_entries_need_each_kit_point_in_the_projects_grid():
+    record = {**arcs_record(), "index_1": [10e-12, 55e-12, 101e-12, 1000e-12]}
+
+    with pytest.raises(HistogramError, match="slew 1e-10 is not a point of the project's index"):
+        table_entries(record, arcs_cell(), "Z")
+
+
+def test_table_entries_refuse_a_missing_or_misshapen_table():
+    record = arcs_record()
+    del record["arcs"]["enable"]["fall_transition"]
+    with pytest.raises(HistogramError, match="no enable fall_transition table in the results"):
+        table_entries(record, arcs_cell(), "Z")
+
+    record = arcs_record()
+    record["arcs"]["combinational"]["cell_rise"] = record["arcs"]["combinational"]["cell_rise"][:3]
+    with pytest.raises(HistogramError, match=r"the combinational cell_rise table is \(3, 2\), not 4 x 2"):
+        table_entries(record, arcs_cell(), "Z")
+
+
+def test_table_entries_refuse_a_value_that_is_not_a_number():
+    record = arcs_record()
+    record["arcs"]["combinational"]["cell_fall"][3][1] = float("nan")
+
+    with pytest.raises(HistogramError, match="combinational cell_fall at slew 1e-09 s, load 2e-14 F is not a number"):
+        table_entries(record, arcs_cell(), "Z")
 
 
 def kit_cell(rise, fall):
@@ -162,7 +171,7 @@ def test_medians_against_a_hand_calculation(tmp_path):
         entry("disable", "cell_fall", -30e-12, -58e-12),
     ]
 
-    summaries = {(s.arc_class, s.measure): s for s in summarise(entries, "tt_025C_1v80", tmp_path)}
+    summaries = {(s.arc_class, s.measure): s for s in summarise(entries, "tt_025C_1v80", tmp_path, "plain")}
 
     # combinational delays +10 %, -5 %, +30 %: median +10 %, magnitudes 5, 10, 30: median 10 %
     assert summaries[("combinational", "delay")].median == pytest.approx(0.10)
@@ -174,6 +183,7 @@ def test_medians_against_a_hand_calculation(tmp_path):
     assert summaries[("disable", "delay")].median_magnitude == pytest.approx(21.5e-12)
     assert summaries[("combinational", "slew")].count == 0 and summaries[("combinational", "slew")].picture is None
     assert summaries[("combinational", "delay")].picture.stat().st_size > 0
+    assert summaries[("combinational", "delay")].picture.name == "audit_combinational_delay_tt_025C_1v80_plain.png"
 
 
 def test_disable_errors_are_differences_and_others_ratios():
@@ -201,39 +211,6 @@ def test_garbled_or_missing_signoff_report_fails(tmp_path, text):
         signoff_median(path, "tt_025C_1v80", "plain")
     with pytest.raises(HistogramError, match="is missing"):
         signoff_median(tmp_path / "none.json", "tt_025C_1v80", "plain")
-
-
-def combinational_cell():
-    # corners all differ, so a swapped slew and load index reads another value
-    values = np.array([[92.9883e-12, 98.2373e-12], [150.1e-12, 160.7e-12], [400.3e-12, 441.9e-12]])
-    tables = {"cell_fall": Table("cell_fall", np.array(KIT_SLEWS), np.array(KIT_LOADS), values)}
-    arc = Arc("A", "combinational", "positive_unate", tables)
-    return SimpleNamespace(name=CELL, pins={"Z": SimpleNamespace(arcs=[arc])})
-
-
-def test_kit_values_that_match_the_kit_table_pass():
-    entries = [Entry(CELL, "combinational", "cell_fall", 100e-12, 20e-15, 150e-12, 160.7e-12)]
-
-    check_kit_values(entries, {CELL: combinational_cell()}, {CELL: "Z"})
-
-
-@pytest.mark.parametrize("slew, load, kit", [(100e-12, 20e-15, 150.1e-12), (1000e-12, 2e-15, 441.9e-12), (100e-12, 20e-15, 160.7e-9)])
-def test_kit_value_from_a_swapped_axis_or_unit_fails(slew, load, kit):
-    entries = [Entry(CELL, "combinational", "cell_fall", slew, load, 150e-12, kit)]
-
-    with pytest.raises(HistogramError, match="is not the kit's"):
-        check_kit_values(entries, {CELL: combinational_cell()}, {CELL: "Z"})
-
-
-@pytest.mark.parametrize("scale, passes", [(1 + 0.5e-5, True), (1 + 2e-5, False), (1 - 2e-5, False)])
-def test_kit_value_just_inside_and_just_past_the_reading_tolerance(scale, passes):
-    entries = [Entry(CELL, "combinational", "cell_fall", 100e-12, 20e-15, 150e-12, 160.7e-12 * scale)]
-
-    if passes:
-        check_kit_values(entries, {CELL: combinational_cell()}, {CELL: "Z"})
-    else:
-        with pytest.raises(HistogramError, match="is not the kit's"):
-            check_kit_values(entries, {CELL: combinational_cell()}, {CELL: "Z"})
 
 
 def test_pictures_under_the_limit_are_copied_and_a_grown_one_removed(tmp_path):

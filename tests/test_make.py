@@ -51,11 +51,13 @@ def test_each_set_signs_its_own_library_with_its_own_configuration():
 
 
 def test_reports_of_the_sample_stay_out_of_the_committed_folder():
-    [main] = [line for line in planned() if " report " in line and "unfloat_audit" in line]
-    [ci] = [line for line in planned("ci") if " report " in line and "unfloat_audit" in line]
+    main = [line for line in planned() if " report " in line and "unfloat_audit" in line]
+    ci = [line for line in planned("ci") if " report " in line and "unfloat_audit" in line]
 
-    assert "--output reports/disable_tt_025C_1v80.md" in main
-    assert "--output build/reports/sample/disable_tt_025C_1v80.md" in ci
+    assert ["--output reports/disable_tt_025C_1v80.md" in line for line in main] == [True, False]
+    assert ["--output reports/extracted/disable_tt_025C_1v80.md" in line for line in main] == [False, True]
+    assert ["--output build/reports/sample/disable_tt_025C_1v80.md" in line for line in ci] == [True, False]
+    assert ["--output build/reports/sample/extracted/disable_tt_025C_1v80.md" in line for line in ci] == [False, True]
 
 
 def test_ci_runs_no_benchmark_and_the_cache_check_last():
@@ -75,13 +77,40 @@ def test_an_unknown_set_fails():
     assert "SET is all or sample, not nokit" in result.stderr
 
 
-def test_the_audit_reads_the_signoff_run_of_its_own_set_after_it():
-    for arguments, name, reports in (((), "unfloat_sky130_cells-plain", "reports"), (("ci",), "unfloat_sky130-plain", "build/reports/sample")):
+def test_the_audit_reads_the_signoff_run_of_its_own_set_after_both_variants():
+    for arguments, name, reports in (((), "unfloat_sky130_cells", "reports"), (("ci",), "unfloat_sky130", "build/reports/sample")):
         lines = planned(*arguments)
-        sign = next(k for k, line in enumerate(lines) if line.startswith("signoff run"))
+        signs = [k for k, line in enumerate(lines) if line.startswith("signoff run")]
+        left_out = [k for k, line in enumerate(lines) if line.startswith("echo \"signoff: no extracted corner to sign")]
         audit = next(k for k, line in enumerate(lines) if " audit " in line and "unfloat_audit" in line)
 
-        assert sign < audit
-        assert f"--reference build/signoff/{name}/models/reference.tt_025C_1v80.csv" in lines[audit]
-        assert f"--signoff-report build/signoff/{name}/report.json" in lines[audit]
+        assert [lines[k].split()[-1] for k in signs] == ["variant=plain"]
+        assert len(left_out) == 1 and signs[0] < left_out[0] < audit
+        assert "--variants plain extracted " in lines[audit]
+        assert f"--signed plain --signoff-report 'build/signoff/{name}-{{variant}}/report.json'" in lines[audit]
         assert f"--output {reports} " in lines[audit]
+
+
+def test_one_variant_alone_is_signed_and_audited_alone():
+    lines = planned("VARIANTS=plain")
+    [audit] = [line for line in lines if " audit " in line and "unfloat_audit" in line]
+
+    assert "--variants plain --cells" in audit and "--signed plain " in audit
+    assert not [line for line in lines if "--variant extracted" in line]
+
+
+def test_each_variant_takes_its_own_netlists_libraries_and_reports():
+    lines = planned()
+
+    for variant, reports in (("plain", "reports"), ("extracted", "reports/extracted")):
+        [characterise] = [line for line in lines if " characterise " in line and f"--variant {variant} " in line]
+        [report] = [line for line in lines if " report " in line and f"--variant {variant} " in line]
+        assert "--expect-cached" not in characterise
+        assert f"--output {reports}/disable_tt_025C_1v80.md" in report
+        assert any(line.startswith(f"mv build/lib/{variant}/tt_025C_1v80.lib.partial build/lib/{variant}/tt_025C_1v80.lib") for line in lines)
+
+
+def test_ci_checks_the_cache_of_both_variants():
+    cached = [line for line in planned("ci") if "--expect-cached" in line]
+
+    assert [line.split("--variant ")[1].split()[0] for line in cached] == ["plain", "extracted"]

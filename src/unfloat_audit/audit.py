@@ -37,7 +37,7 @@ PG_TYPES = (
     "internal_power", "internal_ground", "pwell", "nwell", "deeppwell", "deepnwell",
 )
 ENABLE_TYPES = ("three_state_enable", "three_state_disable")
-FINDING_COLUMNS = ("file", "line", "corner", "cell", "pin", "item", "kit", "measured", "error")
+FINDING_COLUMNS = ("variant", "file", "line", "corner", "cell", "pin", "item", "kit", "measured", "error")
 
 
 class AuditError(Exception):
@@ -367,11 +367,13 @@ def audit_cell(liberty_file, corner, cell, logic, types, output_capacitance):
 
 
 def findings_csv(findings):
+    """Findings of every variant, keyed by variant in the order the variants ran."""
     text = io.StringIO()
     writer = csv.writer(text, lineterminator="\n")
     writer.writerow(FINDING_COLUMNS)
-    for row in findings:
-        writer.writerow([row.file, "" if row.line is None else row.line, row.corner, row.cell, row.pin, row.item, row.kit, row.measured, row.error])
+    for variant, chosen in findings.items():
+        for row in chosen:
+            writer.writerow([variant, row.file, "" if row.line is None else row.line, row.corner, row.cell, row.pin, row.item, row.kit, row.measured, row.error])
     return text.getvalue()
 
 
@@ -384,20 +386,21 @@ def extremes(rows):
     return chosen
 
 
-CAPACITANCE_COLUMNS = ("file", "line", "corner", "cell", "kit_fF", "data_low_fF", "data_high_fF", "larger_at", "error_pct")
+CAPACITANCE_COLUMNS = ("variant", "file", "line", "corner", "cell", "kit_fF", "data_low_fF", "data_high_fF", "larger_at", "error_pct")
 
 
 def capacitance_csv(rows, data_pins):
     text = io.StringIO()
     writer = csv.writer(text, lineterminator="\n")
     writer.writerow(CAPACITANCE_COLUMNS)
-    for row in rows:
-        writer.writerow(
-            [
-                row.file, row.line, row.corner, row.cell, f"{row.kit * 1e15:.4f}", f"{row.data_low * 1e15:.4f}",
-                f"{row.data_high * 1e15:.4f}", row.larger_text(data_pins[row.cell]), f"{row.error * 100:+.2f}",
-            ]
-        )
+    for variant, chosen in rows.items():
+        for row in chosen:
+            writer.writerow(
+                [
+                    variant, row.file, row.line, row.corner, row.cell, f"{row.kit * 1e15:.4f}", f"{row.data_low * 1e15:.4f}",
+                    f"{row.data_high * 1e15:.4f}", row.larger_text(data_pins[row.cell]), f"{row.error * 100:+.2f}",
+                ]
+            )
     return text.getvalue()
 
 
@@ -436,99 +439,185 @@ ITEMS = ("three_state", "timing_type", "timing_sense", "related_pin", "function"
 
 
 def findings_table(findings, files):
-    """Count of findings per item in each file, in the order the files were read."""
+    """Count of findings per item in each file, in the order the files were read, one count per variant."""
     tally = {}
-    for row in findings:
-        tally[(row.file, row.item)] = tally.get((row.file, row.item), 0) + 1
+    for variant, chosen in findings.items():
+        for row in chosen:
+            tally[(variant, row.file, row.item)] = tally.get((variant, row.file, row.item), 0) + 1
     lines = [
         "| File | Corner | " + " | ".join(f"`{item}`" for item in ITEMS) + " | All |",
         "|---|---|" + "---:|" * (len(ITEMS) + 1),
     ]
     for name, corner in files:
-        row = [tally.get((name, item), 0) for item in ITEMS]
-        lines.append(f"| {name} | {corner} | " + " | ".join(str(count) for count in row) + f" | {sum(row)} |")
+        counts = {variant: [tally.get((variant, name, item), 0) for item in ITEMS] for variant in findings}
+        columns = [" / ".join(str(counts[variant][k]) for variant in findings) for k in range(len(ITEMS))]
+        total = " / ".join(str(sum(counts[variant])) for variant in findings)
+        lines.append(f"| {name} | {corner} | " + " | ".join(columns) + f" | {total} |")
     return "\n".join(lines) + "\n"
 
 
 def capacitance_table(rows):
     lines = [
-        "| Cell | Least error | at | Greatest error | at | Larger with the data pin high | Levels within the bound |",
-        "|---|---:|---|---:|---|---:|---:|",
+        "| Cell | Netlist | Least error | at | Greatest error | at | Larger with the data pin high | Levels within the bound |",
+        "|---|---|---:|---|---:|---|---:|---:|",
     ]
-    for cell, (least, greatest) in extremes(rows).items():
-        mine = [row for row in rows if row.cell == cell]
-        high = sum(1 for row in mine if row.resolved and row.larger == 1)
-        close = sum(1 for row in mine if not row.resolved)
-        lines.append(
-            f"| {cell} | {least.error * 100:+.1f} % | {least.corner} | {greatest.error * 100:+.1f} % | {greatest.corner} | "
-            f"{high} of {len(mine)} | {close} |"
-        )
+    cells = list(dict.fromkeys(row.cell for chosen in rows.values() for row in chosen))
+    for cell in cells:
+        for variant, chosen in rows.items():
+            mine = [row for row in chosen if row.cell == cell]
+            if not mine:
+                continue
+            least, greatest = extremes(mine)[cell]
+            high = sum(1 for row in mine if row.resolved and row.larger == 1)
+            close = sum(1 for row in mine if not row.resolved)
+            lines.append(
+                f"| {cell} | {variant} | {least.error * 100:+.1f} % | {least.corner} | {greatest.error * 100:+.1f} % | {greatest.corner} | "
+                f"{high} of {len(mine)} | {close} |"
+            )
     return "\n".join(lines) + "\n"
 
 
 def medians_table(summaries):
     lines = [
-        "| Class | Measure | Entries | Median error | Median of the magnitude | Picture |",
-        "|---|---|---:|---:|---:|---|",
+        "| Netlist | Class | Measure | Entries | Median error | Median of the magnitude | Picture |",
+        "|---|---|---|---:|---:|---:|---|",
     ]
-    for summary in summaries:
-        if summary.count == 0:
-            lines.append(f"| {summary.arc_class} | {summary.measure} | 0 | none | none | none |")
-            continue
-        disable = summary.arc_class == "disable"
-        scale, unit = (1e12, "ps") if disable else (100, "%")
-        picture = f"`{summary.picture.name}`" if summary.picture else "none"
-        lines.append(
-            f"| {summary.arc_class} | {summary.measure} | {summary.count} | {summary.median * scale:+.2f} {unit} | "
-            f"{summary.median_magnitude * scale:.2f} {unit} | {picture} |"
-        )
+    for variant, chosen in summaries.items():
+        for summary in chosen:
+            if summary.count == 0:
+                lines.append(f"| {variant} | {summary.arc_class} | {summary.measure} | 0 | none | none | none |")
+                continue
+            disable = summary.arc_class == "disable"
+            scale, unit = (1e12, "ps") if disable else (100, "%")
+            picture = f"`{summary.picture.name}`" if summary.picture else "none"
+            lines.append(
+                f"| {variant} | {summary.arc_class} | {summary.measure} | {summary.count} | {summary.median * scale:+.2f} {unit} | "
+                f"{summary.median_magnitude * scale:.2f} {unit} | {picture} |"
+            )
     return "\n".join(lines) + "\n"
 
 
-def audit_report(findings, rows, summaries, corners, cells, typical, skipped, gate, committed, seconds, jobs, decks, run, command):
+def pin_section(pins, variants, typical):
+    if not pins:
+        return []
+    return [
+        f"## Pin capacitance at {typical}",
+        "",
+        "Each pin's capacitance as the writer gives it, the larger edge of an input and the larger data level of Z, against the",
+        "kit's `capacitance` of the same pin. The last column sums the capacitor cards on the pin in the extracted netlist, the",
+        "layout's wiring alone. A card to a node that swings against the pin, such as the output of the data pin's own inverter,",
+        "counts about twice in the measured value.",
+        "",
+        pin_table(pins, variants),
+    ]
+
+
+def gates_text(gates, skipped, summaries):
+    """The signoff median and the disable counts of each variant, as sentences."""
+    lines = []
+    for variant, gate in gates.items():
+        disable = [summary for summary in summaries[variant] if summary.arc_class == "disable" and summary.measure == "delay"][0]
+        if gate is None:
+            verdict = (
+                f"On the {variant} netlist no library is signed at this corner, because the corner is left out of it and stands in"
+                " `signoff/pending` with the signoff median that left it out."
+            )
+        else:
+            verdict = f"On the {variant} netlist the gate for delays and slews is signoff's reference median, {gate:.3f} % for this library over all of its entries."
+        lines.append(
+            f"{verdict} The disable class compares {disable.count} converged points, and {skipped[variant]} points whose t_release"
+            " did not converge are not compared."
+        )
+    return "\n\n".join(lines) + "\n"
+
+
+@dataclass(frozen=True)
+class PinCapacitance:
+    """A pin's capacitance in the kit file of the typical corner and as written from each netlist, in farads."""
+
+    cell: str
+    pin: str
+    kit: float
+    written: dict
+    wiring: float
+
+    def error(self, variant):
+        return self.written[variant] / self.kit - 1
+
+
+def pin_capacitances(cells, kit_cells, records, wiring):
+    """Pin capacitances of each cell as the writer gives them, the larger edge of an input and the larger data level of Z.
+
+    records and wiring are keyed by variant and then by cell; wiring holds the capacitor cards on each pin of the extracted netlist.
+    """
+    found = []
+    for cell in cells:
+        liberty_cell = kit_cells[cell.name]
+        for pin, rise, fall in ((cell.data, "data_rise", "data_fall"), (cell.enable, "enable_rise", "enable_fall"), (cell.output, "output", "output")):
+            kit_pin = liberty_cell.pins.get(pin)
+            if kit_pin is None or kit_pin.capacitance is None:
+                raise AuditError(f"{liberty_cell.name}: the kit gives pin {pin} no capacitance")
+            written = {variant: max(chosen[cell.name]["capacitance"][rise], chosen[cell.name]["capacitance"][fall]) for variant, chosen in records.items()}
+            found.append(PinCapacitance(cell.name, pin, kit_pin.capacitance, written, wiring[cell.name][pin]))
+    return found
+
+
+def pin_table(pins, variants):
+    lines = [
+        "| Cell | Pin | Kit (fF) | " + " | ".join(f"{variant} (fF) | error" for variant in variants) + " | Extracted wiring (fF) |",
+        "|---|---|---:|" + "---:|---:|" * len(variants) + "---:|",
+    ]
+    for pin in pins:
+        values = " | ".join(f"{pin.written[variant] * 1e15:.3f} | {pin.error(variant) * 100:+.1f} %" for variant in variants)
+        lines.append(f"| {pin.cell} | {pin.pin} | {pin.kit * 1e15:.3f} | {values} | {pin.wiring * 1e15:.3f} |")
+    return "\n".join(lines) + "\n"
+
+
+def audit_report(findings, rows, summaries, corners, cells, typical, skipped, gates, committed, seconds, jobs, decks, run, command, pins=()):
     files = [(liberty_file.path.name, corner.name) for corner in corners for liberty_file in corner.files]
     made = f" in the run `{run}`" if run else ""
-    disable = [summary for summary in summaries if summary.arc_class == "disable" and summary.measure == "delay"][0]
+    variants = list(findings)
+    counts = " / ".join(str(len(chosen)) for chosen in findings.values())
     lines = [
         "# Audit of the kit's Liberty against the transistors",
         "",
         f"Written by `{command}`{made}. It read {len(files)} files at {len(corners)} distinct points for {len(cells)} cell(s)",
-        f"and took {seconds:.0f} s of wall time with {jobs} ngspice processes at once. Of its decks, {decks[0]} were simulated",
-        f"and {decks[1]} taken from the cache.",
+        f"on the {' and '.join(variants)} netlists, and took {seconds:.0f} s of wall time with {jobs} ngspice processes at once.",
+        f"Of its decks, {decks[0]} were simulated and {decks[1]} taken from the cache.",
         "",
-        "Each cell runs once at each point, with that point's device models, supply and temperature. Four operating",
-        f"points with Z pulled to each rail through {PULL / 1e6:g} MOhm show whether Z is driven or floats at each level of the",
-        "data and enable pins. The charge bench measures Z with the driver off at both levels of the data pin. Every file",
+        "Each cell runs once at each point and on each netlist, with that point's device models, supply and temperature. Four",
+        f"operating points with Z pulled to each rail through {PULL / 1e6:g} MOhm show whether Z is driven or floats at each level",
+        "of the data and enable pins. The charge bench measures Z with the driver off at both levels of the data pin. Every file",
         "of a point is compared with the runs of that point. `three_state` and `function` are compared as Boolean functions,",
         "`pg_pin` with the pg_type that the subcircuit's transistors give each supply and body port, and Z `capacitance`",
         f"with the larger driver-off value, where a ratio beyond {CAPACITANCE_FACTOR} either way is a finding. Every finding is a row",
-        "of `audit_findings.csv`, with the line of the kit's attribute.",
+        "of `audit_findings.csv`, with its netlist and the line of the kit's attribute.",
         "",
-        f"## Findings per file ({len(findings)} in all)",
+        f"## Findings per file ({counts} in all)",
         "",
+        *([f"Each count is {' / '.join(variants)}.", ""] if len(variants) > 1 else []),
         findings_table(findings, files),
         "## Z capacitance",
         "",
         "The error is the kit's Z capacitance over the larger of the two driver-off values, less one. The rows of every file",
-        "are in `audit_capacitance.csv`. The last two columns count the files at which the value with the data pin high is",
-        f"the larger, and those at which the two levels lie within {OUTPUT_BOUND * 1e15:.2f} fF, the bound of the bench against its",
-        "second measurement.",
+        "and netlist are in `audit_capacitance.csv`. The last two columns count the files at which the value with the data pin",
+        f"high is the larger, and those at which the two levels lie within {OUTPUT_BOUND * 1e15:.2f} fF, the bound of the bench",
+        "against its second measurement.",
         "",
         capacitance_table(rows),
+        *pin_section(pins, list(findings), typical),
         f"## Error histograms at {typical}",
         "",
-        "Delays and slews of the combinational and enable arcs are signoff's reference entries of the written library at the",
-        "kit's own grid points, as relative errors. The disable class is t_release against the kit's three_state_disable",
+        "Delays and slews of the combinational and enable arcs are the project's tables of each variant at the kit's own grid",
+        "points against the kit's, as relative errors. The disable class is t_release against the kit's three_state_disable",
         "tables, as a difference in ps, because the kit's disable times cross zero. Each median below is of the signed",
         "error, and the next column is the median of its magnitude.",
         "",
         medians_table(summaries),
-        f"The gate for delays and slews is signoff's reference median, {gate:.3f} % for this library over all of its entries.",
-        "",
-        f"The disable class compares {disable.count} converged points. {skipped} points whose t_release did not converge are not",
-        "compared. The project writes no disable slew, since Z ends floating, so the disable slew has no histogram. The kit's",
-        "disable slews are single values. The disable class is a finding of each cell in `audit_findings.csv`, with its median,",
-        "because the kit's disable times may follow another definition. The audit does not search for one that reproduces them.",
+        gates_text(gates, skipped, summaries),
+        "The project writes no disable slew, since Z ends floating, so the disable slew has no histogram. The kit's disable",
+        "slews are single values. The disable class is a finding of each cell in `audit_findings.csv`, with its median, because",
+        "the kit's disable times may follow another definition. The audit does not search for one that reproduces them.",
         "",
     ]
     if committed:

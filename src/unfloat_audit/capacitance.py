@@ -164,16 +164,17 @@ def capacitance_result(setup, values, deck):
     )
 
 
-# Z is measured at 100 Hz, on a plateau of its average, which falls by about 1 % a decade above 10 kHz.
-# The inputs are measured at 1 MHz. The enable input of einvn_4 moves by 1 % between 100 Hz and 1 kHz,
-# and the data inputs of ebufn_2 and ebufn_8 fall by 2 % between 10 and 100 MHz.
+# Z is measured at the frequency whose half period is the charge bench's ramp, 50 kHz, because its average falls
+# above 10 kHz. At 100 Hz the extracted ebufn_8 and einvp_8 read 0.16 to 0.19 fF above their charge, at 50 kHz
+# within 0.04 fF in both variants. The inputs are measured at 1 MHz. The enable input of einvn_4 moves by 1 %
+# between 100 Hz and 1 kHz, and the data inputs of ebufn_2 and ebufn_8 fall by 2 % between 10 and 100 MHz.
 INPUT_FREQUENCY = 1e6
-OUTPUT_FREQUENCY = 100.0
+OUTPUT_FREQUENCY = 1 / (2 * OUTPUT_RAMP)
 ADMITTANCE_POINTS = 144
 SECTIONS = ("data", "enable", "output0", "output1")
 SWEPT = {"data": ("vdata", "data_ac"), "enable": ("venable", "enable_ac"), "output0": ("vout", "out_ac"), "output1": ("vout", "out_ac")}
 
-# about twice the worst disagreement of the six cells at tt_025C_1v80, and under the smallest value of each class
+# at least twice the worst disagreement of the six cells at tt_025C_1v80 in both variants, and under the smallest value of each class
 DATA_INPUT_BOUND = 0.05e-15
 ENABLE_INPUT_BOUND = 0.3e-15
 OUTPUT_BOUND = 0.15e-15

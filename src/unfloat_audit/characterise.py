@@ -7,9 +7,13 @@ from . import disable, offgrid
 from .bench import ARCS, TABLES, Setup, arc_values, arcs_deck, as_tables, grid_points
 from .capacitance import capacitance_deck, capacitance_result
 from .liberty import LibertyError
+from .extraction import write_extracted
 from .netlist import stack_gates, subcircuit, write_plain
 
-VARIANTS = ("plain",)
+VARIANTS = ("plain", "extracted")
+
+# extracted netlists of this process, by build folder and cell, so that Magic runs once per cell and command
+EXTRACTED = {}
 
 
 class CharacterisationError(Exception):
@@ -35,9 +39,8 @@ def check_variant(variant):
 
 def bench_setup(kit, corner, cell, variant, build, index_1=(), index_2=()):
     """A bench of one cell at one corner; benches that sweep no slew or load take no index grid."""
-    check_variant(variant)
     header = corner.header
-    netlist = write_plain(kit, cell, Path(build).resolve() / "netlists" / variant)
+    netlist = write_netlist(kit, cell, variant, build)
     return Setup(
         cell=cell,
         header=header,
@@ -51,6 +54,20 @@ def bench_setup(kit, corner, cell, variant, build, index_1=(), index_2=()):
         short_name=cell.name.removeprefix(kit.library + "__"),
         gates=release_gates(kit, cell, netlist),
     )
+
+
+def write_netlist(kit, cell, variant, build):
+    """The cell's netlist of a variant under build/netlists; an extraction is compared with the kit's subcircuit first."""
+    check_variant(variant)
+    build = Path(build).resolve()
+    plain = write_plain(kit, cell, build / "netlists" / "plain")
+    if variant == "plain":
+        return plain
+    key = (build, cell.name)
+    if key not in EXTRACTED:
+        reference = subcircuit(plain.read_text(), cell.name, plain)
+        EXTRACTED[key] = write_extracted(kit, cell, build / "netlists" / variant, build / "run" / "extract" / cell.name, reference)
+    return EXTRACTED[key]
 
 
 def release_gates(kit, cell, netlist):

@@ -10,6 +10,7 @@ import numpy as np
 from . import audit as auditing
 from . import benchmark
 from . import histograms
+from . import study
 from . import characterise as characterisation
 from .calibration import calibration_deck, calibration_figures, calibration_report
 from .capacitance import (
@@ -27,7 +28,8 @@ from .capacitance import (
 )
 from .kit import KitError, load_kit
 from .liberty import LibertyError, discover_corners, find_corner
-from .netlist import NetlistError
+from .extraction import node_capacitance
+from .netlist import NetlistError, subcircuit
 from .pending import PendingError, compare, read_rows
 from .pool import Pool
 from .report import cell_report, disable_report
@@ -320,49 +322,91 @@ def audit(arguments, pool):
     corners = discover_corners(kit.liberty_dir, kit.liberty_glob)
     typical = find_corner(corners, arguments.corner)
     cells = selected_cells(kit, arguments.cells)
-    characterisation.check_variant(arguments.variant)
+    variants = list(dict.fromkeys(arguments.variants))
+    for variant in variants:
+        characterisation.check_variant(variant)
+    signed = list(dict.fromkeys(arguments.signed))
+    unknown = [variant for variant in signed if variant not in variants]
+    if unknown:
+        raise SystemExit(f"unfloat-audit: signed variant(s) {', '.join(unknown)} are not among the audited {', '.join(variants)}")
+    if len(signed) > 1 and "{variant}" not in arguments.signoff_report:
+        raise SystemExit(f"unfloat-audit: {arguments.signoff_report} has no {{variant}}, so every netlist would read the same signoff run")
     files = sum(len(corner.files) for corner in corners)
-    print(f"audit: {len(cells)} cell(s) in {files} files at {len(corners)} points", flush=True)
+    print(f"audit: {len(cells)} cell(s) in {files} files at {len(corners)} points on the {' and '.join(variants)} netlists", flush=True)
 
-    measured = auditing.audit_points(pool, kit, corners, cells, arguments.variant, arguments.build)
-    findings, rows = auditing.audit_files(kit, corners, cells, measured)
-
-    # histograms at the typical corner
-    records = [characterisation.load(arguments.build, arguments.variant, typical.name, cell.name) for cell in cells]
-    entries = histograms.reference_entries(arguments.reference, records)
+    findings, rows, summaries, skipped, gates = {}, {}, {}, {}, {}
     kit_cells = {cell.name: typical.primary.cell(cell.name) for cell in cells}
-    histograms.check_kit_values(entries, kit_cells, {cell.name: cell.output for cell in cells})
-    skipped = 0
-    for cell, record in zip(cells, records):
-        found, missed = histograms.disable_entries(record, kit_cells[cell.name], cell.output)
-        entries += found
-        skipped += missed
-        differences = [entry.difference for entry in found]
-        error = f"median {np.median(differences) * 1e12:+.1f} ps" if differences else "not compared"
-        findings.append(
-            auditing.Finding(
-                typical.primary.path.name, None, typical.name, cell.name, cell.output, "disable",
-                "three_state_disable cell_rise and cell_fall", f"t_release at {len(differences)} converged points", error,
+    for variant in variants:
+        measured = auditing.audit_points(pool, kit, corners, cells, variant, arguments.build)
+        findings[variant], rows[variant] = auditing.audit_files(kit, corners, cells, measured)
+
+        # histograms at the typical corner
+        records = [characterisation.load(arguments.build, variant, typical.name, cell.name) for cell in cells]
+        entries = []
+        skipped[variant] = 0
+        for cell, record in zip(cells, records):
+            entries += histograms.table_entries(record, kit_cells[cell.name], cell.output)
+            found, missed = histograms.disable_entries(record, kit_cells[cell.name], cell.output)
+            entries += found
+            skipped[variant] += missed
+            differences = [entry.difference for entry in found]
+            error = f"median {np.median(differences) * 1e12:+.1f} ps" if differences else "not compared"
+            findings[variant].append(
+                auditing.Finding(
+                    typical.primary.path.name, None, typical.name, cell.name, cell.output, "disable",
+                    "three_state_disable cell_rise and cell_fall", f"t_release at {len(differences)} converged points", error,
+                )
             )
-        )
-    summaries = histograms.summarise(entries, typical.name, Path(arguments.pictures))
-    gate = histograms.signoff_median(arguments.signoff_report, typical.name, arguments.variant)
+        summaries[variant] = histograms.summarise(entries, typical.name, Path(arguments.pictures), variant)
+        if variant in signed:
+            gates[variant] = histograms.signoff_median(arguments.signoff_report.format(variant=variant), typical.name, variant)
+        else:
+            gates[variant] = None
+
+    # pin capacitance against the kit, with the extracted netlist's wiring where it was audited
+    records = {variant: {cell.name: characterisation.load(arguments.build, variant, typical.name, cell.name) for cell in cells} for variant in variants}
+    wiring = {}
+    for cell in cells:
+        netlist = characterisation.write_netlist(kit, cell, "extracted", arguments.build) if "extracted" in variants else None
+        block = subcircuit(netlist.read_text(), cell.name, netlist) if netlist else ""
+        wiring[cell.name] = {pin: node_capacitance(block, pin, netlist) for pin in (cell.data, cell.enable, cell.output)}
+    pins = auditing.pin_capacitances(cells, kit_cells, records, wiring)
 
     output = Path(arguments.output)
     output.mkdir(parents=True, exist_ok=True)
-    committed = histograms.copy_small([summary.picture for summary in summaries if summary.picture is not None], output)
+    pictures = [summary.picture for chosen in summaries.values() for summary in chosen if summary.picture is not None]
+    committed = histograms.copy_small(pictures, output)
     (output / "audit_findings.csv").write_text(auditing.findings_csv(findings))
     (output / "audit_capacitance.csv").write_text(auditing.capacitance_csv(rows, {cell.name: cell.data for cell in cells}))
     seconds = time.monotonic() - start
     text = auditing.audit_report(
         findings=findings, rows=rows, summaries=summaries, corners=corners, cells=cells, typical=typical.name,
-        skipped=skipped, gate=gate, committed=committed, seconds=seconds, jobs=pool.jobs,
+        skipped=skipped, gates=gates, committed=committed, seconds=seconds, jobs=pool.jobs,
         decks=(pool.simulated, pool.reused), run=arguments.run,
-        command=shlex.join(["unfloat-audit", "audit", "--cells", *(cell.name for cell in cells)]),
+        command=shlex.join(["unfloat-audit", "audit", "--variants", *variants, "--cells", *(cell.name for cell in cells)]),
+        pins=pins,
     )
     (output / "audit.md").write_text(text)
     print(text, end="")
     print(f"audit written to {output / 'audit.md'} in {seconds:.0f} s")
+
+
+def median_study(arguments, pool):
+    start = time.monotonic()
+    kit = load_kit(arguments.kit)
+    corner = find_corner(discover_corners(kit.liberty_dir, kit.liberty_glob), arguments.corner)
+    cells = selected_cells(kit, arguments.cells)
+    print(f"median study: {len(cells)} cell(s), {len(study.OPTIONS)} options", flush=True)
+    summaries = study.run_study(kit, corner, cells, arguments.build, pool)
+    command = shlex.join(["unfloat-audit", "median-study", "--corner", corner.name, "--cells", *(cell.name for cell in cells)])
+    text = study.study_report(
+        summaries, corner.name, [cell.name.removeprefix(kit.library + "__") for cell in cells], command, arguments.run,
+        time.monotonic() - start, (pool.simulated, pool.reused),
+    )
+    print(text, end="")
+    path = Path(arguments.output)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
 
 
 def corners(arguments, pool):
@@ -451,13 +495,19 @@ def parser():
 
     kit_audit = commands.add_parser("audit", help="audit every installed corner file against the transistors, with histograms at one corner")
     kit_audit.add_argument("--corner", required=True, help="corner of the histograms, whose results and signoff reports are read")
-    kit_audit.add_argument("--variant", default="plain")
+    kit_audit.add_argument("--variants", nargs="+", default=["plain"], help="netlist variants, each audited and drawn")
     kit_audit.add_argument("--cells", nargs="*", default=None)
-    kit_audit.add_argument("--reference", required=True, help="signoff's models/reference.CORNER.csv of the corner's library")
-    kit_audit.add_argument("--signoff-report", required=True, help="signoff's report.json of the same run")
+    kit_audit.add_argument("--signed", nargs="*", default=[], help="variants whose library at the corner signoff judged")
+    kit_audit.add_argument("--signoff-report", required=True, help="signoff's report.json of each signed variant, with {variant} in the path")
     kit_audit.add_argument("--pictures", required=True, help="folder of the histograms")
     kit_audit.add_argument("--output", required=True, help="folder of audit.md, the CSV files and the small pictures")
     kit_audit.add_argument("--run", default=None, help="the run that made the report, as its command line")
+
+    median = commands.add_parser("median-study", help="arcs at the kit's grid under extraction, model and load options, against the kit's tables")
+    median.add_argument("--corner", required=True)
+    median.add_argument("--cells", nargs="*", default=None)
+    median.add_argument("--output", required=True)
+    median.add_argument("--run", default=None, help="the run that made the report, as its command line")
 
     cost = commands.add_parser("bench", help="time the characterisation of each cell at -j 1 and at -j the number of cores, from an empty cache")
     cost.add_argument("--corner", required=True)
@@ -480,6 +530,7 @@ HANDLERS = {
     "check-pending": check_pending,
     "bench": bench,
     "audit": audit,
+    "median-study": median_study,
 }
 
 
@@ -499,6 +550,7 @@ def main(argv=None):
         TableError,
         characterisation.CharacterisationError,
         auditing.AuditError,
+        study.StudyError,
         histograms.HistogramError,
     ) as error:
         print(f"unfloat-audit: {error}", file=sys.stderr)

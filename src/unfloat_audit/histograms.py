@@ -1,4 +1,3 @@
-import csv
 import json
 import shutil
 from dataclasses import dataclass
@@ -152,7 +151,7 @@ class Summary:
     picture: Path | None
 
 
-def summarise(entries, corner, folder):
+def summarise(entries, corner, folder, variant):
     summaries = []
     for arc_class in CLASSES:
         for measure in MEASURES:
@@ -160,52 +159,39 @@ def summarise(entries, corner, folder):
             if values.size == 0:
                 summaries.append(Summary(arc_class, measure, 0, float("nan"), float("nan"), None))
                 continue
-            picture = draw(values, arc_class, measure, corner, Path(folder) / f"audit_{arc_class}_{measure}_{corner}.png")
+            picture = draw(values, arc_class, measure, f"{corner}, {variant}", Path(folder) / f"audit_{arc_class}_{measure}_{corner}_{variant}.png")
             summaries.append(Summary(arc_class, measure, values.size, float(np.median(values)), float(np.median(np.abs(values))), picture))
     return summaries
 
 
-REFERENCE_COLUMNS = ["cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"]
+def table_entries(record, liberty_cell, output):
+    """Delays and slews of the combinational and enable arcs at each point of the kit's tables, against the kit's values.
 
-
-def reference_entries(path, records):
-    """signoff's reference rows of the cells in records, at the kit's own grid points.
-
-    signoff compares every entry of the written tables, the points added between the kit's too. Only entries whose slew and
-    load are both indices of the kit's table are kept here, where the kit's value is its own and not interpolated.
+    The project's tables may hold points added between the kit's, and only the kit's own points are compared.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise HistogramError(f"{path} is missing; signoff's reference check writes it")
-    by_cell = {record["cell"]: record for record in records}
+    index_1 = np.asarray(record["index_1"], dtype=float)
+    index_2 = np.asarray(record["index_2"], dtype=float)
     entries = []
-    with open(path, newline="") as stream:
-        rows = list(csv.reader(stream))
-    if not rows or rows[0] != REFERENCE_COLUMNS:
-        raise HistogramError(f"{path}: the first row is not {', '.join(REFERENCE_COLUMNS)}")
-    for number, row in enumerate(rows[1:], start=2):
-        if len(row) != len(REFERENCE_COLUMNS):
-            raise HistogramError(f"{path}:{number}: {len(row)} fields, not {len(REFERENCE_COLUMNS)}")
-        cell, _, timing_type, table, index, own, kit = row
-        if cell not in by_cell:
-            continue
-        if timing_type not in TIMING_CLASSES or table not in TABLE_MEASURES:
-            raise HistogramError(f"{path}:{number}: timing type {timing_type!r} or table {table!r} is not one of the audit's")
-        record = by_cell[cell]
-        try:
-            i, j = (int(word) for word in index.split())
-            slew, load = record["index_1"][i], record["index_2"][j]
-            own_value, kit_value = float(own) * 1e-12, float(kit) * 1e-12
-        except (ValueError, IndexError):
-            raise HistogramError(f"{path}:{number}: does not read as two indices of {cell}'s table and two times") from None
-        on_grid = np.any(np.isclose(record["kit_index_1"], slew, rtol=1e-9, atol=0)) and np.any(
-            np.isclose(record["kit_index_2"], load, rtol=1e-9, atol=0)
-        )
-        if on_grid:
-            entries.append(Entry(cell, TIMING_CLASSES[timing_type], table, slew, load, own_value, kit_value))
-    missing = sorted(set(by_cell) - {entry.cell for entry in entries})
-    if missing:
-        raise HistogramError(f"{path}: no entry of {', '.join(missing)} at the kit's grid points")
+    for timing_type in ("combinational", "three_state_enable"):
+        arc_class = TIMING_CLASSES[timing_type]
+        arc = kit_arc(liberty_cell, output, timing_type)
+        for name in TABLE_MEASURES:
+            table = arc.tables.get(name)
+            if table is None:
+                raise HistogramError(f"{liberty_cell.name}: the kit's {timing_type} arc has no {name} table")
+            try:
+                ours = np.asarray(record["arcs"][arc_class][name], dtype=float)
+            except (KeyError, TypeError, ValueError):
+                raise HistogramError(f"{record['cell']}: no {arc_class} {name} table in the results") from None
+            if ours.shape != (len(index_1), len(index_2)):
+                raise HistogramError(f"{record['cell']}: the {arc_class} {name} table is {ours.shape}, not {len(index_1)} x {len(index_2)}")
+            for a, slew in enumerate(table.index_1):
+                for b, load in enumerate(table.index_2):
+                    i = grid_position(index_1, slew, f"{record['cell']} {name} slew")
+                    j = grid_position(index_2, load, f"{record['cell']} {name} load")
+                    if not np.isfinite(ours[i, j]):
+                        raise HistogramError(f"{record['cell']}: {arc_class} {name} at slew {slew:.6g} s, load {load:.6g} F is not a number")
+                    entries.append(Entry(record["cell"], arc_class, name, float(slew), float(load), float(ours[i, j]), float(table.values[a, b])))
     return entries
 
 
@@ -222,28 +208,3 @@ def signoff_median(path, corner, variant):
     if name not in figures:
         raise HistogramError(f"{path}: no figure {name}; signoff's reference check did not judge the corner")
     return float(figures[name])
-
-
-CLASS_TIMING_TYPES = {arc_class: timing_type for timing_type, arc_class in TIMING_CLASSES.items()}
-
-
-def check_kit_values(entries, kit_cells, outputs):
-    """Each kit value that signoff wrote must be the kit's own table entry at that slew and load.
-
-    This catches a misread axis or unit in the reference rows before they are drawn.
-    """
-    for entry in entries:
-        if entry.arc_class == "disable":
-            continue
-        arc = kit_arc(kit_cells[entry.cell], outputs[entry.cell], CLASS_TIMING_TYPES[entry.arc_class])
-        table = arc.tables.get(entry.table)
-        if table is None:
-            raise HistogramError(f"{entry.cell}: the kit's {arc.timing_type} arc has no {entry.table} table")
-        i = grid_position(table.index_1, entry.slew, f"{entry.cell} {entry.table} slew")
-        j = grid_position(table.index_2, entry.load, f"{entry.cell} {entry.table} load")
-        value = float(table.values[i, j])
-        if abs(value - entry.kit) > 1e-5 * abs(value) + 1e-17:
-            raise HistogramError(
-                f"{entry.cell} {arc.timing_type} {entry.table} at {entry.slew * 1e12:.4g} ps and {entry.load * 1e15:.4g} fF: "
-                f"signoff's kit value {entry.kit * 1e12:.6g} ps is not the kit's {value * 1e12:.6g} ps"
-            )

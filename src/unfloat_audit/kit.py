@@ -47,6 +47,9 @@ class Kit:
     supplies: dict
     cells: tuple = field(default_factory=tuple)
     devices: dict = field(default_factory=dict)
+    magicrc: Path = None
+    layouts: Path = None
+    other_models: Path = None
 
     def cell(self, name):
         for cell in self.cells:
@@ -107,6 +110,9 @@ def load_kit(name):
             supplies=dict(data["supplies"]),
             cells=cells,
             devices=dict(data.get("devices", {})),
+            magicrc=Path(expand(data["magicrc"])) if "magicrc" in data else None,
+            layouts=Path(expand(data["layouts"])) if "layouts" in data else None,
+            other_models=Path(expand(data["other_models"])) if "other_models" in data else None,
         )
     except KeyError as missing:
         raise KitError(f"{path}: missing key {missing}") from None
