@@ -17,8 +17,23 @@ DR1    With a fixed R C cap and a slope rule no disable arc could be written; th
                                                                                     other four miss 9 to 13, all on 1 to Z from the 282 ps slew up. Every
                                                                                     edge misses the opening check (DE5), so every disable arc is left
                                                                                     out and listed.
-DR2    The kit's tables are faster than the C-extracted netlist by more than the    Not built: the extracted variant stands in ``signoff/pending``.
-       10 % median bound.
+DR2    The kit's tables are faster than the C-extracted netlist by more than the    Measured, and the corner is left out. ``extract/extract.tcl``
+       10 % median bound.                                                           extracts the six cells, and each extraction matches the kit's
+                                                                                    subcircuit in ports, transistors and connections
+                                                                                    (``tests/test_extraction.py`` fails a changed width, swapped ports,
+                                                                                    a missing transistor and swapped gates). Signoff's reference median
+                                                                                    of the extracted six-cell library at tt is 16.025 %, and of the CI
+                                                                                    sample 19.812 %, so the tt corner is left out of both extracted
+                                                                                    libraries and listed. Signoff's arcs check passed the extracted
+                                                                                    tables against the extracted netlist (108 of 108). ``make
+                                                                                    median-study`` (``reports/extracted/median_study_tt_025C_1v80.md``)
+                                                                                    puts the cause mostly in the kit's load convention. With each load
+                                                                                    less the kit's own Z capacitance the median over the kit's grid
+                                                                                    falls from 15.73 % to 8.13 %. The kit's other model library gives
+                                                                                    12.20 %, coupling capacitors off 12.84 %, no capacitor cards
+                                                                                    11.74 % and the plain netlist 10.96 %. Signoff cannot run a
+                                                                                    configuration whose only corner is left out, which stands as a tool
+                                                                                    row. The plain variant carries the committed sample.
 DR3    The sg13g2 Liberty files lack a driver waveform, name processes differently  Partly built. The Liberty default ramp is used where a header lacks the
        and use other units and supplies.                                            waveform, every unit comes from the header, process names map through
                                                                                     the kit description, and a kit named nokit fails
@@ -35,14 +50,18 @@ DR6    Six cells in two variants exceed CI's time.                              
                                                                                     from an empty cache at ``-j 1`` and at ``-j`` the number of cores.
                                                                                     Not built: the temperature runs.
 DR7    Z capacitance at one bias misses by 19 %, and Z differs with A.              Built. Z is measured at both data levels and the larger is written.
-                                                                                    Every charge value is compared with the AC admittance of the same pin
-                                                                                    and state averaged over 144 biases, within 0.05 fF (data input),
-                                                                                    0.30 fF (enable input) and 0.15 fF (three-state output).
+                                                                                    Every charge value is compared with the AC admittance of the same
+                                                                                    pin and state averaged over 144 biases, within 0.05 fF (data
+                                                                                    input), 0.30 fF (enable input) and 0.15 fF (three-state output), on
+                                                                                    both netlists. Z's admittance is taken at 50 kHz, the time scale of
+                                                                                    the charge ramp, because at 100 Hz the extracted ebufn_8 and
+                                                                                    einvp_8 read 0.16 to 0.19 fF above their charge.
                                                                                     ``tests/test_admittance.py`` doubles the smallest value of each
-                                                                                    class in ``reports/capacitance_tt_025C_1v80.csv`` and shows that it
-                                                                                    fails, and compares the admittance of a synthetic junction with its
-                                                                                    closed form. The fault ``z_cap_driver_on`` is caught by the
-                                                                                    three-state output bound.
+                                                                                    class in the committed capacitance reports of both variants and
+                                                                                    shows that it fails, and compares the admittance of a synthetic
+                                                                                    junction with its closed form. ``tests/test_extraction.py`` runs
+                                                                                    both measurements of Z on the extracted ebufn_1. The fault
+                                                                                    ``z_cap_driver_on`` is caught by the three-state output bound.
 DR8    A cache keyed by the deck text alone misses a changed netlist or kit.        ``tests/test_pool.py``: changing an included file changes the key; a
                                                                                     second run of ``make ci`` simulates nothing.
 DR9    Two ``_ccsnoise`` files repeat two corners.                                  ``tests/test_liberty.py``: 16 corners from the 18 installed files.

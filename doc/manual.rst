@@ -13,12 +13,12 @@ The benches are SPICE templates filled by Python string substitution. Each deck 
 Normal operation
 ----------------
 
-``make`` runs the main job on the six cells and ``make test`` the unit tests. ``make ci`` runs the same steps on the CI sample, ebufn_1 and einvp_1, with the reduced off-grid disable probes, then characterises the sample again, which must take every deck from the cache. The make variable ``SET`` chooses the cells (``all`` or ``sample``), and with them the folders, the reports and the signoff configuration.
+``make`` runs the main job on the six cells and ``make test`` the unit tests. ``make ci`` runs the same steps on the CI sample, ebufn_1 and einvp_1, with the reduced off-grid disable probes, then characterises the sample again, which must take every deck from the cache. The make variable ``SET`` chooses the cells (``all`` or ``sample``), and with them the folders, the reports and the signoff configuration. Both run every step up to signoff once for each netlist variant in ``VARIANTS``, ``plain`` and then ``extracted``, each in a make of its own, and then one audit of both. A single step such as ``make characterise`` takes the variant from ``VARIANT``, which is ``plain`` unless given.
 
 =======  ==========================  ======================================  =====================================  ==========================================
 SET      Cells                       Library                                 Reports                                Signoff configuration
 =======  ==========================  ======================================  =====================================  ==========================================
-all      the six of the kit          ``build/lib/<variant>/<corner>.lib``    ``reports/``                           ``signoff/unfloat_sky130_cells.toml``
+all      the six of the kit          ``build/lib/<variant>/<corner>.lib``    ``reports/``, ``reports/extracted/``   ``signoff/unfloat_sky130_cells.toml``
 sample   ebufn_1 and einvp_1         ``build/lib/<variant>/sample/``         ``build/reports/sample/``              ``signoff/unfloat_sky130.toml``
                                      ``<corner>.lib``
 =======  ==========================  ======================================  =====================================  ==========================================
@@ -28,6 +28,8 @@ The main job runs these steps.
 =====================  ==========================================================================================
 Step                   What happens
 =====================  ==========================================================================================
+netlist                the kit's subcircuit copied, or the cell extracted from the kit's layout by Magic and compared
+                       with that subcircuit; a difference stops the run
 calibrate              the two ideal RC circuits of Lab 03, Part 1; a miss stops the run
 synthetic drivers      the disable method on four drivers of known release; a miss of more than 1 ps stops the run
 capacitance            charge over swing of every pin against its admittance average; a miss stops the run
@@ -35,13 +37,33 @@ arcs and off-grid      combinational and enable tables on the cell's kit grid, r
 disable                the openings, the solver check, then eleven pull resistances with their post-edge tails at
                        every table point, and the opening check
 write and merge        one cell file each, merged by make under the corner header
-report                 ``disable_<corner>.md``, ``cells_<corner>.md`` and ``capacitance_<corner>.md`` with its CSV
+report                 ``disable_<corner>.md``, ``cells_<corner>.md`` and ``capacitance_<corner>.md`` with its CSV,
+                       under ``extracted/`` for the extracted variant
 check-pending          every left-out arc of the set's cells stands in ``signoff/pending``
-sign                   ``signoff run`` on the set's configuration with ``-D variant=plain``
-audit                  every installed corner file of the set's cells against the transistors, and the histograms
+sign                   ``signoff run`` on the set's configuration with ``-D variant=<variant>``
+audit                  after both variants, every installed corner file of the set's cells against the
+                       transistors of each variant, the pin capacitances and the histograms
 =====================  ==========================================================================================
 
 Long runs print a line for every deck done with the count still to do.
+
+Netlists
+--------
+
+Each cell is simulated on one of two netlists, both written under ``build/netlists/<variant>/`` with the kit's subcircuit name and port order. The signoff configurations point their ``netlist`` key there, so signoff simulates the netlist that was characterised.
+
+=========  ==========================================================================================================
+Variant    Netlist
+=========  ==========================================================================================================
+plain      the cell's subcircuit copied from the kit's ``sky130_fd_sc_hd.spice``, transistors with width and length only
+extracted  the kit's layout ``libs.ref/sky130_fd_sc_hd/mag/<cell>.mag`` extracted by ``extract/extract.tcl`` with the
+           kit's ``sky130A.magicrc``: capacitance only, every coupling capacitor kept (``cthresh 0``), and each
+           transistor's width, length, diffusion areas and perimeters as extracted
+=========  ==========================================================================================================
+
+The kit description names the Magic set-up and the layout folder (``magicrc`` and ``layouts``). Magic runs once for each cell and command, in ``build/run/extract/<cell>``, with its console closed so that a script error ends it. Magic writes the coupling capacitors in an order that changes from run to run, so they are sorted by their nodes and numbered again. The netlist, and with it the simulation cache key, is then the same for the same layout.
+
+Before any extracted cell is simulated, its netlist is compared with the kit's subcircuit. The ports must be the same and in the same order. The transistors must be the same by model, width, length and multiplier. The connections must be the same once the internal nets are renamed. The internal nets are matched by colour refinement from the named ports, and each remaining choice of names is tried, up to 100 000 of them. A difference stops the run with the cell named and, for the transistors, the sizes found only on one side. Any element other than a transistor or a capacitor stops it too. The six cells' extractions match the kit's subcircuits in all of this.
 
 Benches
 -------
@@ -63,17 +85,17 @@ Capacitance
 
 Input capacitance is charge over swing on a ramp of the middle index slew, rise and fall separately, with the output free. The data pin is measured with the cell enabled, the enable pin with the data input low. Z is driven through 1 Ohm by a 10 us ramp from 5 % below ground to 5 % above the supply and back, with the driver off, at both data levels. The charge in each of 36 voltage bins on the way up, less the charge on the way down, gives the bin's capacitance with any DC current cancelled. The larger of the two levels' totals is written. The same run gives the drive resistance at each output level against a 100 kOhm pull.
 
-Every one of these capacitances has a second measurement in a deck of its own, the AC admittance of the same pin in the same state, averaged over 144 DC biases at the centres of equal steps across the swing. The inputs are measured at 1 MHz and Z at 100 Hz. Z falls by about 1 % a decade above 10 kHz, and the data inputs of ebufn_2 and ebufn_8 fall by 2 % between 10 and 100 MHz, so no single frequency suits every pin. For the data input of an enabled cell the small-signal capacitance peaks near the switching level through the Miller effect, and the step across the swing has to resolve that peak. At 144 biases the average moves by less than 0.03 % when the count is doubled. Each charge value must lie within the absolute bound of its pin class from the admittance average.
+Every one of these capacitances has a second measurement in a deck of its own, the AC admittance of the same pin in the same state, averaged over 144 DC biases at the centres of equal steps across the swing. The inputs are measured at 1 MHz. Z is measured at 50 kHz, the frequency whose half period is the charge bench's 10 us ramp, because its admittance falls above 10 kHz. At 100 Hz the extracted ebufn_8 and einvp_8 read 0.16 to 0.19 fF above their charge values, which missed the bound, and at 50 kHz they lie within 0.04 fF. The data inputs of ebufn_2 and ebufn_8 fall by 2 % between 10 and 100 MHz, so no single frequency suits every pin. For the data input of an enabled cell the small-signal capacitance peaks near the switching level through the Miller effect, and the step across the swing has to resolve that peak. At 144 biases the average moves by less than 0.03 % when the count is doubled. Each charge value must lie within the absolute bound of its pin class from the admittance average.
 
-==================  ========  ====================================  ================================
-Pin class           Bound     Worst of the six cells at tt          Smallest value of the class
-==================  ========  ====================================  ================================
-data input          0.05 fF   0.021 fF (einvp_8, rise)              1.32 fF (ebufn_1)
-enable input        0.30 fF   0.135 fF (ebufn_8, rise)              1.88 fF (einvp_1)
-three-state output  0.15 fF   0.072 fF (ebufn_8, data low)          1.34 fF (ebufn_1)
-==================  ========  ====================================  ================================
+==================  ========  ===================================  =================================  ============================
+Pin class           Bound     Worst of the six cells, plain        Worst of the six cells, extracted  Smallest value of the class
+==================  ========  ===================================  =================================  ============================
+data input          0.05 fF   0.021 fF (einvp_8, rise)             0.014 fF (einvp_8, rise)           1.32 fF (ebufn_1, plain)
+enable input        0.30 fF   0.135 fF (ebufn_8, rise)             0.067 fF (ebufn_8, rise)           1.88 fF (einvp_1, plain)
+three-state output  0.15 fF   0.039 fF (einvp_8, data low)         0.033 fF (einvp_8, data low)       1.34 fF (ebufn_1, plain)
+==================  ========  ===================================  =================================  ============================
 
-Each bound is about twice the worst disagreement found on the six cells at ``tt_025C_1v80``, and lies under the smallest value of its class, so a doubled value of the smallest cell fails (``tests/test_admittance.py``). ``unfloat-audit capacitance`` writes ``capacitance_<corner>.md`` and a CSV of the same rows, and stops the run on a miss. The figures above come from that command on the plain netlist at ``tt_025C_1v80``.
+Each bound is at least twice the worst disagreement found on the six cells at ``tt_025C_1v80`` in both variants, and lies under the smallest value of its class, so a doubled value of the smallest cell fails (``tests/test_admittance.py``, on the committed reports of both variants). ``unfloat-audit capacitance`` writes ``capacitance_<corner>.md`` and a CSV of the same rows, and stops the run on a miss. The figures above come from ``make capacitance VARIANT=plain`` and ``make capacitance VARIANT=extracted`` at ``tt_025C_1v80``.
 
 Disable arcs
 ~~~~~~~~~~~~
@@ -123,12 +145,12 @@ The linear driver runs at the shortest and the longest ramp of the corner being 
 Written library
 ---------------
 
-Each cell goes to ``build/lib/<variant>/<corner>/<cell>.cell`` and make merges the files under ``header.part`` into ``build/lib/<variant>/<corner>.lib``. The CI sample uses the same names under ``build/lib/<variant>/sample/``. The library name is the kit's with ``_unfloat_<variant>`` added, and the cell names are the kit's. Each table carries its own indices. Pin capacitances, ``max_transition`` and ``max_capacitance`` come from the project's runs and grids, and the header repeats the kit file's thresholds, units, operating conditions and driver waveform. ``lib/`` holds the committed typical corner of the plain variant for the CI sample, copied there by ``make sample``, which the ``[[rebuilt]]`` check of ``signoff/unfloat_sky130.toml`` compares with each rebuild. The six-cell library is signed by ``signoff/unfloat_sky130_cells.toml`` and is not committed.
+Each cell goes to ``build/lib/<variant>/<corner>/<cell>.cell`` and make merges the files under ``header.part`` into ``build/lib/<variant>/<corner>.lib``. The CI sample uses the same names under ``build/lib/<variant>/sample/``. The library name is the kit's with ``_unfloat_<variant>`` added, and the cell names are the kit's. Each table carries its own indices. Pin capacitances, ``max_transition`` and ``max_capacitance`` come from the project's runs and grids, and the header repeats the kit file's thresholds, units, operating conditions and driver waveform. ``lib/`` holds the committed typical corner of the CI sample for each variant whose typical corner passes, copied there by ``make sample VARIANT=<variant>``, which the ``[[rebuilt]]`` check of ``signoff/unfloat_sky130.toml`` compares with each rebuild of that variant. The six-cell library is signed by ``signoff/unfloat_sky130_cells.toml`` and is not committed.
 
 Audit
 -----
 
-``unfloat-audit audit`` (``make audit``, and the last step of ``make`` and ``make ci``) compares the kit's Liberty with the transistors. It lists the installed corner files, keys them by their operating conditions and runs one deck, ``decks/audit.sp``, for each cell at each of the 16 distinct points, with that point's device models, supply and temperature. The two ``_ccsnoise`` files are audited against the runs of the point they share. The deck first holds each level of the data and enable pins with Z pulled to either rail through 1 MOhm. Z is driven where it stays within 10 % of one rail under both pulls, and floats where it follows the pull. Any other reading is an error. The deck then runs the charge bench of Z with the driver off at both levels of the data pin.
+``unfloat-audit audit`` (``make audit``, and the last step of ``make`` and ``make ci``) compares the kit's Liberty with the transistors. It lists the installed corner files, keys them by their operating conditions and runs one deck, ``decks/audit.sp``, for each cell at each of the 16 distinct points on each netlist variant, with that point's device models, supply and temperature. The two ``_ccsnoise`` files are audited against the runs of the point they share. The deck first holds each level of the data and enable pins with Z pulled to either rail through 1 MOhm. Z is driven where it stays within 10 % of one rail under both pulls, and floats where it follows the pull. Any other reading is an error. The deck then runs the charge bench of Z with the driver off at both levels of the data pin.
 
 ==========================  ==================================================================================
 Kit attribute               Compared with
@@ -147,9 +169,31 @@ Z ``capacitance``           the larger of the two driver-off values, a finding b
 
 Functions and conditions are read in every Liberty syntax (``!``, postfix ``'``, ``^``, ``&``, ``*``, a space, ``|`` and ``+``) and compared by their truth tables. An attribute that does not read, a ``timing_sense``, ``timing_type`` or ``pg_type`` that is not a Liberty value, or a brace out of place fails the audit with the file and the line. It never becomes a finding. The kit description's ``[devices]`` table names the model patterns of n and p transistors.
 
-Each disagreement is a row of ``audit_findings.csv`` with its file, line, corner, cell, pin, item, kit value, measured value and error. ``audit_capacitance.csv`` holds the Z capacitance of every cell in every file, with both driver-off values and the level of the data pin that gives the larger. Where the two values lie within 0.15 fF, the three-state output bound of the capacitance check, neither level is named the larger. ``audit.md`` counts the findings per file and item, gives the least and the greatest Z capacitance error of each cell, and names the run that wrote it.
+Each disagreement is a row of ``audit_findings.csv`` with its netlist variant, file, line, corner, cell, pin, item, kit value, measured value and error. ``audit_capacitance.csv`` holds the Z capacitance of every cell in every file on each variant, with both driver-off values and the level of the data pin that gives the larger. Where the two values lie within 0.15 fF, the three-state output bound of the capacitance check, neither level is named the larger. ``audit.md`` counts the findings per file, item and variant, gives the least and the greatest Z capacitance error of each cell on each variant, and names the run that wrote it. At the typical corner it also sets each pin capacitance as written from each variant beside the kit's, with the sum of the extracted netlist's capacitor cards on the pin.
 
-At the typical corner the audit draws an error histogram with matplotlib for each arc class and measure. The combinational and enable entries are the rows of signoff's ``models/reference.<corner>.csv`` whose slew and load are both indices of the kit's table, as relative errors. The disable entries are the converged t_release values against the kit's ``three_state_disable`` tables, as differences in ps, because the kit's disable times cross zero. The project writes no disable slew, so that histogram is not drawn. The pictures go under ``build/audit/``, and those under 100 kB are copied beside the report. The gate for delays and slews stays signoff's reference median, which ``audit.md`` quotes from ``report.json``. The disable class is a finding of each cell, with its median difference.
+At the typical corner the audit draws an error histogram with matplotlib for each variant, arc class and measure. The combinational and enable entries are the project's tables of that variant at every point of the kit's own tables, as relative errors. Points that the refinement added between the kit's are not compared. The disable entries are the converged t_release values against the kit's ``three_state_disable`` tables, as differences in ps, because the kit's disable times cross zero. The project writes no disable slew, so that histogram is not drawn. The pictures go under ``build/audit/``, and those under 100 kB are copied beside the report. The gate for delays and slews stays signoff's reference median, which ``audit.md`` quotes from the ``report.json`` of each variant that signoff judged (``--signed``). The disable class is a finding of each cell, with its median difference.
+
+Extracted median
+~~~~~~~~~~~~~~~~
+
+Signoff's reference median of the extracted library at ``tt_025C_1v80`` is 16.025 % for the six cells and 19.812 % for the CI sample, against its 10 % bound for an extracted netlist, with the project's tables slower than the kit's. Signoff's arcs check passes the same tables against the extracted netlist. The corner is therefore left out of the extracted libraries and stands in ``signoff/pending`` with its median. Signoff stops a configuration in which no corner has a library, so make runs no signoff on the extracted variant while its only corner is left out, and prints that it has none to sign. The extracted variant is still characterised, written under ``build/lib/extracted/``, reported and audited, and its capacitances are checked.
+
+``make median-study`` looks for the cause. It simulates the combinational and enable arcs of the six cells at every point of the kit's grid under each of six options and compares them with the kit's tables. It writes ``reports/extracted/median_study_<corner>.md``.
+
+============  ===================================================================================  ===================
+Option        What is simulated                                                                    Median at tt
+============  ===================================================================================  ===================
+extracted     the extracted netlist as built                                                       15.73 %
+no_coupling   extracted with Magic's coupling capacitance off, each coupling capacitor to the      12.84 %
+              substrate
+no_wiring     the extracted netlist without its capacitor cards, diffusion areas kept              11.74 %
+plain         the kit's subcircuit                                                                 10.96 %
+models        the extracted netlist with the kit's other model library,                            12.20 %
+              ``libs.tech/ngspice/sky130.lib.spice``
+own_pin       the extracted netlist with each load less the kit's Z capacitance                    8.13 %
+============  ===================================================================================  ===================
+
+The medians are over the kit's grid points alone, 2352 entries, so the first row differs a little from signoff's 16.025 %, which also counts the points added between the kit's. The kit's tables agree with the extracted netlist within the bound once the driving pin's own capacitance is taken out of each load, so the kit's index appears to be the total net capacitance with the pin counted, as OpenSTA reads a table. The project's tables keep signoff's convention, a load outside the cell. The choice between the two belongs to the timed-path check (DR4). With the other model library the signed delay error falls from +9.9 % to +1.3 %, so the kit's two model libraries do not give the same transistors. Signoff and the project both use the combined one. The figures above come from ``make median-study JOBS=7``.
 
 Checks
 ------
@@ -157,6 +201,7 @@ Checks
 ====================================  =================================  =============================================
 Check                                 Bound                              Where
 ====================================  =================================  =============================================
+extracted netlist against the kit     ports, transistors, connections    every command on the extracted variant
 calibration                           0.1 %                              ``unfloat-audit calibrate``, each run
 capacitance against admittance        one bound per pin class            ``unfloat-audit capacitance``, each run
 synthetic drivers                     1 ps                               ``unfloat-audit characterise``, each run
@@ -191,7 +236,7 @@ early_tail_opening       opens every post-edge tail 50 ps after the end of   ``m
                                                                                                                      their opening checks
 =======================  ==================================================  ======================================  ==========================================
 
-``make library`` writes and merges the library again from the saved results without characterising, since the two writer faults touch nothing else.
+``make library`` writes and merges the library again from the saved results without characterising, since the two writer faults touch nothing else. Their build takes ``VARIANT=$variant``, so that each signoff run rebuilds the library of its own variant.
 
 Benchmark
 ---------

@@ -1,0 +1,47 @@
+# Capacitance against its admittance at tt_025C_1v80, extracted netlist
+
+Written by `unfloat-audit capacitance --corner tt_025C_1v80 --variant extracted`.
+
+Each charge-over-swing capacitance is compared with the AC admittance of the same pin and state, averaged over
+144 biases across the swing, at 1 MHz on the inputs and 50000 Hz on Z.
+The bounds per pin class are data input 0.05 fF, enable input 0.30 fF, three-state output 0.15 fF. Each lies under the smallest value of its class, so a
+doubled value of the smallest cell fails.
+
+| Cell | Pin | Class | State | Charge (fF) | Admittance (fF) | Error (fF) | Bound (fF) | Passed |
+|---|---|---|---|---:|---:|---:|---:|---|
+| sky130_fd_sc_hd__ebufn_1 | A | data input | rise | 1.9611 | 1.9604 | +0.0006 | 0.0500 | yes |
+| sky130_fd_sc_hd__ebufn_1 | A | data input | fall | 1.9577 | 1.9604 | -0.0027 | 0.0500 | yes |
+| sky130_fd_sc_hd__ebufn_1 | TE_B | enable input | rise | 3.1582 | 3.1693 | -0.0111 | 0.3000 | yes |
+| sky130_fd_sc_hd__ebufn_1 | TE_B | enable input | fall | 3.1630 | 3.1693 | -0.0064 | 0.3000 | yes |
+| sky130_fd_sc_hd__ebufn_1 | Z | three-state output | A low | 2.8572 | 2.8536 | +0.0037 | 0.1500 | yes |
+| sky130_fd_sc_hd__ebufn_1 | Z | three-state output | A high | 3.4609 | 3.4492 | +0.0116 | 0.1500 | yes |
+| sky130_fd_sc_hd__ebufn_2 | A | data input | rise | 2.0023 | 2.0053 | -0.0030 | 0.0500 | yes |
+| sky130_fd_sc_hd__ebufn_2 | A | data input | fall | 2.0052 | 2.0053 | -0.0001 | 0.0500 | yes |
+| sky130_fd_sc_hd__ebufn_2 | TE_B | enable input | rise | 4.1785 | 4.1845 | -0.0060 | 0.3000 | yes |
+| sky130_fd_sc_hd__ebufn_2 | TE_B | enable input | fall | 4.1786 | 4.1845 | -0.0059 | 0.3000 | yes |
+| sky130_fd_sc_hd__ebufn_2 | Z | three-state output | A low | 4.6347 | 4.6281 | +0.0066 | 0.1500 | yes |
+| sky130_fd_sc_hd__ebufn_2 | Z | three-state output | A high | 5.2243 | 5.2220 | +0.0023 | 0.1500 | yes |
+| sky130_fd_sc_hd__ebufn_8 | A | data input | rise | 4.8127 | 4.8211 | -0.0084 | 0.0500 | yes |
+| sky130_fd_sc_hd__ebufn_8 | A | data input | fall | 4.8174 | 4.8211 | -0.0038 | 0.0500 | yes |
+| sky130_fd_sc_hd__ebufn_8 | TE_B | enable input | rise | 11.6283 | 11.6955 | -0.0672 | 0.3000 | yes |
+| sky130_fd_sc_hd__ebufn_8 | TE_B | enable input | fall | 11.6506 | 11.6955 | -0.0449 | 0.3000 | yes |
+| sky130_fd_sc_hd__ebufn_8 | Z | three-state output | A low | 17.0420 | 17.0224 | +0.0196 | 0.1500 | yes |
+| sky130_fd_sc_hd__ebufn_8 | Z | three-state output | A high | 18.6025 | 18.6083 | -0.0059 | 0.1500 | yes |
+| sky130_fd_sc_hd__einvp_1 | A | data input | rise | 2.6455 | 2.6491 | -0.0036 | 0.0500 | yes |
+| sky130_fd_sc_hd__einvp_1 | A | data input | fall | 2.6472 | 2.6491 | -0.0019 | 0.0500 | yes |
+| sky130_fd_sc_hd__einvp_1 | TE | enable input | rise | 2.7743 | 2.7734 | +0.0009 | 0.3000 | yes |
+| sky130_fd_sc_hd__einvp_1 | TE | enable input | fall | 2.7657 | 2.7734 | -0.0077 | 0.3000 | yes |
+| sky130_fd_sc_hd__einvp_1 | Z | three-state output | A low | 2.8569 | 2.8480 | +0.0090 | 0.1500 | yes |
+| sky130_fd_sc_hd__einvp_1 | Z | three-state output | A high | 2.8193 | 2.8119 | +0.0073 | 0.1500 | yes |
+| sky130_fd_sc_hd__einvp_8 | A | data input | rise | 18.9405 | 18.9264 | +0.0141 | 0.0500 | yes |
+| sky130_fd_sc_hd__einvp_8 | A | data input | fall | 18.9206 | 18.9264 | -0.0058 | 0.0500 | yes |
+| sky130_fd_sc_hd__einvp_8 | TE | enable input | rise | 10.3621 | 10.2987 | +0.0634 | 0.3000 | yes |
+| sky130_fd_sc_hd__einvp_8 | TE | enable input | fall | 10.2606 | 10.2987 | -0.0380 | 0.3000 | yes |
+| sky130_fd_sc_hd__einvp_8 | Z | three-state output | A low | 18.0919 | 18.0594 | +0.0325 | 0.1500 | yes |
+| sky130_fd_sc_hd__einvp_8 | Z | three-state output | A high | 16.0632 | 16.0464 | +0.0167 | 0.1500 | yes |
+| sky130_fd_sc_hd__einvn_4 | A | data input | rise | 9.3734 | 9.3702 | +0.0032 | 0.0500 | yes |
+| sky130_fd_sc_hd__einvn_4 | A | data input | fall | 9.3713 | 9.3702 | +0.0012 | 0.0500 | yes |
+| sky130_fd_sc_hd__einvn_4 | TE_B | enable input | rise | 6.9504 | 6.9588 | -0.0084 | 0.3000 | yes |
+| sky130_fd_sc_hd__einvn_4 | TE_B | enable input | fall | 6.9555 | 6.9588 | -0.0033 | 0.3000 | yes |
+| sky130_fd_sc_hd__einvn_4 | Z | three-state output | A low | 9.1678 | 9.1422 | +0.0256 | 0.1500 | yes |
+| sky130_fd_sc_hd__einvn_4 | Z | three-state output | A high | 8.1415 | 8.1259 | +0.0157 | 0.1500 | yes |
