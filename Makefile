@@ -47,7 +47,8 @@ all: audit
 variant: merge report pending sign
 
 define each_variant
-	+$(MAKE) --no-print-directory variant VARIANT=$(1) SET=$(SET) PROBES=$(PROBES) JOBS=$(JOBS)
+	+@start=$$(date +%s) && $(MAKE) --no-print-directory variant VARIANT=$(1) SET=$(SET) PROBES=$(PROBES) JOBS=$(JOBS) \
+		&& echo "wall time of the $(1) variant: $$(( $$(date +%s) - start )) s"
 
 endef
 
