@@ -615,3 +615,13 @@ def test_a_kit_pin_without_capacitance_fails(kit):
 
     with pytest.raises(AuditError, match="the kit gives pin Z no capacitance"):
         pin_capacitances([cell], kit_cells, records, wiring)
+
+
+def test_pin_table_without_the_extracted_netlist_gives_no_wiring(kit):
+    from unfloat_audit.audit import pin_capacitances, pin_table
+
+    cell, kit_cells, records, wiring = pin_case(kit)
+    pins = pin_capacitances([cell], kit_cells, {"plain": records["plain"]}, {cell.name: dict.fromkeys(wiring[cell.name])})
+
+    row = [line for line in pin_table(pins, ["plain"]).splitlines() if "| Z |" in line][0]
+    assert row == "| sky130_fd_sc_hd__ebufn_1 | Z | 2.000 | 1.600 | -20.0 % | none |"

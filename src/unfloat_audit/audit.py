@@ -548,7 +548,8 @@ class PinCapacitance:
 def pin_capacitances(cells, kit_cells, records, wiring):
     """Pin capacitances of each cell as the writer gives them, the larger edge of an input and the larger data level of Z.
 
-    records and wiring are keyed by variant and then by cell; wiring holds the capacitor cards on each pin of the extracted netlist.
+    records are keyed by variant and then by cell, and wiring by cell, with the capacitor cards on each pin of the extracted
+    netlist, or None where the extracted variant was not audited.
     """
     found = []
     for cell in cells:
@@ -569,7 +570,8 @@ def pin_table(pins, variants):
     ]
     for pin in pins:
         values = " | ".join(f"{pin.written[variant] * 1e15:.3f} | {pin.error(variant) * 100:+.1f} %" for variant in variants)
-        lines.append(f"| {pin.cell} | {pin.pin} | {pin.kit * 1e15:.3f} | {values} | {pin.wiring * 1e15:.3f} |")
+        wiring = "none" if pin.wiring is None else f"{pin.wiring * 1e15:.3f}"
+        lines.append(f"| {pin.cell} | {pin.pin} | {pin.kit * 1e15:.3f} | {values} | {wiring} |")
     return "\n".join(lines) + "\n"
 
 

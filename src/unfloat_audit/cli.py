@@ -367,9 +367,13 @@ def audit(arguments, pool):
     records = {variant: {cell.name: characterisation.load(arguments.build, variant, typical.name, cell.name) for cell in cells} for variant in variants}
     wiring = {}
     for cell in cells:
-        netlist = characterisation.write_netlist(kit, cell, "extracted", arguments.build) if "extracted" in variants else None
-        block = subcircuit(netlist.read_text(), cell.name, netlist) if netlist else ""
-        wiring[cell.name] = {pin: node_capacitance(block, pin, netlist) for pin in (cell.data, cell.enable, cell.output)}
+        pins = (cell.data, cell.enable, cell.output)
+        if "extracted" in variants:
+            netlist = characterisation.write_netlist(kit, cell, "extracted", arguments.build)
+            block = subcircuit(netlist.read_text(), cell.name, netlist)
+            wiring[cell.name] = {pin: node_capacitance(block, pin, netlist) for pin in pins}
+        else:
+            wiring[cell.name] = dict.fromkeys(pins)
     pins = auditing.pin_capacitances(cells, kit_cells, records, wiring)
 
     output = Path(arguments.output)

@@ -105,7 +105,8 @@ def devices(block, kinds, source):
         parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
         if "w" not in parameters or "l" not in parameters:
             raise NetlistError(f"{source}: {words[0]} has no w or l")
-        sizes = tuple(round(spice_value(parameters.get(name, "1"), f"{source} {words[0]} {name}"), 15) for name in COMPARED)
+        # nine significant digits, so that 420000u and 0.42 are one width
+        sizes = tuple(float(f"{spice_value(parameters.get(name, '1'), f'{source} {words[0]} {name}'):.9g}") for name in COMPARED)
         found.append((model, sizes, gate, frozenset((drain, source_node)), body))
     for line in block.splitlines()[1:-1]:
         if line.strip() and line[0].upper() not in "XMC*+":
