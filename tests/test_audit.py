@@ -625,3 +625,23 @@ def test_pin_table_without_the_extracted_netlist_gives_no_wiring(kit):
 
     row = [line for line in pin_table(pins, ["plain"]).splitlines() if "| Z |" in line][0]
     assert row == "| sky130_fd_sc_hd__ebufn_1 | Z | 2.000 | 1.600 | -20.0 % | none |"
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["as listed", "reversed"])
+def test_input_gap_counts_the_inputs_nearer_the_kit_by_hand(reverse):
+    from unfloat_audit.audit import PinCapacitance, input_gap
+
+    pins = [
+        PinCapacitance("c", "A", "Z", 2.0, {"plain": 1.5, "extracted": 2.2}, 0.5),
+        PinCapacitance("c", "TE_B", "Z", 2.0, {"plain": 1.9, "extracted": 2.4}, 0.5),
+        PinCapacitance("c", "Z", "Z", 2.0, {"plain": 1.0, "extracted": 2.0}, 0.5),
+    ]
+
+    [text, _] = input_gap(pins[::-1] if reverse else pins, ["plain", "extracted"])
+
+    # A: -25 % and +10 %; TE_B: -5 % and +20 %; Z is no input
+    assert text == (
+        "On the inputs the plain values lie -25.0 % to -5.0 % from the kit's and the extracted ones +10.0 % to +20.0 %."
+        " The extracted value lies nearer the kit's on 1 of 2 input pins."
+    )
+    assert input_gap(pins, ["plain"]) == []

@@ -509,6 +509,24 @@ def pin_section(pins, variants, typical):
         "counts about twice in the measured value.",
         "",
         pin_table(pins, variants),
+        *input_gap(pins, variants),
+    ]
+
+
+def input_gap(pins, variants):
+    """A sentence on whether the extracted netlist closes the inputs' gap to the kit, where both variants were audited."""
+    if not {"plain", "extracted"} <= set(variants):
+        return []
+    inputs = [pin for pin in pins if pin.pin != pin.output]
+    nearer = sum(1 for pin in inputs if abs(pin.error("extracted")) < abs(pin.error("plain")))
+    spans = {
+        variant: (min(pin.error(variant) for pin in inputs) * 100, max(pin.error(variant) for pin in inputs) * 100) for variant in ("plain", "extracted")
+    }
+    return [
+        f"On the inputs the plain values lie {spans['plain'][0]:+.1f} % to {spans['plain'][1]:+.1f} % from the kit's and the extracted ones"
+        f" {spans['extracted'][0]:+.1f} % to {spans['extracted'][1]:+.1f} %. The extracted value lies nearer the kit's on {nearer} of"
+        f" {len(inputs)} input pins.",
+        "",
     ]
 
 
@@ -537,6 +555,7 @@ class PinCapacitance:
 
     cell: str
     pin: str
+    output: str
     kit: float
     written: dict
     wiring: float
@@ -559,7 +578,7 @@ def pin_capacitances(cells, kit_cells, records, wiring):
             if kit_pin is None or kit_pin.capacitance is None:
                 raise AuditError(f"{liberty_cell.name}: the kit gives pin {pin} no capacitance")
             written = {variant: max(chosen[cell.name]["capacitance"][rise], chosen[cell.name]["capacitance"][fall]) for variant, chosen in records.items()}
-            found.append(PinCapacitance(cell.name, pin, kit_pin.capacitance, written, wiring[cell.name][pin]))
+            found.append(PinCapacitance(cell.name, pin, cell.output, kit_pin.capacitance, written, wiring[cell.name][pin]))
     return found
 
 

@@ -1,8 +1,8 @@
 # Audit of the kit's Liberty against the transistors
 
 Written by `unfloat-audit audit --variants plain extracted --cells sky130_fd_sc_hd__ebufn_1 sky130_fd_sc_hd__ebufn_2 sky130_fd_sc_hd__ebufn_8 sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__einvp_8 sky130_fd_sc_hd__einvn_4` in the run `make SET=all PROBES=full JOBS=7`. It read 18 files at 16 distinct points for 6 cell(s)
-on the plain and extracted netlists, and took 238 s of wall time with 7 ngspice processes at once.
-Of its decks, 96 were simulated and 96 taken from the cache.
+on the plain and extracted netlists, and took 153 s of wall time with 7 ngspice processes at once.
+Of its decks, 0 were simulated and 192 taken from the cache.
 
 Each cell runs once at each point and on each netlist, with that point's device models, supply and temperature. Four
 operating points with Z pulled to each rail through 1 MOhm show whether Z is driven or floats at each level
@@ -86,6 +86,8 @@ counts about twice in the measured value.
 | sky130_fd_sc_hd__einvn_4 | A | 8.227 | 8.229 | +0.0 % | 9.373 | +13.9 % | 0.951 |
 | sky130_fd_sc_hd__einvn_4 | TE_B | 6.683 | 5.816 | -13.0 % | 6.956 | +4.1 % | 0.875 |
 | sky130_fd_sc_hd__einvn_4 | Z | 4.680 | 6.336 | +35.4 % | 9.168 | +95.9 % | 0.681 |
+
+On the inputs the plain values lie -26.7 % to +0.0 % from the kit's and the extracted ones +0.9 % to +14.5 %. The extracted value lies nearer the kit's on 8 of 12 input pins.
 
 ## Error histograms at tt_025C_1v80
 
