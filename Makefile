@@ -125,6 +125,7 @@ endef
 
 sample: SET := sample
 sample: merge
+	$(if $(filter $(VARIANT),$(SIGNED_VARIANTS)),,$(error the $(VARIANT) library has no signed corner, so no sample of it is committed))
 	cp $(LIBRARY) $(SAMPLE)
 
 test: venv

@@ -112,7 +112,7 @@ def test_a_capacitor_card_with_a_fifth_word_is_refused(kit):
 
 
 def test_z_capacitance_of_the_netlist_by_hand():
-    # the eight capacitors on Z of the case, summed by hand: 0.05054 + 0 + 0.10431 + 0.11618 + 0.10274 + 0.24322 + 0.02961 + 0.00859 + 0.09766
+    # the nine capacitor cards on Z of the case, summed by hand: 0.05054 + 0 + 0.10431 + 0.11618 + 0.10274 + 0.24322 + 0.02961 + 0.00859 + 0.09766
     block = case_block("extracted_ebufn_1")
 
     assert node_capacitance(block, "Z", "case") == pytest.approx(0.75285e-15, rel=1e-9, abs=0)

@@ -114,3 +114,11 @@ def test_ci_checks_the_cache_of_both_variants():
     cached = [line for line in planned("ci") if "--expect-cached" in line]
 
     assert [line.split("--variant ")[1].split()[0] for line in cached] == ["plain", "extracted"]
+
+
+def test_no_sample_of_an_unsigned_variant_is_committed():
+    result = subprocess.run(["make", "-n", "-o", ".venv/ready", "sample", "VARIANT=extracted"], cwd=ROOT, capture_output=True, text=True)
+
+    assert result.returncode != 0
+    assert "the extracted library has no signed corner" in result.stderr
+    assert any(line.startswith("cp build/lib/plain/sample/tt_025C_1v80.lib lib/") for line in planned("sample"))
