@@ -39,16 +39,26 @@ DR3    The sg13g2 Liberty files lack a driver waveform, name processes different
                                                                                     the kit description, and a kit named nokit fails
                                                                                     (``tests/test_liberty.py``, ``tests/test_kit.py``). Not built: the
                                                                                     header test on a sg13g2 file and the sg13g2 cells.
-DR4    OpenSTA adds the driver's own pin capacitance to its net load.               Not built: the timed-path check stands in ``signoff/pending``.
+DR4    OpenSTA adds the driver's own pin capacitance to its net load.               Not built: the timed-path check stands in ``signoff/pending``. The
+                                                                                    median study of DR2 bears on the choice. The kit's tables fit the
+                                                                                    extracted netlist within 8.13 % once each load is taken less the
+                                                                                    kit's own Z capacitance, against 15.73 % as indexed, so the kit
+                                                                                    appears to index its tables by total net capacitance.
 DR5    ABC cannot map with three-state cells alone, and OpenSTA binds a cell name   Not built: the bus-mux check stands in ``signoff/pending``.
        to the library read last.
-DR6    Six cells in two variants exceed CI's time.                                  Built for CI: the sample is ebufn_1 and einvp_1 at ``tt_025C_1v80``;
-                                                                                    arcs, off-grid probes, capacitance, admittance and disable are
-                                                                                    separate decks; ``.ci/run`` prints its wall time, and each
+DR6    Six cells in two variants exceed CI's time.                                  Built for CI: the sample is ebufn_1 and einvp_1 at
+                                                                                    ``tt_025C_1v80``, in both variants; arcs, off-grid probes,
+                                                                                    capacitance, admittance and disable are separate decks; ``.ci/run``
+                                                                                    prints its wall time, each variant's part prints its own, and each
                                                                                     ``characterise`` prints the transients, wall time and ngspice CPU
-                                                                                    time of its own work (DE7). ``make bench`` characterises one cell
-                                                                                    from an empty cache at ``-j 1`` and at ``-j`` the number of cores.
-                                                                                    Not built: the temperature runs.
+                                                                                    time of its own work (DE7). On a clean clone pinned to two cores
+                                                                                    ``.ci/run`` took 2105 s. The plain part took 839 s, with 667 s of
+                                                                                    characterisation and 119 s of fault builds in its signoff run. The
+                                                                                    extracted part took 828 s, with 793 s of characterisation, and runs
+                                                                                    no signoff while its corner is left out (DR2). The audit of both
+                                                                                    took 234 s. ``make bench`` characterises one cell from an empty
+                                                                                    cache at ``-j 1`` and at ``-j`` the number of cores. Not built: the
+                                                                                    temperature runs.
 DR7    Z capacitance at one bias misses by 19 %, and Z differs with A.              Built. Z is measured at both data levels and the larger is written.
                                                                                     Every charge value is compared with the AC admittance of the same
                                                                                     pin and state averaged over 144 biases, within 0.05 fF (data
