@@ -645,3 +645,16 @@ def test_input_gap_counts_the_inputs_nearer_the_kit_by_hand(reverse):
         " The extracted value lies nearer the kit's on 1 of 2 input pins."
     )
     assert input_gap(pins, ["plain"]) == []
+
+
+def test_csv_rows_carry_their_variant_in_the_order_the_variants_ran():
+    from unfloat_audit.audit import CAPACITANCE_COLUMNS, FINDING_COLUMNS, Finding, capacitance_csv, findings_csv
+
+    finding = Finding("a.lib", 1, CORNER, "ebufn_1", "Z", "capacitance", "2.26 fF", "1.60 fF", "+41.7 %")
+    findings = findings_csv({"plain": [finding], "extracted": [finding, finding]}).splitlines()
+    rows = capacitance_csv({"extracted": [row("ebufn_1", 0.1)], "plain": [row("ebufn_1", -0.2)]}, {"ebufn_1": "A"}).splitlines()
+
+    assert findings[0].split(",") == list(FINDING_COLUMNS)
+    assert [line.split(",")[0] for line in findings[1:]] == ["plain", "extracted", "extracted"]
+    assert rows[0].split(",") == list(CAPACITANCE_COLUMNS)
+    assert [(line.split(",")[0], line.split(",")[-1]) for line in rows[1:]] == [("extracted", "+10.00"), ("plain", "-20.00")]
