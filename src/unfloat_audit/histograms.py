@@ -133,7 +133,7 @@ def draw(values, arc_class, measure, corner, path):
         axes.text(0.98, 0.95, f"{outside} outside the range shown", transform=axes.transAxes, ha="right", va="top", fontsize=8)
     axes.set_xlabel(f"project - kit ({unit})" if disable else f"project / kit - 1 ({unit})")
     axes.set_ylabel("table entries")
-    axes.set_title(f"{arc_class} {measure}, {corner}: median {middle:+.1f} {unit}, {values.size} entries", fontsize=9)
+    axes.set_title(f"{arc_class} {measure}, {corner}\nmedian {middle:+.1f} {unit}, {values.size} entries", fontsize=9)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path)
