@@ -197,3 +197,13 @@ def test_extracted_z_capacitance_meets_its_admittance_and_a_doubled_value_fails(
     assert agreement(CELL, "Z", "three-state output", "A high", charge, second).passed
     assert not agreement(CELL, "Z", "three-state output", "A high", 2 * charge, second).passed
     assert not agreement(CELL, "Z", "three-state output", "A high", charge / 2, second).passed
+
+
+def test_a_script_error_ends_magic_without_a_netlist(kit, tmp_path):
+    script = tmp_path / "garbled.tcl"
+    script.write_text("nosuchcommand\n")
+
+    with pytest.raises(NetlistError, match=f"{CELL}: Magic wrote no netlist .*magic.log"):
+        extraction.run_magic(kit, kit.cell(CELL), tmp_path / "run", script)
+
+    assert "nosuchcommand" in (tmp_path / "run" / "magic.log").read_text()
