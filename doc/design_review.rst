@@ -52,11 +52,12 @@ DR6    Six cells in two variants exceed CI's time.                              
                                                                                     prints its wall time, each variant's part prints its own, and each
                                                                                     ``characterise`` prints the transients, wall time and ngspice CPU
                                                                                     time of its own work (DE7). On a clean clone pinned to two cores
-                                                                                    ``.ci/run`` took 2105 s. The plain part took 839 s, with 667 s of
-                                                                                    characterisation and 119 s of fault builds in its signoff run. The
-                                                                                    extracted part took 828 s, with 793 s of characterisation, and runs
+                                                                                    ``.ci/run`` took 2188 s on the commit that added the test of a
+                                                                                    Magic script error. The plain part took 770 s, with 617 s of
+                                                                                    characterisation and 100 s of fault builds in its signoff run. The
+                                                                                    extracted part took 901 s, with 868 s of characterisation, and runs
                                                                                     no signoff while its corner is left out (DR2). The audit of both
-                                                                                    took 234 s. ``make bench`` characterises one cell from an empty
+                                                                                    took 323 s. ``make bench`` characterises one cell from an empty
                                                                                     cache at ``-j 1`` and at ``-j`` the number of cores. Not built: the
                                                                                     temperature runs.
 DR7    Z capacitance at one bias misses by 19 %, and Z differs with A.              Built. Z is measured at both data levels and the larger is written.
