@@ -4,7 +4,9 @@ import numpy as np
 import pytest
 
 from unfloat_audit import study
-from unfloat_audit.study import OPTIONS, Error, StudyError, errors, kit_tables, no_coupling_script, study_points, summarise
+from unfloat_audit.histograms import Entry
+from unfloat_audit.liberty import Table
+from unfloat_audit.study import OPTIONS, StudyError, errors, kit_tables, no_coupling_script, study_points, summarise
 
 SLEWS = np.array([10e-12, 100e-12])
 LOADS = np.array([2e-15, 5e-15, 20e-15])
@@ -28,7 +30,7 @@ def test_own_pin_points_lie_one_pin_below_each_load_and_drop_what_is_not_above_i
 
 
 def error(table, ours, kit):
-    return Error("cell", "combinational", table, ours, kit)
+    return Entry("cell", "combinational", table, 10e-12, 2e-15, ours, kit)
 
 
 @pytest.mark.parametrize("reverse", [False, True], ids=["as listed", "reversed"])
@@ -57,21 +59,27 @@ def test_an_empty_option_fails():
         summarise(OPTIONS[0], [])
 
 
+def kit_grid(values):
+    return Table("cell_fall", SLEWS, LOADS[:2], np.array(values))
+
+
 def test_a_missing_value_fails():
-    kit = {("combinational", "cell_rise"): np.ones((1, 2))}
+    kit = {("combinational", "cell_rise"): kit_grid([[1e-10, 1e-10], [1e-10, 1e-10]])}
     measured = {("combinational", "cell_rise"): np.array([1e-10, np.nan])}
 
     with pytest.raises(StudyError, match="cell combinational cell_rise: no finite value at slew index 0, load index 1"):
         errors("cell", measured, [(0, 0), (0, 1)], kit)
 
 
-def test_errors_take_the_kit_entry_of_each_position():
-    kit = {("enable", "cell_fall"): np.array([[100e-12, 200e-12], [300e-12, 400e-12]])}
+def test_errors_take_the_kit_entry_and_point_of_each_position():
+    kit = {("enable", "cell_fall"): kit_grid([[100e-12, 200e-12], [300e-12, 400e-12]])}
     measured = {("enable", "cell_fall"): np.array([330e-12, 180e-12])}
 
     found = errors("cell", measured, [(1, 0), (0, 1)], kit)
 
     assert [round(entry.relative, 9) for entry in found] == [0.1, -0.1]
+    assert [(entry.slew, entry.load) for entry in found] == [(100e-12, 2e-15), (10e-12, 5e-15)]
+    assert {entry.measure for entry in found} == {"delay"}
 
 
 def liberty_case(index_2):

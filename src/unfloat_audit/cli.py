@@ -334,17 +334,18 @@ def audit(arguments, pool):
     files = sum(len(corner.files) for corner in corners)
     print(f"audit: {len(cells)} cell(s) in {files} files at {len(corners)} points on the {' and '.join(variants)} netlists", flush=True)
 
-    findings, rows, summaries, skipped, gates = {}, {}, {}, {}, {}
+    findings, rows, summaries, skipped, gates, records = {}, {}, {}, {}, {}, {}
     kit_cells = {cell.name: typical.primary.cell(cell.name) for cell in cells}
     for variant in variants:
         measured = auditing.audit_points(pool, kit, corners, cells, variant, arguments.build)
         findings[variant], rows[variant] = auditing.audit_files(kit, corners, cells, measured)
 
         # histograms at the typical corner
-        records = [characterisation.load(arguments.build, variant, typical.name, cell.name) for cell in cells]
+        records[variant] = {cell.name: characterisation.load(arguments.build, variant, typical.name, cell.name) for cell in cells}
         entries = []
         skipped[variant] = 0
-        for cell, record in zip(cells, records):
+        for cell in cells:
+            record = records[variant][cell.name]
             entries += histograms.table_entries(record, kit_cells[cell.name], cell.output)
             found, missed = histograms.disable_entries(record, kit_cells[cell.name], cell.output)
             entries += found
@@ -364,7 +365,6 @@ def audit(arguments, pool):
             gates[variant] = None
 
     # pin capacitance against the kit, with the extracted netlist's wiring where it was audited
-    records = {variant: {cell.name: characterisation.load(arguments.build, variant, typical.name, cell.name) for cell in cells} for variant in variants}
     wiring = {}
     for cell in cells:
         pins = (cell.data, cell.enable, cell.output)

@@ -5,13 +5,16 @@ from pathlib import Path
 import numpy as np
 
 from . import characterise as characterisation
-from .bench import arc_values, arcs_deck, grid_points
+from .bench import arc_values, arcs_deck
 from .extraction import SCRIPT, canonical, compare, run_magic
-from .histograms import kit_arc
+from .histograms import Entry, kit_arc, table_entries
 from .netlist import subcircuit
 
 KIT_TIMING_TYPES = {"combinational": "combinational", "enable": "three_state_enable"}
 MEASURES = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "slew", "fall_transition": "slew"}
+
+# options whose netlist and models the characterisation already ran, taken from its results rather than simulated again
+RECORDED = {"extracted": "extracted", "plain": "plain"}
 
 
 class StudyError(Exception):
@@ -32,23 +35,6 @@ OPTIONS = (
     Option("models", "extracted as built, simulated with the kit's other model library"),
     Option("own_pin", "extracted as built, each load less the kit's Z capacitance, as if the kit's index counted the driving pin"),
 )
-
-
-@dataclass(frozen=True)
-class Error:
-    cell: str
-    arc: str
-    table: str
-    ours: float
-    kit: float
-
-    @property
-    def relative(self):
-        return self.ours / self.kit - 1
-
-    @property
-    def measure(self):
-        return MEASURES[self.table]
 
 
 @dataclass(frozen=True)
@@ -84,10 +70,8 @@ def write_study_netlist(path, cell, block, how):
 def study_netlist(kit, cell, option, build):
     """The netlist of one option, under build/study/netlists unless it is one of the two variants."""
     build = Path(build).resolve()
-    if option == "plain":
-        return characterisation.write_netlist(kit, cell, "plain", build)
     extracted = characterisation.write_netlist(kit, cell, "extracted", build)
-    if option in ("extracted", "models", "own_pin"):
+    if option in ("models", "own_pin"):
         return extracted
     folder = build / "study" / "netlists" / option
     if option == "no_wiring":
@@ -128,17 +112,19 @@ def kit_tables(liberty_cell, cell, index_1, index_2):
             kit = found.tables[table]
             if not (np.allclose(kit.index_1, index_1, rtol=1e-9, atol=0) and np.allclose(kit.index_2, index_2, rtol=1e-9, atol=0)):
                 raise StudyError(f"{liberty_cell.name}: the kit's {timing_type} {table} table is not on the cell's grid")
-            tables[(arc, table)] = kit.values
+            tables[(arc, table)] = kit
     return tables
 
 
 def errors(cell_name, measured, positions, kit):
+    """Each simulated value against the kit's entry at the grid position it stands for, at the kit's slew and load."""
     found = []
     for (arc, table), values in measured.items():
         for value, (i, j) in zip(values, positions):
             if not np.isfinite(value):
                 raise StudyError(f"{cell_name} {arc} {table}: no finite value at slew index {i}, load index {j}")
-            found.append(Error(cell_name, arc, table, float(value), float(kit[(arc, table)][i, j])))
+            grid = kit[(arc, table)]
+            found.append(Entry(cell_name, arc, table, float(grid.index_1[i]), float(grid.index_2[j]), float(value), float(grid.values[i, j])))
     return found
 
 
@@ -156,6 +142,7 @@ def summarise(option, found):
 
 def run_study(kit, corner, cells, build, pool, options=OPTIONS):
     """Arcs of each cell at the kit's grid under each option, against the kit's tables, summarised per option."""
+    found = {option.name: [] for option in options}
     jobs = []
     for cell in cells:
         setup, liberty_cell = characterisation.prepare(kit, corner, cell, "extracted", build)
@@ -164,8 +151,11 @@ def run_study(kit, corner, cells, build, pool, options=OPTIONS):
             raise StudyError(f"{liberty_cell.name}: the kit gives {cell.output} no capacitance")
         tables = kit_tables(liberty_cell, cell, setup.index_1, setup.index_2)
         for option in options:
-            variant = "plain" if option.name == "plain" else "extracted"
-            record = characterisation.load(build, variant, corner.name, cell.name)["capacitance"]
+            if option.name in RECORDED:
+                record = characterisation.load(build, RECORDED[option.name], corner.name, cell.name)
+                found[option.name] += table_entries(record, liberty_cell, cell.output)
+                continue
+            record = characterisation.load(build, "extracted", corner.name, cell.name)["capacitance"]
             r_on = max(record["on_resistance_low"], record["on_resistance_high"])
             chosen = dataclasses.replace(setup, netlist=study_netlist(kit, cell, option.name, build), variant=f"study-{option.name}")
             if option.name == "models":
@@ -177,7 +167,6 @@ def run_study(kit, corner, cells, build, pool, options=OPTIONS):
             jobs.append((option, cell, chosen, deck, names, points, tables))
 
     outputs = pool.run([job[3] for job in jobs])
-    found = {option.name: [] for option in options}
     for (option, cell, chosen, deck, names, points, tables), values in zip(jobs, outputs):
         measured = arc_values(chosen, values, names, len(points), deck.name)
         found[option.name] += errors(cell.name, measured, [position for _, position in points], tables)
@@ -191,12 +180,13 @@ def study_report(summaries, corner, cells, command, run, seconds, decks):
         "",
         f"Written by `{command}`{made} in {seconds:.0f} s; {decks[0]} decks were simulated and {decks[1]} taken from the cache.",
         "",
-        f"Each option simulates the combinational and enable arcs of {', '.join(cells)} at every point of",
-        "the kit's own grid, and compares delays and slews with the kit's tables at the same point. The first figure is the",
-        "median magnitude of the relative error over every entry, the measure of signoff's reference median, here over the",
-        "kit's grid alone. The signed medians show which way each option moves the tables.",
+        f"Each option gives the combinational and enable arcs of {', '.join(cells)} at every point of",
+        "the kit's own grid, and compares delays and slews with the kit's tables at the same point. The extracted and plain",
+        "rows are the characterisation's own tables of those variants, and the other options are simulated here. The first",
+        "figure is the median magnitude of the relative error over every entry, the measure of signoff's reference median,",
+        "here over the kit's grid alone. The signed medians show which way each option moves the tables.",
         "",
-        "| Option | What is simulated | Entries | Median magnitude | Delay, signed | Slew, signed | Delay magnitude | Slew magnitude |",
+        "| Option | Netlist and models | Entries | Median magnitude | Delay, signed | Slew, signed | Delay magnitude | Slew magnitude |",
         "|---|---|---:|---:|---:|---:|---:|---:|",
     ]
     for summary in summaries:

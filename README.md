@@ -42,7 +42,7 @@ The build today covers the six cells at `tt_025C_1v80` on the kit's plain netlis
 | `unfloat-audit report --corner C --output F --cells-output G` | writes the disable report of a corner, and the capacitance and off-grid report |
 | `unfloat-audit check-pending --corner C --cells ...` | fails unless every left-out arc of those cells stands in `signoff/pending` |
 | `unfloat-audit audit --corner C --variants V ... --cells ... --signed V ... --signoff-report G --pictures D --output E` | compares `three_state`, `function`, the enable arcs' `timing_type`, `timing_sense` and `related_pin`, `pg_pin` and Z `capacitance` of every installed corner file with ngspice runs at each of its 16 points on each netlist variant, compares the pin capacitances at corner C with the kit's, draws the error histograms of each variant's tables against the kit's at corner C, quotes signoff's median of each signed variant from G, which holds `{variant}`, and writes `audit.md`, `audit_findings.csv` and `audit_capacitance.csv` into E |
-| `unfloat-audit median-study --corner C --cells ... --output F` | simulates the combinational and enable arcs at the kit's grid on the extracted netlist as built, without coupling capacitors, without capacitor cards, on the plain netlist, with the kit's other model library and with each load less the kit's Z capacitance, and writes each option's median error against the kit's tables to F |
+| `unfloat-audit median-study --corner C --cells ... --output F` | compares the combinational and enable arcs at the kit's grid with the kit's tables, taking the extracted and plain variants from their characterisation and simulating the extracted netlist without coupling capacitors, without capacitor cards, with the kit's other model library and with each load less the kit's Z capacitance, and writes each option's median error to F |
 | `unfloat-audit bench --corner C --cells ... [--jobs-list 1 N]` | characterises each cell from an empty cache at each job count and prints transients, ngspice processes, wall time and the ratio of wall time to ngspice CPU time |
 
 Every command that simulates a cell takes `--variant plain`, the default, or `--variant extracted`, which extracts the cell from the kit's layout first and stops if the extraction differs from the kit's subcircuit. `-j N` sets the number of ngspice processes (default: the number of cores). `make` runs the package from `src/` with `python -m unfloat_audit`.
