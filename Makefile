@@ -33,13 +33,23 @@ PICTURES = $(BUILD)/audit/$(if $(sample_set),sample,all)
 SAMPLE := lib/$(KIT_LIB)_unfloat_$(VARIANT).lib
 BENCH_CELLS := sky130_fd_sc_hd__ebufn_1
 
+# the pooled case of make bench: two cells at two corners in one pool
+POOL_CELLS := sky130_fd_sc_hd__ebufn_1 sky130_fd_sc_hd__einvp_1
+POOL_CORNERS := tt_025C_1v80 ff_n40C_1v95
+
 # off-grid disable probes: every one under make, the last intervals and three cell centres in CI
 PROBES := full
+
+# the installed corners other than CORNER, on the plain netlist, all in one pool: every one under make, none in CI,
+# or a list of names; the list is read from the kit's folder when the recipe runs
+CORNERS := all
+corner_names = $(if $(filter all,$(CORNERS)),$(filter-out $(CORNER),$(shell $(RUN) corners --names)),$(filter-out none,$(CORNERS)))
+CORNER_REPORTS := reports/corners
 
 # the package runs from this tree, so a patched copy of the project runs its own code
 RUN := PYTHONPATH=$(CURDIR)/src $(VENV)/bin/python -m unfloat_audit --build $(BUILD) -j $(JOBS)
 
-.PHONY: all variant variants median-study venv calibrate synthetic capacitance characterise write merge library report pending sign audit bench test ci sample clean
+.PHONY: all variant variants corners merge-folder median-study venv calibrate synthetic capacitance characterise write merge library report pending sign audit bench test ci sample clean
 
 all: audit
 
@@ -104,19 +114,49 @@ pending: write
 sign: merge
 	$(if $(filter $(VARIANT),$(SIGNED_VARIANTS)),signoff run $(SIGNOFF) -D variant=$(VARIANT),@echo "signoff: no $(VARIANT) corner to sign; $(CORNER) is left out of the $(VARIANT) library and listed in signoff/pending")
 
+# the other corners: one characterisation of every cell at every corner, then a library, reports and a
+# pending check per corner, and one signoff run with a [[corner]] per point
+define corner_library
+	$(RUN) write --corner $(1) --variant plain --cells $(ALL_CELLS) --folder $(BUILD)/lib/plain/$(1)
+	$(MAKE) --no-print-directory merge-folder CELL_DIR=$(BUILD)/lib/plain/$(1)
+	$(RUN) report --corner $(1) --variant plain --cells $(ALL_CELLS) --output $(CORNER_REPORTS)/disable_$(1).md \
+		--cells-output $(CORNER_REPORTS)/cells_$(1).md --run "make CORNERS=$(CORNERS) PROBES=$(PROBES) JOBS=$(JOBS)"
+	$(RUN) check-pending --corner $(1) --variant plain --cells $(ALL_CELLS) --folder $(BUILD)/lib/plain/$(1)
+
+endef
+
+define corner_steps
+	$(RUN) characterise --corner $(corner_names) --variant plain --cells $(ALL_CELLS) --probes $(PROBES)
+	mkdir -p $(CORNER_REPORTS)
+	$(foreach corner,$(corner_names),$(call corner_library,$(corner)))
+	signoff run signoff/unfloat_sky130_corners.toml -D variant=plain
+	$(RUN) corners-report --variant plain --cells $(ALL_CELLS) --output reports/corners.md \
+		--signoff-report $(BUILD)/signoff/unfloat_sky130_cells-plain/report.json $(BUILD)/signoff/unfloat_sky130_corners-plain/report.json \
+		--run "make CORNERS=$(CORNERS) PROBES=$(PROBES) JOBS=$(JOBS)"
+endef
+
+corners: calibrate
+	$(if $(corner_names),$(corner_steps),@echo "corners: none chosen besides $(CORNER)")
+
+# a merge of one folder's cell files alone, for the corner steps
+merge-folder:
+	$(merge_cells)
+
 # every installed corner file against the transistors of each variant, with histograms at the corner
-audit: variants
+audit: variants corners
 	$(RUN) audit --corner $(CORNER) --variants $(VARIANTS) --cells $(CELLS) \
 		--signed $(filter $(VARIANTS),$(SIGNED_VARIANTS)) --signoff-report '$(BUILD)/signoff/$(SIGNOFF_NAME)-{variant}/report.json' \
-		--pictures $(PICTURES) --output $(AUDIT_REPORTS) --run "make SET=$(SET) PROBES=$(PROBES) JOBS=$(JOBS)"
+		--pictures $(PICTURES) --output $(AUDIT_REPORTS) --run "make SET=$(SET) PROBES=$(PROBES) JOBS=$(JOBS)" \
+		$(if $(corner_names),--points $(corner_names) --point-reports $(BUILD)/signoff/unfloat_sky130_corners-plain/report.json)
 
 # the extracted median against the kit under other extraction options, model library and load convention
 median-study: venv
 	$(RUN) median-study --corner $(CORNER) --cells $(CELLS) --output $(AUDIT_REPORTS)/extracted/median_study_$(CORNER).md --run "make median-study JOBS=$(JOBS)"
 
-# characterisation cost of one cell from an empty cache, at -j 1 and at -j the number of cores
+# characterisation cost from an empty cache at -j 1 and at -j the number of cores, of one cell and of the pooled case
 bench: venv
 	$(RUN) bench --corner $(CORNER) --variant $(VARIANT) --cells $(BENCH_CELLS) --probes $(PROBES) --jobs-list 1 $(JOBS) --report $(REPORTS)/bench_$(CORNER).md
+	$(RUN) bench-pool --corners $(POOL_CORNERS) --variant $(VARIANT) --cells $(POOL_CELLS) --probes $(PROBES) --jobs-list 1 $(JOBS) --report $(REPORTS)/bench_pool.md
 
 define cached
 	$(RUN) characterise --corner $(CORNER) --variant $(1) --cells $(CELLS) --probes $(PROBES) --expect-cached
@@ -133,6 +173,7 @@ test: venv
 
 ci: SET := sample
 ci: PROBES := ci
+ci: CORNERS := none
 ci: all
 	$(foreach variant,$(VARIANTS),$(call cached,$(variant)))
 	@echo "signoff/pending:"

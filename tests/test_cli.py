@@ -1,4 +1,5 @@
 import math
+import re
 from types import SimpleNamespace
 
 import numpy as np
@@ -266,8 +267,8 @@ def test_synthetic_command_runs_the_gate_at_its_corner(monkeypatch, tmp_path):
 def fake_characterise(monkeypatch, simulated=0):
     seen = []
     monkeypatch.setattr(cli, "calibrate", lambda *arguments: None)
-    monkeypatch.setattr(cli, "synthetic_check", lambda pool, kit, corner: None)
-    monkeypatch.setattr(cli, "capacitance_check", lambda pool, kit, corner, cells, variant, build: None)
+    monkeypatch.setattr(cli, "synthetic_failures", lambda pool, kit, corner: [])
+    monkeypatch.setattr(cli, "capacitance_check", lambda pool, kit, corner, cells, variant, build: [])
 
     def characterise(kit, corner, cells, variant, build, pool, probes):
         seen.append(probes)
@@ -298,7 +299,7 @@ def test_characterise_prints_the_cost_of_its_checks_apart_from_its_cells(monkeyp
         pool.simulated += decks
         pool.cpu_seconds += cpu
 
-    monkeypatch.setattr(cli, "synthetic_check", lambda pool, kit, corner: spend(pool, 10, 2, 3.0))
+    monkeypatch.setattr(cli, "synthetic_failures", lambda pool, kit, corner: spend(pool, 10, 2, 3.0) or [])
     monkeypatch.setattr(cli.characterisation, "characterise", lambda kit, corner, cells, variant, build, pool, probes: spend(pool, 100, 5, 40.0) or [])
 
     assert main(["--build", str(tmp_path), "-j", "2", *CHARACTERISE]) == 0
@@ -375,17 +376,27 @@ def test_capacitance_check_writes_the_report_and_its_rows(monkeypatch, tmp_path,
 
 
 @pytest.mark.parametrize("output_high, passed", [(1.6e-15 + 0.149e-15, True), (1.6e-15 + 0.151e-15, False), (3.2e-15, False)])
-def test_capacitance_check_stops_on_a_z_value_past_its_bound(monkeypatch, tmp_path, output_high, passed):
+def test_capacitance_check_returns_a_z_value_past_its_bound(monkeypatch, tmp_path, output_high, passed):
     pool, made = fake_capacitance(monkeypatch, output_high)
 
-    def check():
-        cli.capacitance_check(pool, "kit", SimpleNamespace(name="tt_025C_1v80"), [made.cell], "plain", str(tmp_path))
+    missed = cli.capacitance_check(pool, "kit", SimpleNamespace(name="tt_025C_1v80"), [made.cell], "plain", str(tmp_path))
 
     if passed:
-        check()
+        assert missed == []
     else:
-        with pytest.raises(SystemExit, match=r"Z \(A high\) misses the three-state output bound: charge .* admittance 1\.6000 fF, bound 0\.15 fF"):
-            check()
+        [row] = missed
+        assert re.fullmatch(
+            r".* Z \(A high\) misses the three-state output bound: charge .* fF, admittance 1\.6000 fF, bound 0\.15 fF", cli.capacitance_miss(row)
+        )
+
+
+def test_capacitance_command_stops_on_a_miss(monkeypatch, tmp_path):
+    pool, made = fake_capacitance(monkeypatch, 3.2e-15)
+    monkeypatch.setattr(cli, "Pool", lambda build, jobs: pool)
+    monkeypatch.setattr(cli, "selected_cells", lambda kit, names: [made.cell])
+
+    with pytest.raises(SystemExit, match=r"Z \(A high\) misses the three-state output bound"):
+        main(["--build", str(tmp_path), "capacitance", "--corner", "tt_025C_1v80"])
 
 
 @pytest.mark.parametrize(

@@ -51,7 +51,7 @@ def test_each_set_signs_its_own_library_with_its_own_configuration():
 
 
 def test_reports_of_the_sample_stay_out_of_the_committed_folder():
-    main = [line for line in planned() if " report " in line and "unfloat_audit" in line]
+    main = [line for line in planned() if " report --corner tt_025C_1v80 " in line and "unfloat_audit" in line]
     ci = [line for line in planned("ci") if " report " in line and "unfloat_audit" in line]
 
     assert ["--output reports/disable_tt_025C_1v80.md" in line for line in main] == [True, False]
@@ -80,7 +80,7 @@ def test_an_unknown_set_fails():
 def test_the_audit_reads_the_signoff_run_of_its_own_set_after_both_variants():
     for arguments, name, reports in (((), "unfloat_sky130_cells", "reports"), (("ci",), "unfloat_sky130", "build/reports/sample")):
         lines = planned(*arguments)
-        signs = [k for k, line in enumerate(lines) if line.startswith("signoff run")]
+        signs = [k for k, line in enumerate(lines) if line.startswith(f"signoff run signoff/{name}.toml")]
         left_out = [k for k, line in enumerate(lines) if line.startswith("echo \"signoff: no extracted corner to sign")]
         audit = next(k for k, line in enumerate(lines) if " audit " in line and "unfloat_audit" in line)
 
@@ -103,8 +103,8 @@ def test_each_variant_takes_its_own_netlists_libraries_and_reports():
     lines = planned()
 
     for variant, reports in (("plain", "reports"), ("extracted", "reports/extracted")):
-        [characterise] = [line for line in lines if " characterise " in line and f"--variant {variant} " in line]
-        [report] = [line for line in lines if " report " in line and f"--variant {variant} " in line]
+        [characterise] = [line for line in lines if " characterise --corner tt_025C_1v80 " in line and f"--variant {variant} " in line]
+        [report] = [line for line in lines if " report --corner tt_025C_1v80 " in line and f"--variant {variant} " in line]
         assert "--expect-cached" not in characterise
         assert f"--output {reports}/disable_tt_025C_1v80.md" in report
         assert any(line.startswith(f"mv build/lib/{variant}/tt_025C_1v80.lib.partial build/lib/{variant}/tt_025C_1v80.lib") for line in lines)
@@ -122,3 +122,50 @@ def test_no_sample_of_an_unsigned_variant_is_committed():
     assert result.returncode != 0
     assert "the extracted library has no signed corner" in result.stderr
     assert any(line.startswith("cp build/lib/plain/sample/tt_025C_1v80.lib lib/") for line in planned("sample"))
+
+
+# the other corners
+
+OTHER_CORNERS = [
+    "ff_100C_1v65", "ff_100C_1v95", "ff_n40C_1v56", "ff_n40C_1v65", "ff_n40C_1v76", "ff_n40C_1v95", "ss_100C_1v40", "ss_100C_1v60",
+    "ss_n40C_1v28", "ss_n40C_1v35", "ss_n40C_1v40", "ss_n40C_1v44", "ss_n40C_1v60", "ss_n40C_1v76", "tt_100C_1v80",
+]
+
+
+def corner_lines(lines):
+    [characterise] = [line for line in lines if " characterise " in line and "--corner tt_025C_1v80 " not in line]
+    words = characterise.split()
+    start = words.index("--corner") + 1
+    corners = words[start : words.index("--variant")]
+    return characterise, corners
+
+
+def test_make_runs_the_other_fifteen_corners_in_one_characterisation_and_signs_them_once():
+    lines = planned()
+    characterise, corners = corner_lines(lines)
+    sign = [k for k, line in enumerate(lines) if line == "signoff run signoff/unfloat_sky130_corners.toml -D variant=plain"]
+    audit = next(k for k, line in enumerate(lines) if " audit " in line and "unfloat_audit" in line)
+
+    assert corners == OTHER_CORNERS
+    assert "--variant plain " in characterise and "--probes full" in characterise
+    for corner in corners:
+        [write] = [line for line in lines if f" write --corner {corner} " in line]
+        [pending] = [line for line in lines if f" check-pending --corner {corner} " in line]
+        assert f"--folder build/lib/plain/{corner}" in write and f"--folder build/lib/plain/{corner}" in pending
+        assert f"make --no-print-directory merge-folder CELL_DIR=build/lib/plain/{corner}" in lines
+        assert any(f" report --corner {corner} " in line and f"--output reports/corners/disable_{corner}.md" in line for line in lines)
+    assert len(sign) == 1 and sign[0] < audit
+
+
+def test_a_list_of_corners_runs_those_alone():
+    _, corners = corner_lines(planned("CORNERS=tt_100C_1v80 ff_100C_1v65"))
+
+    assert corners == ["tt_100C_1v80", "ff_100C_1v65"]
+
+
+@pytest.mark.parametrize("arguments", [("ci",), ("CORNERS=none",)])
+def test_ci_and_none_run_no_other_corner(arguments):
+    lines = planned(*arguments)
+
+    assert not [line for line in lines if " characterise " in line and "--corner tt_025C_1v80 " not in line]
+    assert not [line for line in lines if "unfloat_sky130_corners" in line]

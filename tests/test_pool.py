@@ -1,5 +1,6 @@
 import io
 import math
+import threading
 import time
 from types import SimpleNamespace
 
@@ -9,7 +10,7 @@ from unfloat_audit.bench import arcs_deck, grid_points
 from unfloat_audit.calibration import calibration_deck
 from unfloat_audit.capacitance import capacitance_deck
 from unfloat_audit.disable import Held, Opening, Run, Solver, count_transients, disable_deck
-from unfloat_audit.pool import Deck, Pool, deck_key, transient_count
+from unfloat_audit.pool import Deck, Pool, deck_cost, deck_key, time_points, transient_count
 from unfloat_audit.results import SimulationError
 from unfloat_audit.synthetic import Driver, parameters, synthetic_setup
 
@@ -369,3 +370,88 @@ def test_disable_deck_counts_as_the_disable_bench_does():
 
     # each run shares its transient with its tail
     assert transient_count(deck.text) == count_transients(runs, held) == 4
+
+
+# order of the queue
+
+def costed_deck(name, stop, step):
+    return Deck(
+        name,
+        f"""rc deck of a given length
+vin in 0 pwl(0 0 1n 0 1.01n 1)
+r1 in out 1k
+c1 out 0 1p
+.control
+tran 10p {stop} 0 {step}
+meas tran out_final find v(out) at=9n
+.endc
+.end
+""",
+    )
+
+
+@pytest.mark.parametrize("given", [("dear", "cheap"), ("cheap", "dear")])
+def test_the_dearest_deck_starts_first_in_either_order(tmp_path, given):
+    decks = {"dear": costed_deck("dear", "10n", "10p"), "cheap": costed_deck("cheap", "10n", "100p")}
+    runner = Pool(tmp_path / "build", jobs=1, progress=io.StringIO())
+
+    outputs = runner.run([decks[name] for name in given])
+
+    assert deck_cost(decks["dear"]) == pytest.approx(10 * deck_cost(decks["cheap"]))
+    assert runner.started == ["dear", "cheap"]
+    assert [set(values) for values in outputs] == [{"out_final"}, {"out_final"}]
+
+
+def test_decks_of_two_callers_share_one_queue(tmp_path):
+    runner = Pool(tmp_path / "build", jobs=1, progress=io.StringIO())
+    outputs = []
+    thread = threading.Thread(target=lambda: outputs.append(runner.run([costed_deck("first", "10n", "100p")])))
+    thread.start()
+    outputs.append(runner.run([costed_deck("second", "10n", "5p")]))
+    thread.join()
+
+    assert sorted(runner.started) == ["first", "second"]
+    assert len(outputs) == 2
+    assert len(runner._threads) == 1
+
+
+def test_a_failure_stops_every_queued_deck(tmp_path):
+    runner = Pool(tmp_path / "build", jobs=1, progress=io.StringIO())
+    bad = costed_deck("bad", "10n", "1p")
+    bad.text = bad.text.replace("find v(out) at=9n", "when v(out)=5 rise=1")
+
+    with pytest.raises(SimulationError, match="bad"):
+        runner.run([bad, costed_deck("waiting", "10n", "100p")])
+    with pytest.raises(SimulationError, match="stopped after an earlier failure"):
+        runner.run([costed_deck("later", "10n", "100p")])
+
+    assert runner.started == ["bad"]
+
+
+@pytest.mark.parametrize(
+    "line, points",
+    [
+        ("tran 1p 10n 0 10p", 1000),
+        ("tran 1p 10n", 50),
+        ("tran 1e-12 6.1777e-10 0 1e-11", 61.777),
+        ("TRAN 1p 2u 0 1n uic", 2000),
+        ("tran 1p 10meg 0 1meg", 10),
+    ],
+)
+def test_time_points_of_a_transient(line, points):
+    assert time_points(f"title\n.control\n{line}\n.endc\n") == pytest.approx(points)
+
+
+def test_a_garbled_transient_adds_no_points():
+    assert time_points("title\n.control\ntran 1p tenns 0 1p\ntran 1p 1n 0 10p\n.endc\n") == pytest.approx(100)
+
+
+def test_cost_counts_the_devices_of_an_included_netlist(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt cell a z\nX0 z a 0 0 nfet w=1 l=0.15\nX1 z a 1 1 pfet w=1 l=0.15\nM2 z a 0 0 nch\nC1 z 0 1f\n.ends\n")
+    deck = costed_deck("cell", "10n", "10p")
+    bare = deck_cost(deck)
+    deck.text = deck.text.replace("r1 in out 1k", f'.include "{netlist}"\n.lib "{tmp_path / "models.lib"}" tt\nr1 in out 1k')
+
+    assert bare == pytest.approx(1000)
+    assert deck_cost(deck) == pytest.approx(3000)

@@ -132,6 +132,7 @@ def record(points=None, converged=None, disable_offgrid=None, cell=CELL, solver_
             "offgrid": disable_offgrid,
             "solver_misses": solver_misses or {},
             "opening_misses": opening_misses or {},
+            "synthetic_misses": [],
         },
     }
 

@@ -54,7 +54,7 @@ def passing_offgrid():
     return {arc: {table: check() for table in TABLES} for arc in ARCS}
 
 
-def record(offgrid=None, points=None, converged=None, disable_offgrid=None, solver_misses=None, opening_misses=None):
+def record(offgrid=None, points=None, converged=None, disable_offgrid=None, solver_misses=None, opening_misses=None, synthetic_misses=None):
     grid = np.arange(9, dtype=float).reshape(3, 3) * 1e-12 + 20e-12
     kit_grid = np.arange(4, dtype=float).reshape(2, 2) * 1e-12 + 30e-12
     return {
@@ -77,6 +77,7 @@ def record(offgrid=None, points=None, converged=None, disable_offgrid=None, solv
             "offgrid": disable_offgrid if disable_offgrid is not None else {table: check() for table in ("cell_rise", "cell_fall")},
             "solver_misses": solver_misses if solver_misses is not None else {},
             "opening_misses": opening_misses if opening_misses is not None else {},
+            "synthetic_misses": synthetic_misses if synthetic_misses is not None else [],
         },
     }
 
@@ -334,6 +335,32 @@ def test_every_miss_is_named_after_the_first_failing_point():
     _, [row] = select_groups(EBUFN, made, SCOPE)
 
     assert row == row_of(1, "0 to Z", "10.0", "5.00", "3.40", "1.00") + f"; {OPENING_MISS}; {SOLVER_MISS}"
+
+
+SYNTHETIC_MISS = "the linear synthetic driver's rise edge misses the solver check"
+
+
+def test_a_synthetic_miss_at_the_corner_leaves_a_converged_disable_arc_out():
+    groups, [row] = select_groups(EBUFN, record(synthetic_misses=[SYNTHETIC_MISS]), SCOPE)
+
+    assert timing_types(groups) == ["combinational", "three_state_enable"]
+    assert row == f"disable:{EBUFN.name}/{SCOPE} three_state_disable left out: synthetic drivers at this corner: {SYNTHETIC_MISS}"
+
+
+def test_a_synthetic_miss_follows_the_other_misses():
+    made = record(converged={"cell_rise": True, "cell_fall": False}, opening_misses={"fall": OPENING_MISS}, synthetic_misses=[SYNTHETIC_MISS])
+
+    _, [row] = select_groups(EBUFN, made, SCOPE)
+
+    assert row.endswith(f": {OPENING_MISS}; synthetic drivers at this corner: {SYNTHETIC_MISS}")
+
+
+def test_a_record_without_synthetic_misses_fails():
+    made = record()
+    del made["disable"]["synthetic_misses"]
+
+    with pytest.raises(KeyError):
+        select_groups(EBUFN, made, SCOPE)
 
 
 def test_a_record_without_opening_misses_fails():

@@ -497,6 +497,33 @@ def medians_table(summaries):
     return "\n".join(lines) + "\n"
 
 
+def points_section(points):
+    """Medians per arc class at every point of the plain netlist, with signoff's median and verdict and the arcs written."""
+    if not points:
+        return []
+    lines = [
+        "## Every point, plain netlist",
+        "",
+        "Signed medians of the project's tables against the kit's at each point's own grid, as above. The kit median and",
+        "the verdict are signoff's, the verdict counting its items that name the point. The histograms of every point are",
+        "drawn under the build folder. Only those of the typical point are committed.",
+        "",
+        "| Point | Kit median | Signoff | Arcs written | Arcs left out | Combinational delay | Combinational slew | Enable delay | Enable slew | Disable |",
+        "|---|---:|---|---:|---:|---:|---:|---:|---:|---|",
+    ]
+    for found, summaries in points:
+        median = "not judged" if found.median is None else f"{found.median:.2f} %"
+        values = {(summary.arc_class, summary.measure): summary for summary in summaries}
+        cells = []
+        for arc_class, measure in (("combinational", "delay"), ("combinational", "slew"), ("enable", "delay"), ("enable", "slew")):
+            summary = values[(arc_class, measure)]
+            cells.append("none" if summary.count == 0 else f"{summary.median * 100:+.2f} %")
+        disable = values[("disable", "delay")]
+        cells.append("no point converged" if disable.count == 0 else f"{disable.median * 1e12:+.1f} ps ({disable.count} points)")
+        lines.append(f"| {found.corner} | {median} | {found.verdict} | {found.arcs_written} | {found.arcs_left_out} | " + " | ".join(cells) + " |")
+    return lines + [""]
+
+
 def pin_section(pins, variants, typical):
     if not pins:
         return []
@@ -594,7 +621,7 @@ def pin_table(pins, variants):
     return "\n".join(lines) + "\n"
 
 
-def audit_report(findings, rows, summaries, corners, cells, typical, skipped, gates, committed, seconds, jobs, decks, run, command, pins=()):
+def audit_report(findings, rows, summaries, corners, cells, typical, skipped, gates, committed, seconds, jobs, decks, run, command, pins=(), points=()):
     files = [(liberty_file.path.name, corner.name) for corner in corners for liberty_file in corner.files]
     made = f" in the run `{run}`" if run else ""
     variants = list(findings)
@@ -640,6 +667,7 @@ def audit_report(findings, rows, summaries, corners, cells, typical, skipped, ga
         "slews are single values. The disable class is a finding of each cell in `audit_findings.csv`, with its median, because",
         "the kit's disable times may follow another definition. The audit does not search for one that reproduces them.",
         "",
+        *points_section(points),
     ]
     if committed:
         lines += ["Pictures under 100 kB are copied beside this report: " + ", ".join(f"`{name}`" for name in committed) + ".", ""]

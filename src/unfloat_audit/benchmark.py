@@ -108,6 +108,61 @@ def measure_cell(kit, corner, cell, variant, build, jobs_list, probes, progress=
     return rows
 
 
+def pool_folder(build, variant, jobs):
+    return Path(build) / "bench" / "pool" / variant / f"j{jobs}"
+
+
+def measure_pool(kit, corners, cells, variant, build, jobs, probes, progress=None):
+    """Characterise every cell at every corner in one pool at one job count, a thread per corner, from an empty cache."""
+    progress = sys.stderr if progress is None else progress
+    folder = pool_folder(build, variant, jobs)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    pool = Pool(folder, jobs=jobs, progress=progress)
+
+    def cells_at(corner):
+        return characterisation.characterise(kit, corner, cells, variant, folder, pool, probes)
+
+    with contextlib.redirect_stdout(progress):
+        start = time.perf_counter()
+        found = characterisation.each_corner(pool, corners, cells_at)
+        wall = time.perf_counter() - start
+    records = [record for records in found for record in records]
+    if len(records) != len(corners) * len(cells):
+        raise BenchmarkError(f"-j {jobs}: {len(records)} cell records for {len(cells)} cells at {len(corners)} corners")
+    ran = sum(disable_probes_ran([record], jobs) for record in records)
+    return pool_row(pool, jobs, wall, ran)
+
+
+def pool_text(command, corners, cells, variant, probes, rows):
+    """Text of the pooled case: speed-up over the first job count, and wall time times jobs over ngspice CPU time."""
+    check_counts("the pooled case", rows)
+    first = rows[0]
+    lines = [
+        f"Cost of one pool across cells and corners, written by `{command}`.",
+        "",
+        f"Each run characterises {' and '.join(cells)} at {' and '.join(corners)}, {variant} netlist, with the {probes} set",
+        "of off-grid disable probes, in one pool fed by a thread per corner, in a fresh folder with an empty cache. The",
+        "pool runs the dearest deck first. Calibration and the synthetic drivers are not run. The speed-up is the wall",
+        f"time at -j {first.jobs} over that of the row. The last column is wall time times jobs over the ngspice CPU time, 1.0 when",
+        "every job runs ngspice all the time.",
+        "",
+        f"    {'jobs':>4}  {'ngspice processes':>17}  {'transients':>10}  {'wall s':>9}  {'ngspice CPU s':>13}  {'speed-up':>8}  {'wall x jobs / CPU':>17}",
+    ]
+    for row in rows:
+        lines.append(
+            f"    {row.jobs:>4}  {row.processes:>17}  {row.transients:>10}  {row.wall:>9.1f}  {row.cpu:>13.1f}  "
+            f"{first.wall / row.wall:>8.2f}  {row.wall * row.jobs / row.cpu:>17.3f}"
+        )
+    lines += [
+        "",
+        f"Every run started {first.processes} ngspice processes and ran {first.transients} transients. The off-grid disable probes ran",
+        f"for {first.disable_probes} of the {len(corners) * len(cells)} cell records.",
+    ]
+    return "\n".join(lines) + "\n"
+
+
 def report_text(command, corner, variant, probes, results):
     """Text of the benchmark, one table per cell, from (cell name, rows) pairs."""
     lines = [

@@ -12,6 +12,7 @@ from .results import SimulationError
 OUTPUT_RAMP = 10e-6
 OUTPUT_OVERSHOOT = 0.05
 INPUT_HOLD = 2e-9
+INPUT_STEP = 2e-12
 CURVE_BINS = 36
 DRIVE_PULL = 100e3
 OPEN = 1e12
@@ -114,11 +115,14 @@ def capacitance_deck(setup):
         values.update({"out_low": 0, "out_high": 0, "ramp": ramp, "hold": INPUT_HOLD})
         middle = 1e-9 + ramp + INPUT_HOLD
         end = 1e-9 + 2 * ramp + 2 * INPUT_HOLD
+
+        # a largest step of 2 ps, because at 10 ps the rising data charge of einvp_8 at ff_n40C_1v56 read 0.10 fF
+        # under its admittance and 0.08 fF under its own falling charge; at 2 ps all three agree within 0.002 fF
         lines += [
             alterparams(values),
             "reset",
             f"alter rforce={number(OPEN)}",
-            f"tran 1p {number(end)} 0 10p",
+            f"tran 1p {number(end)} 0 {number(INPUT_STEP)}",
             f"meas tran {pin}q_rise integ i(v{'data' if pin == 'data' else 'enable'}) from=1n to={number(middle)}",
             f"meas tran {pin}q_fall integ i(v{'data' if pin == 'data' else 'enable'}) from={number(middle)} to={number(end)}",
         ]

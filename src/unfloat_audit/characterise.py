@@ -1,4 +1,6 @@
 import json
+import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -6,6 +8,7 @@ import numpy as np
 from . import disable, offgrid
 from .bench import ARCS, TABLES, Setup, arc_values, arcs_deck, as_tables, grid_points
 from .capacitance import capacitance_deck, capacitance_result
+from .kit import KitError
 from .liberty import LibertyError
 from .extraction import write_extracted
 from .netlist import stack_gates, subcircuit, write_plain
@@ -30,6 +33,34 @@ def kit_grid(liberty_cell, cell):
             table = arc.tables["cell_rise"]
             return table.index_1, table.index_2
     raise LibertyError(f"{liberty_cell.name}: no combinational cell_rise table to take the index grid from")
+
+
+def check_corner(kit, corner, cells):
+    """Index grid of each cell at a corner, the same in every file of the point, with one slew axis for all cells,
+    at a process that the kit description maps to a model section.
+
+    The files of one point share its run, so a grid that differs between them would give one of them tables that
+    were never measured. The slew axis is the corner's, from which its shortest and longest ramps are taken.
+    """
+    try:
+        kit.model_section(corner.header.process)
+    except KitError as error:
+        raise KitError(f"{corner.primary.path}: {error}") from None
+    grids = {}
+    for cell in cells:
+        first = None
+        for liberty in corner.files:
+            grid = kit_grid(liberty.cell(cell.name), cell)
+            if first is None:
+                first = (liberty.path, grid)
+            elif not all(np.array_equal(a, b) for a, b in zip(grid, first[1])):
+                raise CharacterisationError(f"{liberty.path}: the index of {cell.name} differs from that in {first[0]}, which shares its point")
+        grids[cell.name] = first[1]
+    named = list(grids.items())
+    for name, (slews, _) in named[1:]:
+        if not np.array_equal(slews, named[0][1][0]):
+            raise CharacterisationError(f"{corner.primary.path}: the slew index of {name} differs from that of {named[0][0]}")
+    return grids
 
 
 def check_variant(variant):
@@ -142,6 +173,38 @@ def characterise(kit, corner, cells, variant, build, pool, probes="full"):
     return results
 
 
+def each_corner(pool, corners, work):
+    """work(corner) for every corner at once, each in a thread of its own feeding the one pool.
+
+    The first failure stops the pool for every corner, and is raised once all threads have ended. The errors that
+    the stop causes in the other corners are printed after it.
+    """
+    results, errors = {}, []
+    lock = threading.Lock()
+
+    def run(corner):
+        try:
+            results[corner.name] = work(corner)
+        except BaseException as error:
+            with lock:
+                errors.append((corner.name, error))
+            pool.stop(error)
+
+    threads = [threading.Thread(target=run, args=(corner,), name=corner.name) for corner in corners]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    if errors:
+        for name, error in errors[1:]:
+            print(f"{name} stopped as well: {error}", file=sys.stderr)
+        name, error = errors[0]
+        if isinstance(error, SystemExit):
+            raise SystemExit(f"{name}: {error}")
+        raise error
+    return [results[corner.name] for corner in corners]
+
+
 def disable_offgrid_record(result):
     if result.offgrid is None:
         return None
@@ -192,6 +255,9 @@ def result_record(setup, liberty_cell, state, capacitance, result):
         "arcs": {arc: {name: listed(table) for name, table in group.items()} for arc, group in state["tables"].items()},
         "offgrid": offgrid_record(state["comparisons"]),
         "disable": disable_record(setup, result),
+
+        # filled in by the command that ran the corner's capacitance check
+        "capacitance_misses": [],
         "capacitance": {
             "data_rise": capacitance.data_rise,
             "data_fall": capacitance.data_fall,
@@ -255,6 +321,9 @@ def disable_record(setup, result):
         "solver_misses": dict(result.solver_misses),
         "opening_checks": result.opening_checks,
         "opening_misses": dict(result.opening_misses),
+
+        # filled in by the command that ran the corner's synthetic drivers
+        "synthetic_misses": [],
         "transients": result.transients,
         "tables": {name: listed(table) for name, table in result.tables.items()},
         "converged": result.converged,

@@ -9,6 +9,7 @@ import numpy as np
 
 from . import audit as auditing
 from . import benchmark
+from . import corners as corner_points
 from . import histograms
 from . import study
 from . import characterise as characterisation
@@ -73,8 +74,8 @@ def linear_case(kit, corner):
     return driver, (synthetic_slew(min(ramps)), synthetic_slew(max(ramps))), (min(loads), max(loads))
 
 
-def synthetic_check(pool, kit, corner, report=None):
-    """The disable method must return the release time of each synthetic driver within SYNTHETIC_BOUND.
+def synthetic_failures(pool, kit, corner, report=None):
+    """Failures of the disable method on the synthetic drivers, each of which must be returned within SYNTHETIC_BOUND.
 
     The linear release runs at the ramps and loads of the corner being characterised, so the estimator is shown
     on the conditions of the tables it writes.
@@ -130,6 +131,11 @@ def synthetic_check(pool, kit, corner, report=None):
     if report:
         Path(report).parent.mkdir(parents=True, exist_ok=True)
         Path(report).write_text(text)
+    return failed
+
+
+def synthetic_check(pool, kit, corner, report=None):
+    failed = synthetic_failures(pool, kit, corner, report)
     if failed:
         raise SystemExit("; ".join(failed) + "; no disable arc is written")
 
@@ -146,9 +152,10 @@ def synthetic(arguments, pool):
 
 
 def capacitance_check(pool, kit, corner, cells, variant, build, report=None):
-    """Charge over swing of every pin against its admittance average, within one bound per pin class.
+    """Charge over swing of every pin against its admittance average, within one bound per pin class; returns the misses.
 
-    A miss stops the run like a failed calibration, because it shows a bench that disagrees with itself.
+    A miss shows a bench that disagrees with itself. The capacitance command stops on it, and characterise
+    leaves the cell out of that corner's library.
     """
     setups = [characterisation.prepare(kit, corner, cell, variant, build)[0] for cell in cells]
     charge_decks = [capacitance_deck(setup) for setup in setups]
@@ -179,22 +186,23 @@ def capacitance_check(pool, kit, corner, cells, variant, build, report=None):
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
         path.with_suffix(".csv").write_text(agreement_csv(rows))
-    missed = [row for row in rows if not row.passed]
-    if missed:
-        raise SystemExit(
-            "; ".join(
-                f"{row.cell} {row.pin} ({row.state}) misses the {row.pin_class} bound: charge {row.charge * 1e15:.4f} fF, "
-                f"admittance {row.admittance * 1e15:.4f} fF, bound {row.bound * 1e15:.2f} fF"
-                for row in missed
-            )
-        )
+    return [row for row in rows if not row.passed]
+
+
+def capacitance_miss(row):
+    return (
+        f"{row.cell} {row.pin} ({row.state}) misses the {row.pin_class} bound: charge {row.charge * 1e15:.4f} fF, "
+        f"admittance {row.admittance * 1e15:.4f} fF, bound {row.bound * 1e15:.2f} fF"
+    )
 
 
 def capacitance(arguments, pool):
     kit = load_kit(arguments.kit)
     corner = find_corner(discover_corners(kit.liberty_dir, kit.liberty_glob), arguments.corner)
     characterisation.check_variant(arguments.variant)
-    capacitance_check(pool, kit, corner, selected_cells(kit, arguments.cells), arguments.variant, arguments.build, arguments.report)
+    missed = capacitance_check(pool, kit, corner, selected_cells(kit, arguments.cells), arguments.variant, arguments.build, arguments.report)
+    if missed:
+        raise SystemExit("; ".join(capacitance_miss(row) for row in missed))
 
 
 def selected_cells(kit, names):
@@ -203,23 +211,44 @@ def selected_cells(kit, names):
 
 def characterise(arguments, pool):
     kit = load_kit(arguments.kit)
-    corners = discover_corners(kit.liberty_dir, kit.liberty_glob)
-    corner = find_corner(corners, arguments.corner)
+    found = discover_corners(kit.liberty_dir, kit.liberty_glob)
+    corners = [find_corner(found, name) for name in dict.fromkeys(arguments.corner)]
     cells = selected_cells(kit, arguments.cells)
     characterisation.check_variant(arguments.variant)
+    for corner in corners:
+        characterisation.check_corner(kit, corner, cells)
     start = time.monotonic()
+    print(f"characterise: {len(cells)} cell(s) at {len(corners)} corner(s), {arguments.variant} netlist, {pool.jobs} job(s)", flush=True)
     calibrate(argparse.Namespace(report=None), pool)
-    synthetic_check(pool, kit, corner)
-    capacitance_check(pool, kit, corner, cells, arguments.variant, arguments.build)
-    checks = cost(pool, start)
-    records = characterisation.characterise(kit, corner, cells, arguments.variant, arguments.build, pool, arguments.probes)
-    for record in records:
-        path = characterisation.save(arguments.build, record)
-        print(f"{record['cell']}: results in {path}")
+
+    def checks(corner):
+        failed = synthetic_failures(pool, kit, corner)
+        for failure in failed:
+            print(f"{corner.name}: {failure}; its disable arcs are left out", flush=True)
+        missed = {cell.name: [] for cell in cells}
+        for row in capacitance_check(pool, kit, corner, cells, arguments.variant, arguments.build):
+            missed[row.cell].append(capacitance_miss(row))
+            print(f"{corner.name}: {capacitance_miss(row)}; the cell is left out of this corner", flush=True)
+        return failed, missed
+
+    misses = dict(zip((corner.name for corner in corners), characterisation.each_corner(pool, corners, checks)))
+    checked = cost(pool, start)
+
+    def cells_at(corner):
+        records = characterisation.characterise(kit, corner, cells, arguments.variant, arguments.build, pool, arguments.probes)
+        for record in records:
+            record["disable"]["synthetic_misses"], capacitance_misses = misses[corner.name]
+            record["capacitance_misses"] = capacitance_misses[record["cell"]]
+            path = characterisation.save(arguments.build, record)
+            print(f"{record['cell']}: results in {path}", flush=True)
+        print(f"{corner.name}: {len(records)} cell(s) done {time.monotonic() - start:.0f} s into the run", flush=True)
+
+    characterisation.each_corner(pool, corners, cells_at)
     print(f"ngspice decks simulated {pool.simulated}, taken from the cache {pool.reused}")
     whole = cost(pool, start)
-    cells_part = {name: whole[name] - checks[name] for name in whole}
-    for what, figures in (("calibration, synthetic drivers and capacitance", checks), (f"{len(cells)} cell(s) at {corner.name}", cells_part)):
+    cells_part = {name: whole[name] - checked[name] for name in whole}
+    where = corners[0].name if len(corners) == 1 else f"{len(corners)} corners"
+    for what, figures in (("calibration, synthetic drivers and capacitance", checked), (f"{len(cells)} cell(s) at {where}", cells_part)):
         print(
             f"cost of {what}: {figures['transients']} transients in {figures['decks']} simulated deck(s), "
             f"{figures['wall']:.0f} s wall, {figures['cpu']:.0f} s ngspice CPU, {pool.jobs} job(s)"
@@ -253,10 +282,14 @@ def write(arguments, pool):
         scope = f"{corner.name}/{arguments.variant}"
         try:
             groups, left_out = select_groups(cell, record, scope)
-        except (KeyError, ValueError) as error:
+            capacitance_misses = list(record["capacitance_misses"])
+        except (KeyError, TypeError, ValueError) as error:
             path = characterisation.result_path(arguments.build, arguments.variant, corner.name, cell.name)
             raise characterisation.CharacterisationError(f"{path}: garbled results ({error})") from None
         omitted += left_out
+        if capacitance_misses:
+            omitted.append(f"cell:{cell.name}/{scope} the cell is left out: its charge bench disagrees with its admittance: " + "; ".join(capacitance_misses))
+            continue
         if not groups:
             omitted.append(f"cell:{cell.name}/{scope} no arc meets its bounds, so the cell is left out")
             continue
@@ -376,6 +409,18 @@ def audit(arguments, pool):
             wiring[cell.name] = dict.fromkeys(pins)
     pins = auditing.pin_capacitances(cells, kit_cells, records, wiring)
 
+    # medians at every other point characterised on the plain netlist
+    points = []
+    for name in dict.fromkeys(arguments.points):
+        corner = find_corner(corners, name)
+        found = corner_points.point(kit, corner.name, cells, arguments.build, "plain")
+        if not found.characterised:
+            raise characterisation.CharacterisationError(f"{corner.name} has no plain results for every cell; run make corners first")
+        found.median, found.verdict = corner_points.signoff_point(arguments.point_reports, corner.name, "plain")
+        entries, _ = corner_points.medians(kit, corner, cells, arguments.build, "plain")
+        points.append((found, histograms.summarise(entries, corner.name, Path(arguments.pictures), "plain")))
+        print(f"audit: medians at {corner.name}", flush=True)
+
     output = Path(arguments.output)
     output.mkdir(parents=True, exist_ok=True)
     pictures = [summary.picture for chosen in summaries.values() for summary in chosen if summary.picture is not None]
@@ -388,7 +433,7 @@ def audit(arguments, pool):
         skipped=skipped, gates=gates, committed=committed, seconds=seconds, jobs=pool.jobs,
         decks=(pool.simulated, pool.reused), run=arguments.run,
         command=shlex.join(["unfloat-audit", "audit", "--variants", *variants, "--cells", *(cell.name for cell in cells)]),
-        pins=pins,
+        pins=pins, points=points,
     )
     (output / "audit.md").write_text(text)
     print(text, end="")
@@ -415,7 +460,11 @@ def median_study(arguments, pool):
 
 def corners(arguments, pool):
     kit = load_kit(arguments.kit)
-    for corner in discover_corners(kit.liberty_dir, kit.liberty_glob):
+    found = discover_corners(kit.liberty_dir, kit.liberty_glob)
+    if arguments.names:
+        print(" ".join(corner.name for corner in found))
+        return
+    for corner in found:
         process, voltage, temperature = corner.key
         files = ", ".join(f.path.name for f in corner.files)
         print(f"{corner.name:<16} {process:<4} {voltage:5.2f} V {temperature:6.1f} C  {files}")
@@ -450,6 +499,58 @@ def bench(arguments, pool):
         Path(arguments.report).write_text(text)
 
 
+def bench_pool(arguments, pool):
+    try:
+        jobs_list = benchmark.job_counts(arguments.jobs_list, os.cpu_count())
+    except benchmark.BenchmarkError as error:
+        raise SystemExit(f"unfloat-audit: {error}") from None
+    kit = load_kit(arguments.kit)
+    found = discover_corners(kit.liberty_dir, kit.liberty_glob)
+    corners = [find_corner(found, name) for name in dict.fromkeys(arguments.corners)]
+    cells = [kit.cell(name) for name in dict.fromkeys(arguments.cells)]
+    characterisation.check_variant(arguments.variant)
+    for corner in corners:
+        characterisation.check_corner(kit, corner, cells)
+
+    words = ["unfloat-audit", "--kit", arguments.kit, "--build", arguments.build, "bench-pool", "--corners", *arguments.corners]
+    words += ["--variant", arguments.variant, "--cells", *arguments.cells, "--probes", arguments.probes]
+    words += ["--jobs-list", *(str(jobs) for jobs in jobs_list)]
+    if arguments.report:
+        words += ["--report", arguments.report]
+    try:
+        rows = [
+            benchmark.measure_pool(kit, corners, cells, arguments.variant, arguments.build, jobs, arguments.probes) for jobs in jobs_list
+        ]
+        names = [cell.name.removeprefix(kit.library + "__") for cell in cells]
+        text = benchmark.pool_text(shlex.join(words), [corner.name for corner in corners], names, arguments.variant, arguments.probes, rows)
+    except benchmark.BenchmarkError as error:
+        raise SystemExit(f"unfloat-audit: {error}") from None
+    print(text, end="")
+    if arguments.report:
+        Path(arguments.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(arguments.report).write_text(text)
+
+
+def corners_summary(arguments, pool):
+    kit = load_kit(arguments.kit)
+    found = discover_corners(kit.liberty_dir, kit.liberty_glob)
+    chosen = [find_corner(found, name) for name in arguments.corners] if arguments.corners else found
+    cells = selected_cells(kit, arguments.cells)
+    points = []
+    for corner in chosen:
+        summary = corner_points.point(kit, corner.name, cells, arguments.build, arguments.variant)
+        if summary.characterised:
+            summary.median, summary.verdict = corner_points.signoff_point(arguments.signoff_report, corner.name, arguments.variant)
+        points.append(summary)
+        print(f"{corner.name}: {'characterised' if summary.characterised else 'not characterised'}, {summary.verdict}", flush=True)
+    command = shlex.join(["unfloat-audit", "corners-report", "--variant", arguments.variant])
+    text = corner_points.corners_report(points, cells, command, arguments.run)
+    path = Path(arguments.output)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    print(f"corner report written to {path}")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="unfloat-audit", description="Three-state arc characterisation against the kit's Liberty.")
     top.add_argument("--kit", default="sky130")
@@ -457,7 +558,8 @@ def parser():
     top.add_argument("-j", "--jobs", type=int, default=None, help="ngspice processes at once (default: the number of cores)")
     commands = top.add_subparsers(dest="command", required=True)
 
-    commands.add_parser("corners", help="list the installed corners, keyed by operating conditions")
+    listing = commands.add_parser("corners", help="list the installed corners, keyed by operating conditions")
+    listing.add_argument("--names", action="store_true", help="the corner names alone, on one line")
 
     calibration = commands.add_parser("calibrate", help="run the two ideal RC circuits and check them")
     calibration.add_argument("--report", default=None)
@@ -480,7 +582,10 @@ def parser():
     )
     for name, help_text in jobs:
         command = commands.add_parser(name, help=help_text)
-        command.add_argument("--corner", required=True)
+        if name == "characterise":
+            command.add_argument("--corner", nargs="+", required=True, help="one or more corners, all characterised in one pool")
+        else:
+            command.add_argument("--corner", required=True)
         command.add_argument("--variant", default="plain")
         command.add_argument("--cells", nargs="*", default=None)
         if name == "report":
@@ -506,6 +611,8 @@ def parser():
     kit_audit.add_argument("--pictures", required=True, help="folder of the histograms")
     kit_audit.add_argument("--output", required=True, help="folder of audit.md, the CSV files and the small pictures")
     kit_audit.add_argument("--run", default=None, help="the run that made the report, as its command line")
+    kit_audit.add_argument("--points", nargs="*", default=[], help="other points of the plain netlist whose medians are tabled")
+    kit_audit.add_argument("--point-reports", nargs="*", default=[], help="signoff's report.json of each configuration that judged a point")
 
     median = commands.add_parser("median-study", help="arcs at the kit's grid under extraction, model and load options, against the kit's tables")
     median.add_argument("--corner", required=True)
@@ -520,6 +627,22 @@ def parser():
     cost.add_argument("--probes", choices=("full", "ci"), default="full", help="off-grid disable probes, as for characterise")
     cost.add_argument("--jobs-list", type=int, nargs="+", default=None, help="job counts to run (default: 1 and the number of cores)")
     cost.add_argument("--report", default=None)
+
+    pooled = commands.add_parser("bench-pool", help="time every cell at every corner in one pool at -j 1 and at -j the number of cores")
+    pooled.add_argument("--corners", nargs="+", required=True)
+    pooled.add_argument("--variant", default="plain")
+    pooled.add_argument("--cells", nargs="+", required=True)
+    pooled.add_argument("--probes", choices=("full", "ci"), default="full", help="off-grid disable probes, as for characterise")
+    pooled.add_argument("--jobs-list", type=int, nargs="+", default=None, help="job counts to run (default: 1 and the number of cores)")
+    pooled.add_argument("--report", default=None)
+
+    summary = commands.add_parser("corners-report", help="a row per point: arcs written and left out, signoff's median, worst off-grid errors")
+    summary.add_argument("--corners", nargs="*", default=None, help="points to list (default: every installed one)")
+    summary.add_argument("--variant", default="plain")
+    summary.add_argument("--cells", nargs="*", default=None)
+    summary.add_argument("--signoff-report", nargs="+", required=True, help="signoff's report.json of each configuration that judged a point")
+    summary.add_argument("--output", required=True)
+    summary.add_argument("--run", default=None, help="the run whose cached results the report holds, as its command line")
     return top
 
 
@@ -533,6 +656,8 @@ HANDLERS = {
     "report": report,
     "check-pending": check_pending,
     "bench": bench,
+    "bench-pool": bench_pool,
+    "corners-report": corners_summary,
     "audit": audit,
     "median-study": median_study,
 }
@@ -556,6 +681,7 @@ def main(argv=None):
         auditing.AuditError,
         study.StudyError,
         histograms.HistogramError,
+        corner_points.CornerError,
     ) as error:
         print(f"unfloat-audit: {error}", file=sys.stderr)
         return 1

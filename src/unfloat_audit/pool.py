@@ -1,11 +1,13 @@
 import hashlib
+import heapq
+import itertools
 import os
 import re
 import subprocess
 import sys
 import tempfile
 import threading
-from concurrent.futures import ThreadPoolExecutor, as_completed
+from concurrent.futures import CancelledError, Future, as_completed
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
@@ -20,6 +22,10 @@ INCLUDE = re.compile(r'^\s*\.(?:include|inc\b|lib[ \t]+(?="?[^"\s]+"?[ \t]+\S))[
 UNCOUNTED = re.compile(r"^(repeat|while|dowhile|foreach|goto|run|source)\b", re.IGNORECASE)
 TRANSIENT = re.compile(r"^tran\b", re.IGNORECASE)
 TRANSIENT_CARD = re.compile(r"^\.tran\b", re.IGNORECASE)
+TRANSIENT_ARGUMENTS = re.compile(r"^\.?tran\s+(\S+)\s+(\S+)(?:\s+(\S+))?(?:\s+(\S+))?", re.IGNORECASE)
+NETLIST_INCLUDE = re.compile(r'^\s*\.include[ \t]+"?([^"\s]+)"?', re.IGNORECASE | re.MULTILINE)
+DEVICE = re.compile(r"^[xm]", re.IGNORECASE | re.MULTILINE)
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 @dataclass
@@ -97,6 +103,49 @@ def transient_count(text):
     return count
 
 
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
+    if match is None:
+        raise ValueError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def time_points(text):
+    """Time points that the deck's transients ask for at least: each one's stop time over its largest step."""
+    points = 0.0
+    for line in text.splitlines()[1:]:
+        match = TRANSIENT_ARGUMENTS.match(line.strip())
+        if match is None:
+            continue
+        try:
+            stop = spice_number(match.group(2))
+
+            # ngspice's largest step defaults to a fiftieth of the span
+            largest = spice_number(match.group(4)) if match.group(4) else stop / 50
+        except ValueError:
+            continue
+        points += stop / largest if largest > 0 else 50
+    return points
+
+
+@lru_cache(maxsize=None)
+def netlist_devices(path, modified):
+    return len(DEVICE.findall(Path(path).read_text(errors="replace")))
+
+
+def deck_cost(deck):
+    """Relative cost of a deck for ordering only: its time points times the devices of the netlists it includes.
+
+    The model library comes in by .lib and is not counted. A deck that includes no netlist counts as one device.
+    """
+    devices = 0
+    for name in NETLIST_INCLUDE.findall(deck.text):
+        path = resolve(name, Path.cwd())
+        if path.is_file():
+            devices += netlist_devices(path, path.stat().st_mtime_ns)
+    return time_points(deck.text) * max(devices, 1)
+
+
 def simulate(path, folder):
     """Exit status, printed output and CPU seconds of one ngspice run of a deck.
 
@@ -126,7 +175,11 @@ def simulate(path, folder):
 
 
 class Pool:
-    """Runs decks in ngspice, one process and one run folder a worker, with a cache of what ngspice printed."""
+    """Runs decks in ngspice, one process and one run folder a worker, with a cache of what ngspice printed.
+
+    Every caller's decks go to one queue, taken by the workers dearest first, so that several cells and corners
+    characterised in threads of their own share the workers and no round waits on one slow deck.
+    """
 
     def __init__(self, build, jobs=None, progress=sys.stderr):
         self.build = Path(build)
@@ -139,8 +192,14 @@ class Pool:
         self.transients = 0
         self.cpu_seconds = 0.0
         self.uncounted = []
+        self.started = []
+        self.failure = None
         self._local = threading.local()
         self._lock = threading.Lock()
+        self._ready = threading.Condition(self._lock)
+        self._queue = []
+        self._order = itertools.count()
+        self._threads = []
         self._workers = 0
 
     def _folder(self):
@@ -184,24 +243,69 @@ class Pool:
                 self.transients += transients
         return output
 
+    def _work(self):
+        while True:
+            with self._ready:
+                while not self._queue:
+                    self._ready.wait()
+                _, _, deck, future = heapq.heappop(self._queue)
+            if not future.set_running_or_notify_cancel():
+                continue
+            with self._lock:
+                self.started.append(deck.name)
+            try:
+                output = self._run(deck)
+            except BaseException as error:
+                self.stop(error)
+                future.set_exception(error)
+            else:
+                future.set_result(output)
+
+    def _submit(self, decks):
+        futures = []
+        with self._ready:
+            if self.failure is not None:
+                raise SimulationError(f"the pool stopped after an earlier failure: {self.failure}")
+            for deck in decks:
+                future = Future()
+                heapq.heappush(self._queue, (-deck_cost(deck), next(self._order), deck, future))
+                futures.append(future)
+            while len(self._threads) < min(self.jobs, len(self._threads) + len(decks)):
+                thread = threading.Thread(target=self._work, name=f"ngspice worker {len(self._threads) + 1}", daemon=True)
+                self._threads.append(thread)
+                thread.start()
+            self._ready.notify_all()
+        return futures
+
+    def stop(self, error):
+        """Cancel every queued deck of every caller; decks already in ngspice finish."""
+        with self._ready:
+            if self.failure is None:
+                self.failure = error
+            for _, _, _, future in self._queue:
+                future.cancel()
+            self._queue.clear()
+
     def run(self, decks):
-        """Output of each deck, in the order given; the first failure stops the pool."""
+        """Output of each deck, in the order given; the first failure stops the pool for every caller."""
         decks = list(decks)
         names = [deck.name for deck in decks]
         if len(set(names)) != len(names):
             raise SimulationError("two decks share a name")
+        futures = dict(zip(self._submit(decks), decks))
         outputs = {}
         done = 0
-        with ThreadPoolExecutor(max_workers=self.jobs) as executor:
-            futures = {executor.submit(self._run, deck): deck for deck in decks}
-            try:
-                for future in as_completed(futures):
-                    deck = futures[future]
-                    outputs[deck.name] = parse_output(future.result(), deck.name)
-                    done += 1
-                    print(f"decks done {done} of {len(decks)}: {deck.name}", file=self.progress, flush=True)
-            except BaseException:
-                for pending in futures:
-                    pending.cancel()
-                raise
+        try:
+            for future in as_completed(futures):
+                deck = futures[future]
+                try:
+                    text = future.result()
+                except CancelledError:
+                    raise SimulationError(f"{deck.name} was not run: the pool stopped after another failure: {self.failure}") from None
+                outputs[deck.name] = parse_output(text, deck.name)
+                done += 1
+                print(f"decks done {done} of {len(decks)}: {deck.name}", file=self.progress, flush=True)
+        except BaseException as error:
+            self.stop(error)
+            raise
         return [outputs[name] for name in names]

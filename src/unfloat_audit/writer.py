@@ -186,6 +186,7 @@ def disable_row(cell, disable, scope):
     leave-out spread, and each edge whose opening or solver check missed."""
     misses = [disable["opening_misses"][edge] for edge in sorted(disable["opening_misses"])]
     misses += [disable["solver_misses"][edge] for edge in sorted(disable["solver_misses"])]
+    misses += [f"synthetic drivers at this corner: {failure}" for failure in disable["synthetic_misses"]]
     missed = [p for p in disable["points"] if not p["converged"]]
     for point in missed:
         moves = np.asarray(point["moves"], dtype=float)
@@ -209,9 +210,10 @@ def disable_row(cell, disable, scope):
 
 
 def disable_values(disable):
-    """Whether every disable point of both edges converged and both edges held their solver and opening checks."""
+    """Whether every disable point of both edges converged, both edges held their solver and opening checks, and the
+    synthetic drivers passed at the corner."""
     converged = all([disable["converged"]["cell_rise"], disable["converged"]["cell_fall"]])
-    return converged and not disable["solver_misses"] and not disable["opening_misses"]
+    return converged and not disable["solver_misses"] and not disable["opening_misses"] and not disable["synthetic_misses"]
 
 
 def select_groups(cell, record, scope):
