@@ -13,7 +13,7 @@ The benches are SPICE templates filled by Python string substitution. Each deck 
 Normal operation
 ----------------
 
-``make`` runs the main job on the six cells and ``make test`` the unit tests. ``make ci`` runs the same steps on the CI sample, ebufn_1 and einvp_1, with the reduced off-grid disable probes, then characterises the sample again, which must take every deck from the cache. The make variable ``SET`` chooses the cells (``all`` or ``sample``), and with them the folders, the reports and the signoff configuration. Both run every step up to signoff once for each netlist variant in ``VARIANTS``, ``plain`` and then ``extracted``, each in a make of its own, and then one audit of both. A single step such as ``make characterise`` takes the variant from ``VARIANT``, which is ``plain`` unless given.
+``make`` runs the main job on the six cells and ``make test`` the unit tests. ``make ci`` runs the same steps on the CI sample, ebufn_1 and einvp_1, with the reduced off-grid disable probes, then characterises the sample again, which must take every deck from the cache. The make variable ``SET`` chooses the cells (``all`` or ``sample``), and with them the folders, the reports and the signoff configuration. Both run every step up to signoff once for each netlist variant in ``VARIANTS``, ``plain`` and then ``extracted``, each in a make of its own, and then one audit of both. A single step such as ``make characterise`` takes the variant from ``VARIANT``, which is ``plain`` unless given. ``make`` then characterises the other corners on the plain netlist (Corners, below), which ``make ci`` leaves out.
 
 =======  ==========================  ======================================  =====================================  ==========================================
 SET      Cells                       Library                                 Reports                                Signoff configuration
@@ -31,8 +31,10 @@ Step                   What happens
 netlist                the kit's subcircuit copied, or the cell extracted from the kit's layout by Magic and compared
                        with that subcircuit; a difference stops the run
 calibrate              the two ideal RC circuits of Lab 03, Part 1; a miss stops the run
-synthetic drivers      the disable method on four drivers of known release; a miss of more than 1 ps stops the run
-capacitance            charge over swing of every pin against its admittance average; a miss stops the run
+synthetic drivers      the disable method on four drivers of known release; a miss of more than 1 ps stops
+                       ``make synthetic``, and within ``characterise`` leaves the corner's disable arcs out
+capacitance            charge over swing of every pin against its admittance average; a miss stops
+                       ``make capacitance``, and within ``characterise`` leaves the cell out at that corner
 arcs and off-grid      combinational and enable tables on the cell's kit grid, refined where interpolation misses
 disable                the openings, the solver check, then eleven pull resistances with their post-edge tails at
                        every table point, and the opening check
@@ -41,11 +43,27 @@ report                 ``disable_<corner>.md``, ``cells_<corner>.md`` and ``capa
                        under ``extracted/`` for the extracted variant
 check-pending          every left-out arc of the set's cells stands in ``signoff/pending``
 sign                   ``signoff run`` on the set's configuration with ``-D variant=<variant>``
-audit                  after both variants, every installed corner file of the set's cells against the
-                       transistors of each variant, the pin capacitances and the histograms
+corners                the other corners in one characterisation, then a library, reports and a pending
+                       check per corner, one signoff run and ``reports/corners.md``
+audit                  after both variants and the corners, every installed corner file of the set's cells
+                       against the transistors of each variant, the pin capacitances, the histograms and the
+                       medians at every point
 =====================  ==========================================================================================
 
 Long runs print a line for every deck done with the count still to do.
+
+Corners
+-------
+
+``make`` characterises the six cells at every installed corner other than ``tt_025C_1v80`` on the plain netlist. The make variable ``CORNERS`` chooses them. It is ``all`` under ``make``, the list of the kit's points read when the recipe runs, less the typical one. It is ``none`` under ``make ci``, and it may be a list of names. Each point takes its device models, supply, temperature, thresholds, driver waveform and index grid from its own file. The two ``_ccsnoise`` files share the run and the library of their point.
+
+Before any run, each point is checked. Its process must map to a model section of the kit description, every cell's grid must be the same in every file of the point, and every cell must have the same slew index. A miss stops the run with the file named. A header without a threshold has already stopped it when the corners were listed.
+
+All points go to one ``unfloat-audit characterise`` with a thread for each point. Each thread runs the synthetic drivers at its point's ramps, the capacitance check, the arc rounds and the disable bench, in that order, as at the typical corner. Every thread hands its decks to one pool, whose workers take the dearest deck first, so that the rounds of one cell or point never wait on another's slowest deck. A deck's cost for this order is its time points, each ``tran`` command's stop time over its largest step, times the transistors of the netlists it includes. The first failure of any deck stops the pool for every point, and the decks already simulated stay in the cache.
+
+Two checks that stop a single-corner step leave parts out instead within ``characterise``, so that one point does not stop the others. A synthetic driver that misses at a point leaves every disable arc of that point out, with the miss in its pending row. A capacitance that misses its bound leaves the cell out of that point's library, with its row keyed ``cell:``.
+
+Each point is then written under ``build/lib/plain/<corner>/``, merged into ``build/lib/plain/<corner>.lib``, reported under ``reports/corners/`` and checked against ``signoff/pending``. One signoff run judges every point by ``signoff/unfloat_sky130_corners.toml``, which has a ``[[corner]]`` for each with its process, supply and temperature. A point whose library is left out keeps its ``[[corner]]`` without a ``lib``. ``unfloat-audit corners-report`` then writes ``reports/corners.md``, a row per point with the cells and arcs written and left out, signoff's kit median and verdict, and the worst off-grid error of each arc class.
 
 Netlists
 --------
@@ -83,7 +101,7 @@ The grid starts at the kit's indices for the cell. A second deck simulates every
 Capacitance
 ~~~~~~~~~~~
 
-Input capacitance is charge over swing on a ramp of the middle index slew, rise and fall separately, with the output free. The data pin is measured with the cell enabled, the enable pin with the data input low. Z is driven through 1 Ohm by a 10 us ramp from 5 % below ground to 5 % above the supply and back, with the driver off, at both data levels. The charge in each of 36 voltage bins on the way up, less the charge on the way down, gives the bin's capacitance with any DC current cancelled. The larger of the two levels' totals is written. The same run gives the drive resistance at each output level against a 100 kOhm pull.
+Input capacitance is charge over swing on a ramp of the middle index slew, rise and fall separately, with the output free. The transient's largest step is 2 ps. At 10 ps the rising data charge of einvp_8 at ``ff_n40C_1v56`` read 0.10 fF under its admittance, and that of einvn_4 0.05 fF under, with the cell switching fast during the ramp. At 2 ps the rise, the fall and the admittance of einvp_8 there agree within 0.002 fF. The data pin is measured with the cell enabled, the enable pin with the data input low. Z is driven through 1 Ohm by a 10 us ramp from 5 % below ground to 5 % above the supply and back, with the driver off, at both data levels. The charge in each of 36 voltage bins on the way up, less the charge on the way down, gives the bin's capacitance with any DC current cancelled. The larger of the two levels' totals is written. The same run gives the drive resistance at each output level against a 100 kOhm pull.
 
 Every one of these capacitances has a second measurement in a deck of its own, the AC admittance of the same pin in the same state, averaged over 144 DC biases at the centres of equal steps across the swing. The inputs are measured at 1 MHz. Z is measured at 50 kHz, the frequency whose half period is the charge bench's 10 us ramp, because its admittance falls above 10 kHz. At 100 Hz the extracted ebufn_8 and einvp_8 read 0.16 to 0.19 fF above their charge values, which missed the bound, and at 50 kHz they lie within 0.04 fF. The data inputs of ebufn_2 and ebufn_8 fall by 2 % between 10 and 100 MHz, so no single frequency suits every pin. For the data input of an enabled cell the small-signal capacitance peaks near the switching level through the Miller effect, and the step across the swing has to resolve that peak. At 144 biases the average moves by less than 0.03 % when the count is doubled. Each charge value must lie within the absolute bound of its pin class from the admittance average.
 
@@ -173,6 +191,8 @@ Each disagreement is a row of ``audit_findings.csv`` with its netlist variant, f
 
 At the typical corner the audit draws an error histogram with matplotlib for each variant, arc class and measure. The combinational and enable entries are the project's tables of that variant at every point of the kit's own tables, as relative errors. Points that the refinement added between the kit's are not compared. The disable entries are the converged t_release values against the kit's ``three_state_disable`` tables, as differences in ps, because the kit's disable times cross zero. The project writes no disable slew, so that histogram is not drawn. The pictures go under ``build/audit/``, and those under 100 kB are copied beside the report. The gate for delays and slews stays signoff's reference median, which ``audit.md`` quotes from the ``report.json`` of each variant that signoff judged (``--signed``). The disable class is a finding of each cell, with its median difference.
 
+At every other point characterised on the plain netlist (``--points``) the audit draws the same histograms under ``build/audit/`` and tables each point's signed medians per arc class, with signoff's kit median and verdict for the point and the count of arcs written and left out. The disable class is compared there as at the typical corner. Only the pictures of the typical corner are copied beside the report.
+
 Extracted median
 ~~~~~~~~~~~~~~~~
 
@@ -203,8 +223,11 @@ Check                                 Bound                              Where
 ====================================  =================================  =============================================
 extracted netlist against the kit     ports, transistors, connections    every command on the extracted variant
 calibration                           0.1 %                              ``unfloat-audit calibrate``, each run
-capacitance against admittance        one bound per pin class            ``unfloat-audit capacitance``, each run
-synthetic drivers                     1 ps                               ``unfloat-audit characterise``, each run
+capacitance against admittance        one bound per pin class            ``unfloat-audit capacitance`` and
+                                                                         ``characterise``, each run
+synthetic drivers                     1 ps                               ``unfloat-audit synthetic`` and
+                                                                         ``characterise``, each run
+corner files                          process, grids, slew index         ``unfloat-audit characterise``, each run
 disable solver                        0.2 ps, reltol down to 1e-8        ``unfloat-audit characterise``, each run
 combinational and enable off-grid     5 % or 2 ps                        ``unfloat-audit characterise``, each run
 disable convergence                   1 ps or 2 %, V0 within 2 %         ``unfloat-audit characterise``, each run

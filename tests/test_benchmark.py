@@ -391,3 +391,73 @@ def test_the_command_fails_on_unequal_counts(tmp_path, monkeypatch):
 
     with pytest.raises(SystemExit, match="differ in their counts"):
         bench(tmp_path, "--corner", "tt_025C_1v80", "--cells", "ebufn_1", "--jobs-list", "1", "2")
+
+
+# the pooled case: every cell at every corner in one pool
+
+OTHER_CORNER = SimpleNamespace(name="ff_n40C_1v95")
+OTHER_CELL = SimpleNamespace(name="sky130_fd_sc_hd__einvp_1")
+
+
+def pooled_stand_in(calls):
+    def characterise(kit, corner, cells, variant, build, pool, probes="full"):
+        calls.append((corner.name, [cell.name for cell in cells], pool.jobs))
+        pool.run([rc_deck(f"rc.{corner.name}", "1k" if corner is CORNER else "2k")])
+        return [{"cell": cell.name, "disable": {"offgrid": None}} for cell in cells]
+
+    return characterise
+
+
+def test_the_pooled_case_runs_every_corner_in_one_pool(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(characterisation, "characterise", pooled_stand_in(calls))
+
+    made = benchmark.measure_pool("kit", [CORNER, OTHER_CORNER], [CELL, OTHER_CELL], "plain", tmp_path, 2, "full", io.StringIO())
+
+    assert sorted(calls) == [(name, [CELL.name, OTHER_CELL.name], 2) for name in ("ff_n40C_1v95", "tt_025C_1v80")]
+    assert (made.jobs, made.processes, made.transients, made.disable_probes) == (2, 2, 2, 0)
+    assert (tmp_path / "bench" / "pool" / "plain" / "j2" / "cache").is_dir()
+
+
+def test_the_pooled_case_fails_when_a_corner_returns_too_few_records(tmp_path, monkeypatch):
+    def characterise(kit, corner, cells, variant, build, pool, probes="full"):
+        pool.run([rc_deck(f"rc.{corner.name}")])
+        return [] if corner is OTHER_CORNER else [{"cell": cell.name, "disable": {"offgrid": None}} for cell in cells]
+
+    monkeypatch.setattr(characterisation, "characterise", characterise)
+
+    with pytest.raises(BenchmarkError, match="-j 1: 1 cell records for 1 cells at 2 corners"):
+        benchmark.measure_pool("kit", [CORNER, OTHER_CORNER], [CELL], "plain", tmp_path, 1, "full", io.StringIO())
+
+
+def test_speed_up_and_busy_share_by_hand():
+    # 800 s at one job and 125 s at eight: a speed-up of 6.4, and 125 x 8 / 900 of the pool busy
+    rows = [row(jobs=1, wall=800.0, cpu=780.0, disable_probes=0), row(jobs=8, wall=125.0, cpu=900.0, disable_probes=0)]
+
+    text = benchmark.pool_text("make bench", ["tt_025C_1v80", "ff_n40C_1v95"], ["ebufn_1", "einvp_1"], "plain", "full", rows)
+
+    assert "       1                 40        1500      800.0          780.0      1.00              1.026" in text
+    assert "       8                 40        1500      125.0          900.0      6.40              1.111" in text
+    assert "for 0 of the 4 cell records" in text
+
+
+def test_the_pooled_case_refuses_unequal_counts():
+    rows = [row(jobs=1, transients=1500), row(jobs=8, transients=1499)]
+
+    with pytest.raises(BenchmarkError, match="the pooled case: the runs differ in their counts"):
+        benchmark.pool_text("make bench", ["tt_025C_1v80"], ["ebufn_1"], "plain", "full", rows)
+
+
+@pytest.mark.parametrize(
+    "arguments, message",
+    [
+        (["--corners", "tt_025C_1v80", "nocorner", "--cells", "ebufn_1"], "no installed corner nocorner"),
+        (["--corners", "tt_025C_1v80", "--cells", "ebufn_9"], "no cell ebufn_9"),
+        (["--corners", "tt_025C_1v80", "--variant", "rc", "--cells", "ebufn_1"], "variant 'rc' is not built"),
+    ],
+)
+def test_the_pooled_case_refuses_bad_input_before_any_run(arguments, message, tmp_path, capsys):
+    assert main(["--build", str(tmp_path), "bench-pool", *arguments, "--jobs-list", "1", "2"]) == 1
+
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "bench").exists()

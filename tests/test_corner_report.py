@@ -4,6 +4,7 @@ import pytest
 
 from test_selection import EBUFN, check, record
 from unfloat_audit import characterise as characterisation
+from unfloat_audit.cli import main
 from unfloat_audit.corners import CornerError, Point, Worst, corners_report, point, signoff_point, worst_offgrid
 from unfloat_audit.kit import load_kit
 
@@ -140,3 +141,31 @@ def test_the_report_has_a_row_per_point(kit):
 
     assert f"| {CORNER} | 1 of 1 | 2 | 1 | 11.800 | pass, 9 items | 0.50 (+1.0 ps) | not run | not run |" in text
     assert "| ss_n40C_1v28 | not characterised | | | | | | | |" in text
+
+
+# the writer at a point
+
+def write_point(tmp_path, capacitance_misses):
+    found = saved(tmp_path / "build", capacitance_misses=capacitance_misses)
+    found["capacitance"] = {"data_rise": 1.3e-15, "data_fall": 1.4e-15, "enable_rise": 2.3e-15, "enable_fall": 2.2e-15, "output": 1.6e-15}
+    characterisation.save(tmp_path / "build", found)
+    folder = tmp_path / "cells"
+    assert main(["--build", str(tmp_path / "build"), "write", "--corner", CORNER, "--cells", EBUFN.name, "--folder", str(folder)]) == 0
+    return folder
+
+
+def test_write_leaves_a_cell_with_a_capacitance_miss_out_and_lists_it(tmp_path):
+    folder = write_point(tmp_path, ["sky130_fd_sc_hd__ebufn_1 A (rise) misses the data input bound: charge 1.2 fF"])
+
+    assert not list(folder.glob("*.cell"))
+    assert (folder / "omitted.txt").read_text() == (
+        f"cell:{EBUFN.name}/{CORNER}/plain the cell is left out: its charge bench disagrees with its admittance: "
+        "sky130_fd_sc_hd__ebufn_1 A (rise) misses the data input bound: charge 1.2 fF\n"
+    )
+
+
+def test_write_writes_a_cell_without_a_capacitance_miss(tmp_path):
+    folder = write_point(tmp_path, [])
+
+    assert [path.name for path in folder.glob("*.cell")] == [f"{EBUFN.name}.cell"]
+    assert (folder / "omitted.txt").read_text() == ""
