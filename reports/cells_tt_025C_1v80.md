@@ -1,18 +1,18 @@
 # Capacitance and delay tables at tt_025C_1v80, plain netlist
 
-Written by `unfloat-audit report --corner tt_025C_1v80 --variant plain` from the cached ngspice runs of `make SET=all PROBES=full JOBS=6`.
+Written by `unfloat-audit report --corner tt_025C_1v80 --variant plain` from the cached ngspice runs of `make SET=all PROBES=full JOBS=2`.
 
 Capacitances are charge over swing in fF. Z is measured with the driver off at both data levels, and the larger
 is written.
 
 | cell | data rise | data fall | enable rise | enable fall | Z, data low | Z, data high | Z written |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__ebufn_1 | 1.323 | 1.331 | 2.321 | 2.314 | 1.341 | 1.595 | 1.595 |
-| sky130_fd_sc_hd__ebufn_2 | 1.332 | 1.332 | 3.170 | 3.183 | 2.683 | 3.168 | 3.168 |
-| sky130_fd_sc_hd__ebufn_8 | 4.102 | 4.110 | 9.451 | 9.465 | 10.731 | 12.671 | 12.671 |
-| sky130_fd_sc_hd__einvp_1 | 2.054 | 2.057 | 1.914 | 1.880 | 1.595 | 1.341 | 1.595 |
-| sky130_fd_sc_hd__einvp_8 | 16.430 | 16.459 | 8.594 | 8.393 | 12.671 | 10.731 | 12.671 |
-| sky130_fd_sc_hd__einvn_4 | 8.214 | 8.229 | 5.797 | 5.816 | 6.336 | 5.365 | 6.336 |
+| sky130_fd_sc_hd__ebufn_1 | 1.331 | 1.331 | 2.314 | 2.314 | 1.341 | 1.595 | 1.595 |
+| sky130_fd_sc_hd__ebufn_2 | 1.331 | 1.331 | 3.183 | 3.184 | 2.683 | 3.168 | 3.168 |
+| sky130_fd_sc_hd__ebufn_8 | 4.113 | 4.112 | 9.465 | 9.466 | 10.731 | 12.671 | 12.671 |
+| sky130_fd_sc_hd__einvp_1 | 2.057 | 2.056 | 1.910 | 1.883 | 1.595 | 1.341 | 1.595 |
+| sky130_fd_sc_hd__einvp_8 | 16.457 | 16.451 | 8.615 | 8.398 | 12.671 | 10.731 | 12.671 |
+| sky130_fd_sc_hd__einvn_4 | 8.228 | 8.225 | 5.814 | 5.814 | 6.336 | 5.365 | 6.336 |
 
 Each table is compared with direct runs at the middle of every slew interval, the middle of every load interval
 and every cell centre of its final grid. The share is the worst error over the bound of 5 % or 2 ps, whichever is

@@ -1,18 +1,18 @@
 # Capacitance and delay tables at tt_025C_1v80, extracted netlist
 
-Written by `unfloat-audit report --corner tt_025C_1v80 --variant extracted` from the cached ngspice runs of `make SET=all PROBES=full JOBS=7`.
+Written by `unfloat-audit report --corner tt_025C_1v80 --variant extracted` from the cached ngspice runs of `make SET=all PROBES=full JOBS=2`.
 
 Capacitances are charge over swing in fF. Z is measured with the driver off at both data levels, and the larger
 is written.
 
 | cell | data rise | data fall | enable rise | enable fall | Z, data low | Z, data high | Z written |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__ebufn_1 | 1.961 | 1.958 | 3.158 | 3.163 | 2.857 | 3.461 | 3.461 |
-| sky130_fd_sc_hd__ebufn_2 | 2.002 | 2.005 | 4.179 | 4.179 | 4.635 | 5.224 | 5.224 |
-| sky130_fd_sc_hd__ebufn_8 | 4.813 | 4.817 | 11.628 | 11.651 | 17.042 | 18.602 | 18.602 |
-| sky130_fd_sc_hd__einvp_1 | 2.646 | 2.647 | 2.774 | 2.766 | 2.857 | 2.819 | 2.857 |
-| sky130_fd_sc_hd__einvp_8 | 18.940 | 18.921 | 10.362 | 10.261 | 18.092 | 16.063 | 18.092 |
-| sky130_fd_sc_hd__einvn_4 | 9.373 | 9.371 | 6.950 | 6.956 | 9.168 | 8.142 | 9.168 |
+| sky130_fd_sc_hd__ebufn_1 | 1.960 | 1.960 | 3.163 | 3.163 | 2.857 | 3.461 | 3.461 |
+| sky130_fd_sc_hd__ebufn_2 | 2.005 | 2.005 | 4.176 | 4.177 | 4.635 | 5.224 | 5.224 |
+| sky130_fd_sc_hd__ebufn_8 | 4.821 | 4.822 | 11.642 | 11.643 | 17.042 | 18.602 | 18.602 |
+| sky130_fd_sc_hd__einvp_1 | 2.649 | 2.649 | 2.779 | 2.767 | 2.857 | 2.819 | 2.857 |
+| sky130_fd_sc_hd__einvp_8 | 18.924 | 18.928 | 10.366 | 10.265 | 18.092 | 16.063 | 18.092 |
+| sky130_fd_sc_hd__einvn_4 | 9.369 | 9.371 | 6.950 | 6.951 | 9.168 | 8.142 | 9.168 |
 
 Each table is compared with direct runs at the middle of every slew interval, the middle of every load interval
 and every cell centre of its final grid. The share is the worst error over the bound of 5 % or 2 ps, whichever is

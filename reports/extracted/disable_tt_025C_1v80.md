@@ -1,6 +1,6 @@
 # Disable arcs at tt_025C_1v80, extracted netlist
 
-Written by `unfloat-audit report --corner tt_025C_1v80 --variant extracted` from the cached ngspice runs of `make SET=all PROBES=full JOBS=7`.
+Written by `unfloat-audit report --corner tt_025C_1v80 --variant extracted` from the cached ngspice runs of `make SET=all PROBES=full JOBS=2`.
 
 Every disable transient runs beside its post-edge tail, a second instance of the cell in the same transient with
 the same enable edge, whose Z a 1 S hold keeps at the run's V0 until the opening time. The opening time is taken
