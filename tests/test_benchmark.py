@@ -461,3 +461,24 @@ def test_the_pooled_case_refuses_bad_input_before_any_run(arguments, message, tm
 
     assert message in capsys.readouterr().err
     assert not (tmp_path / "bench").exists()
+
+
+def test_the_pooled_command_writes_its_report(tmp_path, monkeypatch, capsys):
+    seen = []
+
+    def measure_pool(kit, corners, cells, variant, build, jobs, probes):
+        seen.append(([corner.name for corner in corners], [cell.name for cell in cells], jobs, probes))
+        return row(jobs=jobs, wall=800.0 / jobs, cpu=790.0, disable_probes=0)
+
+    monkeypatch.setattr(benchmark, "measure_pool", measure_pool)
+    report = tmp_path / "bench_pool.md"
+    arguments = ["--corners", "tt_025C_1v80", "ff_n40C_1v95", "--cells", "ebufn_1", "einvp_1", "--jobs-list", "1", "4", "--report", str(report)]
+
+    assert main(["--build", str(tmp_path), "bench-pool", *arguments]) == 0
+
+    names = ["sky130_fd_sc_hd__ebufn_1", "sky130_fd_sc_hd__einvp_1"]
+    assert seen == [(["tt_025C_1v80", "ff_n40C_1v95"], names, 1, "full"), (["tt_025C_1v80", "ff_n40C_1v95"], names, 4, "full")]
+    text = report.read_text()
+    assert text == capsys.readouterr().out
+    assert "characterises ebufn_1 and einvp_1 at tt_025C_1v80 and ff_n40C_1v95, plain netlist" in text
+    assert "      200.0          790.0      4.00" in text
