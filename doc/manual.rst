@@ -108,12 +108,12 @@ Every one of these capacitances has a second measurement in a deck of its own, t
 ==================  ========  ===================================  =================================  ============================
 Pin class           Bound     Worst of the six cells, plain        Worst of the six cells, extracted  Smallest value of the class
 ==================  ========  ===================================  =================================  ============================
-data input          0.05 fF   0.021 fF (einvp_8, rise)             0.014 fF (einvp_8, rise)           1.32 fF (ebufn_1, plain)
-enable input        0.30 fF   0.135 fF (ebufn_8, rise)             0.067 fF (ebufn_8, rise)           1.88 fF (einvp_1, plain)
+data input          0.05 fF   0.006 fF (einvp_8, rise)             0.002 fF (einvp_8, rise)           1.33 fF (ebufn_1, plain)
+enable input        0.30 fF   0.128 fF (einvp_8, fall)             0.068 fF (einvp_8, rise)           1.88 fF (einvp_1, plain)
 three-state output  0.15 fF   0.039 fF (einvp_8, data low)         0.033 fF (einvp_8, data low)       1.34 fF (ebufn_1, plain)
 ==================  ========  ===================================  =================================  ============================
 
-Each bound is at least twice the worst disagreement found on the six cells at ``tt_025C_1v80`` in both variants, and lies under the smallest value of its class, so a doubled value of the smallest cell fails (``tests/test_admittance.py``, on the committed reports of both variants). ``unfloat-audit capacitance`` writes ``capacitance_<corner>.md`` and a CSV of the same rows, and stops the run on a miss. The figures above come from ``make capacitance VARIANT=plain`` and ``make capacitance VARIANT=extracted`` at ``tt_025C_1v80``.
+Each bound is at least twice the worst disagreement found on the six cells at ``tt_025C_1v80`` in both variants, and lies under the smallest value of its class, so a doubled value of the smallest cell fails (``tests/test_admittance.py``, on the committed reports of both variants). ``unfloat-audit capacitance`` writes ``capacitance_<corner>.md`` and a CSV of the same rows, and stops the run on a miss. The figures above come from ``make variants JOBS=2`` at ``tt_025C_1v80``, after the step of the input transient became 2 ps.
 
 Disable arcs
 ~~~~~~~~~~~~

@@ -413,3 +413,31 @@ def test_the_audit_refuses_signed_variants_it_cannot_tell_apart(tmp_path, signed
 
     with pytest.raises(SystemExit, match=message):
         main(arguments)
+
+
+# several corners in one characterisation
+
+def test_each_corner_keeps_its_own_synthetic_and_capacitance_misses(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(cli, "calibrate", lambda *arguments: None)
+    monkeypatch.setattr(cli, "synthetic_failures", lambda pool, kit, corner: ["the linear synthetic driver's rise edge misses the solver check"] if corner.name == "ss_100C_1v40" else [])
+    miss = SimpleNamespace(cell="sky130_fd_sc_hd__einvp_1", pin="A", state="rise", pin_class="data input", charge=2.0e-15, admittance=2.1e-15, bound=0.05e-15)
+    monkeypatch.setattr(cli, "capacitance_check", lambda pool, kit, corner, cells, variant, build: [miss] if corner.name == "tt_100C_1v80" else [])
+
+    def characterise(kit, corner, cells, variant, build, pool, probes):
+        return [{"cell": cell.name, "corner": corner.name, "variant": variant, "disable": {"synthetic_misses": []}, "capacitance_misses": []} for cell in cells]
+
+    monkeypatch.setattr(cli.characterisation, "characterise", characterise)
+    arguments = ["--build", str(tmp_path), "characterise", "--corner", "ss_100C_1v40", "tt_100C_1v80", "--cells", "ebufn_1", "einvp_1"]
+
+    assert main(arguments) == 0
+
+    saved = {(corner, cell): cli.characterisation.load(tmp_path, "plain", corner, f"sky130_fd_sc_hd__{cell}") for corner in ("ss_100C_1v40", "tt_100C_1v80") for cell in ("ebufn_1", "einvp_1")}
+    assert [saved[("ss_100C_1v40", cell)]["disable"]["synthetic_misses"] for cell in ("ebufn_1", "einvp_1")] == [["the linear synthetic driver's rise edge misses the solver check"]] * 2
+    assert [saved[("tt_100C_1v80", cell)]["disable"]["synthetic_misses"] for cell in ("ebufn_1", "einvp_1")] == [[], []]
+    assert saved[("tt_100C_1v80", "einvp_1")]["capacitance_misses"] == [
+        "sky130_fd_sc_hd__einvp_1 A (rise) misses the data input bound: charge 2.0000 fF, admittance 2.1000 fF, bound 0.05 fF"
+    ]
+    assert [saved[key]["capacitance_misses"] for key in (("tt_100C_1v80", "ebufn_1"), ("ss_100C_1v40", "einvp_1"))] == [[], []]
+    out = capsys.readouterr().out
+    assert "cost of 2 cell(s) at 2 corners:" in out
+    assert "tt_100C_1v80: sky130_fd_sc_hd__einvp_1 A (rise) misses the data input bound" in out
