@@ -76,10 +76,15 @@ DR7    Z capacitance at one bias misses by 19 %, and Z differs with A.          
 DR8    A cache keyed by the deck text alone misses a changed netlist or kit.        ``tests/test_pool.py``: changing an included file changes the key; a
                                                                                     second run of ``make ci`` simulates nothing.
 DR9    Two ``_ccsnoise`` files repeat two corners.                                  ``tests/test_liberty.py``: 16 corners from the 18 installed files.
-                                                                                    The audit reads the attributes of all 18 files and runs one deck for
-                                                                                    each cell at each of the 16 points, whose results both files of a
-                                                                                    point are compared with. ``reports/audit.md`` counts the findings
-                                                                                    of each file.
+                                                                                    The audit reads the attributes of all 18 files and runs one deck
+                                                                                    for each cell at each of the 16 points, whose results both files of
+                                                                                    a point are compared with. ``reports/audit.md`` counts the findings
+                                                                                    of each file. ``make corners`` characterises each point once and
+                                                                                    writes one library for it. Before any run it checks that each
+                                                                                    cell's grid is the same in both files of a point
+                                                                                    (``tests/test_corners.py`` fails a load index that differs).
+                                                                                    ``ff_n40C_1v95`` was characterised so and signed (SIGNOFF PASS, kit
+                                                                                    median 13.704 %). ``ss_n40C_1v60`` is not characterised yet.
 DR10   No kit file exists at -40 C or 125 C at the typical supply.                  Not built: the temperature runs stand in ``signoff/pending``.
 =====  ===========================================================================  ===================================================================
 

@@ -273,7 +273,18 @@ Jobs        ngspice processes  Transients  Wall s    ngspice CPU s  Wall / CPU
 8           26                 1860        124.7     474.2          0.263
 ==========  =================  ==========  ========  =============  ==========
 
-These figures come from ``make bench JOBS=8`` on an eight-core machine with nothing else running, and ``reports/bench_tt_025C_1v80.md`` holds them. Of the 1860 transients, 1180 are the disable arcs', where each run shares its transient with its post-edge tail. The same benchmark under the matched tails of the first build took 2109 transients and 422.9 s of CPU on one job, so the post-edge tail costs about a sixth more CPU in fewer transients, each of which simulates two instances of the cell. Eight jobs give a speed-up of 4.0, because each step has only a few decks to share out. The arc rounds run two decks per cell and the solver check four.
+These figures come from ``make bench JOBS=8`` on an eight-core machine with nothing else running, before the input charge step became 2 ps, and ``reports/bench_tt_025C_1v80.md`` holds them. Of the 1860 transients, 1180 are the disable arcs', where each run shares its transient with its post-edge tail. The same benchmark under the matched tails of the first build took 2109 transients and 422.9 s of CPU on one job, so the post-edge tail costs about a sixth more CPU in fewer transients, each of which simulates two instances of the cell. Eight jobs give a speed-up of 4.0, because each step has only a few decks to share out. The arc rounds run two decks per cell and the solver check four.
+
+The pooled case, ``unfloat-audit bench-pool`` and the second command of ``make bench``, characterises ebufn_1 and einvp_1 at ``tt_025C_1v80`` and ``ff_n40C_1v95`` in one pool, a thread per corner, from an empty cache at the same two job counts. Its report adds the speed-up over one job and the wall time times the jobs over the ngspice CPU time, which is 1.0 when every job runs ngspice all the time.
+
+==========  =================  ==========  ========  =============  ========  ====================
+Jobs        ngspice processes  Transients  Wall s    ngspice CPU s  Speed-up  Wall x jobs / CPU
+==========  =================  ==========  ========  =============  ========  ====================
+1           137                19110       3823.5    3729.8         1.00      1.025
+8           137                19110       840.4     4116.2         4.55      1.633
+==========  =================  ==========  ========  =============  ========  ====================
+
+These figures come from the command in ``reports/bench_pool.md``, run with ``-j 8`` on the eight-core machine with the other work on it stopped. The aim is a speed-up of six, and it is not met. A third of the pool stood idle at eight jobs. The arc rounds of a cell still run as two decks, one for the grid and one for its off-grid probes, and a refined grid makes its off-grid deck long: in the corner run the third off-grid deck of einvp_8 at ``ff_n40C_1v95`` ran for 26 minutes in one ngspice process while most workers had nothing to take. einvp_1's tables at ``ff_n40C_1v95`` converged, so its 26 off-grid disable decks ran after its grid, with little else left. Splitting the arc decks into pieces of a bounded number of points is the next step, and the miss stands in ``signoff/pending``.
 
 Pending list
 ------------
