@@ -52,14 +52,16 @@ DR6    Six cells in two variants exceed CI's time.                              
                                                                                     prints its wall time, each variant's part prints its own, and each
                                                                                     ``characterise`` prints the transients, wall time and ngspice CPU
                                                                                     time of its own work (DE7). On a clean clone pinned to two cores
-                                                                                    ``.ci/run`` took 2188 s on the commit that added the test of a
-                                                                                    Magic script error. The plain part took 770 s, with 617 s of
-                                                                                    characterisation and 100 s of fault builds in its signoff run. The
-                                                                                    extracted part took 901 s, with 868 s of characterisation, and runs
-                                                                                    no signoff while its corner is left out (DR2). The audit of both
-                                                                                    took 323 s. ``make bench`` characterises one cell from an empty
-                                                                                    cache at ``-j 1`` and at ``-j`` the number of cores. Not built: the
-                                                                                    temperature runs.
+                                                                                    ``.ci/run`` took 2622 s on the last commit of the extracted
+                                                                                    variant. The other corners run only under ``make``, all in one pool
+                                                                                    with a thread per corner and the dearest deck first. The pooled
+                                                                                    case of ``make bench``, ebufn_1 and einvp_1 at ``tt_025C_1v80`` and
+                                                                                    ``ff_n40C_1v95``, took 3824 s at ``-j 1`` and 840 s at ``-j 8``, a
+                                                                                    speed-up of 4.55 against the aim of 6, because each cell's arc
+                                                                                    rounds still run as two long decks (``reports/bench_pool.md``).
+                                                                                    ``ff_n40C_1v95`` alone took 4957 s of wall time inside a
+                                                                                    three-corner run that shared the machine with a second run. Not
+                                                                                    built: the temperature runs, and the 16-point run in one piece.
 DR7    Z capacitance at one bias misses by 19 %, and Z differs with A.              Built. Z is measured at both data levels and the larger is written.
                                                                                     Every charge value is compared with the AC admittance of the same
                                                                                     pin and state averaged over 144 biases, within 0.05 fF (data
@@ -83,8 +85,10 @@ DR9    Two ``_ccsnoise`` files repeat two corners.                              
                                                                                     writes one library for it. Before any run it checks that each
                                                                                     cell's grid is the same in both files of a point
                                                                                     (``tests/test_corners.py`` fails a load index that differs).
-                                                                                    ``ff_n40C_1v95`` was characterised so and signed (SIGNOFF PASS, kit
-                                                                                    median 13.704 %). ``ss_n40C_1v60`` is not characterised yet.
+                                                                                    ``ff_n40C_1v95`` was characterised so, and every item of
+                                                                                    ``signoff/unfloat_sky130_corners.toml`` that names it passes, with
+                                                                                    a kit median of 13.704 %. ``ss_n40C_1v60`` is not characterised
+                                                                                    yet.
 DR10   No kit file exists at -40 C or 125 C at the typical supply.                  Not built: the temperature runs stand in ``signoff/pending``.
 =====  ===========================================================================  ===================================================================
 

@@ -1,7 +1,7 @@
 # Audit of the kit's Liberty against the transistors
 
-Written by `unfloat-audit audit --variants plain extracted --cells sky130_fd_sc_hd__ebufn_1 sky130_fd_sc_hd__ebufn_2 sky130_fd_sc_hd__ebufn_8 sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__einvp_8 sky130_fd_sc_hd__einvn_4` in the run `make SET=all PROBES=full JOBS=7`. It read 18 files at 16 distinct points for 6 cell(s)
-on the plain and extracted netlists, and took 153 s of wall time with 7 ngspice processes at once.
+Written by `unfloat-audit audit --variants plain extracted --cells sky130_fd_sc_hd__ebufn_1 sky130_fd_sc_hd__ebufn_2 sky130_fd_sc_hd__ebufn_8 sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__einvp_8 sky130_fd_sc_hd__einvn_4` in the run `make SET=all PROBES=full JOBS=6`. It read 18 files at 16 distinct points for 6 cell(s)
+on the plain and extracted netlists, and took 240 s of wall time with 6 ngspice processes at once.
 Of its decks, 0 were simulated and 192 taken from the cache.
 
 Each cell runs once at each point and on each netlist, with that point's device models, supply and temperature. Four
@@ -68,26 +68,26 @@ counts about twice in the measured value.
 
 | Cell | Pin | Kit (fF) | plain (fF) | error | extracted (fF) | error | Extracted wiring (fF) |
 |---|---|---:|---:|---:|---:|---:|---:|
-| sky130_fd_sc_hd__ebufn_1 | A | 1.807 | 1.331 | -26.3 % | 1.961 | +8.5 % | 0.478 |
-| sky130_fd_sc_hd__ebufn_1 | TE_B | 3.134 | 2.321 | -25.9 % | 3.163 | +0.9 % | 0.692 |
+| sky130_fd_sc_hd__ebufn_1 | A | 1.807 | 1.331 | -26.3 % | 1.960 | +8.5 % | 0.478 |
+| sky130_fd_sc_hd__ebufn_1 | TE_B | 3.134 | 2.314 | -26.2 % | 3.163 | +0.9 % | 0.692 |
 | sky130_fd_sc_hd__ebufn_1 | Z | 2.260 | 1.595 | -29.4 % | 3.461 | +53.1 % | 0.753 |
-| sky130_fd_sc_hd__ebufn_2 | A | 1.818 | 1.332 | -26.7 % | 2.005 | +10.3 % | 0.546 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B | 4.083 | 3.183 | -22.0 % | 4.179 | +2.3 % | 0.799 |
+| sky130_fd_sc_hd__ebufn_2 | A | 1.818 | 1.331 | -26.8 % | 2.005 | +10.3 % | 0.546 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B | 4.083 | 3.184 | -22.0 % | 4.177 | +2.3 % | 0.799 |
 | sky130_fd_sc_hd__ebufn_2 | Z | 2.754 | 3.168 | +15.0 % | 5.224 | +89.7 % | 0.771 |
-| sky130_fd_sc_hd__ebufn_8 | A | 4.474 | 4.110 | -8.1 % | 4.817 | +7.7 % | 0.592 |
-| sky130_fd_sc_hd__ebufn_8 | TE_B | 10.539 | 9.465 | -10.2 % | 11.651 | +10.5 % | 1.683 |
+| sky130_fd_sc_hd__ebufn_8 | A | 4.474 | 4.113 | -8.1 % | 4.822 | +7.8 % | 0.592 |
+| sky130_fd_sc_hd__ebufn_8 | TE_B | 10.539 | 9.466 | -10.2 % | 11.643 | +10.5 % | 1.683 |
 | sky130_fd_sc_hd__ebufn_8 | Z | 9.750 | 12.671 | +30.0 % | 18.602 | +90.8 % | 2.448 |
-| sky130_fd_sc_hd__einvp_1 | A | 2.403 | 2.057 | -14.4 % | 2.647 | +10.2 % | 0.422 |
-| sky130_fd_sc_hd__einvp_1 | TE | 2.523 | 1.914 | -24.1 % | 2.774 | +10.0 % | 0.645 |
+| sky130_fd_sc_hd__einvp_1 | A | 2.403 | 2.057 | -14.4 % | 2.649 | +10.3 % | 0.422 |
+| sky130_fd_sc_hd__einvp_1 | TE | 2.523 | 1.910 | -24.3 % | 2.779 | +10.2 % | 0.645 |
 | sky130_fd_sc_hd__einvp_1 | Z | 1.926 | 1.595 | -17.2 % | 2.857 | +48.3 % | 0.575 |
-| sky130_fd_sc_hd__einvp_8 | A | 16.535 | 16.459 | -0.5 % | 18.940 | +14.5 % | 1.823 |
-| sky130_fd_sc_hd__einvp_8 | TE | 9.071 | 8.594 | -5.3 % | 10.362 | +14.2 % | 1.304 |
+| sky130_fd_sc_hd__einvp_8 | A | 16.535 | 16.457 | -0.5 % | 18.928 | +14.5 % | 1.823 |
+| sky130_fd_sc_hd__einvp_8 | TE | 9.071 | 8.615 | -5.0 % | 10.366 | +14.3 % | 1.304 |
 | sky130_fd_sc_hd__einvp_8 | Z | 9.484 | 12.671 | +33.6 % | 18.092 | +90.8 % | 1.652 |
-| sky130_fd_sc_hd__einvn_4 | A | 8.227 | 8.229 | +0.0 % | 9.373 | +13.9 % | 0.951 |
-| sky130_fd_sc_hd__einvn_4 | TE_B | 6.683 | 5.816 | -13.0 % | 6.956 | +4.1 % | 0.875 |
+| sky130_fd_sc_hd__einvn_4 | A | 8.227 | 8.228 | +0.0 % | 9.371 | +13.9 % | 0.951 |
+| sky130_fd_sc_hd__einvn_4 | TE_B | 6.683 | 5.814 | -13.0 % | 6.951 | +4.0 % | 0.875 |
 | sky130_fd_sc_hd__einvn_4 | Z | 4.680 | 6.336 | +35.4 % | 9.168 | +95.9 % | 0.681 |
 
-On the inputs the plain values lie -26.7 % to +0.0 % from the kit's and the extracted ones +0.9 % to +14.5 %. The extracted value lies nearer the kit's on 8 of 12 input pins.
+On the inputs the plain values lie -26.8 % to +0.0 % from the kit's and the extracted ones +0.9 % to +14.5 %. The extracted value lies nearer the kit's on 8 of 12 input pins.
 
 ## Error histograms at tt_025C_1v80
 
@@ -118,5 +118,16 @@ On the extracted netlist no library is signed at this corner, because the corner
 The project writes no disable slew, since Z ends floating, so the disable slew has no histogram. The kit's disable
 slews are single values. The disable class is a finding of each cell in `audit_findings.csv`, with its median, because
 the kit's disable times may follow another definition. The audit does not search for one that reproduces them.
+
+## Every point, plain netlist
+
+Signed medians of the project's tables against the kit's at each point's own grid, as above. The kit median and
+the verdict are signoff's, the verdict counting its items that name the point. The histograms of every point are
+drawn under the build folder. Only those of the typical point are committed.
+
+| Point | Kit median | Signoff | Arcs written | Arcs left out | Combinational delay | Combinational slew | Enable delay | Enable slew | Disable |
+|---|---:|---|---:|---:|---:|---:|---:|---:|---|
+| ff_n40C_1v95 | 13.70 % | pass, 137 items | 12 | 6 | +3.94 % | +13.36 % | -0.35 % | +10.80 % | -30.0 ps (555 points) |
+| tt_100C_1v80 | not judged | 1 of 1 items not passed | 12 | 6 | -6.22 % | +5.89 % | -9.64 % | +5.54 % | -42.8 ps (541 points) |
 
 Pictures under 100 kB are copied beside this report: `audit_combinational_delay_tt_025C_1v80_plain.png`, `audit_combinational_slew_tt_025C_1v80_plain.png`, `audit_enable_delay_tt_025C_1v80_plain.png`, `audit_enable_slew_tt_025C_1v80_plain.png`, `audit_disable_delay_tt_025C_1v80_plain.png`, `audit_combinational_delay_tt_025C_1v80_extracted.png`, `audit_combinational_slew_tt_025C_1v80_extracted.png`, `audit_enable_delay_tt_025C_1v80_extracted.png`, `audit_enable_slew_tt_025C_1v80_extracted.png`, `audit_disable_delay_tt_025C_1v80_extracted.png`.
