@@ -65,7 +65,21 @@ Two checks that stop a single-corner step leave parts out instead within ``chara
 
 Each point is then written under ``build/lib/plain/<corner>/``, merged into ``build/lib/plain/<corner>.lib``, reported under ``reports/corners/`` and checked against ``signoff/pending``. One signoff run judges every point by ``signoff/unfloat_sky130_corners.toml``, which has a ``[[corner]]`` for each with its process, supply and temperature. A point whose library is left out keeps its ``[[corner]]`` without a ``lib``. ``unfloat-audit corners-report`` then writes ``reports/corners.md``, a row per point with the cells and arcs written and left out, signoff's kit median and verdict, and the worst off-grid error of each arc class.
 
-Two points are characterised today, in the run ``unfloat-audit characterise --corner ss_100C_1v40 tt_100C_1v80 ff_n40C_1v95 -j 8``, whose other point did not finish in the time it had. ``reports/corners.md`` and ``reports/audit.md`` give their figures. At ``ff_n40C_1v95`` the library holds the combinational and enable arcs of all six cells, every item of signoff that names the point passes, and the kit median is 13.704 %. All six disable arcs are left out, five for points that do not converge or an opening check that moves, and einvp_1's because its converged tables miss their own off-grid runs by a factor of 5.86 at the 1.08 ns slew. At ``tt_100C_1v80`` the kit median is 11.533 %, but signoff's arcs check puts einvp_1's enable fall at the 1.29 ns slew and 2.647 fF, a point of the written grid, 3.3 ps faster than the table, which the project's own run gives there. The cause is not found, so that point's library is left out of the corner configuration and listed. At ``ss_100C_1v40`` the linear synthetic driver misses the solver check at the 16.7 ns ramp, so the point's disable arcs would be left out. The other twelve points are not characterised yet and stand in ``signoff/pending``.
+Three points are characterised today, in the run ``unfloat-audit characterise --corner ss_100C_1v40 tt_100C_1v80 ff_n40C_1v95 -j 8``, which took 44 682 s of ngspice CPU and about 2 h of wall time on eight cores, with part of the arc rounds taken from the cache of an earlier, stopped run. ``reports/corners.md`` and ``reports/audit.md`` give their figures. Every combinational and enable arc meets its off-grid bound at all three, and every disable arc is left out.
+
+=============  ==========  ==============================  ==========================================================
+Point          Kit median  Signoff                         Left out
+=============  ==========  ==============================  ==========================================================
+ff_n40C_1v95   13.704 %    every item naming it passes     six disable arcs: points that do not converge, opening
+                                                           checks, and einvp_1's tables off their own off-grid runs
+                                                           by a factor of 5.86 at the 1.08 ns slew
+tt_100C_1v80   11.533 %    one enable item fails           the library, from the corner configuration; six disable
+                                                           arcs
+ss_100C_1v40   16.570 %    four enable items fail          the library, from the corner configuration; six disable
+                                                           arcs, with the linear synthetic driver's solver miss
+=============  ==========  ==============================  ==========================================================
+
+The kit medians come from the signoff runs of ``make corners`` that still held each library. At ``tt_100C_1v80`` signoff's arcs check puts einvp_1's enable fall at the 1.29 ns slew and 2.647 fF, a point of the written grid, 3.3 ps faster than the table, which the project's own run gives there. At ``ss_100C_1v40`` four enable fall items of einvp_8 and einvn_4 miss, one at a grid point and three between points. Every failing item is a ``three_state_enable`` fall at a slow slew, so the project's enable bench and signoff's disagree on that edge, and the cause is not found. Those two libraries are left out of the corner configuration, and each stands in ``signoff/pending`` with its figures. ``reports/corners.md`` shows them as not judged. At ``ss_100C_1v40`` the project's delays are about 20 % faster than the kit's (signed medians -19.9 % combinational and -20.8 % enable). The other twelve points are not characterised yet and stand in ``signoff/pending``.
 
 Netlists
 --------

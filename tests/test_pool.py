@@ -1,7 +1,9 @@
 import io
 import math
+import os
 import threading
 import time
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
@@ -455,3 +457,28 @@ def test_cost_counts_the_devices_of_an_included_netlist(tmp_path):
 
     assert bare == pytest.approx(1000)
     assert deck_cost(deck) == pytest.approx(3000)
+
+
+def ngspice_children():
+    found = []
+    for stat in Path("/proc").glob("[0-9]*/stat"):
+        try:
+            fields = stat.read_text().split()
+        except OSError:
+            continue
+        if fields[1] == "(ngspice)" and int(fields[3]) == os.getpid():
+            found.append(int(fields[0]))
+    return found
+
+
+@pytest.mark.xfail(strict=True, reason="a failure returns while other workers' ngspice processes still run, so they outlive a command that exits on it")
+def test_a_failure_returns_only_once_every_running_deck_has_ended(tmp_path):
+    runner = Pool(tmp_path / "build", jobs=2, progress=io.StringIO())
+    bad = costed_deck("bad", "10n", "1p")
+    bad.text = bad.text.replace("find v(out) at=9n", "when v(out)=5 rise=1")
+    long = costed_deck("long", "2u", "1p")
+
+    with pytest.raises(SimulationError, match="bad"):
+        runner.run([long, bad])
+
+    assert ngspice_children() == []

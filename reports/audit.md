@@ -1,7 +1,7 @@
 # Audit of the kit's Liberty against the transistors
 
 Written by `unfloat-audit audit --variants plain extracted --cells sky130_fd_sc_hd__ebufn_1 sky130_fd_sc_hd__ebufn_2 sky130_fd_sc_hd__ebufn_8 sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__einvp_8 sky130_fd_sc_hd__einvn_4` in the run `make SET=all PROBES=full JOBS=6`. It read 18 files at 16 distinct points for 6 cell(s)
-on the plain and extracted netlists, and took 240 s of wall time with 6 ngspice processes at once.
+on the plain and extracted netlists, and took 149 s of wall time with 6 ngspice processes at once.
 Of its decks, 0 were simulated and 192 taken from the cache.
 
 Each cell runs once at each point and on each netlist, with that point's device models, supply and temperature. Four
@@ -129,5 +129,6 @@ drawn under the build folder. Only those of the typical point are committed.
 |---|---:|---|---:|---:|---:|---:|---:|---:|---|
 | ff_n40C_1v95 | 13.70 % | pass, 137 items | 12 | 6 | +3.94 % | +13.36 % | -0.35 % | +10.80 % | -30.0 ps (555 points) |
 | tt_100C_1v80 | not judged | 1 of 1 items not passed | 12 | 6 | -6.22 % | +5.89 % | -9.64 % | +5.54 % | -42.8 ps (541 points) |
+| ss_100C_1v40 | not judged | 1 of 1 items not passed | 12 | 6 | -19.86 % | -12.09 % | -20.81 % | -10.43 % | -108.3 ps (516 points) |
 
 Pictures under 100 kB are copied beside this report: `audit_combinational_delay_tt_025C_1v80_plain.png`, `audit_combinational_slew_tt_025C_1v80_plain.png`, `audit_enable_delay_tt_025C_1v80_plain.png`, `audit_enable_slew_tt_025C_1v80_plain.png`, `audit_disable_delay_tt_025C_1v80_plain.png`, `audit_combinational_delay_tt_025C_1v80_extracted.png`, `audit_combinational_slew_tt_025C_1v80_extracted.png`, `audit_enable_delay_tt_025C_1v80_extracted.png`, `audit_enable_slew_tt_025C_1v80_extracted.png`, `audit_disable_delay_tt_025C_1v80_extracted.png`.

@@ -1,6 +1,6 @@
 # Every point on the plain netlist
 
-Written by `unfloat-audit corners-report --variant plain` from the cached runs of `make CORNERS=ff_n40C_1v95 tt_100C_1v80 PROBES=full JOBS=2`.
+Written by `unfloat-audit corners-report --variant plain` from the cached runs of `make CORNERS=ff_n40C_1v95 tt_100C_1v80 ss_100C_1v40 PROBES=full JOBS=6`.
 
 Each point is characterised for the 6 cells with its own models, supply, temperature, thresholds and index
 grid, and written as a library of its own. A cell is left out where its capacitance bench disagrees with itself, and an
@@ -17,7 +17,7 @@ probes only where its tables converge on both edges.
 | ff_n40C_1v65 | not characterised | | | | | | | |
 | ff_n40C_1v76 | not characterised | | | | | | | |
 | ff_n40C_1v95 | 6 of 6 | 12 | 6 | 13.704 | pass, 137 items | 0.61 (+1.3 ps) | 0.50 (-1.7 ps) | 5.86 (+11.7 ps) |
-| ss_100C_1v40 | not characterised | | | | | | | |
+| ss_100C_1v40 | 6 of 6 | 12 | 6 | not judged | 1 of 1 items not passed | 0.56 (+1.5 ps) | 0.54 (+2.8 ps) | not run |
 | ss_100C_1v60 | not characterised | | | | | | | |
 | ss_n40C_1v28 | not characterised | | | | | | | |
 | ss_n40C_1v35 | not characterised | | | | | | | |

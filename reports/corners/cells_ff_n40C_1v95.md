@@ -1,6 +1,6 @@
 # Capacitance and delay tables at ff_n40C_1v95, plain netlist
 
-Written by `unfloat-audit report --corner ff_n40C_1v95 --variant plain` from the cached ngspice runs of `make CORNERS=ff_n40C_1v95 tt_100C_1v80 PROBES=full JOBS=2`.
+Written by `unfloat-audit report --corner ff_n40C_1v95 --variant plain` from the cached ngspice runs of `make CORNERS=ff_n40C_1v95 tt_100C_1v80 ss_100C_1v40 PROBES=full JOBS=6`.
 
 Capacitances are charge over swing in fF. Z is measured with the driver off at both data levels, and the larger
 is written.

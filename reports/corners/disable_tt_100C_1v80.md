@@ -1,6 +1,6 @@
 # Disable arcs at tt_100C_1v80, plain netlist
 
-Written by `unfloat-audit report --corner tt_100C_1v80 --variant plain` from the cached ngspice runs of `make CORNERS=ff_n40C_1v95 tt_100C_1v80 PROBES=full JOBS=2`.
+Written by `unfloat-audit report --corner tt_100C_1v80 --variant plain` from the cached ngspice runs of `make CORNERS=ff_n40C_1v95 tt_100C_1v80 ss_100C_1v40 PROBES=full JOBS=6`.
 
 Every disable transient runs beside its post-edge tail, a second instance of the cell in the same transient with
 the same enable edge, whose Z a 1 S hold keeps at the run's V0 until the opening time. The opening time is taken
