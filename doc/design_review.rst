@@ -52,16 +52,17 @@ DR6    Six cells in two variants exceed CI's time.                              
                                                                                     prints its wall time, each variant's part prints its own, and each
                                                                                     ``characterise`` prints the transients, wall time and ngspice CPU
                                                                                     time of its own work (DE7). On a clean clone pinned to two cores
-                                                                                    ``.ci/run`` took 2622 s on the last commit of the extracted
-                                                                                    variant. The other corners run only under ``make``, all in one pool
-                                                                                    with a thread per corner and the dearest deck first. The pooled
-                                                                                    case of ``make bench``, ebufn_1 and einvp_1 at ``tt_025C_1v80`` and
-                                                                                    ``ff_n40C_1v95``, took 3824 s at ``-j 1`` and 840 s at ``-j 8``, a
-                                                                                    speed-up of 4.55 against the aim of 6, because each cell's arc
-                                                                                    rounds still run as two long decks (``reports/bench_pool.md``).
-                                                                                    ``ff_n40C_1v95`` alone took 4957 s of wall time inside a
-                                                                                    three-corner run that shared the machine with a second run. Not
-                                                                                    built: the temperature runs, and the 16-point run in one piece.
+                                                                                    ``.ci/run`` took 2353 s on the commit that added the corner step,
+                                                                                    with 836 s for the plain part, 802 s for the extracted part and 345
+                                                                                    s for the audit. The other corners run only under ``make``, all in
+                                                                                    one pool with a thread per corner and the dearest deck first. The
+                                                                                    pooled case of ``make bench``, ebufn_1 and einvp_1 at
+                                                                                    ``tt_025C_1v80`` and ``ff_n40C_1v95``, took 3824 s at ``-j 1`` and
+                                                                                    840 s at ``-j 8``, a speed-up of 4.55 against the aim of 6, because
+                                                                                    each cell's arc rounds still run as two long decks
+                                                                                    (``reports/bench_pool.md``). The run of three corners took 44 682 s
+                                                                                    of ngspice CPU. Not built: the temperature runs, and the 16-point
+                                                                                    run in one piece.
 DR7    Z capacitance at one bias misses by 19 %, and Z differs with A.              Built. Z is measured at both data levels and the larger is written.
                                                                                     Every charge value is compared with the AC admittance of the same
                                                                                     pin and state averaged over 144 biases, within 0.05 fF (data
