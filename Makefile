@@ -20,9 +20,14 @@ ALL_CELLS := sky130_fd_sc_hd__ebufn_1 sky130_fd_sc_hd__ebufn_2 sky130_fd_sc_hd__
 SAMPLE_CELLS := sky130_fd_sc_hd__ebufn_1 sky130_fd_sc_hd__einvp_1
 SET := all
 
+# the extracted CI sample is ebufn_1 alone, because the disable arcs at four to 256 times the kit's largest load
+# would take CI past 45 minutes on two cores with both cells in both variants
+EXTRACTED_SAMPLE_CELLS := sky130_fd_sc_hd__ebufn_1
+sample_cells = $(if $(filter extracted,$(1)),$(EXTRACTED_SAMPLE_CELLS),$(SAMPLE_CELLS))
+
 # set by expansion, so that a target's own SET (ci, sample) picks its cells, folders and signoff configuration
 sample_set = $(filter sample,$(or $(filter all sample,$(SET)),$(error SET is all or sample, not $(SET))))
-CELLS = $(if $(sample_set),$(SAMPLE_CELLS),$(ALL_CELLS))
+CELLS = $(if $(sample_set),$(call sample_cells,$(VARIANT)),$(ALL_CELLS))
 CELL_DIR = $(BUILD)/lib/$(VARIANT)/$(if $(sample_set),sample/)$(CORNER)
 LIBRARY = $(CELL_DIR).lib
 AUDIT_REPORTS = $(if $(sample_set),$(BUILD)/reports/sample,reports)
@@ -145,6 +150,7 @@ merge-folder:
 # every installed corner file against the transistors of each variant, with histograms at the corner
 audit: variants corners
 	$(RUN) audit --corner $(CORNER) --variants $(VARIANTS) --cells $(CELLS) \
+		$(if $(sample_set),--variant-cells $(foreach cell,$(EXTRACTED_SAMPLE_CELLS),extracted=$(cell))) \
 		--signed $(filter $(VARIANTS),$(SIGNED_VARIANTS)) --signoff-report '$(BUILD)/signoff/$(SIGNOFF_NAME)-{variant}/report.json' \
 		--pictures $(PICTURES) --output $(AUDIT_REPORTS) --run "make SET=$(SET) PROBES=$(PROBES) JOBS=$(JOBS)" \
 		$(if $(corner_names),--points $(corner_names) --point-reports $(BUILD)/signoff/unfloat_sky130_corners-plain/report.json)
@@ -159,7 +165,7 @@ bench: venv
 	$(RUN) bench-pool --corners $(POOL_CORNERS) --variant $(VARIANT) --cells $(POOL_CELLS) --probes $(PROBES) --jobs-list 1 $(JOBS) --report $(REPORTS)/bench_pool.md
 
 define cached
-	$(RUN) characterise --corner $(CORNER) --variant $(1) --cells $(CELLS) --probes $(PROBES) --expect-cached
+	$(RUN) characterise --corner $(CORNER) --variant $(1) --cells $(call sample_cells,$(1)) --probes $(PROBES) --expect-cached
 
 endef
 

@@ -31,9 +31,10 @@ DR2    The kit's tables are faster than the C-extracted netlist by more than the
                                                                                     less the kit's own Z capacitance the median over the kit's grid
                                                                                     falls from 15.73 % to 8.13 %. The kit's other model library gives
                                                                                     12.20 %, coupling capacitors off 12.84 %, no capacitor cards
-                                                                                    11.74 % and the plain netlist 10.96 %. Signoff cannot run a
-                                                                                    configuration whose only corner is left out, which stands as a tool
-                                                                                    row. The plain variant carries the committed sample.
+                                                                                    11.74 % and the plain netlist 10.96 %. The extracted configurations
+                                                                                    are not signed while their only corner is left out, and their row
+                                                                                    says that this is the project's miss. The plain variant carries the
+                                                                                    committed sample.
 DR3    The sg13g2 Liberty files lack a driver waveform, name processes differently  Partly built. The Liberty default ramp is used where a header lacks the
        and use other units and supplies.                                            waveform, every unit comes from the header, process names map through
                                                                                     the kit description, and a kit named nokit fails

@@ -134,47 +134,99 @@ Each bound is at least twice the worst disagreement found on the six cells at ``
 Disable arcs
 ~~~~~~~~~~~~
 
-``three_state_disable`` rise is the 0 to Z transition and fall the 1 to Z transition. The cell drives Z against a pull resistor R to the other rail, with the load C, so that Z sits at a level V0. An operating point gives V0, and a DC source set to V0 + 0.632120 (V_final - V0) marks the crossing, so the threshold keeps its full precision. The crossing time is taken from the midpoint of the enable ramp.
+``three_state_disable`` rise is the 0 to Z transition and fall the 1 to Z transition. The written value of each edge and slew is ``t_release``, the cell's own turn-off time, taken as the limit of the cell's part of the disable time as the load grows without bound. It does not depend on the load, so each disable table is written over the slew index alone, on a one-dimensional template of ``input_net_transition``.
 
-Every disable transient runs beside its post-edge tail, a second instance of the cell in the same transient. The tail has the same enable edge, and a 1 S switch holds its Z at the run's V0 from the start until the opening time, when the switch opens in 10 fs. The tail's internal nodes therefore start relaxing in the state that the real release leaves them in, and the switch absorbs the enable edge's kick into Z. The switch's source sits the pull current over 1 S beyond V0, so that Z sits at V0 exactly once the driver has let go. Whatever current the cell still drives into the switch when it opens moves Z by that current over 1 S, and the report gives the largest such current of each edge and slew. The residue is the run's crossing, timed from the input midpoint, less the tail's crossing, timed from its own opening. It is what the cell adds to the tail, and it is fitted by
+Each disable arc also carries scalar ``rise_transition`` and ``fall_transition`` of zero, as the kit's own disable arcs do. Z floats once the driver has let go, so the arc has no output slew of its own, and OpenSTA warns about a delay table without its transition group.
 
-``residue = t_release + a R + b R ln R + d / R``
+One load
+^^^^^^^^
 
-and the constant is ``t_release``, the value written. The 1/R term carries a release spread over the ramp, which leaves about w^2/(R C) for a spread w. The four-term model is always used. A model with fewer terms would be allowed by the specification where it meets the same rules, but the design review found a three-term fit accepted by those rules with a 33 ps bias, so fewer terms are used only by the test that keeps that case.
+The cell drives Z against a pull resistor R to the other rail, with the load C, so that Z sits at a level V0. An operating point gives V0, and a DC source set to V0 + 0.632120 (V_final - V0) marks the crossing, so the threshold keeps its full precision. The crossing time is taken from the midpoint of the enable ramp.
 
-The opening time is measured for each cell, corner, edge and slew before any disable transient, in a held run with the same enable edge and Z held at the V0 of the lowest pull resistance at the smallest load. The candidate gates are those of the transistors in the output stack that drives the edge's level, found in the netlist between Z and the rail through the channels of one transistor kind (the pull-down stack for 0 to Z, the pull-up stack for 1 to Z). The released gate is the one that starts away from its off level and ends within 5 % of the supply of it, and exactly one must. Its settling time is the last time it lies more than 5 % of the supply from its off level, and the tail opens 50 ps after that. At ``tt_025C_1v80`` the released gate of ebufn_1 is TE_B itself on 1 to Z and the internal enable inverter's output on 0 to Z, while einvp_8 releases 1 to Z through its internal inverter, whose output settles 162 ps after the input midpoint at a 10 ps slew.
+Every disable transient runs beside its post-edge tail, a second instance of the cell in the same transient. The tail has the same enable edge, and a 1 S switch holds its Z at the run's V0 from the start until the opening time, when the switch opens in 10 fs. The tail's internal nodes therefore start relaxing in the state that the real release leaves them in, and the switch absorbs the enable edge's kick into Z. The switch's source sits the pull current over 1 S beyond V0, so that Z sits at V0 exactly once the driver has let go. The residue is the run's crossing, timed from the input midpoint, less the tail's crossing, timed from its own opening. It is fitted over the resistances of the load's ladder by
 
-The opening check runs at the fastest slew and the smallest load of every cell, corner and edge, where a gate that lags the input lags most against the ramp and the tail is shortest. The point's eleven runs are repeated with every tail opened 500 ps later, and none of the three constants (the full fit and both leave-outs) may move by more than 0.2 ps. An edge that misses is left out and listed with the moves, as a solver miss is.
+``residue = c + a R + b R ln R + d / R``
 
-Each point has eleven pull resistances a factor of root two apart, a span of 32. The lowest is the first rung of 60 times the drive resistance times a power of root two at which R times the load plus the off-state capacitance of Z reaches four input ramps. At 60 drive resistances V0 lies within about 1.6 % of the rail. A point is a value when the constants fitted with the lowest and with the highest resistance left out agree with the full fit within 1 ps or 2 %, whichever is larger, and V0 lies within 2 % of the rail. An arc is written only when every point of the kit's index converges on both edges and both checks hold on both edges. Otherwise it is left out of the library, no partial table is written, and its row names the first point that does not converge, by slew, load and edge, with its leave-out spread.
+and the constant c is the cell's part at that load. The 1/R term carries a release spread over the ramp, which leaves about w^2/(R C) for a spread w.
 
-The crossing is found by meas, whose result ngspice prints and keeps to seven digits, which is 0.1 ps at a crossing 1 us out. The deck therefore counts the time points before the threshold and interpolates between the last of them and the next, along a straight line in the logarithm of the distance to the final level. Python checks that meas's crossing lies in the same interval. The ``.options`` line of the deck sets ``vntol`` to 1 nV and ``gmin`` to 1e-15 S. By hand, the default ``vntol`` of 1 uV is 0.7 ps at the crossing of a 1.8 V tail of 440 ns. The default ``gmin`` of 1 pS is comparable with the leakage that sets the floating node between two off transistors of a disabled cell. With it, the solver check of einvp_1 (0 to Z, slowest slew, smallest load, at tt) found that node 75 mV apart at ``reltol`` 1e-8 and 1e-9.
+Each load has eleven pull resistances a factor of root two apart, a span of 32. The lowest is the first rung of 60 times the drive resistance times a power of root two at which R times the load plus the off-state capacitance of Z reaches four input ramps. At 60 drive resistances V0 lies within about 1.6 % of the rail. A load's constant is a value when the constants fitted with the lowest and with the highest resistance left out agree with the full fit within 1 ps or 2 %, whichever is larger, and V0 lies within 2 % of the rail.
 
-The solver's relative tolerance and largest step, as a fraction of R C, are found per cell, corner and edge. The check point is the slowest slew at the smallest load. Starting at ``reltol`` 1e-6 with a step of R C/200, a setting is used when dividing ``reltol`` by ten and halving the step moves none of the three constants (the full fit and both leave-outs) by more than 0.2 ps. Otherwise the next tighter setting is tried. When ``reltol`` 1e-8 against 1e-9 still moves a constant more than 0.2 ps, the edge keeps the setting whose move was least, the run goes on, and the cell's disable arc is left out and listed with the deck and the moves. Its tables are then reported only. The tightest setting is not kept, because it is not always the safest: on ebufn_8 at tt, 1e-8 against 1e-9 moved a constant by 1.34 ps and a grid transient at 1e-8 stopped on a time step too small, where 1e-7 against 1e-8 moved 0.21 ps. On a synthetic driver the same miss fails the synthetic check. An unconnected PWL source puts 101 breakpoints across the input ramp and growing intervals after it.
+The opening time is measured for each cell, corner, edge and slew before any disable transient, from the held run at the lowest rung (see Held runs below). The candidate gates are those of the transistors in the output stack that drives the edge's level, found in the netlist between Z and the rail through the channels of one transistor kind. The released gate is the one that starts away from its off level and ends within 5 % of the supply of it, and exactly one must. Its settling time is the last time it lies more than 5 % of the supply from its off level, and the tail opens 50 ps after that.
 
-The held current is also reported for each arc and slew. It comes from the held run that finds the opening, with the tail's pull resistor open, as the time at which the driver current into the hold has fallen by 0.632120, taken from the input midpoint. It is not a check, because the enable edge couples more current into the held node than the driver carries.
+The crossing is found by meas, whose result ngspice keeps to seven digits, which is 0.1 ps at a crossing 1 us out. The deck therefore counts the time points before the threshold and interpolates between the last of them and the next, along a straight line in the logarithm of the distance to the final level. Python checks that meas's crossing lies in the same interval. The ``.options`` line of every deck sets ``vntol`` to 1 nV and ``gmin`` to 1e-15 S, besides the solver's ``reltol``.
 
-When both edges of an arc would be written, the same bench runs between the index points, with openings measured at the probe slews, and the fitted constants there must match bilinear interpolation of the tables within 5 % or 2 ps, whichever is larger. Under ``make`` the probes are the middle of every slew interval at every load, the middle of every load interval at every slew, and every cell centre. ``make ci`` runs only the last slew interval, the last load interval and the three cell centres whose bilinear error, estimated from the table's second differences, is largest. A probe point that does not converge counts as a miss.
+The limit over the load
+^^^^^^^^^^^^^^^^^^^^^^^
+
+A driver whose gate falls over a slow ramp still conducts while a light node starts to move, so the constant c(C) of one load depends on the load as
+
+``c(C) = c_inf + beta / C (+ gamma / C^2)``
+
+where beta is about T^2/(24 R_on) for a release spread T through a drive resistance R_on. The loads are 4L, 8L and 16L, where L is the largest load of the kit's disable table for the cell at the corner. ``c_inf`` is fitted with beta over three loads and with beta and gamma over four or more. The limit has converged when the limits fitted with the smallest and with the largest load left out agree with the full fit within 1 ps or 2 % of ``c_inf``, whichever is larger, and the last doubling of the load moves c by no more than that allowance. Otherwise the largest load is doubled and the limit fitted again, up to 256L. Every load's own constant must be a value. A limit that has not converged by 256L, or whose load does not converge, leaves the arc out. The loads start at 4L because at L and 2L the opening check misses on the fast 1 to Z edge.
+
+All the limits of a cell, corner and round go to the pool at once, a deck for each edge, slew and round.
+
+Checks of the value
+^^^^^^^^^^^^^^^^^^^
+
+==================  =================================================  ================================================================
+Check               Where                                              Rule
+==================  =================================================  ================================================================
+solver              the slowest slew at 16L, and again at the largest  dividing ``reltol`` by ten and halving the largest step moves no
+                    load used where the limit went further             constant of the load (the full fit and both leave-outs) by more
+                                                                       than 0.2 ps
+opening             the fastest slew at 4L                             every tail opened 500 ps later moves no constant by more than
+                                                                       0.2 ps
+held runs           every slew under ``make``, the fastest and the     ``t_held`` within 1 ps or 2 % of ``c_inf``
+                    slowest in CI
+off grid            the middle of every slew interval under ``make``,  ``c_inf`` there against linear interpolation of the table, 5 % or
+                    of the last interval in CI                         2 ps
+synthetic drivers   every corner, before any cell                      each driver's limit within 1 ps of its hand answer
+==================  =================================================  ================================================================
+
+The solver search starts at ``reltol`` 1e-6 with a largest step of R C/200 and tightens until a setting holds. When ``reltol`` 1e-8 against 1e-9 still moves a constant more than 0.2 ps, the edge keeps the setting whose move was least, for the report, and the arc is left out. The tightest setting is not kept, because on ebufn_8 at tt 1e-8 against 1e-9 moved a constant by 1.34 ps and a grid transient at 1e-8 stopped on a time step too small.
+
+An arc is written only when every slew of both edges converges and every check holds. Otherwise it is left out of the library, no table cut to part of the slew index is written, and its row in ``signoff/pending`` names the first failing slew and edge with the figure that failed.
+
+Held runs
+^^^^^^^^^
+
+The held run is the second simulation of ``t_release``. Z is held at V0 through the 1 S switch from an ideal source, with no load on the held node, and the current I(t) that the cell drives into Z through the enable edge gives
+
+``t_eff(R) = integral from 0 to t_end of (I - I_end) / (I0 - I_end) dt - t_mid``
+
+where I0 is the current before the edge, I_end the current at t_end, 24 ns after the end of the input ramp, and t_mid the input midpoint. A current that steps from I0 to I_end at a time t gives t_eff = t. Three resistances, the lowest rung of the ladder at 4L and twice and four times it, give
+
+``t_eff = t_held + k R + m / R``
+
+The k R term is the enable edge's kick, a fixed charge over a current that falls as 1/R, and m/R follows V0's distance from the rail. ``t_held`` must lie within 1 ps or 2 % of ``c_inf``. A load on the held node would delay the held current by its time constant through the switch, 1.65 ps for 1.65 pF at 1 S, so the held node carries none. The held run at the lowest rung also finds the opening time, and the time at which the held current has fallen by 0.632120 is reported beside it.
+
+Slews between the index points
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The same limit is taken at the middle of every slew interval under ``make``, and of the last interval in CI, and compared with linear interpolation of the written table within 5 % or 2 ps. A probe that misses 0.6 of that bound joins the slew index, as the combinational tables gain points, and the middles of the intervals it bounds are run in turn, for up to three comparisons. Under ``make ci`` only the last interval's middle is run after each split. A probe whose limit does not converge counts as a miss. The written disable index is therefore the kit's slew index with any points added.
 
 Synthetic drivers
 ~~~~~~~~~~~~~~~~~
 
-Before any cell, ``unfloat-audit synthetic`` and each ``characterise`` run the disable bench on four drivers built from ideal elements, and each fitted constant must lie within 1 ps of the release time that the elements give. The two edges release at different times, so a swapped edge fails. Each driver's conductance follows a gate node inside it, on at 1 V and off at 0 V, above a threshold of 0.25 V, so that, as in a transistor, the conductance is zero before the gate settles near its off level. The held runs find that gate as they find a cell's.
+Before any cell, ``unfloat-audit synthetic`` and each ``characterise`` run the disable bench, load ladder and checks included, on four drivers built from ideal elements. Each limit over the load must lie within 1 ps of the release time that the elements give in the limit of a large load, and each driver's held runs must agree with its limits. The two edges release at different times, so a swapped edge fails. Each driver's conductance follows a gate node inside it, on at 1 V and off at 0 V, above a threshold of 0.25 V, so that, as in a transistor, the conductance is zero before the gate settles near its off level. The held runs find that gate as they find a cell's.
 
 =========  ===========================================================================  ==============================================
-Driver     Elements                                                                     Release time
+Driver     Elements                                                                     Release time in the limit
 =========  ===========================================================================  ==============================================
 instant    1/8.4 kOhm stepping to zero, a junction of 2 fF on Z                         30 ps (0 to Z) and 45 ps (1 to Z) after the
                                                                                         input midpoint
-linear     1/8.4 kOhm falling linearly to zero over the whole input ramp w, from the    d + w/2 + C/g - J, with J the charge-weighted
-           ramp start plus d; the gate falls on to 0 V over w/3 more                    time that the falling conductance holds Z
+linear     1/8.4 kOhm falling linearly to zero over the whole input ramp w, from the    d after the input midpoint, the middle of the
+           ramp start plus d; the gate falls on to 0 V over w/3 more                    fall
 stack      1/2 kOhm stepping to zero; a 1 fF node reaching Z through 100 uS that falls  400 ps (0 to Z) and 450 ps (1 to Z) after the
            by e for each 0.1 V that Z leaves A; 0.5 fF from the enable input into it    input midpoint
 late       1/8.4 kOhm stepping to zero after the end of the input ramp                  w/2 plus 150 ps (0 to Z) and 200 ps (1 to Z)
                                                                                         after the input midpoint
 =========  ===========================================================================  ==============================================
 
-The linear driver runs at the shortest and the longest ramp of the corner being characterised, at the smallest and the largest load of its cells. ``d`` is 0 ps for 0 to Z and 50 ps for 1 to Z. The stack driver releases nine driver time constants after the enable edge's kick into its node, so the kick has decayed and the release time is the whole answer. The late driver releases more than 50 ps after the end of its ramp, at 10 ps and 1.5 ns slews and 2 fF and 20 fF, so that a tail opened 50 ps after the ramp, whatever its gate does, opens while the driver still conducts. ``reports/synthetic.txt`` holds the last result with each driver's openings and opening checks.
+``d`` is 0 ps for 0 to Z and 50 ps for 1 to Z. The instant, stack and late drivers release at one time whatever the load, so their answer at any load is their answer in the limit. For the linear driver, with a conductance g falling to zero over w and a total capacitance C on Z, Z leaves the rail J = sigma sqrt(pi/2) erf(w/(sigma sqrt 2)) + (C/g) exp(-g w/2C) times the pull current over C after the start of the fall, against C/g for a driver that was simply on, with sigma^2 = w C/g. The release therefore lies at d + w/2 - (J - C/g) after the input midpoint. Expanding erf and exp in powers of g w/C gives J - C/g = w/2 - g w^2/(24 C) + O(1/C^2), so the release is d + g w^2/(24 C) + O(1/C^2), and its limit is d, the middle of the fall. The 1/C term is the beta of the limit over the load.
+
+The linear driver runs at the shortest and the longest ramp of the corner being characterised, with L the largest disable load of the corner's cells. The stack driver releases nine driver time constants after the enable edge's kick into its node, so the kick has decayed and the release time is the whole answer. The late driver releases more than 50 ps after the end of its ramp, at 10 ps and 1.5 ns slews, so that a tail opened 50 ps after the ramp, whatever its gate does, opens while the driver still conducts. The instant, stack and late drivers take L = 20 fF. ``reports/synthetic.txt`` holds the last result with each driver's openings, limits, held runs and checks.
 
 Written library
 ---------------

@@ -4,6 +4,7 @@ from types import SimpleNamespace
 
 import pytest
 
+from unfloat_audit import audit as auditing
 from unfloat_audit.audit import (
     CAPACITANCE_FACTOR,
     AuditError,
@@ -555,7 +556,7 @@ def test_findings_table_counts_every_item_of_each_file():
 
     findings = [
         Finding("a.lib", 1, "tt_025C_1v80", "ebufn_1", "Z", "capacitance", "2.26 fF", "1.60 fF", "+41.7 %"),
-        Finding("a.lib", None, "tt_025C_1v80", "ebufn_1", "Z", "disable", "tables", "t_release", "median -37.7 ps"),
+        Finding("a.lib", None, "tt_025C_1v80", "ebufn_1", "Z", "disable", "tables", "c_inf at 28 kit entries", "median -37.7 ps"),
         Finding("b.lib", 9, "ff_100C_1v95", "ebufn_1", "VPB", "pg_pin", "none", "nwell", "no pg_pin"),
     ]
 
@@ -658,3 +659,80 @@ def test_csv_rows_carry_their_variant_in_the_order_the_variants_ran():
     assert [line.split(",")[0] for line in findings[1:]] == ["plain", "extracted", "extracted"]
     assert rows[0].split(",") == list(CAPACITANCE_COLUMNS)
     assert [(line.split(",")[0], line.split(",")[-1]) for line in rows[1:]] == [("extracted", "+10.00"), ("plain", "-20.00")]
+
+
+# disable class against the kit
+
+def summaries(disable_count=28, disable_median=-21.5e-12, reverse=False):
+    from unfloat_audit.histograms import CLASSES, MEASURES, Summary
+
+    found = []
+    for arc_class in CLASSES:
+        for measure in MEASURES:
+            if arc_class == "disable" and measure == "delay":
+                found.append(Summary(arc_class, measure, disable_count, disable_median, abs(disable_median), None))
+            else:
+                found.append(Summary(arc_class, measure, 40 if arc_class != "disable" else 0, 0.05, 0.07, None))
+    return list(reversed(found)) if reverse else found
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_gates_text_counts_the_kit_entries_compared_and_the_limits_left_uncompared(reverse):
+    from unfloat_audit.audit import gates_text
+
+    found = {"plain": summaries(reverse=reverse), "extracted": summaries(0, float("nan"), reverse)}
+
+    text = gates_text({"plain": 11.833, "extracted": None}, {"plain": 2, "extracted": 0}, found)
+
+    assert (
+        "On the plain netlist the gate for delays and slews is signoff's reference median, 11.833 % for this library over all of"
+        " its entries. The disable class compares 28 kit entries with c_inf of the converged limits, and the entries of 2 limits"
+        " over the load that did not converge are not compared."
+    ) in text
+    assert "The disable class compares 0 kit entries with c_inf of the converged limits, and the entries of 0 limits" in text
+    assert "points" not in text
+
+
+def test_gates_text_without_a_disable_summary_fails():
+    from unfloat_audit.audit import gates_text
+
+    chosen = [summary for summary in summaries() if summary.arc_class != "disable"]
+
+    with pytest.raises(IndexError):
+        gates_text({"plain": None}, {"plain": 0}, {"plain": chosen})
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_points_section_gives_the_disable_median_of_the_kit_entries_compared(reverse):
+    from unfloat_audit.audit import points_section
+    from unfloat_audit.corners import Point
+
+    found = Point("ff_n40C_1v95", True, arcs_written=17, arcs_left_out=1, median=9.5, verdict="pass, 9 items")
+    empty = Point("ss_100C_1v40", True, arcs_written=12, arcs_left_out=6, median=None, verdict="not judged")
+
+    lines = points_section([(found, summaries(14, -21.54e-12, reverse)), (empty, summaries(0, float("nan"), reverse))])
+
+    assert "over the kit entries compared with c_inf. The kit median and the verdict are signoff's, the verdict counting its" in lines
+    assert lines[-3] == "| ff_n40C_1v95 | 9.50 % | pass, 9 items | 17 | 1 | +5.00 % | +5.00 % | +5.00 % | +5.00 % | -21.5 ps (14 kit entries) |"
+    assert lines[-2] == "| ss_100C_1v40 | not judged | not judged | 12 | 6 | +5.00 % | +5.00 % | +5.00 % | +5.00 % | no limit converged |"
+
+
+def test_points_section_without_a_disable_summary_fails():
+    from unfloat_audit.audit import points_section
+    from unfloat_audit.corners import Point
+
+    chosen = [summary for summary in summaries() if summary.measure != "delay" or summary.arc_class != "disable"]
+
+    with pytest.raises(KeyError):
+        points_section([(Point("ff_n40C_1v95", True), chosen)])
+
+
+def test_a_variant_audited_on_fewer_cells_shows_its_pins_as_not_run():
+    both = auditing.PinCapacitance("ebufn_1", "A", "Z", 1.5e-15, {"plain": 1.2e-15, "extracted": 1.6e-15}, 0.3e-15)
+    plain_only = auditing.PinCapacitance("einvp_1", "A", "Z", 2.0e-15, {"plain": 1.8e-15}, 0.4e-15)
+
+    table = auditing.pin_table([both, plain_only], ["plain", "extracted"])
+
+    assert "| einvp_1 | A | 2.000 | 1.800 | -10.0 % | not run | n/a | 0.400 |" in table
+    [sentence] = [line for line in auditing.input_gap([both, plain_only], ["plain", "extracted"]) if line]
+    assert "nearer the kit's on 1 of 1 input pins" in sentence

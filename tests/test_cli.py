@@ -7,7 +7,8 @@ import pytest
 
 from unfloat_audit import cli
 from unfloat_audit.cli import main
-from unfloat_audit.disable import Opening, Point, Result, Solver
+from unfloat_audit.disable import Limit, Opening, Point, Result, Solver, base_load, first_loads
+from unfloat_audit.kit import load_kit
 from unfloat_audit.offgrid import Miss, Probe
 from unfloat_audit.synthetic import Driver, synthetic_setup, synthetic_slew
 
@@ -78,57 +79,61 @@ def test_check_pending_passes_when_lists_agree(tmp_path, capsys):
 SYNTHETIC_CORNER = SimpleNamespace(name="tt_025C_1v80")
 LINEAR = Driver("linear", 1 / 8.4e3, 2e-15, (0.0, 50e-12))
 LINEAR_SLEWS = [synthetic_slew(15e-12), synthetic_slew(2.5e-9)]
-LINEAR_LOADS = (1.5e-15, 60e-15)
+LINEAR_LOADS = (60e-15,)
 KINDS = ("instant", "linear", "stack", "late")
 
 
-def synthetic_result(driver, slews, loads, scope, share, solver_misses=None, opening_misses=None):
-    """A disable result of two edges over the given points; off-grid comparisons only where the gate asks for them."""
-    points = {}
+def synthetic_result(driver, slews, loads, scope, share, solver_misses=None, opening_misses=None, held_misses=None):
+    """A disable result of two edges over the given slews; off-grid comparisons only where the gate asks for them."""
+    setup = synthetic_setup(driver, slews, loads)
+    limits = {}
     for edge in ("rise", "fall"):
         for slew in slews:
-            for load in loads:
-                point = Point(edge, float(slew), float(load), np.ones(11), np.zeros(11), np.ones(11), np.zeros(11))
-                point.constant = driver.delay(edge)
-                point.leave_out = (point.constant + 0.1e-12, point.constant - 0.2e-12)
-                point.converged = True
-                points[(edge, float(slew), float(load))] = point
+            release = driver.delay(edge)
+            points = [Point(edge, float(slew), load, np.ones(11), np.zeros(11), np.ones(11), np.zeros(11)) for load in first_loads(setup)]
+            limit = Limit(edge, float(slew), base_load(setup), points, c_inf=release, leave_out=(release + 0.1e-12, release - 0.2e-12), last_move=0.3e-12)
+            limit.converged = True
+            limits[(edge, float(slew))] = limit
     solvers = {edge: Solver(1e-6, 200) for edge in ("rise", "fall")}
     offgrid = None
     if scope is not None:
         # no direct value, so the bound is 2 ps and the share is the error over 2 ps
-        probe = Probe("centre", 0, 0, float(np.mean(slews)), float(np.mean(loads)))
+        probe = Probe("slew", 0, 0, float(np.mean(slews)), math.nan)
         comparisons = [
             Miss("disable", "cell_rise", probe, 2e-12 * share, 0.0),
             Miss("disable", "cell_fall", probe, 0.2e-12, 0.0),
         ]
-        offgrid = {"scope": scope, "comparisons": comparisons, "points": {}}
+        offgrid = {"scope": scope, "comparisons": comparisons}
     openings = {(edge, float(slew)): Opening("gate", driver.delay(edge), driver.delay(edge)) for edge in ("rise", "fall") for slew in slews}
     checks = [{"edge": edge, "delay": 500e-12, "move": 0.05e-12} for edge in ("rise", "fall")]
+    held = [{"edge": "rise", "slew": float(slews[0]), "t_held": driver.delay("rise") + 0.4e-12, "c_inf": driver.delay("rise")}]
     return Result(
-        points=points,
+        limits=limits,
         solvers=solvers,
         offgrid=offgrid,
         solver_misses=solver_misses or {},
         openings=openings,
         opening_checks=checks,
         opening_misses=opening_misses or {},
+        held=held,
+        held_misses=held_misses or {},
     )
 
 
-def fake_synthetic(monkeypatch, errors=None, share=0.1, solver_misses=None, opening_misses=None):
-    """errors maps a driver kind to its release errors, in the order the points are listed; the rest are 0.2 ps."""
+def fake_synthetic(monkeypatch, errors=None, share=0.1, solver_misses=None, opening_misses=None, held_misses=None):
+    """errors maps a driver kind to its release errors, in the order the limits are listed; the rest are 0.2 ps."""
     errors = errors or {}
     calls = []
 
     def run_synthetic(pool, driver, slews, loads, scope):
         calls.append((driver.kind, scope))
         setup = synthetic_setup(driver, slews, loads)
-        found = synthetic_result(driver, slews, loads, scope, share, (solver_misses or {}).get(driver.kind), (opening_misses or {}).get(driver.kind))
+        chosen = {key: (misses or {}).get(driver.kind) for key, misses in (("solver", solver_misses), ("opening", opening_misses), ("held", held_misses))}
+        found = synthetic_result(driver, slews, loads, scope, share, chosen["solver"], chosen["opening"], chosen["held"])
         return setup, None, found
 
     def release_errors(driver, setup, result):
-        keys = list(result.points)
+        keys = list(result.limits)
         chosen = list(errors.get(driver.kind, ()))
         chosen += [0.2e-12] * (len(keys) - len(chosen))
         return dict(zip(keys, chosen))
@@ -155,10 +160,15 @@ def test_synthetic_gate_runs_every_driver_and_checks_off_grid_on_the_instant_one
     assert calls == [("instant", "full"), ("linear", None), ("stack", None), ("late", None)]
     text = (tmp_path / "reports" / "synthetic.txt").read_text()
     assert text == capsys.readouterr().out
-    assert text.count("worst error 0.200 ps over 8 points") == 4
+    assert text.count("worst error 0.200 ps over 4 limits") == 4
     assert text.count("opening check, rise: tails opened 500 ps later move the constants by 0.050 ps") == 4
-    assert text.count("off-grid disable points: worst share of the bound 0.100") == 1
-    assert "ramps 15.0 ps and 2.50 ns, loads and 1.80 V of tt_025C_1v80" in text
+    assert text.count("off-grid disable slews: worst share of the bound 0.100") == 1
+    assert "ramps 15.0 ps and 2.50 ns, L and 1.80 V of tt_025C_1v80" in text
+    assert "linear release, 0 ps (0 to Z) and 50 ps (1 to Z), L 60.0 fF:" in text
+    assert "instant release, 30 ps (0 to Z) and 45 ps (1 to Z), L 20.0 fF:" in text
+    assert text.count("loads to 16L") == 16
+    assert "leave-out 0.200 ps  last doubling 0.300 ps" in text
+    assert "held runs, rise ramp      16.7 ps: t_held    30.400 ps against the limit    30.000 ps" in text
 
 
 @pytest.mark.parametrize("kind", KINDS)
@@ -170,7 +180,7 @@ def test_synthetic_gate_passes_an_error_of_exactly_one_picosecond(monkeypatch, c
 
     gate()
 
-    assert "worst error 1.000 ps over 8 points" in capsys.readouterr().out
+    assert "worst error 1.000 ps over 4 limits" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("kind", KINDS)
@@ -186,7 +196,7 @@ def test_synthetic_gate_fails_an_error_of_1_001_picoseconds(monkeypatch, kind, w
 
 @pytest.mark.parametrize("kind", KINDS)
 @pytest.mark.parametrize("nan_first", [True, False])
-def test_synthetic_gate_fails_a_point_that_does_not_converge(monkeypatch, kind, nan_first):
+def test_synthetic_gate_fails_a_limit_that_does_not_converge(monkeypatch, kind, nan_first):
     chosen = [math.nan, 0.3e-12] if nan_first else [0.3e-12, math.nan]
     fake_synthetic(monkeypatch, errors={kind: chosen})
 
@@ -234,6 +244,15 @@ def test_synthetic_gate_fails_an_opening_miss(monkeypatch):
 
     with pytest.raises(SystemExit, match="the late synthetic driver's fall edge misses the opening check; no disable arc is written"):
         gate()
+
+
+def test_synthetic_gate_fails_a_held_run_miss(monkeypatch, capsys):
+    miss = "held runs at slew 10.0 ps give t_held 31.60 ps against the limit over the load 30.00 ps, 1.60 ps apart, over 1.00 ps"
+    fake_synthetic(monkeypatch, held_misses={"stack": {"rise": miss}})
+
+    with pytest.raises(SystemExit, match="^the stack synthetic driver's rise edge misses the held-run check; no disable arc is written$"):
+        gate()
+    assert f"  held-run check missed: {miss}" in capsys.readouterr().out
 
 
 def test_the_late_driver_releases_after_a_tail_opened_50ps_after_the_ramp():
@@ -441,3 +460,30 @@ def test_each_corner_keeps_its_own_synthetic_and_capacitance_misses(monkeypatch,
     out = capsys.readouterr().out
     assert "cost of 2 cell(s) at 2 corners:" in out
     assert "tt_100C_1v80: sky130_fd_sc_hd__einvp_1 A (rise) misses the data input bound" in out
+
+
+def test_variant_cells_narrow_one_variant_and_leave_the_others_whole():
+    kit = load_kit("sky130")
+    both = [kit.cell("sky130_fd_sc_hd__ebufn_1"), kit.cell("sky130_fd_sc_hd__einvp_1")]
+
+    chosen = cli.variant_cells(kit, ["plain", "extracted"], both, ["extracted=sky130_fd_sc_hd__ebufn_1"])
+
+    assert [cell.name for cell in chosen["plain"]] == ["sky130_fd_sc_hd__ebufn_1", "sky130_fd_sc_hd__einvp_1"]
+    assert [cell.name for cell in chosen["extracted"]] == ["sky130_fd_sc_hd__ebufn_1"]
+
+
+@pytest.mark.parametrize(
+    "pair, message",
+    [
+        ("rc=sky130_fd_sc_hd__ebufn_1", "audited variant"),
+        ("extracted=", "audited variant"),
+        ("extracted", "audited variant"),
+        ("extracted=sky130_fd_sc_hd__ebufn_2", "not among the audited cells"),
+    ],
+)
+def test_variant_cells_refuse_a_variant_or_cell_not_audited(pair, message):
+    kit = load_kit("sky130")
+    both = [kit.cell("sky130_fd_sc_hd__ebufn_1"), kit.cell("sky130_fd_sc_hd__einvp_1")]
+
+    with pytest.raises(SystemExit, match=message):
+        cli.variant_cells(kit, ["plain", "extracted"], both, [pair])

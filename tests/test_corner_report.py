@@ -1,14 +1,24 @@
 import json
+import math
+from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
-from test_selection import EBUFN, check, record
 from unfloat_audit import characterise as characterisation
+from unfloat_audit.bench import ARCS, TABLES
 from unfloat_audit.cli import main
-from unfloat_audit.corners import CornerError, Point, Worst, corners_report, point, signoff_point, worst_offgrid
-from unfloat_audit.kit import load_kit
+from unfloat_audit.corners import CornerError, Point, Worst, corners_report, medians, point, signoff_point, worst_offgrid
+from unfloat_audit.kit import Cell, load_kit
+from unfloat_audit.liberty import Arc, Table
 
 CORNER = "tt_025C_1v80"
+EBUFN = Cell("sky130_fd_sc_hd__ebufn_1", ("A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"), "A", "TE_B", "Z", "A", "TE_B")
+KIT_SLEWS = [10e-12, 100e-12]
+KIT_LOADS = [1e-15, 5e-15]
+SLEWS = [10e-12, 55e-12, 100e-12]
+LOADS = [1e-15, 3e-15, 5e-15]
+BASE = 5e-15
 
 
 @pytest.fixture(scope="module")
@@ -16,17 +26,78 @@ def kit():
     return load_kit("sky130")
 
 
-def made(cell=EBUFN.name, share=0.4, error=2e-12, disable_share=None, capacitance_misses=()):
-    found = record()
-    found["cell"] = cell
-    found["offgrid"]["enable"]["cell_fall"] = check(share, error)
-    if disable_share is None:
-        found["disable"]["offgrid"] = None
-    else:
-        found["disable"]["offgrid"]["cell_rise"] = check(disable_share, -3e-12)
-    found["disable"]["synthetic_misses"] = []
-    found["capacitance_misses"] = list(capacitance_misses)
-    return found
+def check(share=0.4, error=2e-12, slew=55e-12, load=3e-15):
+    return {"probes": 16, "worst_share": share, "worst_error": error, "worst_direct": 100e-12, "slew": slew, "load": load, "passed": share <= 1.0}
+
+
+def limit(edge, i, c_inf, converged=True, reasons=None):
+    """A limit over the load at 4L, 8L and 16L, as characterise records it."""
+    return {
+        "edge": edge,
+        "i": i,
+        "slew": KIT_SLEWS[i],
+        "base": BASE,
+        "loads": [4 * BASE, 8 * BASE, 16 * BASE],
+        "constants": [c_inf + 0.4e-12, c_inf + 0.2e-12, c_inf + 0.1e-12],
+        "points_converged": [True] * 3,
+        "c_inf": c_inf,
+        "coefficients": [1e-27],
+        "leave_out": [c_inf, c_inf],
+        "moves": [0.0, 0.0],
+        "allowed": 1e-12,
+        "last_move": 0.1e-12,
+        "converged": converged,
+        "reasons": reasons if reasons is not None else [] if converged else ["the last doubling of the load moves the constant 1.30 ps, over 1.00 ps"],
+    }
+
+
+def limits(rise=(30e-12, 40e-12), fall=(60e-12, 80e-12)):
+    return [limit(edge, i, values[i]) for i in range(len(KIT_SLEWS)) for edge, values in (("rise", rise), ("fall", fall))]
+
+
+def disable_check(share=0.3, error=-3e-12):
+    return {"probes": 1, "worst_share": share, "worst_error": error, "worst_direct": 50e-12, "slew": 55e-12, "load": math.nan, "passed": share <= 1.0}
+
+
+def made(cell=EBUFN.name, share=0.4, error=2e-12, disable_share=None, capacitance_misses=(), found_limits=None):
+    grid = np.arange(9, dtype=float).reshape(3, 3) * 1e-12 + 20e-12
+    found_limits = found_limits if found_limits is not None else limits()
+    offgrid = {arc: {table: check() for table in TABLES} for arc in ARCS}
+    offgrid["enable"]["cell_fall"] = check(share, error)
+    tables = {
+        f"cell_{edge}": [item["c_inf"] if item["converged"] else math.nan for item in found_limits if item["edge"] == edge] for edge in ("rise", "fall")
+    }
+    converged = {f"cell_{edge}": all(item["converged"] for item in found_limits if item["edge"] == edge) for edge in ("rise", "fall")}
+    return {
+        "cell": cell,
+        "corner": CORNER,
+        "variant": "plain",
+        "area": 10.0096,
+        "vdd": 1.8,
+        "kit_index_1": KIT_SLEWS,
+        "kit_index_2": KIT_LOADS,
+        "index_1": SLEWS,
+        "index_2": LOADS,
+        "rounds": 2,
+        "arcs": {arc: {table: (grid * (1 + k)).tolist() for k, table in enumerate(TABLES)} for arc in ARCS},
+        "offgrid": offgrid,
+        "disable": {
+            "base_load": BASE,
+            "index_1": KIT_SLEWS,
+            "tables": tables,
+            "converged": converged,
+            "limits": found_limits,
+            "offgrid_limits": [],
+            "offgrid": None if disable_share is None else {
+                "scope": "ci", "slews": [55e-12], "cell_rise": disable_check(disable_share), "cell_fall": disable_check(0.1, 0.5e-12),
+            },
+            "solver_misses": {},
+            "opening_misses": {},
+            "held_misses": {},
+            "synthetic_misses": [],
+        },
+        "capacitance_misses": list(capacitance_misses),
+    }
 
 
 # worst off-grid comparison
@@ -51,16 +122,30 @@ def test_the_disable_class_counts_only_records_whose_probes_ran(order):
     assert worst["disable"] == Worst("ran", "cell_rise", 0.55, -3e-12)
 
 
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_disable_worst_is_the_greatest_in_either_order_with_no_load(order):
+    records = [made("first", disable_share=0.65), made("second", disable_share=0.35)]
+    records[1]["disable"]["offgrid"]["cell_fall"] = disable_check(0.85, 1.2e-12)
+
+    worst = worst_offgrid([records[k] for k in order])
+
+    assert worst["disable"] == Worst("second", "cell_fall", 0.85, 1.2e-12)
+
+
 def test_a_share_that_is_not_a_number_fails():
     with pytest.raises(CornerError, match="enable cell_fall off-grid check is not a number"):
         worst_offgrid([made(share=float("nan"))])
+
+
+def test_a_disable_share_that_is_not_a_number_fails():
+    with pytest.raises(CornerError, match="disable cell_rise off-grid check is not a number"):
+        worst_offgrid([made(disable_share=float("nan"))])
 
 
 # arcs written and left out at a point
 
 def saved(build, **changes):
     found = made(disable_share=0.3, **changes)
-    found["corner"] = CORNER
     characterisation.save(build, found)
     return found
 
@@ -75,6 +160,25 @@ def test_a_point_counts_arcs_written_and_left_out(tmp_path, kit):
     found = point(kit, CORNER, [kit.cell(EBUFN.name)], tmp_path, "plain")
 
     assert (found.cells_written, found.arcs_written, found.arcs_left_out) == ([EBUFN.name], 3, 0)
+
+
+def test_a_disable_limit_that_did_not_converge_leaves_the_disable_arc_out(tmp_path, kit):
+    found_limits = limits()
+    found_limits[3] = limit("fall", 1, 80e-12, converged=False)
+    saved(tmp_path, found_limits=found_limits)
+
+    found = point(kit, CORNER, [kit.cell(EBUFN.name)], tmp_path, "plain")
+
+    assert (found.cells_written, found.arcs_written, found.arcs_left_out) == ([EBUFN.name], 2, 1)
+
+
+def test_a_disable_limit_that_did_not_converge_without_a_reason_fails(tmp_path, kit):
+    found_limits = limits()
+    found_limits[3] = limit("fall", 1, 80e-12, converged=False, reasons=[])
+    saved(tmp_path, found_limits=found_limits)
+
+    with pytest.raises(CornerError, match="garbled results at tt_025C_1v80"):
+        point(kit, CORNER, [kit.cell(EBUFN.name)], tmp_path, "plain")
 
 
 def test_a_capacitance_miss_leaves_the_cell_and_its_three_arcs_out(tmp_path, kit):
@@ -92,6 +196,52 @@ def test_a_garbled_result_fails(tmp_path, kit):
 
     with pytest.raises(CornerError, match="garbled results at tt_025C_1v80"):
         point(kit, CORNER, [kit.cell(EBUFN.name)], tmp_path, "plain")
+
+
+# medians against the kit at a point
+
+def kit_table(name, values):
+    return Table(name, np.array(KIT_SLEWS), np.array(KIT_LOADS), np.array(values))
+
+
+def liberty_cell():
+    """The kit's tables of the cell, every disable entry differing from the others."""
+    arcs = []
+    for timing_type, pin in (("combinational", "A"), ("three_state_enable", "TE_B")):
+        arcs.append(Arc(pin, timing_type, "positive_unate", {name: kit_table(name, [[20e-12, 22e-12], [26e-12, 28e-12]]) for name in TABLES}))
+    disable = {
+        "cell_rise": kit_table("cell_rise", [[31e-12, 33e-12], [45e-12, 46e-12]]),
+        "cell_fall": kit_table("cell_fall", [[62e-12, 63e-12], [77e-12, 79e-12]]),
+    }
+    arcs.append(Arc("TE_B", "three_state_disable", "positive_unate", disable))
+    return SimpleNamespace(name=EBUFN.name, pins={"Z": SimpleNamespace(arcs=arcs)})
+
+
+def corner_of():
+    cells = {EBUFN.name: liberty_cell()}
+    return SimpleNamespace(name=CORNER, primary=SimpleNamespace(cell=cells.__getitem__))
+
+
+def test_medians_compare_c_inf_with_every_kit_entry_of_its_slew(tmp_path, kit):
+    saved(tmp_path)
+
+    entries, compared = medians(kit, corner_of(), [kit.cell(EBUFN.name)], tmp_path, "plain")
+
+    disable = sorted((entry.table, entry.slew, entry.load, entry.difference) for entry in entries if entry.arc_class == "disable")
+    assert compared == 8
+    assert [row[:3] for row in disable] == [(table, slew, load) for table in ("cell_fall", "cell_rise") for slew in KIT_SLEWS for load in KIT_LOADS]
+    assert [row[3] for row in disable] == pytest.approx([-2e-12, -3e-12, 3e-12, 1e-12, -1e-12, -3e-12, -5e-12, -6e-12])
+
+
+def test_medians_count_only_the_kit_entries_of_converged_limits(tmp_path, kit):
+    found_limits = limits()
+    found_limits[0] = limit("rise", 0, 30e-12, converged=False)
+    saved(tmp_path, found_limits=found_limits)
+
+    entries, compared = medians(kit, corner_of(), [kit.cell(EBUFN.name)], tmp_path, "plain")
+
+    assert compared == 6
+    assert ("cell_rise", 10e-12) not in {(entry.table, entry.slew) for entry in entries if entry.arc_class == "disable"}
 
 
 # signoff's verdict per point

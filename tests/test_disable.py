@@ -10,12 +10,10 @@ from unfloat_audit.bench import START
 from unfloat_audit.capacitance import Capacitance, curve_edges
 from unfloat_audit.liberty import Waveform
 from unfloat_audit.disable import (
-    FULL_MODEL, OPENING_DELAY, Held, Opening, Point, Result, Run, Solver, assess, build_points, check_ladders, check_solvers, compare_probes,
-    curvature_shares, disable_deck, disable_tables, fit_residue, item_names, judge_openings, ladder, ladder_base, located, midpoint,
-    midpoint_expression,
-    opening_ladders, pair_constant, plan_runs, point_ladders, probe_points, read_items, released_gate, settling, solver_move, straight_line,
+    FULL_MODEL, HELD_WINDOW, OPENING_DELAY, Held, Limit, Opening, Point, Result, Run, Solver, assess, build_points, check_ladders, check_solvers,
+    disable_deck, disable_tables, fit_residue, item_names, judge_openings, ladder, ladder_base, located, midpoint, midpoint_expression,
+    opening_ladders, plan_runs, point_ladders, read_items, released_gate, settling, solver_move,
 )
-from unfloat_audit.offgrid import Probe
 from unfloat_audit.results import SimulationError, parse_output
 from unfloat_audit.synthetic import Driver, synthetic_setup
 
@@ -80,8 +78,8 @@ def test_ladder_starts_at_the_first_rung_reaching_four_ramps(stretch, first):
     chosen = ladder(base, ramp, c)
 
     assert len(chosen) == 11
-    assert chosen[0] == pytest.approx(base * ROOT2**first, rel=1e-12)
-    assert chosen[-1] / chosen[0] == pytest.approx(32, rel=1e-12)
+    assert chosen[0] == pytest.approx(base * ROOT2**first, rel=1e-12, abs=0)
+    assert chosen[-1] / chosen[0] == pytest.approx(32, rel=1e-12, abs=0)
     np.testing.assert_allclose(np.diff(np.log(chosen)), math.log(ROOT2), rtol=1e-9)
     assert chosen[0] * c >= 4 * ramp
     if first:
@@ -106,10 +104,17 @@ def test_every_run_carries_its_own_tail_and_opening_delay(delay):
 
 
 def test_the_checks_run_at_opposite_ends_of_the_slew_axis():
+    # L is the largest of the loads, 20 fF, so the solver search runs at 16L and the opening check at 4L
     bench, capacitance = setup(slews=(10e-12, 60e-12, 1.5e-9), loads=(20e-15, 2e-15, 9e-15)), hand_capacitance()
 
-    assert set(check_ladders(bench, capacitance)) == {("rise", 1.5e-9, 2e-15), ("fall", 1.5e-9, 2e-15)}
-    assert set(opening_ladders(bench, capacitance)) == {("rise", 10e-12, 2e-15), ("fall", 10e-12, 2e-15)}
+    check = check_ladders(bench, capacitance)
+    opening = opening_ladders(bench, capacitance)
+
+    assert [key[:2] for key in check] == [("rise", 1.5e-9), ("fall", 1.5e-9)]
+    assert [key[2] for key in check] == pytest.approx([320e-15, 320e-15], rel=1e-12, abs=0)
+    assert [key[:2] for key in opening] == [("rise", 10e-12), ("fall", 10e-12)]
+    assert [key[2] for key in opening] == pytest.approx([80e-15, 80e-15], rel=1e-12, abs=0)
+    assert check[("fall", 1.5e-9, 16 * 20e-15)] == ladder(1.2e6, 2.5e-9, 16 * 20e-15 + 3e-15)
 
 
 @pytest.mark.parametrize(
@@ -126,18 +131,19 @@ def test_the_input_midpoint_of_a_bent_edge(levels, times, by_hand):
     waveform = Waveform(np.array([0.0, 1.0]), np.array(levels), np.array([[0.0] * len(times), times]), True)
     bench.header = dataclasses.replace(bench.header, waveform=waveform)
 
-    assert midpoint(bench, 1.0) == pytest.approx(START + by_hand, rel=1e-12)
+    assert midpoint(bench, 1.0) == pytest.approx(START + by_hand, rel=1e-12, abs=0)
     # the deck's expression of the same point, with the edge's times as its parameters
     expression = midpoint_expression(bench).replace("t0", repr(START))
     for name, value in bench.waveform_values(1.0).items():
         expression = expression.replace(name, repr(float(value)))
-    assert eval(expression) == pytest.approx(START + by_hand, rel=1e-12)
+    # the share of the interval goes into the deck to nine figures
+    assert eval(expression) == pytest.approx(START + by_hand, abs=1e-18)
 
 
 def test_the_input_midpoint_by_hand():
     # the synthetic header's straight ramp lasts slew / 0.6, so its midpoint is half of that after the start
-    assert midpoint(setup(), 60e-12) == pytest.approx(START + 50e-12, rel=1e-12)
-    assert midpoint(setup(), 1.5e-9) == pytest.approx(START + 1.25e-9, rel=1e-12)
+    assert midpoint(setup(), 60e-12) == pytest.approx(START + 50e-12, rel=1e-12, abs=0)
+    assert midpoint(setup(), 1.5e-9) == pytest.approx(START + 1.25e-9, rel=1e-12, abs=0)
 
 
 # residue fit
@@ -176,8 +182,8 @@ def test_leave_out_constants_must_agree(edge, end, constant, move, converged):
     point = assess(make_point(edge, shaped_residue(constant, move, end)), VDD)
 
     assert point.constant == pytest.approx(constant, abs=1e-18)
-    assert max(point.moves) == pytest.approx(move, rel=1e-6)
-    assert point.allowed == pytest.approx(max(1e-12, 0.02 * constant))
+    assert max(point.moves) == pytest.approx(move, rel=1e-6, abs=0)
+    assert point.allowed == pytest.approx(max(1e-12, 0.02 * constant), rel=1e-12, abs=0)
     assert point.converged is converged
     if converged:
         assert point.reasons == []
@@ -258,8 +264,9 @@ def test_a_missing_run_fails_loudly():
 ITEMS = (Run("rise", 60e-12, 2e-15, 5e5), Held("rise", 60e-12, 5e5))
 
 
-def deck_values(ta=1e-6, tb=1.0001e-6, when=1.00005e-6, cross=1.00004e-6, held=0.011):
+def deck_values(ta=1e-6, tb=1.0001e-6, when=1.00005e-6, cross=1.00004e-6, held=0.011, first=-2e-6, end=1e-12):
     values = {"run0_v0": 0.011, "run0_held": held, "run0_mid": 70e-12, "run0_opened": 150e-12, "held0_mid": 80e-12, "held0_cross": 110e-12}
+    values.update({"held0_first": first, "held0_end": end, "held0_effective": 33e-12})
     for name, offset in (("run0", 0.0), ("run0_tail", 2e-9)):
         values.update(
             {f"{name}_ta": ta + offset, f"{name}_tb": tb + offset, f"{name}_when": when + offset, f"{name}_cross": cross + offset}
@@ -277,8 +284,19 @@ def test_items_from_one_deck():
 
     # the run counts from the input midpoint, its tail from the tail's opening
     assert found[ITEMS[0]] == pytest.approx((0.011, 1.00004e-6 - 70e-12, 1.00004e-6 + 2e-9 - 150e-12, 0.0), abs=1e-21)
-    assert found[ITEMS[1]] == Opening("gate", pytest.approx(20e-12, abs=1e-21), pytest.approx(30e-12, abs=1e-21))
+    assert found[ITEMS[1]] == Opening("gate", pytest.approx(20e-12, abs=1e-21), pytest.approx(30e-12, abs=1e-21), 33e-12)
     assert found[ITEMS[1]].time == pytest.approx(70e-12, abs=1e-21)
+
+
+@pytest.mark.parametrize("first, end, changes", [(-2e-6, -2e-6, False), (0.0, 0.0, False), (-2e-6, -2e-6 * (1 - 1e-9), True)])
+def test_a_held_current_that_does_not_change_fails(first, end, changes):
+    values = deck_values(first=first, end=end)
+
+    if changes:
+        assert read_items(setup(), values, item_names([], [ITEMS[1]]), DECK)[ITEMS[1]].effective == 33e-12
+    else:
+        with pytest.raises(SimulationError, match=re.escape(f"{DECK}: the held current of held0 does not change")):
+            read_items(setup(), values, item_names([], [ITEMS[1]]), DECK)
 
 
 @pytest.mark.parametrize("offset", [2.5e-6, -2.5e-6])
@@ -288,7 +306,7 @@ def test_the_cell_current_at_opening_is_the_tails_offset_from_v0_over_the_hold(o
 
     found = read_items(setup(), values, item_names([ITEMS[0]], []), DECK)
 
-    assert found[ITEMS[0]][3] == pytest.approx(2.5e-6, rel=1e-9)
+    assert found[ITEMS[0]][3] == pytest.approx(2.5e-6, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize(
@@ -313,7 +331,7 @@ def test_crossing_must_lie_in_its_interval(when, cross, inside):
 
 
 NAMES = ["run0_v0", "run0_held", "run0_opened", "run0_cross", "run0_tail_cross", "run0_tail_when", "run0_ta", "run0_tb", "run0_mid"]
-NAMES += ["held0_cross", "held0_mid", "held0_gate0_first", "held0_gate0_last", "held0_gate0_settled"]
+NAMES += ["held0_cross", "held0_mid", "held0_first", "held0_end", "held0_effective", "held0_gate0_first", "held0_gate0_last", "held0_gate0_settled"]
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -385,7 +403,7 @@ def test_two_gates_that_turn_off_fail():
         released_gate(bench, Held("rise", 60e-12, 5e5), gate_values((0.0, 1.8, 7e-11), (0.2, 1.75, 8e-11)), "held0", DECK)
 
 
-# solver move and the straight line
+# solver move
 
 def constants(full, low, high):
     point = make_point("rise", np.zeros(len(LADDER)))
@@ -402,139 +420,43 @@ def test_solver_move_is_the_largest_change(coarse, fine, move):
     assert solver_move(constants(*fine), constants(*coarse)) == move
 
 
-def test_straight_line_by_hand():
-    assert pair_constant(1, 5, 3, 11) == pytest.approx(2)
-    assert pair_constant(3, 11, 1, 5) == pytest.approx(2)
-    first = Point("rise", 0, 0, np.array([1.0, 3.0, 9.0]), np.zeros(3), np.array([5.0, 11.0, 99.0]), np.zeros(3))
-    # through (2, 6) and (4, 6): flat at 6; the third resistance never enters
-    second = Point("rise", 0, 0, np.array([2.0, 4.0, 8.0]), np.zeros(3), np.array([6.0, 6.0, -50.0]), np.zeros(3))
-
-    assert straight_line([first, second]) == pytest.approx(4)
-
-
 # tables
 
-def made_point(edge, slew, load, i, j, converged):
-    point = Point(edge, slew, load, LADDER, np.zeros(11), np.zeros(11), np.zeros(11))
-    point.constant = (100 if edge == "rise" else 200) * 1e-12 + i * 10e-12 + j * 1e-12
-    point.converged = converged
-    return point
+TABLE_SLEWS = [10e-12, 60e-12, 1.5e-9]
 
 
-@pytest.mark.parametrize("failing", [None, ("rise", 0, 0), ("rise", 1, 2), ("fall", 1, 2)])
-def test_tables_converge_only_when_every_point_does(failing):
-    bench = setup(loads=(2e-15, 10e-15, 20e-15))
-    points = {
-        (edge, float(slew), float(load)): made_point(edge, slew, load, i, j, (edge, i, j) != failing)
-        for edge in ("rise", "fall")
-        for i, slew in enumerate(bench.index_1)
-        for j, load in enumerate(bench.index_2)
-    }
+def made_limit(edge, slew, i, converged):
+    limit = Limit(edge, slew, 20e-15, [])
+    limit.c_inf = (100 if edge == "rise" else 200) * 1e-12 + i * 10e-12
+    limit.converged = converged
+    return limit
 
-    tables, converged = disable_tables(bench, points)
+
+@pytest.mark.parametrize("failing", [None, ("rise", 0), ("rise", 2), ("fall", 1)])
+def test_tables_converge_only_when_every_limit_does(failing):
+    limits = {(edge, slew): made_limit(edge, slew, i, (edge, i) != failing) for edge in ("rise", "fall") for i, slew in enumerate(TABLE_SLEWS)}
+    # a limit between the index points that did not converge enters neither table
+    limits[("rise", 35e-12)] = made_limit("rise", 35e-12, 9, False)
+
+    tables, converged = disable_tables(np.array(TABLE_SLEWS), limits)
 
     assert converged == {"cell_rise": failing is None or failing[0] != "rise", "cell_fall": failing is None or failing[0] != "fall"}
-    assert tables["cell_rise"].shape == (2, 3)
-    assert tables["cell_rise"][1, 2] == pytest.approx(112e-12)
-    assert tables["cell_fall"][0, 1] == pytest.approx(201e-12)
+    for edge, first in (("rise", 100e-12), ("fall", 200e-12)):
+        table = tables[f"cell_{edge}"]
+        assert table.shape == (3,)
+        for i in range(3):
+            if (edge, i) == failing:
+                assert math.isnan(table[i])
+            else:
+                assert table[i] == pytest.approx(first + i * 10e-12, abs=1e-21)
 
 
-# off-grid probes
+def test_tables_need_a_limit_at_every_slew():
+    limits = {(edge, slew): made_limit(edge, slew, i, True) for edge in ("rise", "fall") for i, slew in enumerate(TABLE_SLEWS)}
+    del limits[("fall", 60e-12)]
 
-# uneven steps: 1, 2, 3 units of slew and 3, 2, 1 units of load
-U, V = np.array([0.0, 1.0, 3.0, 6.0]), np.array([0.0, 3.0, 5.0, 6.0])
-INDEX_1, INDEX_2 = U * 10e-12, V * 1e-15
-Q = 0.1e-12
-
-
-def curved_tables():
-    u, v = np.meshgrid(U, V, indexing="ij")
-    # rise curves along slew, more at larger loads; fall along load, more at smaller slews; under 40 ps, so the bound is 2 ps
-    return {"cell_rise": 5e-12 + Q * u**2 * (v + 1), "cell_fall": 5e-12 + Q * v**2 * (7 - u)}
-
-
-def test_curvature_shares_by_hand():
-    tables = curved_tables()
-    # a quadratic misses bilinear interpolation by h**2 f'' / 8 at the centre; f'' is 2 Q (v + 1) along slew, largest at the cell's upper load
-    rise = np.outer(np.diff(U) ** 2, [4, 6, 7]) * 2 * Q / 8 / 2e-12
-    fall = np.outer([7, 6, 4], np.diff(V) ** 2) * 2 * Q / 8 / 2e-12
-
-    np.testing.assert_allclose(curvature_shares(INDEX_1, INDEX_2, tables["cell_rise"]), rise, rtol=1e-9, atol=1e-12)
-    np.testing.assert_allclose(curvature_shares(INDEX_1, INDEX_2, tables["cell_fall"]), fall, rtol=1e-9, atol=1e-12)
-
-
-def test_a_bilinear_table_has_no_curvature():
-    u, v = np.meshgrid(U, V, indexing="ij")
-    shares = curvature_shares(INDEX_1, INDEX_2, (100 + 7 * u + 3 * v + 2 * u * v) * 1e-12)
-
-    np.testing.assert_allclose(shares, 0, atol=1e-9)
-
-
-def kinds(found, kind):
-    return [(p.i, p.j, p.slew, p.load) for p in found if p.kind == kind]
-
-
-def test_ci_probes_the_last_intervals_and_the_three_most_curved_cells():
-    found = probe_points(INDEX_1, INDEX_2, curved_tables(), "ci")
-    mid_1, mid_2 = (INDEX_1[:-1] + INDEX_1[1:]) / 2, (INDEX_2[:-1] + INDEX_2[1:]) / 2
-
-    for edge in ("rise", "fall"):
-        assert sorted(kinds(found[edge], "slew")) == [(2, j, mid_1[2], load) for j, load in enumerate(INDEX_2)]
-        assert sorted(kinds(found[edge], "load")) == [(i, 2, slew, mid_2[2]) for i, slew in enumerate(INDEX_1)]
-    # rise: shares 63, 54, 36 along the last slew row; fall: 63, 54, 36 down the first load column
-    assert [(p.i, p.j) for p in found["rise"] if p.kind == "centre"] == [(2, 2), (2, 1), (2, 0)]
-    assert [(p.i, p.j) for p in found["fall"] if p.kind == "centre"] == [(0, 0), (1, 0), (2, 0)]
-    centre = next(p for p in found["fall"] if p.kind == "centre")
-    assert (centre.slew, centre.load) == (mid_1[0], mid_2[0]) == pytest.approx((5e-12, 1.5e-15))
-
-
-def test_full_probes_every_midpoint_and_centre():
-    found = probe_points(INDEX_1, INDEX_2, curved_tables(), "full")
-    mid_1, mid_2 = (INDEX_1[:-1] + INDEX_1[1:]) / 2, (INDEX_2[:-1] + INDEX_2[1:]) / 2
-
-    for edge in ("rise", "fall"):
-        assert sorted(kinds(found[edge], "slew")) == [(i, j, mid_1[i], INDEX_2[j]) for i in range(3) for j in range(4)]
-        assert sorted(kinds(found[edge], "load")) == [(i, j, INDEX_1[i], mid_2[j]) for i in range(4) for j in range(3)]
-        assert sorted(kinds(found[edge], "centre")) == [(i, j, mid_1[i], mid_2[j]) for i in range(3) for j in range(3)]
-
-
-def test_an_unknown_scope_fails():
-    with pytest.raises(ValueError, match="'some'"):
-        probe_points(INDEX_1, INDEX_2, curved_tables(), "some")
-
-
-SLEWS, LOADS = np.array([10e-12, 100e-12, 1000e-12]), np.array([1e-15, 5e-15, 25e-15])
-# corners all differ
-VALUES = np.array([[10.0, 20.0, 40.0], [15.0, 30.0, 70.0], [30.0, 55.0, 120.0]]) * 1e-12
-
-
-@pytest.mark.parametrize(
-    "slew, load, by_hand",
-    [
-        # first intervals, a half along slew and a quarter along load: 12.5 and 18.75 ps, then halfway
-        (55e-12, 2e-15, 15.625e-12),
-        # last intervals, a third along slew and a quarter along load: 40 and 71.25 ps, then a third of the way
-        (400e-12, 10e-15, (40 + 31.25 / 3) * 1e-12),
-    ],
-)
-@pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_probes_compare_with_the_bilinear_table(slew, load, by_hand, edge):
-    tables = {"cell_rise": VALUES, "cell_fall": 2 * VALUES}
-    scale = 1 if edge == "rise" else 2
-    probe = Probe("centre", 0, 0, slew, load)
-    direct = made_point(edge, slew, load, 0, 0, True)
-    direct.constant = scale * by_hand + 1e-12
-
-    [miss] = compare_probes(SLEWS, LOADS, tables, {edge: [probe]}, {(edge, slew, load): direct})
-
-    assert (miss.arc, miss.table, miss.probe) == ("disable", f"cell_{edge}", probe)
-    assert miss.table_value == pytest.approx(scale * by_hand, rel=1e-12)
-    assert miss.error == pytest.approx(-1e-12, rel=1e-6)
-
-    direct.converged = False
-    [miss] = compare_probes(SLEWS, LOADS, tables, {edge: [probe]}, {(edge, slew, load): direct})
-    assert math.isnan(miss.direct)
-    assert miss.share == math.inf
+    with pytest.raises(KeyError):
+        disable_tables(np.array(TABLE_SLEWS), limits)
 
 
 # the deck
@@ -565,7 +487,7 @@ OPENINGS = {
 def test_deck_text():
     bench, capacitance = setup(), hand_capacitance()
     runs = [Run("rise", 60e-12, 2e-15, 5e5), Run("fall", 1.5e-9, 20e-15, 1e6), Run("fall", 1.5e-9, 20e-15, 1e6, OPENING_DELAY)]
-    held = [Held("fall", 60e-12, 1e6)]
+    held = [Held("fall", 60e-12, 1e6), Held("rise", 1.5e-9, 2e6, 5e-15)]
 
     deck, names = disable_deck(bench, capacitance, Solver(1e-7, 400), runs, held, OPENINGS, label="hand")
 
@@ -589,11 +511,11 @@ def test_deck_text():
         block = blocks[name]
         opened = midpoint(bench, item.slew) + OPENINGS[(item.edge, item.slew)].time + item.delay
         tau = item.resistance * (item.load + 3e-15)
-        assert block["hold_until"] == pytest.approx(opened, rel=1e-8)
+        assert block["hold_until"] == pytest.approx(opened, rel=1e-8, abs=0)
         assert (block["cload"], block["ctail"], block["rpull"], block["rtail"]) == (item.load, item.load, item.resistance, item.resistance)
         # largest step tau / divisions, tau = R (load + 3 fF), to three time constants past the later of ramp end and opening
-        assert float(block["tran"][4]) == pytest.approx(tau / 400, rel=1e-8)
-        assert float(block["tran"][2]) == pytest.approx(max(START + item.slew / 0.6, opened) + 3 * tau, rel=1e-8)
+        assert float(block["tran"][4]) == pytest.approx(tau / 400, rel=1e-8, abs=0)
+        assert float(block["tran"][2]) == pytest.approx(max(START + item.slew / 0.6, opened) + 3 * tau, rel=1e-8, abs=0)
         assert re.search(rf"^meas tran {name}_mid when v\(in_enable\)=0.9 rise=1$", deck.text, re.M)
         assert re.search(rf"^meas tran {name}_held find v\(tail\) at={float(block['hold_until']):.9g}$", deck.text, re.M)
         sense = "rise" if item.edge == "rise" else "fall"
@@ -601,11 +523,21 @@ def test_deck_text():
             assert re.search(rf"^meas tran {crossing}_when when v\({node}\)=v\(threshold\) {sense}=1$", deck.text, re.M)
             assert re.search(rf"^let {crossing}_cross = {crossing}_ta \+", deck.text, re.M)
             assert re.search(rf"^print {crossing}_ta {crossing}_tb {crossing}_cross$", deck.text, re.M)
-    held_block = blocks[names[held[0]]]
-    # the hold stays closed past the end of the held transient, with the tail's pull open
-    assert held_block["hold_until"] > float(held_block["tran"][2])
-    assert held_block["rtail"] == 1e15
-    assert re.search(r"^let held0_gate0_distance = abs\(v\(xtail.gate\) - 0\)$", deck.text, re.M)
+    for item in held:
+        name = names[item]
+        held_block = blocks[name]
+        # the hold stays closed past the end of the held transient, with the tail's pull open
+        assert held_block["hold_until"] > float(held_block["tran"][2])
+        assert (held_block["cload"], held_block["rpull"], held_block["rtail"]) == (item.load, item.resistance, 1e15)
+
+        # the window ends 24 ns after the input ramp, and the charge is integrated over all of it
+        stop = START + item.slew / 0.6 + HELD_WINDOW
+        assert float(held_block["tran"][2]) == pytest.approx(stop, rel=1e-8, abs=0)
+        assert re.search(rf"^meas tran {name}_charge integ v\(sense\) from=0 to={stop:.9g}$", deck.text, re.M)
+        assert re.search(
+            rf"^let {name}_effective = \({name}_charge - {name}_end \* {name}_stop\) / \({name}_first - {name}_end\) - {name}_mid$", deck.text, re.M
+        )
+        assert re.search(rf"^let {name}_gate0_distance = abs\(v\(xtail.gate\) - 0\)$", deck.text, re.M)
 
 
 def test_runs_need_their_openings():
@@ -663,7 +595,7 @@ def test_solver_check_stops_at_the_first_setting_that_holds():
     assert solvers == {(0, "rise"): Solver(1e-6, 200), (0, "fall"): Solver(1e-6, 200)}
     assert len(pool.rounds) == 1 and len(pool.rounds[0]) == 4
     [row] = [row for row in checks[0] if row["edge"] == "rise"]
-    assert row["move"] == pytest.approx(0.199e-12, rel=1e-6) and row["held"]
+    assert row["move"] == pytest.approx(0.199e-12, rel=1e-6, abs=0) and row["held"]
 
 
 def test_solver_check_tightens_past_the_limit():
@@ -726,7 +658,7 @@ def test_an_opening_500ps_later_may_move_no_constant_more_than_0_2ps(edge, sign,
     judge_openings(result, {edge: {(edge, 10e-12, 2e-15): opened_later(*later)}}, {edge: f"disable_opening_{edge}.hand"})
 
     [check] = result.opening_checks
-    assert check["move"] == pytest.approx(move, rel=1e-6)
+    assert check["move"] == pytest.approx(move, rel=1e-6, abs=0)
     assert check["held"] is held and check["delay"] == OPENING_DELAY
     if held:
         assert result.opening_misses == {}

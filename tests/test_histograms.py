@@ -103,49 +103,112 @@ def kit_cell(rise, fall):
     return SimpleNamespace(name=CELL, pins={"Z": SimpleNamespace(arcs=[arc])})
 
 
-def disable_record(constants, converged):
-    points = []
-    for edge in ("rise", "fall"):
-        for i in range(3):
-            for j in range(2):
-                points.append({"edge": edge, "i": i, "j": j, "constant": constants[edge][i][j], "converged": converged[edge][i][j]})
-    return {**RECORD, "index_1": KIT_SLEWS, "disable": {"points": points}}
+def limit(edge, i, c_inf, converged=True):
+    return {
+        "edge": edge,
+        "i": i,
+        "slew": KIT_SLEWS[i],
+        "c_inf": c_inf,
+        "converged": converged,
+        "reasons": [] if converged else ["leaving a load out moves the limit 1.40 ps, over 1.00 ps"],
+    }
 
 
-# corners all differ, so a swapped edge, slew or load shows
+def disable_record(limits, converged=None):
+    """Limits ordered by slew and then edge, as characterise records them."""
+    converged = converged or {edge: [True] * len(KIT_SLEWS) for edge in ("rise", "fall")}
+    made = [limit(edge, i, limits[edge][i], converged[edge][i]) for i in range(len(KIT_SLEWS)) for edge in ("rise", "fall")]
+    return {**RECORD, "index_1": KIT_SLEWS, "disable": {"limits": made}}
+
+
+# every kit entry differs, so a swapped edge, a wrong slew row or one load alone shows
 RISE = [[30e-12, 31e-12], [40e-12, 42e-12], [-50e-12, -47e-12]]
 FALL = [[25e-12, 26e-12], [33e-12, 35e-12], [-60e-12, -58e-12]]
+OURS = {"rise": [20e-12, 30e-12, -40e-12], "fall": [5e-12, 13e-12, -70e-12]}
 
 
-def test_disable_entries_are_differences_at_the_same_edge_slew_and_load():
-    ours = {"rise": [[20e-12, 22e-12], [30e-12, 33e-12], [-40e-12, -36e-12]], "fall": [[5e-12, 7e-12], [13e-12, 16e-12], [-70e-12, -67e-12]]}
-    converged = {edge: [[True, True]] * 3 for edge in ("rise", "fall")}
-
-    entries, skipped = disable_entries(disable_record(ours, converged), kit_cell(RISE, FALL), "Z")
+def test_disable_entries_compare_one_limit_with_each_kit_entry_of_its_slew_row():
+    entries, skipped = disable_entries(disable_record(OURS), kit_cell(RISE, FALL), "Z")
 
     assert skipped == 0
+    found = {(entry.table, entry.slew, entry.load): (entry.ours, entry.kit) for entry in entries}
+    assert len(entries) == len(found) == 2 * 3 * 2
+    for edge, kit in (("rise", RISE), ("fall", FALL)):
+        for i, slew in enumerate(KIT_SLEWS):
+            for j, load in enumerate(KIT_LOADS):
+                assert found[(f"cell_{edge}", slew, load)] == (OURS[edge][i], kit[i][j])
+
+
+def test_disable_entries_are_differences_from_c_inf():
+    entries, _ = disable_entries(disable_record(OURS), kit_cell(RISE, FALL), "Z")
+
     found = {(entry.table, entry.slew, entry.load): entry.difference for entry in entries}
     assert found[("cell_rise", 10e-12, 2e-15)] == pytest.approx(-10e-12)
-    assert found[("cell_rise", 1000e-12, 20e-15)] == pytest.approx(11e-12)
-    assert found[("cell_fall", 100e-12, 20e-15)] == pytest.approx(-19e-12)
+    assert found[("cell_rise", 10e-12, 20e-15)] == pytest.approx(-11e-12)
+    assert found[("cell_rise", 1000e-12, 20e-15)] == pytest.approx(7e-12)
+    assert found[("cell_fall", 100e-12, 20e-15)] == pytest.approx(-22e-12)
     assert found[("cell_fall", 1000e-12, 2e-15)] == pytest.approx(-10e-12)
 
 
-def test_points_that_did_not_converge_are_counted_not_compared():
-    ours = {"rise": RISE, "fall": FALL}
-    converged = {"rise": [[True, True], [True, False], [False, False]], "fall": [[True, True]] * 3}
+@pytest.mark.parametrize("reverse", [False, True])
+def test_disable_entries_take_each_limit_by_its_slew_and_edge_in_any_order(reverse):
+    record = disable_record(OURS)
+    record["disable"]["limits"].sort(key=lambda found: (found["edge"], found["slew"]), reverse=reverse)
 
-    entries, skipped = disable_entries(disable_record(ours, converged), kit_cell(RISE, FALL), "Z")
+    entries, _ = disable_entries(record, kit_cell(RISE, FALL), "Z")
+
+    found = {(entry.table, entry.slew, entry.load): entry.ours for entry in entries}
+    assert found[("cell_rise", 100e-12, 2e-15)] == 30e-12
+    assert found[("cell_fall", 100e-12, 2e-15)] == 13e-12
+    assert found[("cell_fall", 1000e-12, 20e-15)] == -70e-12
+
+
+def test_limits_that_did_not_converge_are_counted_not_compared():
+    converged = {"rise": [True, False, False], "fall": [True, True, False]}
+
+    entries, skipped = disable_entries(disable_record(OURS, converged), kit_cell(RISE, FALL), "Z")
 
     assert skipped == 3
-    assert len(entries) == 9
+    assert len(entries) == 3 * 2
+    assert {(entry.table, entry.slew) for entry in entries} == {("cell_rise", 10e-12), ("cell_fall", 10e-12), ("cell_fall", 100e-12)}
 
 
-def test_a_missing_disable_point_fails():
-    record = disable_record({"rise": RISE, "fall": FALL}, {edge: [[True, True]] * 3 for edge in ("rise", "fall")})
-    record["disable"]["points"] = record["disable"]["points"][1:]
+def test_a_missing_disable_limit_fails():
+    record = disable_record(OURS)
+    record["disable"]["limits"] = [found for found in record["disable"]["limits"] if (found["edge"], found["i"]) != ("fall", 1)]
 
-    with pytest.raises(HistogramError, match="no disable point"):
+    with pytest.raises(HistogramError, match="0 disable limits for fall at slew 1e-10 s, not one"):
+        disable_entries(record, kit_cell(RISE, FALL), "Z")
+
+
+def test_a_repeated_disable_limit_fails():
+    record = disable_record(OURS)
+    record["disable"]["limits"].append(limit("rise", 2, -41e-12))
+
+    with pytest.raises(HistogramError, match="2 disable limits for rise at slew 1e-09 s, not one"):
+        disable_entries(record, kit_cell(RISE, FALL), "Z")
+
+
+def test_a_limit_off_the_kit_slews_fails():
+    record = disable_record(OURS)
+    record["disable"]["limits"][0]["slew"] = 10.001e-12
+
+    with pytest.raises(HistogramError, match="0 disable limits for rise at slew 1e-11 s"):
+        disable_entries(record, kit_cell(RISE, FALL), "Z")
+
+
+def test_a_converged_limit_that_is_not_a_number_fails():
+    record = disable_record({"rise": OURS["rise"], "fall": [5e-12, float("nan"), -70e-12]})
+
+    with pytest.raises(HistogramError, match="the converged fall disable limit at slew 1e-10 s is not a number"):
+        disable_entries(record, kit_cell(RISE, FALL), "Z")
+
+
+def test_a_record_without_limits_fails():
+    record = disable_record(OURS)
+    del record["disable"]["limits"]
+
+    with pytest.raises(KeyError):
         disable_entries(record, kit_cell(RISE, FALL), "Z")
 
 
@@ -154,7 +217,15 @@ def test_a_cell_without_one_disable_arc_fails():
     cell.pins["Z"].arcs.append(cell.pins["Z"].arcs[0])
 
     with pytest.raises(HistogramError, match="2 three_state_disable arcs"):
-        disable_entries(disable_record({"rise": RISE, "fall": FALL}, {e: [[True, True]] * 3 for e in ("rise", "fall")}), cell, "Z")
+        disable_entries(disable_record(OURS), cell, "Z")
+
+
+def test_a_kit_disable_arc_without_one_edge_fails():
+    cell = kit_cell(RISE, FALL)
+    del cell.pins["Z"].arcs[0].tables["cell_fall"]
+
+    with pytest.raises(HistogramError, match="has no cell_fall table"):
+        disable_entries(disable_record(OURS), cell, "Z")
 
 
 def entry(arc_class, table, ours, kit):

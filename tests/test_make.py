@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 # every cell of the kit description, in its order
 ALL = [cell.name for cell in load_kit("sky130").cells]
 SAMPLE = ["sky130_fd_sc_hd__ebufn_1", "sky130_fd_sc_hd__einvp_1"]
+EXTRACTED_SAMPLE = ["sky130_fd_sc_hd__ebufn_1"]
 
 
 def planned(*arguments):
@@ -21,10 +22,12 @@ def planned(*arguments):
     return result.stdout.replace("\\\n", " ").splitlines()
 
 
-def cells_of(lines, command):
-    """Cells of every run of a command; all runs must name the same cells."""
+def cells_of(lines, command, variant=None):
+    """Cells of every run of a command, on one variant where given; all runs must name the same cells."""
     found = []
     for line in lines:
+        if variant is not None and ("--variant extracted" in line) != (variant == "extracted"):
+            continue
         if f" {command} " in line and "unfloat_audit" in line:
             words = line.split()
             start = words.index("--cells") + 1
@@ -34,10 +37,22 @@ def cells_of(lines, command):
     return found[0]
 
 
-@pytest.mark.parametrize("command", ["capacitance", "characterise", "write", "report", "check-pending", "audit"])
+@pytest.mark.parametrize("command", ["capacitance", "characterise", "write", "report", "check-pending"])
 def test_make_runs_the_six_cells_and_ci_the_sample(command):
-    assert cells_of(planned(), command) == ALL
-    assert cells_of(planned("ci"), command) == SAMPLE
+    for variant in ("plain", "extracted"):
+        assert cells_of(planned(), command, variant) == ALL
+    assert cells_of(planned("ci"), command, "plain") == SAMPLE
+    assert cells_of(planned("ci"), command, "extracted") == EXTRACTED_SAMPLE
+
+
+def test_the_audit_takes_the_extracted_sample_of_ebufn_1_alone():
+    [main] = [line for line in planned() if " audit " in line and "unfloat_audit" in line]
+    [ci] = [line for line in planned("ci") if " audit " in line and "unfloat_audit" in line]
+
+    assert cells_of([main], "audit") == ALL
+    assert "--variant-cells" not in main
+    assert cells_of([ci], "audit") == SAMPLE
+    assert " ".join(ci.split()).count("--variant-cells extracted=sky130_fd_sc_hd__ebufn_1 --signed") == 1
 
 
 def test_each_set_signs_its_own_library_with_its_own_configuration():

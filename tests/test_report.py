@@ -4,8 +4,8 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from unfloat_audit.characterise import disable_offgrid_record, disable_record, point_record
-from unfloat_audit.disable import FULL_MODEL, Opening, Point, Result, Solver
+from unfloat_audit.characterise import disable_offgrid_record, disable_record
+from unfloat_audit.disable import FULL_MODEL, Limit, Opening, Point, Result, Solver, assess_limit
 from unfloat_audit.liberty import Table
 from unfloat_audit.offgrid import Miss, Probe
 from unfloat_audit.report import cell_report, disable_report
@@ -14,57 +14,45 @@ VDD = 1.8
 CELL = "sky130_fd_sc_hd__ebufn_1"
 OTHER = "sky130_fd_sc_hd__einvp_1"
 COMMAND = "unfloat-audit report --corner tt_025C_1v80 --variant plain"
-SLEWS = (10e-12, 1.5e-9)
-LOADS = (2e-15, 20e-15, 40e-15)
+SLEWS = (10e-12, 290e-12, 1.5e-9)
+BASE = 78.26e-15
 HEADINGS = {"rise": "cell_rise (0 to Z)", "fall": "cell_fall (1 to Z)"}
 
-
-def ladder(base):
-    return [base * 2 ** (k / 2) for k in range(11)]
-
-
-def point(edge, i, j, base, off, constant, moves, residual, converged=True, slew=None, load=None):
-    """A disable point as characterise records it.
-
-    V0 runs from the driven rail to off volts away from it; the leave-out fits sit moves[0] below and moves[1]
-    above the constant.
-    """
-    rail = VDD if edge == "fall" else 0.0
-    v0 = rail + (-1 if edge == "fall" else 1) * np.linspace(0, off, 11)
-    made = Point(
-        edge,
-        SLEWS[i] if slew is None else slew,
-        LOADS[j] if load is None else load,
-        np.array(ladder(base)),
-        v0,
-        np.linspace(40e-12, 90e-12, 11),
-        np.linspace(10e-12, 60e-12, 11),
-        constant=constant,
-        model=FULL_MODEL,
-        residual=residual,
-        leave_out=(constant - moves[0], constant + moves[1]),
-        converged=converged,
-        reasons=[] if converged else ["leave-out moves the constant over its allowance"],
-    )
-    return point_record(SimpleNamespace(vdd=VDD), made, i, j)
+# c_inf of each edge and slew, every value different, so a swapped edge or slew shows
+C_INF = {"rise": (15.16e-12, 34.08e-12, -31.38e-12), "fall": (3.27e-12, -65.51e-12, -377.85e-12)}
 
 
-def fall_points():
-    return [
-        point("fall", 0, 0, 840e3, 0.045, 30e-12, (0.4e-12, 0.1e-12), 0.05e-12),
-        point("fall", 0, 1, 1.5e6, 0.020, 32.4e-12, (0.2e-12, 0.9e-12), 0.12e-12),
-        point("fall", 1, 0, 2.91e6, 0.009, 45e-12, (0.7e-12, 0.3e-12), 0.08e-12),
-        point("fall", 1, 1, 3e6, 0.002, 45e-12, (0.1e-12, 0.6e-12), 0.21e-12),
-    ]
+def limit(edge, i, c_inf=None, moves=(0.1e-12, 0.3e-12), multiples=(4, 8, 16), converged=True, reasons=None, slew=None):
+    """A limit over the load as characterise records it; the constants approach c_inf by halving steps from 0.4 ps."""
+    c_inf = C_INF[edge][i] if c_inf is None else c_inf
+    constants = [c_inf + 0.4e-12 / 2**k for k in range(len(multiples))]
+    return {
+        "edge": edge,
+        "i": i,
+        "slew": SLEWS[i] if slew is None else slew,
+        "base": BASE,
+        "loads": [m * BASE for m in multiples],
+        "constants": constants,
+        "points_converged": [True] * len(multiples),
+        "c_inf": c_inf,
+        "coefficients": [0.4e-12 * 4 * BASE],
+        "leave_out": [c_inf - moves[0], c_inf + moves[1]],
+        "moves": list(moves),
+        "allowed": max(1e-12, 0.02 * abs(c_inf)),
+        "last_move": abs(constants[-1] - constants[-2]),
+        "converged": converged,
+        "reasons": reasons if reasons is not None else [] if converged else ["the last doubling of the load moves the constant 1.30 ps, over 1.00 ps"],
+    }
 
 
-def rise_points():
-    return [
-        point("rise", 0, 0, 840e3, 0.036, 20e-12, (0.5e-12, 0.2e-12), 0.03e-12),
-        point("rise", 0, 1, 1.5e6, 0.010, 21e-12, (0.1e-12, 1.8e-12), 0.4e-12, converged=False),
-        point("rise", 1, 0, 2.91e6, 0.002, 50e-12, (0.3e-12, 0.9e-12), 0.07e-12),
-        point("rise", 1, 1, 3e6, 0.004, 52.5e-12, (0.6e-12, 0.4e-12), 0.31e-12),
-    ]
+def limits():
+    return [limit(edge, i) for i in range(len(SLEWS)) for edge in ("rise", "fall")]
+
+
+def between(rise=(25.50e-12, 2.35e-12), fall=(-33.0e-12, -230.0e-12)):
+    """Limits at the middle of each slew interval, 150 ps and 895 ps."""
+    middles = (150e-12, 895e-12)
+    return [limit(edge, 0, values[k], slew=middles[k]) | {"i": None} for k in range(2) for edge, values in (("rise", rise), ("fall", fall))]
 
 
 def offgrid(rise_share=0.3, fall_share=0.4, scope="full"):
@@ -72,23 +60,24 @@ def offgrid(rise_share=0.3, fall_share=0.4, scope="full"):
     comparisons = []
     for table, share in (("cell_rise", rise_share), ("cell_fall", fall_share)):
         comparisons += [
-            Miss("disable", table, Probe("slew", 0, 0, 55e-12, 2e-15), 0.1e-12, 0.0),
-            Miss("disable", table, Probe("centre", 0, 0, 755e-12, 11e-15), 2e-12 * share, 0.0),
+            Miss("disable", table, Probe("slew", 0, 0, 150e-12, math.nan), 0.1e-12, 0.0),
+            Miss("disable", table, Probe("slew", 1, 0, 895e-12, math.nan), 2e-12 * share, 0.0),
         ]
-    return disable_offgrid_record(SimpleNamespace(offgrid={"scope": scope, "comparisons": comparisons, "points": {}}))
+    return disable_offgrid_record(SimpleNamespace(offgrid={"scope": scope, "comparisons": comparisons}))
 
 
-def solver_check(edge, reltol, divisions, constants, tighter, move):
+def solver_check(edge, reltol, divisions, constants, tighter, move, multiple=16, confirming=False):
     return {
         "edge": edge,
         "reltol": reltol,
         "divisions": divisions,
         "slew": SLEWS[-1],
-        "load": LOADS[0],
+        "load": multiple * BASE,
         "constants": constants,
         "tighter_constants": tighter,
         "move": move,
         "held": move <= 0.2e-12,
+        "confirming": confirming,
     }
 
 
@@ -97,83 +86,129 @@ def solver_checks():
         solver_check("rise", 1e-6, 200, [20e-12, 20.5e-12, 19.75e-12], [20.1e-12, 20.5e-12, 19.7e-12], 0.1e-12),
         solver_check("fall", 1e-6, 200, [13.7e-12, 13.32e-12, 10.86e-12], [14.46e-12, 14.2e-12, 11.7e-12], 0.882e-12),
         solver_check("fall", 1e-7, 400, [14.46e-12, 14.2e-12, 11.7e-12], [14.43e-12, 14.12e-12, 11.83e-12], 0.128e-12),
+        solver_check("fall", 1e-7, 400, [-377.1e-12, -377.3e-12, -377.0e-12], [-377.15e-12, -377.3e-12, -377.0e-12], 0.05e-12, 64, True),
     ]
 
 
 def opening_checks():
     return [
-        {"edge": "rise", "slew": SLEWS[0], "load": LOADS[0], "delay": 500e-12, "constants": [20e-12, 20.5e-12, 19.75e-12],
+        {"edge": "rise", "slew": SLEWS[0], "load": 4 * BASE, "delay": 500e-12, "constants": [20e-12, 20.5e-12, 19.75e-12],
          "later_constants": [20.1e-12, 20.5e-12, 19.7e-12], "move": 0.1e-12, "held": True},
-        {"edge": "fall", "slew": SLEWS[0], "load": LOADS[0], "delay": 500e-12, "constants": [30e-12, 30.1e-12, 29.9e-12],
+        {"edge": "fall", "slew": SLEWS[0], "load": 4 * BASE, "delay": 500e-12, "constants": [30e-12, 30.1e-12, 29.9e-12],
          "later_constants": [30.7e-12, 30.1e-12, 29.9e-12], "move": 0.7e-12, "held": False},
     ]
 
 
-def record(points=None, converged=None, disable_offgrid=None, cell=CELL, solver_misses=None, opening_misses=None):
+def held_check(edge, i, effective, t_held):
+    c_inf = C_INF[edge][i]
+    allowed = max(1e-12, 0.02 * abs(c_inf))
+    return {
+        "edge": edge,
+        "slew": SLEWS[i],
+        "resistances": [840e3, 1680e3, 3360e3],
+        "effective": effective,
+        "t_held": t_held,
+        "c_inf": c_inf,
+        "difference": t_held - c_inf,
+        "allowed": allowed,
+        "agreed": bool(abs(t_held - c_inf) <= allowed),
+    }
+
+
+def held_checks():
+    return [
+        held_check("rise", 0, [14.9e-12, 15.4e-12, 16.1e-12], 15.4e-12),
+        held_check("fall", 2, [-376.2e-12, -370.5e-12, -366.0e-12], -371.0e-12),
+        held_check("rise", 2, [-30.8e-12, -30.1e-12, -29.5e-12], -31.9e-12),
+    ]
+
+
+def tables_of(found):
+    tables = {}
+    for edge in ("rise", "fall"):
+        mine = sorted((item for item in found if item["edge"] == edge), key=lambda item: item["i"])
+        tables[f"cell_{edge}"] = [item["c_inf"] if item["converged"] else math.nan for item in mine]
+    return tables
+
+
+def record(
+    found_limits=None, converged=None, disable_offgrid=None, cell=CELL, solver_misses=None, opening_misses=None, held_misses=None,
+    synthetic_misses=None, offgrid_limits=None,
+):
+    found_limits = limits() if found_limits is None else found_limits
+    if converged is None:
+        converged = {f"cell_{edge}": all(item["converged"] for item in found_limits if item["edge"] == edge) for edge in ("rise", "fall")}
     return {
         "cell": cell,
         "corner": "tt_025C_1v80",
         "variant": "plain",
         "vdd": VDD,
         "disable": {
+            "base_load": BASE,
             "solvers": {"rise": {"reltol": 1e-6, "divisions": 200}, "fall": {"reltol": 1e-7, "divisions": 400}},
             "solver_checks": solver_checks(),
-            "transients": 1407,
-            "tables": {},
-            "converged": converged if converged is not None else {"cell_rise": False, "cell_fall": True},
-            "points": points if points is not None else fall_points() + rise_points(),
-            "straight_line": {"rise": [18.5e-12, 48.5e-12], "fall": [29.5e-12, 42.0e-12]},
-            "held": {"rise": [12.0e-12, 61.3e-12], "fall": [15.5e-12, 70.4e-12]},
-            "gates": {"rise": ["a_193_369#", "a_193_369#"], "fall": ["TE_B", "TE_B"]},
-            "settled": {"rise": [22.4e-12, 74.8e-12], "fall": [7.5e-12, 1125e-12]},
-            "openings": {"rise": [72.4e-12, 124.8e-12], "fall": [57.5e-12, 1175e-12]},
-            "opening_current": {"rise": [0.25e-6, 0.125e-6], "fall": [1.5e-6, 0.0]},
-            "opening_checks": opening_checks(),
-            "offgrid": disable_offgrid,
             "solver_misses": solver_misses or {},
+            "opening_checks": opening_checks(),
             "opening_misses": opening_misses or {},
-            "synthetic_misses": [],
+            "held_checks": held_checks(),
+            "held_misses": held_misses or {},
+            "synthetic_misses": synthetic_misses or [],
+            "transients": 462,
+            "index_1": list(SLEWS),
+            "tables": tables_of(found_limits),
+            "converged": converged,
+            "limits": found_limits,
+            "offgrid_limits": between() if offgrid_limits is None else offgrid_limits,
+            "points": [],
+            "gates": {"rise": ["a_193_369#"] * 3, "fall": ["TE_B"] * 3},
+            "settled": {"rise": [22.4e-12, 40.1e-12, 900.5e-12], "fall": [7.5e-12, 160.2e-12, 1125e-12]},
+            "openings": {"rise": [72.4e-12, 90.1e-12, 950.5e-12], "fall": [57.5e-12, 210.2e-12, 1175e-12]},
+            "held": {"rise": [12.0e-12, 30.2e-12, 61.3e-12], "fall": [15.5e-12, 40.4e-12, 70.4e-12]},
+            "effective": {"rise": [14.9e-12, 33.6e-12, -30.8e-12], "fall": [3.1e-12, -64.9e-12, -376.2e-12]},
+            "opening_current": {"rise": [0.25e-6, 0.2e-6, 0.125e-6], "fall": [1.5e-6, 0.5e-6, 0.0]},
+            "offgrid": disable_offgrid,
         },
     }
+
+
+def passing(**changes):
+    return record(disable_offgrid=offgrid(), **changes)
 
 
 def report(records, kit_tables=None):
     return disable_report(records, COMMAND, kit_tables or {})
 
 
-def section(text, edge, cell=CELL):
-    lines = text.splitlines()
-    begin = lines.index(f"## {cell}")
-    start = lines.index(f"### three_state_disable {HEADINGS[edge]}", begin)
-    end = next((k for k in range(start + 4, len(lines)) if not lines[k]), len(lines))
-    return lines[start:end]
-
-
-def verdict(text, edge, cell=CELL):
-    return section(text, edge, cell)[2]
-
-
 def cells(line):
     return [cell.strip() for cell in line.strip("|").split("|")]
 
 
-def table_rows(text, edge, cell=CELL):
-    return [cells(line) for line in section(text, edge, cell)[6:]]
-
-
-def review_section(text):
+def block(text, heading, cell=CELL):
+    """The lines under a heading of a cell's section, up to the next heading."""
     lines = text.splitlines()
-    start = next(k for k, line in enumerate(lines) if line.startswith("### Design-review case"))
-    end = next((k for k in range(start + 4, len(lines)) if not lines[k]), len(lines))
-    return lines[start:end]
+    begin = lines.index(f"## {cell}")
+    start = lines.index(heading, begin)
+    end = next((k for k in range(start + 1, len(lines)) if lines[k].startswith("#")), len(lines))
+    return lines[start + 1:end]
+
+
+def table(text, heading, cell=CELL):
+    return [cells(line) for line in block(text, heading, cell) if line.startswith("|")][2:]
+
+
+def verdict(text, edge, cell=CELL):
+    return block(text, f"### three_state_disable {HEADINGS[edge]}", cell)[1]
+
+
+def rows(text, edge, cell=CELL):
+    return table(text, f"### three_state_disable {HEADINGS[edge]}", cell)
 
 
 # heading
 
 def test_report_names_corner_variant_and_command():
-    text = report([record()])
+    lines = report([record()]).splitlines()
 
-    lines = text.splitlines()
     assert lines[0] == "# Disable arcs at tt_025C_1v80, plain netlist"
     assert f"Written by `{COMMAND}` from the cached ngspice runs." in lines
     assert f"## {CELL}" in lines
@@ -187,299 +222,342 @@ def test_report_names_the_run_that_made_its_results():
     assert f"Written by `{COMMAND}` from the cached ngspice runs of `{run}`." in lines
 
 
-def test_report_states_a_solver_miss_under_the_solver_table():
-    miss = "disable_solver_fall_1e-08.ebufn_1.tt_025C_1v80.plain: no solver setting down to reltol 1e-08 holds the fall disable constants"
-
-    lines = report([record(solver_misses={"fall": miss})]).splitlines()
-
-    assert f"The solver check misses on the cell_fall (1 to Z) edge, so that edge is no value: {miss}." in lines
-
-
-def test_report_states_an_opening_miss_under_the_opening_table():
-    miss = "disable_opening_fall.ebufn_1.tt_025C_1v80.plain: opening the tails 500 ps later moves the fall disable constants by 0.70 ps"
-
-    lines = report([record(opening_misses={"fall": miss})]).splitlines()
-
-    assert f"The opening check misses on the cell_fall (1 to Z) edge, so that edge is no value: {miss}." in lines
-
-
-def test_openings_are_listed_per_edge_and_slew():
+def test_each_cell_gives_its_base_load_transients_and_solvers():
     lines = report([record()]).splitlines()
 
-    assert "| cell_rise (0 to Z) | 10.0 | a_193_369# | 22.4 | 72.4 | 12.0 | 0.250 |" in lines
-    assert "| cell_rise (0 to Z) | 1500.0 | a_193_369# | 74.8 | 124.8 | 61.3 | 0.125 |" in lines
-    assert "| cell_fall (1 to Z) | 10.0 | TE_B | 7.5 | 57.5 | 15.5 | 1.500 |" in lines
-    assert "| cell_fall (1 to Z) | 1500.0 | TE_B | 1125.0 | 1175.0 | 70.4 | 0.000 |" in lines
-
-
-def test_opening_checks_are_listed():
-    lines = report([record()]).splitlines()
-
-    assert "| cell_rise (0 to Z) | 10.0 | 2.00 | 20.00, 20.50, 19.75 | 20.10, 20.50, 19.70 | 0.100 | yes |" in lines
-    assert "| cell_fall (1 to Z) | 10.0 | 2.00 | 30.00, 30.10, 29.90 | 30.70, 30.10, 29.90 | 0.700 | no |" in lines
-
-
-def test_verdict_left_out_on_an_opening_miss_though_every_point_converges():
-    made = record(points=converged_points(), converged={"cell_rise": True, "cell_fall": True}, disable_offgrid=offgrid(), opening_misses={"rise": "moved"})
-
-    assert verdict(report([made]), "rise").endswith("the arc is left out.")
-    assert verdict(report([made]), "fall").endswith("the arc is left out.")
+    assert "L is 78.26 fF. The disable work ran 462 transients, held runs and checks included." in lines
+    assert (
+        "The limits ran at reltol 1e-06 with the largest step tau/200 on the cell_rise (0 to Z) "
+        "edge and reltol 1e-07 with the largest step tau/400 on the cell_fall (1 to Z) edge."
+    ) in lines
 
 
 # rows
 
-def test_fall_rows_measure_v0_from_vdd():
-    rows = table_rows(report([record()]), "fall")
+def test_rows_of_each_edge_give_the_limit_at_each_slew():
+    text = report([record()])
 
-    # v0 off rail: 0.045 V and 0.009 V of 1.8 V; R spans the lowest rung of the first load to the highest of the last
-    assert rows == [
-        ["10.0", "840 to 48000", "2.50", "30.0 to 32.4", "0.90", "0.120", "2 of 2", "29.5", "15.5", "n/a"],
-        ["1500.0", "2910 to 96000", "0.50", "45.0", "0.70", "0.210", "2 of 2", "42.0", "70.4", "n/a"],
+    assert rows(text, "rise") == [
+        ["10.0", "a_193_369#", "22.4", "72.4", "14.9", "4L to 16L", "15.56, 15.36, 15.26", "15.16", "0.30 of 1.00", "0.10", "yes", "n/a"],
+        ["290.0", "a_193_369#", "40.1", "90.1", "33.6", "4L to 16L", "34.48, 34.28, 34.18", "34.08", "0.30 of 1.00", "0.10", "yes", "n/a"],
+        ["1500.0", "a_193_369#", "900.5", "950.5", "-30.8", "4L to 16L", "-30.98, -31.18, -31.28", "-31.38", "0.30 of 1.00", "0.10", "yes", "n/a"],
+    ]
+    # 2 % of 65.51 ps and of 377.85 ps is over 1 ps
+    assert rows(text, "fall") == [
+        ["10.0", "TE_B", "7.5", "57.5", "3.1", "4L to 16L", "3.67, 3.47, 3.37", "3.27", "0.30 of 1.00", "0.10", "yes", "n/a"],
+        ["290.0", "TE_B", "160.2", "210.2", "-64.9", "4L to 16L", "-65.11, -65.31, -65.41", "-65.51", "0.30 of 1.31", "0.10", "yes", "n/a"],
+        ["1500.0", "TE_B", "1125.0", "1175.0", "-376.2", "4L to 16L", "-377.45, -377.65, -377.75", "-377.85", "0.30 of 7.56", "0.10", "yes", "n/a"],
     ]
 
 
-def test_rise_rows_measure_v0_from_ground():
-    rows = table_rows(report([record()]), "rise")
+def test_rows_give_the_loads_a_limit_reached_as_multiples_of_l():
+    found = limits()
+    found[5] = limit("fall", 2, multiples=(4, 8, 16, 32))
 
-    # v0 off rail: 0.036 V and 0.004 V of 1.8 V
-    assert rows == [
-        ["10.0", "840 to 48000", "2.00", "20.0 to 21.0", "1.80", "0.400", "1 of 2", "18.5", "12.0", "n/a"],
-        ["1500.0", "2910 to 96000", "0.22", "50.0 to 52.5", "0.90", "0.310", "2 of 2", "48.5", "61.3", "n/a"],
+    row = rows(report([record(found)]), "fall")[2]
+
+    assert row[5:8] == ["4L to 32L", "-377.45, -377.65, -377.75, -377.80", "-377.85"]
+    assert row[9] == "0.05"
+
+
+def test_rows_take_the_openings_and_t_eff_of_their_own_slew_and_edge():
+    # the limits come in reverse, so a row that took its figures by position would show it
+    text = report([record(list(reversed(limits())))])
+
+    assert [row[:5] for row in rows(text, "rise")] == [
+        ["10.0", "a_193_369#", "22.4", "72.4", "14.9"],
+        ["290.0", "a_193_369#", "40.1", "90.1", "33.6"],
+        ["1500.0", "a_193_369#", "900.5", "950.5", "-30.8"],
+    ]
+    assert [row[4] for row in rows(text, "fall")] == ["3.1", "-64.9", "-376.2"]
+
+
+@pytest.mark.parametrize("moves", [(0.9e-12, 0.35e-12), (0.35e-12, 0.9e-12)])
+def test_the_worse_leave_out_move_in_either_order(moves):
+    found = limits()
+    found[0] = limit("rise", 0, moves=moves)
+
+    assert rows(report([record(found)]), "rise")[0][8] == "0.90 of 1.00"
+
+
+def test_a_limit_that_did_not_converge_gives_its_reasons():
+    reasons = ["leaving a load out moves the limit 1.42 ps, over 1.00 ps", "not converged by 256L (20034.6 fF)"]
+    found = limits()
+    found[2] = limit("rise", 1, moves=(1.42e-12, 0.3e-12), multiples=(4, 8, 16, 32, 64, 128, 256), converged=False, reasons=reasons)
+
+    text = report([record(found)])
+
+    row = rows(text, "rise")[1]
+    assert row[5] == "4L to 256L"
+    assert row[8] == "1.42 of 1.00"
+    assert row[10] == "; ".join(reasons)
+    assert verdict(text, "rise") == "2 of 3 limits converge, and the arc is left out."
+    assert verdict(text, "fall") == "3 of 3 limits converge, and the arc is left out."
+
+
+def test_a_limit_without_a_fit_shows_its_figures_as_not_available():
+    found = limits()
+    found[1] = limit("fall", 0, converged=False, reasons=["the ladder at 313.04 fF does not converge (leave-out)"]) | {
+        "c_inf": math.nan, "moves": [math.nan, math.nan], "last_move": math.nan, "constants": [3.67e-12, math.nan, 3.37e-12],
+    }
+
+    row = rows(report([record(found)]), "fall")[0]
+
+    assert row[6:11] == ["3.67, n/a, 3.37", "n/a", "n/a", "n/a", "the ladder at 313.04 fF does not converge (leave-out)"]
+
+
+# kit column
+
+def kit_tables(index_1=SLEWS):
+    # every row and both edges differ, so a wrong row or a swapped edge shows
+    loads = np.array([2.76e-15, 20e-15, 78.26e-15])
+    rise = np.array([[29.7, 30.0, 35.6], [40.1, 40.1, 40.1], [-58.6, -50.2, -44.0]]) * 1e-12
+    fall = np.array([[25.0, 26.5, 27.0], [12.3, 14.0, 18.9], [-99.0, -98.0, -97.5]]) * 1e-12
+    index_1 = np.array(index_1)
+    return {CELL: {"cell_rise": Table("cell_rise", index_1, loads, rise), "cell_fall": Table("cell_fall", index_1, loads, fall)}}
+
+
+def test_kit_column_spans_the_load_axis_of_the_kit_row_at_the_slew():
+    text = report([record()], kit_tables())
+
+    assert [row[11] for row in rows(text, "rise")] == ["29.7 to 35.6", "40.1", "-58.6 to -44.0"]
+    assert [row[11] for row in rows(text, "fall")] == ["25.0 to 27.0", "12.3 to 18.9", "-99.0 to -97.5"]
+
+
+def test_kit_column_is_not_available_where_the_kit_has_no_such_table_or_slew():
+    tables = kit_tables((10e-12, 291e-12, 1.5e-9))
+    del tables[CELL]["cell_fall"]
+
+    text = report([record(), record(cell=OTHER)], tables)
+
+    assert [row[11] for row in rows(text, "rise")] == ["29.7 to 35.6", "n/a", "-58.6 to -44.0"]
+    assert [row[11] for row in rows(text, "fall")] == ["n/a", "n/a", "n/a"]
+    assert [row[11] for row in rows(text, "rise", OTHER)] == ["n/a", "n/a", "n/a"]
+
+
+# checks
+
+def test_solver_checks_are_listed_with_the_confirming_run():
+    assert table(report([record()]), "### Solver checks") == [
+        ["cell_rise (0 to Z)", "1e-06", "tau/200", "1500.0", "16L", "20.00, 20.50, 19.75", "20.10, 20.50, 19.70", "0.100", "yes", "no"],
+        ["cell_fall (1 to Z)", "1e-06", "tau/200", "1500.0", "16L", "13.70, 13.32, 10.86", "14.46, 14.20, 11.70", "0.882", "no", "no"],
+        ["cell_fall (1 to Z)", "1e-07", "tau/400", "1500.0", "16L", "14.46, 14.20, 11.70", "14.43, 14.12, 11.83", "0.128", "yes", "no"],
+        ["cell_fall (1 to Z)", "1e-07", "tau/400", "1500.0", "64L", "-377.10, -377.30, -377.00", "-377.15, -377.30, -377.00", "0.050", "yes", "yes"],
     ]
 
 
-@pytest.mark.parametrize("worse_first", [True, False])
-def test_worst_v0_move_and_residual_in_either_order(worse_first):
-    worse = point("fall", 0, 0, 840e3, 0.036, 30e-12, (0.2e-12, 4.6e-12), 0.95e-12, converged=False)
-    milder = point("fall", 0, 1, 1.5e6, 0.018, 30e-12, (0.7e-12, 0.3e-12), 0.15e-12)
-    if not worse_first:
-        worse["j"], milder["j"] = 1, 0
-    points = [worse, milder] if worse_first else [milder, worse]
-
-    [row] = table_rows(report([record(points=points, converged={"cell_rise": False, "cell_fall": False})]), "fall")
-
-    assert row[2] == "2.00"
-    assert row[4] == "4.60"
-    assert row[5] == "0.950"
-    assert row[6] == "1 of 2"
+def test_opening_checks_are_listed():
+    assert table(report([record()]), "### Opening checks") == [
+        ["cell_rise (0 to Z)", "10.0", "4L", "500", "20.00, 20.50, 19.75", "20.10, 20.50, 19.70", "0.100", "yes"],
+        ["cell_fall (1 to Z)", "10.0", "4L", "500", "30.00, 30.10, 29.90", "30.70, 30.10, 29.90", "0.700", "no"],
+    ]
 
 
-def test_rows_take_the_straight_line_and_held_current_of_their_own_slew_and_edge():
-    # the points of the slow slew come first, so a row that took its figures by position would show it
-    points = fall_points()[2:] + rise_points()[2:] + fall_points()[:2] + rise_points()[:2]
-
-    text = report([record(points=points)])
-
-    assert [row[7:9] for row in table_rows(text, "fall")] == [["29.5", "15.5"], ["42.0", "70.4"]]
-    assert [row[7:9] for row in table_rows(text, "rise")] == [["18.5", "12.0"], ["48.5", "61.3"]]
+def test_held_checks_are_listed_against_c_inf():
+    assert table(report([record()]), "### Held runs") == [
+        ["cell_rise (0 to Z)", "10.0", "840, 1680, 3360", "14.90, 15.40, 16.10", "15.40", "15.16", "0.24", "1.00", "yes"],
+        ["cell_fall (1 to Z)", "1500.0", "840, 1680, 3360", "-376.20, -370.50, -366.00", "-371.00", "-377.85", "6.85", "7.56", "yes"],
+        ["cell_rise (0 to Z)", "1500.0", "840, 1680, 3360", "-30.80, -30.10, -29.50", "-31.90", "-31.38", "-0.52", "1.00", "yes"],
+    ]
 
 
-def test_a_straight_line_or_held_current_that_is_not_a_number_shows_as_not_available():
-    made = record()
-    made["disable"]["straight_line"]["fall"][1] = math.nan
-    made["disable"]["held"]["rise"][0] = math.nan
+def test_a_held_check_without_t_held_shows_it_as_not_available():
+    made = record(held_misses={"rise": "held runs at slew 1500.0 ps give no t_held"})
+    made["disable"]["held_checks"][2] |= {"effective": [-30.8e-12, math.nan, -29.5e-12], "t_held": math.nan, "difference": math.nan, "agreed": False}
 
-    text = report([made])
-
-    assert table_rows(text, "fall")[1][7] == "n/a"
-    assert table_rows(text, "rise")[0][8] == "n/a"
+    assert table(report([made]), "### Held runs")[2] == [
+        "cell_rise (0 to Z)", "1500.0", "840, 1680, 3360", "-30.80, n/a, -29.50", "n/a", "-31.38", "n/a", "1.00", "no",
+    ]
 
 
-def test_solver_checks_and_off_grid_worst_are_listed():
-    text = report([record(converged={"cell_rise": True, "cell_fall": True}, disable_offgrid=offgrid(rise_share=0.3, fall_share=0.75))])
+@pytest.mark.parametrize(
+    "changes, sentence",
+    [
+        ({"solver_misses": {"fall": "disable_solver_fall_1e-08: no setting holds"}},
+         "The solver check misses on the cell_fall (1 to Z) edge, so that edge is no value: disable_solver_fall_1e-08: no setting holds."),
+        ({"opening_misses": {"rise": "disable_opening_rise: 0.70 ps over 0.2 ps"}},
+         "The opening check misses on the cell_rise (0 to Z) edge, so that edge is no value: disable_opening_rise: 0.70 ps over 0.2 ps."),
+        ({"held_misses": {"fall": "held runs at slew 1500.0 ps give t_held -371.00 ps"}},
+         "The held runs miss on the cell_fall (1 to Z) edge, so that edge is no value: held runs at slew 1500.0 ps give t_held -371.00 ps."),
+        ({"synthetic_misses": ["linear release 1 to Z off by 1.40 ps"]},
+         "The synthetic drivers miss at this corner, so no disable arc is written: linear release 1 to Z off by 1.40 ps."),
+    ],
+    ids=["solver", "opening", "held", "synthetic"],
+)
+def test_each_miss_is_stated_and_leaves_the_arc_out_though_every_limit_converges(changes, sentence):
+    text = report([passing(**changes)])
 
-    lines = text.splitlines()
-    assert "1407 transients, each run sharing one with its tail, with the held runs that find the openings" in lines
-    assert "| cell_rise (0 to Z) | 1e-06 | tau/200 | 20.00, 20.50, 19.75 | 20.10, 20.50, 19.70 | 0.100 | yes |" in lines
-    assert "| cell_fall (1 to Z) | 1e-06 | tau/200 | 13.70, 13.32, 10.86 | 14.46, 14.20, 11.70 | 0.882 | no |" in lines
-    assert "| cell_fall (1 to Z) | 1e-07 | tau/400 | 14.46, 14.20, 11.70 | 14.43, 14.12, 11.83 | 0.128 | yes |" in lines
-    assert "Off-grid check (full probes):" in lines
-    assert "- cell_rise: 2 probes, worst share 0.30 (+0.60 ps at slew 755.0 ps, load 11.00 fF)" in lines
-    assert "- cell_fall: 2 probes, worst share 0.75 (+1.50 ps at slew 755.0 ps, load 11.00 fF)" in lines
+    assert sentence in text.splitlines()
+    assert verdict(text, "rise") == "3 of 3 limits converge, and the arc is left out."
+    assert verdict(text, "fall") == "3 of 3 limits converge, and the arc is left out."
+
+
+# off the grid
+
+def test_off_grid_limits_are_compared_with_the_interpolated_table():
+    # the tables at 150 ps and 895 ps: (15.16 + 34.08) / 2 = 24.62 and (34.08 - 31.38) / 2 = 1.35 ps on the 0 to Z edge,
+    # (3.27 - 65.51) / 2 = -31.12 and (-65.51 - 377.85) / 2 = -221.68 ps on the 1 to Z edge
+    assert table(report([record()]), "### Off the grid") == [
+        ["cell_rise (0 to Z)", "150.0", "no", "25.50", "24.62", "0.44", "yes"],
+        ["cell_fall (1 to Z)", "150.0", "no", "-33.00", "-31.12", "0.94", "yes"],
+        ["cell_rise (0 to Z)", "895.0", "no", "2.35", "1.35", "0.50", "yes"],
+        ["cell_fall (1 to Z)", "895.0", "no", "-230.00", "-221.68", "0.72", "yes"],
+    ]
+
+
+def refined():
+    """A record whose tables gained 150 ps, with a probe at 206 ps between it and 290 ps."""
+    probes = between()
+    probes[2:2] = [limit("rise", 0, 29.2e-12, slew=206e-12) | {"i": None}, limit("fall", 0, -46.9e-12, slew=206e-12) | {"i": None}]
+    made = record(offgrid_limits=probes)
+    made["disable"]["index_1"] = [10e-12, 150e-12, 290e-12, 1.5e-9]
+    made["disable"]["tables"] = {"cell_rise": [15.16e-12, 25.5e-12, 34.08e-12, -31.38e-12], "cell_fall": [3.27e-12, -33e-12, -65.51e-12, -377.85e-12]}
+    return made
+
+
+def test_an_added_slew_reads_its_own_limit_and_the_probes_read_the_refined_table():
+    # at 206 ps, 0.4 of the way from 150 to 290 ps: 25.50 + 0.4 (34.08 - 25.50) = 28.93 ps and -33.00 + 0.4 (-65.51 + 33.00)
+    # = -46.00 ps, against bounds of 2 ps and 2.35 ps
+    assert table(report([refined()]), "### Off the grid") == [
+        ["cell_rise (0 to Z)", "150.0", "yes", "25.50", "25.50", "0.00", "yes"],
+        ["cell_fall (1 to Z)", "150.0", "yes", "-33.00", "-33.00", "0.00", "yes"],
+        ["cell_rise (0 to Z)", "206.0", "no", "29.20", "28.93", "0.13", "yes"],
+        ["cell_fall (1 to Z)", "206.0", "no", "-46.90", "-46.00", "0.38", "yes"],
+        ["cell_rise (0 to Z)", "895.0", "no", "2.35", "1.35", "0.50", "yes"],
+        ["cell_fall (1 to Z)", "895.0", "no", "-230.00", "-221.68", "0.72", "yes"],
+    ]
+
+
+def test_the_section_counts_the_slews_of_the_written_tables():
+    assert "The written tables hold the kit's 3 slews." in report([record()]).splitlines()
+    assert "The written tables hold 4 slews, the kit's 3 and 1 added between them." in report([refined()]).splitlines()
+
+
+def test_an_off_grid_limit_that_did_not_converge_has_no_share():
+    found = between()
+    found[3] = found[3] | {"converged": False, "reasons": ["not converged by 256L (20034.6 fF)"]}
+
+    assert table(report([record(offgrid_limits=found)]), "### Off the grid")[3] == [
+        "cell_fall (1 to Z)", "895.0", "no", "-230.00", "-221.68", "n/a", "not converged by 256L (20034.6 fF)",
+    ]
+
+
+def test_an_edge_whose_table_did_not_converge_interpolates_to_not_available():
+    found = limits()
+    found[3] = limit("fall", 1, converged=False)
+
+    rows_found = table(report([record(found)]), "### Off the grid")
+
+    assert [row[4:6] for row in rows_found] == [["24.62", "0.44"], ["n/a", "n/a"], ["1.35", "0.50"], ["n/a", "n/a"]]
+
+
+def test_without_off_grid_limits_the_section_says_so():
+    lines = block(report([record(offgrid_limits=[])]), "### Off the grid")
+
+    assert lines[1] == "No limit was run between the kit's slews."
+
+
+def test_the_off_grid_worst_is_listed_without_a_load():
+    lines = report([record(disable_offgrid=offgrid(rise_share=0.3, fall_share=0.75, scope="ci"))]).splitlines()
+
+    assert "Off-grid check (ci probes):" in lines
+    assert "- cell_rise: 2 probes, worst share 0.30 (+0.60 ps at slew 895.0 ps)" in lines
+    assert "- cell_fall: 2 probes, worst share 0.75 (+1.50 ps at slew 895.0 ps)" in lines
 
 
 def test_no_off_grid_lines_without_an_off_grid_check():
     assert not any(line.startswith("Off-grid check") for line in report([record()]).splitlines())
 
 
-# the straight line and held current of the record
-
-def hand_result(intercepts, held):
-    """A disable result whose raw crossings lie on straight lines in R through the given intercept at every point."""
-    result = Result(solvers={"rise": Solver(1e-6, 200), "fall": Solver(1e-7, 400)}, transients=12)
-    for edge in ("rise", "fall"):
-        for i, slew in enumerate(SLEWS):
-            for j, load in enumerate(LOADS):
-                resistances = np.array(ladder(840e3 * (1 + j)))
-                intercept = intercepts[edge][i][j]
-                crossing = intercept + 2e-18 * (1 + i + j) * resistances
-                # the largest current lies at the last load on one edge and at the first on the other
-                current = np.linspace(0.0, 1e-7 * (1 + i + 2 * (j if edge == "rise" else len(LOADS) - 1 - j)), 11)
-                made = Point(edge, slew, load, resistances, np.full(11, VDD if edge == "fall" else 0.0), crossing, np.zeros(11), current)
-                made.constant, made.leave_out, made.residual, made.converged = intercept, (intercept, intercept), 0.0, True
-                result.points[(edge, slew, load)] = made
-            result.openings[(edge, slew)] = Opening(f"gate_{edge}", 10e-12 * (i + 1), held[edge][i])
-    result.converged = {"cell_rise": True, "cell_fall": True}
-    return result
-
-
-def test_the_straight_line_takes_the_two_smallest_loads():
-    # the third load is far off, so taking it, or one load alone, shows
-    intercepts = {"rise": [[10e-12, 14e-12, 90e-12], [40e-12, 50e-12, 300e-12]], "fall": [[-5e-12, 5e-12, 70e-12], [20e-12, 21e-12, 0.0]]}
-    held = {"rise": [11e-12, 33e-12], "fall": [22e-12, 44e-12]}
-    setup = SimpleNamespace(index_1=np.array(SLEWS), index_2=np.array(LOADS), vdd=VDD)
-
-    made = disable_record(setup, hand_result(intercepts, held))
-
-    assert made["straight_line"]["rise"] == pytest.approx([12e-12, 45e-12], rel=1e-9)
-    assert made["straight_line"]["fall"] == pytest.approx([0.0, 20.5e-12], abs=1e-21)
-    assert made["held"] == {"rise": [11e-12, 33e-12], "fall": [22e-12, 44e-12]}
-    assert made["gates"] == {"rise": ["gate_rise"] * 2, "fall": ["gate_fall"] * 2}
-    assert made["settled"] == {"rise": [10e-12, 20e-12], "fall": [10e-12, 20e-12]}
-    # the largest over the loads and resistances of each slew
-    assert made["opening_current"] == {"rise": pytest.approx([5e-7, 6e-7]), "fall": pytest.approx([5e-7, 6e-7])}
-    # the tail opens 50 ps after its gate has settled
-    assert made["openings"] == {"rise": pytest.approx([60e-12, 70e-12]), "fall": pytest.approx([60e-12, 70e-12])}
-    assert made["offgrid"] is None
-    assert len(made["points"]) == 2 * len(SLEWS) * len(LOADS)
-    assert made["solvers"] == {"rise": {"reltol": 1e-6, "divisions": 200}, "fall": {"reltol": 1e-7, "divisions": 400}}
-
-
 # verdict
-
-def test_verdict_and_counts_per_edge():
-    text = report([record(converged={"cell_rise": False, "cell_fall": False})])
-
-    assert verdict(text, "fall") == "4 of 4 points converge; the arc is left out."
-    assert verdict(text, "rise") == "3 of 4 points converge; the arc is left out."
-
-
-def converged_points():
-    return fall_points() + [p | {"converged": True} for p in rise_points()]
-
 
 @pytest.mark.parametrize("share", [0.2, 1.0])
 def test_verdict_written_when_both_edges_converge_and_the_off_grid_check_passes(share):
-    made = record(points=converged_points(), converged={"cell_rise": True, "cell_fall": True}, disable_offgrid=offgrid(share, share))
+    text = report([record(disable_offgrid=offgrid(share, share))])
 
-    text = report([made])
-
-    assert verdict(text, "fall") == "4 of 4 points converge; the arc is written."
-    assert verdict(text, "rise") == "4 of 4 points converge; the arc is written."
+    assert verdict(text, "rise") == "3 of 3 limits converge, and the arc is written."
+    assert verdict(text, "fall") == "3 of 3 limits converge, and the arc is written."
 
 
 @pytest.mark.parametrize("missed", ["rise", "fall"])
 def test_verdict_left_out_when_one_off_grid_table_misses(missed):
     shares = {"rise_share": 0.2, "fall_share": 0.2, f"{missed}_share": 1.001}
-    made = record(points=converged_points(), converged={"cell_rise": True, "cell_fall": True}, disable_offgrid=offgrid(**shares))
 
-    text = report([made])
+    text = report([record(disable_offgrid=offgrid(**shares))])
 
-    assert verdict(text, "fall") == "4 of 4 points converge; the arc is left out."
-    assert verdict(text, "rise") == "4 of 4 points converge; the arc is left out."
+    assert verdict(text, "rise") == "3 of 3 limits converge, and the arc is left out."
+    assert verdict(text, "fall") == "3 of 3 limits converge, and the arc is left out."
 
 
 def test_verdict_left_out_without_an_off_grid_check():
-    text = report([record(points=converged_points(), converged={"cell_rise": True, "cell_fall": True})])
-
-    assert verdict(text, "rise").endswith("the arc is left out.")
+    assert verdict(report([record()]), "rise").endswith("the arc is left out.")
 
 
-def test_verdict_follows_the_writer_when_one_edge_misses():
-    text = report([record(converged={"cell_rise": False, "cell_fall": True}, disable_offgrid=offgrid())])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_verdict_follows_the_writer_when_one_edge_is_not_converged(edge):
+    text = report([passing(converged={"cell_rise": True, "cell_fall": True} | {f"cell_{edge}": False})])
 
-    assert verdict(text, "rise").endswith("the arc is left out.")
-    assert verdict(text, "fall").endswith("the arc is left out.")
+    assert verdict(text, "rise") == "3 of 3 limits converge, and the arc is left out."
+    assert verdict(text, "fall") == "3 of 3 limits converge, and the arc is left out."
 
 
 def test_each_cell_has_its_own_section():
-    other = record(points=converged_points(), converged={"cell_rise": True, "cell_fall": True}, disable_offgrid=offgrid(), cell=OTHER)
+    found = limits()
+    found[4] = limit("rise", 2, converged=False)
 
-    text = report([record(), other])
+    text = report([record(found), passing(cell=OTHER)])
 
-    assert verdict(text, "rise", CELL) == "3 of 4 points converge; the arc is left out."
-    assert verdict(text, "rise", OTHER) == "4 of 4 points converge; the arc is written."
-
-
-# kit column
-
-def kit_tables():
-    # every corner differs, so a wrong weight, a swapped axis or a nearest point shows
-    index_1, index_2 = np.array([5e-12, 50e-12, 500e-12]), np.array([1e-15, 10e-15, 100e-15])
-    rise = np.array([[10, 14, 30], [17, 22, 41], [60, 71, 95]]) * 1e-12
-    fall = np.array([[30, 28, 20], [33, 29, 25], [50, 44, 39]]) * 1e-12
-    return {CELL: {"cell_rise": Table("cell_rise", index_1, index_2, rise), "cell_fall": Table("cell_fall", index_1, index_2, fall)}}
+    assert verdict(text, "rise", CELL) == "2 of 3 limits converge, and the arc is left out."
+    assert verdict(text, "rise", OTHER) == "3 of 3 limits converge, and the arc is written."
 
 
-def kit_points():
-    # off the grid in both axes: slew 35 ps is 2/3 of 5 to 50 ps, load 4 fF 1/3 of 1 to 10 fF;
-    # in the last interval of both: slew 300 ps is 5/9 of 50 to 500 ps, load 28 fF 1/5 of 10 to 100 fF
-    made = []
-    for edge in ("rise", "fall"):
-        made.append(point(edge, 0, 0, 840e3, 0.01, 20e-12, (0.1e-12, 0.1e-12), 0.01e-12, slew=35e-12, load=4e-15))
-        made.append(point(edge, 1, 0, 840e3, 0.01, 20e-12, (0.1e-12, 0.1e-12), 0.01e-12, slew=300e-12, load=28e-15))
-    return made
+# the record that characterise writes
+
+def hand_result():
+    """A disable result whose constants lie on c_inf + beta/C exactly at 4L, 8L and 16L, at two index slews and one
+    slew between them."""
+    result = Result(solvers={"rise": Solver(1e-6, 200), "fall": Solver(1e-7, 400)}, transients=130)
+    slews = (10e-12, 150e-12, 290e-12)
+    for edge, c_inf in (("rise", (15.16e-12, 25.5e-12, 34.08e-12)), ("fall", (3.27e-12, -33e-12, -65.51e-12))):
+        for k, slew in enumerate(slews):
+            points = []
+            for multiple in (4, 8, 16):
+                constant = c_inf[k] + 1.6e-12 / multiple
+                made = Point(
+                    edge, slew, multiple * BASE, np.array([840e3 * 2 ** (n / 2) for n in range(11)]), np.full(11, VDD if edge == "fall" else 0.0),
+                    np.linspace(40e-12, 90e-12, 11), np.linspace(10e-12, 60e-12, 11), np.linspace(0.0, 1e-7 * (k + 1), 11),
+                    constant=constant, model=FULL_MODEL, residual=0.01e-12, leave_out=(constant, constant), converged=True,
+                )
+                result.points[(edge, slew, multiple * BASE)] = made
+                points.append(made)
+            result.limits[(edge, slew)] = assess_limit(Limit(edge, slew, BASE, points))
+        for k, slew in enumerate((10e-12, 290e-12)):
+            result.openings[(edge, slew)] = Opening(f"gate_{edge}", 10e-12 * (k + 1), 12e-12, c_inf[2 * k] + 0.2e-12)
+    result.tables = {
+        "cell_rise": np.array([15.16e-12, 34.08e-12]),
+        "cell_fall": np.array([3.27e-12, -65.51e-12]),
+    }
+    result.index_1 = np.array([10e-12, 290e-12])
+    result.converged = {"cell_rise": True, "cell_fall": True}
+    return result
 
 
-def test_kit_column_interpolates_the_kit_table_at_the_point():
-    text = report([record(points=kit_points())], kit_tables())
+def test_the_report_reads_the_record_that_characterise_writes():
+    setup = SimpleNamespace(index_1=np.array([10e-12, 290e-12]), vdd=VDD, disable_load=BASE, tag="ebufn_1")
+    made = {"cell": CELL, "corner": "tt_025C_1v80", "variant": "plain", "disable": disable_record(setup, hand_result())}
 
-    # rise: (2/9 10 + 1/9 14 + 4/9 17 + 2/9 22) ps = 146/9 ps, and (16/45 22 + 4/45 41 + 20/45 71 + 5/45 95) ps = 2411/45 ps
-    assert [row[9] for row in table_rows(text, "rise")] == ["16.2", "53.6"]
-    # fall: 278/9 ps and 1639/45 ps
-    assert [row[9] for row in table_rows(text, "fall")] == ["30.9", "36.4"]
+    text = report([made])
 
-
-def test_kit_column_spans_the_loads_of_a_row():
-    points = [
-        point("rise", 0, 0, 840e3, 0.01, 20e-12, (0.1e-12, 0.1e-12), 0.01e-12, slew=35e-12, load=4e-15),
-        point("rise", 0, 1, 840e3, 0.01, 20e-12, (0.1e-12, 0.1e-12), 0.01e-12, slew=35e-12, load=55e-15),
+    assert [(item["edge"], item["i"]) for item in made["disable"]["limits"]] == [("rise", 0), ("fall", 0), ("rise", 1), ("fall", 1)]
+    assert [item["edge"] for item in made["disable"]["offgrid_limits"]] == ["rise", "fall"]
+    assert rows(text, "fall") == [
+        ["10.0", "gate_fall", "10.0", "60.0", "3.5", "4L to 16L", "3.67, 3.47, 3.37", "3.27", "0.00 of 1.00", "0.10", "yes", "n/a"],
+        ["290.0", "gate_fall", "20.0", "70.0", "-65.3", "4L to 16L", "-65.11, -65.31, -65.41", "-65.51", "0.00 of 1.31", "0.10", "yes", "n/a"],
     ]
-
-    [row] = table_rows(report([record(points=points + kit_points()[2:])], kit_tables()), "rise")
-
-    # at 55 fF, half way from 10 to 100 fF: 1/3 (14 + 30) / 2 + 2/3 (22 + 41) / 2 = 28.33 ps
-    assert row[9] == "16.2 to 28.3"
-
-
-def test_kit_column_is_not_available_for_a_cell_the_kit_has_no_table_for():
-    tables = {OTHER: kit_tables()[CELL], CELL: {"cell_rise": kit_tables()[CELL]["cell_rise"]}}
-
-    text = report([record(points=kit_points())], tables)
-
-    assert [row[9] for row in table_rows(text, "rise")] == ["16.2", "53.6"]
-    assert [row[9] for row in table_rows(text, "fall")] == ["n/a", "n/a"]
-
-
-# design-review case
-
-def test_design_review_shows_the_one_to_z_points_at_the_slowest_slew():
-    # the slow slew's points come first and out of load order
-    points = list(reversed(fall_points())) + rise_points()
-
-    lines = review_section(report([record(points=points)]))
-
-    assert lines[0] == "### Design-review case: cell_fall (1 to Z) at 1500 ps slew"
-    assert [cells(line) for line in lines[4:]] == [
-        ["2.00", "2910 to 93120", "0.50", "45.0", "44.3", "45.3", "1.0", "0.080", "n/a"],
-        ["20.00", "3000 to 96000", "0.11", "45.0", "44.9", "45.6", "1.0", "0.210", "n/a"],
+    assert table(text, "### Off the grid") == [
+        ["cell_rise (0 to Z)", "150.0", "no", "25.50", "24.62", "0.44", "yes"],
+        ["cell_fall (1 to Z)", "150.0", "no", "-33.00", "-31.12", "0.94", "yes"],
     ]
-
-
-def test_design_review_gives_the_kit_value_and_the_allowance_of_each_point():
-    points = kit_points()
-    points[3] = point("fall", 1, 0, 840e3, 0.01, 120e-12, (1.5e-12, 2.3e-12), 0.5e-12, slew=300e-12, load=28e-15)
-
-    [row] = [cells(line) for line in review_section(report([record(points=points)], kit_tables()))[4:]]
-
-    # 2 % of 120 ps is over 1 ps
-    assert row == ["28.00", "840 to 26880", "0.56", "120.0", "118.5", "122.3", "2.4", "0.500", "36.4"]
-
-
-def test_design_review_only_for_ebufn_1():
-    text = report([record(cell=OTHER), record(cell="sky130_fd_sc_hd__ebufn_12")])
-
-    assert "Design-review case" not in text
 
 
 # missing or garbled records
@@ -487,21 +565,15 @@ def test_design_review_only_for_ebufn_1():
 @pytest.mark.parametrize("converged", [{"cell_rise": False}, {"cell_rise": True}, {}], ids=["rise-false", "rise-true", "empty"])
 def test_a_record_without_a_verdict_fails(converged):
     with pytest.raises(KeyError):
-        report([record(points=converged_points(), converged=converged, disable_offgrid=offgrid())])
-
-
-@pytest.mark.parametrize("key", ["rail_deficit", "moves", "residual", "constant", "leave_out"])
-def test_a_point_without_a_figure_fails(key):
-    points = fall_points() + rise_points()
-    del points[2][key]
-
-    with pytest.raises(KeyError):
-        report([record(points=points)])
+        report([record(converged=converged, disable_offgrid=offgrid())])
 
 
 @pytest.mark.parametrize(
     "key",
-    ["straight_line", "held", "solver_checks", "transients", "offgrid", "gates", "settled", "openings", "opening_current", "opening_checks", "opening_misses"],
+    [
+        "base_load", "solvers", "solver_checks", "solver_misses", "opening_checks", "opening_misses", "held_checks", "held_misses",
+        "synthetic_misses", "transients", "index_1", "tables", "limits", "offgrid_limits", "gates", "settled", "openings", "effective", "offgrid",
+    ],
 )
 def test_a_record_without_a_figure_fails(key):
     made = record()
@@ -511,28 +583,72 @@ def test_a_record_without_a_figure_fails(key):
         report([made])
 
 
+@pytest.mark.parametrize("key", ["i", "slew", "loads", "constants", "c_inf", "moves", "allowed", "last_move", "converged", "reasons"])
+def test_a_limit_without_a_figure_fails(key):
+    found = limits()
+    del found[3][key]
+
+    with pytest.raises(KeyError):
+        report([record(found)])
+
+
 @pytest.mark.parametrize("garbled_first", [True, False])
 @pytest.mark.parametrize(
-    "key, value, what",
+    "key, value",
     [
-        ("rail_deficit", math.nan, "V0 deficit"),
-        ("moves", [math.nan, 0.2e-12], "leave-out move"),
-        ("moves", [0.2e-12, math.nan], "leave-out move"),
-        ("moves", [math.inf, 0.2e-12], "leave-out move"),
-        ("residual", math.nan, "fit residual"),
+        ("c_inf", math.nan), ("moves", [0.1e-12, math.nan]), ("moves", [math.inf, 0.1e-12]), ("last_move", math.nan), ("allowed", math.nan),
+        ("constants", [1e-12, math.nan, 1e-12]),
     ],
-    ids=["v0", "low-move", "high-move", "infinite-move", "residual"],
+    ids=["c_inf", "high-move", "infinite-move", "last-move", "allowed", "constant"],
 )
-def test_a_garbled_figure_is_not_hidden(garbled_first, key, value, what):
-    garbled = point("fall", 0, 0, 840e3, 0.018, 30e-12, (0.4e-12, 0.4e-12), 0.1e-12, converged=False)
-    garbled[key] = value
-    fine = point("fall", 0, 1, 1.5e6, 0.018, 30e-12, (0.4e-12, 0.4e-12), 0.1e-12)
-    points = [garbled, fine] if garbled_first else [fine, garbled]
-    if not garbled_first:
-        garbled["j"], fine["j"] = 1, 0
+def test_a_converged_limit_with_a_figure_that_is_not_a_number_fails(garbled_first, key, value):
+    found = limits()
+    k = 1 if garbled_first else 5
+    found[k][key] = value
 
-    with pytest.raises(ValueError, match=f"a {what} in the results is not a finite number"):
-        report([record(points=points, converged={"cell_rise": False, "cell_fall": False})])
+    with pytest.raises(ValueError, match="converged but holds a figure that is not a finite number"):
+        report([record(found)])
+
+
+def test_a_limit_that_did_not_converge_without_a_reason_fails():
+    found = limits()
+    found[2] = limit("rise", 1, converged=False, reasons=[])
+
+    with pytest.raises(ValueError, match="did not converge and gives no reason"):
+        report([record(found)])
+
+
+def test_a_limit_whose_loads_and_constants_differ_in_number_fails():
+    found = limits()
+    found[0]["loads"] = found[0]["loads"][:2]
+
+    with pytest.raises(ValueError, match="has 2 loads and 3 constants"):
+        report([record(found)])
+
+
+@pytest.mark.parametrize("base", [0.0, -BASE, math.nan])
+def test_a_base_load_that_is_not_positive_fails(base):
+    made = record()
+    made["disable"]["base_load"] = base
+
+    with pytest.raises(ValueError, match="base load L is not a positive number"):
+        report([made])
+
+
+def test_an_off_grid_limit_outside_the_slew_index_fails():
+    found = between()
+    found[2] = found[2] | {"slew": 1.6e-9}
+
+    with pytest.raises(ValueError, match="the rise disable table cannot be read at slew 1600.0 ps"):
+        report([record(offgrid_limits=found)])
+
+
+def test_a_written_table_of_the_wrong_length_fails():
+    made = record()
+    made["disable"]["tables"]["cell_fall"] = made["disable"]["tables"]["cell_fall"][:2]
+
+    with pytest.raises(ValueError, match="the fall disable table cannot be read"):
+        report([made])
 
 
 # capacitance and off-grid report

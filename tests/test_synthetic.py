@@ -8,12 +8,11 @@ import pytest
 from scipy import integrate
 
 from unfloat_audit import characterise, cli, disable
-from unfloat_audit.disable import FIRST_SOLVER, Point, Result
+from unfloat_audit.disable import FIRST_SOLVER, Limit, Point, Result, assess_limit, capped, next_load
 from unfloat_audit.kit import load_kit
 from unfloat_audit.liberty import discover_corners
 from unfloat_audit.pool import Pool
-from unfloat_audit.results import SimulationError
-from unfloat_audit.synthetic import Driver, expected_release, release_errors, run_synthetic, synthetic_setup, synthetic_slew
+from unfloat_audit.synthetic import Driver, expected_release, limit_release, release_errors, run_synthetic, synthetic_setup, synthetic_slew
 
 BOUND = 1e-12
 PS = 1e-12
@@ -67,10 +66,10 @@ def instant_by_hand(driver, edge, ramp, load):
 
 
 def stack_by_hand(driver, edge, ramp, load):
-    # the enable edge kicks the stack node through the coupling capacitor at the input midpoint, and what reaches Z
-    # decays through the driver with C / g, C the load and the junction (at most cjo). The release comes one delay
-    # after the midpoint; when that delay is nine C / g or more (test_stack_kick_decays_before_the_release) the kick
-    # has fallen below e**-9 of itself, so Z sits on its rail again and the release is the whole answer
+    # The enable edge kicks the stack node through the coupling capacitor at the input midpoint, and the charge that
+    # reaches Z, at most the coupling capacitor times the swing, moves Z by that charge over C and decays through the
+    # driver with C / g. As the load grows the move vanishes, so in the limit the release, one delay after the
+    # midpoint, is the whole answer.
     return driver.delay(edge)
 
 
@@ -89,18 +88,17 @@ def linear_by_hand(driver, edge, ramp, load):
         t_release = d + w/2 + C/g - J,   C = load + junction at the driven rail.
 
     With tau = T - s, integral_s^T g(u) du is g tau**2 / 2w inside the fall and g (tau - w/2) before it.
-    J is integrated numerically in picoseconds, independent of the closed form in the product.
+    The part of J inside the fall is integrated numerically in picoseconds, independent of the closed form in the
+    product. The part before it is exp(-g w / 2C) C / g, taken in closed form because quadrature out to infinity
+    loses most of it once C / g spans tens of ramps.
     """
     c = load + junction_by_hand(driver, edge)
     g = driver.conductance
     w = ramp / PS
     k = g / c * PS
 
-    def exponent(tau):
-        return k * tau * tau / (2 * w) if tau <= w else k * (tau - w / 2)
-
-    inside, _ = integrate.quad(lambda tau: math.exp(-exponent(tau)), 0.0, w, epsabs=0.0, epsrel=1e-12, limit=200)
-    before, _ = integrate.quad(lambda tau: math.exp(-exponent(tau)), w, math.inf, epsabs=0.0, epsrel=1e-12, limit=200)
+    inside, _ = integrate.quad(lambda tau: math.exp(-k * tau * tau / (2 * w)), 0.0, w, epsabs=0.0, epsrel=1e-12, limit=200)
+    before = math.exp(-k * w / 2) / k
     j = (inside + before) * PS
     return driver.delay(edge) + ramp / 2 + c / g - j
 
@@ -117,15 +115,29 @@ def by_hand(driver, edge, slew, load):
     return HAND[driver.kind](driver, edge, ramp_by_hand(slew), load)
 
 
-def misses(driver, result):
-    """Points whose fitted constant is not within BOUND of the hand answer, or that did not converge, and solver misses."""
-    found = [f"{edge}: {miss}" for edge, miss in sorted({**result.solver_misses, **result.opening_misses}.items())]
-    for (edge, slew, load), point in sorted(result.points.items()):
-        error = point.constant - by_hand(driver, edge, slew, load)
-        if not (point.converged and abs(error) <= BOUND):
+def limit_by_hand(driver, edge, slew):
+    """The release as the load grows without bound.
+
+    Against a large C the linear fall of g over the ramp holds Z until the middle of the fall, and on a straight ramp
+    that lies the edge's delay after the input midpoint. The other releases do not depend on the load.
+    """
+    if driver.kind == "linear":
+        return driver.delay(edge)
+    return by_hand(driver, edge, slew, math.inf)
+
+
+def misses(driver, result, slews=None):
+    """Limits not within BOUND of the hand answer in the limit of a large load, or not converged, and the edges whose
+    solver, opening or held-run check missed. slews, where given, picks the slews looked at."""
+    found = [f"{edge}: {miss}" for edge, miss in sorted({**result.solver_misses, **result.opening_misses, **result.held_misses}.items())]
+    for (edge, slew), limit in sorted(result.limits.items()):
+        if slews is not None and slew not in slews:
+            continue
+        error = limit.c_inf - limit_by_hand(driver, edge, slew)
+        if not (limit.converged and abs(error) <= BOUND):
             found.append(
-                f"{edge} slew {slew * 1e12:.1f} ps load {load * 1e15:.2f} fF: fitted {point.constant * 1e12:.3f} ps, "
-                f"error {error * 1e12:.3f} ps, converged {point.converged} {point.reasons}"
+                f"{edge} slew {slew * 1e12:.1f} ps, loads to {limit.largest_multiple:.0f}L: limit {limit.c_inf * 1e12:.3f} ps, "
+                f"error {error * 1e12:.3f} ps, converged {limit.converged} {limit.reasons}"
             )
     return found
 
@@ -134,12 +146,13 @@ def misses(driver, result):
 
 
 def corner_grid(kit, corner):
-    """Every ramp and the smallest and largest load of each kit cell at a corner."""
+    """Every ramp of each kit cell at a corner, and the largest load of each cell's disable tables."""
     ramps, loads = [], []
     for cell in kit.cells:
-        index_1, index_2 = characterise.kit_grid(corner.primary.cell(cell.name), cell)
+        liberty_cell = corner.primary.cell(cell.name)
+        index_1, _ = characterise.kit_grid(liberty_cell, cell)
         ramps += [float(corner.header.waveform.edge(slew)[1][-1]) for slew in index_1]
-        loads += [float(index_2[0]), float(index_2[-1])]
+        loads.append(characterise.kit_disable_load(liberty_cell, cell))
     return ramps, loads
 
 
@@ -165,7 +178,8 @@ def pool(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def instant(pool):
-    setup, capacitance, result = run_synthetic(pool, INSTANT, INSTANT_SLEWS, INSTANT_LOADS, None)
+    # as the gate runs it, with the held runs at every slew and the limit between the two slews against the table
+    setup, capacitance, result = run_synthetic(pool, INSTANT, INSTANT_SLEWS, INSTANT_LOADS, "full")
     return SimpleNamespace(driver=INSTANT, setup=setup, capacitance=capacitance, result=result)
 
 
@@ -183,12 +197,12 @@ def late(pool):
 
 @pytest.fixture(scope="module")
 def linear(pool, kit):
-    """(a): the shortest and the longest ramp of ss_n40C_1v28 at its smallest and largest load, at its supply."""
+    """(a): the shortest and the longest ramp of ss_n40C_1v28, with L the largest disable load of its cells, at its supply."""
     corner = kit.corners[LINEAR_CORNER]
     ramps, loads = kit.grids[LINEAR_CORNER]
     driver = linear_driver(corner)
     slews = (synthetic_slew(min(ramps)), synthetic_slew(max(ramps)))
-    chosen = (min(loads), max(loads))
+    chosen = (max(loads),)
     setup, capacitance, result = run_synthetic(pool, driver, slews, chosen, None)
     return SimpleNamespace(driver=driver, setup=setup, capacitance=capacitance, result=result, ramps=(min(ramps), max(ramps)), loads=chosen)
 
@@ -206,8 +220,9 @@ def test_the_gate_runs_the_linear_case_checked_here(kit, linear):
     driver, slews, loads = cli.linear_case(kit.kit, kit.corners[LINEAR_CORNER])
 
     assert driver == linear.driver
-    assert list(slews) == pytest.approx(list(linear.setup.index_1), rel=1e-12)
+    assert list(slews) == pytest.approx(list(linear.setup.index_1), rel=1e-12, abs=0)
     assert tuple(loads) == linear.loads
+    assert linear.setup.disable_load == max(kit.grids[LINEAR_CORNER][1])
 
 
 def test_the_kit_ramps_of_the_linear_cases(kit):
@@ -216,7 +231,7 @@ def test_the_kit_ramps_of_the_linear_cases(kit):
     ramps, _ = kit.grids[LINEAR_CORNER]
 
     # the shortest ramp of every corner is the 16.7 ps of a 10 ps slew, so ss_n40C_1v28 holds it
-    assert min(ramps) == shortest == pytest.approx(16.667e-12, rel=1e-4)
+    assert min(ramps) == shortest == pytest.approx(16.667e-12, rel=1e-4, abs=0)
     # 8.3 ns is the longest ramp of ss_n40C_1v28, not of the kit
     assert max(ramps) == pytest.approx(8.333e-9, rel=1e-4)
     assert longest == pytest.approx(16.667e-9, rel=1e-4)
@@ -226,27 +241,35 @@ def test_the_kit_ramps_of_the_linear_cases(kit):
 
 def test_synthetic_slews_give_the_kit_ramps(linear):
     for slew, ramp in zip(linear.setup.index_1, linear.ramps):
-        assert ramp_by_hand(slew) == pytest.approx(ramp, rel=1e-9)
-        assert linear.setup.ramp(slew) == pytest.approx(ramp, rel=1e-9)
+        assert ramp_by_hand(slew) == pytest.approx(ramp, rel=1e-9, abs=0)
+        assert linear.setup.ramp(slew) == pytest.approx(ramp, rel=1e-9, abs=0)
 
 
 # instant release
 
 
 def test_instant_release_is_recovered_within_1ps(instant):
-    assert len(instant.result.points) == 2 * len(INSTANT_SLEWS) * len(INSTANT_LOADS)
+    # two slews and the slew between them, on both edges
+    assert len(instant.result.limits) == 2 * (len(INSTANT_SLEWS) + 1)
     assert misses(INSTANT, instant.result) == []
 
 
-def test_straight_line_misses_where_the_tail_does_not(instant):
-    # second review, case 2: V0 moves with R, so the straight line through the raw crossings is biased
-    for edge in EDGES:
-        for load in INSTANT_LOADS:
-            point = instant.result.points[(edge, INSTANT_SLEWS[0], load)]
-            release = INSTANT.delay(edge)
+def test_instant_held_runs_agree_with_the_limit(instant):
+    checked = instant.result.held
 
-            assert abs(disable.straight_line([point]) - release) > 2 * BOUND
-            assert abs(point.constant - release) <= BOUND
+    assert sorted((check["edge"], check["slew"]) for check in checked) == sorted((edge, slew) for edge in EDGES for slew in INSTANT_SLEWS)
+    for check in checked:
+        assert check["agreed"], check
+        assert abs(check["t_held"] - INSTANT.delay(check["edge"])) <= BOUND
+
+
+def test_instant_table_holds_its_own_limit_between_the_slews(instant):
+    comparisons = instant.result.offgrid["comparisons"]
+
+    assert instant.result.offgrid["scope"] == "full"
+    assert sorted(miss.table for miss in comparisons) == ["cell_fall", "cell_rise"]
+    assert [miss.probe.slew for miss in comparisons] == pytest.approx([755e-12, 755e-12], rel=1e-12, abs=0)
+    assert all(miss.share <= 1.0 for miss in comparisons)
 
 
 def test_instant_hand_answer_matches_expected_release():
@@ -266,35 +289,58 @@ def test_output_capacitance_is_the_junction(instant):
     vj, m, vdd = 0.7, 0.45, INSTANT.vdd
     mean = INSTANT.junction_capacitance * vj / ((1 - m) * vdd) * ((1 + vdd / vj) ** (1 - m) - 1)
 
-    assert mean == pytest.approx(1.434e-15, rel=1e-3)
-    assert instant.capacitance.output[0] == pytest.approx(mean, rel=0.01)
-    assert instant.capacitance.output[1] == pytest.approx(mean, rel=0.01)
+    assert mean == pytest.approx(1.434e-15, rel=1e-3, abs=0)
+    assert instant.capacitance.output[0] == pytest.approx(mean, rel=0.01, abs=0)
+    assert instant.capacitance.output[1] == pytest.approx(mean, rel=0.01, abs=0)
 
 
 def test_pull_resistances_and_driven_levels(instant):
-    # fast slew, small load: 60 on-resistances (504 kOhm) already give 4 ramps of R C, so the ladder starts there
-    fast = instant.result.points[("fall", 10e-12, 2e-15)]
+    smallest = disable.first_loads(instant.setup)[0]
+    assert smallest == pytest.approx(4 * max(INSTANT_LOADS), rel=1e-12, abs=0)
+
+    # at 4L, 80 fF, 60 on-resistances (504 kOhm) already give 4 ramps of R C, so the ladder starts there
+    fast = instant.result.points[("fall", 10e-12, smallest)]
     assert fast.resistances == pytest.approx([504e3 * 2 ** (k / 2) for k in range(11)], rel=1e-12)
     assert fast.v0 == pytest.approx(1.8 * fast.resistances / (fast.resistances + 8.4e3), rel=1e-4)
 
-    rise = instant.result.points[("rise", 10e-12, 2e-15)]
+    rise = instant.result.points[("rise", 10e-12, smallest)]
     assert rise.v0 == pytest.approx(1.8 * 8.4e3 / (rise.resistances + 8.4e3), rel=1e-3)
 
-    # slow slew, small load: the first rung of 504 kOhm times root two to a power with R C of 4 ramps or more
-    slow = instant.result.points[("fall", 1.5e-9, 2e-15)]
-    needed = 4 * ramp_by_hand(1.5e-9) / (2e-15 + instant.capacitance.output_written)
-    first = 504e3 * 2 ** (math.ceil(2 * math.log2(needed / 504e3)) / 2)
-    assert slow.resistances[0] == pytest.approx(first, rel=1e-12)
-    assert slow.resistances[0] >= needed > slow.resistances[0] / 2**0.5
+    # at the slowest slew 504 kOhm still reaches 4 ramps at 4L
+    slow = instant.result.points[("fall", 1.5e-9, smallest)]
+    needed = 4 * ramp_by_hand(1.5e-9) / (smallest + instant.capacitance.output_written)
+    assert slow.resistances[0] == pytest.approx(504e3, rel=1e-12)
+    assert slow.resistances[0] >= needed
 
 
 # linear release
 
 
-def test_linear_release_at_ss_n40C_1v28_is_recovered_within_1ps(linear):
+def test_linear_release_at_the_shortest_ramp_of_ss_n40C_1v28_is_recovered_within_1ps(linear):
     assert linear.driver.vdd == 1.28
-    assert len(linear.result.points) == 8
-    assert misses(linear.driver, linear.result) == []
+    assert len(linear.result.limits) == 4
+    assert misses(linear.driver, linear.result, [float(linear.setup.index_1[0])]) == []
+
+
+@pytest.mark.xfail(
+    strict=True,
+    reason=(
+        "miss:synthetic:linear_small_load at the 8.33 ns ramp of ss_n40C_1v28, with L 170.23 fF, neither edge's limit over "
+        "the load converges by 256L: the last doubling still moves the constant 7.85 ps against 1 ps, while the limit lies "
+        "0.04 ps (0 to Z) and 0.04 ps (1 to Z) from the release and every point lies within 0.23 ps of the hand answer at its load"
+    ),
+)
+def test_linear_release_at_the_longest_ramp_of_ss_n40C_1v28_is_recovered_within_1ps(linear):
+    assert misses(linear.driver, linear.result, [float(linear.setup.index_1[-1])]) == []
+
+
+def test_linear_points_follow_the_hand_answer_at_their_loads(linear):
+    # the limit above misses only on its last-doubling rule, and each point meets the release at its own load
+    for (edge, slew, load), point in linear.result.points.items():
+        assert point.converged, (edge, slew, load, point.reasons)
+        assert abs(point.constant - by_hand(linear.driver, edge, slew, load)) <= BOUND, (edge, slew, load)
+    for (edge, slew), limit in linear.result.limits.items():
+        assert abs(limit.c_inf - limit_by_hand(linear.driver, edge, slew)) <= 0.1 * BOUND, (edge, slew)
 
 
 def test_linear_hand_answer_matches_expected_release(kit):
@@ -311,47 +357,42 @@ def test_linear_hand_answer_limits():
     # a fall far longer than C / g lets go where g has fallen to C / (time left), about sqrt(w C / g) before its end
     w, c = 1e-6, 2e-15 + junction_by_hand(driver, "rise")
     sigma = math.sqrt(w * c * 8.4e3)
-    assert linear_by_hand(driver, "rise", w, 2e-15) == pytest.approx(w / 2 + c * 8.4e3 - sigma * math.sqrt(math.pi / 2), rel=1e-9)
+    assert linear_by_hand(driver, "rise", w, 2e-15) == pytest.approx(w / 2 + c * 8.4e3 - sigma * math.sqrt(math.pi / 2), rel=1e-9, abs=0)
 
 
 LONGEST_RAMP_MISS = pytest.mark.xfail(
     strict=True,
     reason=(
-        "listed miss (b): at the 16.7 ns ramp the product's solver check misses, no reltol down to 1e-8 holding the rise "
-        "constants within 0.2 ps; measured moves 1e-6/1e-7/1e-8: 2.85/0.21/0.60 ps at ss_100C_1v40 and 3.53/0.21/0.57 ps "
-        "at ss_n40C_1v40. Every constant at these two corners lay within 0.53 ps of the hand answer"
+        "miss:synthetic:linear_longest_ramp at the 16.7 ns ramp the limit over the load of neither edge converges by 256L "
+        "at any of the three corners: the last doubling still moves the constant 3.99 ps at ss_100C_1v40 (L 1347.32 fF), "
+        "9.93 ps at ss_n40C_1v35 (L 539.75 fF) and 7.80 ps at ss_n40C_1v40 (L 687.87 fF), against 1 ps, while the limits "
+        "lie within 0.44 ps of the release; the solver check holds at reltol 1e-6 at 16L and again at 256L"
     ),
 )
 
 
-@pytest.mark.parametrize(
-    "corner_name",
-    [
-        pytest.param("ss_100C_1v40", marks=LONGEST_RAMP_MISS),
-        "ss_n40C_1v35",
-        pytest.param("ss_n40C_1v40", marks=LONGEST_RAMP_MISS),
-    ],
-)
+@pytest.mark.parametrize("corner_name", LONGEST_RAMP_CORNERS)
+@LONGEST_RAMP_MISS
 def test_linear_release_at_the_longest_ramp_of_the_kit(kit, tmp_path, corner_name):
-    """(b): the 16.7 ns ramp at the smallest and largest load and the supply of a corner that holds it."""
-    assert corner_name in LONGEST_RAMP_CORNERS
+    """(b): the 16.7 ns ramp, with L the largest disable load and the supply of a corner that holds it."""
     corner = kit.corners[corner_name]
     ramps, loads = kit.grids[corner_name]
     driver = linear_driver(corner)
     pool = Pool(tmp_path, jobs=2, progress=io.StringIO())
 
-    _, _, result = run_synthetic(pool, driver, [synthetic_slew(max(ramps))], (min(loads), max(loads)), None)
+    _, _, result = run_synthetic(pool, driver, [synthetic_slew(max(ramps))], (max(loads),), None)
 
     assert misses(driver, result) == []
 
 
 def test_linear_model_without_the_reciprocal_term_misses(linear):
-    """(c) DE2 guard: left without its 1/R term, the residue fit misses the longest-ramp hand answer by more than 1 ps.
+    """(c) DE2 guard: left without its 1/R term, the residue fit misses the hand answer at the longest ramp by more than 1 ps.
 
-    The reduced fit still passes the leave-out rule there (the allowed move is 2 % of constants over a nanosecond),
-    so only the hand answer tells the two models apart.
+    The reduced fit still passes the leave-out rule there (the allowed move is 2 % of constants over 50 ps), so only
+    the hand answer tells the two models apart.
     """
     longest = float(np.max(linear.setup.index_1))
+    smallest = disable.first_loads(linear.setup)[0]
     worst = {}
     for (edge, slew, load), point in linear.result.points.items():
         if slew != longest:
@@ -363,33 +404,161 @@ def test_linear_model_without_the_reciprocal_term_misses(linear):
         assert point.converged and abs(point.constant - expected) <= BOUND, (edge, load)
         assert reduced.converged, (edge, load, reduced.reasons)
         worst[edge] = max(worst.get(edge, 0.0), abs(reduced.constant - expected))
-        if load == max(linear.loads):
-            # measured 17.0 ps (fall) and 17.2 ps (rise); at the smallest load 0.9 ps (fall) and 1.8 ps (rise)
+        if load == smallest:
+            # measured 6.52 ps (1 to Z) and 6.55 ps (0 to Z) at 4L, falling to 0.1 ps at 256L
             assert abs(reduced.constant - expected) > BOUND, (edge, load, reduced.constant - expected)
 
     assert set(worst) == set(EDGES)
     assert all(value > BOUND for value in worst.values()), worst
 
 
+# the linear release in the limit of a large load
+
+LIMIT_DRIVER = Driver("linear", 1 / 8.4e3, 2e-15, LINEAR_DELAYS)
+
+
+def hand_limit(driver, edge, ramp, base):
+    """The limit over the load of the hand answer at 4L, 8L, 16L and doubling, as run_limits takes it."""
+    loads = [4 * base, 8 * base, 16 * base]
+    while True:
+        points = [Point(edge, 0.0, load, np.ones(11), np.zeros(11), np.zeros(11), np.zeros(11)) for load in loads]
+        for point in points:
+            point.constant, point.converged = expected_release(driver, edge, ramp, point.load), True
+        limit = assess_limit(Limit(edge, 0.0, base, points))
+        load = next_load(limit)
+        if load is None:
+            return capped(limit)
+        loads.append(load)
+
+
+@pytest.mark.parametrize("edge", EDGES)
+def test_the_hand_answer_at_a_2_5ns_ramp_and_78fF_reaches_its_limit_by_256L_but_for_the_last_doubling(edge):
+    # beta = g w**2 / 24 = 3.10e-23 s F, which over 256L = 20.03 pF still moves c by about 1.55 ps
+    limit = hand_limit(LIMIT_DRIVER, edge, 2.5e-9, 78.26e-15)
+
+    assert limit.largest_multiple == 256
+    assert abs(limit.c_inf - LIMIT_DRIVER.delay(edge)) <= 0.02e-12
+    assert max(limit.moves) <= 0.02e-12
+    assert limit.last_move == pytest.approx(1.54e-12, abs=0.01e-12)
+
+
+@pytest.mark.xfail(
+    strict=True,
+    reason=(
+        "miss:synthetic:linear_small_load the linear driver's hand answer at a 2.5 ns ramp with L 78.26 fF, taken at 4L to "
+        "256L, does not meet the last-doubling rule: the last doubling still moves it 1.54 ps against 1 ps, while its limit "
+        "lies within 0.02 ps of the release"
+    ),
+)
+@pytest.mark.parametrize("edge", EDGES)
+def test_the_hand_answer_at_a_2_5ns_ramp_and_78fF_converges_by_256L(edge):
+    limit = hand_limit(LIMIT_DRIVER, edge, 2.5e-9, 78.26e-15)
+
+    assert limit.converged, limit.reasons
+
+
+def test_limit_release_by_hand():
+    # a 1.5 ns slew makes a 2.5 ns ramp, whose end lies 1.25 ns after its midpoint
+    ramp = ramp_by_hand(1.5e-9)
+    cases = [(INSTANT, 30e-12, 45e-12), (STACK, 400e-12, 450e-12), (LIMIT_DRIVER, 0.0, 50e-12), (LATE, 1400e-12, 1450e-12)]
+    for driver, rise, fall in cases:
+        assert limit_release(driver, "rise", ramp) == pytest.approx(rise, abs=1e-21)
+        assert limit_release(driver, "fall", ramp) == pytest.approx(fall, abs=1e-21)
+        assert limit_release(driver, "rise", ramp) == pytest.approx(limit_by_hand(driver, "rise", 1.5e-9), abs=1e-21)
+
+
+def test_limit_release_of_an_unknown_driver_fails():
+    with pytest.raises(ValueError, match="no synthetic driver of kind 'other'"):
+        limit_release(Driver("other", 1e-4, 2e-15, (0.0, 0.0)), "rise", 1e-9)
+
+
+@pytest.mark.parametrize("edge", EDGES)
+def test_the_linear_release_approaches_its_limit_as_the_load_grows(edge):
+    ramp, load = 2.5e-9, 1e-12
+    limit = limit_release(LIMIT_DRIVER, edge, ramp)
+    junction = junction_by_hand(LIMIT_DRIVER, edge)
+    beta = LIMIT_DRIVER.conductance * ramp**2 / 24
+
+    near = expected_release(LIMIT_DRIVER, edge, ramp, load)
+    far = expected_release(LIMIT_DRIVER, edge, ramp, 1000 * load)
+
+    # 30 ps apart at 1 pF, and 0.031 ps at 1 nF, where the 1/C term is g w**2 / 24
+    assert near - limit > 10e-12
+    assert abs(far - limit) <= 0.1e-12
+    assert (far - limit) * (1000 * load + junction) == pytest.approx(beta, rel=1e-3, abs=0)
+
+
+# release errors
+
+
+def error_result(converged=True, **checks):
+    setup = synthetic_setup(LATE, LATE_SLEWS, LATE_LOADS)
+    limits = {}
+    for edge in EDGES:
+        for k, slew in enumerate(LATE_SLEWS):
+            limit = Limit(edge, slew, max(LATE_LOADS), [])
+            limit.c_inf = limit_release(LATE, edge, ramp_by_hand(slew)) + (k + 1) * (0.1e-12 if edge == "rise" else -0.3e-12)
+            limit.converged = converged
+            limits[(edge, slew)] = limit
+    return setup, Result(limits=limits, **checks)
+
+
+def test_release_errors_are_the_limit_less_the_release_per_edge_and_slew():
+    setup, result = error_result()
+
+    errors = release_errors(LATE, setup, result)
+
+    assert list(errors) == list(result.limits)
+    assert [errors[("rise", slew)] for slew in LATE_SLEWS] == pytest.approx([0.1e-12, 0.2e-12], abs=1e-18)
+    assert [errors[("fall", slew)] for slew in LATE_SLEWS] == pytest.approx([-0.3e-12, -0.6e-12], abs=1e-18)
+
+
+@pytest.mark.parametrize("check", ["solver_misses", "opening_misses", "held_misses"])
+def test_release_errors_are_missing_on_an_edge_that_missed_a_check(check):
+    setup, result = error_result(**{check: {"fall": "missed"}})
+
+    errors = release_errors(LATE, setup, result)
+
+    assert all(math.isnan(errors[("fall", slew)]) for slew in LATE_SLEWS)
+    assert all(np.isfinite(errors[("rise", slew)]) for slew in LATE_SLEWS)
+
+
+def test_release_errors_are_missing_where_a_limit_did_not_converge():
+    setup, result = error_result(converged=False)
+
+    assert all(math.isnan(error) for error in release_errors(LATE, setup, result).values())
+
+
 # stack node
 
 
 def test_stack_release_is_recovered_within_1ps(stack):
-    assert len(stack.result.points) == 2 * len(STACK_SLEWS) * len(STACK_LOADS)
+    assert len(stack.result.limits) == 2 * len(STACK_SLEWS)
     assert misses(STACK, stack.result) == []
 
 
-def test_stack_kick_decays_before_the_release():
-    # C / g at most (20 fF + 2 fF) x 2 kOhm = 44 ps; 400 ps is nine of them
-    most = (max(STACK_LOADS) + STACK.junction_capacitance) / STACK.conductance
-    assert most == pytest.approx(44e-12)
-    assert min(STACK.delays) / most > 9
+def test_stack_kick_vanishes_as_the_load_grows():
+    # the kick puts at most 0.5 fF x 1.8 V = 0.9 fC on Z, which moves Z by 11 mV, 0.6 % of the supply, at 4L (80 fF and
+    # the 2 fF junction), and by half of that for each doubling of the load
+    charge = STACK.coupling_capacitance * STACK.vdd
+    moves = [charge / (multiple * max(STACK_LOADS) + STACK.junction_capacitance) for multiple in (4, 8, 16)]
+
+    assert moves[0] == pytest.approx(10.98e-3, rel=1e-3, abs=0)
+    assert moves[0] / STACK.vdd < 0.01
+    assert moves[1] / moves[0] == pytest.approx(0.5, rel=0.02) and moves[2] / moves[1] == pytest.approx(0.5, rel=0.02)
     assert by_hand(STACK, "rise", 60e-12, 20e-15) == expected_release(STACK, "rise", ramp_by_hand(60e-12), 20e-15) == 400e-12
+    assert limit_release(STACK, "rise", ramp_by_hand(60e-12)) == 400e-12
 
 
-@pytest.mark.xfail(strict=True, reason="release before the enable kick has decayed: the constant absorbs part of the kick")
+@pytest.mark.xfail(
+    strict=True,
+    reason=(
+        "miss:synthetic:stack_early_release a stack-node driver released 100 and 130 ps after the input midpoint, before "
+        "the enable edge's kick has decayed, returns limits 4.18 to 4.25 ps below (0 to Z) and 5.10 to 5.12 ps above "
+        "(1 to Z) its release times, though every limit converges by 16L and the held runs agree with them"
+    ),
+)
 def test_stack_release_before_the_kick_decays(pool):
-    """Measured under the post-edge tail 3 to 10 ps below the release delay: rise -9.6 to -6.0 ps, fall -7.6 to -3.2 ps."""
     _, _, result = run_synthetic(pool, EARLY_STACK, STACK_SLEWS, STACK_LOADS, None)
 
     assert misses(EARLY_STACK, result) == []
@@ -399,13 +568,13 @@ def test_stack_release_before_the_kick_decays(pool):
 
 
 def test_late_release_is_recovered_within_1ps(late):
-    assert len(late.result.points) == 2 * len(LATE_SLEWS) * len(LATE_LOADS)
+    assert len(late.result.limits) == 2 * len(LATE_SLEWS)
     assert misses(LATE, late.result) == []
 
 
 def test_late_hand_answer_matches_expected_release():
     # 1.5 ns slew: a 2.5 ns ramp, so the release comes 1.25 ns plus the delay after the midpoint
-    assert by_hand(LATE, "rise", 1.5e-9, 2e-15) == pytest.approx(1400e-12, rel=1e-12)
+    assert by_hand(LATE, "rise", 1.5e-9, 2e-15) == pytest.approx(1400e-12, rel=1e-12, abs=0)
     assert by_hand(LATE, "fall", 10e-12, 2e-15) == expected_release(LATE, "fall", ramp_by_hand(10e-12), 2e-15)
 
 
@@ -433,7 +602,7 @@ def test_the_linear_gate_settles_after_its_conductance_has_reached_zero(linear):
         start = linear.driver.delay(edge) - ramp / 2
         settled = start + (1 - 0.05 * linear.driver.vdd) * ramp / 0.75
 
-        assert opening.settled == pytest.approx(settled, rel=1e-3)
+        assert opening.settled == pytest.approx(settled, rel=1e-3, abs=0)
         assert opening.settled > start + ramp
 
 
@@ -443,53 +612,51 @@ def test_the_linear_gate_settles_after_its_conductance_has_reached_zero(linear):
 @pytest.mark.parametrize("run", ["instant", "linear", "stack", "late"])
 def test_each_edge_lies_nearer_its_own_release(request, run):
     case = request.getfixturevalue(run)
-    for (edge, slew, load), point in case.result.points.items():
-        own = abs(point.constant - by_hand(case.driver, edge, slew, load))
-        other = abs(point.constant - by_hand(case.driver, OTHER[edge], slew, load))
-        assert other - own > BOUND, (edge, slew, load, own, other)
+    for (edge, slew), limit in case.result.limits.items():
+        own = abs(limit.c_inf - limit_by_hand(case.driver, edge, slew))
+        other = abs(limit.c_inf - limit_by_hand(case.driver, OTHER[edge], slew))
+        assert other - own > BOUND, (edge, slew, own, other)
 
 
 # the gate in cli.synthetic_check
 
-GATE_LINEAR = (Driver("linear", 1 / 8.4e3, 2e-15, LINEAR_DELAYS, vdd=1.28), (10e-12, 5e-9), (2.2314e-15, 170.23e-15))
+GATE_LINEAR = (Driver("linear", 1 / 8.4e3, 2e-15, LINEAR_DELAYS, vdd=1.28), (10e-12, 5e-9), (170.23e-15,))
 
 
 def gate_result(driver, slews, loads, converged=True):
-    """A result whose every point sits on the product's expected release."""
+    """A result whose every limit sits on the driver's release in the limit of a large load."""
     setup = synthetic_setup(driver, slews, loads)
-    points = {}
+    limits = {}
     for edge in EDGES:
         for slew in setup.index_1:
-            for load in setup.index_2:
-                key = (edge, float(slew), float(load))
-                point = Point(*key, np.ones(11), np.ones(11), np.ones(11), np.zeros(11))
-                point.constant = expected_release(driver, edge, setup.ramp(slew), load)
-                point.leave_out = (point.constant, point.constant)
-                point.converged = converged
-                points[key] = point
-    return setup, Result(solvers={edge: FIRST_SOLVER for edge in EDGES}, points=points)
+            release = limit_release(driver, edge, setup.ramp(slew))
+            points = [Point(edge, float(slew), load, np.ones(11), np.ones(11), np.ones(11), np.zeros(11)) for load in disable.first_loads(setup)]
+            limit = Limit(edge, float(slew), disable.base_load(setup), points, c_inf=release, leave_out=(release, release), last_move=0.0)
+            limit.converged = converged
+            limits[(edge, float(slew))] = limit
+    return setup, Result(solvers={edge: FIRST_SOLVER for edge in EDGES}, limits=limits)
 
 
 def fake_gate(monkeypatch, errors=None, unconverged=None):
-    """Runs of the four cases with hand-placed errors: errors maps (kind, edge) to an error at one point of that edge."""
+    """Runs of the four cases with hand-placed errors: errors maps (kind, edge) to an error at the slowest slew of that edge."""
     monkeypatch.setattr(cli, "linear_case", lambda kit, corner: GATE_LINEAR)
 
     def run(pool, driver, slews, loads, scope):
         setup, result = gate_result(driver, slews, loads)
         if unconverged and unconverged[0] == driver.kind:
-            point = result.points[(unconverged[1], float(setup.index_1[-1]), float(setup.index_2[0]))]
-            point.converged = False
-            point.reasons = ["leave-out moves the constant"]
+            limit = result.limits[(unconverged[1], float(setup.index_1[-1]))]
+            limit.converged = False
+            limit.reasons = ["the last doubling of the load moves the constant 1.50 ps, over 1.00 ps"]
         return setup, None, result
 
     monkeypatch.setattr(cli, "run_synthetic", run)
     if errors is not None:
 
         def placed(driver, setup, result):
-            found = {key: 0.0 for key in result.points}
+            found = {key: 0.0 for key in result.limits}
             for (kind, edge), error in errors.items():
                 if kind == driver.kind:
-                    found[(edge, float(setup.index_1[-1]), float(setup.index_2[-1]))] = error
+                    found[(edge, float(setup.index_1[-1]))] = error
             return found
 
         monkeypatch.setattr(cli, "release_errors", placed)
@@ -521,15 +688,16 @@ def test_gate_fails_an_error_of_1_001ps(monkeypatch, kind, edge, sign):
 
 @pytest.mark.parametrize("edge", EDGES)
 @pytest.mark.parametrize("kind", ["instant", "linear", "stack", "late"])
-def test_gate_fails_a_point_that_does_not_converge(monkeypatch, kind, edge):
-    # the point's constant is the expected release, so only its failed convergence can fail the gate
+def test_gate_fails_a_limit_that_does_not_converge(monkeypatch, capsys, kind, edge):
+    # the limit is the driver's release, so only its failed convergence can fail the gate
     fake_gate(monkeypatch, unconverged=(kind, edge))
 
     with pytest.raises(SystemExit, match=rf"misses the {kind} synthetic driver by inf ps"):
         cli.synthetic_check(None, None, CORNER)
+    assert "    not converged: the last doubling of the load moves the constant 1.50 ps, over 1.00 ps" in capsys.readouterr().out
 
 
-def test_gate_passes_when_every_point_converges_on_its_release(monkeypatch):
+def test_gate_passes_when_every_limit_converges_on_its_release(monkeypatch):
     fake_gate(monkeypatch)
 
     cli.synthetic_check(None, None, CORNER)

@@ -1,4 +1,5 @@
 import math
+import subprocess
 from types import SimpleNamespace
 
 import numpy as np
@@ -8,7 +9,7 @@ from liberty.parser import parse_liberty
 from unfloat_audit.kit import Cell
 from unfloat_audit.liberty import Waveform
 from unfloat_audit.synthetic import synthetic_header
-from unfloat_audit.writer import cell_text, format_number, header_text, table_text, timing_sense
+from unfloat_audit.writer import cell_text, format_number, header_text, table_text, template_name, timing_sense
 
 PORTS = ("A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z")
 EBUFN = Cell("sky130_fd_sc_hd__ebufn_1", PORTS, "A", "TE_B", "Z", "A", "TE_B")
@@ -19,6 +20,7 @@ KIT = SimpleNamespace(supplies={"power": "VPWR", "ground": "VGND", "nwell": "VPB
 SLEWS = np.array([10e-12, 100e-12])
 LOADS = np.array([1e-15, 5e-15, 9e-15])
 DELAYS = np.array([[20e-12, 30e-12, 35e-12], [40e-12, 55e-12, 60e-12]])
+DISABLE = np.array([25e-12, 45e-12])
 
 
 def header():
@@ -101,6 +103,31 @@ def test_table_rejects_a_non_finite_value():
         table_text("cell_rise", SLEWS, LOADS, values, 1e-9, 1e-12, 4)
 
 
+def test_disable_table_over_slew_alone():
+    text = table_text("cell_fall", SLEWS, None, DISABLE, 1e-9, 1e-12, 4)
+
+    assert text.splitlines() == [
+        '    cell_fall ("unfloat_disable_2") {',
+        '        index_1 ("0.01, 0.1");',
+        '        values ("0.025, 0.045");',
+        "    }",
+    ]
+
+
+def test_template_names_by_shape():
+    assert template_name(np.zeros(7)) == "unfloat_disable_7"
+    assert template_name(np.zeros((7, 3))) == "unfloat_delay_7x3"
+
+
+@pytest.mark.parametrize("which", [0, 1])
+def test_disable_table_rejects_a_non_finite_value(which):
+    values = DISABLE.copy()
+    values[which] = math.nan
+
+    with pytest.raises(ValueError):
+        table_text("cell_rise", SLEWS, None, values, 1e-9, 1e-12, 4)
+
+
 # header
 
 def test_header_names_the_variant_and_carries_thresholds():
@@ -124,6 +151,18 @@ def test_header_names_the_variant_and_carries_thresholds():
     assert template["variable_2"] == "total_output_net_capacitance"
 
 
+@pytest.mark.parametrize("shapes", [[(2, 3), (7,), (2, 3)], [(7,), (2, 3)]])
+def test_header_writes_a_disable_template_over_slew_alone(shapes):
+    parsed = library(header_text(KIT, header(), "plain", shapes))
+
+    templates = {template.args[0]: template for template in parsed.get_groups("lu_table_template")}
+    assert sorted(templates) == ["unfloat_delay_2x3", "unfloat_disable_7"]
+    disable = templates["unfloat_disable_7"]
+    assert disable["variable_1"] == "input_net_transition"
+    assert "variable_2" not in disable.attributes
+    assert disable.get_array("index_1").ravel() == pytest.approx([1, 2, 3, 4, 5, 6, 7])
+
+
 def test_header_writes_the_driver_waveform_in_nanoseconds():
     made = header()
     made.waveform = Waveform(np.array([0.1e-9, 1.5e-9]), np.array([0.0, 0.5, 1.0]), np.array([[0.0, 0.05e-9, 0.1e-9], [0.0, 1.25e-9, 2.5e-9]]), True)
@@ -145,8 +184,12 @@ def groups_without_disable():
     ]
 
 
+def shapes_of(groups):
+    return [(len(group[3]),) if group[4] is None else (len(group[3]), len(group[4])) for group in groups]
+
+
 def written_cell(cell, groups, capacitances=None):
-    text = header_text(KIT, header(), "plain", [(2, 3)]) + cell_text(KIT, cell, header(), 10.0096, groups, capacitances or capacitance())
+    text = header_text(KIT, header(), "plain", shapes_of(groups)) + cell_text(KIT, cell, header(), 10.0096, groups, capacitances or capacitance())
     return only(library(text).get_groups("cell"))
 
 
@@ -164,15 +207,43 @@ def test_cell_leaves_out_timing_not_given():
     assert enable.get_groups("cell_rise")[0].get_array("values") == pytest.approx(np.array([[0.04, 0.06, 0.07], [0.08, 0.11, 0.12]]))
 
 
-def test_cell_writes_the_disable_arc_when_given():
-    groups = groups_without_disable() + [("TE_B", "three_state_disable", {"cell_rise": 3 * DELAYS, "cell_fall": 4 * DELAYS}, SLEWS, LOADS)]
+def disable_group():
+    return ("TE_B", "three_state_disable", {"cell_rise": DISABLE, "cell_fall": 2 * DISABLE}, SLEWS, None)
 
-    cell = written_cell(EBUFN, groups)
+
+def test_cell_writes_the_disable_arc_when_given():
+    cell = written_cell(EBUFN, groups_without_disable() + [disable_group()])
 
     disable = pin(cell, "Z").get_groups("timing")[2]
     assert disable["timing_type"] == "three_state_disable"
     assert disable["timing_sense"] == "positive_unate"
-    assert disable.get_groups("cell_fall")[0].get_array("values")[0] == pytest.approx([0.08, 0.12, 0.14])
+    assert [group.group_name for group in disable.groups] == ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
+    for name, values in (("cell_rise", [0.025, 0.045]), ("cell_fall", [0.05, 0.09])):
+        [table] = disable.get_groups(name)
+        assert table.args == ["unfloat_disable_2"]
+        assert table.get_array("index_1").ravel() == pytest.approx([0.01, 0.1])
+        assert "index_2" not in table.attributes
+        assert table.get_array("values").ravel() == pytest.approx(values)
+    for name in ("rise_transition", "fall_transition"):
+        [table] = disable.get_groups(name)
+        assert table.args == ["scalar"]
+        assert table.get_array("values").ravel() == pytest.approx([0.0])
+
+
+def test_only_the_disable_arc_carries_scalar_transitions():
+    cell = written_cell(EBUFN, groups_without_disable() + [disable_group()])
+
+    timings = pin(cell, "Z").get_groups("timing")
+    assert [len(timing.get_groups("rise_transition")) for timing in timings] == [0, 0, 1]
+
+
+def test_a_cell_whose_only_arc_is_the_disable_arc():
+    cell = written_cell(EBUFN, [disable_group()])
+
+    output = pin(cell, "Z")
+    assert [timing["timing_type"] for timing in output.get_groups("timing")] == ["three_state_disable"]
+    assert "max_capacitance" not in output.attributes
+    assert pin(cell, "A")["max_transition"] == pytest.approx(0.1)
 
 
 def test_cell_pins_in_library_units():
@@ -222,3 +293,67 @@ def test_cell_needs_every_capacitance():
 
     with pytest.raises(KeyError):
         cell_text(KIT, EBUFN, header(), 10.0, groups_without_disable(), values)
+
+
+# the written library read by OpenSTA and Yosys
+
+def full_groups():
+    tables = {"cell_rise": DELAYS, "cell_fall": 1.5 * DELAYS, "rise_transition": 0.5 * DELAYS, "fall_transition": 0.6 * DELAYS}
+    return [
+        ("A", "combinational", tables, SLEWS, LOADS),
+        ("TE_B", "three_state_enable", {name: 2 * table for name, table in tables.items()}, SLEWS, LOADS),
+        disable_group(),
+    ]
+
+
+def library_file(folder, text=None):
+    groups = full_groups()
+    if text is None:
+        text = header_text(KIT, header(), "plain", shapes_of(groups)) + cell_text(KIT, EBUFN, header(), 10.0096, groups, capacitance()) + "}\n"
+    path = folder / "unfloat.lib"
+    path.write_text(text)
+    return path, text
+
+
+def opensta_messages(folder, path):
+    script = folder / "read.tcl"
+    script.write_text(f"read_liberty {path}\n")
+    result = subprocess.run(["sta", "-no_init", "-exit", str(script)], cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    return [line for line in output.splitlines() if "Warning" in line or "Error" in line]
+
+
+def test_opensta_reads_a_written_disable_arc_without_a_warning(tmp_path):
+    path, text = library_file(tmp_path)
+
+    assert opensta_messages(tmp_path, path) == []
+    assert "    lu_table_template (unfloat_disable_2) {\n        variable_1 : input_net_transition;\n        index_1 (\"1, 2\");\n    }" in text
+    assert 'cell_rise ("unfloat_disable_2") {\n                    index_1 ("0.01, 0.1");\n                    values ("0.025, 0.045");' in text
+    for name in ("rise_transition", "fall_transition"):
+        assert f'{name} ("scalar") {{\n                    values ("0");\n                }}' in text
+
+
+def test_opensta_warns_about_a_disable_arc_without_its_transitions(tmp_path):
+    # the same library with the disable arc's scalar transitions cut out, so that the check above can fail
+    _, text = library_file(tmp_path)
+    scalar = '                {name} ("scalar") {{\n                    values ("0");\n                }}\n'
+    for name in ("rise_transition", "fall_transition"):
+        assert text.count(scalar.format(name=name)) == 1
+        text = text.replace(scalar.format(name=name), "")
+    path, _ = library_file(tmp_path, text)
+
+    messages = opensta_messages(tmp_path, path)
+
+    assert len(messages) == 2 and all("Warning" in line and "missing" in line for line in messages), messages
+
+
+def test_yosys_reads_a_written_disable_arc(tmp_path):
+    path, _ = library_file(tmp_path)
+
+    result = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], cwd=tmp_path, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert "ERROR" not in output and "Warning" not in output, output
+    assert "Imported 1 cell types from liberty file." in output

@@ -504,9 +504,10 @@ def points_section(points):
     lines = [
         "## Every point, plain netlist",
         "",
-        "Signed medians of the project's tables against the kit's at each point's own grid, as above. The kit median and",
-        "the verdict are signoff's, the verdict counting its items that name the point. The histograms of every point are",
-        "drawn under the build folder. Only those of the typical point are committed.",
+        "Signed medians of the project's tables against the kit's at each point's own grid, as above. The disable median is taken",
+        "over the kit entries compared with c_inf. The kit median and the verdict are signoff's, the verdict counting its",
+        "items that name the point. The histograms of every point are drawn under the build folder. Only those of the typical",
+        "point are committed.",
         "",
         "| Point | Kit median | Signoff | Arcs written | Arcs left out | Combinational delay | Combinational slew | Enable delay | Enable slew | Disable |",
         "|---|---:|---|---:|---:|---:|---:|---:|---:|---|",
@@ -519,7 +520,7 @@ def points_section(points):
             summary = values[(arc_class, measure)]
             cells.append("none" if summary.count == 0 else f"{summary.median * 100:+.2f} %")
         disable = values[("disable", "delay")]
-        cells.append("no point converged" if disable.count == 0 else f"{disable.median * 1e12:+.1f} ps ({disable.count} points)")
+        cells.append("no limit converged" if disable.count == 0 else f"{disable.median * 1e12:+.1f} ps ({disable.count} kit entries)")
         lines.append(f"| {found.corner} | {median} | {found.verdict} | {found.arcs_written} | {found.arcs_left_out} | " + " | ".join(cells) + " |")
     return lines + [""]
 
@@ -544,7 +545,9 @@ def input_gap(pins, variants):
     """A sentence on whether the extracted netlist closes the inputs' gap to the kit, where both variants were audited."""
     if not {"plain", "extracted"} <= set(variants):
         return []
-    inputs = [pin for pin in pins if pin.pin != pin.output]
+    inputs = [pin for pin in pins if pin.pin != pin.output and {"plain", "extracted"} <= set(pin.written)]
+    if not inputs:
+        return []
     nearer = sum(1 for pin in inputs if abs(pin.error("extracted")) < abs(pin.error("plain")))
     spans = {
         variant: (min(pin.error(variant) for pin in inputs) * 100, max(pin.error(variant) for pin in inputs) * 100) for variant in ("plain", "extracted")
@@ -570,8 +573,8 @@ def gates_text(gates, skipped, summaries):
         else:
             verdict = f"On the {variant} netlist the gate for delays and slews is signoff's reference median, {gate:.3f} % for this library over all of its entries."
         lines.append(
-            f"{verdict} The disable class compares {disable.count} converged points, and {skipped[variant]} points whose t_release"
-            " did not converge are not compared."
+            f"{verdict} The disable class compares {disable.count} kit entries with c_inf of the converged limits, and the entries"
+            f" of {skipped[variant]} limits over the load that did not converge are not compared."
         )
     return "\n\n".join(lines) + "\n"
 
@@ -604,7 +607,11 @@ def pin_capacitances(cells, kit_cells, records, wiring):
             kit_pin = liberty_cell.pins.get(pin)
             if kit_pin is None or kit_pin.capacitance is None:
                 raise AuditError(f"{liberty_cell.name}: the kit gives pin {pin} no capacitance")
-            written = {variant: max(chosen[cell.name]["capacitance"][rise], chosen[cell.name]["capacitance"][fall]) for variant, chosen in records.items()}
+            written = {
+                variant: max(chosen[cell.name]["capacitance"][rise], chosen[cell.name]["capacitance"][fall])
+                for variant, chosen in records.items()
+                if cell.name in chosen
+            }
             found.append(PinCapacitance(cell.name, pin, cell.output, kit_pin.capacitance, written, wiring[cell.name][pin]))
     return found
 
@@ -615,7 +622,9 @@ def pin_table(pins, variants):
         "|---|---|---:|" + "---:|---:|" * len(variants) + "---:|",
     ]
     for pin in pins:
-        values = " | ".join(f"{pin.written[variant] * 1e15:.3f} | {pin.error(variant) * 100:+.1f} %" for variant in variants)
+        values = " | ".join(
+            f"{pin.written[variant] * 1e15:.3f} | {pin.error(variant) * 100:+.1f} %" if variant in pin.written else "not run | n/a" for variant in variants
+        )
         wiring = "none" if pin.wiring is None else f"{pin.wiring * 1e15:.3f}"
         lines.append(f"| {pin.cell} | {pin.pin} | {pin.kit * 1e15:.3f} | {values} | {wiring} |")
     return "\n".join(lines) + "\n"
@@ -657,9 +666,10 @@ def audit_report(findings, rows, summaries, corners, cells, typical, skipped, ga
         f"## Error histograms at {typical}",
         "",
         "Delays and slews of the combinational and enable arcs are the project's tables of each variant at the kit's own grid",
-        "points against the kit's, as relative errors. The disable class is t_release against the kit's three_state_disable",
-        "tables, as a difference in ps, because the kit's disable times cross zero. Each median below is of the signed",
-        "error, and the next column is the median of its magnitude.",
+        "points against the kit's, as relative errors. The disable class is c_inf, the limit over the load at each slew,",
+        "against every entry of the kit's three_state_disable tables at that slew, as a difference in ps, because the kit's",
+        "disable times cross zero. Each median below is of the signed error, and the next column is the median of its",
+        "magnitude.",
         "",
         medians_table(summaries),
         gates_text(gates, skipped, summaries),

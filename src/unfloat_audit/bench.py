@@ -31,6 +31,9 @@ class Setup:
     # per disable edge, the gate nets of the output stack that releases Z and the logic level that turns them off
     gates: dict = None
 
+    # L, the largest load of the kit's disable table, from which the disable bench's load ladder is scaled
+    disable_load: float = None
+
     @property
     def vdd(self):
         return self.header.voltage

@@ -1,6 +1,7 @@
 import json
 import sys
 import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -33,6 +34,23 @@ def kit_grid(liberty_cell, cell):
             table = arc.tables["cell_rise"]
             return table.index_1, table.index_2
     raise LibertyError(f"{liberty_cell.name}: no combinational cell_rise table to take the index grid from")
+
+
+def kit_disable_load(liberty_cell, cell):
+    """L, the largest load of the kit's three_state_disable delay tables of the cell."""
+    pin = liberty_cell.pins.get(cell.output)
+    if pin is None:
+        raise LibertyError(f"{liberty_cell.name}: no pin {cell.output}")
+    loads = [
+        float(table.index_2[-1])
+        for arc in pin.arcs
+        if arc.timing_type == "three_state_disable"
+        for name, table in arc.tables.items()
+        if name in ("cell_rise", "cell_fall") and table.index_2 is not None and len(table.index_2)
+    ]
+    if not loads:
+        raise LibertyError(f"{liberty_cell.name}: no three_state_disable delay table with a load index to scale the disable loads from")
+    return max(loads)
 
 
 def check_corner(kit, corner, cells):
@@ -112,7 +130,9 @@ def release_gates(kit, cell, netlist):
 def prepare(kit, corner, cell, variant, build):
     liberty_cell = corner.primary.cell(cell.name)
     index_1, index_2 = kit_grid(liberty_cell, cell)
-    return bench_setup(kit, corner, cell, variant, build, index_1, index_2), liberty_cell
+    setup = bench_setup(kit, corner, cell, variant, build, index_1, index_2)
+    setup.disable_load = kit_disable_load(liberty_cell, cell)
+    return setup, liberty_cell
 
 
 def characterise(kit, corner, cells, variant, build, pool, probes="full"):
@@ -120,7 +140,7 @@ def characterise(kit, corner, cells, variant, build, pool, probes="full"):
 
     The delay and slew grid starts at the kit's indices and gains a point in the middle of every interval
     whose interpolation misses the refinement target, for a bounded number of rounds. The disable tables
-    stay on the kit's grid.
+    lie over the slew index alone, which gains points in the same way.
     """
     prepared = [prepare(kit, corner, cell, variant, build) for cell in cells]
     setups = [setup for setup, _ in prepared]
@@ -134,6 +154,26 @@ def characterise(kit, corner, cells, variant, build, pool, probes="full"):
     for setup, capacitance in zip(setups, capacitances):
         states.append({"index_1": setup.index_1, "index_2": setup.index_2, "rounds": 0, "open": True})
 
+    # the disable work needs only the capacitances, so it runs beside the arc rounds in the same pool, whose workers
+    # would otherwise wait on the last long deck of a round
+    with ThreadPoolExecutor(1) as side:
+        disabled = side.submit(disable.run_disable, dict(enumerate(zip(setups, capacitances))), pool, probes)
+        disabled.add_done_callback(lambda done: done.exception() is not None and pool.stop(done.exception()))
+        try:
+            arc_rounds(setups, capacitances, states, pool)
+        except BaseException as error:
+            pool.stop(error)
+            raise
+        disabled = disabled.result()
+
+    results = []
+    for k, ((setup, liberty_cell), capacitance) in enumerate(zip(prepared, capacitances)):
+        results.append(result_record(setup, liberty_cell, states[k], capacitance, disabled[k]))
+    return results
+
+
+def arc_rounds(setups, capacitances, states, pool):
+    """Combinational and enable arcs on the grid and between its points, refining the grid for a bounded number of rounds."""
     for round_number in range(1, offgrid.MAX_ROUNDS + 1):
         decks, jobs = [], []
         for k, (setup, capacitance) in enumerate(zip(setups, capacitances)):
@@ -164,13 +204,6 @@ def characterise(kit, corner, cells, variant, build, pool, probes="full"):
                 state.update(index_1=new_1, index_2=new_2)
             else:
                 state["open"] = False
-
-    disabled = disable.run_disable(dict(enumerate(zip(setups, capacitances))), pool, probes)
-
-    results = []
-    for k, ((setup, liberty_cell), capacitance) in enumerate(zip(prepared, capacitances)):
-        results.append(result_record(setup, liberty_cell, states[k], capacitance, disabled[k]))
-    return results
 
 
 def each_corner(pool, corners, work):
@@ -212,6 +245,7 @@ def disable_offgrid_record(result):
     record = {"scope": result.offgrid["scope"]}
     for table in ("cell_rise", "cell_fall"):
         record[table] = worst_record([c for c in comparisons if c.table == table])
+    record["slews"] = sorted({c.probe.slew for c in comparisons})
     return record
 
 
@@ -275,11 +309,9 @@ def result_record(setup, liberty_cell, state, capacitance, result):
     }
 
 
-def point_record(setup, point, i, j):
+def point_record(setup, point):
     return {
         "edge": point.edge,
-        "i": i,
-        "j": j,
         "slew": point.slew,
         "load": point.load,
         "resistances": listed(point.resistances),
@@ -300,41 +332,64 @@ def point_record(setup, point, i, j):
     }
 
 
-def disable_record(setup, result):
-    points = []
-    for i, slew in enumerate(setup.index_1):
-        for j, load in enumerate(setup.index_2):
-            for edge in disable.DRIVEN:
-                points.append(point_record(setup, result.points[(edge, float(slew), float(load))], i, j))
-    straight = {}
-    for edge in disable.DRIVEN:
-        straight[edge] = [
-            disable.straight_line([result.points[(edge, float(slew), float(load))] for load in setup.index_2[:2]]) for slew in setup.index_1
-        ]
-    openings = {
-        edge: [result.openings[(edge, float(slew))] for slew in setup.index_1]
-        for edge in disable.DRIVEN
-    }
+def limit_record(limit, i):
     return {
+        "edge": limit.edge,
+        "i": i,
+        "slew": limit.slew,
+        "base": limit.base,
+        "loads": listed(limit.loads),
+        "constants": listed(limit.constants),
+        "points_converged": [point.converged for point in limit.points],
+        "c_inf": limit.c_inf,
+        "coefficients": listed(limit.coefficients),
+        "leave_out": listed(limit.leave_out),
+        "moves": listed(limit.moves),
+        "allowed": limit.allowed,
+        "last_move": limit.last_move,
+        "converged": limit.converged,
+        "reasons": list(limit.reasons),
+    }
+
+
+def disable_record(setup, result):
+    grid = [float(slew) for slew in setup.index_1]
+    limits, between = [], []
+    for (edge, slew), limit in sorted(result.limits.items(), key=lambda item: (item[0][1], list(disable.DRIVEN).index(item[0][0]))):
+        if slew in grid:
+            limits.append(limit_record(limit, grid.index(slew)))
+        else:
+            between.append(limit_record(limit, None))
+    openings = {edge: [result.openings[(edge, slew)] for slew in grid] for edge in disable.DRIVEN}
+    return {
+        "base_load": disable.base_load(setup),
         "solvers": {edge: {"reltol": solver.reltol, "divisions": solver.divisions} for edge, solver in result.solvers.items()},
         "solver_checks": result.checks,
         "solver_misses": dict(result.solver_misses),
         "opening_checks": result.opening_checks,
         "opening_misses": dict(result.opening_misses),
+        "held_checks": result.held,
+        "held_misses": dict(result.held_misses),
 
         # filled in by the command that ran the corner's synthetic drivers
         "synthetic_misses": [],
         "transients": result.transients,
+        "index_1": listed(result.index_1),
         "tables": {name: listed(table) for name, table in result.tables.items()},
         "converged": result.converged,
-        "points": points,
-        "straight_line": straight,
+        "limits": limits,
+        "offgrid_limits": between,
+        "points": [point_record(setup, point) for _, point in sorted(result.points.items(), key=lambda item: (item[0][1], item[0][2], item[0][0]))],
         "gates": {edge: [opening.gate for opening in found] for edge, found in openings.items()},
         "settled": {edge: [opening.settled for opening in found] for edge, found in openings.items()},
         "openings": {edge: [opening.time for opening in found] for edge, found in openings.items()},
         "held": {edge: [opening.held for opening in found] for edge, found in openings.items()},
+        "effective": {edge: [opening.effective for opening in found] for edge, found in openings.items()},
         "opening_current": {
-            edge: [float(np.max([result.points[(edge, float(slew), float(load))].opening_current for load in setup.index_2])) for slew in setup.index_1]
+            edge: [
+                float(np.max([point.opening_current for key, point in result.points.items() if key[0] == edge and key[1] == slew]))
+                for slew in grid
+            ]
             for edge in disable.DRIVEN
         },
         "offgrid": disable_offgrid_record(result),

@@ -35,7 +35,7 @@ from .pending import PendingError, compare, read_rows
 from .pool import Pool
 from .report import cell_report, disable_report
 from .results import SimulationError
-from .synthetic import Driver, expected_release, release_errors, run_synthetic, synthetic_slew
+from .synthetic import Driver, limit_release, release_errors, run_synthetic, synthetic_slew
 from .tables import TableError
 from .writer import cell_text, header_text, select_groups
 
@@ -64,27 +64,28 @@ def calibrate(arguments, pool):
 
 
 def linear_case(kit, corner):
-    """The linear release at the shortest and the longest ramp of a corner, at the smallest and the largest load of its cells."""
+    """The linear release at the shortest and the longest ramp of a corner, with L the largest disable load of its cells."""
     ramps, loads = [], []
     for cell in kit.cells:
-        index_1, index_2 = characterisation.kit_grid(corner.primary.cell(cell.name), cell)
+        liberty_cell = corner.primary.cell(cell.name)
+        index_1, _ = characterisation.kit_grid(liberty_cell, cell)
         ramps += [float(corner.header.waveform.edge(slew)[1][-1]) for slew in (index_1[0], index_1[-1])]
-        loads += [float(index_2[0]), float(index_2[-1])]
+        loads.append(characterisation.kit_disable_load(liberty_cell, cell))
     driver = Driver("linear", 1 / 8.4e3, 2e-15, (0.0, 50e-12), vdd=corner.header.voltage)
-    return driver, (synthetic_slew(min(ramps)), synthetic_slew(max(ramps))), (min(loads), max(loads))
+    return driver, (synthetic_slew(min(ramps)), synthetic_slew(max(ramps))), (max(loads),)
 
 
 def synthetic_failures(pool, kit, corner, report=None):
     """Failures of the disable method on the synthetic drivers, each of which must be returned within SYNTHETIC_BOUND.
 
-    The linear release runs at the ramps and loads of the corner being characterised, so the estimator is shown
-    on the conditions of the tables it writes.
+    The linear release runs at the ramps and the largest disable load of the corner being characterised, so the
+    estimator is shown on the conditions of the tables it writes.
     """
     linear = linear_case(kit, corner)
     cases = [INSTANT + ("full",), linear + (None,), STACK + (None,), LATE + (None,)]
     lines = [
         f"Synthetic drivers on the disable bench, written by `unfloat-audit synthetic --corner {corner.name}`.",
-        "Each fitted t_release must lie within 1 ps of the release time that the driver's elements give.",
+        "Each limit over the load must lie within 1 ps of the release time that the driver's elements give in the limit of a large load.",
         "",
     ]
     failed = []
@@ -93,25 +94,33 @@ def synthetic_failures(pool, kit, corner, report=None):
         errors = release_errors(driver, setup, result)
         worst = max(abs(error) for error in errors.values()) if all(np.isfinite(list(errors.values()))) else np.inf
         solvers = ", ".join(f"{edge} {solver.name}" for edge, solver in result.solvers.items())
-        lines.append(f"{driver.kind} release, {driver.delay('rise') * 1e12:.0f} ps (0 to Z) and {driver.delay('fall') * 1e12:.0f} ps (1 to Z):")
+        lines.append(f"{driver.kind} release, {driver.delay('rise') * 1e12:.0f} ps (0 to Z) and {driver.delay('fall') * 1e12:.0f} ps (1 to Z), L {setup.disable_load * 1e15:.1f} fF:")
         for (edge, slew), opening in sorted(result.openings.items()):
             lines.append(
                 f"  {edge:<4} ramp {setup.ramp(slew) * 1e12:9.1f} ps  gate settled {opening.settled * 1e12:9.3f} ps  "
                 f"tail opened {opening.time * 1e12:9.3f} ps after the input midpoint"
             )
         if driver.kind == "linear":
-            lines.append(f"  ramps {setup.ramp(slews[0]) * 1e12:.1f} ps and {setup.ramp(slews[1]) * 1e9:.2f} ns, loads and {driver.vdd:.2f} V of {corner.name}")
-        for (edge, slew, load), error in sorted(errors.items()):
-            point = result.points[(edge, slew, load)]
-            expected = expected_release(driver, edge, setup.ramp(slew), load)
+            lines.append(f"  ramps {setup.ramp(slews[0]) * 1e12:.1f} ps and {setup.ramp(slews[1]) * 1e9:.2f} ns, L and {driver.vdd:.2f} V of {corner.name}")
+        for (edge, slew), error in sorted(errors.items()):
+            limit = result.limits[(edge, slew)]
+            expected = limit_release(driver, edge, setup.ramp(slew))
             lines.append(
-                f"  {edge:<4} ramp {setup.ramp(slew) * 1e12:9.1f} ps  load {load * 1e15:6.1f} fF  expected {expected * 1e12:9.3f} ps  "
-                f"fitted {point.constant * 1e12:9.3f} ps  error {error * 1e12:7.3f} ps  leave-out {max(point.moves) * 1e12:.3f} ps"
+                f"  {edge:<4} ramp {setup.ramp(slew) * 1e12:9.1f} ps  loads to {limit.largest_multiple:.0f}L  expected {expected * 1e12:9.3f} ps  "
+                f"limit {limit.c_inf * 1e12:9.3f} ps  error {error * 1e12:7.3f} ps  leave-out {max(limit.moves) * 1e12:.3f} ps  "
+                f"last doubling {limit.last_move * 1e12:.3f} ps"
             )
-        lines.append(f"  worst error {worst * 1e12:.3f} ps over {len(errors)} points; solvers {solvers}")
+            for reason in limit.reasons:
+                lines.append(f"    not converged: {reason}")
+        for check in result.held:
+            lines.append(
+                f"  held runs, {check['edge']:<4} ramp {setup.ramp(check['slew']) * 1e12:9.1f} ps: t_held {check['t_held'] * 1e12:9.3f} ps "
+                f"against the limit {check['c_inf'] * 1e12:9.3f} ps"
+            )
+        lines.append(f"  worst error {worst * 1e12:.3f} ps over {len(errors)} limits; solvers {solvers}")
         if result.offgrid is not None:
             share = max(record["worst_share"] for record in disable_offgrid_shares(result))
-            lines.append(f"  off-grid disable points: worst share of the bound {share:.3f}")
+            lines.append(f"  off-grid disable slews: worst share of the bound {share:.3f}")
             if share > 1.0:
                 failed.append(f"the {driver.kind} driver's disable tables miss their own off-grid runs by a factor of {share:.2f}")
         for edge, miss in sorted(result.solver_misses.items()):
@@ -124,6 +133,9 @@ def synthetic_failures(pool, kit, corner, report=None):
             )
         for edge, miss in sorted(result.opening_misses.items()):
             failed.append(f"the {driver.kind} synthetic driver's {edge} edge misses the opening check")
+        for edge, miss in sorted(result.held_misses.items()):
+            lines.append(f"  held-run check missed: {miss}")
+            failed.append(f"the {driver.kind} synthetic driver's {edge} edge misses the held-run check")
         if not worst <= SYNTHETIC_BOUND:
             failed.append(f"the disable method misses the {driver.kind} synthetic driver by {worst * 1e12:.3f} ps")
     text = "".join(line + "\n" for line in lines)
@@ -295,7 +307,7 @@ def write(arguments, pool):
             continue
         text = cell_text(kit, cell, header, record["area"], groups, dict(record["capacitance"]))
         (folder / f"{cell.name}.cell").write_text(text)
-        shapes += [(len(group[3]), len(group[4])) for group in groups]
+        shapes += [(len(group[3]),) if group[4] is None else (len(group[3]), len(group[4])) for group in groups]
     (folder / "header.part").write_text(header_text(kit, header, arguments.variant, shapes))
     (folder / "omitted.txt").write_text("".join(line + "\n" for line in omitted))
     for line in omitted:
@@ -358,6 +370,7 @@ def audit(arguments, pool):
     variants = list(dict.fromkeys(arguments.variants))
     for variant in variants:
         characterisation.check_variant(variant)
+    cells_of = variant_cells(kit, variants, cells, arguments.variant_cells)
     signed = list(dict.fromkeys(arguments.signed))
     unknown = [variant for variant in signed if variant not in variants]
     if unknown:
@@ -370,14 +383,14 @@ def audit(arguments, pool):
     findings, rows, summaries, skipped, gates, records = {}, {}, {}, {}, {}, {}
     kit_cells = {cell.name: typical.primary.cell(cell.name) for cell in cells}
     for variant in variants:
-        measured = auditing.audit_points(pool, kit, corners, cells, variant, arguments.build)
-        findings[variant], rows[variant] = auditing.audit_files(kit, corners, cells, measured)
+        measured = auditing.audit_points(pool, kit, corners, cells_of[variant], variant, arguments.build)
+        findings[variant], rows[variant] = auditing.audit_files(kit, corners, cells_of[variant], measured)
 
         # histograms at the typical corner
-        records[variant] = {cell.name: characterisation.load(arguments.build, variant, typical.name, cell.name) for cell in cells}
+        records[variant] = {cell.name: characterisation.load(arguments.build, variant, typical.name, cell.name) for cell in cells_of[variant]}
         entries = []
         skipped[variant] = 0
-        for cell in cells:
+        for cell in cells_of[variant]:
             record = records[variant][cell.name]
             entries += histograms.table_entries(record, kit_cells[cell.name], cell.output)
             found, missed = histograms.disable_entries(record, kit_cells[cell.name], cell.output)
@@ -388,7 +401,7 @@ def audit(arguments, pool):
             findings[variant].append(
                 auditing.Finding(
                     typical.primary.path.name, None, typical.name, cell.name, cell.output, "disable",
-                    "three_state_disable cell_rise and cell_fall", f"t_release at {len(differences)} converged points", error,
+                    "three_state_disable cell_rise and cell_fall", f"t_release, the limit over the load, against {len(differences)} kit entries", error,
                 )
             )
         summaries[variant] = histograms.summarise(entries, typical.name, Path(arguments.pictures), variant)
@@ -438,6 +451,27 @@ def audit(arguments, pool):
     (output / "audit.md").write_text(text)
     print(text, end="")
     print(f"audit written to {output / 'audit.md'} in {seconds:.0f} s")
+
+
+def variant_cells(kit, variants, cells, pairs):
+    """Cells audited on each variant: those named for it as VARIANT=CELL, or else every cell."""
+    named = {}
+    for pair in pairs:
+        variant, _, name = pair.partition("=")
+        if variant not in variants or not name:
+            raise SystemExit(f"unfloat-audit: --variant-cells takes VARIANT=CELL with an audited variant, not {pair!r}")
+        named.setdefault(variant, []).append(name)
+    chosen = {}
+    for variant in variants:
+        if variant not in named:
+            chosen[variant] = cells
+            continue
+        found = selected_cells(kit, named[variant])
+        outside = [cell.name for cell in found if cell not in cells]
+        if outside:
+            raise SystemExit(f"unfloat-audit: {', '.join(outside)} on {variant} are not among the audited cells")
+        chosen[variant] = found
+    return chosen
 
 
 def median_study(arguments, pool):
@@ -606,6 +640,9 @@ def parser():
     kit_audit.add_argument("--corner", required=True, help="corner of the histograms, whose results and signoff reports are read")
     kit_audit.add_argument("--variants", nargs="+", default=["plain"], help="netlist variants, each audited and drawn")
     kit_audit.add_argument("--cells", nargs="*", default=None)
+    kit_audit.add_argument(
+        "--variant-cells", nargs="*", default=[], metavar="VARIANT=CELL", help="audit only these cells on a variant; the others take --cells"
+    )
     kit_audit.add_argument("--signed", nargs="*", default=[], help="variants whose library at the corner signoff judged")
     kit_audit.add_argument("--signoff-report", required=True, help="signoff's report.json of each signed variant, with {variant} in the path")
     kit_audit.add_argument("--pictures", required=True, help="folder of the histograms")

@@ -40,7 +40,6 @@ class Point:
     median: float | None = None
     verdict: str = "not run"
     medians: dict = field(default_factory=dict)
-    disable_points: int = 0
 
 
 def worst_offgrid(records):
@@ -132,7 +131,8 @@ def point(kit, corner, cells, build, variant):
 
 
 def medians(kit, corner, cells, build, variant):
-    """Signed medians of each arc class against the kit at the point's grid, and the disable points compared."""
+    """Entries of each arc class against the kit at the point's grid, and the count of kit disable entries compared
+    with c_inf."""
     entries, compared = [], 0
     for cell in cells:
         record = characterisation.load(build, variant, corner.name, cell.name)

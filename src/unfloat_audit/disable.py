@@ -1,13 +1,14 @@
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
 import numpy as np
 
 from .bench import START, TAIL_FRACTION, level
 from .decks import alterparams, number, render, waveform_parameters
-from .offgrid import BOUND_FRACTION, BOUND_SECONDS, Miss, Probe
+from .offgrid import BOUND_FRACTION, BOUND_SECONDS, MAX_ROUNDS, REFINE_SHARE, Miss, Probe
 from .pool import Deck
 from .results import SimulationError
-from .tables import interpolate
+from .tables import interpolate_1d_rows
 
 # the lowest pull resistance is PULL_RATIO on-resistances, which keeps V0 within about 1.6 % of the rail
 PULL_RATIO = 60
@@ -22,7 +23,6 @@ TAIL_SPANS = 3
 HOLD_CONDUCTANCE = 1.0
 HOLD_FALL = 1e-14
 OPEN_RESISTANCE = 1e15
-HELD_WINDOW = 5e-9
 GRID_RAMP_STEPS = 101
 GRID_TAIL_POINTS = 24
 GRID_FIRST = 1e-12
@@ -39,6 +39,16 @@ OPENING_MARGIN = 50e-12
 # an opening this much later must move no constant of the opening check point by more than OPENING_AGREE
 OPENING_DELAY = 500e-12
 OPENING_AGREE = 0.2e-12
+
+# the limit over the load starts at these multiples of L, the largest load of the kit's disable table, and doubles
+# the largest load while the limit has not converged, up to LOAD_CAP times L
+LOAD_MULTIPLES = (4, 8, 16)
+LOAD_CAP = 256
+
+# a held run holds Z at V0 through the enable edge for a window that ends HELD_WINDOW after the input ramp, at the
+# lowest rung of the ladder at the smallest load and at these multiples of it
+HELD_WINDOW = 24e-9
+HELD_MULTIPLES = (1, 2, 4)
 
 # disable rise is 0 to Z and fall is 1 to Z, as OpenSTA reads three_state_disable
 DRIVEN = {"rise": 0, "fall": 1}
@@ -91,15 +101,18 @@ class Held:
     edge: str
     slew: float
     resistance: float
+    load: float = 0.0
 
 
 @dataclass(frozen=True)
 class Opening:
-    """The released output device's gate, when it settled near its off level and when the held current fell, from the input midpoint."""
+    """The released output device's gate, when it settled near its off level, when the held current fell, and the
+    held current's effective release time t_eff, each from the input midpoint."""
 
     gate: str
     settled: float
     held: float
+    effective: float = np.nan
 
     @property
     def time(self):
@@ -322,17 +335,23 @@ def run_lines(setup, solver, runs, names, openings, c_out):
 
 
 def held_lines(setup, held, names):
+    """Held runs: the cell's current into Z held at V0, its effective release time and the released gate's settling.
+
+    t_eff is the integral of (I - I_end) / (I0 - I_end) from the start of the transient to the end of the window,
+    less the input midpoint, where I0 is the current at the start and I_end at the end. A current that steps from
+    I0 to I_end at a time t gives t_eff = t.
+    """
     lines = []
     vdd = setup.vdd
     input_edge = "rise" if setup.cell.enable_level(False) else "fall"
     for item in held:
         name = names[item]
         ramp = setup.ramp(item.slew)
-        stop = START + 2 * ramp + HELD_WINDOW
+        stop = START + ramp + HELD_WINDOW
         step = min(10e-12, ramp / GRID_RAMP_STEPS)
         nets, off = setup.gates[item.edge]
         lines += [alterparams(edge_values(setup, item.edge, item.slew, 2 * stop)), "reset"]
-        lines += loads_and_pulls(setup.index_2[0], item.resistance, OPEN_RESISTANCE)
+        lines += loads_and_pulls(item.load, item.resistance, OPEN_RESISTANCE)
         lines += [
             "op",
             f"let {name}_v0 = v(out)",
@@ -345,6 +364,12 @@ def held_lines(setup, held, names):
             f"tran 1p {number(stop)} 0 {number(step)}",
             f"meas tran {name}_mid when v(in_enable)={number(vdd / 2)} {input_edge}=1",
             f"meas tran {name}_cross when v(sense)=v(threshold) cross=1",
+            f"meas tran {name}_charge integ v(sense) from=0 to={number(stop)}",
+            f"let {name}_first = v(sense)[0]",
+            f"let {name}_end = v(sense)[length(v(sense)) - 1]",
+            f"let {name}_stop = time[length(time) - 1]",
+            f"let {name}_effective = ({name}_charge - {name}_end * {name}_stop) / ({name}_first - {name}_end) - {name}_mid",
+            f"print {name}_first {name}_end {name}_stop {name}_effective",
         ]
         for k, net in enumerate(nets):
             lines += settling(setup, f"{name}_gate{k}", net, level(setup, off))
@@ -463,7 +488,11 @@ def read_items(setup, values, names, deck):
         else:
             mid = measured(values, f"{name}_mid", deck)
             gate, settled = released_gate(setup, item, values, name, deck)
-            result[item] = Opening(gate, settled - mid, measured(values, f"{name}_cross", deck) - mid)
+            first, end = measured(values, f"{name}_first", deck), measured(values, f"{name}_end", deck)
+            if not abs(first - end) > 0:
+                raise SimulationError(f"{deck}: the held current of {name} does not change through the enable edge ({first:.6g} A)")
+            effective = measured(values, f"{name}_effective", deck)
+            result[item] = Opening(gate, settled - mid, measured(values, f"{name}_cross", deck) - mid, effective)
     return result
 
 
@@ -529,112 +558,246 @@ def solver_move(coarse, fine):
     return float(np.max(np.abs(a - b)))
 
 
+def edge_ladders(setup, capacitance, edge, slew, loads):
+    """Pull resistances of one edge and slew at each load."""
+    return {(edge, float(slew), float(load)): point_ladder(setup, capacitance, edge, slew, load) for load in loads}
+
+
+def base_load(setup):
+    """L, the largest load of the kit's disable table for the cell at the corner."""
+    load = setup.disable_load
+    if load is None or not np.isfinite(load) or not load > 0:
+        raise ValueError(f"{setup.tag}: no largest disable load to scale the load ladder from")
+    return float(load)
+
+
+def first_loads(setup):
+    return [multiple * base_load(setup) for multiple in LOAD_MULTIPLES]
+
+
+@dataclass
+class Limit:
+    """Constants of one edge and slew at each load of the ladder, and their limit as the load grows without bound."""
+
+    edge: str
+    slew: float
+    base: float
+    points: list
+    c_inf: float = np.nan
+    coefficients: tuple = ()
+    leave_out: tuple = (np.nan, np.nan)
+    last_move: float = np.nan
+    converged: bool = False
+    reasons: list = field(default_factory=list)
+
+    @property
+    def loads(self):
+        return np.array([point.load for point in self.points])
+
+    @property
+    def constants(self):
+        return np.array([point.constant for point in self.points])
+
+    @property
+    def moves(self):
+        return tuple(abs(value - self.c_inf) for value in self.leave_out)
+
+    @property
+    def allowed(self):
+        return max(AGREE_SECONDS, AGREE_FRACTION * abs(self.c_inf))
+
+    @property
+    def largest_multiple(self):
+        return float(self.loads[-1] / self.base)
+
+
+def fit_load(loads, constants):
+    """c_inf and the terms in 1/C of c(C) = c_inf + beta/C over three loads, and + gamma/C**2 over four or more.
+
+    1/C is scaled to the smallest load, and beta and gamma are returned in seconds times farads and farads squared.
+    """
+    loads, constants = np.asarray(loads, dtype=float), np.asarray(constants, dtype=float)
+    if loads.size < 2 or loads.size != constants.size:
+        raise ValueError(f"{loads.size} loads and {constants.size} constants cannot fit a limit over the load")
+    smallest = float(np.min(loads))
+    x = smallest / loads
+    order = 1 if loads.size <= 3 else 2
+    design = np.column_stack([np.ones_like(x)] + [x**k for k in range(1, order + 1)])
+    coefficients, *_ = np.linalg.lstsq(design, constants, rcond=None)
+    return float(coefficients[0]), tuple(float(c * smallest**k) for k, c in enumerate(coefficients[1:], 1))
+
+
+def assess_limit(limit):
+    """The limit over the load with its leave-out, last-doubling and ladder rules."""
+    limit.converged = False
+    reasons = []
+    for point in limit.points:
+        if not point.converged:
+            reasons.append(f"the ladder at {point.load * 1e15:.2f} fF does not converge ({'; '.join(point.reasons)})")
+    constants = limit.constants
+    if len(limit.points) < len(LOAD_MULTIPLES) or not np.all(np.isfinite(constants)):
+        limit.reasons = reasons or [f"{len(limit.points)} loads with finite constants cannot give a limit"]
+        return limit
+    loads = limit.loads
+    limit.c_inf, limit.coefficients = fit_load(loads, constants)
+    limit.leave_out = (fit_load(loads[1:], constants[1:])[0], fit_load(loads[:-1], constants[:-1])[0])
+    limit.last_move = float(abs(constants[-1] - constants[-2]))
+    worst = max(limit.moves)
+    if not worst <= limit.allowed:
+        reasons.append(f"leaving a load out moves the limit {worst * 1e12:.2f} ps, over {limit.allowed * 1e12:.2f} ps")
+    if not limit.last_move <= limit.allowed:
+        reasons.append(f"the last doubling of the load moves the constant {limit.last_move * 1e12:.2f} ps, over {limit.allowed * 1e12:.2f} ps")
+    limit.reasons = reasons
+    limit.converged = not reasons
+    return limit
+
+
+def next_load(limit):
+    """The doubled load for a limit that has not converged, or None where doubling cannot help or the cap is reached."""
+    if limit.converged or not all(point.converged for point in limit.points):
+        return None
+    load = 2 * float(limit.loads[-1])
+    return load if load <= LOAD_CAP * limit.base * (1 + 1e-9) else None
+
+
+def capped(limit):
+    """A limit left unconverged at LOAD_CAP times L gains that reason."""
+    if not limit.converged and all(point.converged for point in limit.points) and limit.largest_multiple >= LOAD_CAP * (1 - 1e-9):
+        limit.reasons.append(f"not converged by {LOAD_CAP}L ({LOAD_CAP * limit.base * 1e15:.1f} fF)")
+    return limit
+
+
+def run_limits(jobs, pool, solvers, openings, wanted, label="disable"):
+    """Limit over the load of each edge and slew in wanted[key], at LOAD_MULTIPLES times L first, doubling the
+    largest load of each limit that has not converged, every key, edge and slew of a round in one pool call.
+
+    Returns the limits and the points by key, and the transients run per key.
+    """
+    loads = {key: {item: first_loads(jobs[key][0]) for item in items} for key, items in wanted.items()}
+    waiting = {key: {item: list(chosen) for item, chosen in found.items()} for key, found in loads.items()}
+    points = {key: {} for key in wanted}
+    limits = {key: {} for key in wanted}
+    counts = {key: 0 for key in wanted}
+    round_number = 0
+    while any(waiting.values()):
+        round_number += 1
+        decks = []
+        for key, items in waiting.items():
+            setup, capacitance = jobs[key]
+            for (edge, slew), new_loads in sorted(items.items()):
+                ladders = edge_ladders(setup, capacitance, edge, slew, new_loads)
+                runs = plan_runs(ladders)
+                deck_label = f"{label}_{edge}_{slew * 1e12:.4g}ps_{round_number}"
+                decks.append((key, ladders, disable_deck(setup, capacitance, solvers[(key, edge)], runs, openings=openings[key], label=deck_label)))
+                counts[key] += count_transients(runs)
+        print(f"disable limit over the load, round {round_number}: {len(decks)} deck(s)", flush=True)
+        outputs = pool.run([deck for _, _, (deck, _) in decks])
+        for (key, ladders, (deck, names)), values in zip(decks, outputs):
+            setup = jobs[key][0]
+            points[key].update(build_points(setup, ladders, read_items(setup, values, names, deck.name), deck.name))
+        waiting = {}
+        for key, items in loads.items():
+            setup = jobs[key][0]
+            for item, chosen in items.items():
+                edge, slew = item
+                limit = assess_limit(Limit(edge, slew, base_load(setup), [points[key][(edge, slew, load)] for load in chosen]))
+                limits[key][item] = limit
+                load = next_load(limit)
+                if load is not None:
+                    chosen.append(load)
+                    waiting.setdefault(key, {})[item] = [load]
+                else:
+                    capped(limit)
+    return limits, points, counts
+
+
+def fit_held(resistances, effective):
+    """t_held of t_eff = t_held + k R + m / R through three or more resistances; R is scaled to the lowest."""
+    resistances, effective = np.asarray(resistances, dtype=float), np.asarray(effective, dtype=float)
+    if resistances.size < 3 or resistances.size != effective.size or len(set(resistances.tolist())) != resistances.size:
+        raise ValueError(f"held runs at {resistances.size} distinct resistances cannot give t_held, k and m")
+    x = resistances / np.min(resistances)
+    design = np.column_stack([np.ones_like(x), x, 1 / x])
+    coefficients, *_ = np.linalg.lstsq(design, effective, rcond=None)
+    return float(coefficients[0])
+
+
+def held_check(edge, slew, resistances, effective, limit):
+    """t_held of one edge and slew against the limit over the load, within 1 ps or 2 % of c_inf."""
+    record = {
+        "edge": edge,
+        "slew": slew,
+        "resistances": [float(r) for r in resistances],
+        "effective": [float(e) for e in effective],
+        "t_held": np.nan,
+        "c_inf": float(limit.c_inf),
+        "difference": np.nan,
+        "allowed": float(limit.allowed),
+        "agreed": False,
+    }
+    if np.all(np.isfinite(effective)):
+        record["t_held"] = fit_held(resistances, effective)
+    if limit.converged and np.isfinite(record["t_held"]):
+        record["difference"] = record["t_held"] - limit.c_inf
+        record["agreed"] = bool(abs(record["difference"]) <= limit.allowed)
+    return record
+
+
 def check_ladders(setup, capacitance):
-    """Ladders of the solver check: the slowest slew at the smallest load, where the release falls inside the longest ramp."""
-    slew, load = float(np.max(setup.index_1)), float(np.min(setup.index_2))
-    return point_ladders(setup, capacitance, [slew], [load])
+    """Ladders of the solver search: the slowest slew at the largest of the first loads."""
+    slew = float(np.max(setup.index_1))
+    return {key: value for edge in DRIVEN for key, value in edge_ladders(setup, capacitance, edge, slew, first_loads(setup)[-1:]).items()}
 
 
 def opening_ladders(setup, capacitance):
-    """Ladders of the opening check: the fastest slew at the smallest load, where a gate that lags the input lags most against the ramp."""
-    slew, load = float(np.min(setup.index_1)), float(np.min(setup.index_2))
-    return point_ladders(setup, capacitance, [slew], [load])
+    """Ladders of the opening check: the fastest slew at the smallest load of the ladder, where a gate that lags the
+    input lags most against the ramp and the tail is shortest."""
+    slew = float(np.min(setup.index_1))
+    return {key: value for edge in DRIVEN for key, value in edge_ladders(setup, capacitance, edge, slew, first_loads(setup)[:1]).items()}
 
 
-def pair_constant(r_a, y_a, r_b, y_b):
-    return (y_a * r_b - y_b * r_a) / (r_b - r_a)
+def offgrid_slews(index_1, scope):
+    """Slews between the index points: the middle of every interval under 'full', of the last under 'ci', none under None."""
+    middles = [float(v) for v in (np.asarray(index_1[:-1]) + np.asarray(index_1[1:])) / 2]
+    if scope == "full":
+        return middles
+    if scope == "ci":
+        return middles[-1:]
+    if scope is None:
+        return []
+    raise ValueError(f"probe scope {scope!r} is neither 'full' nor 'ci'")
 
 
-def straight_line(points):
-    """Mean intercept of the straight lines through the raw crossings at each point's two lowest resistances."""
-    return float(np.mean([pair_constant(p.resistances[0], p.crossing[0], p.resistances[1], p.crossing[1]) for p in points]))
+def held_slews(index_1, scope):
+    """Slews of the held-run check: every slew, or the fastest and the slowest under 'ci'."""
+    slews = [float(v) for v in index_1]
+    return sorted({slews[0], slews[-1]}) if scope == "ci" else slews
 
 
-def disable_tables(setup, points):
-    """cell_rise and cell_fall of three_state_disable on the setup's grid, and whether every point converged."""
-    shape = (len(setup.index_1), len(setup.index_2))
+def disable_tables(index_1, limits):
+    """cell_rise and cell_fall of three_state_disable over the slew index, and whether every limit converged."""
     tables, converged = {}, {}
     for edge in DRIVEN:
-        table = np.full(shape, np.nan)
-        ok = True
-        for i, slew in enumerate(setup.index_1):
-            for j, load in enumerate(setup.index_2):
-                point = points[(edge, float(slew), float(load))]
-                table[i, j] = point.constant
-                ok = ok and point.converged
-        tables[f"cell_{edge}"] = table
-        converged[f"cell_{edge}"] = ok
+        found = [limits[(edge, float(slew))] for slew in index_1]
+        tables[f"cell_{edge}"] = np.array([limit.c_inf if limit.converged else np.nan for limit in found])
+        converged[f"cell_{edge}"] = all(limit.converged for limit in found)
     return tables, converged
 
 
-def curvature_shares(index_1, index_2, table):
-    """Estimated bilinear error at each cell centre, as a share of the off-grid bound, from second differences."""
-    f = np.asarray(table, dtype=float)
+def compare_slews(index_1, tables, limits, slews):
+    """Linear interpolation of each disable table against the limit over the load at each slew between the index points.
 
-    def second(values, axis_values):
-        h = np.diff(axis_values)
-        result = np.zeros(len(axis_values))
-        for k in range(1, len(axis_values) - 1):
-            result[k] = 2 * ((values[k + 1] - values[k]) / h[k] - (values[k] - values[k - 1]) / h[k - 1]) / (h[k] + h[k - 1])
-        if len(axis_values) > 2:
-            result[0], result[-1] = result[1], result[-2]
-        return result
-
-    d1 = np.array([second(f[:, j], index_1) for j in range(f.shape[1])]).T
-    d2 = np.array([second(f[i, :], index_2) for i in range(f.shape[0])])
-    h1, h2 = np.diff(index_1), np.diff(index_2)
-    shares = np.zeros((len(h1), len(h2)))
-    for i in range(len(h1)):
-        for j in range(len(h2)):
-            along_1 = h1[i] ** 2 / 8 * np.max(np.abs(d1[i : i + 2, j : j + 2]))
-            along_2 = h2[j] ** 2 / 8 * np.max(np.abs(d2[i : i + 2, j : j + 2]))
-            centre = np.mean(f[i : i + 2, j : j + 2])
-            shares[i, j] = (along_1 + along_2) / max(BOUND_SECONDS, BOUND_FRACTION * abs(centre))
-    return shares
-
-
-CENTRES_IN_CI = 3
-
-
-def probe_points(index_1, index_2, tables, scope):
-    """Off-grid probes of each edge: every one under 'full'; the last interval of each axis and three centres under 'ci'."""
-    mid_1 = (index_1[:-1] + index_1[1:]) / 2
-    mid_2 = (index_2[:-1] + index_2[1:]) / 2
-    found = {}
-    for edge in DRIVEN:
-        chosen = []
-        slew_rows = range(len(mid_1)) if scope == "full" else [len(mid_1) - 1]
-        load_columns = range(len(mid_2)) if scope == "full" else [len(mid_2) - 1]
-        for i in slew_rows:
-            chosen += [Probe("slew", i, j, float(mid_1[i]), float(load)) for j, load in enumerate(index_2)]
-        for j in load_columns:
-            chosen += [Probe("load", i, j, float(slew), float(mid_2[j])) for i, slew in enumerate(index_1)]
-        if scope == "full":
-            cells = [(i, j) for i in range(len(mid_1)) for j in range(len(mid_2))]
-        elif scope == "ci":
-            shares = curvature_shares(index_1, index_2, tables[f"cell_{edge}"])
-            order = np.argsort(-shares, axis=None, kind="stable")[:CENTRES_IN_CI]
-            cells = [tuple(int(v) for v in np.unravel_index(k, shares.shape)) for k in order]
-        else:
-            raise ValueError(f"probe scope {scope!r} is neither 'full' nor 'ci'")
-        chosen += [Probe("centre", i, j, float(mid_1[i]), float(mid_2[j])) for i, j in cells]
-        found[edge] = chosen
-    return found
-
-
-def compare_probes(index_1, index_2, tables, found, points):
-    """Interpolated disable tables against the fitted constant of direct runs at each probe point.
-
-    A probe point that does not converge compares as a missing value, so it always misses.
+    A limit that did not converge compares as a missing value, so it always misses.
     """
     result = []
-    for edge, chosen in found.items():
+    for edge in DRIVEN:
         table = f"cell_{edge}"
-        for probe in chosen:
-            point = points[(edge, probe.slew, probe.load)]
-            interpolated = interpolate(index_1, index_2, tables[table], probe.slew, probe.load)
-            direct = point.constant if point.converged else np.nan
-            result.append(Miss("disable", table, probe, interpolated, direct))
+        for slew in slews:
+            i = int(np.searchsorted(index_1, slew)) - 1
+            limit = limits[(edge, float(slew))]
+            interpolated = float(interpolate_1d_rows(index_1, tables[table], slew))
+            direct = limit.c_inf if limit.converged else np.nan
+            result.append(Miss("disable", table, Probe("slew", i, 0, float(slew), np.nan), interpolated, direct))
     return result
 
 
@@ -647,46 +810,63 @@ class Result:
     openings: dict = field(default_factory=dict)
     opening_checks: list = field(default_factory=list)
     points: dict = field(default_factory=dict)
+    limits: dict = field(default_factory=dict)
     tables: dict = field(default_factory=dict)
     converged: dict = field(default_factory=dict)
+    held: list = field(default_factory=list)
     offgrid: dict = None
     transients: int = 0
     solver_misses: dict = field(default_factory=dict)
     opening_misses: dict = field(default_factory=dict)
+    held_misses: dict = field(default_factory=dict)
+    index_1: np.ndarray = None
 
     @property
     def missed_edges(self):
-        return set(self.solver_misses) | set(self.opening_misses)
+        return set(self.solver_misses) | set(self.opening_misses) | set(self.held_misses)
 
 
 def count_transients(runs, held=()):
     return len(runs) + len(held)
 
 
-def measure_openings(jobs, pool, slews_of, known):
-    """Openings at each edge and slew not yet in known, one held run each at the smallest load and the lowest rung of its ladder.
+def held_plan(setup, capacitance, slews, checked):
+    """Held runs of each edge and slew at the lowest rung of the ladder at the smallest load, and at HELD_MULTIPLES of it
+    where the slew is checked."""
+    load = first_loads(setup)[0]
+    plan = {}
+    for edge in DRIVEN:
+        for slew in slews:
+            lowest = point_ladder(setup, capacitance, edge, slew, load)[0]
+            multiples = HELD_MULTIPLES if float(slew) in checked else HELD_MULTIPLES[:1]
 
-    jobs maps a key to (setup, capacitance) and slews_of a key to the slews wanted; known maps a key to the openings
-    found so far, and gains the new ones. Returns the transients run per key.
+            # the held tail carries no load, because a load on a node held through the hold's conductance delays the
+            # held current by that time constant (1.65 ps at 1.65 pF and 1 S)
+            plan[(edge, float(slew))] = [Held(edge, float(slew), lowest * multiple, 0.0) for multiple in multiples]
+    return plan
+
+
+def measure_held(jobs, pool, plans):
+    """Held runs, a deck per key, edge and slew. The opening of each edge and slew comes from its lowest rung.
+
+    Returns the openings and the t_eff of every held run by key, and the transients run per key.
     """
     decks, counts = [], {key: 0 for key in jobs}
-    for key, (setup, capacitance) in jobs.items():
-        load = float(np.min(setup.index_2))
-        held = [
-            Held(edge, float(slew), point_ladder(setup, capacitance, edge, slew, load)[0])
-            for edge in DRIVEN
-            for slew in slews_of[key]
-            if (edge, float(slew)) not in known[key]
-        ]
-        if held:
-            decks.append((key, disable_deck(setup, capacitance, FIRST_SOLVER, held=held, label="disable_openings")))
+    for key, plan in plans.items():
+        setup, capacitance = jobs[key]
+        for (edge, slew), held in sorted(plan.items()):
+            label = f"disable_held_{edge}_{slew * 1e12:.4g}ps"
+            decks.append((key, disable_deck(setup, capacitance, FIRST_SOLVER, held=held, label=label)))
             counts[key] += count_transients((), held)
-    if decks:
-        print(f"disable openings: {len(decks)} deck(s)", flush=True)
-        for (key, (deck, names)), values in zip(decks, pool.run([deck for _, (deck, _) in decks])):
-            for item, opening in read_items(jobs[key][0], values, names, deck.name).items():
-                known[key][(item.edge, item.slew)] = opening
-    return counts
+    print(f"disable held runs: {len(decks)} deck(s)", flush=True)
+    openings = {key: {} for key in jobs}
+    found = {key: {} for key in jobs}
+    for (key, (deck, names)), values in zip(decks, pool.run([deck for _, (deck, _) in decks])):
+        found[key].update(read_items(jobs[key][0], values, names, deck.name))
+    for key, plan in plans.items():
+        for item, held in plan.items():
+            openings[key][item] = found[key][held[0]]
+    return openings, found, counts
 
 
 def check_solvers(jobs, pool, openings):
@@ -727,19 +907,7 @@ def check_solvers(jobs, pool, openings):
                 tighter = fine[point_key]
                 move = solver_move(point, tighter)
                 moves.append(move)
-                checks[key].append(
-                    {
-                        "edge": edge,
-                        "reltol": solver.reltol,
-                        "divisions": solver.divisions,
-                        "slew": point.slew,
-                        "load": point.load,
-                        "constants": [point.constant, *point.leave_out],
-                        "tighter_constants": [tighter.constant, *tighter.leave_out],
-                        "move": move,
-                        "held": move <= SOLVER_AGREE,
-                    }
-                )
+                checks[key].append(solver_record(edge, solver, point, tighter, move))
             move = max(moves)
             if move <= SOLVER_AGREE:
                 solvers[(key, edge)] = solver
@@ -760,6 +928,61 @@ def check_solvers(jobs, pool, openings):
             else:
                 waiting[(key, edge)] = solver.tighter()
     return solvers, checks, counts, misses
+
+
+def solver_record(edge, solver, point, tighter, move, confirming=False):
+    return {
+        "edge": edge,
+        "reltol": solver.reltol,
+        "divisions": solver.divisions,
+        "slew": point.slew,
+        "load": point.load,
+        "constants": [point.constant, *point.leave_out],
+        "tighter_constants": [tighter.constant, *tighter.leave_out],
+        "move": move,
+        "held": move <= SOLVER_AGREE,
+        "confirming": confirming,
+    }
+
+
+def confirm_solvers(jobs, pool, results):
+    """The solver check again at the slowest slew and the largest load used, where the limit went past the first loads.
+
+    An edge whose constants there move by more than SOLVER_AGREE under the next tighter setting is a solver miss.
+    Returns the transients run per key.
+    """
+    decks, counts = [], {key: 0 for key in jobs}
+    for key, (setup, capacitance) in jobs.items():
+        result = results[key]
+        slew = float(np.max(setup.index_1))
+        for edge in DRIVEN:
+            limit = result.limits[(edge, slew)]
+            load = float(limit.loads[-1])
+            if edge in result.solver_misses or load <= first_loads(setup)[-1] * (1 + 1e-9):
+                continue
+            ladders = edge_ladders(setup, capacitance, edge, slew, [load])
+            runs = plan_runs(ladders)
+            tighter = result.solvers[edge].tighter()
+            label = f"disable_solver_{edge}_{tighter.reltol:.0e}_{load / base_load(setup):.0f}L"
+            decks.append((key, edge, ladders, disable_deck(setup, capacitance, tighter, runs, openings=result.openings, label=label)))
+            counts[key] += count_transients(runs)
+    if not decks:
+        return counts
+    print(f"disable solver check at the largest loads used: {len(decks)} deck(s)", flush=True)
+    for (key, edge, ladders, (deck, names)), values in zip(decks, pool.run([deck for *_, (deck, _) in decks])):
+        setup = jobs[key][0]
+        result = results[key]
+        [(point_key, fine)] = build_points(setup, ladders, read_items(setup, values, names, deck.name), deck.name).items()
+        coarse = result.points[point_key]
+        move = solver_move(coarse, fine)
+        result.checks.append(solver_record(edge, result.solvers[edge], coarse, fine, move, confirming=True))
+        if not move <= SOLVER_AGREE:
+            result.solver_misses[edge] = (
+                f"{deck.name}: a tighter solver moves the {edge} disable constants at slew {coarse.slew * 1e12:.1f} ps and "
+                f"{coarse.load * 1e15:.1f} fF by {move * 1e12:.2f} ps, over {SOLVER_AGREE * 1e12:.1f} ps"
+            )
+            print(f"solver check missed: {result.solver_misses[edge]}", flush=True)
+    return counts
 
 
 def judge_openings(result, later, deck_names):
@@ -790,14 +1013,37 @@ def judge_openings(result, later, deck_names):
                 print(f"opening check missed: {result.opening_misses[edge]}", flush=True)
 
 
-def run_disable(jobs, pool, scope="full"):
-    """Openings, solver check, disable transients with their post-edge tails on the grid, the opening check, then
-    direct runs off the grid where both edges converge.
+def judge_held(result, found, plan):
+    """t_held of every checked edge and slew against its limit; the first that misses takes its edge out."""
+    for (edge, slew), held in sorted(plan.items()):
+        if len(held) < len(HELD_MULTIPLES):
+            continue
+        limit = result.limits[(edge, slew)]
+        record = held_check(edge, slew, [item.resistance for item in held], [found[item].effective for item in held], limit)
+        result.held.append(record)
+        if limit.converged and not record["agreed"] and edge not in result.held_misses:
+            result.held_misses[edge] = (
+                f"held runs at slew {slew * 1e12:.1f} ps give t_held {record['t_held'] * 1e12:.2f} ps against the limit over "
+                f"the load {limit.c_inf * 1e12:.2f} ps, {abs(record['difference']) * 1e12:.2f} ps apart, over {record['allowed'] * 1e12:.2f} ps"
+            )
+            print(f"held-run check missed ({edge}): {result.held_misses[edge]}", flush=True)
 
-    jobs maps a key to (setup, capacitance); the result maps the same key to a Result.
+
+def run_disable(jobs, pool, scope="full"):
+    """Held runs and openings, the solver search, the limit over the load at every slew of the index and between its
+    points with the opening check beside it, the solver check at the largest load used, the held-run check, and the
+    slews between the index points against the written table.
+
+    jobs maps a key to (setup, capacitance); the result maps the same key to a Result. scope 'full' checks every
+    interval of the slew index and holds every slew; 'ci' the last interval, and the fastest and slowest slew; None
+    checks no interval and holds every slew.
     """
-    openings = {key: {} for key in jobs}
-    counts = measure_openings(jobs, pool, {key: setup.index_1 for key, (setup, _) in jobs.items()}, openings)
+    between = {key: offgrid_slews(setup.index_1, scope) for key, (setup, _) in jobs.items()}
+    plans = {
+        key: held_plan(setup, capacitance, [*map(float, setup.index_1), *between[key]], held_slews(setup.index_1, scope))
+        for key, (setup, capacitance) in jobs.items()
+    }
+    openings, found, counts = measure_held(jobs, pool, plans)
     solvers, checks, solver_counts, misses = check_solvers(jobs, pool, openings)
     results = {
         key: Result(
@@ -810,91 +1056,108 @@ def run_disable(jobs, pool, scope="full"):
         for key in jobs
     }
 
-    plans = {}
-    decks = []
-    opening_decks = {key: {} for key in jobs}
+    # the opening check runs beside the first round of the limits, in the same pool
+    opening_decks, later_runs = [], {}
     for key, (setup, capacitance) in jobs.items():
-        ladders = point_ladders(setup, capacitance, setup.index_1, setup.index_2)
-        check = opening_ladders(setup, capacitance)
-        plans[key] = (ladders, check)
         for edge in DRIVEN:
-            solver = solvers[(key, edge)]
-            runs = plan_runs({k: v for k, v in ladders.items() if k[0] == edge})
-            for slew in setup.index_1:
-                chosen = [run for run in runs if run.slew == float(slew)]
-                decks.append((key, disable_deck(setup, capacitance, solver, chosen, openings=openings[key], label=f"disable_{edge}_{slew * 1e12:.4g}ps")))
-                results[key].transients += count_transients(chosen)
-            later = plan_runs({k: v for k, v in check.items() if k[0] == edge}, OPENING_DELAY)
-            deck, names = disable_deck(setup, capacitance, solver, later, openings=openings[key], label=f"disable_opening_{edge}")
-            decks.append((key, (deck, names)))
-            opening_decks[key][edge] = deck.name
-            results[key].transients += count_transients(later)
-    print(f"disable grid and opening check: {len(decks)} deck(s)", flush=True)
-    measured = {key: {} for key in jobs}
-    outputs = pool.run([deck for _, (deck, _) in decks])
-    for (key, (deck, names)), values in zip(decks, outputs):
-        measured[key].update(read_items(jobs[key][0], values, names, deck.name))
+            ladders = {k: v for k, v in opening_ladders(setup, capacitance).items() if k[0] == edge}
+            later_runs[(key, edge)] = ladders
+            deck, names = disable_deck(setup, capacitance, solvers[(key, edge)], plan_runs(ladders, OPENING_DELAY), openings=openings[key], label=f"disable_opening_{edge}")
+            opening_decks.append((key, edge, deck, names))
+            results[key].transients += count_transients(plan_runs(ladders, OPENING_DELAY))
+    wanted = {key: [(edge, float(slew)) for edge in DRIVEN for slew in [*setup.index_1, *between[key]]] for key, (setup, _) in jobs.items()}
+    with ThreadPoolExecutor(1) as side:
+        opening_outputs = side.submit(pool.run, [deck for _, _, deck, _ in opening_decks])
+        limits, points, limit_counts = run_limits(jobs, pool, solvers, openings, wanted)
+        opening_values = opening_outputs.result()
 
     for key, (setup, capacitance) in jobs.items():
-        ladders, check = plans[key]
         result = results[key]
-        result.points = build_points(setup, ladders, measured[key], f"disable.{setup.tag}")
-        result.tables, result.converged = disable_tables(setup, result.points)
-        later = {
-            edge: build_points(setup, {k: v for k, v in check.items() if k[0] == edge}, measured[key], opening_decks[key][edge], OPENING_DELAY)
-            for edge in DRIVEN
-        }
-        judge_openings(result, later, opening_decks[key])
+        result.limits, result.points = limits[key], points[key]
+        result.transients += limit_counts[key]
+        result.tables, result.converged = disable_tables(setup.index_1, result.limits)
+        later, names_of = {}, {}
+        for (deck_key, edge, deck, names), values in zip(opening_decks, opening_values):
+            if deck_key == key:
+                later[edge] = build_points(setup, later_runs[(key, edge)], read_items(setup, values, names, deck.name), deck.name, OPENING_DELAY)
+                names_of[edge] = deck.name
+        judge_openings(result, later, names_of)
+        judge_held(result, found[key], plans[key])
 
-        # an edge whose solver or opening check missed is no value, however well its points fit
+    for key, count in confirm_solvers(jobs, pool, results).items():
+        results[key].transients += count
+
+    # an edge whose solver, opening or held-run check missed is no value, however well its limits converge
+    for key, result in results.items():
         for edge in result.missed_edges:
             result.converged[f"cell_{edge}"] = False
 
-    check_offgrid(jobs, results, measured, pool, scope)
+    refine_slews(jobs, pool, results, between, scope)
     return results
 
 
-def check_offgrid(jobs, results, measured, pool, scope):
-    """Direct disable runs between the index points of every cell whose tables converged on both edges."""
-    if scope is None:
-        return
-    plans = {}
-    for key, (setup, capacitance) in jobs.items():
-        result = results[key]
-        if not all(result.converged.values()):
-            continue
-        found = probe_points(setup.index_1, setup.index_2, result.tables, scope)
-        ladders = {
-            (edge, probe.slew, probe.load): point_ladder(setup, capacitance, edge, probe.slew, probe.load)
-            for edge, chosen in found.items()
-            for probe in chosen
-        }
-        plans[key] = (found, ladders)
-    if not plans:
-        return
-    chosen_jobs = {key: jobs[key] for key in plans}
-    slews = {key: sorted({slew for _, slew, _ in ladders}) for key, (_, ladders) in plans.items()}
-    openings = {key: results[key].openings for key in plans}
-    for key, count in measure_openings(chosen_jobs, pool, slews, openings).items():
-        results[key].transients += count
+def split_slews(index_1, comparisons):
+    """Slews of the probes whose interpolation misses the refinement target on either edge."""
+    return sorted({c.probe.slew for c in comparisons if c.share > REFINE_SHARE} - {float(v) for v in index_1})
 
-    decks = []
-    for key, (found, ladders) in plans.items():
-        setup, capacitance = jobs[key]
-        result = results[key]
-        for edge in DRIVEN:
-            runs = [run for run in plan_runs({k: v for k, v in ladders.items() if k[0] == edge}) if run not in measured[key]]
-            for slew, group in grouped(runs, lambda run: run.slew):
-                label = f"disable_offgrid_{edge}_{slew * 1e12:.4g}ps"
-                decks.append((key, disable_deck(setup, capacitance, result.solvers[edge], group, openings=openings[key], label=label)))
-            result.transients += count_transients(runs)
-    print(f"disable off-grid check ({scope}): {len(decks)} deck(s)", flush=True)
-    outputs = pool.run([deck for _, (deck, _) in decks])
-    for (key, (deck, names)), values in zip(decks, outputs):
-        measured[key].update(read_items(jobs[key][0], values, names, deck.name))
-    for key, (found, ladders) in plans.items():
-        setup, _ = jobs[key]
-        result = results[key]
-        points = build_points(setup, ladders, measured[key], f"disable_offgrid.{setup.tag}")
-        comparisons = compare_probes(setup.index_1, setup.index_2, result.tables, found, points)
-        result.offgrid = {"scope": scope, "comparisons": comparisons, "points": points}
+
+def new_probes(index_1, added, scope):
+    """The middle of each interval that an added slew bounds; under 'ci' only the last interval's."""
+    index_1 = np.asarray(index_1, dtype=float)
+    middles = []
+    for k in range(len(index_1) - 1):
+        if index_1[k] in added or index_1[k + 1] in added:
+            middles.append(float((index_1[k] + index_1[k + 1]) / 2))
+    if scope == "ci":
+        last = float((index_1[-2] + index_1[-1]) / 2)
+        return [last] if last in middles else []
+    return middles
+
+
+def refine_slews(jobs, pool, results, between, scope):
+    """The slews between the index points against the written tables, a slew that misses the refinement target
+    joining the index, and the middles of the intervals it bounds run in turn, for up to MAX_ROUNDS comparisons.
+
+    Every probe that is not an index point in the end is compared with the final tables.
+    """
+    index = {key: [float(v) for v in setup.index_1] for key, (setup, _) in jobs.items()}
+    probes = {key: list(between[key]) for key in jobs}
+    checked = {key: list(between[key]) for key in jobs}
+    for round_number in range(1, MAX_ROUNDS + 1):
+        added = {}
+        for key, result in results.items():
+            if not checked[key] or not all(result.converged.values()):
+                continue
+            comparisons = compare_slews(index[key], result.tables, result.limits, checked[key])
+            split = split_slews(index[key], comparisons) if round_number < MAX_ROUNDS else []
+            if split:
+                index[key] = sorted(index[key] + split)
+                result.tables, result.converged = disable_tables(index[key], result.limits)
+                for edge in result.missed_edges:
+                    result.converged[f"cell_{edge}"] = False
+                added[key] = new_probes(index[key], set(split), scope)
+        wanted = {key: slews for key, slews in added.items() if slews}
+        if not wanted:
+            break
+        chosen = {key: jobs[key] for key in wanted}
+        print(f"disable slew index refined, round {round_number}: {sum(map(len, wanted.values()))} new probe slew(s)", flush=True)
+        plans = {key: held_plan(*jobs[key], slews, ()) for key, slews in wanted.items()}
+        openings, _, counts = measure_held(chosen, pool, plans)
+        for key in wanted:
+            results[key].openings.update(openings[key])
+            results[key].transients += counts[key]
+        solvers = {(key, edge): results[key].solvers[edge] for key in wanted for edge in DRIVEN}
+        items = {key: [(edge, slew) for edge in DRIVEN for slew in slews] for key, slews in wanted.items()}
+        limits, points, limit_counts = run_limits(chosen, pool, solvers, {key: results[key].openings for key in wanted}, items, label="disable_refined")
+        for key in wanted:
+            results[key].limits.update(limits[key])
+            results[key].points.update(points[key])
+            results[key].transients += limit_counts[key]
+            probes[key] += wanted[key]
+            checked[key] = wanted[key]
+
+    for key, result in results.items():
+        result.index_1 = np.array(index[key])
+        outside = [slew for slew in probes[key] if slew not in index[key]]
+        if outside and all(result.converged.values()):
+            result.offgrid = {"scope": scope, "comparisons": compare_slews(result.index_1, result.tables, result.limits, outside)}

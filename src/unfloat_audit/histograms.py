@@ -34,7 +34,8 @@ class HistogramError(Exception):
 
 @dataclass(frozen=True)
 class Entry:
-    """One table entry of the project against the kit's at the same grid point, in seconds."""
+    """One entry of the kit's tables against the project's value at the same slew and load, in seconds. The project's
+    disable value is c_inf, the same at every load of the kit's row."""
 
     cell: str
     arc_class: str
@@ -72,31 +73,37 @@ def grid_position(index, value, what):
     return int(found[0])
 
 
-def disable_entries(record, liberty_cell, output):
-    """t_release of every converged point against the kit's disable table at the same slew and load.
+def limit_at(limits, edge, slew, cell):
+    found = [limit for limit in limits if limit["edge"] == edge and np.isclose(limit["slew"], slew, rtol=1e-9, atol=0)]
+    if len(found) != 1:
+        raise HistogramError(f"{cell}: {len(found)} disable limits for {edge} at slew {slew:.6g} s, not one")
+    return found[0]
 
-    Points that did not converge carry no t_release and are counted, not compared.
+
+def disable_entries(record, liberty_cell, output):
+    """c_inf of every converged limit against each entry of the kit's disable table at the same slew, every load of
+    the kit's row.
+
+    Limits that did not converge carry no c_inf and are counted, not compared.
     """
     arc = kit_arc(liberty_cell, output, "three_state_disable")
-    points = {(point["edge"], point["i"], point["j"]): point for point in record["disable"]["points"]}
-    index_1 = np.asarray(record["kit_index_1"], dtype=float)
-    index_2 = np.asarray(record["kit_index_2"], dtype=float)
+    limits = record["disable"]["limits"]
+    cell = record["cell"]
     entries, skipped = [], 0
     for edge in ("rise", "fall"):
         table = arc.tables.get(f"cell_{edge}")
         if table is None:
             raise HistogramError(f"{liberty_cell.name}: the kit's three_state_disable arc has no cell_{edge} table")
+        values = np.asarray(table.values, dtype=float)
         for a, slew in enumerate(table.index_1):
+            limit = limit_at(limits, edge, slew, cell)
+            if not limit["converged"]:
+                skipped += 1
+                continue
+            if not np.isfinite(limit["c_inf"]):
+                raise HistogramError(f"{cell}: the converged {edge} disable limit at slew {slew:.6g} s is not a number")
             for b, load in enumerate(table.index_2):
-                i = grid_position(index_1, slew, f"{record['cell']} disable slew")
-                j = grid_position(index_2, load, f"{record['cell']} disable load")
-                point = points.get((edge, i, j))
-                if point is None:
-                    raise HistogramError(f"{record['cell']}: no disable point for {edge} at slew {slew:.6g} s, load {load:.6g} F")
-                if not point["converged"]:
-                    skipped += 1
-                    continue
-                entries.append(Entry(record["cell"], "disable", f"cell_{edge}", float(slew), float(load), float(point["constant"]), float(table.values[a, b])))
+                entries.append(Entry(cell, "disable", f"cell_{edge}", float(slew), float(load), float(limit["c_inf"]), float(values[a, b])))
     return entries, skipped
 
 

@@ -61,7 +61,7 @@ class Driver:
 
 
 def expected_release(driver, edge, ramp, load):
-    """t_release that the driver gives by construction, timed from the input midpoint.
+    """t_release that the driver gives by construction at a finite load, timed from the input midpoint.
 
     A conductance g falling linearly to zero over w holds Z until its time constant C/g catches up with the
     remaining time. With R large, Z leaves the fall J = sigma sqrt(pi/2) erf(w / (sigma sqrt 2)) + (C/g) exp(-g w / 2C)
@@ -69,10 +69,8 @@ def expected_release(driver, edge, ramp, load):
     release lies J - C/g before the end of the fall. sigma**2 = w C / g, and C is the load plus the junction
     at the driven rail.
     """
-    if driver.kind in ("instant", "stack"):
-        return driver.delay(edge)
-    if driver.kind == "late":
-        return ramp / 2 + driver.delay(edge)
+    if driver.kind in ("instant", "stack", "late"):
+        return limit_release(driver, edge, ramp)
     if driver.kind != "linear":
         raise ValueError(f"no synthetic driver of kind {driver.kind!r}")
     rail = driver.vdd if edge == "fall" else 0.0
@@ -82,6 +80,21 @@ def expected_release(driver, edge, ramp, load):
     spread = sigma * math.sqrt(math.pi / 2) * math.erf(ramp / (sigma * math.sqrt(2)))
     held = capacitance / g * math.exp(-g * ramp / (2 * capacitance))
     return driver.delay(edge) + ramp / 2 - (spread + held - capacitance / g)
+
+
+def limit_release(driver, edge, ramp):
+    """t_release in the limit of a large load, timed from the input midpoint.
+
+    An instant or stack release is its delay after the midpoint, and a late one its delay after the end of the ramp.
+    Expanding the linear answer in 1/C gives delay + g w**2 / 24 C + O(1/C**2), so in the limit the linear release
+    is its delay after the start of the ramp plus half the ramp, the middle of the fall, which on a straight ramp is
+    the delay after the midpoint.
+    """
+    if driver.kind in ("instant", "stack", "linear"):
+        return driver.delay(edge)
+    if driver.kind == "late":
+        return ramp / 2 + driver.delay(edge)
+    raise ValueError(f"no synthetic driver of kind {driver.kind!r}")
 
 
 def synthetic_cell(kind):
@@ -122,6 +135,7 @@ def synthetic_slew(ramp):
 
 
 def synthetic_setup(driver, slews, loads):
+    """A bench of the driver; L, from which the disable loads are scaled, is the largest of the loads."""
     netlist = resources.files(__package__).joinpath("decks", NETLISTS[driver.kind])
     return Setup(
         cell=synthetic_cell(driver.kind),
@@ -135,6 +149,7 @@ def synthetic_setup(driver, slews, loads):
         library="* ideal elements, no device models",
         short_name=driver.kind,
         gates=GATES,
+        disable_load=float(np.max(loads)),
     )
 
 
@@ -179,13 +194,13 @@ def run_synthetic(pool, driver, slews, loads, scope="full"):
 
 
 def release_errors(driver, setup, result):
-    """Fitted constant less the expected release at every point, in seconds.
+    """Limit over the load less the driver's release in that limit at every slew of both edges, in seconds.
 
-    A point that does not converge, or whose edge missed the solver or the opening check, is NaN.
+    A limit that does not converge, or whose edge missed the solver, opening or held-run check, is NaN.
     """
     errors = {}
-    for (edge, slew, load), point in result.points.items():
-        expected = expected_release(driver, edge, setup.ramp(slew), load)
-        valid = point.converged and edge not in result.missed_edges
-        errors[(edge, slew, load)] = point.constant - expected if valid else np.nan
+    for (edge, slew), limit in result.limits.items():
+        expected = limit_release(driver, edge, setup.ramp(slew))
+        valid = limit.converged and edge not in result.missed_edges
+        errors[(edge, slew)] = limit.c_inf - expected if valid else np.nan
     return errors

@@ -1,7 +1,5 @@
 import numpy as np
 
-from .disable import RAIL_TOLERANCE
-
 from .liberty import unquote
 
 PG_TYPES = {"power": "primary_power", "ground": "primary_ground", "nwell": "nwell", "pwell": "pwell"}
@@ -19,23 +17,31 @@ def row(values):
 
 
 def template_name(table):
+    if table.ndim == 1:
+        return f"unfloat_disable_{table.shape[0]}"
     return f"unfloat_delay_{table.shape[0]}x{table.shape[1]}"
 
 
 def table_text(name, index_1, index_2, values, time_unit, capacitance_unit, indent):
+    """A delay or slew table, over slew and load, or over slew alone where index_2 is None."""
     pad = " " * indent
-    lines = [
-        f'{pad}{name} ("{template_name(values)}") {{',
-        f'{pad}    index_1 ("{row(np.asarray(index_1) / time_unit)}");',
-        f'{pad}    index_2 ("{row(np.asarray(index_2) / capacitance_unit)}");',
-        f"{pad}    values ( \\",
-    ]
-    scaled = np.asarray(values) / time_unit
-    body = [f'{pad}        "{row(r)}"' for r in scaled]
-    lines.append(", \\\n".join(body) + " \\")
-    lines.append(f"{pad}    );")
+    values = np.asarray(values)
+    lines = [f'{pad}{name} ("{template_name(values)}") {{', f'{pad}    index_1 ("{row(np.asarray(index_1) / time_unit)}");']
+    if values.ndim == 2:
+        lines.append(f'{pad}    index_2 ("{row(np.asarray(index_2) / capacitance_unit)}");')
+        lines.append(f"{pad}    values ( \\")
+        body = [f'{pad}        "{row(r)}"' for r in values / time_unit]
+        lines.append(", \\\n".join(body) + " \\")
+        lines.append(f"{pad}    );")
+    else:
+        lines.append(f'{pad}    values ("{row(values / time_unit)}");')
     lines.append(f"{pad}}}")
     return "\n".join(lines)
+
+
+def scalar_text(name, indent):
+    pad = " " * indent
+    return f'{pad}{name} ("scalar") {{\n{pad}    values ("0");\n{pad}}}'
 
 
 def timing_sense(cell, timing_type):
@@ -57,6 +63,11 @@ def timing_group(cell, related_pin, timing_type, tables, index_1, index_2, heade
     for name in TABLES:
         if name in tables:
             lines.append(table_text(name, index_1, index_2, tables[name], header.time_unit, header.capacitance_unit, 16))
+
+    # Z floats once the driver has let go, so a disable arc has no slew of its own; the scalar zero transitions, the
+    # kit's form, keep OpenSTA from warning about a delay group without its transition group
+    if timing_type == "three_state_disable":
+        lines += [scalar_text("rise_transition", 16), scalar_text("fall_transition", 16)]
     lines.append("            }")
     return "\n".join(lines)
 
@@ -64,7 +75,7 @@ def timing_group(cell, related_pin, timing_type, tables, index_1, index_2, heade
 def cell_text(kit, cell, header, area, groups, capacitance):
     """One cell group; groups holds (related pin, timing type, tables, index_1, index_2) for each arc written."""
     max_slew = max(group[3][-1] for group in groups)
-    max_load = max(group[4][-1] for group in groups)
+    loads = [group[4][-1] for group in groups if group[4] is not None]
     c_unit = header.capacitance_unit
     supplies = kit.supplies
     lines = [f'    cell ("{cell.name}") {{', f"        area : {format_number(area)};"]
@@ -97,7 +108,12 @@ def cell_text(kit, cell, header, area, groups, capacitance):
         f'            function : "{cell.function}";',
         f'            three_state : "{cell.three_state}";',
         f"            capacitance : {format_number(capacitance['output'] / c_unit)};",
-        f"            max_capacitance : {format_number(max_load / c_unit)};",
+    ]
+
+    # the disable table has no load axis, so a cell whose only arc is its disable arc has no largest load to give
+    if loads:
+        lines.append(f"            max_capacitance : {format_number(max(loads) / c_unit)};")
+    lines += [
         f'            related_power_pin : "{supplies["power"]}";',
         f'            related_ground_pin : "{supplies["ground"]}";',
     ]
@@ -139,7 +155,15 @@ def header_text(kit, header, variant, shapes):
     for role in ("power", "ground", "nwell", "pwell"):
         volts = header.voltage if role in ("power", "nwell") else 0.0
         lines.append(f'    voltage_map ("{kit.supplies[role]}", {format_number(volts)});')
-    for shape in sorted(set(shapes)):
+    for shape in sorted(set(shapes), key=lambda shape: (len(shape), shape)):
+        if len(shape) == 1:
+            lines += [
+                f"    lu_table_template (unfloat_disable_{shape[0]}) {{",
+                "        variable_1 : input_net_transition;",
+                f'        index_1 ("{", ".join(str(k + 1) for k in range(shape[0]))}");',
+                "    }",
+            ]
+            continue
         lines += [
             f"    lu_table_template (unfloat_delay_{shape[0]}x{shape[1]}) {{",
             "        variable_1 : input_net_transition;",
@@ -174,46 +198,61 @@ EDGE_NAMES = {"rise": "0 to Z", "fall": "1 to Z"}
 
 def offgrid_row(cell, timing_type, scope, failed):
     name, check = max(failed, key=lambda item: item[1]["worst_share"])
+    where = f"slew {check['slew'] * 1e12:.1f} ps"
+    if check["load"] is not None and np.isfinite(check["load"]):
+        where += f", load {check['load'] * 1e15:.3f} fF"
     return (
         f"offgrid:{cell.name}.{timing_type}/{scope} {name} misses the off-grid bound by a factor of "
-        f"{check['worst_share']:.2f} ({check['worst_error'] * 1e12:+.2f} ps at slew {check['slew'] * 1e12:.1f} ps, "
-        f"load {check['load'] * 1e15:.3f} fF)"
+        f"{check['worst_share']:.2f} ({check['worst_error'] * 1e12:+.2f} ps at {where})"
+    )
+
+
+def first_failing_limit(disable):
+    """The first limit that did not converge, by slew and then edge, 0 to Z first."""
+    failed = [limit for limit in disable["limits"] if not limit["converged"]]
+    if not failed:
+        return None
+    return min(failed, key=lambda limit: (limit["slew"], list(EDGE_NAMES).index(limit["edge"])))
+
+
+def limit_figure(limit):
+    """The figure that failed at a limit: its reasons, with the loads it reached and its constants there."""
+    loads = ", ".join(f"{load * 1e15:.1f}" for load in limit["loads"])
+    constants = ", ".join(f"{value * 1e12:.2f}" for value in limit["constants"])
+    return (
+        f"{'; '.join(limit['reasons'])} (loads {loads} fF, constants {constants} ps, "
+        f"limit {limit['c_inf'] * 1e12:.2f} ps)"
     )
 
 
 def disable_row(cell, disable, scope):
-    """Pending row of a disable arc left out: the first point that does not converge, by slew, load and edge, with its
-    leave-out spread, and each edge whose opening or solver check missed."""
+    """Pending row of a disable arc left out: the first slew and edge whose limit over the load did not converge, with
+    the figure that failed, and each edge whose opening, solver or held-run check missed."""
     misses = [disable["opening_misses"][edge] for edge in sorted(disable["opening_misses"])]
     misses += [disable["solver_misses"][edge] for edge in sorted(disable["solver_misses"])]
+    misses += [f"{EDGE_NAMES[edge]}: {disable['held_misses'][edge]}" for edge in sorted(disable["held_misses"])]
     misses += [f"synthetic drivers at this corner: {failure}" for failure in disable["synthetic_misses"]]
-    missed = [p for p in disable["points"] if not p["converged"]]
-    for point in missed:
-        moves = np.asarray(point["moves"], dtype=float)
-        if moves.size == 0 or not np.all(np.isfinite(moves)) or not point["allowed"] > 0:
-            raise ValueError(f"{cell.name}/{scope}: a disable point's leave-out moves are not finite numbers")
-    if not missed and not misses:
-        raise ValueError(f"{cell.name}/{scope}: the disable tables did not converge but every point did and no check missed")
+    first = first_failing_limit(disable)
+    if first is not None and not first["reasons"]:
+        raise ValueError(f"{cell.name}/{scope}: a disable limit that did not converge gives no reason")
+    if first is None and not misses:
+        raise ValueError(f"{cell.name}/{scope}: the disable tables did not converge but every limit did and no check missed")
     parts = []
-    if missed:
-        first = min(missed, key=lambda p: (p["slew"], p["load"], list(EDGE_NAMES).index(p["edge"])))
-        part = (
-            f"{len(missed)} of {len(disable['points'])} points do not converge, the first at slew {first['slew'] * 1e12:.1f} ps, "
-            f"load {first['load'] * 1e15:.2f} fF, {EDGE_NAMES[first['edge']]}, with a leave-out spread of "
-            f"{max(first['moves']) * 1e12:.2f} ps against {first['allowed'] * 1e12:.2f} ps"
+    if first is not None:
+        failed = sum(not limit["converged"] for limit in disable["limits"])
+        parts.append(
+            f"{failed} of {len(disable['limits'])} limits over the load do not converge, the first at slew "
+            f"{first['slew'] * 1e12:.1f} ps, {EDGE_NAMES[first['edge']]}: {limit_figure(first)}"
         )
-        off_rail = sum(not p["rail_deficit"] <= RAIL_TOLERANCE for p in missed)
-        if off_rail:
-            part += f", {off_rail} with V0 more than 2 % from the rail"
-        parts.append(part)
     return f"disable:{cell.name}/{scope} three_state_disable left out: " + "; ".join(parts + misses)
 
 
 def disable_values(disable):
-    """Whether every disable point of both edges converged, both edges held their solver and opening checks, and the
-    synthetic drivers passed at the corner."""
+    """Whether every limit of both edges converged, both edges held their solver, opening and held-run checks, and
+    the synthetic drivers passed at the corner."""
     converged = all([disable["converged"]["cell_rise"], disable["converged"]["cell_fall"]])
-    return converged and not disable["solver_misses"] and not disable["opening_misses"] and not disable["synthetic_misses"]
+    checks = not disable["solver_misses"] and not disable["opening_misses"] and not disable["held_misses"]
+    return converged and checks and not disable["synthetic_misses"]
 
 
 def select_groups(cell, record, scope):
@@ -240,7 +279,7 @@ def select_groups(cell, record, scope):
             left_out.append(offgrid_row(cell, "three_state_disable", scope, failed))
         else:
             tables = {name: np.array(t) for name, t in disable["tables"].items()}
-            groups.append((cell.enable, "three_state_disable", tables, np.array(record["kit_index_1"]), np.array(record["kit_index_2"])))
+            groups.append((cell.enable, "three_state_disable", tables, np.array(disable["index_1"]), None))
     else:
         left_out.append(disable_row(cell, disable, scope))
     return groups, left_out
