@@ -297,8 +297,11 @@ synthetic drivers                     1 ps                               ``unflo
                                                                          ``characterise``, each run
 corner files                          process, grids, slew index         ``unfloat-audit characterise``, each run
 disable solver                        0.2 ps, reltol down to 1e-8        ``unfloat-audit characterise``, each run
+disable opening                       0.2 ps                             ``unfloat-audit characterise``, each run
 combinational and enable off-grid     5 % or 2 ps                        ``unfloat-audit characterise``, each run
-disable convergence                   1 ps or 2 %, V0 within 2 %         ``unfloat-audit characterise``, each run
+disable convergence at one load       1 ps or 2 %, V0 within 2 %         ``unfloat-audit characterise``, each run
+disable limit over the load           1 ps or 2 %, by 256L               ``unfloat-audit characterise``, each run
+disable held runs                     1 ps or 2 %                        ``unfloat-audit characterise``, each run
 disable off-grid                      5 % or 2 ps                        ``unfloat-audit characterise``, each run
 left-out arcs listed                  every one                          ``unfloat-audit check-pending``
 kit attributes and Z capacitance      findings, reported                 ``unfloat-audit audit``
@@ -317,8 +320,9 @@ Fault                    What the patch does                                 Com
 drop_ramp_midpoint       times from the start of the input ramp              ``make calibrate``                      calibration, divider 1.07 % off
 pull_rc_as_delay         writes the crossing at the lowest R, tail           ``make synthetic``                      the instant synthetic driver
                          included, as the disable time
-swap_enable_disable      writes the disable constants under the enable arc   ``make library SET=sample``             signoff ``arcs`` on the enable arc
-                         and the enable delays under the disable arc
+swap_enable_disable      writes the disable limits, spread over the load     ``make library SET=sample``             signoff ``arcs`` on the enable arc
+                         axis, under the enable arc and the enable delays
+                         at the smallest load under the disable arc
 invert_enable_polarity   writes three_state and the enable senses for the    ``make library SET=sample``             signoff ``logic``
                          other enable level
 z_cap_driver_on          measures Z by charge over swing with the driver on  ``make capacitance SET=sample``         the three-state output bound

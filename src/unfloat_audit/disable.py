@@ -50,6 +50,11 @@ LOAD_CAP = 256
 HELD_WINDOW = 24e-9
 HELD_MULTIPLES = (1, 2, 4)
 
+# The grid source's breakpoints already put 101 points across the input ramp, so the held transient's largest step
+# is a flat 10 ps. A step of a hundredth of a 16.7 ps ramp over the 24 ns window cost six times the CPU and moved
+# t_held of ebufn_1 and einvp_1 at 10 ps by no more than 0.002 ps.
+HELD_STEP = 10e-12
+
 # disable rise is 0 to Z and fall is 1 to Z, as OpenSTA reads three_state_disable
 DRIVEN = {"rise": 0, "fall": 1}
 
@@ -348,7 +353,6 @@ def held_lines(setup, held, names):
         name = names[item]
         ramp = setup.ramp(item.slew)
         stop = START + ramp + HELD_WINDOW
-        step = min(10e-12, ramp / GRID_RAMP_STEPS)
         nets, off = setup.gates[item.edge]
         lines += [alterparams(edge_values(setup, item.edge, item.slew, 2 * stop)), "reset"]
         lines += loads_and_pulls(item.load, item.resistance, OPEN_RESISTANCE)
@@ -361,7 +365,7 @@ def held_lines(setup, held, names):
             f"let {name}_i0 = v(sense)",
             f"print {name}_i0",
             f"alter vthreshold dc = {number(1 - TAIL_FRACTION)} * {name}_i0",
-            f"tran 1p {number(stop)} 0 {number(step)}",
+            f"tran 1p {number(stop)} 0 {number(HELD_STEP)}",
             f"meas tran {name}_mid when v(in_enable)={number(vdd / 2)} {input_edge}=1",
             f"meas tran {name}_cross when v(sense)=v(threshold) cross=1",
             f"meas tran {name}_charge integ v(sense) from=0 to={number(stop)}",
