@@ -264,7 +264,7 @@ At every other point characterised on the plain netlist (``--points``) the audit
 Extracted median
 ~~~~~~~~~~~~~~~~
 
-Signoff's reference median of the extracted library at ``tt_025C_1v80`` is 16.025 % for the six cells and 19.812 % for the CI sample, against its 10 % bound for an extracted netlist, with the project's tables slower than the kit's. Signoff's arcs check passes the same tables against the extracted netlist. The corner is therefore left out of the extracted libraries and stands in ``signoff/pending`` with its median. Signoff stops a configuration in which no corner has a library, so make runs no signoff on the extracted variant while its only corner is left out, and prints that it has none to sign. The make variable ``SIGNED_VARIANTS`` names the variants that signoff judges, and holds ``plain`` alone. ``make sample`` refuses any other variant, so no sample of the extracted library is committed. The extracted variant is still characterised, written under ``build/lib/extracted/``, reported and audited, and its capacitances are checked.
+Signoff's reference median of the extracted library at ``tt_025C_1v80`` is 16.025 % for the six cells and was 19.812 % for the CI sample of ebufn_1 and einvp_1, against its 10 % bound for an extracted netlist, with the project's tables slower than the kit's. Signoff's arcs check passes the same tables against the extracted netlist. The corner is therefore left out of the extracted libraries and stands in ``signoff/pending`` with its median. Signoff stops a configuration in which no corner has a library, so make runs no signoff on the extracted variant while its only corner is left out, and prints that it has none to sign. The make variable ``SIGNED_VARIANTS`` names the variants that signoff judges, and holds ``plain`` alone. ``make sample`` refuses any other variant, so no sample of the extracted library is committed. The extracted variant is still characterised, written under ``build/lib/extracted/``, reported and audited, and its capacitances are checked.
 
 ``make median-study`` looks for the cause. It compares the combinational and enable arcs of the six cells with the kit's tables at every point of the kit's grid under each of six options. The extracted and plain options take the characterisation's own tables of those variants, and the other four are simulated by the study. It writes ``reports/extracted/median_study_<corner>.md``.
 

@@ -313,13 +313,17 @@ def test_characterise_passes_the_probe_scope_on(monkeypatch, tmp_path, given, pr
 def test_characterise_prints_the_cost_of_its_checks_apart_from_its_cells(monkeypatch, tmp_path, capsys):
     fake_characterise(monkeypatch)
 
-    def spend(pool, transients, decks, cpu):
+    def spend(pool, transients, decks, cpu, bench=None):
         pool.transients += transients
         pool.simulated += decks
         pool.cpu_seconds += cpu
+        if bench:
+            pool.by_bench[bench] = [transients, cpu]
 
     monkeypatch.setattr(cli, "synthetic_failures", lambda pool, kit, corner: spend(pool, 10, 2, 3.0) or [])
-    monkeypatch.setattr(cli.characterisation, "characterise", lambda kit, corner, cells, variant, build, pool, probes: spend(pool, 100, 5, 40.0) or [])
+    monkeypatch.setattr(
+        cli.characterisation, "characterise", lambda kit, corner, cells, variant, build, pool, probes: spend(pool, 100, 5, 40.0, "ebufn_1.tt_025C_1v80.plain") or []
+    )
 
     assert main(["--build", str(tmp_path), "-j", "2", *CHARACTERISE]) == 0
 
@@ -328,6 +332,7 @@ def test_characterise_prints_the_cost_of_its_checks_apart_from_its_cells(monkeyp
     assert "s wall, 3 s ngspice CPU, 2 job(s)" in out
     assert "cost of 1 cell(s) at tt_025C_1v80: 100 transients in 5 simulated deck(s)" in out
     assert "s wall, 40 s ngspice CPU, 2 job(s)" in out
+    assert "cost of sky130_fd_sc_hd__ebufn_1 at tt_025C_1v80: 100 transients, 40 s ngspice CPU" in out
 
 
 @pytest.mark.parametrize("scope", ["none", "CI", "Full", ""])

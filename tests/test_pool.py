@@ -269,6 +269,17 @@ def test_cpu_time_of_two_processes_is_summed(tmp_path):
     assert runner.cpu_seconds > first > 0
 
 
+def test_cost_is_kept_apart_for_each_bench_named_after_the_first_dot(tmp_path):
+    runner = pool(tmp_path / "build")
+
+    runner.run([rc_deck("rc.one.tt.plain"), two_transient_deck("two.one.tt.plain"), rc_deck("rc.other.tt.plain", "2k")])
+
+    assert sorted(runner.by_bench) == ["one.tt.plain", "other.tt.plain"]
+    assert [runner.by_bench[bench][0] for bench in ("one.tt.plain", "other.tt.plain")] == [3, 1]
+    assert sum(cpu for _, cpu in runner.by_bench.values()) == pytest.approx(runner.cpu_seconds, rel=1e-12)
+    assert all(cpu > 0 for _, cpu in runner.by_bench.values())
+
+
 def test_a_cache_hit_counts_nothing(tmp_path):
     build = tmp_path / "build"
     pool(build).run([two_transient_deck("two")])
@@ -277,7 +288,7 @@ def test_a_cache_hit_counts_nothing(tmp_path):
     again.run([two_transient_deck("two")])
 
     assert (again.reused, again.simulated) == (1, 0)
-    assert (again.processes, again.transients, again.cpu_seconds, again.uncounted) == (0, 0, 0.0, [])
+    assert (again.processes, again.transients, again.cpu_seconds, again.uncounted, again.by_bench) == (0, 0, 0.0, [], {})
 
 
 def test_a_failing_deck_still_raises_and_counts_its_process_alone(tmp_path):

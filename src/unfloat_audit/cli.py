@@ -265,6 +265,11 @@ def characterise(arguments, pool):
             f"cost of {what}: {figures['transients']} transients in {figures['decks']} simulated deck(s), "
             f"{figures['wall']:.0f} s wall, {figures['cpu']:.0f} s ngspice CPU, {pool.jobs} job(s)"
         )
+    for cell in cells:
+        for corner in corners:
+            bench = f"{cell.name.removeprefix(kit.library + '__')}.{corner.name}.{arguments.variant}"
+            transients, cpu = pool.by_bench.get(bench, (0, 0.0))
+            print(f"cost of {cell.name} at {corner.name}: {transients} transients, {cpu:.0f} s ngspice CPU")
     if pool.uncounted:
         print(f"the transients of {len(pool.uncounted)} deck(s) could not be counted from their text: {', '.join(pool.uncounted[:4])}")
     if arguments.expect_cached and pool.simulated:

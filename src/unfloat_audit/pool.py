@@ -191,6 +191,9 @@ class Pool:
         self.processes = 0
         self.transients = 0
         self.cpu_seconds = 0.0
+
+        # transients and ngspice CPU seconds by the part of a deck's name after its first dot: cell, corner and variant
+        self.by_bench = {}
         self.uncounted = []
         self.started = []
         self.failure = None
@@ -223,9 +226,11 @@ class Pool:
         returncode, output, cpu_seconds = simulate(path, folder)
 
         # a process that fails still took its time, but its transients are counted only once it succeeds
+        bench = deck.name.partition(".")[2]
         with self._lock:
             self.processes += 1
             self.cpu_seconds += cpu_seconds
+            self.by_bench.setdefault(bench, [0, 0.0])[1] += cpu_seconds
         (folder / f"{deck.name}.out").write_text(output)
         if returncode != 0:
             raise SimulationError(f"{path}: ngspice exited with status {returncode}")
@@ -241,6 +246,7 @@ class Pool:
                 self.uncounted.append(deck.name)
             else:
                 self.transients += transients
+                self.by_bench[bench][0] += transients
         return output
 
     def _work(self):

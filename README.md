@@ -13,7 +13,7 @@ Two commands do all set-up on a fresh machine.
 | `make` | creates the Python environment in `.venv` if missing, then for the plain and the extracted netlist in turn calibrates the bench, checks the capacitances against their admittance, characterises the six cells at the corner, writes and merges the corner library, writes the reports, checks the list of left-out arcs and runs `signoff` on the six-cell library, then characterises the six cells at the other 15 corners on the plain netlist in one pool and signs them, and last audits every installed corner file of the kit on both netlists |
 | `make test` | runs the unit tests (pytest) |
 
-`make ci` is what CI runs after `make test`: the main job on the CI sample (ebufn_1 and einvp_1) in both variants with the reduced set of off-grid disable probes, then a second characterisation of each variant that must take every deck from the cache, then it prints `signoff/pending`. Each characterisation prints its transients, wall time and ngspice CPU time. `.ci/run` installs what it needs and calls both. `make synthetic` runs only the calibration and the synthetic drivers, `make capacitance` only the capacitance check, and `make bench` the benchmark. `make median-study` writes the study of the extracted median. `make variant VARIANT=extracted` runs one variant through its signoff step, and `make VARIANTS=plain` runs the main job on one variant. `make corners CORNERS="tt_100C_1v80 ss_100C_1v40"` runs the corner step on the points named, and `CORNERS=none` leaves it out. A single step such as `make characterise` takes `VARIANT`, which is `plain` unless given.
+`make ci` is what CI runs after `make test`: the main job on the CI sample (ebufn_1 and einvp_1 on the plain netlist, ebufn_1 alone on the extracted one) with the reduced set of disable held runs and off-grid slews, then a second characterisation of each variant that must take every deck from the cache, then it prints `signoff/pending`. Each characterisation prints its transients, wall time and ngspice CPU time, in all and for each cell. `.ci/run` installs what it needs and calls both. `make synthetic` runs only the calibration and the synthetic drivers, `make capacitance` only the capacitance check, and `make bench` the benchmark. `make median-study` writes the study of the extracted median. `make variant VARIANT=extracted` runs one variant through its signoff step, and `make VARIANTS=plain` runs the main job on one variant. `make corners CORNERS="tt_100C_1v80 ss_100C_1v40"` runs the corner step on the points named, and `CORNERS=none` leaves it out. A single step such as `make characterise` takes `VARIANT`, which is `plain` unless given.
 
 The build today covers the six cells at `tt_025C_1v80` on the kit's plain netlist and on the netlist that the project's Magic script extracts from the kit's layout, and the audit of the kit's attributes and Z capacitance in all 18 installed corner files on both. The extracted library's only corner misses signoff's 10 % median (16.025 %), so it is left out, listed, and not signed. Everything else in the specification, and every arc left out, stands in `signoff/pending`. Of the other 15 corners, `ff_n40C_1v95` is characterised on the plain netlist and passes every signoff item that names it. `tt_100C_1v80` and `ss_100C_1v40` are characterised but left out of signoff's corner configuration, because signoff's ngspice and the project's disagree on enable fall points at slow slews. The other 12 are not characterised yet (`reports/corners.md`).
 
