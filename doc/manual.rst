@@ -257,7 +257,7 @@ Functions and conditions are read in every Liberty syntax (``!``, postfix ``'``,
 
 Each disagreement is a row of ``audit_findings.csv`` with its netlist variant, file, line, corner, cell, pin, item, kit value, measured value and error. ``audit_capacitance.csv`` holds the Z capacitance of every cell in every file on each variant, with both driver-off values and the level of the data pin that gives the larger. Where the two values lie within 0.15 fF, the three-state output bound of the capacitance check, neither level is named the larger. ``audit.md`` counts the findings per file, item and variant, gives the least and the greatest Z capacitance error of each cell on each variant, and names the run that wrote it. At the typical corner it also sets each pin capacitance as written from each variant beside the kit's, with the sum of the extracted netlist's capacitor cards on the pin.
 
-At the typical corner the audit draws an error histogram with matplotlib for each variant, arc class and measure. The combinational and enable entries are the project's tables of that variant at every point of the kit's own tables, as relative errors. Points that the refinement added between the kit's are not compared. The disable entries are the converged t_release values against the kit's ``three_state_disable`` tables, as differences in ps, because the kit's disable times cross zero. The project writes no disable slew, so that histogram is not drawn. The pictures go under ``build/audit/``, and those under 100 kB are copied beside the report. The gate for delays and slews stays signoff's reference median, which ``audit.md`` quotes from the ``report.json`` of each variant that signoff judged (``--signed``). The disable class is a finding of each cell, with its median difference.
+At the typical corner the audit draws an error histogram with matplotlib for each variant, arc class and measure. The combinational and enable entries are the project's tables of that variant at every point of the kit's own tables, as relative errors. Points that the refinement added between the kit's are not compared. The disable entries set ``c_inf`` of each converged limit against every entry of the kit's ``three_state_disable`` table at that slew, one entry for each of the kit's loads, as differences in ps, because the kit's disable times cross zero. A limit that did not converge is counted and not compared. The project writes no disable slew, so that histogram is not drawn. The pictures go under ``build/audit/``, and those under 100 kB are copied beside the report. The gate for delays and slews stays signoff's reference median, which ``audit.md`` quotes from the ``report.json`` of each variant that signoff judged (``--signed``). The disable class is a finding of each cell, with its median difference.
 
 At every other point characterised on the plain netlist (``--points``) the audit draws the same histograms under ``build/audit/`` and tables each point's signed medians per arc class, with signoff's kit median and verdict for the point and the count of arcs written and left out. The disable class is compared there as at the typical corner. Only the pictures of the typical corner are copied beside the report.
 
@@ -345,7 +345,7 @@ Jobs        ngspice processes  Transients  Wall s    ngspice CPU s  Wall / CPU
 8           26                 1860        124.7     474.2          0.263
 ==========  =================  ==========  ========  =============  ==========
 
-These figures come from ``make bench JOBS=8`` on an eight-core machine with nothing else running, before the input charge step became 2 ps, and ``reports/bench_tt_025C_1v80.md`` holds them. Of the 1860 transients, 1180 are the disable arcs', where each run shares its transient with its post-edge tail. The same benchmark under the matched tails of the first build took 2109 transients and 422.9 s of CPU on one job, so the post-edge tail costs about a sixth more CPU in fewer transients, each of which simulates two instances of the cell. Eight jobs give a speed-up of 4.0, because each step has only a few decks to share out. The arc rounds run two decks per cell and the solver check four.
+These figures come from ``make bench JOBS=8`` on an eight-core machine with nothing else running, before the input charge step became 2 ps and before the disable arcs became the limit over the load, and ``reports/bench_tt_025C_1v80.md`` holds them. ``make bench`` was not run again for the limit over the load. Of the 1860 transients, 1180 are the disable arcs', where each run shares its transient with its post-edge tail. The same benchmark under the matched tails of the first build took 2109 transients and 422.9 s of CPU on one job, so the post-edge tail costs about a sixth more CPU in fewer transients, each of which simulates two instances of the cell. Eight jobs give a speed-up of 4.0, because each step has only a few decks to share out. The arc rounds run two decks per cell and the solver check four.
 
 The pooled case, ``unfloat-audit bench-pool`` and the second command of ``make bench``, characterises ebufn_1 and einvp_1 at ``tt_025C_1v80`` and ``ff_n40C_1v95`` in one pool, a thread per corner, from an empty cache at the same two job counts. Its report adds the speed-up over one job and the wall time times the jobs over the ngspice CPU time, which is 1.0 when every job runs ngspice all the time.
 

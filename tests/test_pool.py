@@ -269,10 +269,10 @@ def test_cpu_time_of_two_processes_is_summed(tmp_path):
     assert runner.cpu_seconds > first > 0
 
 
-def test_cost_is_kept_apart_for_each_bench_named_after_the_first_dot(tmp_path):
+def test_cost_is_kept_apart_for_each_bench_named_by_the_last_three_parts(tmp_path):
     runner = pool(tmp_path / "build")
 
-    runner.run([rc_deck("rc.one.tt.plain"), two_transient_deck("two.one.tt.plain"), rc_deck("rc.other.tt.plain", "2k")])
+    runner.run([rc_deck("rc_23.05ps.one.tt.plain"), two_transient_deck("two.one.tt.plain"), rc_deck("rc.other.tt.plain", "2k")])
 
     assert sorted(runner.by_bench) == ["one.tt.plain", "other.tt.plain"]
     assert [runner.by_bench[bench][0] for bench in ("one.tt.plain", "other.tt.plain")] == [3, 1]

@@ -192,7 +192,8 @@ class Pool:
         self.transients = 0
         self.cpu_seconds = 0.0
 
-        # transients and ngspice CPU seconds by the part of a deck's name after its first dot: cell, corner and variant
+        # transients and ngspice CPU seconds by the last three dotted parts of a deck's name, its cell, corner and variant;
+        # a label before them may hold dots of its own, as in a slew of 23.05 ps
         self.by_bench = {}
         self.uncounted = []
         self.started = []
@@ -226,7 +227,7 @@ class Pool:
         returncode, output, cpu_seconds = simulate(path, folder)
 
         # a process that fails still took its time, but its transients are counted only once it succeeds
-        bench = deck.name.partition(".")[2]
+        bench = ".".join(deck.name.split(".")[-3:])
         with self._lock:
             self.processes += 1
             self.cpu_seconds += cpu_seconds
