@@ -9,9 +9,15 @@ CORNER := tt_025C_1v80
 VARIANTS := plain extracted
 VARIANT := plain
 
-# variants whose library holds a corner to sign; the extracted tt_025C_1v80 corner misses signoff's 10 % median,
+# variants whose CI sample holds a corner to sign; the extracted tt_025C_1v80 corner misses signoff's 10 % median,
 # so it is left out and listed in signoff/pending, and signoff stops a run that has no corner left
 SIGNED_VARIANTS := plain
+
+# variants whose six-cell library is signed; none, because signoff's enable fall run of einvp_8 between points at
+# tt_025C_1v80 starts from Z pulled to the rail for 1.5 ns after a recent disable, where the project's bench starts
+# from Z held at the rail, and the two disagree by more than the bound, so the library stays out and is listed
+SIGNED_CELL_VARIANTS :=
+signed_variants = $(if $(sample_set),$(SIGNED_VARIANTS),$(SIGNED_CELL_VARIANTS))
 KIT_LIB := sky130_fd_sc_hd__$(CORNER)
 
 # all six cells under make, the fixed two-cell sample under make ci
@@ -117,7 +123,7 @@ pending: write
 
 # only a last line of SIGNOFF PASS is signed off; OPEN exits 0 with every failure listed as pending
 sign: merge
-	$(if $(filter $(VARIANT),$(SIGNED_VARIANTS)),signoff run $(SIGNOFF) -D variant=$(VARIANT),@echo "signoff: no $(VARIANT) corner to sign; $(CORNER) is left out of the $(VARIANT) library and listed in signoff/pending")
+	$(if $(filter $(VARIANT),$(signed_variants)),signoff run $(SIGNOFF) -D variant=$(VARIANT),@echo "signoff: no $(VARIANT) corner of $(SIGNOFF) to sign; $(CORNER) is left out of the $(VARIANT) library and listed in signoff/pending")
 
 # the other corners: one characterisation of every cell at every corner, then a library, reports and a
 # pending check per corner, and one signoff run with a [[corner]] per point
@@ -151,7 +157,7 @@ merge-folder:
 audit: variants corners
 	$(RUN) audit --corner $(CORNER) --variants $(VARIANTS) --cells $(CELLS) \
 		$(if $(sample_set),--variant-cells $(foreach cell,$(EXTRACTED_SAMPLE_CELLS),extracted=$(cell))) \
-		--signed $(filter $(VARIANTS),$(SIGNED_VARIANTS)) --signoff-report '$(BUILD)/signoff/$(SIGNOFF_NAME)-{variant}/report.json' \
+		--signed $(filter $(VARIANTS),$(signed_variants)) --signoff-report '$(BUILD)/signoff/$(SIGNOFF_NAME)-{variant}/report.json' \
 		--pictures $(PICTURES) --output $(AUDIT_REPORTS) --run "make SET=$(SET) PROBES=$(PROBES) JOBS=$(JOBS)" \
 		$(if $(corner_names),--points $(corner_names) --point-reports $(BUILD)/signoff/unfloat_sky130_corners-plain/report.json)
 

@@ -231,7 +231,7 @@ The linear driver runs at the shortest and the longest ramp of the corner being 
 Written library
 ---------------
 
-Each cell goes to ``build/lib/<variant>/<corner>/<cell>.cell`` and make merges the files under ``header.part`` into ``build/lib/<variant>/<corner>.lib``. The CI sample uses the same names under ``build/lib/<variant>/sample/``. The library name is the kit's with ``_unfloat_<variant>`` added, and the cell names are the kit's. Each table carries its own indices. Pin capacitances, ``max_transition`` and ``max_capacitance`` come from the project's runs and grids, and the header repeats the kit file's thresholds, units, operating conditions and driver waveform. ``lib/`` holds the committed typical corner of the CI sample for each variant whose typical corner passes, copied there by ``make sample VARIANT=<variant>``, which the ``[[rebuilt]]`` check of ``signoff/unfloat_sky130.toml`` compares with each rebuild of that variant. The six-cell library is signed by ``signoff/unfloat_sky130_cells.toml`` and is not committed.
+Each cell goes to ``build/lib/<variant>/<corner>/<cell>.cell`` and make merges the files under ``header.part`` into ``build/lib/<variant>/<corner>.lib``. The CI sample uses the same names under ``build/lib/<variant>/sample/``. The library name is the kit's with ``_unfloat_<variant>`` added, and the cell names are the kit's. Each table carries its own indices. Pin capacitances, ``max_transition`` and ``max_capacitance`` come from the project's runs and grids, and the header repeats the kit file's thresholds, units, operating conditions and driver waveform. ``lib/`` holds the committed typical corner of the CI sample for each variant whose typical corner passes, copied there by ``make sample VARIANT=<variant>``, which the ``[[rebuilt]]`` check of ``signoff/unfloat_sky130.toml`` compares with each rebuild of that variant. The six-cell library is configured for signoff in ``signoff/unfloat_sky130_cells.toml`` and is not committed. It is not signed at present: signoff's run of einvp_8's enable fall between index points starts from Z pulled to the rail for 1.5 ns after a recent disable, where the project's bench starts from Z held at the rail, and the two disagree by more than the bound. The make variable ``SIGNED_CELL_VARIANTS`` is therefore empty, and the row ``miss:signoff:cells_plain_unsigned`` gives both figures.
 
 Audit
 -----

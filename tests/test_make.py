@@ -59,8 +59,14 @@ def test_each_set_signs_its_own_library_with_its_own_configuration():
     main = planned()
     ci = planned("ci")
 
-    assert "signoff run signoff/unfloat_sky130_cells.toml -D variant=plain" in main
-    assert "signoff run signoff/unfloat_sky130.toml -D variant=plain" in ci
+    # the six-cell library is left out of signoff on both variants, the other corners are signed on the plain one, and
+    # so is the CI sample
+    assert [line for line in main if line.startswith("signoff run")] == ["signoff run signoff/unfloat_sky130_corners.toml -D variant=plain"]
+    assert [line for line in main if line.startswith("echo \"signoff: no ")] == [
+        f'echo "signoff: no {variant} corner of signoff/unfloat_sky130_cells.toml to sign; tt_025C_1v80 is left out of the {variant} library and listed in signoff/pending"'
+        for variant in ("plain", "extracted")
+    ]
+    assert [line for line in ci if line.startswith("signoff run")] == ["signoff run signoff/unfloat_sky130.toml -D variant=plain"]
     assert any(line.startswith("mv build/lib/plain/tt_025C_1v80.lib.partial build/lib/plain/tt_025C_1v80.lib") for line in main)
     assert any(line.startswith("mv build/lib/plain/sample/tt_025C_1v80.lib.partial build/lib/plain/sample/tt_025C_1v80.lib") for line in ci)
 
@@ -93,25 +99,38 @@ def test_an_unknown_set_fails():
 
 
 def test_the_audit_reads_the_signoff_run_of_its_own_set_after_both_variants():
-    for arguments, name, reports in (((), "unfloat_sky130_cells", "reports"), (("ci",), "unfloat_sky130", "build/reports/sample")):
-        lines = planned(*arguments)
-        signs = [k for k, line in enumerate(lines) if line.startswith(f"signoff run signoff/{name}.toml")]
-        left_out = [k for k, line in enumerate(lines) if line.startswith("echo \"signoff: no extracted corner to sign")]
-        audit = next(k for k, line in enumerate(lines) if " audit " in line and "unfloat_audit" in line)
+    lines = planned("ci")
+    signs = [k for k, line in enumerate(lines) if line.startswith("signoff run signoff/unfloat_sky130.toml")]
+    left_out = [k for k, line in enumerate(lines) if line.startswith("echo \"signoff: no extracted corner of signoff/unfloat_sky130.toml to sign")]
+    audit = next(k for k, line in enumerate(lines) if " audit " in line and "unfloat_audit" in line)
 
-        assert [lines[k].split()[-1] for k in signs] == ["variant=plain"]
-        assert len(left_out) == 1 and signs[0] < left_out[0] < audit
-        assert "--variants plain extracted " in lines[audit]
-        assert f"--signed plain --signoff-report 'build/signoff/{name}-{{variant}}/report.json'" in lines[audit]
-        assert f"--output {reports} " in lines[audit]
+    assert [lines[k].split()[-1] for k in signs] == ["variant=plain"]
+    assert len(left_out) == 1 and signs[0] < left_out[0] < audit
+    assert "--variants plain extracted " in lines[audit]
+    assert "--signed plain --signoff-report 'build/signoff/unfloat_sky130-{variant}/report.json'" in lines[audit]
+    assert "--output build/reports/sample " in lines[audit]
 
 
-def test_one_variant_alone_is_signed_and_audited_alone():
+def test_the_main_audit_reads_no_signoff_run_while_the_six_cell_library_is_left_out():
+    lines = planned()
+    left_out = [k for k, line in enumerate(lines) if line.startswith("echo \"signoff: no ") and "unfloat_sky130_cells.toml" in line]
+    audit = next(k for k, line in enumerate(lines) if " audit " in line and "unfloat_audit" in line)
+
+    assert len(left_out) == 2 and max(left_out) < audit
+    assert "--variants plain extracted " in lines[audit]
+    assert "--signed  --signoff-report 'build/signoff/unfloat_sky130_cells-{variant}/report.json'" in lines[audit]
+    assert "--output reports " in lines[audit]
+
+
+def test_one_variant_alone_is_audited_alone():
     lines = planned("VARIANTS=plain")
     [audit] = [line for line in lines if " audit " in line and "unfloat_audit" in line]
 
-    assert "--variants plain --cells" in audit and "--signed plain " in audit
+    assert "--variants plain --cells" in audit and "--signed  " in audit
     assert not [line for line in lines if "--variant extracted" in line]
+
+    [sample_audit] = [line for line in planned("ci", "VARIANTS=plain") if " audit " in line and "unfloat_audit" in line]
+    assert "--variants plain --cells" in sample_audit and "--signed plain " in sample_audit
 
 
 def test_each_variant_takes_its_own_netlists_libraries_and_reports():

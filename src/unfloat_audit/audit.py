@@ -567,8 +567,8 @@ def gates_text(gates, skipped, summaries):
         disable = [summary for summary in summaries[variant] if summary.arc_class == "disable" and summary.measure == "delay"][0]
         if gate is None:
             verdict = (
-                f"On the {variant} netlist no library is signed at this corner, because the corner is left out of it and stands in"
-                " `signoff/pending` with the signoff median that left it out."
+                f"On the {variant} netlist no library is signed at this corner. It is left out of signoff, and its row in"
+                " `signoff/pending` gives the reason and the figures that left it out."
             )
         else:
             verdict = f"On the {variant} netlist the gate for delays and slews is signoff's reference median, {gate:.3f} % for this library over all of its entries."

@@ -1,7 +1,7 @@
 # Audit of the kit's Liberty against the transistors
 
-Written by `unfloat-audit audit --variants plain extracted --cells sky130_fd_sc_hd__ebufn_1 sky130_fd_sc_hd__ebufn_2 sky130_fd_sc_hd__ebufn_8 sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__einvp_8 sky130_fd_sc_hd__einvn_4` in the run `make SET=all PROBES=full JOBS=6`. It read 18 files at 16 distinct points for 6 cell(s)
-on the plain and extracted netlists, and took 149 s of wall time with 6 ngspice processes at once.
+Written by `unfloat-audit audit --variants plain extracted --cells sky130_fd_sc_hd__ebufn_1 sky130_fd_sc_hd__ebufn_2 sky130_fd_sc_hd__ebufn_8 sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__einvp_8 sky130_fd_sc_hd__einvn_4` in the run `unfloat-audit characterise --corner tt_025C_1v80 --variant plain --probes full -j 6, then the same with --variant extracted`. It read 18 files at 16 distinct points for 6 cell(s)
+on the plain and extracted netlists, and took 127 s of wall time with 6 ngspice processes at once.
 Of its decks, 0 were simulated and 192 taken from the cache.
 
 Each cell runs once at each point and on each netlist, with that point's device models, supply and temperature. Four
@@ -92,9 +92,10 @@ On the inputs the plain values lie -26.8 % to +0.0 % from the kit's and the extr
 ## Error histograms at tt_025C_1v80
 
 Delays and slews of the combinational and enable arcs are the project's tables of each variant at the kit's own grid
-points against the kit's, as relative errors. The disable class is t_release against the kit's three_state_disable
-tables, as a difference in ps, because the kit's disable times cross zero. Each median below is of the signed
-error, and the next column is the median of its magnitude.
+points against the kit's, as relative errors. The disable class is c_inf, the limit over the load at each slew,
+against every entry of the kit's three_state_disable tables at that slew, as a difference in ps, because the kit's
+disable times cross zero. Each median below is of the signed error, and the next column is the median of its
+magnitude.
 
 | Netlist | Class | Measure | Entries | Median error | Median of the magnitude | Picture |
 |---|---|---|---:|---:|---:|---|
@@ -102,33 +103,21 @@ error, and the next column is the median of its magnitude.
 | plain | combinational | slew | 588 | +6.92 % | 12.22 % | `audit_combinational_slew_tt_025C_1v80_plain.png` |
 | plain | enable | delay | 588 | -7.80 % | 9.77 % | `audit_enable_delay_tt_025C_1v80_plain.png` |
 | plain | enable | slew | 588 | +6.65 % | 12.75 % | `audit_enable_slew_tt_025C_1v80_plain.png` |
-| plain | disable | delay | 544 | -43.77 ps | 45.69 ps | `audit_disable_delay_tt_025C_1v80_plain.png` |
+| plain | disable | delay | 588 | -59.23 ps | 59.23 ps | `audit_disable_delay_tt_025C_1v80_plain.png` |
 | plain | disable | slew | 0 | none | none | none |
 | extracted | combinational | delay | 588 | +9.49 % | 12.79 % | `audit_combinational_delay_tt_025C_1v80_extracted.png` |
 | extracted | combinational | slew | 588 | +15.98 % | 21.22 % | `audit_combinational_slew_tt_025C_1v80_extracted.png` |
 | extracted | enable | delay | 588 | +10.27 % | 13.16 % | `audit_enable_delay_tt_025C_1v80_extracted.png` |
 | extracted | enable | slew | 588 | +14.92 % | 19.45 % | `audit_enable_slew_tt_025C_1v80_extracted.png` |
-| extracted | disable | delay | 549 | -32.28 ps | 34.12 ps | `audit_disable_delay_tt_025C_1v80_extracted.png` |
+| extracted | disable | delay | 588 | -45.73 ps | 45.73 ps | `audit_disable_delay_tt_025C_1v80_extracted.png` |
 | extracted | disable | slew | 0 | none | none | none |
 
-On the plain netlist the gate for delays and slews is signoff's reference median, 11.833 % for this library over all of its entries. The disable class compares 544 converged points, and 44 points whose t_release did not converge are not compared.
+On the plain netlist no library is signed at this corner. It is left out of signoff, and its row in `signoff/pending` gives the reason and the figures that left it out. The disable class compares 588 kit entries with c_inf of the converged limits, and the entries of 0 limits over the load that did not converge are not compared.
 
-On the extracted netlist no library is signed at this corner, because the corner is left out of it and stands in `signoff/pending` with the signoff median that left it out. The disable class compares 549 converged points, and 39 points whose t_release did not converge are not compared.
+On the extracted netlist no library is signed at this corner. It is left out of signoff, and its row in `signoff/pending` gives the reason and the figures that left it out. The disable class compares 588 kit entries with c_inf of the converged limits, and the entries of 0 limits over the load that did not converge are not compared.
 
 The project writes no disable slew, since Z ends floating, so the disable slew has no histogram. The kit's disable
 slews are single values. The disable class is a finding of each cell in `audit_findings.csv`, with its median, because
 the kit's disable times may follow another definition. The audit does not search for one that reproduces them.
-
-## Every point, plain netlist
-
-Signed medians of the project's tables against the kit's at each point's own grid, as above. The kit median and
-the verdict are signoff's, the verdict counting its items that name the point. The histograms of every point are
-drawn under the build folder. Only those of the typical point are committed.
-
-| Point | Kit median | Signoff | Arcs written | Arcs left out | Combinational delay | Combinational slew | Enable delay | Enable slew | Disable |
-|---|---:|---|---:|---:|---:|---:|---:|---:|---|
-| ff_n40C_1v95 | 13.70 % | pass, 137 items | 12 | 6 | +3.94 % | +13.36 % | -0.35 % | +10.80 % | -30.0 ps (555 points) |
-| tt_100C_1v80 | not judged | 1 of 1 items not passed | 12 | 6 | -6.22 % | +5.89 % | -9.64 % | +5.54 % | -42.8 ps (541 points) |
-| ss_100C_1v40 | not judged | 1 of 1 items not passed | 12 | 6 | -19.86 % | -12.09 % | -20.81 % | -10.43 % | -108.3 ps (516 points) |
 
 Pictures under 100 kB are copied beside this report: `audit_combinational_delay_tt_025C_1v80_plain.png`, `audit_combinational_slew_tt_025C_1v80_plain.png`, `audit_enable_delay_tt_025C_1v80_plain.png`, `audit_enable_slew_tt_025C_1v80_plain.png`, `audit_disable_delay_tt_025C_1v80_plain.png`, `audit_combinational_delay_tt_025C_1v80_extracted.png`, `audit_combinational_slew_tt_025C_1v80_extracted.png`, `audit_enable_delay_tt_025C_1v80_extracted.png`, `audit_enable_slew_tt_025C_1v80_extracted.png`, `audit_disable_delay_tt_025C_1v80_extracted.png`.

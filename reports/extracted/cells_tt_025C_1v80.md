@@ -1,6 +1,6 @@
 # Capacitance and delay tables at tt_025C_1v80, extracted netlist
 
-Written by `unfloat-audit report --corner tt_025C_1v80 --variant extracted` from the cached ngspice runs of `make SET=all PROBES=full JOBS=2`.
+Written by `unfloat-audit report --corner tt_025C_1v80 --variant extracted` from the cached ngspice runs of `unfloat-audit characterise --corner tt_025C_1v80 --variant extracted --probes full -j 6`.
 
 Capacitances are charge over swing in fF. Z is measured with the driver off at both data levels, and the larger
 is written.
