@@ -13,14 +13,14 @@ The benches are SPICE templates filled by Python string substitution. Each deck 
 Normal operation
 ----------------
 
-``make`` runs the main job on the six cells and ``make test`` the unit tests. ``make ci`` runs the same steps on the CI sample, ebufn_1 and einvp_1, with the reduced off-grid disable probes, then characterises the sample again, which must take every deck from the cache. The make variable ``SET`` chooses the cells (``all`` or ``sample``), and with them the folders, the reports and the signoff configuration. Both run every step up to signoff once for each netlist variant in ``VARIANTS``, ``plain`` and then ``extracted``, each in a make of its own, and then one audit of both. A single step such as ``make characterise`` takes the variant from ``VARIANT``, which is ``plain`` unless given. ``make`` then characterises the other corners on the plain netlist (Corners, below), which ``make ci`` leaves out.
+``make`` runs the main job on the six cells and ``make test`` the unit tests. ``make ci`` runs the same steps on the CI sample, ebufn_1 and einvp_1 on the plain netlist and ebufn_1 alone on the extracted one, with the disable held runs at the fastest and slowest slew and the disable off-grid check in the last slew interval, then characterises the sample again, which must take every deck from the cache. The make variable ``SET`` chooses the cells (``all`` or ``sample``), and with them the folders, the reports and the signoff configuration. Both run every step up to signoff once for each netlist variant in ``VARIANTS``, ``plain`` and then ``extracted``, each in a make of its own, and then one audit of both. A single step such as ``make characterise`` takes the variant from ``VARIANT``, which is ``plain`` unless given. ``make`` then characterises the other corners on the plain netlist (Corners, below), which ``make ci`` leaves out.
 
 =======  ==========================  ======================================  =====================================  ==========================================
 SET      Cells                       Library                                 Reports                                Signoff configuration
 =======  ==========================  ======================================  =====================================  ==========================================
 all      the six of the kit          ``build/lib/<variant>/<corner>.lib``    ``reports/``, ``reports/extracted/``   ``signoff/unfloat_sky130_cells.toml``
-sample   ebufn_1 and einvp_1         ``build/lib/<variant>/sample/``         ``build/reports/sample/``              ``signoff/unfloat_sky130.toml``
-                                     ``<corner>.lib``
+sample   ebufn_1 and einvp_1, and    ``build/lib/<variant>/sample/``         ``build/reports/sample/``              ``signoff/unfloat_sky130.toml``
+         ebufn_1 alone if extracted  ``<corner>.lib``
 =======  ==========================  ======================================  =====================================  ==========================================
 
 The main job runs these steps.
@@ -36,13 +36,16 @@ synthetic drivers      the disable method on four drivers of known release; a mi
 capacitance            charge over swing of every pin against its admittance average; a miss stops
                        ``make capacitance``, and within ``characterise`` leaves the cell out at that corner
 arcs and off-grid      combinational and enable tables on the cell's kit grid, refined where interpolation misses
-disable                the openings, the solver check, then eleven pull resistances with their post-edge tails at
-                       every table point, and the opening check
+disable                the held runs and openings, the solver check, then eleven pull resistances with their
+                       post-edge tails at each of four to 256 times the kit's largest load for every slew, the
+                       opening check, the held-run check and the slews between index points; it runs beside the
+                       arc rounds in the same pool
 write and merge        one cell file each, merged by make under the corner header
 report                 ``disable_<corner>.md``, ``cells_<corner>.md`` and ``capacitance_<corner>.md`` with its CSV,
                        under ``extracted/`` for the extracted variant
 check-pending          every left-out arc of the set's cells stands in ``signoff/pending``
-sign                   ``signoff run`` on the set's configuration with ``-D variant=<variant>``
+sign                   ``signoff run`` on the set's configuration with ``-D variant=<variant>``, for the variants
+                       that ``SIGNED_VARIANTS`` (sample) or ``SIGNED_CELL_VARIANTS`` (six cells) name
 corners                the other corners in one characterisation, then a library, reports and a pending
                        check per corner, one signoff run and ``reports/corners.md``
 audit                  after both variants and the corners, every installed corner file of the set's cells

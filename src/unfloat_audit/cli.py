@@ -634,7 +634,7 @@ def parser():
         if name == "characterise":
             command.add_argument("--expect-cached", action="store_true", help="fail if any deck has to be simulated")
             command.add_argument(
-                "--probes", choices=("full", "ci"), default="full", help="off-grid disable probes: all, or the last intervals and three centres"
+                "--probes", choices=("full", "ci"), default="full", help="disable held runs and off-grid slews: all, or the end slews and the last interval"
             )
         if name == "check-pending":
             command.add_argument("--pending", default="signoff/pending")
@@ -666,7 +666,7 @@ def parser():
     cost.add_argument("--corner", required=True)
     cost.add_argument("--variant", default="plain")
     cost.add_argument("--cells", nargs="+", required=True)
-    cost.add_argument("--probes", choices=("full", "ci"), default="full", help="off-grid disable probes, as for characterise")
+    cost.add_argument("--probes", choices=("full", "ci"), default="full", help="disable held runs and off-grid slews, as for characterise")
     cost.add_argument("--jobs-list", type=int, nargs="+", default=None, help="job counts to run (default: 1 and the number of cores)")
     cost.add_argument("--report", default=None)
 
@@ -674,7 +674,7 @@ def parser():
     pooled.add_argument("--corners", nargs="+", required=True)
     pooled.add_argument("--variant", default="plain")
     pooled.add_argument("--cells", nargs="+", required=True)
-    pooled.add_argument("--probes", choices=("full", "ci"), default="full", help="off-grid disable probes, as for characterise")
+    pooled.add_argument("--probes", choices=("full", "ci"), default="full", help="disable held runs and off-grid slews, as for characterise")
     pooled.add_argument("--jobs-list", type=int, nargs="+", default=None, help="job counts to run (default: 1 and the number of cores)")
     pooled.add_argument("--report", default=None)
 

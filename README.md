@@ -37,7 +37,7 @@ The build today covers the six cells at `tt_025C_1v80` on the kit's plain netlis
 | `unfloat-audit calibrate` | runs the two ideal RC circuits and checks them |
 | `unfloat-audit synthetic --corner C` | runs the disable method on the four synthetic drivers and checks each release time within 1 ps |
 | `unfloat-audit capacitance --corner C --cells ... [--report F]` | checks every pin capacitance against its AC admittance averaged over the swing, one bound per pin class, and writes the report and a CSV beside it |
-| `unfloat-audit characterise --corner C ... --cells ... [--probes full\|ci]` | checks each corner file, calibrates, checks the disable method on the synthetic drivers and the capacitances at each corner, then measures every arc at every corner named, all in one pool; `ci` runs the reduced set of off-grid disable probes |
+| `unfloat-audit characterise --corner C ... --cells ... [--probes full\|ci]` | checks each corner file, calibrates, checks the disable method on the synthetic drivers and the capacitances at each corner, then measures every arc at every corner named, all in one pool; `ci` runs the disable held runs at the fastest and slowest slew and the disable off-grid check in the last slew interval only |
 | `unfloat-audit write --corner C --cells ...` | writes one Liberty cell file each and the corner header, leaving out what misses a bound |
 | `unfloat-audit report --corner C --output F --cells-output G` | writes the disable report of a corner, and the capacitance and off-grid report |
 | `unfloat-audit check-pending --corner C --cells ...` | fails unless every left-out arc of those cells stands in `signoff/pending` |
