@@ -590,7 +590,11 @@ def solver_constants(rise, fall=(30e-12, 30e-12, 30e-12, 30e-12)):
 def test_solver_check_stops_at_the_first_setting_that_holds():
     pool = FakePool(solver_constants((30e-12, 30.199e-12, 0, 0)))
 
-    solvers, checks, _, misses = check_solvers({0: (pool.bench, pool.capacitance)}, pool, CHECK_OPENINGS)
+    solvers, checks, _, misses, chosen = check_solvers({0: (pool.bench, pool.capacitance)}, pool, CHECK_OPENINGS)
+
+    # the points handed on to the limits are those of the setting kept, 30 ps, and not the tighter one's 30.199 ps
+    assert sorted(chosen[0]) == sorted(check_ladders(pool.bench, pool.capacitance))
+    assert chosen[0][next(key for key in chosen[0] if key[0] == "rise")].constant == pytest.approx(30e-12, rel=1e-6, abs=0)
 
     assert solvers == {(0, "rise"): Solver(1e-6, 200), (0, "fall"): Solver(1e-6, 200)}
     assert len(pool.rounds) == 1 and len(pool.rounds[0]) == 4
@@ -601,7 +605,7 @@ def test_solver_check_stops_at_the_first_setting_that_holds():
 def test_solver_check_tightens_past_the_limit():
     pool = FakePool(solver_constants((30e-12, 30.201e-12, 30.2e-12, 0)))
 
-    solvers, _, _, misses = check_solvers({0: (pool.bench, pool.capacitance)}, pool, CHECK_OPENINGS)
+    solvers, _, _, misses, _ = check_solvers({0: (pool.bench, pool.capacitance)}, pool, CHECK_OPENINGS)
 
     assert solvers == {(0, "rise"): Solver(1e-7, 400), (0, "fall"): Solver(1e-6, 200)}
     assert misses == {}
@@ -611,7 +615,7 @@ def test_solver_check_tightens_past_the_limit():
 def test_solver_check_names_the_deck_when_the_tightest_setting_still_moves():
     pool = FakePool(solver_constants((30e-12, 31e-12, 32e-12, 32.201e-12)))
 
-    solvers, _, _, misses = check_solvers({0: (pool.bench, pool.capacitance)}, pool, CHECK_OPENINGS)
+    solvers, _, _, misses, _ = check_solvers({0: (pool.bench, pool.capacitance)}, pool, CHECK_OPENINGS)
 
     assert list(misses) == [(0, "rise")]
     assert re.match(r"disable_solver_rise_1e-08\.instant\.synthetic\.synthetic: no solver setting.*rise.*1e-08: 0\.20 ps", misses[(0, "rise")])
@@ -630,7 +634,7 @@ def test_solver_check_names_the_deck_when_the_tightest_setting_still_moves():
 def test_a_missed_solver_check_keeps_the_setting_of_least_move(constants, kept):
     pool = FakePool(solver_constants(constants))
 
-    solvers, _, _, misses = check_solvers({0: (pool.bench, pool.capacitance)}, pool, CHECK_OPENINGS)
+    solvers, _, _, misses, _ = check_solvers({0: (pool.bench, pool.capacitance)}, pool, CHECK_OPENINGS)
 
     assert list(misses) == [(0, "rise")]
     assert solvers[(0, "rise")] == kept

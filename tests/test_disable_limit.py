@@ -798,3 +798,33 @@ def test_no_slew_joins_a_table_that_did_not_converge(monkeypatch):
 
     assert result.index_1 == pytest.approx(INDEX, rel=1e-12, abs=0)
     assert result.offgrid is None
+
+
+def test_run_limits_take_known_points_as_they_are_and_run_only_the_rest():
+    jobs, openings = jobs_and_openings()
+    pool = LadderPool(curve_constant)
+    solvers = {(0, "rise"): Solver(1e-6, 200), (0, "fall"): Solver(1e-6, 200)}
+
+    # the solver check's point at 16L, with a constant unlike the pool's, so that taking it up shows in the limit
+    known = load_point("fall", SLOW, 16 * L, curve_constant("disable_fall_1500ps_1.x", "fall", 16 * L) + 0.3 * PS)
+    limits, points, counts = run_limits(jobs, pool, solvers, openings, {0: [("fall", SLOW)]}, known={0: {("fall", SLOW, 16 * L): known}})
+
+    tag = jobs[0][0].tag
+    assert pool.rounds == [[f"disable_fall_1500ps_1.{tag}"]]
+    assert counts == {0: 11 * 2}
+    assert points[0][("fall", SLOW, 16 * L)] is known
+    limit = limits[0][("fall", SLOW)]
+    assert limit.points[-1] is known
+    assert limit.c_inf != pytest.approx(CURVES[("fall", SLOW)][0], abs=0.01 * PS)
+
+
+def test_run_limits_run_nothing_where_every_first_load_is_known():
+    jobs, openings = jobs_and_openings()
+    pool = LadderPool(curve_constant)
+    solvers = {(0, "rise"): Solver(1e-6, 200), (0, "fall"): Solver(1e-6, 200)}
+    known = {("rise", FAST, m * L): load_point("rise", FAST, m * L, 30 * PS) for m in (4, 8, 16)}
+
+    limits, _, counts = run_limits(jobs, pool, solvers, openings, {0: [("rise", FAST)]}, known={0: known})
+
+    assert pool.rounds == [] and counts == {0: 0}
+    assert limits[0][("rise", FAST)].converged and limits[0][("rise", FAST)].c_inf == pytest.approx(30 * PS, abs=1e-18)

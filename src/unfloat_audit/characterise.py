@@ -163,6 +163,10 @@ def characterise(kit, corner, cells, variant, build, pool, probes="full"):
             arc_rounds(setups, capacitances, states, pool)
         except BaseException as error:
             pool.stop(error)
+
+            # a disable failure stops the pool under the arc rounds, so it is the cause to report
+            if disabled.done() and disabled.exception() is not None:
+                raise disabled.exception() from None
             raise
         disabled = disabled.result()
 

@@ -671,19 +671,25 @@ def capped(limit):
     return limit
 
 
-def run_limits(jobs, pool, solvers, openings, wanted, label="disable"):
+def run_limits(jobs, pool, solvers, openings, wanted, label="disable", known=None):
     """Limit over the load of each edge and slew in wanted[key], at LOAD_MULTIPLES times L first, doubling the
     largest load of each limit that has not converged, every key, edge and slew of a round in one pool call.
 
-    Returns the limits and the points by key, and the transients run per key.
+    known maps a key to points already run with the same solver, such as the solver check's, which are taken as
+    they are. Returns the limits and the points by key, and the transients run per key.
     """
     loads = {key: {item: first_loads(jobs[key][0]) for item in items} for key, items in wanted.items()}
-    waiting = {key: {item: list(chosen) for item, chosen in found.items()} for key, found in loads.items()}
-    points = {key: {} for key in wanted}
+    points = {key: dict((known or {}).get(key, {})) for key in wanted}
+    waiting = {key: {} for key in wanted}
+    for key, found in loads.items():
+        for item, chosen in found.items():
+            missing = [load for load in chosen if (*item, load) not in points[key]]
+            if missing:
+                waiting[key][item] = missing
     limits = {key: {} for key in wanted}
     counts = {key: 0 for key in wanted}
     round_number = 0
-    while any(waiting.values()):
+    while True:
         round_number += 1
         decks = []
         for key, items in waiting.items():
@@ -695,7 +701,7 @@ def run_limits(jobs, pool, solvers, openings, wanted, label="disable"):
                 decks.append((key, ladders, disable_deck(setup, capacitance, solvers[(key, edge)], runs, openings=openings[key], label=deck_label)))
                 counts[key] += count_transients(runs)
         print(f"disable limit over the load, round {round_number}: {len(decks)} deck(s)", flush=True)
-        outputs = pool.run([deck for _, _, (deck, _) in decks])
+        outputs = pool.run([deck for _, _, (deck, _) in decks]) if decks else []
         for (key, ladders, (deck, names)), values in zip(decks, outputs):
             setup = jobs[key][0]
             points[key].update(build_points(setup, ladders, read_items(setup, values, names, deck.name), deck.name))
@@ -712,7 +718,8 @@ def run_limits(jobs, pool, solvers, openings, wanted, label="disable"):
                     waiting.setdefault(key, {})[item] = [load]
                 else:
                     capped(limit)
-    return limits, points, counts
+        if not waiting:
+            return limits, points, counts
 
 
 def fit_held(resistances, effective):
@@ -878,7 +885,7 @@ def check_solvers(jobs, pool, openings):
 
     jobs maps a key to (setup, capacitance). An edge that no setting down to TIGHTEST_RELTOL holds keeps the
     setting whose move was least, for the report only, and is returned among the misses with the deck named, so
-    that its arc is left out.
+    that its arc is left out. The points of each edge's chosen setting are returned too, for the limits to take up.
     """
     solvers = {}
     misses = {}
@@ -931,7 +938,10 @@ def check_solvers(jobs, pool, openings):
                 del waiting[(key, edge)]
             else:
                 waiting[(key, edge)] = solver.tighter()
-    return solvers, checks, counts, misses
+    chosen = {key: {} for key in jobs}
+    for (key, edge), solver in solvers.items():
+        chosen[key].update(found[(key, edge, solver)][0])
+    return solvers, checks, counts, misses, chosen
 
 
 def solver_record(edge, solver, point, tighter, move, confirming=False):
@@ -1048,7 +1058,7 @@ def run_disable(jobs, pool, scope="full"):
         for key, (setup, capacitance) in jobs.items()
     }
     openings, found, counts = measure_held(jobs, pool, plans)
-    solvers, checks, solver_counts, misses = check_solvers(jobs, pool, openings)
+    solvers, checks, solver_counts, misses, checked = check_solvers(jobs, pool, openings)
     results = {
         key: Result(
             solvers={edge: solvers[(key, edge)] for edge in DRIVEN},
@@ -1072,7 +1082,7 @@ def run_disable(jobs, pool, scope="full"):
     wanted = {key: [(edge, float(slew)) for edge in DRIVEN for slew in [*setup.index_1, *between[key]]] for key, (setup, _) in jobs.items()}
     with ThreadPoolExecutor(1) as side:
         opening_outputs = side.submit(pool.run, [deck for _, _, deck, _ in opening_decks])
-        limits, points, limit_counts = run_limits(jobs, pool, solvers, openings, wanted)
+        limits, points, limit_counts = run_limits(jobs, pool, solvers, openings, wanted, known=checked)
         opening_values = opening_outputs.result()
 
     for key, (setup, capacitance) in jobs.items():
