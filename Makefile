@@ -57,6 +57,8 @@ CORNERS := all
 corner_names = $(if $(filter all,$(CORNERS)),$(filter-out $(CORNER),$(shell $(RUN) corners --names)),$(filter-out none,$(CORNERS)))
 CORNER_REPORTS := reports/corners
 
+SIGNOFF_RUN := signoff run
+
 # the package runs from this tree, so a patched copy of the project runs its own code
 RUN := PYTHONPATH=$(CURDIR)/src $(VENV)/bin/python -m unfloat_audit --build $(BUILD) -j $(JOBS)
 
@@ -118,32 +120,40 @@ report: write
 	$(RUN) report --corner $(CORNER) --variant $(VARIANT) --cells $(CELLS) --output $(REPORTS)/disable_$(CORNER).md --cells-output $(REPORTS)/cells_$(CORNER).md \
 		--run "make SET=$(SET) PROBES=$(PROBES) JOBS=$(JOBS)"
 
+# make writes the rows of what the run left out; the CI sample only checks that the committed list holds them
 pending: write
-	$(RUN) check-pending --corner $(CORNER) --variant $(VARIANT) --cells $(CELLS) --folder $(CELL_DIR)
+	$(RUN) check-pending --corner $(CORNER) --variant $(VARIANT) --cells $(CELLS) --folder $(CELL_DIR) $(if $(sample_set),--check)
 
 # only a last line of SIGNOFF PASS is signed off; OPEN exits 0 with every failure listed as pending
 sign: merge
 	$(if $(filter $(VARIANT),$(signed_variants)),signoff run $(SIGNOFF) -D variant=$(VARIANT),@echo "signoff: no $(VARIANT) corner of $(SIGNOFF) to sign; $(CORNER) is left out of the $(VARIANT) library and listed in signoff/pending")
 
-# the other corners: one characterisation of every cell at every corner, then a library, reports and a
-# pending check per corner, and one signoff run with a [[corner]] per point
+# the other corners: one characterisation of every cell at every corner, then a library, reports and pending rows
+# per corner, and one signoff run with a [[corner]] per point; a point whose steps fail is named at the end, after
+# the other points, signoff and the report have run
+CORNERS_FAILED = $(BUILD)/corners_failed.txt
+
 define corner_library
-	$(RUN) write --corner $(1) --variant plain --cells $(ALL_CELLS) --folder $(BUILD)/lib/plain/$(1)
-	$(MAKE) --no-print-directory merge-folder CELL_DIR=$(BUILD)/lib/plain/$(1)
-	$(RUN) report --corner $(1) --variant plain --cells $(ALL_CELLS) --output $(CORNER_REPORTS)/disable_$(1).md \
-		--cells-output $(CORNER_REPORTS)/cells_$(1).md --run "make CORNERS=$(CORNERS) PROBES=$(PROBES) JOBS=$(JOBS)"
-	$(RUN) check-pending --corner $(1) --variant plain --cells $(ALL_CELLS) --folder $(BUILD)/lib/plain/$(1)
+	( $(RUN) write --corner $(1) --variant plain --cells $(ALL_CELLS) --folder $(BUILD)/lib/plain/$(1) \
+		&& $(MAKE) --no-print-directory merge-folder CELL_DIR=$(BUILD)/lib/plain/$(1) \
+		&& $(RUN) report --corner $(1) --variant plain --cells $(ALL_CELLS) --output $(CORNER_REPORTS)/disable_$(1).md \
+			--cells-output $(CORNER_REPORTS)/cells_$(1).md --run "make CORNERS=$(CORNERS) PROBES=$(PROBES) JOBS=$(JOBS)" \
+		&& $(RUN) check-pending --corner $(1) --variant plain --cells $(ALL_CELLS) --folder $(BUILD)/lib/plain/$(1) ) \
+		|| echo $(1) >> $(CORNERS_FAILED)
 
 endef
 
 define corner_steps
+	mkdir -p $(BUILD) && rm -f $(CORNERS_FAILED)
 	$(RUN) characterise --corner $(corner_names) --variant plain --cells $(ALL_CELLS) --probes $(PROBES)
 	mkdir -p $(CORNER_REPORTS)
 	$(foreach corner,$(corner_names),$(call corner_library,$(corner)))
-	signoff run signoff/unfloat_sky130_corners.toml -D variant=plain
-	$(RUN) corners-report --variant plain --cells $(ALL_CELLS) --output reports/corners.md \
-		--signoff-report $(BUILD)/signoff/unfloat_sky130_cells-plain/report.json $(BUILD)/signoff/unfloat_sky130_corners-plain/report.json \
-		--run "make CORNERS=$(CORNERS) PROBES=$(PROBES) JOBS=$(JOBS)"
+	$(SIGNOFF_RUN) signoff/unfloat_sky130_corners.toml -D variant=plain; status=$$?; \
+		$(RUN) corners-report --variant plain --cells $(ALL_CELLS) --output reports/corners.md \
+			--signoff-report $(BUILD)/signoff/unfloat_sky130_cells-plain/report.json $(BUILD)/signoff/unfloat_sky130_corners-plain/report.json \
+			--failed $$(cat $(CORNERS_FAILED) 2>/dev/null) --run "make CORNERS=$(CORNERS) PROBES=$(PROBES) JOBS=$(JOBS)" \
+		&& exit $$status
+	@if [ -s $(CORNERS_FAILED) ]; then echo "corners: these points failed: $$(tr '\n' ' ' < $(CORNERS_FAILED))" >&2; exit 1; fi
 endef
 
 corners: calibrate

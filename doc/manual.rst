@@ -43,7 +43,8 @@ disable                the held runs and openings, the solver check, then eleven
 write and merge        one cell file each, merged by make under the corner header
 report                 ``disable_<corner>.md``, ``cells_<corner>.md`` and ``capacitance_<corner>.md`` with its CSV,
                        under ``extracted/`` for the extracted variant
-check-pending          every left-out arc of the set's cells stands in ``signoff/pending``
+check-pending          the rows of the set's left-out arcs written to ``signoff/pending``, or, in CI, checked
+                       against it
 sign                   ``signoff run`` on the set's configuration with ``-D variant=<variant>``, for the variants
                        that ``SIGNED_VARIANTS`` (sample) or ``SIGNED_CELL_VARIANTS`` (six cells) name
 corners                the other corners in one characterisation, then a library, reports and a pending
@@ -66,7 +67,7 @@ All points go to one ``unfloat-audit characterise`` with a thread for each point
 
 Two checks that stop a single-corner step leave parts out instead within ``characterise``, so that one point does not stop the others. A synthetic driver that misses at a point leaves every disable arc of that point out, with the miss in its pending row. A capacitance that misses its bound leaves the cell out of that point's library, with its row keyed ``cell:``.
 
-Each point is then written under ``build/lib/plain/<corner>/``, merged into ``build/lib/plain/<corner>.lib``, reported under ``reports/corners/`` and checked against ``signoff/pending``. One signoff run judges every point by ``signoff/unfloat_sky130_corners.toml``, which has a ``[[corner]]`` for each with its process, supply and temperature. A point whose library is left out keeps its ``[[corner]]`` without a ``lib``. ``unfloat-audit corners-report`` then writes ``reports/corners.md``, a row per point with the cells and arcs written and left out, signoff's kit median and verdict, and the worst off-grid error of each arc class.
+Each point is then written under ``build/lib/plain/<corner>/``, merged into ``build/lib/plain/<corner>.lib``, reported under ``reports/corners/``, and its rows in ``signoff/pending`` written. A point whose library, reports or rows fail is named in ``build/corners_failed.txt`` and make goes on to the next point. After signoff and ``reports/corners.md``, which shows such a point as failed, make names the failed points and stops with an error. One signoff run judges every point by ``signoff/unfloat_sky130_corners.toml``, which has a ``[[corner]]`` for each with its process, supply and temperature. A point whose library is left out keeps its ``[[corner]]`` without a ``lib``. ``unfloat-audit corners-report`` then writes ``reports/corners.md``, a row per point with the cells and arcs written and left out, signoff's kit median and verdict, and the worst off-grid error of each arc class.
 
 Three points are characterised today, in the run ``unfloat-audit characterise --corner ss_100C_1v40 tt_100C_1v80 ff_n40C_1v95 -j 8``, which took 44 682 s of ngspice CPU and about 2 h of wall time on eight cores, with part of the arc rounds taken from the cache of an earlier, stopped run. ``reports/corners.md`` and ``reports/audit.md`` give their figures. Every combinational and enable arc meets its off-grid bound at all three, and every disable arc is left out.
 
@@ -116,6 +117,15 @@ Combinational and enable arcs
 The input edge follows the header's driver waveform at each index slew. Delay runs from the input threshold crossing to the output threshold crossing, and slew is the time between the slew thresholds divided by the slew derate. The enable arc starts with the output at the rail opposite to the level it is driven to, set by ``.ic``, and the data input holds the level that gives that transition. The load is a capacitor outside the cell, at the kit's index values.
 
 The grid starts at the kit's indices for the cell. A second deck simulates every arc at the middle of each slew interval, the middle of each load interval and each cell centre, and compares the direct result with bilinear interpolation of the table. Where a point misses 60 % of the bound of 5 % or 2 ps, whichever is larger, the interval gains a point at its middle and both decks run again, for at most three rounds. An arc whose table still misses the bound is left out and listed.
+
+The grid and its probes are cut into decks whose estimated cost stays under a fixed bound, 4 000 000 time points times transistors, where each transient counts its stop time over its 10 ps largest step. On einvp_8 at ``tt_025C_1v80`` that is about two minutes of one ngspice process, so a refined round of a large cell spreads over the workers instead of running in one process. The cut depends on the points alone, and a deck's text and its cached output are the same at any job count.
+
+Start of the enable edge
+^^^^^^^^^^^^^^^^^^^^^^^^
+
+The enable delay depends on how long Z was held at the rail it leaves before the edge. A node inside the disabled cell floats, and it relaxes over microseconds once Z is held. A probe run outside the project's benches, on einvp_1 at ``tt_100C_1v80`` with a 1.29 ns slew, 2.647 fF and A high at ``reltol`` 1e-6, read the enable fall at 15.5 ps when Z was pulled to the rail 1 ns before the edge from an operating point with Z floating, 17.3 ps after 10 ns, 18.4 ps after 100 ns, 19.0 ps after 1 us and 20.1 ps from an operating point with Z held at the rail. ``reltol`` from 1e-4 to 1e-7 moved the last figure by less than 0.03 ps.
+
+The tables keep the start from an operating point with Z held at the rail, which is how ``.ic`` starts the bench. It is the slowest start and the case of a bus that another driver has held for long. Each cell at each point also runs the enable edge 1 ns after an operating point with Z floating, pulled to the rail through 1 kOhm from 1 ps after the operating point and left floating 20 ps before the edge, at the slowest slew and the smallest load. The spread, the table's value less that start's, is reported per point in ``reports/corners.md`` as a finding, and no arc is left out for it. Signoff's arcs runs start from a disable shortly before the edge, so where signoff's enable items disagree with the tables for this reason, the library stays out and its row's reason starts with 'tool:'.
 
 Capacitance
 ~~~~~~~~~~~
@@ -262,7 +272,28 @@ Each disagreement is a row of ``audit_findings.csv`` with its netlist variant, f
 
 At the typical corner the audit draws an error histogram with matplotlib for each variant, arc class and measure. The combinational and enable entries are the project's tables of that variant at every point of the kit's own tables, as relative errors. Points that the refinement added between the kit's are not compared. The disable entries set ``c_inf`` of each converged limit against every entry of the kit's ``three_state_disable`` table at that slew, one entry for each of the kit's loads, as differences in ps, because the kit's disable times cross zero. A limit that did not converge is counted and not compared. The project writes no disable slew, so that histogram is not drawn. The pictures go under ``build/audit/``, and those under 100 kB are copied beside the report. The gate for delays and slews stays signoff's reference median, which ``audit.md`` quotes from the ``report.json`` of each variant that signoff judged (``--signed``). The disable class is a finding of each cell, with its median difference.
 
-At every other point characterised on the plain netlist (``--points``) the audit draws the same histograms under ``build/audit/`` and tables each point's signed medians per arc class, with signoff's kit median and verdict for the point and the count of arcs written and left out. The disable class is compared there as at the typical corner. Only the pictures of the typical corner are copied beside the report.
+The audit also reads the saved results of every point named with ``--points``, on each variant. ``make`` names every installed point but the typical one, and ``make ci`` names none. A point with results for every cell of the variant gets the same histograms under ``build/audit/`` and a row of signed medians per arc class, the disable class included, with signoff's kit median and verdict for the point and the count of arcs written and left out. The disable class of each cell there is a finding on the point's first file, as at the typical corner. A point without results for any cell is listed as not characterised on that variant. Results for some cells only stop the audit with the point, the variant and the cells on either side named, before any deck runs, and results that do not read stop it with the cell named. Signoff's figures come from the ``report.json`` files given with ``--point-reports``. A path may hold ``{variant}``, and a report whose configuration name ends in another variant is passed over. Only the pictures of the typical corner are copied beside the report.
+
+Load index
+~~~~~~~~~~
+
+The kit indexes the timing tables of Z by the total net capacitance, with the driving pin's own capacitance counted, while the project's tables and signoff place the load outside the cell. The audit reports this on every installed file as a ``load_index`` finding of each cell, with two pieces of evidence, and ``audit.md`` sums them per file.
+
+==============  ================================================================================================
+Evidence        How it is read
+==============  ================================================================================================
+smallest load   Each two-dimensional timing table of Z starts at the kit's base load plus one attribute of Z.
+                The base load is the remainder, smallest load less an attribute, that the most tables of all
+                files share within 0.002 fF. Each table names the first of ``capacitance``,
+                ``rise_capacitance`` and ``fall_capacitance`` whose remainder lies within 0.002 fF of the base,
+                or none.
+largest load    Z's ``max_capacitance`` against the largest load of each table less the attribute it matches,
+                within 0.002 fF.
+==============  ================================================================================================
+
+On sky130 the base load is 0.5000 fF and all 1080 Z tables of the six cells match ``capacitance``. ``max_capacitance`` lies within 0.002 fF of the largest load less it in 90 of 108 cell files, and the tables of ``ss_100C_1v60``, ``ss_n40C_1v60`` and its ``_ccsnoise`` copy extend past it. On the IHP sg13g2 files the rise tables match ``rise_capacitance`` and the fall tables ``fall_capacitance`` on a base load of 1 fF, which ``tests/test_audit.py`` checks on a cut of sg13g2_ebufn_2 at ``typ_1p20V_25C``. Those files print their largest loads to six significant figures, so their ``max_capacitance`` differences reach 0.005 fF.
+
+Beside the finding, ``audit.md`` gives the median error of each variant, arc class and measure at the typical corner in the kit's convention. Every written value of the combinational and enable tables, refined points included, is compared with the kit's table of the point's first file, interpolated bilinearly at the same load and at the load plus the attribute that the kit's table adds. A value whose load plus the attribute lies past the kit's largest load is counted and not compared, which leaves out the largest load of every row. The figure gates nothing. Signoff's ``reference`` check compares the tables at the same index and stays the gate. The written disable tables have no load axis, so the disable class has no such figure.
 
 Extracted median
 ~~~~~~~~~~~~~~~~
@@ -286,6 +317,22 @@ own_pin       the extracted netlist with each load less the kit's Z capacitance 
 
 The medians are over the kit's grid points alone, 2352 entries, so the first row differs a little from signoff's 16.025 %, which also counts the points added between the kit's. The kit's tables agree with the extracted netlist within the bound once the driving pin's own capacitance is taken out of each load, so the kit's index appears to be the total net capacitance with the pin counted, as OpenSTA reads a table. The project's tables keep signoff's convention, a load outside the cell. The choice between the two belongs to the timed-path check (DR4). With the other model library the signed delay error falls from +9.9 % to +1.3 %, so the kit's two model libraries do not give the same transistors. Signoff and the project both use the combined one. The figures above come from ``make median-study JOBS=7``.
 
+ngspice output
+--------------
+
+A deck fails when ngspice exits with an error, when a line of its output reports an error, a failed or aborted analysis, a singular matrix, a time step too small or no convergence, when a measurement is missing or not a number, and when it prints a warning that is not allowed. Every PWL parameter of the deck templates has increasing time points before ``alterparam`` sets it, so the warnings below are the only ones allowed.
+
+=================================  ==================================================================
+Warning                            Why it is allowed
+=================================  ==================================================================
+``<way> stepping failed``          The way is dynamic gmin, true gmin or source. ngspice then tries
+                                   the next way to an operating point, and only the last one's
+                                   failure aborts the analysis, which fails the deck.
+``Eta0 = <value> is negative``     The kit's BSIM4 cards of some bins carry a negative Eta0, and
+                                   ngspice reports it when it checks them at the ff and ss points.
+                                   The project uses the kit's models as shipped.
+=================================  ==================================================================
+
 Checks
 ------
 
@@ -307,7 +354,9 @@ disable limit over the load           1 ps or 2 %, by 256L               ``unflo
 disable held runs                     1 ps or 2 %                        ``unfloat-audit characterise``, each run
 disable off-grid                      5 % or 2 ps                        ``unfloat-audit characterise``, each run
 left-out arcs listed                  every one                          ``unfloat-audit check-pending``
+ngspice warnings                      none but those allowed             every deck, each run
 kit attributes and Z capacitance      findings, reported                 ``unfloat-audit audit``
+kit load index                        0.002 fF, a finding                ``unfloat-audit audit``
 cache holds every deck                no deck simulated again            ``make ci``
 Liberty, logic, arcs, median, faults  signoff's                          ``signoff run``
 ====================================  =================================  =============================================
@@ -364,4 +413,4 @@ These figures come from the command in ``reports/bench_pool.md``, run with ``-j 
 Pending list
 ------------
 
-``signoff/pending`` holds one row for each figure not yet met and each part of the specification not yet built. Rows keyed ``disable:``, ``offgrid:`` and ``cell:`` name what the writer left out at a corner, with the measured error. Rows keyed ``unbuilt:`` name parts not built, and rows keyed ``miss:`` name a test case or a check that is built and misses, with its measured figure. CI prints the list.
+``signoff/pending`` holds one row for each figure not yet met and each part of the specification not yet built. Rows keyed ``disable:``, ``offgrid:`` and ``cell:`` name what the writer left out at a corner, with the measured error. ``unfloat-audit check-pending`` writes them from ``omitted.txt`` of the write step: the rows of its corner, variant and cells are replaced by what the run left out, in place, so that no row is copied by hand and a row of an arc that is now written goes. ``make`` writes them. ``make ci`` runs it with ``--check``, which changes nothing and fails where a row is missing, stands for an arc that was written, or gives another reason than the run. Rows keyed ``unbuilt:`` name parts not built, and rows keyed ``miss:`` name a test case or a check that is built and misses, with its measured figure. CI prints the list.

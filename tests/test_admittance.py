@@ -309,7 +309,7 @@ def synthetic(tmp_path_factory):
     made.header = dataclasses.replace(made.header, temperature=27.0)
 
     # the driver is held off in every section, so Z carries the junction alone
-    made.extra = parameters(DRIVER, "0", "1", "1e-15")
+    made.extra = parameters(DRIVER, "0", "1", "1e-12")
     deck = admittance_deck(made)
     [values] = Pool(tmp_path_factory.mktemp("admittance"), jobs=1, progress=io.StringIO()).run([deck])
     return made, admittance_result(made, values, deck.name)

@@ -16,7 +16,7 @@ from unfloat_audit.audit import (
     states_result,
     supply_types,
 )
-from unfloat_audit.kit import load_kit
+from unfloat_audit.kit import Cell, load_kit
 from unfloat_audit.liberty import LibertyError, LibertyFile, scan_groups
 from unfloat_audit.netlist import NetlistError, port_roles
 from unfloat_audit.results import SimulationError
@@ -709,12 +709,33 @@ def test_points_section_gives_the_disable_median_of_the_kit_entries_compared(rev
 
     found = Point("ff_n40C_1v95", True, arcs_written=17, arcs_left_out=1, median=9.5, verdict="pass, 9 items")
     empty = Point("ss_100C_1v40", True, arcs_written=12, arcs_left_out=6, median=None, verdict="not judged")
+    points = [("plain", found, summaries(14, -21.54e-12, reverse)), ("extracted", empty, summaries(0, float("nan"), reverse))]
 
-    lines = points_section([(found, summaries(14, -21.54e-12, reverse)), (empty, summaries(0, float("nan"), reverse))])
+    lines = points_section(points, {"plain": [], "extracted": []})
 
-    assert "over the kit entries compared with c_inf. The kit median and the verdict are signoff's, the verdict counting its" in lines
-    assert lines[-3] == "| ff_n40C_1v95 | 9.50 % | pass, 9 items | 17 | 1 | +5.00 % | +5.00 % | +5.00 % | +5.00 % | -21.5 ps (14 kit entries) |"
-    assert lines[-2] == "| ss_100C_1v40 | not judged | not judged | 12 | 6 | +5.00 % | +5.00 % | +5.00 % | +5.00 % | no limit converged |"
+    assert "results there for every cell. The disable median is taken over the kit entries compared with c_inf. The kit median and" in lines
+    rows = [line for line in lines if line.startswith("| ") and "_" in line.split("|")[1]]
+    assert rows == [
+        "| ff_n40C_1v95 | plain | 9.50 % | pass, 9 items | 17 | 1 | +5.00 % | +5.00 % | +5.00 % | +5.00 % | -21.5 ps (14 kit entries) |",
+        "| ss_100C_1v40 | extracted | not judged | not judged | 12 | 6 | +5.00 % | +5.00 % | +5.00 % | +5.00 % | no limit converged |",
+    ]
+    assert not any(line.startswith("Not characterised") for line in lines)
+
+
+def test_points_without_results_are_listed_on_each_variant():
+    from unfloat_audit.audit import points_section
+    from unfloat_audit.corners import Point
+
+    found = Point("ff_n40C_1v95", True, arcs_written=18, arcs_left_out=0, median=9.5, verdict="pass, 9 items")
+
+    lines = points_section([("plain", found, summaries())], {"plain": ["ss_100C_1v40"], "extracted": ["ff_n40C_1v95", "ss_100C_1v40"]})
+
+    assert "Not characterised on the plain netlist: ss_100C_1v40." in lines
+    assert "Not characterised on the extracted netlist: ff_n40C_1v95, ss_100C_1v40." in lines
+    only = points_section([], {"plain": ["ss_100C_1v40"]})
+    assert only[0] == "## Every other point" and not any(line.startswith("| Point") for line in only)
+    assert "Not characterised on the plain netlist: ss_100C_1v40." in only
+    assert points_section([], {"plain": [], "extracted": []}) == []
 
 
 def test_points_section_without_a_disable_summary_fails():
@@ -724,7 +745,7 @@ def test_points_section_without_a_disable_summary_fails():
     chosen = [summary for summary in summaries() if summary.measure != "delay" or summary.arc_class != "disable"]
 
     with pytest.raises(KeyError):
-        points_section([(Point("ff_n40C_1v95", True), chosen)])
+        points_section([("plain", Point("ff_n40C_1v95", True), chosen)], {})
 
 
 def test_a_variant_audited_on_fewer_cells_shows_its_pins_as_not_run():
@@ -736,3 +757,268 @@ def test_a_variant_audited_on_fewer_cells_shows_its_pins_as_not_run():
     assert "| einvp_1 | A | 2.000 | 1.800 | -10.0 % | not run | n/a | 0.400 |" in table
     [sentence] = [line for line in auditing.input_gap([both, plain_only], ["plain", "extracted"]) if line]
     assert "nearer the kit's on 1 of 1 input pins" in sentence
+
+
+# the kit's load index
+
+INDEX_CASE = CASES / "load_index_sky130.lib"
+IHP_CASE = CASES / "load_index_sg13g2.lib"
+IHP_EBUFN = Cell("sg13g2_ebufn_2", ("Z", "A", "TE_B", "VDD", "VSS"), "A", "TE_B", "Z", "A", "TE_B")
+
+
+class IhpFile(LibertyFile):
+    """The header reader keys a point by the double underscore of a sky130 library name, which the IHP files lack, so
+    the IHP case gives its units and template here."""
+
+    header = SimpleNamespace(
+        path=IHP_CASE, time_unit=1e-9, capacitance_unit=1e-12,
+        templates={"TIMING_DELAY_7x7ds1": ("input_net_transition", "total_output_net_capacitance")},
+    )
+
+
+def sky130_index(kit, path=INDEX_CASE):
+    return auditing.cell_index(LibertyFile(path), CORNER, kit.cell("ebufn_1"))
+
+
+def ihp_index():
+    return auditing.cell_index(IhpFile(IHP_CASE), "typ_1p20V_25C", IHP_EBUFN)
+
+
+def test_sky130_tables_start_at_half_a_femtofarad_plus_the_capacitance(kit):
+    index = sky130_index(kit)
+
+    base, shared = auditing.kit_base([index])
+
+    # 2.7599 fF less 2.2600 fF, on all ten two-dimensional tables; the disable transitions are scalar
+    assert base == pytest.approx(0.4999e-15, abs=1e-21)
+    assert shared == len(index.tables) == 10
+    assert {tuple(index.matches(table, base)) for table in index.tables} == {("capacitance",)}
+    finding = auditing.load_index_finding(index, base)
+    assert (finding.item, finding.pin, finding.line) == ("load_index", "Z", line_of(INDEX_CASE, "capacitance : 0.0022600000"))
+    assert finding.kit == "10 tables from 2.7599 fF, max_capacitance 75.9990 fF"
+    assert finding.measured == "capacitance 2.2600 fF on 10 of 10 tables"
+
+    # 78.2586 fF less 2.2600 fF is 75.9986 fF, 0.0004 fF under max_capacitance
+    assert finding.error == "smallest load less it 0.4999 fF; max_capacitance +0.0004 fF from the largest load less it"
+
+
+def test_sg13g2_tables_start_at_one_femtofarad_plus_the_edge_capacitance():
+    index = ihp_index()
+
+    base, shared = auditing.kit_base([index])
+
+    # rise tables from 5.4993 fF and fall tables from 8.40361 fF, against 4.4993 and 7.40361 fF
+    assert base == pytest.approx(1e-15, abs=1e-21)
+    assert shared == len(index.tables) == 12
+    found = {(table.arc, table.table): index.matches(table, base) for table in index.tables}
+    assert found[("combinational", "cell_rise")] == ["rise_capacitance"]
+    assert found[("three_state_enable", "fall_transition")] == ["fall_capacitance"]
+    assert {tuple(names) for names in found.values()} == {("rise_capacitance",), ("fall_capacitance",)}
+    offsets = index.offsets(base)
+    assert offsets[("three_state_enable", "TE_B", "cell_rise")] == pytest.approx(4.4993e-15, rel=1e-12)
+    assert offsets[("three_state_enable", "TE_B", "cell_fall")] == pytest.approx(7.40361e-15, rel=1e-12)
+    finding = auditing.load_index_finding(index, base)
+    assert finding.measured == "rise_capacitance 4.4993 fF on 6, fall_capacitance 7.4036 fF on 6 of 12 tables"
+
+
+def test_each_kit_keeps_its_own_base(kit):
+    sky130, ihp = sky130_index(kit), ihp_index()
+
+    # read as one kit, the twelve IHP tables outnumber the ten sky130 ones, which then match no attribute
+    base, shared = auditing.kit_base([sky130, ihp])
+
+    assert base == pytest.approx(1e-15, abs=1e-21) and shared == 12
+    finding = auditing.load_index_finding(sky130, base)
+    assert finding.measured == "no attribute on 10 of 10 tables"
+    assert finding.error == "no table starts at 1.0000 fF plus an attribute of Z"
+    assert finding.line == line_of(INDEX_CASE, 'pin ("Z")')
+
+
+def index_of(smallest, largest=80e-15, capacitance=2e-15, max_capacitance=None, cell="c", file="a.lib", **attributes):
+    """One cell and file whose tables start at the given smallest loads."""
+    attributes = {"capacitance": capacitance, **attributes}
+    tables = tuple(auditing.IndexTable("combinational", "A", f"table{k}", load, largest) for k, load in enumerate(smallest))
+    return auditing.CellIndex(file, 1, CORNER, cell, attributes, dict.fromkeys(attributes, 1), max_capacitance, tables)
+
+
+@pytest.mark.parametrize("step, matched", [(0.0019e-15, True), (-0.0019e-15, True), (0.0021e-15, False), (-0.0021e-15, False)])
+def test_a_remainder_just_past_the_tolerance_matches_no_attribute(step, matched):
+    index = index_of([2.5e-15 + step])
+
+    assert index.matches(index.tables[0], 0.5e-15) == (["capacitance"] if matched else [])
+
+
+@pytest.mark.parametrize("step, close", [(0.0019e-15, True), (-0.0019e-15, True), (0.0021e-15, False), (-0.0021e-15, False)])
+def test_max_capacitance_just_past_the_tolerance_is_not_within(step, close):
+    index = index_of([2.5e-15], largest=80e-15, max_capacitance=78e-15 + step)
+
+    difference = index.limit_difference(index.tables[0], 0.5e-15)
+
+    assert difference == pytest.approx(step, abs=1e-24)
+    assert auditing.within(difference) == close
+
+
+def test_a_difference_the_text_puts_on_the_tolerance_is_within():
+    # ebufn_8 at ss_100C_1v40: 1.2078 pF less 0.00921 pF less 1.198588 pF is 0.000002 pF exactly in decimal
+    index = index_of([9.7095e-15], largest=1.2078e-12, capacitance=9.21e-15, max_capacitance=1.198588e-12)
+
+    assert auditing.within(index.limit_difference(index.tables[0], 0.4995e-15))
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_the_base_is_the_remainder_most_tables_share_in_either_order(reverse):
+    # three tables start 0.5 fF past capacitance and two 0.8 fF past it
+    indices = [index_of([2.5e-15, 2.5e-15], cell="a"), index_of([2.8e-15, 2.8e-15, 2.5e-15], cell="b")]
+
+    base, shared = auditing.kit_base(indices[::-1] if reverse else indices)
+
+    assert base == pytest.approx(0.5e-15, abs=1e-24) and shared == 3
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_a_tie_between_remainders_goes_to_the_smaller_in_either_order(reverse):
+    indices = [index_of([2.8e-15], cell="a"), index_of([2.5e-15], cell="b")]
+
+    base, shared = auditing.kit_base(indices[::-1] if reverse else indices)
+
+    assert base == pytest.approx(0.5e-15, abs=1e-24) and shared == 1
+
+
+def test_the_base_is_the_median_of_the_sharing_remainders():
+    index = index_of([2.4995e-15, 2.5e-15, 2.5003e-15, 2.7e-15])
+
+    base, shared = auditing.kit_base([index])
+
+    assert base == pytest.approx(0.5e-15, abs=1e-24) and shared == 3
+
+
+def test_a_kit_without_tables_has_no_base():
+    index = index_of([])
+
+    assert auditing.kit_base([index]) == (None, 0)
+    assert auditing.load_index_finding(index, None).measured == "no two-dimensional table"
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_the_greatest_difference_is_the_greatest_magnitude_in_either_order(reverse):
+    values = [0.001e-15, None, -0.0015e-15, 0.0012e-15]
+
+    assert auditing.greatest_magnitude(values[::-1] if reverse else values) == -0.0015e-15
+    assert auditing.greatest_magnitude([None]) is None
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_the_file_row_counts_attributes_and_cells_within_the_tolerance(reverse):
+    # cell a: both tables within; cell b: one table 0.003 fF off max_capacitance and one matching no attribute
+    a = index_of([2.5e-15, 2.5002e-15], largest=80e-15, max_capacitance=78.001e-15, cell="a")
+    b = index_of([2.5e-15, 3.5e-15], largest=80e-15, max_capacitance=77.997e-15, cell="b")
+    indices = [b, a] if reverse else [a, b]
+
+    [row] = auditing.load_index_table(indices, 0.5e-15).splitlines()[2:]
+
+    assert row == "| a.lib | tt_025C_1v80 | 4 | `capacitance` 3, none 1 | 0.5000 to 0.5002 | 1 of 2 cells | -0.0030 |"
+
+
+def test_a_table_matching_no_attribute_is_a_finding_of_its_own(kit, tmp_path):
+    # the combinational cell_rise table, the first of three, starts 0.1 fF later than the others
+    text = INDEX_CASE.read_text()
+    first = 'cell_rise ("del_1_2_3") {\n                    index_1("0.0100000000, 0.0230506000");\n                    index_2("0.0027599000,'
+    assert text.count(first) == 3
+    path = tmp_path / INDEX_CASE.name
+    path.write_text(text.replace(first, first.replace("0.0027599000", "0.0028599000"), 1))
+    index = sky130_index(kit, path)
+
+    base, shared = auditing.kit_base([index])
+    finding = auditing.load_index_finding(index, base)
+
+    assert shared == 9
+    assert finding.measured == "capacitance 2.2600 fF on 9, no attribute on 1 of 10 tables"
+    [row] = auditing.load_index_table([index], base).splitlines()[2:]
+    assert "| `capacitance` 9, none 1 | 0.4999 |" in row
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        ("max_capacitance : 0.0759990000;", "max_capacitance : 0.07599x;", r"load_index_sky130.lib:\d+: max_capacitance '0.07599x' is not a number"),
+        (
+            'index_2("0.0027599000, 0.0084242600, 0.0782586000");\n                    values("0.0929883000',
+            'index_2("0.0027599000, 0.0782586000");\n                    values("0.0929883000',
+            r"combinational cell_fall of Z related to A holds \(2, 3\) values for indices of 2 by 2",
+        ),
+        ('values("0.0929883000, 0.1294735000, 0.4865965000", \\', 'values("0.0929883000, 0.1294735000", \\', "cell sky130_fd_sc_hd__ebufn_1: a table does not read"),
+        ('index_2("0.0027599000, 0.0084242600, 0.0782586000");\n                    values("0.0929883000',
+         'index_2("0.0084242600, 0.0027599000, 0.0782586000");\n                    values("0.0929883000', "index_2 does not increase"),
+        ('pin ("Z") {', 'pin ("Y") {', "cell sky130_fd_sc_hd__ebufn_1 has no pin Z"),
+    ],
+)
+def test_a_garbled_kit_table_or_attribute_fails_naming_the_file(kit, tmp_path, old, new, message):
+    path = edited(tmp_path, (old, new), case=INDEX_CASE)
+
+    with pytest.raises(AuditError, match=message):
+        sky130_index(kit, path)
+
+
+def test_the_findings_table_counts_the_load_index_of_each_file(kit):
+    from unfloat_audit.audit import ITEMS, findings_table
+
+    index = sky130_index(kit)
+    finding = auditing.load_index_finding(index, 0.4999e-15)
+
+    [row] = findings_table({"plain": [finding], "extracted": [finding]}, [(INDEX_CASE.name, CORNER)]).splitlines()[2:]
+
+    assert [cell.strip() for cell in row.split("|")[3:-1]][ITEMS.index("load_index")] == "1 / 1"
+
+
+# points with and without results
+
+def audit_arguments(tmp_path, *points):
+    arguments = ["--build", str(tmp_path / "build"), "audit", "--corner", CORNER, "--variants", "plain", "--cells", "ebufn_1", "einvp_1"]
+    arguments += ["--signoff-report", str(tmp_path / "report.json"), "--pictures", str(tmp_path / "pictures"), "--output", str(tmp_path / "reports")]
+    return arguments + (["--points", *points] if points else [])
+
+
+def results(tmp_path, corner, *cells):
+    from unfloat_audit import characterise as characterisation
+
+    for cell in cells:
+        path = characterisation.result_path(tmp_path / "build", "plain", corner, f"sky130_fd_sc_hd__{cell}")
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("{}\n")
+
+
+def test_a_partial_result_set_at_a_point_stops_the_audit_before_any_deck(tmp_path, capsys):
+    from unfloat_audit.cli import main
+
+    results(tmp_path, CORNER, "ebufn_1", "einvp_1")
+    results(tmp_path, "ss_100C_1v40", "einvp_1")
+
+    assert main(audit_arguments(tmp_path, "ff_n40C_1v95", "ss_100C_1v40")) == 1
+
+    error = capsys.readouterr().err
+    assert "ss_100C_1v40 (plain): results for sky130_fd_sc_hd__einvp_1 but not for sky130_fd_sc_hd__ebufn_1" in error
+    assert not (tmp_path / "build" / "cache").exists() and not (tmp_path / "reports").exists()
+
+
+def test_the_audit_needs_results_at_its_own_corner(tmp_path, capsys):
+    from unfloat_audit.cli import main
+
+    assert main(audit_arguments(tmp_path)) == 1
+
+    assert f"no plain results at {CORNER}; run characterise first" in capsys.readouterr().err
+
+
+def test_the_load_index_section_gives_the_kit_convention_as_a_figure_that_gates_nothing(kit):
+    from unfloat_audit.histograms import Convention
+
+    index = sky130_index(kit)
+    base, shared = auditing.kit_base([index])
+    conventions = {"extracted": [Convention("enable", "delay", 40, 8, 0, 0.12, 0.081, -0.006)]}
+
+    lines = auditing.load_index_section(([index], base, shared), conventions, CORNER)
+
+    text = "\n".join(lines)
+    assert "The kit's base load is 0.4999 fF, the remainder that the most tables share within 0.002 fF, here 10 of 10 tables" in text
+    assert "| load_index_sky130.lib | tt_025C_1v80 | 10 | `capacitance` 10 | 0.4999 | 1 of 1 cells | +0.0004 |" in text
+    assert "figure gates nothing. Signoff's `reference` check compares the tables with the kit's at the same index and stays the" in text
+    assert "| extracted | enable | delay | 40 | 8 | 12.00 % | 8.10 % | -0.60 % |" in text

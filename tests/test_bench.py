@@ -4,6 +4,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
+from unfloat_audit import bench
 from unfloat_audit.bench import ARCS, TABLES, arc_values, arcs_deck, grid_points
 from unfloat_audit.kit import Cell
 from unfloat_audit.offgrid import probes
@@ -247,3 +248,63 @@ def test_values_read_back_through_the_deck_names():
         assert result[(arc, f"cell_{edge}")][int(n)] == pytest.approx(1e-12 * (2 * k + 7))
         assert result[(arc, f"{edge}_transition")][int(n)] == pytest.approx(4e-12 * k)
     assert not any(np.isnan(values).any() for values in result.values())
+
+
+# decks of bounded cost
+
+def piece_costs(made, points, r_on=8.4e3, c_out=1.4e-15):
+    return [bench.arc_piece_cost(made, slew, load, r_on, c_out, 1) for slew, load in points]
+
+
+def test_pieces_stay_under_the_bound_and_keep_every_point_once(monkeypatch):
+    made = setup()
+    points = grid_points(made.index_1, made.index_2) * 3
+    costs = piece_costs(made, points)
+    monkeypatch.setattr(bench, "PIECE_COST", 2.5 * max(costs))
+
+    pieces = bench.arc_decks(made, 8.4e3, 1.4e-15, points, "arcs1")
+
+    numbers = [int(name.split("_")[-1]) for _, names in pieces for name in names]
+    assert sorted(set(numbers)) == list(range(len(points)))
+    assert len(pieces) > 1
+    assert [deck.name for deck, _ in pieces] == [f"arcs1_{k}.instant.synthetic.synthetic" for k in range(len(pieces))]
+    for deck, names in pieces:
+        placed = sorted({int(name.split("_")[-1]) for name in names})
+        assert sum(costs[n] for n in placed) <= bench.PIECE_COST
+
+
+def test_a_point_dearer_than_the_bound_runs_alone(monkeypatch):
+    made = setup()
+    points = [(10e-12, 2e-15), (1.5e-9, 20e-15), (10e-12, 20e-15)]
+    costs = piece_costs(made, points)
+    monkeypatch.setattr(bench, "PIECE_COST", costs[1] * 0.9)
+
+    pieces = bench.arc_decks(made, 8.4e3, 1.4e-15, points, "arcs1")
+
+    assert [sorted({int(name.split("_")[-1]) for name in names}) for _, names in pieces] == [[0], [1], [2]]
+
+
+def test_one_piece_keeps_the_name_of_the_whole():
+    made = setup()
+
+    [(deck, names)] = bench.arc_decks(made, 8.4e3, 1.4e-15, grid_points(made.index_1, made.index_2), "offgrid2")
+
+    whole, whole_names = arcs_deck(made, 8.4e3, 1.4e-15, grid_points(made.index_1, made.index_2), "offgrid2")
+    assert (deck.name, deck.text, names) == (whole.name, whole.text, whole_names)
+
+
+def test_the_cut_does_not_depend_on_anything_but_the_points():
+    made = setup()
+    points = grid_points(made.index_1, made.index_2)
+
+    first = [(deck.name, deck.text) for deck, _ in bench.arc_decks(made, 8.4e3, 1.4e-15, points, "arcs1")]
+    second = [(deck.name, deck.text) for deck, _ in bench.arc_decks(made, 8.4e3, 1.4e-15, points, "arcs1")]
+
+    assert first == second
+
+
+def test_the_estimate_counts_four_transients_of_stop_over_step_times_devices():
+    made = setup()
+    stop = bench.START + made.ramp(1.5e-9) + 8 * 8.4e3 * (20e-15 + 1.4e-15) + 200e-12
+
+    assert bench.arc_piece_cost(made, 1.5e-9, 20e-15, 8.4e3, 1.4e-15, 30) == pytest.approx(4 * stop / 10e-12 * 30)

@@ -40,13 +40,13 @@ def test_check_pending_without_write_fails(tmp_path):
         main(["--build", str(tmp_path), "check-pending", "--corner", "tt_025C_1v80"])
 
 
-def check_pending(tmp_path, omitted, pending):
+def check_pending(tmp_path, omitted, pending, *options):
     folder = tmp_path / "lib" / "plain" / "tt_025C_1v80"
     folder.mkdir(parents=True)
     (folder / "omitted.txt").write_text(omitted)
     rows = tmp_path / "pending"
     rows.write_text(pending)
-    return main(["--build", str(tmp_path), "check-pending", "--corner", "tt_025C_1v80", "--pending", str(rows)])
+    return main(["--build", str(tmp_path), "check-pending", "--corner", "tt_025C_1v80", "--pending", str(rows), *options])
 
 
 EBUFN_ROW = "disable:sky130_fd_sc_hd__ebufn_1/tt_025C_1v80/plain worst leave-out move 9 ps\n"
@@ -56,22 +56,46 @@ UNBUILT_ROW = "unbuilt:audit:attributes not built\n"
 
 def test_check_pending_finds_an_unlisted_arc(tmp_path, capsys):
     with pytest.raises(SystemExit, match="does not match"):
-        check_pending(tmp_path, EBUFN_ROW, UNBUILT_ROW)
+        check_pending(tmp_path, EBUFN_ROW, UNBUILT_ROW, "--check")
 
-    assert "left out but not pending: disable:sky130_fd_sc_hd__ebufn_1/tt_025C_1v80/plain" in capsys.readouterr().out
+    assert "left out, not pending: disable:sky130_fd_sc_hd__ebufn_1/tt_025C_1v80/plain" in capsys.readouterr().out
+    assert (tmp_path / "pending").read_text() == UNBUILT_ROW
 
 
 def test_check_pending_finds_a_stale_row(tmp_path, capsys):
     with pytest.raises(SystemExit, match="does not match"):
-        check_pending(tmp_path, "", EINVP_ROW)
+        check_pending(tmp_path, "", EINVP_ROW, "--check")
 
-    assert "pending but written: disable:sky130_fd_sc_hd__einvp_1/tt_025C_1v80/plain" in capsys.readouterr().out
+    assert "written, still pending: disable:sky130_fd_sc_hd__einvp_1/tt_025C_1v80/plain" in capsys.readouterr().out
+
+
+def test_check_pending_finds_a_reworded_reason(tmp_path):
+    with pytest.raises(SystemExit, match="reason differs"):
+        check_pending(tmp_path, EBUFN_ROW, EBUFN_ROW.replace("9 ps", "8 ps"), "--check")
 
 
 def test_check_pending_passes_when_lists_agree(tmp_path, capsys):
-    assert check_pending(tmp_path, EBUFN_ROW, EBUFN_ROW + UNBUILT_ROW) == 0
+    assert check_pending(tmp_path, EBUFN_ROW, EBUFN_ROW + UNBUILT_ROW, "--check") == 0
 
     assert "1 left-out arc(s)" in capsys.readouterr().out
+
+
+def test_check_pending_writes_the_rows_of_the_run(tmp_path, capsys):
+    assert check_pending(tmp_path, EBUFN_ROW, UNBUILT_ROW + EINVP_ROW) == 0
+
+    assert (tmp_path / "pending").read_text() == UNBUILT_ROW + EBUFN_ROW
+    out = capsys.readouterr().out
+    assert "row added: disable:sky130_fd_sc_hd__ebufn_1/tt_025C_1v80/plain" in out
+    assert "row removed: disable:sky130_fd_sc_hd__einvp_1/tt_025C_1v80/plain" in out
+
+
+def test_check_pending_fails_on_a_garbled_list(tmp_path, capsys):
+    garbled = "disable:sky130_fd_sc_hd__ebufn_1/tt_025C_1v80/plain\n"
+
+    assert check_pending(tmp_path, EBUFN_ROW, garbled) != 0
+
+    assert "has no reason" in capsys.readouterr().err
+    assert (tmp_path / "pending").read_text() == garbled
 
 
 # synthetic driver gate

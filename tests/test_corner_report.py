@@ -8,7 +8,7 @@ import pytest
 from unfloat_audit import characterise as characterisation
 from unfloat_audit.bench import ARCS, TABLES
 from unfloat_audit.cli import main
-from unfloat_audit.corners import CornerError, Point, Worst, corners_report, medians, point, signoff_point, worst_offgrid
+from unfloat_audit.corners import CornerError, Point, Worst, characterised, corners_report, medians, point, signoff_point, worst_offgrid
 from unfloat_audit.kit import Cell, load_kit
 from unfloat_audit.liberty import Arc, Table
 
@@ -97,6 +97,10 @@ def made(cell=EBUFN.name, share=0.4, error=2e-12, disable_share=None, capacitanc
             "synthetic_misses": [],
         },
         "capacitance_misses": list(capacitance_misses),
+        "enable_start": [
+            {"edge": "rise", "slew": 1.5e-9, "load": 2.5e-15, "held": 70.18e-12, "floating": 66.64e-12, "spread": 3.54e-12},
+            {"edge": "fall", "slew": 1.5e-9, "load": 2.5e-15, "held": -7.54e-12, "floating": -12.60e-12, "spread": 5.06e-12},
+        ],
     }
 
 
@@ -225,10 +229,10 @@ def corner_of():
 def test_medians_compare_c_inf_with_every_kit_entry_of_its_slew(tmp_path, kit):
     saved(tmp_path)
 
-    entries, compared = medians(kit, corner_of(), [kit.cell(EBUFN.name)], tmp_path, "plain")
+    entries, compared, skipped = medians(kit, corner_of(), [kit.cell(EBUFN.name)], tmp_path, "plain")
 
     disable = sorted((entry.table, entry.slew, entry.load, entry.difference) for entry in entries if entry.arc_class == "disable")
-    assert compared == 8
+    assert (compared, skipped) == (8, 0)
     assert [row[:3] for row in disable] == [(table, slew, load) for table in ("cell_fall", "cell_rise") for slew in KIT_SLEWS for load in KIT_LOADS]
     assert [row[3] for row in disable] == pytest.approx([-2e-12, -3e-12, 3e-12, 1e-12, -1e-12, -3e-12, -5e-12, -6e-12])
 
@@ -238,10 +242,49 @@ def test_medians_count_only_the_kit_entries_of_converged_limits(tmp_path, kit):
     found_limits[0] = limit("rise", 0, 30e-12, converged=False)
     saved(tmp_path, found_limits=found_limits)
 
-    entries, compared = medians(kit, corner_of(), [kit.cell(EBUFN.name)], tmp_path, "plain")
+    entries, compared, skipped = medians(kit, corner_of(), [kit.cell(EBUFN.name)], tmp_path, "plain")
 
-    assert compared == 6
+    assert (compared, skipped) == (6, 1)
     assert ("cell_rise", 10e-12) not in {(entry.table, entry.slew) for entry in entries if entry.arc_class == "disable"}
+
+
+def test_medians_of_a_garbled_result_fail_naming_the_cell_and_point(tmp_path, kit):
+    found = made()
+    del found["disable"]["limits"]
+    characterisation.save(tmp_path, found)
+
+    with pytest.raises(CornerError, match=f"garbled plain results of {EBUFN.name} at {CORNER}"):
+        medians(kit, corner_of(), [kit.cell(EBUFN.name)], tmp_path, "plain")
+
+
+def test_medians_of_a_result_that_does_not_parse_fail(tmp_path, kit):
+    path = characterisation.result_path(tmp_path, "plain", CORNER, EBUFN.name)
+    path.parent.mkdir(parents=True)
+    path.write_text('{"cell": ')
+
+    with pytest.raises(characterisation.CharacterisationError, match="does not parse"):
+        medians(kit, corner_of(), [kit.cell(EBUFN.name)], tmp_path, "plain")
+
+
+# which points hold results
+
+def test_a_point_is_characterised_with_results_for_every_cell_and_not_with_none(tmp_path, kit):
+    cells = [kit.cell(EBUFN.name), kit.cell("einvp_1")]
+
+    assert characterised(tmp_path, "plain", CORNER, cells) is False
+    saved(tmp_path)
+    characterisation.save(tmp_path, made(cell="sky130_fd_sc_hd__einvp_1"))
+    assert characterised(tmp_path, "plain", CORNER, cells) is True
+    assert characterised(tmp_path, "extracted", CORNER, cells) is False
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_a_partial_result_set_fails_naming_the_cells_on_either_side(tmp_path, kit, order):
+    cells = [kit.cell(EBUFN.name), kit.cell("einvp_1")]
+    saved(tmp_path)
+
+    with pytest.raises(CornerError, match=f"{CORNER} \\(plain\\): results for {EBUFN.name} but not for sky130_fd_sc_hd__einvp_1"):
+        characterised(tmp_path, "plain", CORNER, [cells[k] for k in order])
 
 
 # signoff's verdict per point
@@ -265,6 +308,14 @@ def test_the_first_report_that_judged_the_point_is_taken(tmp_path):
 
     assert signoff_point([other, report(tmp_path, ["pass"], 9.0)], CORNER, "plain") == (9.0, "pass, 1 items")
     assert signoff_point([other], CORNER, "plain") == (None, "not judged")
+
+
+def test_a_report_of_another_variant_is_passed_over(tmp_path):
+    path = report(tmp_path, ["pass"], 9.0)
+    path.write_text(json.dumps({**json.loads(path.read_text()), "name": "unfloat_sky130_corners-plain"}))
+
+    assert signoff_point([path], CORNER, "plain") == (9.0, "pass, 1 items")
+    assert signoff_point([path], CORNER, "extracted") == (None, "not judged")
 
 
 def test_a_missing_report_fails(tmp_path):
@@ -319,3 +370,32 @@ def test_write_writes_a_cell_without_a_capacitance_miss(tmp_path):
 
     assert [path.name for path in folder.glob("*.cell")] == [f"{EBUFN.name}.cell"]
     assert (folder / "omitted.txt").read_text() == ""
+
+
+# enable start and failed points
+
+def test_the_report_tables_the_start_spread_of_each_cell_and_edge(tmp_path, kit):
+    saved(tmp_path)
+    found = point(kit, CORNER, [kit.cell(EBUFN.name)], tmp_path, "plain")
+
+    text = corners_report([found], [kit.cell(EBUFN.name)], "unfloat-audit corners-report", "")
+
+    assert f"| {CORNER} | ebufn_1 | rise | 1500.0 | 2.500 | 70.18 | 66.64 | +3.54 |" in text
+    assert f"| {CORNER} | ebufn_1 | fall | 1500.0 | 2.500 | -7.54 | -12.60 | +5.06 |" in text
+
+
+def test_a_record_without_its_start_spread_is_garbled(tmp_path, kit):
+    found = made()
+    del found["enable_start"]
+    characterisation.save(tmp_path, found)
+
+    with pytest.raises(CornerError, match="garbled results"):
+        point(kit, CORNER, [kit.cell(EBUFN.name)], tmp_path, "plain")
+
+
+def test_a_failed_point_stands_as_failed(kit):
+    text = corners_report([Point(CORNER, True, failed=True)], [kit.cell(EBUFN.name)], "unfloat-audit corners-report", "")
+
+    assert f"| {CORNER} | failed after characterisation |" in text
+    assert f"pending rows of {CORNER} failed after characterisation" in text
+    assert "| no characterised point |" in text

@@ -296,3 +296,174 @@ def test_pictures_under_the_limit_are_copied_and_a_grown_one_removed(tmp_path):
     assert copy_small([small, large], folder) == ["small.png"]
     assert (folder / "small.png").stat().st_size == COMMIT_LIMIT - 1
     assert not (folder / "large.png").exists()
+
+
+# the written values in the kit's load convention
+
+CONVENTION_SLEWS = [10e-12, 100e-12, 1000e-12]
+CONVENTION_LOADS = [2e-15, 10e-15, 30e-15]
+
+# the project's grid adds a slew in the last interval and a load in the first
+WRITTEN_SLEWS = [10e-12, 100e-12, 550e-12, 1000e-12]
+WRITTEN_LOADS = [2e-15, 6e-15, 10e-15, 30e-15]
+
+# corners all differ and no row is a multiple of another, so a swapped axis or interval reads another value
+KIT_CONVENTION = np.array([[20e-12, 25e-12, 40e-12], [30e-12, 37e-12, 55e-12], [80e-12, 91e-12, 120e-12]])
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+# offsets of the rise and fall tables, as on a kit that adds each edge's own capacitance
+RISE_OFFSET, FALL_OFFSET = 3e-15, 5e-15
+
+
+def convention_cell(timing_types=("combinational", "three_state_enable")):
+    arcs = []
+    for timing_type, pin in (("combinational", "A"), ("three_state_enable", "TE_B")):
+        if timing_type in timing_types:
+            tables = {name: Table(name, np.array(CONVENTION_SLEWS), np.array(CONVENTION_LOADS), KIT_CONVENTION * (1 + k)) for k, name in enumerate(TABLES)}
+            arcs.append(Arc(pin, timing_type, "positive_unate", tables))
+    return SimpleNamespace(name=CELL, pins={"Z": SimpleNamespace(arcs=arcs)})
+
+
+
+def convention_offsets(rise=RISE_OFFSET, fall=FALL_OFFSET):
+    return {
+        (timing_type, pin, name): rise if "rise" in name else fall
+        for timing_type, pin in (("combinational", "A"), ("three_state_enable", "TE_B"))
+        for name in TABLES
+    }
+
+
+def convention_record(value=70e-12):
+    table = np.full((len(WRITTEN_SLEWS), len(WRITTEN_LOADS)), value)
+    arcs = {arc: {name: table.tolist() for name in TABLES} for arc in ("combinational", "enable")}
+    return {"cell": CELL, "index_1": WRITTEN_SLEWS, "index_2": WRITTEN_LOADS, "arcs": arcs}
+
+
+def convention_found(entries, arc_class, table, slew, load):
+    [found] = [entry for entry in entries if (entry.arc_class, entry.table, entry.slew, entry.load) == (arc_class, table, slew, load)]
+    return found
+
+
+def test_the_kit_convention_error_against_a_hand_calculation():
+    from unfloat_audit.histograms import convention_entries
+
+    entries = convention_entries(convention_record(), convention_cell(), "Z", convention_offsets())
+
+    # cell_fall, the kit's table times 2: at 550 ps and 6 fF plus the fall offset of 5 fF, half way along the last slew
+    # interval and 1/20 along the last load interval; rows 37 + 0.05 * 18 = 37.9 ps and 91 + 0.05 * 29 = 92.45 ps,
+    # so the kit gives 2 * 65.175 ps and 70 ps is 46.3 % under it; the rise offset (3 fF) or twice the fall offset give
+    # 2 * 62.875 ps and 2 * 71.05 ps instead
+    entry = convention_found(entries, "enable", "cell_fall", 550e-12, 6e-15)
+    assert entry.shifted == pytest.approx(2 * 65.175e-12, rel=1e-12)
+    assert entry.ours / entry.shifted - 1 == pytest.approx(70 / 130.35 - 1, rel=1e-9)
+    assert not entry.outside
+
+    # at the same load, 1/2 along the first load interval: rows 33.5 and 85.5 ps
+    assert entry.same == pytest.approx(2 * 59.5e-12, rel=1e-12)
+
+
+def test_the_kit_convention_interpolates_off_the_grid_in_both_axes():
+    from unfloat_audit.histograms import convention_entries
+
+    entries = convention_entries(convention_record(), convention_cell(), "Z", convention_offsets())
+
+    # cell_rise, the kit's table itself: 10 ps and 2 fF plus 3 fF lies 3/8 along the first load interval on the first row
+    first = convention_found(entries, "combinational", "cell_rise", 10e-12, 2e-15)
+    assert first.shifted == pytest.approx(20e-12 + 3 / 8 * 5e-12, rel=1e-12)
+
+    # 550 ps and 10 fF plus 3 fF: half way along the last slew interval and 3/20 along the last load interval
+    last = convention_found(entries, "combinational", "cell_rise", 550e-12, 10e-15)
+    assert last.shifted == pytest.approx(0.5 * (37e-12 + 0.15 * 18e-12) + 0.5 * (91e-12 + 0.15 * 29e-12), rel=1e-12)
+
+    # rise_transition, the kit's table times 3, at 100 ps and 6 fF plus 3 fF: 7/8 along the first load interval
+    slew = convention_found(entries, "combinational", "rise_transition", 100e-12, 6e-15)
+    assert slew.shifted == pytest.approx(3 * (30e-12 + 7 / 8 * 7e-12), rel=1e-12)
+
+
+@pytest.mark.parametrize("offset, outside", [(20e-15, False), (20.001e-15, True)])
+def test_a_load_plus_the_offset_just_past_the_kit_index_is_not_compared(offset, outside):
+    from unfloat_audit.histograms import convention_entries
+
+    entries = convention_entries(convention_record(), convention_cell(), "Z", convention_offsets(offset, offset))
+
+    # 10 fF plus 20 fF is the kit's largest load; the largest written load lies past it either way
+    entry = convention_found(entries, "enable", "cell_rise", 1000e-12, 10e-15)
+    assert entry.outside == outside
+    assert (entry.shifted is None) == outside
+    if not outside:
+        assert entry.shifted == pytest.approx(120e-12, rel=1e-12)
+    assert convention_found(entries, "enable", "cell_rise", 1000e-12, 30e-15).outside
+
+
+def test_the_kit_convention_medians_count_the_values_not_compared():
+    from unfloat_audit.histograms import convention_entries, convention_summaries
+
+    offsets = convention_offsets()
+    offsets[("three_state_enable", "TE_B", "fall_transition")] = None
+    entries = convention_entries(convention_record(), convention_cell(), "Z", offsets)
+
+    found = {(summary.arc_class, summary.measure): summary for summary in convention_summaries(entries)}
+
+    # 16 written values a table, two tables a measure; the largest written load of each slew lies past the index
+    assert found[("combinational", "delay")].count == 32
+    assert (found[("combinational", "delay")].outside, found[("combinational", "delay")].unmatched) == (8, 0)
+    assert (found[("enable", "slew")].outside, found[("enable", "slew")].unmatched) == (4, 16)
+    shifted = [entry.ours / entry.shifted - 1 for entry in entries if entry.arc_class == "combinational" and entry.measure == "delay" and entry.shifted]
+    assert found[("combinational", "delay")].shifted_median == pytest.approx(float(np.median(shifted)))
+    assert found[("combinational", "delay")].shifted_magnitude == pytest.approx(float(np.median(np.abs(shifted))))
+
+
+def test_the_kit_convention_medians_by_hand():
+    from unfloat_audit.histograms import ConventionEntry, convention_summaries
+
+    def made(ours, same, shifted):
+        return ConventionEntry(CELL, "enable", "cell_rise", 10e-12, 2e-15, ours, same, shifted, shifted is None)
+
+    entries = [made(110e-12, 100e-12, 120e-12), made(90e-12, 100e-12, 75e-12), made(100e-12, 80e-12, 125e-12), made(50e-12, 100e-12, None)]
+
+    [summary] = [found for found in convention_summaries(entries) if (found.arc_class, found.measure) == ("enable", "delay")]
+
+    # same load +10 %, -10 %, +25 %, -50 %: magnitudes 10, 10, 25, 50, median 17.5 %
+    assert summary.same_magnitude == pytest.approx(0.175)
+
+    # kit's convention -8.33 %, +20 %, -20 %: median -8.33 %, magnitudes median 20 %
+    assert summary.shifted_median == pytest.approx(110 / 120 - 1)
+    assert summary.shifted_magnitude == pytest.approx(0.20)
+    assert (summary.count, summary.outside, summary.unmatched) == (4, 1, 0)
+
+
+def test_the_kit_convention_needs_an_offset_for_every_kit_table():
+    from unfloat_audit.histograms import convention_entries
+
+    offsets = convention_offsets()
+    del offsets[("combinational", "A", "cell_fall")]
+
+    with pytest.raises(HistogramError, match="no load offset for the kit's combinational cell_fall table"):
+        convention_entries(convention_record(), convention_cell(), "Z", offsets)
+
+
+def test_a_garbled_written_table_fails_in_the_kit_convention():
+    from unfloat_audit.histograms import convention_entries
+
+    record = convention_record()
+    record["arcs"]["enable"]["cell_rise"][2][1] = float("nan")
+    with pytest.raises(HistogramError, match="enable cell_rise at slew 5.5e-10 s, load 6e-15 F is not a number"):
+        convention_entries(record, convention_cell(), "Z", convention_offsets())
+
+    record = convention_record()
+    del record["arcs"]["combinational"]["fall_transition"]
+    with pytest.raises(HistogramError, match="no combinational fall_transition table in the results"):
+        convention_entries(record, convention_cell(), "Z", convention_offsets())
+
+    with pytest.raises(HistogramError, match="0 three_state_enable arcs on Z, not one"):
+        convention_entries(convention_record(), convention_cell(("combinational",)), "Z", convention_offsets())
+
+
+def test_a_written_slew_past_the_kit_index_fails():
+    from unfloat_audit.histograms import convention_entries
+
+    record = {**convention_record(), "index_1": [10e-12, 100e-12, 550e-12, 1100e-12]}
+
+    with pytest.raises(HistogramError, match="combinational cell_rise at slew 1.1e-09 s, load 2e-15 F against the kit: 1.1e-09 lies outside"):
+        convention_entries(record, convention_cell(), "Z", convention_offsets())

@@ -61,7 +61,7 @@ def test_each_set_signs_its_own_library_with_its_own_configuration():
 
     # the six-cell library is left out of signoff on both variants, the other corners are signed on the plain one, and
     # so is the CI sample
-    assert [line for line in main if line.startswith("signoff run")] == ["signoff run signoff/unfloat_sky130_corners.toml -D variant=plain"]
+    assert [line.split(";")[0] for line in main if line.startswith("signoff run")] == ["signoff run signoff/unfloat_sky130_corners.toml -D variant=plain"]
     assert [line for line in main if line.startswith("echo \"signoff: no ")] == [
         f'echo "signoff: no {variant} corner of signoff/unfloat_sky130_cells.toml to sign; tt_025C_1v80 is left out of the {variant} library and listed in signoff/pending"'
         for variant in ("plain", "extracted")
@@ -177,7 +177,7 @@ def corner_lines(lines):
 def test_make_runs_the_other_fifteen_corners_in_one_characterisation_and_signs_them_once():
     lines = planned()
     characterise, corners = corner_lines(lines)
-    sign = [k for k, line in enumerate(lines) if line == "signoff run signoff/unfloat_sky130_corners.toml -D variant=plain"]
+    sign = [k for k, line in enumerate(lines) if line.startswith("signoff run signoff/unfloat_sky130_corners.toml -D variant=plain;")]
     audit = next(k for k, line in enumerate(lines) if " audit " in line and "unfloat_audit" in line)
 
     assert corners == OTHER_CORNERS
@@ -186,7 +186,7 @@ def test_make_runs_the_other_fifteen_corners_in_one_characterisation_and_signs_t
         [write] = [line for line in lines if f" write --corner {corner} " in line]
         [pending] = [line for line in lines if f" check-pending --corner {corner} " in line]
         assert f"--folder build/lib/plain/{corner}" in write and f"--folder build/lib/plain/{corner}" in pending
-        assert f"make --no-print-directory merge-folder CELL_DIR=build/lib/plain/{corner}" in lines
+        assert f"make --no-print-directory merge-folder CELL_DIR=build/lib/plain/{corner}" in write
         assert any(f" report --corner {corner} " in line and f"--output reports/corners/disable_{corner}.md" in line for line in lines)
     assert len(sign) == 1 and sign[0] < audit
 
@@ -203,3 +203,46 @@ def test_ci_and_none_run_no_other_corner(arguments):
 
     assert not [line for line in lines if " characterise " in line and "--corner tt_025C_1v80 " not in line]
     assert not [line for line in lines if "unfloat_sky130_corners" in line]
+
+
+# a failing point under make corners
+
+STUB = """#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+words = sys.argv[1:]
+words = words[next(k for k, word in enumerate(words) if not word.startswith("-") and words[k - 1] not in ("--build", "-j")):]
+command = words[0]
+with open("{log}", "a") as log:
+    log.write(" ".join(words) + "\\n")
+corner = words[words.index("--corner") + 1] if "--corner" in words else None
+if command == "write" and corner == "{failing}":
+    sys.exit("write failed at " + corner)
+if command == "write":
+    folder = Path(words[words.index("--folder") + 1])
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.part").write_text("library (stub) {{\\n")
+    (folder / "cell.cell").write_text("")
+"""
+
+
+def test_a_failing_point_does_not_stop_the_others_and_make_names_it(tmp_path):
+    log = tmp_path / "calls.txt"
+    stub = tmp_path / "stub"
+    stub.write_text(STUB.format(build=tmp_path / "build", log=log, failing="ff_100C_1v65"))
+    stub.chmod(0o755)
+
+    result = subprocess.run(
+        ["make", "-o", ".venv/ready", "corners", "CORNERS=ff_100C_1v65 ff_100C_1v95", f"BUILD={tmp_path / 'build'}", f"RUN={stub}", "SIGNOFF_RUN=true"],
+        cwd=ROOT, capture_output=True, text=True,
+    )
+    calls = log.read_text().splitlines()
+
+    assert result.returncode != 0
+    assert "corners: these points failed: ff_100C_1v65" in result.stderr
+    assert any(call.startswith("check-pending --corner ff_100C_1v95 ") for call in calls)
+    assert not any(call.startswith("check-pending --corner ff_100C_1v65 ") for call in calls)
+    [report] = [call for call in calls if call.startswith("corners-report ")]
+    assert "--failed ff_100C_1v65 --run" in report
+    assert (tmp_path / "build" / "lib" / "plain" / "ff_100C_1v95.lib").is_file()

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from unfloat_audit.pending import PendingError, compare, read_rows, row_cell
+from unfloat_audit.pending import PendingError, read_rows, rewrite, row_cell
 
 CORNER = "tt_025C_1v80"
 VARIANT = "plain"
@@ -67,6 +67,13 @@ CELLS = ("sky130_fd_sc_hd__ebufn_1", "sky130_fd_sc_hd__einvp_1")
 
 def rows(*keys):
     return {key: "reason" for key in keys}
+
+
+def compare(omitted, listed, corner, variant, cells):
+    """Keys that a rewrite adds and removes, as check-pending --check reports them."""
+    text = "".join(f"{key} {reason}\n" for key, reason in listed.items())
+    _, added, removed = rewrite(text, [f"{key} reason" for key in sorted(omitted)], corner, variant, cells)
+    return added, removed
 
 
 def test_every_left_out_arc_listed_matches():
@@ -136,7 +143,7 @@ def test_row_of_a_cell_in_the_set_is_stale_when_written():
     assert compare(set(), listed, CORNER, VARIANT, CELLS) == ([], sorted(listed))
 
 
-def test_left_out_arc_of_a_cell_outside_the_set_is_unlisted():
+def test_left_out_arc_of_a_cell_outside_the_set_is_added_and_its_old_row_kept():
     omitted = {"disable:sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/plain"}
 
     assert compare(omitted, rows(*omitted), CORNER, VARIANT, CELLS) == (sorted(omitted), [])
@@ -146,3 +153,42 @@ def test_cell_is_read_from_each_kind_of_row():
     assert row_cell("disable:sky130_fd_sc_hd__ebufn_1/tt_025C_1v80/plain") == "sky130_fd_sc_hd__ebufn_1"
     assert row_cell("offgrid:sky130_fd_sc_hd__einvp_8.combinational/tt_025C_1v80/plain") == "sky130_fd_sc_hd__einvp_8"
     assert row_cell("cell:sky130_fd_sc_hd__einvn_4/tt_025C_1v80/plain") == "sky130_fd_sc_hd__einvn_4"
+
+
+# rewriting
+
+def test_rows_of_the_scope_are_replaced_in_place_and_others_kept():
+    text = f"miss:tests:first a reason\n{EBUFN_DISABLE} old reason\n{EINVP_CELL} old cell\nunbuilt:audit:second another\n"
+
+    written, added, removed = rewrite(text, [f"{EINVP_DISABLE} new reason"], CORNER, VARIANT, CELLS)
+
+    assert written == f"miss:tests:first a reason\n{EINVP_DISABLE} new reason\nunbuilt:audit:second another\n"
+    assert (added, removed) == ([EINVP_DISABLE], [EINVP_CELL, EBUFN_DISABLE])
+
+
+def test_new_rows_follow_the_last_left_out_row_of_other_scopes():
+    other = "disable:sky130_fd_sc_hd__ebufn_1/ss_100C_1v60/plain old"
+    text = f"{other}\nunbuilt:audit:second another\n"
+
+    written, _, _ = rewrite(text, [f"{EBUFN_DISABLE} reason"], CORNER, VARIANT, CELLS)
+
+    assert written == f"{other}\n{EBUFN_DISABLE} reason\nunbuilt:audit:second another\n"
+
+
+def test_a_reworded_reason_changes_the_text_but_no_key():
+    written, added, removed = rewrite(f"{EBUFN_DISABLE} old\n", [f"{EBUFN_DISABLE} new"], CORNER, VARIANT, CELLS)
+
+    assert (written, added, removed) == (f"{EBUFN_DISABLE} new\n", [], [])
+
+
+@pytest.mark.parametrize(
+    "line",
+    [
+        EBUFN_DISABLE,
+        "disable:sky130_fd_sc_hd__ebufn_1/ss_100C_1v60/plain reason",
+        "unbuilt:audit:histograms reason",
+    ],
+)
+def test_a_left_out_line_without_a_reason_or_of_another_scope_fails(line):
+    with pytest.raises(PendingError, match="is not a row of tt_025C_1v80"):
+        rewrite("", [line], CORNER, VARIANT, CELLS)

@@ -1,6 +1,7 @@
 import io
 import math
 import os
+import re
 import threading
 import time
 from pathlib import Path
@@ -250,7 +251,7 @@ def test_capacitance_deck_counts_as_ngspice_reports_it(tmp_path):
     build = tmp_path / "build"
     runner = pool(build)
     made = synthetic_setup(INSTANT, (60e-12, 1.5e-9), (2e-15, 20e-15))
-    made.extra = parameters(INSTANT, "{enable_high < vdd/2 ? 1 : 0}", "1", "1e-15")
+    made.extra = parameters(INSTANT, "{enable_high < vdd/2 ? 1 : 0}", "1", "1e-12")
     deck = capacitance_deck(made)
 
     runner.run([deck])
@@ -482,7 +483,6 @@ def ngspice_children():
     return found
 
 
-@pytest.mark.xfail(strict=True, reason="a failure returns while other workers' ngspice processes still run, so they outlive a command that exits on it")
 def test_a_failure_returns_only_once_every_running_deck_has_ended(tmp_path):
     runner = Pool(tmp_path / "build", jobs=2, progress=io.StringIO())
     bad = costed_deck("bad", "10n", "1p")
@@ -493,3 +493,16 @@ def test_a_failure_returns_only_once_every_running_deck_has_ended(tmp_path):
         runner.run([long, bad])
 
     assert ngspice_children() == []
+
+
+def test_progress_names_each_deck_with_its_cpu_time_or_the_cache(tmp_path):
+    build = tmp_path / "build"
+    first = pool(build)
+    first.run([two_transient_deck("two")])
+    again = pool(build)
+    again.run([two_transient_deck("two")])
+
+    [simulated] = first.progress.getvalue().splitlines()
+    [cached] = again.progress.getvalue().splitlines()
+    assert re.fullmatch(r"decks done 1 of 1: two, \d+\.\d s of ngspice CPU", simulated)
+    assert cached == "decks done 1 of 1: two, from the cache"

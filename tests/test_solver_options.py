@@ -85,7 +85,7 @@ def arcs_text(reltol=None):
     deck, _ = bench.arcs_deck(setup, 8.4e3, 1.434e-15, bench.grid_points(SLEWS, LOADS), "arcs")
     # arcs.sp takes no extra lines, so the driver's parameters follow the include of its netlist
     include = re.search(r"^\.include .*$", deck.text, re.MULTILINE)
-    text = deck.text[: include.end()] + "\n" + synthetic.parameters(DRIVER, "1", "1", "1e-15") + deck.text[include.end() :]
+    text = deck.text[: include.end()] + "\n" + synthetic.parameters(DRIVER, "1", "1", "1e-12") + deck.text[include.end() :]
     assert f".options reltol={number(bench.RELTOL)}\n" in text
     return text if reltol is None else with_reltol(text, reltol)
 

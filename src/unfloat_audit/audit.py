@@ -3,6 +3,8 @@ import io
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from . import characterise as characterisation
 from .boolean import BooleanError, evaluate, parse, variables
 from .capacitance import OUTPUT_BOUND, output_charges, output_lines
@@ -38,6 +40,18 @@ PG_TYPES = (
 )
 ENABLE_TYPES = ("three_state_enable", "three_state_disable")
 FINDING_COLUMNS = ("variant", "file", "line", "corner", "cell", "pin", "item", "kit", "measured", "error")
+
+# attributes of Z that a kit may add to the index of its Z tables, in the order a match is named
+OFFSET_ATTRIBUTES = ("capacitance", "rise_capacitance", "fall_capacitance")
+
+# the architecture's figure for max_capacitance against the largest index; the smallest load of every sky130 Z table
+# less its capacitance lies within 0.0005 fF of 0.5 fF, and that of the IHP tables less the edge's capacitance within
+# 0.00004 fF of 1 fF
+MATCH_TOLERANCE = 0.002e-15
+
+# a difference that the file's text puts exactly on the tolerance (ebufn_8's max_capacitance at ss_100C_1v40) may land
+# a rounding step past it in binary, so the comparison allows a part in a million of the tolerance
+ROUNDING = 1e-6
 
 
 class AuditError(Exception):
@@ -404,6 +418,190 @@ def capacitance_csv(rows, data_pins):
     return text.getvalue()
 
 
+def within(difference):
+    """Whether a difference, or each of an array of them, lies within the match tolerance."""
+    return abs(difference) <= MATCH_TOLERANCE * (1 + ROUNDING)
+
+
+@dataclass(frozen=True)
+class IndexTable:
+    """One two-dimensional timing table of Z, by its smallest and largest load in farads."""
+
+    arc: str
+    related_pin: str
+    table: str
+    smallest: float
+    largest: float
+
+
+@dataclass(frozen=True)
+class CellIndex:
+    """The Z tables of one cell in one kit file, with the attributes of Z that may account for their offset, in farads."""
+
+    file: str
+    line: int
+    corner: str
+    cell: str
+    attributes: dict
+    lines: dict
+    max_capacitance: float | None
+    tables: tuple
+
+    def remainders(self, table):
+        return {name: table.smallest - value for name, value in self.attributes.items()}
+
+    def matches(self, table, base):
+        if base is None:
+            return []
+        return [name for name, remainder in self.remainders(table).items() if within(remainder - base)]
+
+    def offset(self, table, base):
+        """The value of the first attribute that the table's smallest load less the base matches, or None."""
+        matched = self.matches(table, base)
+        return self.attributes[matched[0]] if matched else None
+
+    def remainder(self, table, base):
+        """The smallest load less the matched attribute, or less `capacitance` where none matches."""
+        offset = self.offset(table, base)
+        if offset is None:
+            offset = self.attributes.get("capacitance")
+        return None if offset is None else table.smallest - offset
+
+    def limit_difference(self, table, base):
+        """max_capacitance less the largest load less the matched attribute, or None where either is missing."""
+        offset = self.offset(table, base)
+        if offset is None or self.max_capacitance is None:
+            return None
+        return self.max_capacitance - (table.largest - offset)
+
+    def offsets(self, base):
+        """The matched attribute's value of each table, keyed by timing type, related pin and table name."""
+        return {(table.arc, table.related_pin, table.table): self.offset(table, base) for table in self.tables}
+
+
+def cell_index(liberty_file, corner, cell):
+    path = str(liberty_file.path)
+    try:
+        group = liberty_file.cell_groups(cell.name)
+        parsed = liberty_file.cell(cell.name)
+    except LibertyError as error:
+        raise AuditError(str(error)) from None
+    except (TypeError, ValueError) as error:
+        raise AuditError(f"{path} cell {cell.name}: a table does not read ({error})") from None
+    pins = {pin.arguments[0]: pin for pin in group.children("pin") if pin.arguments}
+    output = pins.get(cell.output)
+    if output is None or cell.output not in parsed.pins:
+        raise AuditError(f"{path}:{group.line}: cell {cell.name} has no pin {cell.output}")
+
+    # attributes of Z
+    unit = liberty_file.header.capacitance_unit
+    values, lines = {}, {}
+    for name in (*OFFSET_ATTRIBUTES, "max_capacitance"):
+        found = output.attributes.get(name)
+        if not found:
+            continue
+        text, line = found[-1]
+        try:
+            values[name] = float(text) * unit
+        except ValueError:
+            raise AuditError(f"{path}:{line}: {name} {text!r} is not a number") from None
+        lines[name] = line
+
+    # two-dimensional tables
+    tables = []
+    for arc in parsed.pins[cell.output].arcs:
+        for name, table in arc.tables.items():
+            if table.index_2.size == 0:
+                continue
+            what = f"{path} cell {cell.name}: {arc.timing_type} {name} of {cell.output} related to {arc.related_pin or 'no pin'}"
+            if table.values.shape != (table.index_1.size, table.index_2.size):
+                raise AuditError(f"{what} holds {table.values.shape} values for indices of {table.index_1.size} by {table.index_2.size}")
+            if not np.all(np.isfinite(table.index_2)) or np.any(np.diff(table.index_2) <= 0):
+                raise AuditError(f"{what}: index_2 does not increase")
+            tables.append(IndexTable(arc.timing_type, arc.related_pin, name, float(table.index_2[0]), float(table.index_2[-1])))
+    attributes = {name: values[name] for name in OFFSET_ATTRIBUTES if name in values}
+    return CellIndex(liberty_file.path.name, output.line, corner, cell.name, attributes, lines, values.get("max_capacitance"), tuple(tables))
+
+
+def kit_indices(corners, cells):
+    """The Z tables of every cell in every installed file, in the order the files are read."""
+    return [cell_index(liberty_file, corner.name, cell) for corner in corners for liberty_file in corner.files for cell in cells]
+
+
+def kit_base(indices):
+    """The kit's base load: the remainder, smallest load less an attribute of Z, that the most tables share within the
+    match tolerance, with the count of tables that share it.
+
+    Ties go to the smaller remainder. The base is the median of the sharing tables' remainders, each table's nearest.
+    """
+    remainders, owners = [], []
+    for k, (index, table) in enumerate((index, table) for index in indices for table in index.tables):
+        for remainder in index.remainders(table).values():
+            remainders.append(remainder)
+            owners.append(k)
+    if not remainders:
+        return None, 0
+    remainders, owners = np.array(remainders), np.array(owners)
+    best = None
+    for candidate in np.unique(remainders):
+        support = np.unique(owners[within(remainders - candidate)]).size
+        if best is None or support > best[1]:
+            best = (candidate, support)
+    candidate, _ = best
+    nearest = {}
+    for remainder, owner in zip(remainders, owners):
+        if within(remainder - candidate) and abs(remainder - candidate) < abs(nearest.get(owner, np.inf) - candidate):
+            nearest[owner] = remainder
+    base = float(np.median(list(nearest.values())))
+    shared = sum(1 for index in indices for table in index.tables if index.matches(table, base))
+    return base, shared
+
+
+def greatest_magnitude(values):
+    """The value of the greatest magnitude, the first of equal magnitudes, or None where there is none."""
+    chosen = None
+    for value in values:
+        if value is not None and (chosen is None or abs(value) > abs(chosen)):
+            chosen = value
+    return chosen
+
+
+def femto(value):
+    return f"{value * 1e15:.4f}"
+
+
+def load_index_finding(index, base):
+    """The load index of one cell and file as a finding."""
+    tables = index.tables
+    matched = {}
+    for table in tables:
+        names = index.matches(table, base)
+        first = names[0] if names else None
+        matched[first] = matched.get(first, 0) + 1
+    parts = [f"{name} {femto(index.attributes[name])} fF on {matched[name]}" for name in OFFSET_ATTRIBUTES if name in matched]
+    if None in matched:
+        parts.append(f"no attribute on {matched[None]}")
+    measured = (", ".join(parts) + f" of {len(tables)} tables") if tables else "no two-dimensional table"
+    smallest = min((table.smallest for table in tables), default=None)
+    limit = "none" if index.max_capacitance is None else f"{femto(index.max_capacitance)} fF"
+    kit = f"{len(tables)} tables from {femto(smallest)} fF, max_capacitance {limit}" if tables else f"max_capacitance {limit}"
+    remainders = [index.remainder(table, base) for table in tables if index.matches(table, base)]
+    difference = greatest_magnitude(index.limit_difference(table, base) for table in tables)
+    errors = []
+    if remainders:
+        span = sorted({femto(min(remainders)), femto(max(remainders))}, key=float)
+        errors.append(f"smallest load less it {' to '.join(span)} fF")
+    elif base is None:
+        errors.append("the kit has no base load")
+    else:
+        errors.append(f"no table starts at {femto(base)} fF plus an attribute of Z")
+    if difference is not None:
+        errors.append(f"max_capacitance {difference * 1e15:+.4f} fF from the largest load less it")
+    first = next((names[0] for names in (index.matches(table, base) for table in tables) if names), None)
+    line = index.lines[first] if first else index.line
+    return Finding(index.file, line, index.corner, index.cell, "Z", "load_index", kit, measured, "; ".join(errors))
+
+
 def audit_points(pool, kit, corners, cells, variant, build):
     """The logic states and driver-off Z capacitance of each cell at each distinct point, each run once."""
     jobs = []
@@ -435,7 +633,7 @@ def audit_files(kit, corners, cells, measured):
     return findings, rows
 
 
-ITEMS = ("three_state", "timing_type", "timing_sense", "related_pin", "function", "pg_pin", "capacitance", "disable")
+ITEMS = ("three_state", "timing_type", "timing_sense", "related_pin", "function", "pg_pin", "capacitance", "load_index", "disable")
 
 
 def findings_table(findings, files):
@@ -497,22 +695,26 @@ def medians_table(summaries):
     return "\n".join(lines) + "\n"
 
 
-def points_section(points):
-    """Medians per arc class at every point of the plain netlist, with signoff's median and verdict and the arcs written."""
-    if not points:
+def points_section(points, unbuilt):
+    """Medians per arc class at every other point and variant with results, with signoff's median and verdict and the
+    arcs written, then the points without results."""
+    if not points and not any(unbuilt.values()):
         return []
     lines = [
-        "## Every point, plain netlist",
+        "## Every other point",
         "",
-        "Signed medians of the project's tables against the kit's at each point's own grid, as above. The disable median is taken",
-        "over the kit entries compared with c_inf. The kit median and the verdict are signoff's, the verdict counting its",
-        "items that name the point. The histograms of every point are drawn under the build folder. Only those of the typical",
-        "point are committed.",
+        "Signed medians of the project's tables against the kit's at each point's own grid, as above, on each netlist with",
+        "results there for every cell. The disable median is taken over the kit entries compared with c_inf. The kit median and",
+        "the verdict are signoff's, the verdict counting its items that name the point. The histograms of every point are",
+        "drawn under the build folder. Only those of the typical point are committed.",
         "",
-        "| Point | Kit median | Signoff | Arcs written | Arcs left out | Combinational delay | Combinational slew | Enable delay | Enable slew | Disable |",
-        "|---|---:|---|---:|---:|---:|---:|---:|---:|---|",
     ]
-    for found, summaries in points:
+    if points:
+        lines += [
+            "| Point | Netlist | Kit median | Signoff | Arcs written | Arcs left out | Combinational delay | Combinational slew | Enable delay | Enable slew | Disable |",
+            "|---|---|---:|---|---:|---:|---:|---:|---:|---:|---|",
+        ]
+    for variant, found, summaries in points:
         median = "not judged" if found.median is None else f"{found.median:.2f} %"
         values = {(summary.arc_class, summary.measure): summary for summary in summaries}
         cells = []
@@ -521,8 +723,104 @@ def points_section(points):
             cells.append("none" if summary.count == 0 else f"{summary.median * 100:+.2f} %")
         disable = values[("disable", "delay")]
         cells.append("no limit converged" if disable.count == 0 else f"{disable.median * 1e12:+.1f} ps ({disable.count} kit entries)")
-        lines.append(f"| {found.corner} | {median} | {found.verdict} | {found.arcs_written} | {found.arcs_left_out} | " + " | ".join(cells) + " |")
-    return lines + [""]
+        lines.append(f"| {found.corner} | {variant} | {median} | {found.verdict} | {found.arcs_written} | {found.arcs_left_out} | " + " | ".join(cells) + " |")
+    if points:
+        lines.append("")
+    for variant, names in unbuilt.items():
+        if names:
+            lines += [f"Not characterised on the {variant} netlist: {', '.join(names)}.", ""]
+    return lines
+
+
+def load_index_table(indices, base):
+    """A row per kit file: its Z tables, the attributes they match, the remainders and max_capacitance."""
+    lines = [
+        f"| File | Corner | Z tables | Attribute matched | Smallest load less it (fF) | max_capacitance within {MATCH_TOLERANCE * 1e15:g} fF |"
+        " Greatest difference (fF) |",
+        "|---|---|---:|---|---|---:|---:|",
+    ]
+    files = list(dict.fromkeys((index.file, index.corner) for index in indices))
+    for name, corner in files:
+        mine = [index for index in indices if index.file == name]
+        counts, remainders, differences, compared, close = {}, [], [], 0, 0
+        for index in mine:
+            found = [index.limit_difference(table, base) for table in index.tables]
+            found = [value for value in found if value is not None]
+            if found:
+                compared += 1
+                close += all(within(value) for value in found)
+            differences += found
+            for table in index.tables:
+                matched = index.matches(table, base)
+                first = matched[0] if matched else "none"
+                counts[first] = counts.get(first, 0) + 1
+                if matched:
+                    remainders.append(index.remainder(table, base))
+        tables = sum(len(index.tables) for index in mine)
+        named = [f"`{key}` {counts[key]}" for key in OFFSET_ATTRIBUTES if key in counts] + ([f"none {counts['none']}"] if "none" in counts else [])
+        attributes = ", ".join(named) or "none"
+        span = " to ".join(sorted({femto(min(remainders)), femto(max(remainders))}, key=float)) if remainders else "none"
+        worst = greatest_magnitude(differences)
+        worst = "none" if worst is None else f"{worst * 1e15:+.4f}"
+        lines.append(f"| {name} | {corner} | {tables} | {attributes} | {span} | {close} of {compared} cells | {worst} |")
+    return "\n".join(lines) + "\n"
+
+
+def convention_table(conventions):
+    lines = [
+        "| Netlist | Class | Measure | Written values | Past the kit's index | Median of the magnitude, same load | Median of the magnitude, kit's convention | Signed median, kit's convention |",
+        "|---|---|---|---:|---:|---:|---:|---:|",
+    ]
+
+    def percent(value, signed=False):
+        return "none" if not np.isfinite(value) else f"{value * 100:+.2f} %" if signed else f"{value * 100:.2f} %"
+
+    for variant, chosen in conventions.items():
+        for found in chosen:
+            lines.append(
+                f"| {variant} | {found.arc_class} | {found.measure} | {found.count} | {found.outside} | {percent(found.same_magnitude)} | "
+                f"{percent(found.shifted_magnitude)} | {percent(found.shifted_median, signed=True)} |"
+            )
+    return "\n".join(lines) + "\n"
+
+
+def load_index_section(index, conventions, typical):
+    indices, base, shared = index
+    tables = sum(len(found.tables) for found in indices)
+    tolerance = f"{MATCH_TOLERANCE * 1e15:g} fF"
+    base_text = (
+        f"The kit's base load is {femto(base)} fF, the remainder that the most tables share within {tolerance}, here {shared} of"
+        f" {tables} tables over all files."
+        if base is not None else "The kit has no two-dimensional Z table, so it has no base load."
+    )
+    unmatched = {variant: sum(found.unmatched for found in chosen) for variant, chosen in conventions.items()}
+    lines = [
+        "## Load index",
+        "",
+        "The kit indexes the timing tables of Z by the total net capacitance, the driving pin's own capacitance included,",
+        "while the project's tables and signoff place the load outside the cell. Each two-dimensional table of Z starts at the",
+        "kit's base load plus an attribute of Z, so its smallest load less that attribute, the remainder, is the base load.",
+        base_text,
+        "A table matches each attribute (`capacitance`, `rise_capacitance` or `fall_capacitance`) whose remainder lies within",
+        f"{tolerance} of the base, and the first match is named. The last two columns compare Z's `max_capacitance` with the",
+        "largest load of each table less the attribute it matches. Each cell and file is a `load_index` row of",
+        "`audit_findings.csv`.",
+        "",
+        load_index_table(indices, base),
+        f"### Median in the kit's convention at {typical}",
+        "",
+        "Every written value of the combinational and enable tables, refined points included, against the kit's table of the",
+        "point's first file interpolated at the same load, and at the load plus the attribute that the kit's table adds. A",
+        "value whose load plus the attribute lies past the kit's largest load is not compared in the kit's convention. This",
+        "figure gates nothing. Signoff's `reference` check compares the tables with the kit's at the same index and stays the",
+        "gate. The written disable tables have no load axis, so the disable class has no figure here.",
+        "",
+        convention_table(conventions),
+    ]
+    for variant, count in unmatched.items():
+        if count:
+            lines += [f"On the {variant} netlist {count} written values lie in tables whose kit table matches no attribute, and are not compared in the kit's convention.", ""]
+    return lines
 
 
 def pin_section(pins, variants, typical):
@@ -630,7 +928,10 @@ def pin_table(pins, variants):
     return "\n".join(lines) + "\n"
 
 
-def audit_report(findings, rows, summaries, corners, cells, typical, skipped, gates, committed, seconds, jobs, decks, run, command, pins=(), points=()):
+def audit_report(
+    findings, rows, summaries, corners, cells, typical, skipped, gates, committed, seconds, jobs, decks, run, command,
+    pins=(), points=(), unbuilt=None, index=None, conventions=None,
+):
     files = [(liberty_file.path.name, corner.name) for corner in corners for liberty_file in corner.files]
     made = f" in the run `{run}`" if run else ""
     variants = list(findings)
@@ -663,6 +964,7 @@ def audit_report(findings, rows, summaries, corners, cells, typical, skipped, ga
         "",
         capacitance_table(rows),
         *pin_section(pins, list(findings), typical),
+        *(load_index_section(index, conventions or {}, typical) if index is not None else []),
         f"## Error histograms at {typical}",
         "",
         "Delays and slews of the combinational and enable arcs are the project's tables of each variant at the kit's own grid",
@@ -677,7 +979,7 @@ def audit_report(findings, rows, summaries, corners, cells, typical, skipped, ga
         "slews are single values. The disable class is a finding of each cell in `audit_findings.csv`, with its median, because",
         "the kit's disable times may follow another definition. The audit does not search for one that reproduces them.",
         "",
-        *points_section(points),
+        *points_section(points, unbuilt or {}),
     ]
     if committed:
         lines += ["Pictures under 100 kB are copied beside this report: " + ", ".join(f"`{name}`" for name in committed) + ".", ""]

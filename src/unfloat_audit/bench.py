@@ -3,8 +3,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .decks import alterparams, number, pwl_points, render, waveform_parameters
-from .pool import Deck
+from .decks import alterparams, number, pwl_points, render, waveform_defaults, waveform_parameters
+from .pool import Deck, device_count
 from .results import SimulationError
 
 RELTOL = 1e-4
@@ -94,6 +94,10 @@ def transient(stop, step):
 
 
 ARCS = ("combinational", "enable")
+ARC_STEP = 10e-12
+
+# about two minutes of one ngspice process on einvp_8's netlist, so that a refined round spreads over the workers
+PIECE_COST = 4e6
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
@@ -101,17 +105,49 @@ def grid_points(index_1, index_2):
     return [(float(slew), float(load)) for slew in index_1 for load in index_2]
 
 
+def arc_stop(setup, slew, load, r_on, c_out):
+    return START + setup.ramp(slew) + 8 * r_on * (load + c_out) + 200e-12
+
+
+def arc_piece_cost(setup, slew, load, r_on, c_out, devices):
+    """Estimated cost of one point of an arcs deck, in time points times devices, as the pool's deck cost counts it."""
+    return len(ARCS) * 2 * arc_stop(setup, slew, load, r_on, c_out) / ARC_STEP * devices
+
+
+def arc_decks(setup, r_on, c_out, points, label):
+    """Arcs decks at the given points, cut in order so that no piece's estimated cost passes PIECE_COST.
+
+    The cut depends on the points alone and not on the number of jobs, so a deck's text and its cached
+    output are the same at any -j. Measurement names keep each point's place in the whole list.
+    """
+    devices = max(device_count(setup.netlist), 1)
+    pieces, piece, cost = [], [], 0.0
+    for n, (slew, load) in enumerate(points):
+        point_cost = arc_piece_cost(setup, slew, load, r_on, c_out, devices)
+        if piece and cost + point_cost > PIECE_COST:
+            pieces.append(piece)
+            piece, cost = [], 0.0
+        piece.append((n, slew, load))
+        cost += point_cost
+    if piece:
+        pieces.append(piece)
+    return [arcs_deck(setup, r_on, c_out, chosen, f"{label}_{k}" if len(pieces) > 1 else label) for k, chosen in enumerate(pieces)]
+
+
 def arcs_deck(setup, r_on, c_out, points, label):
-    """Combinational and enable arcs at the given (slew, load) points, one transient per point and output edge."""
+    """Combinational and enable arcs at the given (slew, load) points, one transient per point and output edge.
+
+    A point may carry its number as a first item, which names its measurements; otherwise its place is its number.
+    """
     cell = setup.cell
     vdd = setup.vdd
     lines = []
     names = []
     by_slew = {}
-    for n, (slew, load) in enumerate(points):
+    for place, point in enumerate(points):
+        n, slew, load = point if len(point) == 3 else (place, *point)
         by_slew.setdefault(slew, []).append((n, load))
     for slew, loads in by_slew.items():
-        ramp = setup.ramp(slew)
         for arc in ARCS:
             for edge in ("rise", "fall"):
                 out_from, out_to = edge_levels(edge)
@@ -139,10 +175,10 @@ def arcs_deck(setup, r_on, c_out, points, label):
                 upper = vdd * setup.header.threshold("slew_upper_threshold", edge)
                 for n, load in loads:
                     name = f"{arc[:3]}_{edge}_{n}"
-                    stop = START + ramp + 8 * r_on * (load + c_out) + 200e-12
+                    stop = arc_stop(setup, slew, load, r_on, c_out)
                     lines += [
                         f"alter cload={number(load)}",
-                        transient(stop, 10e-12),
+                        transient(stop, ARC_STEP),
                         f"meas tran {name}_in when v({source})={number(threshold_in)} {input_edge}=1",
                         f"meas tran {name}_out when v(out)={number(threshold_out)} {edge}=1",
                         f"meas tran {name}_lo when v(out)={number(lower)} {edge}=1",
@@ -153,10 +189,10 @@ def arcs_deck(setup, r_on, c_out, points, label):
         "arcs.sp",
         **setup.common(),
         start=number(START),
-        waveform_parameters=" ".join(f"{k}=0" for k in waveform_parameters(len(setup.header.waveform.levels))),
+        waveform_parameters=waveform_defaults(len(setup.header.waveform.levels)),
         data_edge=setup.edge("data_from", "data_to"),
         enable_edge=setup.edge("enable_from", "enable_to"),
-        load=number(points[0][1]),
+        load=number(points[0][-1]),
         body="\n".join(lines),
     )
     return Deck(f"{label}.{setup.tag}", text), names

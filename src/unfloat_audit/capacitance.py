@@ -11,6 +11,9 @@ from .results import SimulationError
 
 OUTPUT_RAMP = 10e-6
 OUTPUT_OVERSHOOT = 0.05
+
+# a short flat top between the output ramps, since a PWL with two points at one instant draws a warning
+OUTPUT_HOLD = 1e-9
 INPUT_HOLD = 2e-9
 INPUT_STEP = 2e-12
 CURVE_BINS = 36
@@ -46,15 +49,15 @@ def output_lines(setup):
     low, high = -OUTPUT_OVERSHOOT * vdd, (1 + OUTPUT_OVERSHOOT) * vdd
     edges = curve_edges(vdd)
     up = 1e-9 + (edges - low) / (high - low) * OUTPUT_RAMP
-    down = 1e-9 + 2 * OUTPUT_RAMP - (edges - low) / (high - low) * OUTPUT_RAMP
+    down = 1e-9 + 2 * OUTPUT_RAMP + OUTPUT_HOLD - (edges - low) / (high - low) * OUTPUT_RAMP
     lines = []
     for data_logic in (0, 1):
         data = level(setup, data_logic)
         enable = level(setup, setup.cell.enable_level(False))
         lines += [
-            alterparams({"data_low": data, "data_high": data, "enable_low": enable, "enable_high": enable, "out_low": low, "out_high": high, "ramp": OUTPUT_RAMP, "hold": 0}),
+            alterparams({"data_low": data, "data_high": data, "enable_low": enable, "enable_high": enable, "out_low": low, "out_high": high, "ramp": OUTPUT_RAMP, "hold": OUTPUT_HOLD}),
             "reset",
-            f"tran 10p {number(1e-9 + 2 * OUTPUT_RAMP)} 0 {number(OUTPUT_RAMP / 1000)}",
+            f"tran 10p {number(1e-9 + 2 * OUTPUT_RAMP + OUTPUT_HOLD)} 0 {number(OUTPUT_RAMP / 1000)}",
         ]
 
         # charge per voltage bin is far quieter than the current at a point

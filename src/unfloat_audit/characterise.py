@@ -2,17 +2,19 @@ import json
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict
 from pathlib import Path
 
 import numpy as np
 
 from . import disable, offgrid
-from .bench import ARCS, TABLES, Setup, arc_values, arcs_deck, as_tables, grid_points
+from .bench import ARCS, TABLES, Setup, arc_decks, arc_values, as_tables, grid_points
 from .capacitance import capacitance_deck, capacitance_result
 from .kit import KitError
 from .liberty import LibertyError
 from .extraction import write_extracted
 from .netlist import stack_gates, subcircuit, write_plain
+from .start import start_deck, start_spreads
 
 VARIANTS = ("plain", "extracted")
 
@@ -156,23 +158,30 @@ def characterise(kit, corner, cells, variant, build, pool, probes="full"):
 
     # the disable work needs only the capacitances, so it runs beside the arc rounds in the same pool, whose workers
     # would otherwise wait on the last long deck of a round
-    with ThreadPoolExecutor(1) as side:
+    start_decks = [start_deck(setup, max(c.on_resistance.values()), c.output_written) for setup, c in zip(setups, capacitances)]
+    with ThreadPoolExecutor(2) as side:
         disabled = side.submit(disable.run_disable, dict(enumerate(zip(setups, capacitances))), pool, probes)
-        disabled.add_done_callback(lambda done: done.exception() is not None and pool.stop(done.exception()))
+        started = side.submit(pool.run, start_decks)
+        for work in (disabled, started):
+            work.add_done_callback(lambda done: done.exception() is not None and pool.stop(done.exception()))
         try:
             arc_rounds(setups, capacitances, states, pool)
         except BaseException as error:
             pool.stop(error)
 
             # a disable failure stops the pool under the arc rounds, so it is the cause to report
-            if disabled.done() and disabled.exception() is not None:
-                raise disabled.exception() from None
+            for work in (disabled, started):
+                if work.done() and work.exception() is not None:
+                    raise work.exception() from None
             raise
         disabled = disabled.result()
+        started = started.result()
 
     results = []
     for k, ((setup, liberty_cell), capacitance) in enumerate(zip(prepared, capacitances)):
-        results.append(result_record(setup, liberty_cell, states[k], capacitance, disabled[k]))
+        record = result_record(setup, liberty_cell, states[k], capacitance, disabled[k])
+        record["enable_start"] = [asdict(spread) | {"spread": spread.spread} for spread in start_spreads(setup, started[k], states[k]["tables"]["enable"], start_decks[k].name)]
+        results.append(record)
     return results
 
 
@@ -187,20 +196,20 @@ def arc_rounds(setups, capacitances, states, pool):
             r_on, c_out = max(capacitance.on_resistance.values()), capacitance.output_written
             grid = grid_points(state["index_1"], state["index_2"])
             found = offgrid.probes(state["index_1"], state["index_2"])
-            grid_deck, grid_names = arcs_deck(setup, r_on, c_out, grid, f"arcs{round_number}")
-            probe_deck, probe_names = arcs_deck(setup, r_on, c_out, [(p.slew, p.load) for p in found], f"offgrid{round_number}")
-            decks += [grid_deck, probe_deck]
-            jobs.append((k, grid, grid_deck, grid_names, found, probe_deck, probe_names))
+            grid_pieces = arc_decks(setup, r_on, c_out, grid, f"arcs{round_number}")
+            probe_pieces = arc_decks(setup, r_on, c_out, [(p.slew, p.load) for p in found], f"offgrid{round_number}")
+            decks += [deck for deck, _ in grid_pieces + probe_pieces]
+            jobs.append((k, grid, grid_pieces, found, probe_pieces))
         if not jobs:
             break
         print(f"characterisation round {round_number}: {len(jobs)} cell(s), {len(decks)} deck(s)", flush=True)
         outputs = dict(zip((deck.name for deck in decks), pool.run(decks)))
-        for k, grid, grid_deck, grid_names, found, probe_deck, probe_names in jobs:
+        for k, grid, grid_pieces, found, probe_pieces in jobs:
             state = states[k]
             shape = (len(state["index_1"]), len(state["index_2"]))
-            measured = arc_values(setups[k], outputs[grid_deck.name], grid_names, len(grid), grid_deck.name)
+            measured = pieces_values(setups[k], outputs, grid_pieces, len(grid))
             tables = as_tables(measured, shape)
-            direct = arc_values(setups[k], outputs[probe_deck.name], probe_names, len(found), probe_deck.name)
+            direct = pieces_values(setups[k], outputs, probe_pieces, len(found))
             comparisons = offgrid.compare(tables, state["index_1"], state["index_2"], found, direct)
             new_1, new_2, changed = offgrid.refine(state["index_1"], state["index_2"], comparisons)
             state.update(tables=tables, comparisons=comparisons, rounds=round_number)
@@ -208,6 +217,15 @@ def arc_rounds(setups, capacitances, states, pool):
                 state.update(index_1=new_1, index_2=new_2)
             else:
                 state["open"] = False
+
+
+def pieces_values(setup, outputs, pieces, count):
+    """Arc values over the points of one grid or probe set, gathered from the decks it was cut into."""
+    values, names = {}, []
+    for deck, deck_names in pieces:
+        values.update(outputs[deck.name])
+        names += deck_names
+    return arc_values(setup, values, names, count, " ".join(deck.name for deck, _ in pieces))
 
 
 def each_corner(pool, corners, work):

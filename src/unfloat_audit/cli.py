@@ -31,7 +31,7 @@ from .kit import KitError, load_kit
 from .liberty import LibertyError, discover_corners, find_corner
 from .extraction import node_capacitance
 from .netlist import NetlistError, subcircuit
-from .pending import PendingError, compare, read_rows
+from .pending import PendingError, read_rows, rewrite
 from .pool import Pool
 from .report import cell_report, disable_report
 from .results import SimulationError
@@ -321,21 +321,29 @@ def write(arguments, pool):
 
 
 def check_pending(arguments, pool):
-    """Every arc that write left out stands in the pending list, and no row stands for an arc that was written."""
+    """The pending list's rows of what write left out, rewritten from the run; with --check, a list that differs fails."""
     omitted_path = cell_folder(arguments, arguments.corner) / "omitted.txt"
     if not omitted_path.is_file():
         raise SystemExit(f"{omitted_path} is missing; run write first")
-    omitted = {line.split(" ", 1)[0] for line in omitted_path.read_text().splitlines() if line.strip()}
-    rows = read_rows(Path(arguments.pending))
+    omitted = [line for line in omitted_path.read_text().splitlines() if line.strip()]
+    path = Path(arguments.pending)
+    read_rows(path)
     cells = [cell.name for cell in selected_cells(load_kit(arguments.kit), arguments.cells)]
-    unlisted, stale = compare(omitted, rows, arguments.corner, arguments.variant, cells)
-    for key in unlisted:
-        print(f"left out but not pending: {key}")
-    for key in stale:
-        print(f"pending but written: {key}")
-    if unlisted or stale:
-        raise SystemExit(f"{arguments.pending} does not match what write left out")
-    print(f"{len(omitted)} left-out arc(s) at {arguments.corner} ({arguments.variant}), each listed in {arguments.pending}")
+    text, added, removed = rewrite(path.read_text(), omitted, arguments.corner, arguments.variant, cells)
+    changed = text != path.read_text()
+    for key in added:
+        print(f"left out, {'not pending' if arguments.check else 'row added'}: {key}")
+    for key in removed:
+        print(f"written, {'still pending' if arguments.check else 'row removed'}: {key}")
+    if arguments.check:
+        if changed:
+            reworded = "" if added or removed else " (a row's reason differs from what write gave)"
+            raise SystemExit(f"{path} does not match what write left out at {arguments.corner} ({arguments.variant}){reworded}")
+        print(f"{len(omitted)} left-out arc(s) at {arguments.corner} ({arguments.variant}), each listed in {path}")
+        return
+    if changed:
+        path.write_text(text)
+    print(f"{len(omitted)} left-out arc(s) at {arguments.corner} ({arguments.variant}) written to {path}")
 
 
 def report(arguments, pool):
@@ -382,38 +390,58 @@ def audit(arguments, pool):
         raise SystemExit(f"unfloat-audit: signed variant(s) {', '.join(unknown)} are not among the audited {', '.join(variants)}")
     if len(signed) > 1 and "{variant}" not in arguments.signoff_report:
         raise SystemExit(f"unfloat-audit: {arguments.signoff_report} has no {{variant}}, so every netlist would read the same signoff run")
+    others = [find_corner(corners, name) for name in dict.fromkeys(arguments.points) if name != typical.name]
+
+    # which points hold results for every cell of each variant, before any deck runs
+    built = {}
+    for variant in variants:
+        if not corner_points.characterised(arguments.build, variant, typical.name, cells_of[variant]):
+            raise characterisation.CharacterisationError(f"no {variant} results at {typical.name}; run characterise first")
+        built[variant] = [corner for corner in others if corner_points.characterised(arguments.build, variant, corner.name, cells_of[variant])]
     files = sum(len(corner.files) for corner in corners)
     print(f"audit: {len(cells)} cell(s) in {files} files at {len(corners)} points on the {' and '.join(variants)} netlists", flush=True)
 
-    findings, rows, summaries, skipped, gates, records = {}, {}, {}, {}, {}, {}
+    # the kit's load index, read once for every variant
+    indices = auditing.kit_indices(corners, cells)
+    base, shared = auditing.kit_base(indices)
+    offsets = {index.cell: index.offsets(base) for index in indices if index.file == typical.primary.path.name}
+
+    findings, rows, summaries, skipped, gates, records, conventions = {}, {}, {}, {}, {}, {}, {}
+    points, unbuilt = [], {}
     kit_cells = {cell.name: typical.primary.cell(cell.name) for cell in cells}
     for variant in variants:
-        measured = auditing.audit_points(pool, kit, corners, cells_of[variant], variant, arguments.build)
-        findings[variant], rows[variant] = auditing.audit_files(kit, corners, cells_of[variant], measured)
+        chosen = cells_of[variant]
+        measured = auditing.audit_points(pool, kit, corners, chosen, variant, arguments.build)
+        findings[variant], rows[variant] = auditing.audit_files(kit, corners, chosen, measured)
+        names = {cell.name for cell in chosen}
+        findings[variant] += [auditing.load_index_finding(index, base) for index in indices if index.cell in names]
 
         # histograms at the typical corner
-        records[variant] = {cell.name: characterisation.load(arguments.build, variant, typical.name, cell.name) for cell in cells_of[variant]}
-        entries = []
-        skipped[variant] = 0
-        for cell in cells_of[variant]:
-            record = records[variant][cell.name]
-            entries += histograms.table_entries(record, kit_cells[cell.name], cell.output)
-            found, missed = histograms.disable_entries(record, kit_cells[cell.name], cell.output)
-            entries += found
-            skipped[variant] += missed
-            differences = [entry.difference for entry in found]
-            error = f"median {np.median(differences) * 1e12:+.1f} ps" if differences else "not compared"
-            findings[variant].append(
-                auditing.Finding(
-                    typical.primary.path.name, None, typical.name, cell.name, cell.output, "disable",
-                    "three_state_disable cell_rise and cell_fall", f"t_release, the limit over the load, against {len(differences)} kit entries", error,
-                )
-            )
+        records[variant] = {cell.name: characterisation.load(arguments.build, variant, typical.name, cell.name) for cell in chosen}
+        entries, _, skipped[variant] = corner_points.medians(kit, typical, chosen, arguments.build, variant)
+        findings[variant] += disable_findings(typical, chosen, entries)
         summaries[variant] = histograms.summarise(entries, typical.name, Path(arguments.pictures), variant)
         if variant in signed:
             gates[variant] = histograms.signoff_median(arguments.signoff_report.format(variant=variant), typical.name, variant)
         else:
             gates[variant] = None
+
+        # the typical corner's written values in the kit's load convention
+        found = []
+        for cell in chosen:
+            found += histograms.convention_entries(records[variant][cell.name], kit_cells[cell.name], cell.output, offsets[cell.name])
+        conventions[variant] = histograms.convention_summaries(found)
+
+        # every other point with results for all of the variant's cells
+        reports = [path.replace("{variant}", variant) for path in arguments.point_reports]
+        unbuilt[variant] = [corner.name for corner in others if corner not in built[variant]]
+        for corner in built[variant]:
+            point = corner_points.point(kit, corner.name, chosen, arguments.build, variant)
+            point.median, point.verdict = corner_points.signoff_point(reports, corner.name, variant)
+            entries, _, _ = corner_points.medians(kit, corner, chosen, arguments.build, variant)
+            findings[variant] += disable_findings(corner, chosen, entries)
+            points.append((variant, point, histograms.summarise(entries, corner.name, Path(arguments.pictures), variant)))
+            print(f"audit: medians at {corner.name} on the {variant} netlist", flush=True)
 
     # pin capacitance against the kit, with the extracted netlist's wiring where it was audited
     wiring = {}
@@ -427,18 +455,6 @@ def audit(arguments, pool):
             wiring[cell.name] = dict.fromkeys(pins)
     pins = auditing.pin_capacitances(cells, kit_cells, records, wiring)
 
-    # medians at every other point characterised on the plain netlist
-    points = []
-    for name in dict.fromkeys(arguments.points):
-        corner = find_corner(corners, name)
-        found = corner_points.point(kit, corner.name, cells, arguments.build, "plain")
-        if not found.characterised:
-            raise characterisation.CharacterisationError(f"{corner.name} has no plain results for every cell; run make corners first")
-        found.median, found.verdict = corner_points.signoff_point(arguments.point_reports, corner.name, "plain")
-        entries, _ = corner_points.medians(kit, corner, cells, arguments.build, "plain")
-        points.append((found, histograms.summarise(entries, corner.name, Path(arguments.pictures), "plain")))
-        print(f"audit: medians at {corner.name}", flush=True)
-
     output = Path(arguments.output)
     output.mkdir(parents=True, exist_ok=True)
     pictures = [summary.picture for chosen in summaries.values() for summary in chosen if summary.picture is not None]
@@ -451,11 +467,26 @@ def audit(arguments, pool):
         skipped=skipped, gates=gates, committed=committed, seconds=seconds, jobs=pool.jobs,
         decks=(pool.simulated, pool.reused), run=arguments.run,
         command=shlex.join(["unfloat-audit", "audit", "--variants", *variants, "--cells", *(cell.name for cell in cells)]),
-        pins=pins, points=points,
+        pins=pins, points=points, unbuilt=unbuilt, index=(indices, base, shared), conventions=conventions,
     )
     (output / "audit.md").write_text(text)
     print(text, end="")
     print(f"audit written to {output / 'audit.md'} in {seconds:.0f} s")
+
+
+def disable_findings(corner, cells, entries):
+    """The disable class of each cell at a point as a finding on the point's first file, with its median difference."""
+    found = []
+    for cell in cells:
+        differences = [entry.difference for entry in entries if entry.cell == cell.name and entry.arc_class == "disable"]
+        error = f"median {np.median(differences) * 1e12:+.1f} ps" if differences else "not compared"
+        found.append(
+            auditing.Finding(
+                corner.primary.path.name, None, corner.name, cell.name, cell.output, "disable",
+                "three_state_disable cell_rise and cell_fall", f"t_release, the limit over the load, against {len(differences)} kit entries", error,
+            )
+        )
+    return found
 
 
 def variant_cells(kit, variants, cells, pairs):
@@ -575,13 +606,20 @@ def corners_summary(arguments, pool):
     found = discover_corners(kit.liberty_dir, kit.liberty_glob)
     chosen = [find_corner(found, name) for name in arguments.corners] if arguments.corners else found
     cells = selected_cells(kit, arguments.cells)
+    unknown = sorted(set(arguments.failed) - {corner.name for corner in chosen})
+    if unknown:
+        raise SystemExit(f"unfloat-audit: failed points {', '.join(unknown)} are not among the points reported")
     points = []
     for corner in chosen:
-        summary = corner_points.point(kit, corner.name, cells, arguments.build, arguments.variant)
-        if summary.characterised:
+        if corner.name in arguments.failed:
+            summary = corner_points.Point(corner.name, True, failed=True)
+        else:
+            summary = corner_points.point(kit, corner.name, cells, arguments.build, arguments.variant)
+        if summary.characterised and not summary.failed:
             summary.median, summary.verdict = corner_points.signoff_point(arguments.signoff_report, corner.name, arguments.variant)
         points.append(summary)
-        print(f"{corner.name}: {'characterised' if summary.characterised else 'not characterised'}, {summary.verdict}", flush=True)
+        state = "failed" if summary.failed else "characterised" if summary.characterised else "not characterised"
+        print(f"{corner.name}: {state}, {summary.verdict}", flush=True)
     command = shlex.join(["unfloat-audit", "corners-report", "--variant", arguments.variant])
     text = corner_points.corners_report(points, cells, command, arguments.run)
     path = Path(arguments.output)
@@ -638,6 +676,7 @@ def parser():
             )
         if name == "check-pending":
             command.add_argument("--pending", default="signoff/pending")
+            command.add_argument("--check", action="store_true", help="fail where the list differs from what write left out, and change nothing")
         if name in ("write", "check-pending"):
             command.add_argument("--folder", default=None, help="cell files and omitted.txt (default: BUILD/lib/VARIANT/CORNER)")
 
@@ -653,8 +692,13 @@ def parser():
     kit_audit.add_argument("--pictures", required=True, help="folder of the histograms")
     kit_audit.add_argument("--output", required=True, help="folder of audit.md, the CSV files and the small pictures")
     kit_audit.add_argument("--run", default=None, help="the run that made the report, as its command line")
-    kit_audit.add_argument("--points", nargs="*", default=[], help="other points of the plain netlist whose medians are tabled")
-    kit_audit.add_argument("--point-reports", nargs="*", default=[], help="signoff's report.json of each configuration that judged a point")
+    kit_audit.add_argument(
+        "--points", nargs="*", default=[], help="other points whose histograms and medians are given on each variant with results there for every cell"
+    )
+    kit_audit.add_argument(
+        "--point-reports", nargs="*", default=[],
+        help="signoff's report.json of each configuration that judged a point, with {variant} in a path read for each variant",
+    )
 
     median = commands.add_parser("median-study", help="arcs at the kit's grid under extraction, model and load options, against the kit's tables")
     median.add_argument("--corner", required=True)
@@ -680,6 +724,7 @@ def parser():
 
     summary = commands.add_parser("corners-report", help="a row per point: arcs written and left out, signoff's median, worst off-grid errors")
     summary.add_argument("--corners", nargs="*", default=None, help="points to list (default: every installed one)")
+    summary.add_argument("--failed", nargs="*", default=[], help="points whose library, reports or pending rows failed")
     summary.add_argument("--variant", default="plain")
     summary.add_argument("--cells", nargs="*", default=None)
     summary.add_argument("--signoff-report", nargs="+", required=True, help="signoff's report.json of each configuration that judged a point")

@@ -40,6 +40,8 @@ class Point:
     median: float | None = None
     verdict: str = "not run"
     medians: dict = field(default_factory=dict)
+    starts: list = field(default_factory=list)
+    failed: bool = False
 
 
 def worst_offgrid(records):
@@ -87,9 +89,16 @@ def read_report(path):
 
 
 def signoff_point(paths, corner, variant):
-    """signoff's kit median of the corner and a verdict from the items that name it, in the first report that judged it."""
+    """signoff's kit median of the corner and a verdict from the items that name it, in the first report that judged it.
+
+    A report whose configuration is named for another variant, as `name-extracted` for the plain netlist, is passed over,
+    because its items name the point alone.
+    """
     for path in paths:
         report = read_report(path)
+        name = report.get("name")
+        if isinstance(name, str) and "-" in name and not name.endswith(f"-{variant}"):
+            continue
         try:
             statuses = point_items(report, corner)
         except (KeyError, TypeError, AttributeError):
@@ -124,24 +133,43 @@ def point(kit, corner, cells, build, variant):
             found.cells_written.append(cell.name)
             found.arcs_written += len(groups)
             found.arcs_left_out += len(left_out)
+        found.starts = [(record["cell"], start) for record in records for start in record["enable_start"]]
         found.worst = worst_offgrid(records)
     except (KeyError, TypeError, ValueError) as error:
         raise CornerError(f"garbled results at {corner} ({error!r})") from None
     return found
 
 
+def characterised(build, variant, corner, cells):
+    """Whether every cell has saved results at the point: True for all, False for none, and an error for some."""
+    present = [cell.name for cell in cells if characterisation.result_path(build, variant, corner, cell.name).is_file()]
+    if not present:
+        return False
+    if len(present) < len(cells):
+        missing = [cell.name for cell in cells if cell.name not in present]
+        raise CornerError(
+            f"{corner} ({variant}): results for {', '.join(present)} but not for {', '.join(missing)}; a partial set is not audited,"
+            " so finish or remove the point's characterisation"
+        )
+    return True
+
+
 def medians(kit, corner, cells, build, variant):
-    """Entries of each arc class against the kit at the point's grid, and the count of kit disable entries compared
-    with c_inf."""
-    entries, compared = [], 0
+    """Entries of each arc class against the kit at the point's grid, the count of kit disable entries compared with
+    c_inf, and the count of limits over the load that did not converge."""
+    entries, compared, skipped = [], 0, 0
     for cell in cells:
         record = characterisation.load(build, variant, corner.name, cell.name)
         liberty_cell = corner.primary.cell(cell.name)
-        entries += histograms.table_entries(record, liberty_cell, cell.output)
-        found, _ = histograms.disable_entries(record, liberty_cell, cell.output)
+        try:
+            entries += histograms.table_entries(record, liberty_cell, cell.output)
+            found, missed = histograms.disable_entries(record, liberty_cell, cell.output)
+        except (KeyError, TypeError, ValueError) as error:
+            raise CornerError(f"garbled {variant} results of {cell.name} at {corner.name} ({error!r})") from None
         entries += found
         compared += len(found)
-    return entries, compared
+        skipped += missed
+    return entries, compared, skipped
 
 
 def share_text(worst):
@@ -172,6 +200,9 @@ def corners_report(points, cells, command, run):
         if not found.characterised:
             lines.append(f"| {found.corner} | not characterised | | | | | | | |")
             continue
+        if found.failed:
+            lines.append(f"| {found.corner} | failed after characterisation | | | | | | | |")
+            continue
         median = "not judged" if found.median is None else f"{found.median:.3f}"
         lines.append(
             f"| {found.corner} | {len(found.cells_written)} of {len(cells)} | {found.arcs_written} | {found.arcs_left_out} | {median} | "
@@ -181,4 +212,36 @@ def corners_report(points, cells, command, run):
     left = [(found.corner, name) for found in points for name in found.cells_left_out]
     if left:
         lines += ["", "Cells left out: " + ", ".join(f"{name.split('__')[-1]} at {corner}" for corner, name in left) + "."]
+    failed = [found.corner for found in points if found.failed]
+    if failed:
+        lines += ["", "The library, reports or pending rows of " + ", ".join(failed) + " failed after characterisation, and make named the point."]
+    lines += start_section(points)
     return "\n".join(lines) + "\n"
+
+
+def start_section(points):
+    """The enable delays' spread between the tables' start and a start 1 ns after a floating operating point."""
+    lines = [
+        "",
+        "## Enable delay and the start of Z",
+        "",
+        "The enable tables start from an operating point with Z held at the rail it leaves, the slowest start and the case",
+        "of a bus that another driver has held. The floating start pulls Z to that rail 1 ns before the edge from an",
+        "operating point with Z floating and lets it float again 20 ps before the edge. Each row gives both delays at the",
+        "slowest slew and the smallest load of the point, and the spread, the table's value less the floating start's.",
+        "It is a finding, and no arc is left out for it.",
+        "",
+        "| point | cell | edge | slew ps | load fF | table ps | floating start ps | spread ps |",
+        "|---|---|---|---:|---:|---:|---:|---:|",
+    ]
+    rows = 0
+    for found in points:
+        for cell, start in found.starts:
+            lines.append(
+                f"| {found.corner} | {cell.split('__')[-1]} | {start['edge']} | {start['slew'] * 1e12:.1f} | {start['load'] * 1e15:.3f} | "
+                f"{start['held'] * 1e12:.2f} | {start['floating'] * 1e12:.2f} | {start['spread'] * 1e12:+.2f} |"
+            )
+            rows += 1
+    if not rows:
+        lines.append("| no characterised point | | | | | | | |")
+    return lines

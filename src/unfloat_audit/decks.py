@@ -33,5 +33,10 @@ def waveform_parameters(count):
     return [f"w{k}" for k in range(count)]
 
 
+def waveform_defaults(count):
+    """Waveform times that rise by 1 ps a point until alterparam sets them, so that ngspice reads an increasing PWL."""
+    return " ".join(f"{name}={number((k + 1) * 1e-12)}" for k, name in enumerate(waveform_parameters(count)))
+
+
 def alterparams(values):
     return "\n".join(f"alterparam {name}={number(value)}" for name, value in values.items())

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from .bench import START, TAIL_FRACTION, level
-from .decks import alterparams, number, render, waveform_parameters
+from .decks import alterparams, number, render, waveform_defaults, waveform_parameters
 from .offgrid import BOUND_FRACTION, BOUND_SECONDS, MAX_ROUNDS, REFINE_SHARE, Miss, Probe
 from .pool import Deck
 from .results import SimulationError
@@ -408,7 +408,7 @@ def disable_deck(setup, capacitance, solver, runs=(), held=(), openings=None, la
         **{**setup.common(), "reltol": number(solver.reltol)},
         tail_ports=" ".join("tail" if port == setup.cell.output else setup.node(port) for port in setup.cell.ports),
         start=number(START),
-        waveform_parameters=" ".join(f"{k}=0" for k in waveform_parameters(len(setup.header.waveform.levels))),
+        waveform_parameters=waveform_defaults(len(setup.header.waveform.levels)),
         enable_edge=setup.edge("enable_from", "enable_to"),
         load=number(setup.index_2[0]),
         resistance="1meg",

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .tables import TableError, interpolate
+
 CLASSES = ("combinational", "enable", "disable")
 MEASURES = ("delay", "slew")
 TABLE_MEASURES = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "slew", "fall_transition": "slew"}
@@ -200,6 +202,101 @@ def table_entries(record, liberty_cell, output):
                         raise HistogramError(f"{record['cell']}: {arc_class} {name} at slew {slew:.6g} s, load {load:.6g} F is not a number")
                     entries.append(Entry(record["cell"], arc_class, name, float(slew), float(load), float(ours[i, j]), float(table.values[a, b])))
     return entries
+
+
+@dataclass(frozen=True)
+class ConventionEntry:
+    """One written value against the kit's table interpolated at the same load (same) and at the load plus the
+    attribute of Z that the kit's table adds (shifted). shifted is None where that load lies past the kit's index
+    (outside) or the kit's table matches no attribute."""
+
+    cell: str
+    arc_class: str
+    table: str
+    slew: float
+    load: float
+    ours: float
+    same: float
+    shifted: float | None
+    outside: bool
+
+    @property
+    def measure(self):
+        return TABLE_MEASURES[self.table]
+
+
+def convention_entries(record, liberty_cell, output, offsets):
+    """Every written value of the combinational and enable tables against the kit's table in both load conventions.
+
+    offsets holds the value of the attribute that each kit table adds to its index, keyed by timing type, related pin
+    and table name, or None for a table that matches no attribute.
+    """
+    index_1 = np.asarray(record["index_1"], dtype=float)
+    index_2 = np.asarray(record["index_2"], dtype=float)
+    entries = []
+    for timing_type in ("combinational", "three_state_enable"):
+        arc_class = TIMING_CLASSES[timing_type]
+        arc = kit_arc(liberty_cell, output, timing_type)
+        for name in TABLE_MEASURES:
+            table = arc.tables.get(name)
+            if table is None:
+                raise HistogramError(f"{liberty_cell.name}: the kit's {timing_type} arc has no {name} table")
+            key = (timing_type, arc.related_pin, name)
+            if key not in offsets:
+                raise HistogramError(f"{liberty_cell.name}: no load offset for the kit's {timing_type} {name} table")
+            offset = offsets[key]
+            try:
+                ours = np.asarray(record["arcs"][arc_class][name], dtype=float)
+            except (KeyError, TypeError, ValueError):
+                raise HistogramError(f"{record['cell']}: no {arc_class} {name} table in the results") from None
+            if ours.shape != (len(index_1), len(index_2)):
+                raise HistogramError(f"{record['cell']}: the {arc_class} {name} table is {ours.shape}, not {len(index_1)} x {len(index_2)}")
+            for i, slew in enumerate(index_1):
+                for j, load in enumerate(index_2):
+                    if not np.isfinite(ours[i, j]):
+                        raise HistogramError(f"{record['cell']}: {arc_class} {name} at slew {slew:.6g} s, load {load:.6g} F is not a number")
+                    try:
+                        same = interpolate(table.index_1, table.index_2, table.values, slew, load)
+                        outside = offset is not None and load + offset > table.index_2[-1]
+                        shifted = None if offset is None or outside else interpolate(table.index_1, table.index_2, table.values, slew, load + offset)
+                    except TableError as error:
+                        raise HistogramError(f"{record['cell']}: {arc_class} {name} at slew {slew:.6g} s, load {load:.6g} F against the kit: {error}") from None
+                    entries.append(ConventionEntry(record["cell"], arc_class, name, float(slew), float(load), float(ours[i, j]), same, shifted, bool(outside)))
+    return entries
+
+
+@dataclass(frozen=True)
+class Convention:
+    """Relative errors of one arc class and measure in both load conventions, with the entries not compared."""
+
+    arc_class: str
+    measure: str
+    count: int
+    outside: int
+    unmatched: int
+    same_magnitude: float
+    shifted_magnitude: float
+    shifted_median: float
+
+
+def convention_summaries(entries):
+    summaries = []
+    for arc_class in ("combinational", "enable"):
+        for measure in MEASURES:
+            chosen = [entry for entry in entries if entry.arc_class == arc_class and entry.measure == measure]
+            same = np.array([entry.ours / entry.same - 1 for entry in chosen])
+            shifted = np.array([entry.ours / entry.shifted - 1 for entry in chosen if entry.shifted is not None])
+            outside = sum(1 for entry in chosen if entry.outside)
+            unmatched = sum(1 for entry in chosen if entry.shifted is None and not entry.outside)
+            summaries.append(
+                Convention(
+                    arc_class, measure, len(chosen), outside, unmatched,
+                    float(np.median(np.abs(same))) if same.size else float("nan"),
+                    float(np.median(np.abs(shifted))) if shifted.size else float("nan"),
+                    float(np.median(shifted)) if shifted.size else float("nan"),
+                )
+            )
+    return summaries
 
 
 def signoff_median(path, corner, variant):

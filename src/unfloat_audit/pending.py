@@ -29,9 +29,31 @@ def row_cell(key):
     return name.split(".", 1)[0] if kind == "offgrid" else name
 
 
-def compare(omitted, rows, corner, variant, cells):
-    """Left-out arcs with no row, and rows of these cells, corner and variant for arcs that were written."""
-    scope = f"/{corner}/{variant}"
-    cells = set(cells)
-    listed = {key for key in rows if key.startswith(KINDS) and key.endswith(scope) and row_cell(key) in cells}
-    return sorted(set(omitted) - listed), sorted(listed - set(omitted))
+def in_scope(key, corner, variant, cells):
+    return key.startswith(KINDS) and key.endswith(f"/{corner}/{variant}") and row_cell(key) in set(cells)
+
+
+def rewrite(text, omitted, corner, variant, cells):
+    """The pending list with the rows of this scope replaced by what write left out, and the keys added and removed.
+
+    Each omitted line is a key and its reason, as write gives it. The new rows take the place of the first old row of
+    the scope, or follow the last row of the same kinds, or end the list.
+    """
+    for line in omitted:
+        key, _, reason = line.strip().partition(" ")
+        if not key.startswith(KINDS) or not key.endswith(f"/{corner}/{variant}") or not reason.strip():
+            raise PendingError(f"left-out line {line!r} is not a row of {corner} ({variant}) with a reason")
+    lines = [line for line in text.splitlines() if line.strip()]
+    old = [line.split(" ", 1)[0] for line in lines if in_scope(line.split(" ", 1)[0], corner, variant, cells)]
+    new = [line.strip() for line in omitted]
+    places = [k for k, line in enumerate(lines) if in_scope(line.split(" ", 1)[0], corner, variant, cells)]
+    if places:
+        place = places[0]
+    else:
+        kinds = [k for k, line in enumerate(lines) if line.startswith(KINDS)]
+        place = kinds[-1] + 1 if kinds else len(lines)
+    kept = [line for k, line in enumerate(lines) if k not in set(places)]
+    place -= sum(1 for k in places if k < place)
+    rows = kept[:place] + new + kept[place:]
+    keys = {line.split(" ", 1)[0] for line in new}
+    return "".join(row + "\n" for row in rows), sorted(keys - set(old)), sorted(set(old) - keys)

@@ -133,6 +133,11 @@ def netlist_devices(path, modified):
     return len(DEVICE.findall(Path(path).read_text(errors="replace")))
 
 
+def device_count(path):
+    path = Path(path)
+    return netlist_devices(path, path.stat().st_mtime_ns) if path.is_file() else 0
+
+
 def deck_cost(deck):
     """Relative cost of a deck for ordering only: its time points times the devices of the netlists it includes.
 
@@ -140,17 +145,16 @@ def deck_cost(deck):
     """
     devices = 0
     for name in NETLIST_INCLUDE.findall(deck.text):
-        path = resolve(name, Path.cwd())
-        if path.is_file():
-            devices += netlist_devices(path, path.stat().st_mtime_ns)
+        devices += device_count(resolve(name, Path.cwd()))
     return time_points(deck.text) * max(devices, 1)
 
 
-def simulate(path, folder):
+def simulate(path, folder, started=None):
     """Exit status, printed output and CPU seconds of one ngspice run of a deck.
 
     The child is reaped with wait4 rather than by subprocess, so that its own user and system time is read.
-    That figure counts neither this process nor the children of the other workers.
+    That figure counts neither this process nor the children of the other workers. started, if given, is called
+    with the process as soon as it exists.
     """
     with tempfile.TemporaryFile("w+") as stdout, tempfile.TemporaryFile("w+") as stderr:
         process = subprocess.Popen(
@@ -162,6 +166,8 @@ def simulate(path, folder):
             env={**os.environ, "HOME": str(folder)},
         )
         try:
+            if started is not None:
+                started(process)
             _, status, usage = os.wait4(process.pid, 0)
         except BaseException:
             process.kill()
@@ -196,6 +202,7 @@ class Pool:
         # a label before them may hold dots of its own, as in a slew of 23.05 ps
         self.by_bench = {}
         self.uncounted = []
+        self.deck_seconds = {}
         self.started = []
         self.failure = None
         self._local = threading.local()
@@ -205,6 +212,11 @@ class Pool:
         self._order = itertools.count()
         self._threads = []
         self._workers = 0
+
+        # ngspice processes running now, and workers inside a run, so that a failure can end them and wait
+        self._processes = set()
+        self._active = 0
+        self._idle = threading.Condition(self._lock)
 
     def _folder(self):
         if not hasattr(self._local, "folder"):
@@ -224,7 +236,11 @@ class Pool:
         folder = self._folder()
         path = folder / f"{deck.name}.sp"
         path.write_text(deck.text)
-        returncode, output, cpu_seconds = simulate(path, folder)
+        try:
+            returncode, output, cpu_seconds = simulate(path, folder, self._started)
+        finally:
+            with self._lock:
+                self._processes = {process for process in self._processes if process.returncode is None}
 
         # a process that fails still took its time, but its transients are counted only once it succeeds
         bench = ".".join(deck.name.split(".")[-3:])
@@ -232,6 +248,7 @@ class Pool:
             self.processes += 1
             self.cpu_seconds += cpu_seconds
             self.by_bench.setdefault(bench, [0, 0.0])[1] += cpu_seconds
+            self.deck_seconds[deck.name] = cpu_seconds
         (folder / f"{deck.name}.out").write_text(output)
         if returncode != 0:
             raise SimulationError(f"{path}: ngspice exited with status {returncode}")
@@ -250,6 +267,13 @@ class Pool:
                 self.by_bench[bench][0] += transients
         return output
 
+    def _started(self, process):
+        with self._lock:
+            if self.failure is not None:
+                process.kill()
+            else:
+                self._processes.add(process)
+
     def _work(self):
         while True:
             with self._ready:
@@ -260,6 +284,7 @@ class Pool:
                 continue
             with self._lock:
                 self.started.append(deck.name)
+                self._active += 1
             try:
                 output = self._run(deck)
             except BaseException as error:
@@ -267,6 +292,10 @@ class Pool:
                 future.set_exception(error)
             else:
                 future.set_result(output)
+            finally:
+                with self._idle:
+                    self._active -= 1
+                    self._idle.notify_all()
 
     def _submit(self, decks):
         futures = []
@@ -285,13 +314,22 @@ class Pool:
         return futures
 
     def stop(self, error):
-        """Cancel every queued deck of every caller; decks already in ngspice finish."""
+        """Cancel every queued deck of every caller and end the ngspice processes running, whose results nobody reads."""
         with self._ready:
             if self.failure is None:
                 self.failure = error
             for _, _, _, future in self._queue:
                 future.cancel()
             self._queue.clear()
+            for process in self._processes:
+                if process.returncode is None:
+                    process.kill()
+
+    def wait_idle(self):
+        """Return once no worker is inside a run, so no ngspice process of this pool outlives the caller."""
+        with self._idle:
+            while self._active:
+                self._idle.wait()
 
     def run(self, decks):
         """Output of each deck, in the order given; the first failure stops the pool for every caller."""
@@ -311,8 +349,11 @@ class Pool:
                     raise SimulationError(f"{deck.name} was not run: the pool stopped after another failure: {self.failure}") from None
                 outputs[deck.name] = parse_output(text, deck.name)
                 done += 1
-                print(f"decks done {done} of {len(decks)}: {deck.name}", file=self.progress, flush=True)
+                seconds = self.deck_seconds.get(deck.name)
+                cost = "from the cache" if seconds is None else f"{seconds:.1f} s of ngspice CPU"
+                print(f"decks done {done} of {len(decks)}: {deck.name}, {cost}", file=self.progress, flush=True)
         except BaseException as error:
             self.stop(error)
+            self.wait_idle()
             raise
         return [outputs[name] for name in names]

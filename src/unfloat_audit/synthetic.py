@@ -182,7 +182,7 @@ def run_synthetic(pool, driver, slews, loads, scope="full"):
     setup = synthetic_setup(driver, slews, loads)
 
     # the driver is on only where the bench holds the enable input at its enabled level
-    setup.extra = parameters(driver, "{enable_high < vdd/2 ? 1 : 0}", "1", "1e-15")
+    setup.extra = parameters(driver, "{enable_high < vdd/2 ? 1 : 0}", "1", "1e-12")
     cap_deck = capacitance_deck(setup)
     [cap_values] = pool.run([cap_deck])
     capacitance = capacitance_result(setup, cap_values, cap_deck.name)

@@ -2,7 +2,7 @@ unfloat-audit @cell audit bench, @corner, @variant netlist
 @library
 .include "@netlist"
 .temp @temperature
-.param vdd=@vdd ramp=1n hold=0
+.param vdd=@vdd ramp=1n hold=1n
 .param data_low=0 data_high=0 enable_low=0 enable_high=0 out_low=0 out_high=0
 @extra
 vdd vdd 0 {vdd}

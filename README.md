@@ -40,11 +40,11 @@ The build today covers the six cells at `tt_025C_1v80` on the kit's plain netlis
 | `unfloat-audit characterise --corner C ... --cells ... [--probes full\|ci]` | checks each corner file, calibrates, checks the disable method on the synthetic drivers and the capacitances at each corner, then measures every arc at every corner named, all in one pool; `ci` runs the disable held runs at the fastest and slowest slew and the disable off-grid check in the last slew interval only |
 | `unfloat-audit write --corner C --cells ...` | writes one Liberty cell file each and the corner header, leaving out what misses a bound |
 | `unfloat-audit report --corner C --output F --cells-output G` | writes the disable report of a corner, and the capacitance and off-grid report |
-| `unfloat-audit check-pending --corner C --cells ...` | fails unless every left-out arc of those cells stands in `signoff/pending` |
+| `unfloat-audit check-pending --corner C --cells ... [--check]` | writes the rows of what write left out for those cells into `signoff/pending`, replacing that corner's and variant's rows; with `--check` it changes nothing and fails where the list differs |
 | `unfloat-audit audit --corner C --variants V ... --cells ... --signed V ... --signoff-report G --pictures D --output E` | compares `three_state`, `function`, the enable arcs' `timing_type`, `timing_sense` and `related_pin`, `pg_pin` and Z `capacitance` of every installed corner file with ngspice runs at each of its 16 points on each netlist variant, compares the pin capacitances at corner C with the kit's, draws the error histograms of each variant's tables against the kit's at corner C, quotes signoff's median of each signed variant from G, which holds `{variant}`, tables the medians at each point of `--points`, and writes `audit.md`, `audit_findings.csv` and `audit_capacitance.csv` into E |
 | `unfloat-audit median-study --corner C --cells ... --output F` | compares the combinational and enable arcs at the kit's grid with the kit's tables, taking the extracted and plain variants from their characterisation and simulating the extracted netlist without coupling capacitors, without capacitor cards, with the kit's other model library and with each load less the kit's Z capacitance, and writes each option's median error to F |
 | `unfloat-audit bench --corner C --cells ... [--jobs-list 1 N]` | characterises each cell from an empty cache at each job count and prints transients, ngspice processes, wall time and the ratio of wall time to ngspice CPU time |
 | `unfloat-audit bench-pool --corners C ... --cells ... [--jobs-list 1 N]` | characterises every cell at every corner in one pool from an empty cache at each job count and prints the speed-up over the first count and wall time times jobs over ngspice CPU time |
-| `unfloat-audit corners-report --signoff-report G ... --output F` | writes a row per point with the cells and arcs written and left out, signoff's kit median and verdict, and the worst off-grid error of each arc class |
+| `unfloat-audit corners-report --signoff-report G ... --output F [--failed P ...]` | writes a row per point with the cells and arcs written and left out, signoff's kit median and verdict, and the worst off-grid error of each arc class, marks the points P as failed, and tables the enable delays' spread between the held and the floating start of Z |
 
 Every command that simulates a cell takes `--variant plain`, the default, or `--variant extracted`, which extracts the cell from the kit's layout first and stops if the extraction differs from the kit's subcircuit. `-j N` sets the number of ngspice processes (default: the number of cores). `make` runs the package from `src/` with `python -m unfloat_audit`.
