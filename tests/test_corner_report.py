@@ -384,9 +384,23 @@ def test_the_report_tables_the_start_spread_of_each_cell_and_edge(tmp_path, kit)
     assert f"| {CORNER} | ebufn_1 | fall | 1500.0 | 2.500 | -7.54 | -12.60 | +5.06 |" in text
 
 
-def test_a_record_without_its_start_spread_is_garbled(tmp_path, kit):
-    found = made()
+def test_a_point_whose_results_predate_the_start_bench_says_so(tmp_path, kit):
+    found = made(disable_share=0.3)
     del found["enable_start"]
+    characterisation.save(tmp_path, found)
+
+    text = corners_report([point(kit, CORNER, [kit.cell(EBUFN.name)], tmp_path, "plain")], [kit.cell(EBUFN.name)], "unfloat-audit corners-report", "")
+
+    assert f"| {CORNER} | the results predate the start bench |" in text
+
+
+@pytest.mark.parametrize("change", [{"held": None}, {"edge": "up"}, {"floating": float("nan")}, {}])
+def test_a_garbled_start_spread_fails(tmp_path, kit, change):
+    found = made(disable_share=0.3)
+    if change:
+        found["enable_start"][0].update(change)
+    else:
+        del found["enable_start"][0]["held"]
     characterisation.save(tmp_path, found)
 
     with pytest.raises(CornerError, match="garbled results"):

@@ -69,7 +69,7 @@ def test_the_spread_is_the_table_value_less_the_floating_start_on_each_edge():
 
     rise, fall = start_spreads(setup(), values, TABLES, "enable_start.test")
 
-    # by hand: the last slew and first load, 15 and 25 ps, less 10 and 30 ps
+    # hand calculation: the last slew and first load, 15 and 25 ps, less 10 and 30 ps
     assert (rise.edge, rise.held, rise.floating, rise.spread) == pytest.approx(("rise", 15e-12, 10e-12, 5e-12))
     assert (fall.edge, fall.held, fall.floating, fall.spread) == pytest.approx(("fall", 25e-12, 30e-12, -5e-12))
     assert (rise.slew, rise.load) == (1.5e-9, 2e-15)

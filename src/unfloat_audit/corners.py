@@ -133,10 +133,23 @@ def point(kit, corner, cells, build, variant):
             found.cells_written.append(cell.name)
             found.arcs_written += len(groups)
             found.arcs_left_out += len(left_out)
-        found.starts = [(record["cell"], start) for record in records for start in record["enable_start"]]
+
+        # results saved before the start bench existed have no spread, and the report names the point instead
+        if all("enable_start" in record for record in records):
+            found.starts = [(record["cell"], start_record(start)) for record in records for start in record["enable_start"]]
+        else:
+            found.starts = None
         found.worst = worst_offgrid(records)
     except (KeyError, TypeError, ValueError) as error:
         raise CornerError(f"garbled results at {corner} ({error!r})") from None
+    return found
+
+
+def start_record(start):
+    found = {"edge": start["edge"]}
+    found.update({key: float(start[key]) for key in ("slew", "load", "held", "floating", "spread")})
+    if found["edge"] not in ("rise", "fall") or not all(np.isfinite(value) for key, value in found.items() if key != "edge"):
+        raise ValueError(f"enable start spread {start!r} is not an edge with finite values")
     return found
 
 
@@ -236,6 +249,10 @@ def start_section(points):
     ]
     rows = 0
     for found in points:
+        if found.characterised and not found.failed and found.starts is None:
+            lines.append(f"| {found.corner} | the results predate the start bench | | | | | | |")
+            rows += 1
+            continue
         for cell, start in found.starts:
             lines.append(
                 f"| {found.corner} | {cell.split('__')[-1]} | {start['edge']} | {start['slew'] * 1e12:.1f} | {start['load'] * 1e15:.3f} | "
