@@ -169,7 +169,7 @@ def characterise(kit, corner, cells, variant, build, pool, probes="full"):
         except BaseException as error:
             pool.stop(error)
 
-            # a disable failure stops the pool under the arc rounds, so it is the cause to report
+            # a failure beside the arc rounds stops the pool under them, so it is the cause to report
             for work in (disabled, started):
                 if work.done() and work.exception() is not None:
                     raise work.exception() from None
@@ -180,7 +180,8 @@ def characterise(kit, corner, cells, variant, build, pool, probes="full"):
     results = []
     for k, ((setup, liberty_cell), capacitance) in enumerate(zip(prepared, capacitances)):
         record = result_record(setup, liberty_cell, states[k], capacitance, disabled[k])
-        record["enable_start"] = [asdict(spread) | {"spread": spread.spread} for spread in start_spreads(setup, started[k], states[k]["tables"]["enable"], start_decks[k].name)]
+        spreads = start_spreads(setup, started[k], states[k]["tables"]["enable"], start_decks[k].name)
+        record["enable_start"] = [asdict(spread) | {"spread": spread.spread} for spread in spreads]
         results.append(record)
     return results
 
