@@ -64,14 +64,14 @@ DR6    Six cells in two variants exceed CI's time.                              
                                                                                     under the limit over the load (DE11), against 2353 s on the commit
                                                                                     that added the corner step. The other corners run only under
                                                                                     ``make``, all in one pool with a thread per corner and the dearest
-                                                                                    deck first. The pooled case of ``make bench``, ebufn_1 and einvp_1
-                                                                                    at ``tt_025C_1v80`` and ``ff_n40C_1v95``, took 3824 s at ``-j 1``
-                                                                                    and 840 s at ``-j 8``, a speed-up of 4.55 against the aim of 6,
-                                                                                    because each cell's arc rounds still ran as two long decks
-                                                                                    (``reports/bench_pool.md``), before the disable arcs became the
-                                                                                    limit over the load. The run of three corners took 44 682 s of
-                                                                                    ngspice CPU. Not built: the temperature runs, and the 16-point run
-                                                                                    in one piece.
+                                                                                    deck first. Arc and off-grid decks are cut to a bounded estimated
+                                                                                    cost. The pooled case of ``make bench``, ebufn_1 and einvp_1 at
+                                                                                    ``tt_025C_1v80`` and ``ff_n40C_1v95``, took 6523 s at ``-j 1``
+                                                                                    beside other work and 728 s at ``-j 8`` alone, with wall time
+                                                                                    times jobs over ngspice CPU at 1.155, about 7.3 against a lone
+                                                                                    single job (``reports/bench_pool.md``). The run of three corners
+                                                                                    before the limit over the load took 44 682 s of ngspice CPU. Not
+                                                                                    built: the temperature runs, and the 16-point run in one piece.
 DR7    Z capacitance at one bias misses by 19 %, and Z differs with A.              Built. Z is measured at both data levels and the larger is written.
                                                                                     Every charge value is compared with the AC admittance of the same
                                                                                     pin and state averaged over 144 biases, within 0.05 fF (data

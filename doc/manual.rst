@@ -404,11 +404,11 @@ The pooled case, ``unfloat-audit bench-pool`` and the second command of ``make b
 ==========  =================  ==========  ========  =============  ========  ====================
 Jobs        ngspice processes  Transients  Wall s    ngspice CPU s  Speed-up  Wall x jobs / CPU
 ==========  =================  ==========  ========  =============  ========  ====================
-1           137                19110       3823.5    3729.8         1.00      1.025
-8           137                19110       840.4     4116.2         4.55      1.633
+1           291                16073       6522.6    6176.9         1.00      1.056
+8           291                16073       727.9     5040.9         8.96      1.155
 ==========  =================  ==========  ========  =============  ========  ====================
 
-These figures come from the command in ``reports/bench_pool.md``, run with ``-j 8`` on the eight-core machine with the other work on it stopped. The aim is a speed-up of six, and it is not met. A third of the pool stood idle at eight jobs. The arc rounds of a cell still run as two decks, one for the grid and one for its off-grid probes, and a refined grid makes its off-grid deck long: in the corner run the third off-grid deck of einvp_8 at ``ff_n40C_1v95`` ran for 26 minutes in one ngspice process while most workers had nothing to take. einvp_1's tables at ``ff_n40C_1v95`` converged, so its 26 off-grid disable decks ran after its grid, with little else left. Splitting the arc decks into pieces of a bounded number of points is the next step, and the miss stands in ``signoff/pending``.
+These figures come from the command in ``reports/bench_pool.md``, run in a build folder of its own with the arc and off-grid decks cut to a bounded cost and the disable arcs as the limit over the load. The run at ``-j 8`` had the machine to itself, since every other job on it was stopped for those 12 minutes. The run at ``-j 1`` did not: a characterisation at seven jobs and a nice'd audit ran beside it, which shows in its ngspice CPU, 6177 s against 5041 s for the same decks at eight jobs. The speed-up of 8.96 is therefore larger than the pool gives. Taking the 5041 s as the cost of one job alone, with the 1.056 ratio that the single job had, gives about 7.3 (5041 x 1.056 / 727.9), which meets the aim of six. The wall time times the jobs over the CPU time at eight jobs, 1.155, does not depend on the single job, and says that about 13 % of the workers' time at eight jobs went to waiting and to the Python between decks. The single-cell command of ``make bench`` was not run again.
 
 Pending list
 ------------
