@@ -127,6 +127,8 @@ The enable delay depends on how long Z was held at the rail it leaves before the
 
 The tables keep the start from an operating point with Z held at the rail, which is how ``.ic`` starts the bench. It is the slowest start and the case of a bus that another driver has held for long. Each cell at each point also runs the enable edge 1 ns after an operating point with Z floating, pulled to the rail through 1 kOhm from 1 ps after the operating point and left floating 20 ps before the edge, at the slowest slew and the smallest load. The spread, the table's value less that start's, is reported per point in ``reports/corners.md`` as a finding, and no arc is left out for it. Signoff's arcs runs start from a disable shortly before the edge, so where signoff's enable items disagree with the tables for this reason, the library stays out and its row's reason starts with 'tool:'.
 
+At ``tt_100C_1v80`` signoff's arcs check puts einvp_1's enable fall at slew 1288 ps and 2.647 fF at 17 ps against the table's 20.33 ps. Signoff's deck for that item enables the cell from its operating point, disables it at 2 ns, pulls Z to the rail through 5.7 kOhm from 2.43 to 3.96 ns, and raises TE from 5.07 ns, at ``reltol`` 1e-3. That deck, run here in ngspice, reads 17.00 ps. The same deck with TE low and Z pulled to the rail from the operating point reads 20.15 ps when the pull ends at 3.96 ns and 20.16 ps when it ends 20 ps before the edge. The difference is therefore the start, and not the solver or the bench. At the slowest slew and smallest load of that point, the start bench puts the floating start 3.5 to 11.6 ps under the tables, the table always the slower, over the six cells and both edges (``reports/corners.md``).
+
 Capacitance
 ~~~~~~~~~~~
 

@@ -1,6 +1,6 @@
 # Capacitance and delay tables at tt_100C_1v80, plain netlist
 
-Written by `unfloat-audit report --corner tt_100C_1v80 --variant plain` from the cached ngspice runs of `make CORNERS=ff_n40C_1v95 tt_100C_1v80 ss_100C_1v40 PROBES=full JOBS=6`.
+Written by `unfloat-audit report --corner tt_100C_1v80 --variant plain` from the cached ngspice runs of `make CORNERS=tt_100C_1v80 PROBES=full JOBS=7`.
 
 Capacitances are charge over swing in fF. Z is measured with the driver off at both data levels, and the larger
 is written.
@@ -8,11 +8,11 @@ is written.
 | cell | data rise | data fall | enable rise | enable fall | Z, data low | Z, data high | Z written |
 |---|---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__ebufn_1 | 1.372 | 1.372 | 2.413 | 2.413 | 1.383 | 1.739 | 1.739 |
-| sky130_fd_sc_hd__ebufn_2 | 1.372 | 1.372 | 3.333 | 3.333 | 2.766 | 3.452 | 3.452 |
-| sky130_fd_sc_hd__ebufn_8 | 4.243 | 4.243 | 9.963 | 9.963 | 11.065 | 13.809 | 13.809 |
+| sky130_fd_sc_hd__ebufn_2 | 1.372 | 1.372 | 3.333 | 3.333 | 2.766 | 3.451 | 3.451 |
+| sky130_fd_sc_hd__ebufn_8 | 4.243 | 4.243 | 9.963 | 9.963 | 11.065 | 13.806 | 13.806 |
 | sky130_fd_sc_hd__einvp_1 | 2.122 | 2.122 | 1.948 | 1.918 | 1.739 | 1.383 | 1.739 |
-| sky130_fd_sc_hd__einvp_8 | 16.975 | 16.976 | 8.780 | 8.538 | 13.809 | 11.066 | 13.809 |
-| sky130_fd_sc_hd__einvn_4 | 8.488 | 8.488 | 6.090 | 6.090 | 6.904 | 5.533 | 6.904 |
+| sky130_fd_sc_hd__einvp_8 | 16.975 | 16.976 | 8.780 | 8.538 | 13.806 | 11.065 | 13.806 |
+| sky130_fd_sc_hd__einvn_4 | 8.488 | 8.488 | 6.090 | 6.090 | 6.903 | 5.532 | 6.903 |
 
 Each table is compared with direct runs at the middle of every slew interval, the middle of every load interval
 and every cell centre of its final grid. The share is the worst error over the bound of 5 % or 2 ps, whichever is
