@@ -319,8 +319,10 @@ own_pin       the extracted netlist with each load less the kit's Z capacitance 
 
 The medians are over the kit's grid points alone, 2352 entries, so the first row differs a little from signoff's 16.025 %, which also counts the points added between the kit's. The kit's tables agree with the extracted netlist within the bound once the driving pin's own capacitance is taken out of each load, so the kit's index appears to be the total net capacitance with the pin counted, as OpenSTA reads a table. The project's tables keep signoff's convention, a load outside the cell. The choice between the two belongs to the timed-path check (DR4). With the other model library the signed delay error falls from +9.9 % to +1.3 %, so the kit's two model libraries do not give the same transistors. Signoff and the project both use the combined one. The figures above come from ``make median-study JOBS=7``.
 
-ngspice output
---------------
+ngspice set-up and output
+-------------------------
+
+Every ngspice run reads the kit's own initialisation, named by ``simulator_init`` in the kit description, which the pool writes as ``.spiceinit`` into each worker folder. For sky130 it is ``libs.tech/ngspice/spinit``, which sets the HSPICE compatibility mode (``ngbehavior=hsa``) that the kit's models assume and that signoff's runs use too. The text of the initialisation is part of every deck's cache key. Without it, the enable rise of ebufn_1 at ``ff_100C_1v95`` (slew 1.5 ns, 2.756 fF, the start bench's point) reads -45.32 ps against -36.76 ps with it, and signoff's own deck of the ebufn_1 item that fails there reads 63.94 ps against 70.69 ps. The fall edge and ``tt_025C_1v80`` read the same with and without it, and at ``ss_100C_1v40`` the rise moves by 9.65 ps of 2249 ps. These figures come from runs of the start bench and of signoff's deck with and without the initialisation. ``tt_100C_1v80`` and ``ff_100C_1v95`` were characterised before the initialisation was read, and stand in ``signoff/pending`` until they run again.
 
 A deck fails when ngspice exits with an error, when a line of its output reports an error, a failed or aborted analysis, a singular matrix, a time step too small or no convergence, when a measurement is missing or not a number, and when it prints a warning that is not allowed. Every PWL parameter of the deck templates has increasing time points before ``alterparam`` sets it, so the warnings below are the only ones allowed.
 

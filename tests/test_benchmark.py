@@ -18,6 +18,9 @@ from unfloat_audit.pool import Deck
 
 CORNER = SimpleNamespace(name="tt_025C_1v80")
 CELL = SimpleNamespace(name="sky130_fd_sc_hd__ebufn_1")
+
+# a kit that names no ngspice initialisation, so the pools write no .spiceinit
+KIT = SimpleNamespace(name="sky130", init_text=lambda: None)
 SOURCE = Path(__file__).resolve().parents[1] / "src"
 
 
@@ -250,8 +253,8 @@ def test_measure_runs_in_a_fresh_folder_with_an_empty_cache(tmp_path, monkeypatc
     # what an earlier run left is not taken
     (folder / "cache").mkdir(parents=True)
     (folder / "stale.txt").write_text("left by an earlier run\n")
-    first = measure("kit", CORNER, CELL, "plain", tmp_path, 2, "ci", io.StringIO())
-    again = measure("kit", CORNER, CELL, "plain", tmp_path, 2, "ci", io.StringIO())
+    first = measure(KIT, CORNER, CELL, "plain", tmp_path, 2, "ci", io.StringIO())
+    again = measure(KIT, CORNER, CELL, "plain", tmp_path, 2, "ci", io.StringIO())
 
     assert not (folder / "stale.txt").exists()
     assert calls[0] == {"cells": [CELL], "variant": "plain", "build": folder, "jobs": 2, "probes": "ci", "cache": folder / "cache"}
@@ -265,7 +268,7 @@ def test_wall_time_is_taken_around_the_characterisation(tmp_path, monkeypatch):
     monkeypatch.setattr(characterisation, "characterise", stand_in([], lambda pool: [[rc_deck("rc")]]))
     monkeypatch.setattr(benchmark, "time", SimpleNamespace(perf_counter=iter([100.0, 115.0]).__next__))
 
-    made = measure("kit", CORNER, CELL, "plain", tmp_path, 1, "ci", io.StringIO())
+    made = measure(KIT, CORNER, CELL, "plain", tmp_path, 1, "ci", io.StringIO())
 
     assert made.wall == 15.0
     assert made.ratio == 15.0 / made.cpu
@@ -277,7 +280,7 @@ def test_a_deck_from_the_cache_is_an_error(tmp_path, monkeypatch):
     monkeypatch.setattr(characterisation, "characterise", stand_in([], decks))
 
     with pytest.raises(BenchmarkError, match="-j 1: 1 deck\\(s\\) came from the cache"):
-        measure("kit", CORNER, CELL, "plain", tmp_path, 1, "ci", io.StringIO())
+        measure(KIT, CORNER, CELL, "plain", tmp_path, 1, "ci", io.StringIO())
 
 
 def test_unequal_counts_between_job_counts_are_an_error(tmp_path, monkeypatch):
@@ -285,14 +288,14 @@ def test_unequal_counts_between_job_counts_are_an_error(tmp_path, monkeypatch):
     monkeypatch.setattr(characterisation, "characterise", stand_in([], decks))
 
     with pytest.raises(BenchmarkError, match="1 processes and 1 transients at -j 1, 2 processes and 2 transients at -j 2"):
-        measure_cell("kit", CORNER, CELL, "plain", tmp_path, [1, 2], "ci", io.StringIO())
+        measure_cell(KIT, CORNER, CELL, "plain", tmp_path, [1, 2], "ci", io.StringIO())
 
 
 def test_equal_counts_give_one_row_per_job_count(tmp_path, monkeypatch):
     decks = lambda pool: [[rc_deck("rc"), rc_deck("slow", "4k")]]
     monkeypatch.setattr(characterisation, "characterise", stand_in([], decks))
 
-    rows = measure_cell("kit", CORNER, CELL, "plain", tmp_path, [1, 2], "ci", io.StringIO())
+    rows = measure_cell(KIT, CORNER, CELL, "plain", tmp_path, [1, 2], "ci", io.StringIO())
 
     assert [(made.jobs, made.processes, made.transients) for made in rows] == [(1, 2, 2), (2, 2, 2)]
 
@@ -412,7 +415,7 @@ def test_the_pooled_case_runs_every_corner_in_one_pool(tmp_path, monkeypatch):
     calls = []
     monkeypatch.setattr(characterisation, "characterise", pooled_stand_in(calls))
 
-    made = benchmark.measure_pool("kit", [CORNER, OTHER_CORNER], [CELL, OTHER_CELL], "plain", tmp_path, 2, "full", io.StringIO())
+    made = benchmark.measure_pool(KIT, [CORNER, OTHER_CORNER], [CELL, OTHER_CELL], "plain", tmp_path, 2, "full", io.StringIO())
 
     assert sorted(calls) == [(name, [CELL.name, OTHER_CELL.name], 2) for name in ("ff_n40C_1v95", "tt_025C_1v80")]
     assert (made.jobs, made.processes, made.transients, made.disable_probes) == (2, 2, 2, 0)
@@ -427,7 +430,7 @@ def test_the_pooled_case_fails_when_a_corner_returns_too_few_records(tmp_path, m
     monkeypatch.setattr(characterisation, "characterise", characterise)
 
     with pytest.raises(BenchmarkError, match="-j 1: 1 cell records for 1 cells at 2 corners"):
-        benchmark.measure_pool("kit", [CORNER, OTHER_CORNER], [CELL], "plain", tmp_path, 1, "full", io.StringIO())
+        benchmark.measure_pool(KIT, [CORNER, OTHER_CORNER], [CELL], "plain", tmp_path, 1, "full", io.StringIO())
 
 
 def test_speed_up_and_busy_share_by_hand():

@@ -440,7 +440,7 @@ def test_capacitance_check_returns_a_z_value_past_its_bound(monkeypatch, tmp_pat
 
 def test_capacitance_command_stops_on_a_miss(monkeypatch, tmp_path):
     pool, made = fake_capacitance(monkeypatch, 3.2e-15)
-    monkeypatch.setattr(cli, "Pool", lambda build, jobs: pool)
+    monkeypatch.setattr(cli, "Pool", lambda build, jobs, init: pool)
     monkeypatch.setattr(cli, "selected_cells", lambda kit, names: [made.cell])
 
     with pytest.raises(SystemExit, match=r"Z \(A high\) misses the three-state output bound"):

@@ -1,3 +1,4 @@
+import dataclasses
 import os
 from pathlib import Path
 
@@ -144,3 +145,20 @@ def test_garbled_kit_file_fails_naming_the_file(tmp_path, monkeypatch):
 
     with pytest.raises(KitError, match=str(path)):
         load_kit("sky130")
+
+
+def test_the_kit_names_its_ngspice_initialisation_with_the_compatibility_mode():
+    text = load_kit("sky130").init_text()
+
+    assert "ngbehavior=hsa" in text
+
+
+def test_a_missing_initialisation_file_fails(tmp_path):
+    kit = dataclasses.replace(load_kit("sky130"), simulator_init=tmp_path / "nokit_spinit")
+
+    with pytest.raises(KitError, match="nokit_spinit does not exist"):
+        kit.init_text()
+
+
+def test_a_kit_without_initialisation_gives_none():
+    assert dataclasses.replace(load_kit("sky130"), simulator_init=None).init_text() is None

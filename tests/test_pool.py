@@ -506,3 +506,37 @@ def test_progress_names_each_deck_with_its_cpu_time_or_the_cache(tmp_path):
     [cached] = again.progress.getvalue().splitlines()
     assert re.fullmatch(r"decks done 1 of 1: two, \d+\.\d s of ngspice CPU", simulated)
     assert cached == "decks done 1 of 1: two, from the cache"
+
+
+# the kit's ngspice initialisation
+
+BEHAVIOUR = "set ngbehavior=hsa\n"
+
+
+def test_each_worker_folder_carries_the_kit_initialisation_and_ngspice_reads_it(tmp_path):
+    runner = Pool(tmp_path / "build", jobs=1, progress=io.StringIO(), init=BEHAVIOUR)
+
+    runner.run([two_transient_deck("two")])
+
+    folder = tmp_path / "build" / "run" / "worker1"
+    assert (folder / ".spiceinit").read_text() == BEHAVIOUR
+    assert "Compatibility modes selected: hs a" in (folder / "two.out").read_text()
+
+
+def test_a_pool_without_initialisation_removes_a_stale_one(tmp_path):
+    folder = tmp_path / "build" / "run" / "worker1"
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(BEHAVIOUR)
+
+    pool(tmp_path / "build").run([two_transient_deck("two")])
+
+    assert not (folder / ".spiceinit").exists()
+    assert "No compatibility mode selected" in (folder / "two.out").read_text()
+
+
+def test_the_initialisation_is_part_of_the_cache_key():
+    deck = two_transient_deck("two")
+
+    keys = {deck_key(deck), deck_key(deck, init=BEHAVIOUR), deck_key(deck, init="set ngbehavior=ps\n")}
+
+    assert len(keys) == 3

@@ -81,7 +81,7 @@ def measure(kit, corner, cell, variant, build, jobs, probes, progress=None):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    pool = Pool(folder, jobs=jobs, progress=progress)
+    pool = Pool(folder, jobs=jobs, progress=progress, init=kit.init_text())
 
     # characterise reports its rounds on stdout, which carries only the table here
     with contextlib.redirect_stdout(progress):
@@ -119,7 +119,7 @@ def measure_pool(kit, corners, cells, variant, build, jobs, probes, progress=Non
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    pool = Pool(folder, jobs=jobs, progress=progress)
+    pool = Pool(folder, jobs=jobs, progress=progress, init=kit.init_text())
 
     def cells_at(corner):
         return characterisation.characterise(kit, corner, cells, variant, folder, pool, probes)

@@ -754,8 +754,8 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     if arguments.jobs is not None and arguments.jobs < 1:
         raise SystemExit("-j takes a positive count")
-    pool = Pool(arguments.build, jobs=arguments.jobs)
     try:
+        pool = Pool(arguments.build, jobs=arguments.jobs, init=load_kit(arguments.kit).init_text())
         HANDLERS[arguments.command](arguments, pool)
     except (
         KitError,

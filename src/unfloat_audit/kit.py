@@ -50,6 +50,15 @@ class Kit:
     magicrc: Path = None
     layouts: Path = None
     other_models: Path = None
+    simulator_init: Path = None
+
+    def init_text(self):
+        """The kit's ngspice initialisation, which every run reads as its .spiceinit, or None where the kit gives none."""
+        if self.simulator_init is None:
+            return None
+        if not self.simulator_init.is_file():
+            raise KitError(f"kit {self.name}: ngspice initialisation {self.simulator_init} does not exist")
+        return self.simulator_init.read_text()
 
     def cell(self, name):
         for cell in self.cells:
@@ -113,6 +122,7 @@ def load_kit(name):
             magicrc=Path(expand(data["magicrc"])) if "magicrc" in data else None,
             layouts=Path(expand(data["layouts"])) if "layouts" in data else None,
             other_models=Path(expand(data["other_models"])) if "other_models" in data else None,
+            simulator_init=Path(expand(data["simulator_init"])) if "simulator_init" in data else None,
         )
     except KeyError as missing:
         raise KitError(f"{path}: missing key {missing}") from None

@@ -71,9 +71,11 @@ def resolve(name, folder):
     return candidate if candidate.is_absolute() else (folder / candidate).resolve()
 
 
-def deck_key(deck, folder=None):
+def deck_key(deck, folder=None, init=None):
     folder = Path.cwd() if folder is None else Path(folder)
     digest = hashlib.sha256(deck.text.encode())
+    if init is not None:
+        digest.update(b"\0spiceinit\0" + init.encode())
     for included in INCLUDE.findall(deck.text):
         digest.update(file_digest(resolve(included, folder)).encode())
     digest.update(ngspice_version().encode())
@@ -187,8 +189,9 @@ class Pool:
     characterised in threads of their own share the workers and no round waits on one slow deck.
     """
 
-    def __init__(self, build, jobs=None, progress=sys.stderr):
+    def __init__(self, build, jobs=None, progress=sys.stderr, init=None):
         self.build = Path(build)
+        self.init = init
         self.cache = self.build / "cache"
         self.jobs = max(1, jobs or os.cpu_count() or 1)
         self.progress = progress
@@ -224,10 +227,17 @@ class Pool:
                 self._workers += 1
                 self._local.folder = self.build / "run" / f"worker{self._workers}"
             self._local.folder.mkdir(parents=True, exist_ok=True)
+
+            # ngspice reads .spiceinit from its working folder, so a folder of another run must not lend it one
+            spiceinit = self._local.folder / ".spiceinit"
+            if self.init is None:
+                spiceinit.unlink(missing_ok=True)
+            else:
+                spiceinit.write_text(self.init)
         return self._local.folder
 
     def _run(self, deck):
-        key = deck_key(deck)
+        key = deck_key(deck, init=self.init)
         cached = self.cache / f"{key}.out"
         if cached.is_file():
             with self._lock:
