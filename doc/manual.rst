@@ -69,21 +69,19 @@ Two checks that stop a single-corner step leave parts out instead within ``chara
 
 Each point is then written under ``build/lib/plain/<corner>/``, merged into ``build/lib/plain/<corner>.lib``, reported under ``reports/corners/``, and its rows in ``signoff/pending`` written. A point whose library, reports or rows fail is named in ``build/corners_failed.txt`` and make goes on to the next point. After signoff and ``reports/corners.md``, which shows such a point as failed, make names the failed points and stops with an error. One signoff run judges every point by ``signoff/unfloat_sky130_corners.toml``, which has a ``[[corner]]`` for each with its process, supply and temperature. A point whose library is left out keeps its ``[[corner]]`` without a ``lib``. ``unfloat-audit corners-report`` then writes ``reports/corners.md``, a row per point with the cells and arcs written and left out, signoff's kit median and verdict, and the worst off-grid error of each arc class.
 
-Three points are characterised today, in the run ``unfloat-audit characterise --corner ss_100C_1v40 tt_100C_1v80 ff_n40C_1v95 -j 8``, which took 44 682 s of ngspice CPU and about 2 h of wall time on eight cores, with part of the arc rounds taken from the cache of an earlier, stopped run. ``reports/corners.md`` and ``reports/audit.md`` give their figures. Every combinational and enable arc meets its off-grid bound at all three, and every disable arc is left out.
+Two points are characterised under the limit over the load and the start bench, ``tt_100C_1v80`` and ``ff_100C_1v95``, each by ``unfloat-audit characterise --corner <point> --variant plain --probes full``, both before the runs read the kit's ngspice initialisation. ``tt_100C_1v80`` ran in two pieces, a first run of three points that was stopped and a second of that point alone that took the first one's decks from the cache, so no wall time or ngspice CPU of a whole run is measured. ``reports/corners.md`` and ``reports/corners/`` give their figures.
 
 =============  ==========  ==============================  ==========================================================
 Point          Kit median  Signoff                         Left out
 =============  ==========  ==============================  ==========================================================
-ff_n40C_1v95   13.704 %    every item naming it passes     six disable arcs: points that do not converge, opening
-                                                           checks, and einvp_1's tables off their own off-grid runs
-                                                           by a factor of 5.86 at the 1.08 ns slew
-tt_100C_1v80   11.533 %    one enable item fails           the library, from the corner configuration; six disable
-                                                           arcs
-ss_100C_1v40   16.570 %    four enable items fail          the library, from the corner configuration; six disable
-                                                           arcs, with the linear synthetic driver's solver miss
+tt_100C_1v80   11.533 %    one enable fall item fails,     the library, from the corner configuration; six disable
+                           from signoff's start            arcs, by the opening check
+ff_100C_1v95   13.568 %    three enable rise items fail    the library, from the corner configuration; six disable
+                                                           arcs, by the opening check; einvp_8's enable arc, whose
+                                                           cell_fall misses the off-grid bound by a factor of 1.06
 =============  ==========  ==============================  ==========================================================
 
-The kit medians come from the signoff runs of ``make corners`` that still held each library. At ``tt_100C_1v80`` signoff's arcs check puts einvp_1's enable fall at the 1.29 ns slew and 2.647 fF, a point of the written grid, 3.3 ps faster than the table, which the project's own run gives there. At ``ss_100C_1v40`` four enable fall items of einvp_8 and einvn_4 miss, one at a grid point and three between points. Every failing item is a ``three_state_enable`` fall at a slow slew, so the project's enable bench and signoff's disagree on that edge, and the cause is not found. Those two libraries are left out of the corner configuration, and each stands in ``signoff/pending`` with its figures. ``reports/corners.md`` shows them as not judged. At ``ss_100C_1v40`` the project's delays are about 20 % faster than the kit's (signed medians -19.9 % combinational and -20.8 % enable). The other twelve points are not characterised yet and stand in ``signoff/pending``.
+The kit medians come from the signoff runs of the corner configuration that held each library. At ``tt_100C_1v80`` the failing item is einvp_1's enable fall, which a run of signoff's own deck traces to its start (Start of the enable edge, above). At ``ff_100C_1v95`` three enable rise items of the ebufn cells fail. Both the start and the kit's compatibility mode move that edge there (ngspice set-up and output, below), so the point must run again with the initialisation before its library is judged. At both points every disable arc misses the opening check, which moves the constants by 0.20 to 0.90 ps against its 0.2 ps bound, and three held-run checks at each point, all at the 282.3 ps slew, miss by 0.02 to 0.11 ps past 1 ps. Each library stands in ``signoff/pending`` with its figures. ``ff_n40C_1v95`` and ``ss_100C_1v40`` were characterised in an earlier build before the limit over the load and have no results in this one. The other points are not characterised yet.
 
 Netlists
 --------
