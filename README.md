@@ -10,12 +10,14 @@ Two commands do all set-up on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make` | creates the Python environment in `.venv` if missing, then for the plain and the extracted netlist in turn calibrates the bench, checks the capacitances against their admittance, characterises the six cells at the corner, writes and merges the corner library, writes the reports, checks the list of left-out arcs and, for each variant named in `SIGNED_CELL_VARIANTS` (none at present), runs `signoff` on the six-cell library, then characterises the six cells at the other 15 corners on the plain netlist in one pool and signs them, and last audits every installed corner file of the kit on both netlists |
+| `make` | creates the Python environment in `.venv` if missing, then for the plain and the extracted netlist in turn calibrates the bench, checks the capacitances against their admittance, characterises the six cells at the corner, writes and merges the corner library, writes the reports, writes the rows of the left-out arcs into `signoff/pending` and, for each variant named in `SIGNED_CELL_VARIANTS` (none at present), runs `signoff` on the six-cell library, then characterises the six cells at the other 15 corners on the plain netlist in one pool and signs them, and last audits every installed corner file of the kit on both netlists |
 | `make test` | runs the unit tests (pytest) |
 
 `make ci` is what CI runs after `make test`: the main job on the CI sample (ebufn_1 and einvp_1 on the plain netlist, ebufn_1 alone on the extracted one) with the reduced set of disable held runs and off-grid slews, then a second characterisation of each variant that must take every deck from the cache, then it prints `signoff/pending`. Each characterisation prints its transients, wall time and ngspice CPU time, in all and for each cell. `.ci/run` installs what it needs and calls both. `make synthetic` runs only the calibration and the synthetic drivers, `make capacitance` only the capacitance check, and `make bench` the benchmark. `make median-study` writes the study of the extracted median. `make variant VARIANT=extracted` runs one variant through its signoff step, and `make VARIANTS=plain` runs the main job on one variant. `make corners CORNERS="tt_100C_1v80 ss_100C_1v40"` runs the corner step on the points named, and `CORNERS=none` leaves it out. A single step such as `make characterise` takes `VARIANT`, which is `plain` unless given.
 
-The build today covers the six cells at `tt_025C_1v80` on the kit's plain netlist and on the netlist that the project's Magic script extracts from the kit's layout, and the audit of the kit's attributes and Z capacitance in all 18 installed corner files on both. The disable arcs are written as the limit over the load, over the slew index alone. At `tt_025C_1v80` five of the six cells' disable arcs are written on each netlist. ebufn_2's on the plain netlist and einvp_1's on the extracted one miss the opening check by 0.03 and 0.02 ps and are listed (`reports/disable_tt_025C_1v80.md`, `reports/extracted/disable_tt_025C_1v80.md`, from `unfloat-audit characterise --corner tt_025C_1v80 --probes full -j 6` on each netlist). The committed CI sample holds the disable arcs of ebufn_1 and einvp_1, and `.ci/run` on a clean clone pinned to two cores signed it with SIGNOFF PASS, faults 6 of 6. The extracted library's only corner misses signoff's 10 % median (16.025 %), so it is left out, listed, and not signed. Everything else in the specification, and every arc left out, stands in `signoff/pending`. Of the other 15 corners, `ff_n40C_1v95` is characterised on the plain netlist and passed every signoff item that named it, and `tt_100C_1v80` and `ss_100C_1v40` are characterised but left out of signoff's corner configuration, because signoff's ngspice and the project's disagree on enable fall points at slow slews. Those three points were characterised before the disable arcs became the limit over the load, and their disable arcs have not been run again. The other 12 are not characterised yet (`reports/corners.md`).
+The build today covers the six cells at `tt_025C_1v80` on the kit's plain netlist and on the netlist that the project's Magic script extracts from the kit's layout, and the audit of the kit's attributes, Z capacitance and load index in all 18 installed corner files on both. The disable arcs are written as the limit over the load, over the slew index alone. At `tt_025C_1v80` five of the six cells' disable arcs are written on each netlist. ebufn_2's on the plain netlist and einvp_1's on the extracted one miss the opening check by 0.03 and 0.02 ps and are listed (`reports/disable_tt_025C_1v80.md`, `reports/extracted/disable_tt_025C_1v80.md`, from `unfloat-audit characterise --corner tt_025C_1v80 --probes full -j 6` on each netlist, run before the enable start bench existed). The committed CI sample holds the disable arcs of ebufn_1 and einvp_1. The extracted library's only corner misses signoff's 10 % median (16.025 %), so it is left out, listed, and not signed. Everything else in the specification, and every arc left out, stands in `signoff/pending`.
+
+Of the other 15 corners, `tt_100C_1v80` and `ff_100C_1v95` are characterised under the limit over the load with the enable start bench, but before the runs read the kit's ngspice initialisation, whose compatibility mode moves the enable rise at `ff_100C_1v95` by 8.6 ps. At both points every disable arc misses the opening check and is left out. Both libraries stay out of signoff's corner configuration: at `tt_100C_1v80` signoff's enable run of einvp_1 starts from a recent disable, where the tables start from Z held at the rail, and the two starts differ by 3.3 ps at the failing point; at `ff_100C_1v95` three enable rise items fail, and the point must run again with the initialisation. The other points are not characterised under the current method yet (`reports/corners.md`).
 
 ## Tools the project needs
 
@@ -25,7 +27,7 @@ The build today covers the six cells at `tt_025C_1v80` on the kit's plain netlis
 | ngspice | every simulation |
 | Magic | extracts the cells from the kit's layouts with `extract/extract.tcl` and the kit's `sky130A.magicrc` |
 | `signoff` | the project's sign-off, configured in `signoff/unfloat_sky130_cells.toml` (six cells at the typical corner), `signoff/unfloat_sky130_corners.toml` (six cells at the other corners) and `signoff/unfloat_sky130.toml` (CI sample, rebuilt sample and faults) |
-| the sky130A kit in `$PDK_ROOT` | Liberty corners, cell netlists and layouts, the Magic set-up and the combined device models |
+| the sky130A kit in `$PDK_ROOT` | Liberty corners, cell netlists and layouts, the Magic set-up, the combined device models and the ngspice initialisation `libs.tech/ngspice/spinit`, which every run reads as its `.spiceinit` |
 
 `signoff run signoff/unfloat_sky130_cells.toml -D variant=plain` judges the six-cell library that `make` writes from the plain netlist, and `signoff run signoff/unfloat_sky130.toml -D variant=plain` the CI sample that `make ci` writes. With `-D variant=extracted` the same configurations judge the extracted libraries. Make does not run those two while the extracted corner is left out, because signoff stops a configuration in which no corner has a library; `signoff/pending` holds the medians that left it out. Make does not run the six-cell configuration on the plain netlist either, because signoff's run of einvp_8's enable fall between points starts from a short hold of Z after a recent disable and disagrees with the project's bench, which starts from Z held at the rail (`miss:signoff:cells_plain_unsigned`). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, and no release is cut while that list holds a row.
 
