@@ -1,8 +1,8 @@
 # Audit of the kit's Liberty against the transistors
 
-Written by `unfloat-audit audit --variants plain extracted --cells sky130_fd_sc_hd__ebufn_1 sky130_fd_sc_hd__ebufn_2 sky130_fd_sc_hd__ebufn_8 sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__einvp_8 sky130_fd_sc_hd__einvn_4` in the run `unfloat-audit characterise --corner tt_025C_1v80 --variant plain --probes full -j 6, then the same with --variant extracted`. It read 18 files at 16 distinct points for 6 cell(s)
-on the plain and extracted netlists, and took 127 s of wall time with 6 ngspice processes at once.
-Of its decks, 0 were simulated and 192 taken from the cache.
+Written by `unfloat-audit audit --variants plain extracted --cells sky130_fd_sc_hd__ebufn_1 sky130_fd_sc_hd__ebufn_2 sky130_fd_sc_hd__ebufn_8 sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__einvp_8 sky130_fd_sc_hd__einvn_4` in the run `unfloat-audit characterise --corner POINT --probes full on each netlist, the typical corner before the enable start bench and the kit initialisation, tt_100C_1v80 and ff_100C_1v95 before the kit initialisation`. It read 18 files at 16 distinct points for 6 cell(s)
+on the plain and extracted netlists, and took 1076 s of wall time with 2 ngspice processes at once.
+Of its decks, 192 were simulated and 0 taken from the cache.
 
 Each cell runs once at each point and on each netlist, with that point's device models, supply and temperature. Four
 operating points with Z pulled to each rail through 1 MOhm show whether Z is driven or floats at each level
@@ -12,30 +12,30 @@ of a point is compared with the runs of that point. `three_state` and `function`
 with the larger driver-off value, where a ratio beyond 1.35 either way is a finding. Every finding is a row
 of `audit_findings.csv`, with its netlist and the line of the kit's attribute.
 
-## Findings per file (41 / 114 in all)
+## Findings per file (161 / 222 in all)
 
 Each count is plain / extracted.
 
-| File | Corner | `three_state` | `timing_type` | `timing_sense` | `related_pin` | `function` | `pg_pin` | `capacitance` | `disable` | All |
-|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| sky130_fd_sc_hd__ff_100C_1v65.lib | ff_100C_1v65 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 3 / 6 | 0 / 0 | 3 / 6 |
-| sky130_fd_sc_hd__ff_100C_1v95.lib | ff_100C_1v95 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 3 / 6 | 0 / 0 | 3 / 6 |
-| sky130_fd_sc_hd__ff_n40C_1v56.lib | ff_n40C_1v56 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 6 | 0 / 0 | 1 / 6 |
-| sky130_fd_sc_hd__ff_n40C_1v65.lib | ff_n40C_1v65 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 6 | 0 / 0 | 1 / 6 |
-| sky130_fd_sc_hd__ff_n40C_1v76.lib | ff_n40C_1v76 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 6 | 0 / 0 | 1 / 6 |
-| sky130_fd_sc_hd__ff_n40C_1v95.lib | ff_n40C_1v95 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 6 | 0 / 0 | 1 / 6 |
-| sky130_fd_sc_hd__ff_n40C_1v95_ccsnoise.lib | ff_n40C_1v95 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 6 | 0 / 0 | 1 / 6 |
-| sky130_fd_sc_hd__ss_100C_1v40.lib | ss_100C_1v40 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 4 / 6 | 0 / 0 | 4 / 6 |
-| sky130_fd_sc_hd__ss_100C_1v60.lib | ss_100C_1v60 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 4 / 6 | 0 / 0 | 4 / 6 |
-| sky130_fd_sc_hd__ss_n40C_1v28.lib | ss_n40C_1v28 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 2 / 6 | 0 / 0 | 2 / 6 |
-| sky130_fd_sc_hd__ss_n40C_1v35.lib | ss_n40C_1v35 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 2 / 6 | 0 / 0 | 2 / 6 |
-| sky130_fd_sc_hd__ss_n40C_1v40.lib | ss_n40C_1v40 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 2 / 6 | 0 / 0 | 2 / 6 |
-| sky130_fd_sc_hd__ss_n40C_1v44.lib | ss_n40C_1v44 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 2 / 6 | 0 / 0 | 2 / 6 |
-| sky130_fd_sc_hd__ss_n40C_1v60.lib | ss_n40C_1v60 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 6 | 0 / 0 | 1 / 6 |
-| sky130_fd_sc_hd__ss_n40C_1v60_ccsnoise.lib | ss_n40C_1v60 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 6 | 0 / 0 | 1 / 6 |
-| sky130_fd_sc_hd__ss_n40C_1v76.lib | ss_n40C_1v76 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 6 | 0 / 0 | 1 / 6 |
-| sky130_fd_sc_hd__tt_025C_1v80.lib | tt_025C_1v80 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 2 / 6 | 6 / 6 | 8 / 12 |
-| sky130_fd_sc_hd__tt_100C_1v80.lib | tt_100C_1v80 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 3 / 6 | 0 / 0 | 3 / 6 |
+| File | Corner | `three_state` | `timing_type` | `timing_sense` | `related_pin` | `function` | `pg_pin` | `capacitance` | `load_index` | `disable` | All |
+|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| sky130_fd_sc_hd__ff_100C_1v65.lib | ff_100C_1v65 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 3 / 6 | 6 / 6 | 0 / 0 | 9 / 12 |
+| sky130_fd_sc_hd__ff_100C_1v95.lib | ff_100C_1v95 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 3 / 6 | 6 / 6 | 6 / 0 | 15 / 12 |
+| sky130_fd_sc_hd__ff_n40C_1v56.lib | ff_n40C_1v56 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 6 | 6 / 6 | 0 / 0 | 7 / 12 |
+| sky130_fd_sc_hd__ff_n40C_1v65.lib | ff_n40C_1v65 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 6 | 6 / 6 | 0 / 0 | 7 / 12 |
+| sky130_fd_sc_hd__ff_n40C_1v76.lib | ff_n40C_1v76 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 6 | 6 / 6 | 0 / 0 | 7 / 12 |
+| sky130_fd_sc_hd__ff_n40C_1v95.lib | ff_n40C_1v95 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 6 | 6 / 6 | 0 / 0 | 7 / 12 |
+| sky130_fd_sc_hd__ff_n40C_1v95_ccsnoise.lib | ff_n40C_1v95 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 6 | 6 / 6 | 0 / 0 | 7 / 12 |
+| sky130_fd_sc_hd__ss_100C_1v40.lib | ss_100C_1v40 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 4 / 6 | 6 / 6 | 0 / 0 | 10 / 12 |
+| sky130_fd_sc_hd__ss_100C_1v60.lib | ss_100C_1v60 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 4 / 6 | 6 / 6 | 0 / 0 | 10 / 12 |
+| sky130_fd_sc_hd__ss_n40C_1v28.lib | ss_n40C_1v28 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 2 / 6 | 6 / 6 | 0 / 0 | 8 / 12 |
+| sky130_fd_sc_hd__ss_n40C_1v35.lib | ss_n40C_1v35 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 2 / 6 | 6 / 6 | 0 / 0 | 8 / 12 |
+| sky130_fd_sc_hd__ss_n40C_1v40.lib | ss_n40C_1v40 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 2 / 6 | 6 / 6 | 0 / 0 | 8 / 12 |
+| sky130_fd_sc_hd__ss_n40C_1v44.lib | ss_n40C_1v44 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 2 / 6 | 6 / 6 | 0 / 0 | 8 / 12 |
+| sky130_fd_sc_hd__ss_n40C_1v60.lib | ss_n40C_1v60 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 6 | 6 / 6 | 0 / 0 | 7 / 12 |
+| sky130_fd_sc_hd__ss_n40C_1v60_ccsnoise.lib | ss_n40C_1v60 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 6 | 6 / 6 | 0 / 0 | 7 / 12 |
+| sky130_fd_sc_hd__ss_n40C_1v76.lib | ss_n40C_1v76 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 6 | 6 / 6 | 0 / 0 | 7 / 12 |
+| sky130_fd_sc_hd__tt_025C_1v80.lib | tt_025C_1v80 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 2 / 6 | 6 / 6 | 6 / 6 | 14 / 18 |
+| sky130_fd_sc_hd__tt_100C_1v80.lib | tt_100C_1v80 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 3 / 6 | 6 / 6 | 6 / 0 | 15 / 12 |
 
 ## Z capacitance
 
@@ -46,18 +46,18 @@ against its second measurement.
 
 | Cell | Netlist | Least error | at | Greatest error | at | Larger with the data pin high | Levels within the bound |
 |---|---|---:|---|---:|---|---:|---:|
-| sky130_fd_sc_hd__ebufn_1 | plain | +26.9 % | ff_100C_1v95 | +80.2 % | ss_n40C_1v28 | 11 of 18 | 7 |
-| sky130_fd_sc_hd__ebufn_1 | extracted | -38.9 % | ss_100C_1v40 | -27.5 % | ss_n40C_1v28 | 18 of 18 | 0 |
-| sky130_fd_sc_hd__ebufn_2 | plain | -20.9 % | tt_100C_1v80 | +1.7 % | ss_n40C_1v35 | 12 of 18 | 6 |
-| sky130_fd_sc_hd__ebufn_2 | extracted | -53.5 % | ss_100C_1v40 | -41.6 % | ff_n40C_1v56 | 12 of 18 | 5 |
+| sky130_fd_sc_hd__ebufn_1 | plain | +26.7 % | ff_100C_1v95 | +80.2 % | ss_n40C_1v28 | 11 of 18 | 7 |
+| sky130_fd_sc_hd__ebufn_1 | extracted | -38.9 % | ss_100C_1v40 | -27.4 % | ss_n40C_1v28 | 18 of 18 | 0 |
+| sky130_fd_sc_hd__ebufn_2 | plain | -20.9 % | ff_100C_1v65 | +1.7 % | ss_n40C_1v35 | 12 of 18 | 6 |
+| sky130_fd_sc_hd__ebufn_2 | extracted | -53.5 % | ss_100C_1v40 | -41.7 % | ff_n40C_1v56 | 12 of 18 | 5 |
 | sky130_fd_sc_hd__ebufn_8 | plain | -31.7 % | ff_100C_1v95 | -6.5 % | ss_n40C_1v35 | 15 of 18 | 2 |
-| sky130_fd_sc_hd__ebufn_8 | extracted | -51.9 % | ss_100C_1v40 | -41.9 % | ss_n40C_1v60 | 12 of 18 | 2 |
-| sky130_fd_sc_hd__einvp_1 | plain | +12.1 % | ff_100C_1v65 | +44.0 % | ss_n40C_1v28 | 0 of 18 | 7 |
-| sky130_fd_sc_hd__einvp_1 | extracted | -36.3 % | ss_100C_1v40 | -29.9 % | ff_n40C_1v95 | 6 of 18 | 10 |
-| sky130_fd_sc_hd__einvp_8 | plain | -28.9 % | ff_100C_1v65 | -18.5 % | ss_n40C_1v35 | 1 of 18 | 2 |
-| sky130_fd_sc_hd__einvp_8 | extracted | -51.1 % | ss_100C_1v40 | -44.6 % | ff_n40C_1v95 | 3 of 18 | 1 |
-| sky130_fd_sc_hd__einvn_4 | plain | -30.2 % | ff_100C_1v65 | -20.1 % | ss_n40C_1v35 | 0 of 18 | 4 |
-| sky130_fd_sc_hd__einvn_4 | extracted | -52.8 % | ss_100C_1v40 | -46.0 % | ff_n40C_1v95 | 3 of 18 | 3 |
+| sky130_fd_sc_hd__ebufn_8 | extracted | -51.9 % | ff_100C_1v95 | -41.9 % | ss_n40C_1v60 | 12 of 18 | 2 |
+| sky130_fd_sc_hd__einvp_1 | plain | +11.9 % | ff_100C_1v65 | +44.1 % | ss_n40C_1v28 | 0 of 18 | 7 |
+| sky130_fd_sc_hd__einvp_1 | extracted | -36.3 % | ss_100C_1v40 | -30.0 % | ff_n40C_1v95 | 6 of 18 | 10 |
+| sky130_fd_sc_hd__einvp_8 | plain | -29.0 % | ff_100C_1v65 | -18.5 % | ss_n40C_1v35 | 1 of 18 | 2 |
+| sky130_fd_sc_hd__einvp_8 | extracted | -51.0 % | ss_100C_1v40 | -44.7 % | ff_n40C_1v95 | 4 of 18 | 0 |
+| sky130_fd_sc_hd__einvn_4 | plain | -30.3 % | ff_100C_1v65 | -20.1 % | ss_n40C_1v35 | 0 of 18 | 4 |
+| sky130_fd_sc_hd__einvn_4 | extracted | -52.8 % | ss_100C_1v40 | -46.1 % | ff_n40C_1v95 | 3 of 18 | 3 |
 
 ## Pin capacitance at tt_025C_1v80
 
@@ -89,6 +89,57 @@ counts about twice in the measured value.
 
 On the inputs the plain values lie -26.8 % to +0.0 % from the kit's and the extracted ones +0.9 % to +14.5 %. The extracted value lies nearer the kit's on 8 of 12 input pins.
 
+## Load index
+
+The kit indexes the timing tables of Z by the total net capacitance, the driving pin's own capacitance included,
+while the project's tables and signoff place the load outside the cell. Each two-dimensional table of Z starts at the
+kit's base load plus an attribute of Z, so its smallest load less that attribute, the remainder, is the base load.
+The kit's base load is 0.5000 fF, the remainder that the most tables share within 0.002 fF, here 1080 of 1080 tables over all files.
+A table matches each attribute (`capacitance`, `rise_capacitance` or `fall_capacitance`) whose remainder lies within
+0.002 fF of the base, and the first match is named. The last two columns compare Z's `max_capacitance` with the
+largest load of each table less the attribute it matches. Each cell and file is a `load_index` row of
+`audit_findings.csv`.
+
+| File | Corner | Z tables | Attribute matched | Smallest load less it (fF) | max_capacitance within 0.002 fF | Greatest difference (fF) |
+|---|---|---:|---|---|---:|---:|
+| sky130_fd_sc_hd__ff_100C_1v65.lib | ff_100C_1v65 | 60 | `capacitance` 60 | 0.4996 to 0.5003 | 6 of 6 cells | +0.0010 |
+| sky130_fd_sc_hd__ff_100C_1v95.lib | ff_100C_1v95 | 60 | `capacitance` 60 | 0.4997 to 0.5002 | 6 of 6 cells | +0.0000 |
+| sky130_fd_sc_hd__ff_n40C_1v56.lib | ff_n40C_1v56 | 60 | `capacitance` 60 | 0.4997 to 0.5004 | 6 of 6 cells | -0.0010 |
+| sky130_fd_sc_hd__ff_n40C_1v65.lib | ff_n40C_1v65 | 60 | `capacitance` 60 | 0.4996 to 0.5004 | 6 of 6 cells | -0.0010 |
+| sky130_fd_sc_hd__ff_n40C_1v76.lib | ff_n40C_1v76 | 60 | `capacitance` 60 | 0.4995 to 0.5005 | 6 of 6 cells | +0.0010 |
+| sky130_fd_sc_hd__ff_n40C_1v95.lib | ff_n40C_1v95 | 60 | `capacitance` 60 | 0.4995 to 0.5001 | 6 of 6 cells | +0.0000 |
+| sky130_fd_sc_hd__ff_n40C_1v95_ccsnoise.lib | ff_n40C_1v95 | 60 | `capacitance` 60 | 0.4995 to 0.5001 | 6 of 6 cells | +0.0000 |
+| sky130_fd_sc_hd__ss_100C_1v40.lib | ss_100C_1v40 | 60 | `capacitance` 60 | 0.4995 to 0.5004 | 6 of 6 cells | -0.0020 |
+| sky130_fd_sc_hd__ss_100C_1v60.lib | ss_100C_1v60 | 60 | `capacitance` 60 | 0.4996 to 0.5005 | 0 of 6 cells | -698.5480 |
+| sky130_fd_sc_hd__ss_n40C_1v28.lib | ss_n40C_1v28 | 60 | `capacitance` 60 | 0.4996 to 0.5004 | 6 of 6 cells | -0.0008 |
+| sky130_fd_sc_hd__ss_n40C_1v35.lib | ss_n40C_1v35 | 60 | `capacitance` 60 | 0.4997 to 0.5004 | 6 of 6 cells | +0.0010 |
+| sky130_fd_sc_hd__ss_n40C_1v40.lib | ss_n40C_1v40 | 60 | `capacitance` 60 | 0.4996 to 0.5003 | 6 of 6 cells | +0.0010 |
+| sky130_fd_sc_hd__ss_n40C_1v44.lib | ss_n40C_1v44 | 60 | `capacitance` 60 | 0.4998 to 0.5005 | 6 of 6 cells | -0.0010 |
+| sky130_fd_sc_hd__ss_n40C_1v60.lib | ss_n40C_1v60 | 60 | `capacitance` 60 | 0.4995 to 0.5004 | 0 of 6 cells | -485.2290 |
+| sky130_fd_sc_hd__ss_n40C_1v60_ccsnoise.lib | ss_n40C_1v60 | 60 | `capacitance` 60 | 0.4995 to 0.5004 | 0 of 6 cells | -485.2290 |
+| sky130_fd_sc_hd__ss_n40C_1v76.lib | ss_n40C_1v76 | 60 | `capacitance` 60 | 0.4996 to 0.5005 | 6 of 6 cells | -0.0010 |
+| sky130_fd_sc_hd__tt_025C_1v80.lib | tt_025C_1v80 | 60 | `capacitance` 60 | 0.4996 to 0.5003 | 6 of 6 cells | -0.0010 |
+| sky130_fd_sc_hd__tt_100C_1v80.lib | tt_100C_1v80 | 60 | `capacitance` 60 | 0.4996 to 0.5003 | 6 of 6 cells | -0.0007 |
+
+### Median in the kit's convention at tt_025C_1v80
+
+Every written value of the combinational and enable tables, refined points included, against the kit's table of the
+point's first file interpolated at the same load, and at the load plus the attribute that the kit's table adds. A
+value whose load plus the attribute lies past the kit's largest load is not compared in the kit's convention. This
+figure gates nothing. Signoff's `reference` check compares the tables with the kit's at the same index and stays the
+gate. The written disable tables have no load axis, so the disable class has no figure here.
+
+| Netlist | Class | Measure | Written values | Past the kit's index | Median of the magnitude, same load | Median of the magnitude, kit's convention | Signed median, kit's convention |
+|---|---|---|---:|---:|---:|---:|---:|
+| plain | combinational | delay | 1396 | 112 | 10.41 % | 15.97 % | -15.97 % |
+| plain | combinational | slew | 1396 | 112 | 13.06 % | 15.91 % | -15.91 % |
+| plain | enable | delay | 1396 | 112 | 11.66 % | 20.50 % | -20.29 % |
+| plain | enable | slew | 1396 | 112 | 12.57 % | 16.37 % | -16.37 % |
+| extracted | combinational | delay | 1296 | 112 | 14.88 % | 9.39 % | -5.98 % |
+| extracted | combinational | slew | 1296 | 112 | 21.14 % | 9.36 % | -8.58 % |
+| extracted | enable | delay | 1296 | 112 | 12.58 % | 7.70 % | -0.64 % |
+| extracted | enable | slew | 1296 | 112 | 18.51 % | 10.82 % | -8.30 % |
+
 ## Error histograms at tt_025C_1v80
 
 Delays and slews of the combinational and enable arcs are the project's tables of each variant at the kit's own grid
@@ -119,5 +170,21 @@ On the extracted netlist no library is signed at this corner. It is left out of 
 The project writes no disable slew, since Z ends floating, so the disable slew has no histogram. The kit's disable
 slews are single values. The disable class is a finding of each cell in `audit_findings.csv`, with its median, because
 the kit's disable times may follow another definition. The audit does not search for one that reproduces them.
+
+## Every other point
+
+Signed medians of the project's tables against the kit's at each point's own grid, as above, on each netlist with
+results there for every cell. The disable median is taken over the kit entries compared with c_inf. The kit median and
+the verdict are signoff's, the verdict counting its items that name the point. The histograms of every point are
+drawn under the build folder. Only those of the typical point are committed.
+
+| Point | Netlist | Kit median | Signoff | Arcs written | Arcs left out | Combinational delay | Combinational slew | Enable delay | Enable slew | Disable |
+|---|---|---:|---|---:|---:|---:|---:|---:|---:|---|
+| ff_100C_1v95 | plain | 13.57 % | 4 of 130 items not passed | 11 | 7 | +5.29 % | +13.57 % | +2.15 % | +11.02 % | -40.1 ps (581 kit entries) |
+| tt_100C_1v80 | plain | 11.53 % | 1 of 137 items not passed | 12 | 6 | -6.22 % | +5.89 % | -9.64 % | +5.54 % | -59.5 ps (588 kit entries) |
+
+Not characterised on the plain netlist: ff_100C_1v65, ff_n40C_1v56, ff_n40C_1v65, ff_n40C_1v76, ff_n40C_1v95, ss_100C_1v40, ss_100C_1v60, ss_n40C_1v28, ss_n40C_1v35, ss_n40C_1v40, ss_n40C_1v44, ss_n40C_1v60, ss_n40C_1v76.
+
+Not characterised on the extracted netlist: ff_100C_1v65, ff_100C_1v95, ff_n40C_1v56, ff_n40C_1v65, ff_n40C_1v76, ff_n40C_1v95, ss_100C_1v40, ss_100C_1v60, ss_n40C_1v28, ss_n40C_1v35, ss_n40C_1v40, ss_n40C_1v44, ss_n40C_1v60, ss_n40C_1v76, tt_100C_1v80.
 
 Pictures under 100 kB are copied beside this report: `audit_combinational_delay_tt_025C_1v80_plain.png`, `audit_combinational_slew_tt_025C_1v80_plain.png`, `audit_enable_delay_tt_025C_1v80_plain.png`, `audit_enable_slew_tt_025C_1v80_plain.png`, `audit_disable_delay_tt_025C_1v80_plain.png`, `audit_combinational_delay_tt_025C_1v80_extracted.png`, `audit_combinational_slew_tt_025C_1v80_extracted.png`, `audit_enable_delay_tt_025C_1v80_extracted.png`, `audit_enable_slew_tt_025C_1v80_extracted.png`, `audit_disable_delay_tt_025C_1v80_extracted.png`.
