@@ -173,14 +173,10 @@ def summarise(entries, corner, folder, variant):
     return summaries
 
 
-def table_entries(record, liberty_cell, output):
-    """Delays and slews of the combinational and enable arcs at each point of the kit's tables, against the kit's values.
-
-    The project's tables may hold points added between the kit's, and only the kit's own points are compared.
-    """
+def written_tables(record, liberty_cell, output):
+    """Each combinational and enable table of the results beside the kit's table of the same arc and name, checked for shape."""
     index_1 = np.asarray(record["index_1"], dtype=float)
     index_2 = np.asarray(record["index_2"], dtype=float)
-    entries = []
     for timing_type in ("combinational", "three_state_enable"):
         arc_class = TIMING_CLASSES[timing_type]
         arc = kit_arc(liberty_cell, output, timing_type)
@@ -194,13 +190,23 @@ def table_entries(record, liberty_cell, output):
                 raise HistogramError(f"{record['cell']}: no {arc_class} {name} table in the results") from None
             if ours.shape != (len(index_1), len(index_2)):
                 raise HistogramError(f"{record['cell']}: the {arc_class} {name} table is {ours.shape}, not {len(index_1)} x {len(index_2)}")
-            for a, slew in enumerate(table.index_1):
-                for b, load in enumerate(table.index_2):
-                    i = grid_position(index_1, slew, f"{record['cell']} {name} slew")
-                    j = grid_position(index_2, load, f"{record['cell']} {name} load")
-                    if not np.isfinite(ours[i, j]):
-                        raise HistogramError(f"{record['cell']}: {arc_class} {name} at slew {slew:.6g} s, load {load:.6g} F is not a number")
-                    entries.append(Entry(record["cell"], arc_class, name, float(slew), float(load), float(ours[i, j]), float(table.values[a, b])))
+            yield timing_type, arc_class, arc, name, table, ours, index_1, index_2
+
+
+def table_entries(record, liberty_cell, output):
+    """Delays and slews of the combinational and enable arcs at each point of the kit's tables, against the kit's values.
+
+    The project's tables may hold points added between the kit's, and only the kit's own points are compared.
+    """
+    entries = []
+    for _, arc_class, _, name, table, ours, index_1, index_2 in written_tables(record, liberty_cell, output):
+        for a, slew in enumerate(table.index_1):
+            for b, load in enumerate(table.index_2):
+                i = grid_position(index_1, slew, f"{record['cell']} {name} slew")
+                j = grid_position(index_2, load, f"{record['cell']} {name} load")
+                if not np.isfinite(ours[i, j]):
+                    raise HistogramError(f"{record['cell']}: {arc_class} {name} at slew {slew:.6g} s, load {load:.6g} F is not a number")
+                entries.append(Entry(record["cell"], arc_class, name, float(slew), float(load), float(ours[i, j]), float(table.values[a, b])))
     return entries
 
 
@@ -231,37 +237,23 @@ def convention_entries(record, liberty_cell, output, offsets):
     offsets holds the value of the attribute that each kit table adds to its index, keyed by timing type, related pin
     and table name, or None for a table that matches no attribute.
     """
-    index_1 = np.asarray(record["index_1"], dtype=float)
-    index_2 = np.asarray(record["index_2"], dtype=float)
     entries = []
-    for timing_type in ("combinational", "three_state_enable"):
-        arc_class = TIMING_CLASSES[timing_type]
-        arc = kit_arc(liberty_cell, output, timing_type)
-        for name in TABLE_MEASURES:
-            table = arc.tables.get(name)
-            if table is None:
-                raise HistogramError(f"{liberty_cell.name}: the kit's {timing_type} arc has no {name} table")
-            key = (timing_type, arc.related_pin, name)
-            if key not in offsets:
-                raise HistogramError(f"{liberty_cell.name}: no load offset for the kit's {timing_type} {name} table")
-            offset = offsets[key]
-            try:
-                ours = np.asarray(record["arcs"][arc_class][name], dtype=float)
-            except (KeyError, TypeError, ValueError):
-                raise HistogramError(f"{record['cell']}: no {arc_class} {name} table in the results") from None
-            if ours.shape != (len(index_1), len(index_2)):
-                raise HistogramError(f"{record['cell']}: the {arc_class} {name} table is {ours.shape}, not {len(index_1)} x {len(index_2)}")
-            for i, slew in enumerate(index_1):
-                for j, load in enumerate(index_2):
-                    if not np.isfinite(ours[i, j]):
-                        raise HistogramError(f"{record['cell']}: {arc_class} {name} at slew {slew:.6g} s, load {load:.6g} F is not a number")
-                    try:
-                        same = interpolate(table.index_1, table.index_2, table.values, slew, load)
-                        outside = offset is not None and load + offset > table.index_2[-1]
-                        shifted = None if offset is None or outside else interpolate(table.index_1, table.index_2, table.values, slew, load + offset)
-                    except TableError as error:
-                        raise HistogramError(f"{record['cell']}: {arc_class} {name} at slew {slew:.6g} s, load {load:.6g} F against the kit: {error}") from None
-                    entries.append(ConventionEntry(record["cell"], arc_class, name, float(slew), float(load), float(ours[i, j]), same, shifted, bool(outside)))
+    for timing_type, arc_class, arc, name, table, ours, index_1, index_2 in written_tables(record, liberty_cell, output):
+        key = (timing_type, arc.related_pin, name)
+        if key not in offsets:
+            raise HistogramError(f"{liberty_cell.name}: no load offset for the kit's {timing_type} {name} table")
+        offset = offsets[key]
+        for i, slew in enumerate(index_1):
+            for j, load in enumerate(index_2):
+                if not np.isfinite(ours[i, j]):
+                    raise HistogramError(f"{record['cell']}: {arc_class} {name} at slew {slew:.6g} s, load {load:.6g} F is not a number")
+                try:
+                    same = interpolate(table.index_1, table.index_2, table.values, slew, load)
+                    outside = offset is not None and load + offset > table.index_2[-1]
+                    shifted = None if offset is None or outside else interpolate(table.index_1, table.index_2, table.values, slew, load + offset)
+                except TableError as error:
+                    raise HistogramError(f"{record['cell']}: {arc_class} {name} at slew {slew:.6g} s, load {load:.6g} F against the kit: {error}") from None
+                entries.append(ConventionEntry(record["cell"], arc_class, name, float(slew), float(load), float(ours[i, j]), same, shifted, bool(outside)))
     return entries
 
 
