@@ -116,7 +116,7 @@ The input edge follows the header's driver waveform at each index slew. Delay ru
 
 The grid starts at the kit's indices for the cell. A second deck simulates every arc at the middle of each slew interval, the middle of each load interval and each cell centre, and compares the direct result with bilinear interpolation of the table. Where a point misses 60 % of the bound of 5 % or 2 ps, whichever is larger, the interval gains a point at its middle and both decks run again, for at most three rounds. An arc whose table still misses the bound is left out and listed.
 
-The grid and its probes are cut into decks whose estimated cost stays under a fixed bound, 4 000 000 time points times transistors, where each transient counts its stop time over its 10 ps largest step. On einvp_8 at ``tt_025C_1v80`` that is about two minutes of one ngspice process, so a refined round of a large cell spreads over the workers instead of running in one process. The cut depends on the points alone, and a deck's text and its cached output are the same at any job count.
+The grid and its probes are cut into decks whose estimated cost stays under a fixed bound, 4 000 000 time points times transistors, where each transient counts its stop time over its 10 ps largest step. On einvp_8 at ``tt_025C_1v80`` that is about two minutes of one ngspice process, so a refined round of a large cell spreads over the workers instead of running in one process. The estimate is rough, though. At ``ff_100C_1v95`` a piece under the bound took up to 440 s of ngspice CPU (the third off-grid deck of einvp_1), while no disable deck there or at ``tt_100C_1v80`` took more than 37 s. The cut depends on the points alone, and a deck's text and its cached output are the same at any job count.
 
 Start of the enable edge
 ^^^^^^^^^^^^^^^^^^^^^^^^
