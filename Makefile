@@ -150,7 +150,8 @@ define corner_steps
 	$(foreach corner,$(corner_names),$(call corner_library,$(corner)))
 	$(SIGNOFF_RUN) signoff/unfloat_sky130_corners.toml -D variant=plain; status=$$?; \
 		$(RUN) corners-report --variant plain --cells $(ALL_CELLS) --output reports/corners.md \
-			--signoff-report $(BUILD)/signoff/unfloat_sky130_cells-plain/report.json $(BUILD)/signoff/unfloat_sky130_corners-plain/report.json \
+			--signoff-report $(if $(filter plain,$(SIGNED_CELL_VARIANTS)),$(BUILD)/signoff/unfloat_sky130_cells-plain/report.json) \
+				$(BUILD)/signoff/unfloat_sky130_corners-plain/report.json \
 			--failed $$(cat $(CORNERS_FAILED) 2>/dev/null) --run "make CORNERS=$(CORNERS) PROBES=$(PROBES) JOBS=$(JOBS)" \
 		&& exit $$status
 	@if [ -s $(CORNERS_FAILED) ]; then echo "corners: these points failed: $$(tr '\n' ' ' < $(CORNERS_FAILED))" >&2; exit 1; fi

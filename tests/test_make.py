@@ -197,6 +197,21 @@ def test_a_list_of_corners_runs_those_alone():
     assert corners == ["tt_100C_1v80", "ff_100C_1v65"]
 
 
+def signoff_reports(lines):
+    [summary] = [line for line in lines if " corners-report " in line]
+    words = summary.split()
+    start = words.index("--signoff-report") + 1
+    return words[start : words.index("--failed")]
+
+
+def test_the_corner_report_reads_the_six_cell_run_only_where_make_signs_it():
+    assert signoff_reports(planned("corners")) == ["build/signoff/unfloat_sky130_corners-plain/report.json"]
+    assert signoff_reports(planned("corners", "SIGNED_CELL_VARIANTS=plain")) == [
+        "build/signoff/unfloat_sky130_cells-plain/report.json",
+        "build/signoff/unfloat_sky130_corners-plain/report.json",
+    ]
+
+
 @pytest.mark.parametrize("arguments", [("ci",), ("CORNERS=none",)])
 def test_ci_and_none_run_no_other_corner(arguments):
     lines = planned(*arguments)
