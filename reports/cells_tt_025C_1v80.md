@@ -1,6 +1,6 @@
 # Capacitance and delay tables at tt_025C_1v80, plain netlist
 
-Written by `unfloat-audit report --corner tt_025C_1v80 --variant plain` from the cached ngspice runs of `unfloat-audit characterise --corner tt_025C_1v80 --variant plain --probes full -j 6`.
+Written by `unfloat-audit report --corner tt_025C_1v80 --variant plain` from the cached ngspice runs of `make SET=all PROBES=full JOBS=4`.
 
 Capacitances are charge over swing in fF. Z is measured with the driver off at both data levels, and the larger
 is written.
@@ -8,11 +8,11 @@ is written.
 | cell | data rise | data fall | enable rise | enable fall | Z, data low | Z, data high | Z written |
 |---|---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__ebufn_1 | 1.331 | 1.331 | 2.314 | 2.314 | 1.341 | 1.595 | 1.595 |
-| sky130_fd_sc_hd__ebufn_2 | 1.331 | 1.331 | 3.183 | 3.184 | 2.683 | 3.168 | 3.168 |
-| sky130_fd_sc_hd__ebufn_8 | 4.113 | 4.112 | 9.465 | 9.466 | 10.731 | 12.671 | 12.671 |
+| sky130_fd_sc_hd__ebufn_2 | 1.331 | 1.331 | 3.183 | 3.184 | 2.682 | 3.167 | 3.167 |
+| sky130_fd_sc_hd__ebufn_8 | 4.113 | 4.112 | 9.465 | 9.466 | 10.730 | 12.669 | 12.669 |
 | sky130_fd_sc_hd__einvp_1 | 2.057 | 2.056 | 1.910 | 1.883 | 1.595 | 1.341 | 1.595 |
-| sky130_fd_sc_hd__einvp_8 | 16.457 | 16.451 | 8.615 | 8.398 | 12.671 | 10.731 | 12.671 |
-| sky130_fd_sc_hd__einvn_4 | 8.228 | 8.225 | 5.814 | 5.814 | 6.336 | 5.365 | 6.336 |
+| sky130_fd_sc_hd__einvp_8 | 16.457 | 16.451 | 8.615 | 8.398 | 12.670 | 10.730 | 12.670 |
+| sky130_fd_sc_hd__einvn_4 | 8.228 | 8.225 | 5.814 | 5.814 | 6.335 | 5.365 | 6.335 |
 
 Each table is compared with direct runs at the middle of every slew interval, the middle of every load interval
 and every cell centre of its final grid. The share is the worst error over the bound of 5 % or 2 ps, whichever is

@@ -1,6 +1,6 @@
 # Disable arcs at tt_025C_1v80, plain netlist
 
-Written by `unfloat-audit report --corner tt_025C_1v80 --variant plain` from the cached ngspice runs of `unfloat-audit characterise --corner tt_025C_1v80 --variant plain --probes full -j 6`.
+Written by `unfloat-audit report --corner tt_025C_1v80 --variant plain` from the cached ngspice runs of `make SET=all PROBES=full JOBS=4`.
 
 Each disable constant is the limit c_inf of the cell's turn-off time as the load grows without bound, one value per
 slew of the table's index. At each load the residue of eleven pull resistances a factor of root two apart is fitted by
@@ -30,7 +30,7 @@ its load axis at the slew. Times are in ps.
 
 ## sky130_fd_sc_hd__ebufn_1
 
-L is 78.26 fF. The disable work ran 1250 transients, held runs and checks included.
+L is 78.26 fF. The disable work ran 1228 transients, held runs and checks included.
 The written tables hold 9 slews, the kit's 7 and 2 added between them.
 The limits ran at reltol 1e-06 with the largest step tau/200 on the cell_rise (0 to Z) edge and reltol 1e-06 with the largest step tau/200 on the cell_fall (1 to Z) edge.
 
@@ -54,13 +54,13 @@ The limits ran at reltol 1e-06 with the largest step tau/200 on the cell_rise (0
 
 | slew | gate | gate settled | tail opened | t_eff | loads | constants | c_inf | leave-out move | last doubling | converged | kit |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 10.0 | TE_B | 7.5 | 57.5 | 162.6 | 4L to 16L | 3.26, 3.27, 3.31 | 3.31 | 0.04 of 1.00 | 0.04 | yes | 29.7 to 31.8 |
-| 23.1 | TE_B | 17.3 | 67.3 | 152.2 | 4L to 16L | -0.14, -0.14, -0.11 | -0.10 | 0.03 of 1.00 | 0.03 | yes | 27.1 to 27.2 |
-| 53.1 | TE_B | 39.8 | 89.8 | 146.6 | 4L to 16L | -7.82, -7.84, -7.82 | -7.83 | 0.03 of 1.00 | 0.02 | yes | 28.3 to 28.5 |
-| 122.5 | TE_B | 91.9 | 141.9 | 131.7 | 4L to 16L | -24.94, -25.03, -25.04 | -25.08 | 0.03 of 1.00 | 0.01 | yes | 25.1 to 25.2 |
-| 282.3 | TE_B | 211.7 | 261.7 | 92.5 | 4L to 16L | -64.34, -64.92, -65.19 | -65.48 | 0.03 of 1.31 | 0.26 | yes | 15.6 to 16.0 |
-| 650.7 | TE_B | 488.1 | 538.1 | -1.4 | 4L to 16L | -156.00, -158.56, -159.85 | -161.13 | 0.01 of 3.22 | 1.29 | yes | -6.4 to -6.0 |
-| 1500.0 | TE_B | 1125.0 | 1175.0 | -221.4 | 4L to 16L | -354.27, -365.72, -371.71 | -377.43 | 0.26 of 7.55 | 5.99 | yes | -58.6 to -58.5 |
+| 10.0 | TE_B | 7.5 | 57.5 | 162.6 | 4L to 16L | 3.28, 3.27, 3.31 | 3.30 | 0.05 of 1.00 | 0.04 | yes | 29.7 to 31.8 |
+| 23.1 | TE_B | 17.3 | 67.3 | 152.2 | 4L to 16L | -0.12, -0.14, -0.11 | -0.11 | 0.04 of 1.00 | 0.03 | yes | 27.1 to 27.2 |
+| 53.1 | TE_B | 39.8 | 89.8 | 146.6 | 4L to 16L | -7.80, -7.84, -7.82 | -7.83 | 0.04 of 1.00 | 0.02 | yes | 28.3 to 28.5 |
+| 122.5 | TE_B | 91.9 | 141.9 | 131.7 | 4L to 16L | -24.92, -25.03, -25.04 | -25.09 | 0.04 of 1.00 | 0.01 | yes | 25.1 to 25.2 |
+| 282.3 | TE_B | 211.7 | 261.7 | 92.5 | 4L to 16L | -64.33, -64.92, -65.19 | -65.48 | 0.04 of 1.31 | 0.26 | yes | 15.6 to 16.0 |
+| 650.7 | TE_B | 488.1 | 538.1 | -1.4 | 4L to 16L | -155.98, -158.56, -159.85 | -161.14 | 0.01 of 3.22 | 1.29 | yes | -6.4 to -6.0 |
+| 1500.0 | TE_B | 1125.0 | 1175.0 | -221.4 | 4L to 16L | -354.24, -365.72, -371.71 | -377.45 | 0.25 of 7.55 | 5.99 | yes | -58.6 to -58.5 |
 
 ### Solver checks
 
@@ -76,19 +76,19 @@ A confirming row repeats the check at the slowest slew and the largest load used
 | edge | slew | load | delay | constants | later constants | move | holds |
 |---|---|---|---|---|---|---|---|
 | cell_rise (0 to Z) | 10.0 | 4L | 500 | 15.07, 15.05, 15.10 | 15.11, 15.13, 15.08 | 0.082 | yes |
-| cell_fall (1 to Z) | 10.0 | 4L | 500 | 3.26, 3.26, 3.30 | 3.11, 3.10, 3.16 | 0.156 | yes |
+| cell_fall (1 to Z) | 10.0 | 4L | 500 | 3.28, 3.29, 3.28 | 3.12, 3.12, 3.11 | 0.166 | yes |
 
 ### Held runs
 
 | edge | slew | R kOhm | t_eff | t_held | c_inf | difference | allowed | agreed |
 |---|---|---|---|---|---|---|---|---|
-| cell_fall (1 to Z) | 10.0 | 541, 1082, 2164 | 162.57, 322.07, 640.85 | 3.50 | 3.31 | 0.19 | 1.00 | yes |
-| cell_fall (1 to Z) | 23.1 | 541, 1082, 2164 | 152.22, 304.87, 609.90 | 0.12 | -0.10 | 0.22 | 1.00 | yes |
-| cell_fall (1 to Z) | 53.1 | 541, 1082, 2164 | 146.63, 301.60, 611.14 | -7.53 | -7.83 | 0.29 | 1.00 | yes |
-| cell_fall (1 to Z) | 122.5 | 541, 1082, 2164 | 131.73, 290.86, 607.61 | -24.41 | -25.08 | 0.68 | 1.00 | yes |
-| cell_fall (1 to Z) | 282.3 | 541, 1082, 2164 | 92.50, 255.92, 580.38 | -66.15 | -65.48 | -0.67 | 1.31 | yes |
-| cell_fall (1 to Z) | 650.7 | 541, 1082, 2164 | -1.37, 165.68, 496.15 | -161.15 | -161.13 | -0.02 | 3.22 | yes |
-| cell_fall (1 to Z) | 1500.0 | 541, 1082, 2164 | -221.37, -49.60, 285.65 | -376.57 | -377.43 | 0.87 | 7.55 | yes |
+| cell_fall (1 to Z) | 10.0 | 541, 1082, 2164 | 162.57, 322.07, 640.85 | 3.50 | 3.30 | 0.20 | 1.00 | yes |
+| cell_fall (1 to Z) | 23.1 | 541, 1082, 2164 | 152.22, 304.87, 609.90 | 0.12 | -0.11 | 0.23 | 1.00 | yes |
+| cell_fall (1 to Z) | 53.1 | 541, 1082, 2164 | 146.63, 301.60, 611.14 | -7.53 | -7.83 | 0.30 | 1.00 | yes |
+| cell_fall (1 to Z) | 122.5 | 541, 1082, 2164 | 131.73, 290.86, 607.61 | -24.41 | -25.09 | 0.68 | 1.00 | yes |
+| cell_fall (1 to Z) | 282.3 | 541, 1082, 2164 | 92.50, 255.92, 580.38 | -66.15 | -65.48 | -0.66 | 1.31 | yes |
+| cell_fall (1 to Z) | 650.7 | 541, 1082, 2164 | -1.37, 165.68, 496.15 | -161.15 | -161.14 | -0.02 | 3.22 | yes |
+| cell_fall (1 to Z) | 1500.0 | 541, 1082, 2164 | -221.37, -49.60, 285.65 | -376.57 | -377.45 | 0.88 | 7.55 | yes |
 | cell_rise (0 to Z) | 10.0 | 173, 346, 692 | 54.66, 94.18, 173.23 | 15.10 | 15.09 | 0.02 | 1.00 | yes |
 | cell_rise (0 to Z) | 23.1 | 173, 346, 692 | 61.71, 103.96, 188.43 | 19.52 | 19.45 | 0.06 | 1.00 | yes |
 | cell_rise (0 to Z) | 53.1 | 173, 346, 692 | 70.45, 115.48, 205.51 | 25.48 | 25.43 | 0.05 | 1.00 | yes |
@@ -106,25 +106,25 @@ table's index reads its own limit there.
 | edge | slew | added to the index | c_inf | table | share | converged |
 |---|---|---|---|---|---|---|
 | cell_rise (0 to Z) | 16.5 | no | 17.39 | 17.27 | 0.06 | yes |
-| cell_fall (1 to Z) | 16.5 | no | 1.63 | 1.60 | 0.02 | yes |
+| cell_fall (1 to Z) | 16.5 | no | 1.63 | 1.59 | 0.02 | yes |
 | cell_rise (0 to Z) | 38.1 | no | 22.95 | 22.44 | 0.25 | yes |
 | cell_fall (1 to Z) | 38.1 | no | -3.99 | -3.97 | 0.01 | yes |
 | cell_rise (0 to Z) | 87.8 | no | 29.22 | 28.48 | 0.37 | yes |
-| cell_fall (1 to Z) | 87.8 | no | -16.62 | -16.45 | 0.08 | yes |
+| cell_fall (1 to Z) | 87.8 | no | -16.63 | -16.46 | 0.08 | yes |
 | cell_rise (0 to Z) | 202.4 | no | 33.95 | 32.80 | 0.58 | yes |
-| cell_fall (1 to Z) | 202.4 | no | -44.91 | -45.28 | 0.17 | yes |
+| cell_fall (1 to Z) | 202.4 | no | -44.92 | -45.29 | 0.17 | yes |
 | cell_rise (0 to Z) | 374.4 | no | 32.51 | 31.93 | 0.29 | yes |
-| cell_fall (1 to Z) | 374.4 | no | -89.46 | -89.46 | 0.00 | yes |
+| cell_fall (1 to Z) | 374.4 | no | -89.46 | -89.47 | 0.00 | yes |
 | cell_rise (0 to Z) | 466.5 | yes | 29.81 | 29.81 | 0.00 | yes |
-| cell_fall (1 to Z) | 466.5 | yes | -113.45 | -113.45 | 0.00 | yes |
+| cell_fall (1 to Z) | 466.5 | yes | -113.46 | -113.46 | 0.00 | yes |
 | cell_rise (0 to Z) | 558.6 | no | 26.27 | 25.95 | 0.16 | yes |
-| cell_fall (1 to Z) | 558.6 | no | -137.32 | -137.29 | 0.00 | yes |
+| cell_fall (1 to Z) | 558.6 | no | -137.33 | -137.30 | 0.00 | yes |
 | cell_rise (0 to Z) | 863.1 | no | 10.79 | 9.96 | 0.41 | yes |
-| cell_fall (1 to Z) | 863.1 | no | -215.65 | -215.48 | 0.02 | yes |
+| cell_fall (1 to Z) | 863.1 | no | -215.66 | -215.49 | 0.02 | yes |
 | cell_rise (0 to Z) | 1075.4 | yes | -2.17 | -2.17 | 0.00 | yes |
-| cell_fall (1 to Z) | 1075.4 | yes | -269.83 | -269.83 | 0.00 | yes |
+| cell_fall (1 to Z) | 1075.4 | yes | -269.84 | -269.84 | 0.00 | yes |
 | cell_rise (0 to Z) | 1287.7 | no | -16.30 | -16.79 | 0.24 | yes |
-| cell_fall (1 to Z) | 1287.7 | no | -323.73 | -323.63 | 0.01 | yes |
+| cell_fall (1 to Z) | 1287.7 | no | -323.75 | -323.64 | 0.01 | yes |
 
 Off-grid check (full probes):
 
@@ -133,7 +133,7 @@ Off-grid check (full probes):
 
 ## sky130_fd_sc_hd__ebufn_2
 
-L is 128.19 fF. The disable work ran 978 transients, held runs and checks included.
+L is 128.19 fF. The disable work ran 956 transients, held runs and checks included.
 The written tables hold the kit's 7 slews.
 The limits ran at reltol 1e-06 with the largest step tau/200 on the cell_rise (0 to Z) edge and reltol 1e-06 with the largest step tau/200 on the cell_fall (1 to Z) edge.
 
@@ -144,8 +144,8 @@ The limits ran at reltol 1e-06 with the largest step tau/200 on the cell_rise (0
 | slew | gate | gate settled | tail opened | t_eff | loads | constants | c_inf | leave-out move | last doubling | converged | kit |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | 10.0 | a_214_47# | 32.3 | 82.3 | 58.2 | 4L to 16L | 19.29, 19.26, 19.10 | 19.09 | 0.14 of 1.00 | 0.15 | yes | 46.7 |
-| 23.1 | a_214_47# | 37.0 | 87.0 | 65.7 | 4L to 16L | 23.84, 23.70, 23.68 | 23.61 | 0.04 of 1.00 | 0.02 | yes | 52.0 |
-| 53.1 | a_214_47# | 48.3 | 98.3 | 77.0 | 4L to 16L | 32.41, 32.40, 32.41 | 32.41 | 0.01 of 1.00 | 0.01 | yes | 63.4 to 63.7 |
+| 23.1 | a_214_47# | 37.0 | 87.0 | 65.7 | 4L to 16L | 23.69, 23.70, 23.68 | 23.69 | 0.03 of 1.00 | 0.02 | yes | 52.0 |
+| 53.1 | a_214_47# | 48.3 | 98.3 | 77.0 | 4L to 16L | 32.40, 32.40, 32.41 | 32.41 | 0.01 of 1.00 | 0.01 | yes | 63.4 to 63.7 |
 | 122.5 | a_214_47# | 67.8 | 117.8 | 89.0 | 4L to 16L | 42.78, 42.77, 42.77 | 42.77 | 0.01 of 1.00 | 0.00 | yes | 83.5 |
 | 282.3 | a_214_47# | 93.0 | 143.0 | 98.5 | 4L to 16L | 51.92, 51.86, 51.85 | 51.82 | 0.01 of 1.04 | 0.02 | yes | 108.4 to 109.4 |
 | 650.7 | a_214_47# | 120.2 | 170.2 | 96.4 | 4L to 16L | 50.53, 50.27, 50.15 | 50.02 | 0.02 of 1.00 | 0.11 | yes | 137.0 |
@@ -172,7 +172,7 @@ A confirming row repeats the check at the slowest slew and the largest load used
 | edge | reltol | largest step | slew | load | constants | tighter constants | move | holds | confirming |
 |---|---|---|---|---|---|---|---|---|---|
 | cell_rise (0 to Z) | 1e-06 | tau/200 | 1500.0 | 16L | 12.46, 12.52, 12.36 | 12.43, 12.47, 12.34 | 0.055 | yes | no |
-| cell_fall (1 to Z) | 1e-06 | tau/200 | 1500.0 | 16L | -373.61, -373.87, -373.51 | -373.60, -373.85, -373.51 | 0.019 | yes | no |
+| cell_fall (1 to Z) | 1e-06 | tau/200 | 1500.0 | 16L | -373.61, -373.87, -373.52 | -373.60, -373.85, -373.51 | 0.019 | yes | no |
 
 ### Opening checks
 
@@ -195,7 +195,7 @@ The opening check misses on the cell_fall (1 to Z) edge, so that edge is no valu
 | cell_fall (1 to Z) | 650.7 | 269, 538, 1076 | -10.31, 149.46, 465.24 | -162.58 | -162.84 | 0.26 | 3.26 | yes |
 | cell_fall (1 to Z) | 1500.0 | 269, 538, 1076 | -232.60, -68.33, 251.62 | -379.70 | -380.37 | 0.67 | 7.61 | yes |
 | cell_rise (0 to Z) | 10.0 | 85, 170, 341 | 58.25, 97.19, 175.07 | 19.31 | 19.09 | 0.22 | 1.00 | yes |
-| cell_rise (0 to Z) | 23.1 | 85, 170, 341 | 65.68, 107.44, 190.90 | 24.01 | 23.61 | 0.40 | 1.00 | yes |
+| cell_rise (0 to Z) | 23.1 | 85, 170, 341 | 65.68, 107.43, 190.90 | 24.00 | 23.69 | 0.32 | 1.00 | yes |
 | cell_rise (0 to Z) | 53.1 | 85, 170, 341 | 76.95, 121.57, 210.72 | 32.48 | 32.41 | 0.07 | 1.00 | yes |
 | cell_rise (0 to Z) | 122.5 | 85, 170, 341 | 88.98, 135.62, 228.60 | 42.95 | 42.77 | 0.18 | 1.00 | yes |
 | cell_rise (0 to Z) | 282.3 | 85, 170, 341 | 98.46, 145.94, 240.47 | 51.85 | 51.82 | 0.03 | 1.04 | yes |
@@ -210,9 +210,9 @@ table's index reads its own limit there.
 
 | edge | slew | added to the index | c_inf | table | share | converged |
 |---|---|---|---|---|---|---|
-| cell_rise (0 to Z) | 16.5 | no | 21.53 | 21.35 | 0.09 | yes |
+| cell_rise (0 to Z) | 16.5 | no | 21.53 | 21.39 | 0.07 | yes |
 | cell_fall (1 to Z) | 16.5 | no | 1.39 | 1.44 | 0.02 | yes |
-| cell_rise (0 to Z) | 38.1 | no | 28.71 | 28.01 | 0.35 | yes |
+| cell_rise (0 to Z) | 38.1 | no | 28.71 | 28.05 | 0.33 | yes |
 | cell_fall (1 to Z) | 38.1 | no | -4.26 | -4.24 | 0.01 | yes |
 | cell_rise (0 to Z) | 87.8 | no | 38.54 | 37.59 | 0.48 | yes |
 | cell_fall (1 to Z) | 87.8 | no | -16.96 | -16.77 | 0.10 | yes |
@@ -225,7 +225,7 @@ table's index reads its own limit there.
 
 ## sky130_fd_sc_hd__ebufn_8
 
-L is 390.62 fF. The disable work ran 1283 transients, held runs and checks included.
+L is 390.62 fF. The disable work ran 1261 transients, held runs and checks included.
 The written tables hold 9 slews, the kit's 7 and 2 added between them.
 The limits ran at reltol 1e-06 with the largest step tau/200 on the cell_rise (0 to Z) edge and reltol 1e-06 with the largest step tau/200 on the cell_fall (1 to Z) edge.
 
@@ -238,7 +238,7 @@ The limits ran at reltol 1e-06 with the largest step tau/200 on the cell_rise (0
 | 10.0 | a_301_47# | 61.1 | 111.1 | 69.1 | 4L to 16L | 31.47, 31.35, 31.53 | 31.47 | 0.24 of 1.00 | 0.18 | yes | 70.5 to 70.6 |
 | 23.1 | a_301_47# | 65.7 | 115.7 | 76.8 | 4L to 16L | 36.24, 36.19, 36.02 | 35.99 | 0.15 of 1.00 | 0.18 | yes | 74.5 to 75.1 |
 | 53.1 | a_301_47# | 77.1 | 127.1 | 90.7 | 4L to 16L | 46.95, 46.90, 46.83 | 46.80 | 0.04 of 1.00 | 0.07 | yes | 84.5 to 85.5 |
-| 122.5 | a_301_47# | 103.7 | 153.7 | 111.1 | 4L to 16L | 65.69, 65.61, 65.55 | 65.51 | 0.02 of 1.31 | 0.05 | yes | 110.0 to 110.5 |
+| 122.5 | a_301_47# | 103.7 | 153.7 | 111.1 | 4L to 16L | 65.69, 65.61, 65.55 | 65.51 | 0.02 of 1.31 | 0.06 | yes | 110.0 to 110.5 |
 | 282.3 | a_301_47# | 147.5 | 197.5 | 133.9 | 4L to 16L | 88.25, 88.02, 87.90 | 87.79 | 0.00 of 1.76 | 0.11 | yes | 149.1 to 150.2 |
 | 650.7 | a_301_47# | 203.7 | 253.7 | 151.9 | 4L to 16L | 107.44, 106.69, 106.32 | 105.95 | 0.00 of 2.12 | 0.37 | yes | 201.5 to 201.7 |
 | 1500.0 | a_301_47# | 260.8 | 310.8 | 141.2 | 4L to 16L | 100.64, 98.33, 97.15 | 95.99 | 0.02 of 1.92 | 1.18 | yes | 251.3 to 253.9 |
@@ -329,7 +329,7 @@ Off-grid check (full probes):
 
 ## sky130_fd_sc_hd__einvp_1
 
-L is 78.84 fF. The disable work ran 1066 transients, held runs and checks included.
+L is 78.84 fF. The disable work ran 1044 transients, held runs and checks included.
 The written tables hold the kit's 7 slews.
 The limits ran at reltol 1e-06 with the largest step tau/200 on the cell_rise (0 to Z) edge and reltol 1e-06 with the largest step tau/200 on the cell_fall (1 to Z) edge.
 
@@ -425,7 +425,7 @@ Off-grid check (full probes):
 
 ## sky130_fd_sc_hd__einvp_8
 
-L is 413.24 fF. The disable work ran 1110 transients, held runs and checks included.
+L is 413.24 fF. The disable work ran 1088 transients, held runs and checks included.
 The written tables hold the kit's 7 slews.
 The limits ran at reltol 1e-06 with the largest step tau/200 on the cell_rise (0 to Z) edge and reltol 1e-06 with the largest step tau/200 on the cell_fall (1 to Z) edge.
 
@@ -479,7 +479,7 @@ A confirming row repeats the check at the slowest slew and the largest load used
 | edge | slew | R kOhm | t_eff | t_held | c_inf | difference | allowed | agreed |
 |---|---|---|---|---|---|---|---|---|
 | cell_fall (1 to Z) | 10.0 | 65, 130, 261 | 204.43, 340.51, 611.87 | 69.94 | 69.53 | 0.40 | 1.39 | yes |
-| cell_fall (1 to Z) | 23.1 | 65, 130, 261 | 221.12, 368.15, 661.42 | 75.71 | 75.20 | 0.50 | 1.50 | yes |
+| cell_fall (1 to Z) | 23.1 | 65, 130, 261 | 221.12, 368.15, 661.42 | 75.71 | 75.20 | 0.51 | 1.50 | yes |
 | cell_fall (1 to Z) | 53.1 | 65, 130, 261 | 240.48, 393.69, 699.28 | 88.91 | 88.39 | 0.52 | 1.77 | yes |
 | cell_fall (1 to Z) | 122.5 | 65, 130, 261 | 273.50, 429.48, 740.51 | 119.37 | 118.93 | 0.44 | 2.38 | yes |
 | cell_fall (1 to Z) | 282.3 | 65, 130, 261 | 335.74, 492.83, 805.23 | 182.19 | 181.54 | 0.65 | 3.63 | yes |
@@ -506,7 +506,7 @@ table's index reads its own limit there.
 | cell_rise (0 to Z) | 38.1 | no | -4.11 | -4.15 | 0.02 | yes |
 | cell_fall (1 to Z) | 38.1 | no | 81.51 | 81.80 | 0.07 | yes |
 | cell_rise (0 to Z) | 87.8 | no | -11.81 | -11.84 | 0.01 | yes |
-| cell_fall (1 to Z) | 87.8 | no | 103.55 | 103.66 | 0.02 | yes |
+| cell_fall (1 to Z) | 87.8 | no | 103.78 | 103.66 | 0.02 | yes |
 | cell_rise (0 to Z) | 202.4 | no | -29.78 | -29.77 | 0.00 | yes |
 | cell_fall (1 to Z) | 202.4 | no | 152.01 | 150.24 | 0.23 | yes |
 | cell_rise (0 to Z) | 466.5 | no | -70.74 | -70.72 | 0.01 | yes |
@@ -521,7 +521,7 @@ Off-grid check (full probes):
 
 ## sky130_fd_sc_hd__einvn_4
 
-L is 249.13 fF. The disable work ran 1386 transients, held runs and checks included.
+L is 249.13 fF. The disable work ran 1364 transients, held runs and checks included.
 The written tables hold 10 slews, the kit's 7 and 3 added between them.
 The limits ran at reltol 1e-06 with the largest step tau/200 on the cell_rise (0 to Z) edge and reltol 1e-06 with the largest step tau/200 on the cell_fall (1 to Z) edge.
 
@@ -601,7 +601,7 @@ table's index reads its own limit there.
 | cell_rise (0 to Z) | 38.1 | no | 30.88 | 30.31 | 0.28 | yes |
 | cell_fall (1 to Z) | 38.1 | no | -4.27 | -4.25 | 0.01 | yes |
 | cell_rise (0 to Z) | 87.8 | no | 42.19 | 41.14 | 0.50 | yes |
-| cell_fall (1 to Z) | 87.8 | no | -16.97 | -16.77 | 0.10 | yes |
+| cell_fall (1 to Z) | 87.8 | no | -16.97 | -16.78 | 0.10 | yes |
 | cell_rise (0 to Z) | 162.4 | no | 51.37 | 50.82 | 0.21 | yes |
 | cell_fall (1 to Z) | 162.4 | no | -35.37 | -35.51 | 0.07 | yes |
 | cell_rise (0 to Z) | 202.4 | yes | 54.46 | 54.46 | 0.00 | yes |
