@@ -310,6 +310,26 @@ def test_the_first_report_that_judged_the_point_is_taken(tmp_path):
     assert signoff_point([other], CORNER, "plain") == (None, "not judged")
 
 
+def present_report(tmp_path, status, name):
+    path = tmp_path / name
+    path.write_text(json.dumps({"checks": {"liberty": {"items": [{"name": f"{CORNER}/present", "status": status}]}}, "figures": {}}))
+    return path
+
+
+@pytest.mark.parametrize("status", ["fail", "pending"])
+def test_a_report_whose_corner_had_no_lib_is_passed_over(tmp_path, status):
+    without = present_report(tmp_path, status, "without.json")
+    held = report(tmp_path, ["pass", "fail"], 9.0)
+
+    assert signoff_point([without, held], CORNER, "plain") == (9.0, "1 of 2 items not passed")
+    assert signoff_point([held, without], CORNER, "plain") == (9.0, "1 of 2 items not passed")
+    assert signoff_point([without], CORNER, "plain") == (None, "not judged")
+
+
+def test_a_present_item_that_passed_is_a_judgement(tmp_path):
+    assert signoff_point([present_report(tmp_path, "pass", "with.json")], CORNER, "plain") == (None, "pass, 1 items")
+
+
 def test_a_report_of_another_variant_is_passed_over(tmp_path):
     path = report(tmp_path, ["pass"], 9.0)
     path.write_text(json.dumps({**json.loads(path.read_text()), "name": "unfloat_sky130_corners-plain"}))

@@ -65,13 +65,20 @@ def worst_offgrid(records):
 
 
 def point_items(report, corner):
-    """Statuses of signoff's items that name the corner, from its report."""
-    statuses = Counter()
+    """Statuses of signoff's items that name the corner, from its report.
+
+    A configuration whose [[corner]] has no lib names the point in one failed `present` item and judges nothing
+    there, so such a report gives no statuses.
+    """
+    statuses, names = Counter(), set()
     for check in report["checks"].values():
         for item in check.get("items") or []:
             name = item["name"]
             if name.startswith(f"{corner}/") or f"/{corner}/" in name:
                 statuses[item["status"]] += 1
+                names.add(name)
+    if names == {f"{corner}/present"} and not statuses["pass"]:
+        return Counter()
     return statuses
 
 
