@@ -1,6 +1,6 @@
 # Every point on the plain netlist
 
-Written by `unfloat-audit corners-report --variant plain` from the cached runs of `unfloat-audit characterise --corner POINT --variant plain --probes full`.
+Written by `unfloat-audit corners-report --variant plain` from the cached runs of `make CORNERS="tt_100C_1v80 ff_100C_1v95 ff_100C_1v65 ff_n40C_1v95" PROBES=full JOBS=8, make CORNERS="ff_n40C_1v56 ff_n40C_1v65 ff_n40C_1v76 ss_n40C_1v76" PROBES=full JOBS=8 and make variant VARIANT=plain SET=all PROBES=full JOBS=4`.
 
 Each point is characterised for the 6 cells with its own models, supply, temperature, thresholds and index
 grid, and written as a library of its own. A cell is left out where its capacitance bench disagrees with itself, and an
@@ -11,12 +11,12 @@ probes only where its tables converge on both edges.
 
 | point | cells written | arcs written | arcs left out | kit median % | signoff | combinational | enable | disable |
 |---|---|---|---|---|---|---|---|---|
-| ff_100C_1v65 | not characterised | | | | | | | |
-| ff_100C_1v95 | 6 of 6 | 11 | 7 | 13.568 | 4 of 130 items not passed | 0.62 (+1.2 ps) | 1.06 (-2.1 ps) | not run |
-| ff_n40C_1v56 | not characterised | | | | | | | |
-| ff_n40C_1v65 | not characterised | | | | | | | |
-| ff_n40C_1v76 | not characterised | | | | | | | |
-| ff_n40C_1v95 | not characterised | | | | | | | |
+| ff_100C_1v65 | 6 of 6 | 12 | 6 | 14.470 | pass, 137 items | 0.60 (+1.2 ps) | 0.59 (-2.9 ps) | not run |
+| ff_100C_1v95 | 6 of 6 | 11 | 7 | 13.372 | 3 of 130 items not passed | 0.62 (+1.2 ps) | 1.06 (-2.1 ps) | not run |
+| ff_n40C_1v56 | 6 of 6 | 17 | 1 | 13.964 | pass, 137 items | 0.60 (+1.3 ps) | 0.55 (+1.2 ps) | 0.59 (-1.2 ps) |
+| ff_n40C_1v65 | 6 of 6 | 16 | 2 | 14.696 | pass, 137 items | 0.59 (+1.5 ps) | 0.53 (-18.9 ps) | 0.59 (-1.4 ps) |
+| ff_n40C_1v76 | 6 of 6 | 17 | 1 | 13.606 | pass, 137 items | 0.51 (-1.2 ps) | 0.54 (-1.1 ps) | 0.51 (-1.0 ps) |
+| ff_n40C_1v95 | 6 of 6 | 18 | 0 | 13.750 | pass, 137 items | 0.56 (+1.2 ps) | 0.50 (-1.7 ps) | 0.57 (-1.1 ps) |
 | ss_100C_1v40 | not characterised | | | | | | | |
 | ss_100C_1v60 | not characterised | | | | | | | |
 | ss_n40C_1v28 | not characterised | | | | | | | |
@@ -24,7 +24,7 @@ probes only where its tables converge on both edges.
 | ss_n40C_1v40 | not characterised | | | | | | | |
 | ss_n40C_1v44 | not characterised | | | | | | | |
 | ss_n40C_1v60 | not characterised | | | | | | | |
-| ss_n40C_1v76 | not characterised | | | | | | | |
+| ss_n40C_1v76 | 6 of 6 | 16 | 2 | 13.872 | pass, 137 items | 0.52 (+1.0 ps) | 0.43 (-1.7 ps) | 0.59 (-2.4 ps) |
 | tt_025C_1v80 | 6 of 6 | 17 | 1 | 11.833 | 1 of 137 items not passed | 0.58 (-6.0 ps) | 0.59 (-15.2 ps) | 0.58 (-1.2 ps) |
 | tt_100C_1v80 | 6 of 6 | 12 | 6 | 11.533 | 1 of 137 items not passed | 0.57 (+1.1 ps) | 0.54 (-4.6 ps) | not run |
 
@@ -38,19 +38,102 @@ It is a finding, and no arc is left out for it.
 
 | point | cell | edge | slew ps | load fF | table ps | floating start ps | spread ps |
 |---|---|---|---:|---:|---:|---:|---:|
-| ff_100C_1v95 | ebufn_1 | rise | 1500.0 | 2.756 | -45.32 | -49.49 | +4.17 |
+| ff_100C_1v65 | ebufn_1 | rise | 1500.0 | 2.723 | 143.38 | 137.06 | +6.32 |
+| ff_100C_1v65 | ebufn_1 | fall | 1500.0 | 2.723 | 245.54 | 241.18 | +4.37 |
+| ff_100C_1v65 | ebufn_2 | rise | 1500.0 | 3.229 | 70.56 | 62.64 | +7.92 |
+| ff_100C_1v65 | ebufn_2 | fall | 1500.0 | 3.229 | 280.30 | 273.74 | +6.56 |
+| ff_100C_1v65 | ebufn_8 | rise | 1500.0 | 10.045 | 41.56 | 32.65 | +8.91 |
+| ff_100C_1v65 | ebufn_8 | fall | 1500.0 | 10.045 | 375.97 | 363.84 | +12.13 |
+| ff_100C_1v65 | einvp_1 | rise | 1500.0 | 2.447 | 74.03 | 71.35 | +2.68 |
+| ff_100C_1v65 | einvp_1 | fall | 1500.0 | 2.447 | 6.30 | 1.59 | +4.71 |
+| ff_100C_1v65 | einvp_8 | rise | 1500.0 | 10.306 | 234.95 | 230.03 | +4.92 |
+| ff_100C_1v65 | einvp_8 | fall | 1500.0 | 10.306 | -51.15 | -57.62 | +6.47 |
+| ff_100C_1v65 | einvn_4 | rise | 1500.0 | 5.315 | 47.59 | 38.97 | +8.62 |
+| ff_100C_1v65 | einvn_4 | fall | 1500.0 | 5.315 | 288.72 | 280.39 | +8.32 |
+| ff_100C_1v95 | ebufn_1 | rise | 1500.0 | 2.756 | -36.76 | -41.16 | +4.40 |
 | ff_100C_1v95 | ebufn_1 | fall | 1500.0 | 2.756 | 236.85 | 233.90 | +2.94 |
-| ff_100C_1v95 | ebufn_2 | rise | 1500.0 | 3.307 | -102.47 | -107.83 | +5.35 |
-| ff_100C_1v95 | ebufn_2 | fall | 1500.0 | 3.307 | 257.79 | 253.18 | +4.60 |
-| ff_100C_1v95 | ebufn_8 | rise | 1500.0 | 10.153 | -130.62 | -136.68 | +6.07 |
-| ff_100C_1v95 | ebufn_8 | fall | 1500.0 | 10.153 | 315.57 | 307.38 | +8.19 |
-| ff_100C_1v95 | einvp_1 | rise | 1500.0 | 2.500 | -40.51 | -42.25 | +1.73 |
+| ff_100C_1v95 | ebufn_2 | rise | 1500.0 | 3.307 | -102.18 | -107.61 | +5.43 |
+| ff_100C_1v95 | ebufn_2 | fall | 1500.0 | 3.307 | 257.79 | 253.19 | +4.60 |
+| ff_100C_1v95 | ebufn_8 | rise | 1500.0 | 10.153 | -130.31 | -136.45 | +6.14 |
+| ff_100C_1v95 | ebufn_8 | fall | 1500.0 | 10.153 | 317.26 | 309.10 | +8.16 |
+| ff_100C_1v95 | einvp_1 | rise | 1500.0 | 2.500 | -40.48 | -42.30 | +1.83 |
 | ff_100C_1v95 | einvp_1 | fall | 1500.0 | 2.500 | -164.12 | -167.59 | +3.47 |
-| ff_100C_1v95 | einvp_8 | rise | 1500.0 | 10.794 | 99.69 | 96.14 | +3.55 |
-| ff_100C_1v95 | einvp_8 | fall | 1500.0 | 10.794 | -214.47 | -219.08 | +4.61 |
-| ff_100C_1v95 | einvn_4 | rise | 1500.0 | 5.526 | -121.47 | -127.26 | +5.79 |
-| ff_100C_1v95 | einvn_4 | fall | 1500.0 | 5.526 | 257.79 | 252.11 | +5.67 |
-| tt_025C_1v80 | the results predate the start bench | | | | | | |
+| ff_100C_1v95 | einvp_8 | rise | 1500.0 | 10.794 | 99.06 | 95.45 | +3.61 |
+| ff_100C_1v95 | einvp_8 | fall | 1500.0 | 10.794 | -214.47 | -219.08 | +4.62 |
+| ff_100C_1v95 | einvn_4 | rise | 1500.0 | 5.526 | -121.16 | -127.03 | +5.87 |
+| ff_100C_1v95 | einvn_4 | fall | 1500.0 | 5.526 | 259.48 | 253.76 | +5.72 |
+| ff_n40C_1v56 | ebufn_1 | rise | 1500.0 | 2.681 | 662.11 | 656.45 | +5.66 |
+| ff_n40C_1v56 | ebufn_1 | fall | 1500.0 | 2.681 | 483.81 | 478.25 | +5.56 |
+| ff_n40C_1v56 | ebufn_2 | rise | 1500.0 | 3.213 | 601.79 | 594.70 | +7.08 |
+| ff_n40C_1v56 | ebufn_2 | fall | 1500.0 | 3.213 | 550.55 | 542.71 | +7.84 |
+| ff_n40C_1v56 | ebufn_8 | rise | 1500.0 | 10.061 | 577.42 | 569.48 | +7.94 |
+| ff_n40C_1v56 | ebufn_8 | fall | 1500.0 | 10.061 | 730.03 | 717.78 | +12.25 |
+| ff_n40C_1v56 | einvp_1 | rise | 1500.0 | 2.288 | 206.27 | 202.30 | +3.97 |
+| ff_n40C_1v56 | einvp_1 | fall | 1500.0 | 2.288 | 168.33 | 164.83 | +3.50 |
+| ff_n40C_1v56 | einvp_8 | rise | 1500.0 | 9.098 | 366.18 | 359.83 | +6.35 |
+| ff_n40C_1v56 | einvp_8 | fall | 1500.0 | 9.098 | 115.46 | 110.46 | +5.00 |
+| ff_n40C_1v56 | einvn_4 | rise | 1500.0 | 4.779 | 571.78 | 563.77 | +8.01 |
+| ff_n40C_1v56 | einvn_4 | fall | 1500.0 | 4.779 | 608.97 | 599.52 | +9.46 |
+| ff_n40C_1v65 | ebufn_1 | rise | 1500.0 | 2.698 | 563.81 | 558.67 | +5.13 |
+| ff_n40C_1v65 | ebufn_1 | fall | 1500.0 | 2.698 | 405.27 | 400.27 | +5.00 |
+| ff_n40C_1v65 | ebufn_2 | rise | 1500.0 | 3.249 | 505.57 | 499.13 | +6.44 |
+| ff_n40C_1v65 | ebufn_2 | fall | 1500.0 | 3.249 | 464.53 | 457.35 | +7.17 |
+| ff_n40C_1v65 | ebufn_8 | rise | 1500.0 | 10.128 | 481.25 | 474.09 | +7.16 |
+| ff_n40C_1v65 | ebufn_8 | fall | 1500.0 | 10.128 | 626.65 | 615.27 | +11.39 |
+| ff_n40C_1v65 | einvp_1 | rise | 1500.0 | 2.316 | 130.80 | 127.43 | +3.38 |
+| ff_n40C_1v65 | einvp_1 | fall | 1500.0 | 2.316 | 96.17 | 92.92 | +3.26 |
+| ff_n40C_1v65 | einvp_8 | rise | 1500.0 | 9.338 | 279.92 | 274.27 | +5.66 |
+| ff_n40C_1v65 | einvp_8 | fall | 1500.0 | 9.338 | 45.56 | 41.03 | +4.52 |
+| ff_n40C_1v65 | einvn_4 | rise | 1500.0 | 4.889 | 477.27 | 470.03 | +7.24 |
+| ff_n40C_1v65 | einvn_4 | fall | 1500.0 | 4.889 | 513.40 | 504.81 | +8.58 |
+| ff_n40C_1v76 | ebufn_1 | rise | 1500.0 | 2.716 | 457.63 | 453.08 | +4.56 |
+| ff_n40C_1v76 | ebufn_1 | fall | 1500.0 | 2.716 | 341.30 | 337.43 | +3.87 |
+| ff_n40C_1v76 | ebufn_2 | rise | 1500.0 | 3.287 | 401.46 | 395.77 | +5.69 |
+| ff_n40C_1v76 | ebufn_2 | fall | 1500.0 | 3.287 | 388.18 | 382.15 | +6.03 |
+| ff_n40C_1v76 | ebufn_8 | rise | 1500.0 | 10.193 | 377.19 | 370.77 | +6.42 |
+| ff_n40C_1v76 | ebufn_8 | fall | 1500.0 | 10.193 | 523.39 | 513.16 | +10.23 |
+| ff_n40C_1v76 | einvp_1 | rise | 1500.0 | 2.346 | 59.61 | 56.80 | +2.81 |
+| ff_n40C_1v76 | einvp_1 | fall | 1500.0 | 2.346 | 17.98 | 15.03 | +2.95 |
+| ff_n40C_1v76 | einvp_8 | rise | 1500.0 | 9.605 | 191.10 | 186.14 | +4.97 |
+| ff_n40C_1v76 | einvp_8 | fall | 1500.0 | 9.605 | -30.00 | -34.11 | +4.11 |
+| ff_n40C_1v76 | einvn_4 | rise | 1500.0 | 5.011 | 375.02 | 368.59 | +6.43 |
+| ff_n40C_1v76 | einvn_4 | fall | 1500.0 | 5.011 | 423.84 | 416.54 | +7.30 |
+| ff_n40C_1v95 | ebufn_1 | rise | 1500.0 | 2.742 | 302.81 | 299.01 | +3.79 |
+| ff_n40C_1v95 | ebufn_1 | fall | 1500.0 | 2.742 | 293.93 | 291.09 | +2.84 |
+| ff_n40C_1v95 | ebufn_2 | rise | 1500.0 | 3.343 | 249.62 | 244.87 | +4.75 |
+| ff_n40C_1v95 | ebufn_2 | fall | 1500.0 | 3.343 | 323.02 | 318.79 | +4.23 |
+| ff_n40C_1v95 | ebufn_8 | rise | 1500.0 | 10.282 | 225.25 | 219.90 | +5.35 |
+| ff_n40C_1v95 | ebufn_8 | fall | 1500.0 | 10.282 | 412.60 | 404.86 | +7.74 |
+| ff_n40C_1v95 | einvp_1 | rise | 1500.0 | 2.392 | -26.87 | -29.00 | +2.14 |
+| ff_n40C_1v95 | einvp_1 | fall | 1500.0 | 2.392 | -95.99 | -98.42 | +2.43 |
+| ff_n40C_1v95 | einvp_8 | rise | 1500.0 | 10.006 | 82.15 | 78.17 | +3.98 |
+| ff_n40C_1v95 | einvp_8 | fall | 1500.0 | 10.006 | -139.99 | -143.41 | +3.42 |
+| ff_n40C_1v95 | einvn_4 | rise | 1500.0 | 5.189 | 225.53 | 220.24 | +5.29 |
+| ff_n40C_1v95 | einvn_4 | fall | 1500.0 | 5.189 | 341.55 | 336.15 | +5.40 |
+| ss_n40C_1v76 | ebufn_1 | rise | 1500.0 | 2.772 | 721.19 | 713.45 | +7.74 |
+| ss_n40C_1v76 | ebufn_1 | fall | 1500.0 | 2.772 | 609.39 | 605.24 | +4.15 |
+| ss_n40C_1v76 | ebufn_2 | rise | 1500.0 | 3.218 | 665.30 | 655.43 | +9.87 |
+| ss_n40C_1v76 | ebufn_2 | fall | 1500.0 | 3.218 | 674.43 | 668.16 | +6.27 |
+| ss_n40C_1v76 | ebufn_8 | rise | 1500.0 | 10.292 | 644.80 | 633.97 | +10.83 |
+| ss_n40C_1v76 | ebufn_8 | fall | 1500.0 | 10.292 | 813.88 | 804.84 | +9.04 |
+| ss_n40C_1v76 | einvp_1 | rise | 1500.0 | 2.360 | 283.35 | 278.71 | +4.63 |
+| ss_n40C_1v76 | einvp_1 | fall | 1500.0 | 2.360 | 174.64 | 171.22 | +3.41 |
+| ss_n40C_1v76 | einvp_8 | rise | 1500.0 | 9.388 | 384.45 | 377.64 | +6.81 |
+| ss_n40C_1v76 | einvp_8 | fall | 1500.0 | 9.388 | 121.82 | 117.15 | +4.68 |
+| ss_n40C_1v76 | einvn_4 | rise | 1500.0 | 4.862 | 639.27 | 628.26 | +11.01 |
+| ss_n40C_1v76 | einvn_4 | fall | 1500.0 | 4.862 | 698.06 | 691.11 | +6.95 |
+| tt_025C_1v80 | ebufn_1 | rise | 1500.0 | 2.760 | 399.68 | 392.65 | +7.03 |
+| tt_025C_1v80 | ebufn_1 | fall | 1500.0 | 2.760 | 336.39 | 331.74 | +4.64 |
+| tt_025C_1v80 | ebufn_2 | rise | 1500.0 | 3.254 | 341.79 | 332.73 | +9.06 |
+| tt_025C_1v80 | ebufn_2 | fall | 1500.0 | 3.254 | 383.98 | 377.02 | +6.97 |
+| tt_025C_1v80 | ebufn_8 | rise | 1500.0 | 10.250 | 318.50 | 308.43 | +10.08 |
+| tt_025C_1v80 | ebufn_8 | fall | 1500.0 | 10.250 | 516.97 | 505.48 | +11.49 |
+| tt_025C_1v80 | einvp_1 | rise | 1500.0 | 2.426 | 88.00 | 84.42 | +3.58 |
+| tt_025C_1v80 | einvp_1 | fall | 1500.0 | 2.426 | 34.04 | 29.83 | +4.21 |
+| tt_025C_1v80 | einvp_8 | rise | 1500.0 | 9.984 | 232.51 | 226.39 | +6.12 |
+| tt_025C_1v80 | einvp_8 | fall | 1500.0 | 9.984 | -19.66 | -25.56 | +5.91 |
+| tt_025C_1v80 | einvn_4 | rise | 1500.0 | 5.180 | 318.90 | 308.90 | +10.00 |
+| tt_025C_1v80 | einvn_4 | fall | 1500.0 | 5.180 | 416.94 | 408.75 | +8.19 |
 | tt_100C_1v80 | ebufn_1 | rise | 1500.0 | 2.767 | 211.21 | 203.22 | +7.99 |
 | tt_100C_1v80 | ebufn_1 | fall | 1500.0 | 2.767 | 271.75 | 267.41 | +4.34 |
 | tt_100C_1v80 | ebufn_2 | rise | 1500.0 | 3.230 | 149.19 | 138.80 | +10.40 |

@@ -1,6 +1,6 @@
 # Disable arcs at tt_100C_1v80, plain netlist
 
-Written by `unfloat-audit report --corner tt_100C_1v80 --variant plain` from the cached ngspice runs of `make CORNERS=tt_100C_1v80 PROBES=full JOBS=7`.
+Written by `unfloat-audit report --corner tt_100C_1v80 --variant plain` from the cached ngspice runs of `make CORNERS=tt_100C_1v80 ff_100C_1v95 ff_100C_1v65 ff_n40C_1v95 PROBES=full JOBS=8`.
 
 Each disable constant is the limit c_inf of the cell's turn-off time as the load grows without bound, one value per
 slew of the table's index. At each load the residue of eleven pull resistances a factor of root two apart is fitted by
@@ -46,7 +46,7 @@ The limits ran at reltol 1e-06 with the largest step tau/200 on the cell_rise (0
 | 122.5 | a_193_369# | 52.2 | 102.2 | 84.1 | 4L to 16L | 31.73, 31.74, 31.74 | 31.74 | 0.01 of 1.00 | 0.00 | yes | 68.0 to 71.4 |
 | 282.3 | a_193_369# | 67.4 | 117.4 | 88.8 | 4L to 16L | 33.56, 33.55, 33.54 | 33.53 | 0.00 of 1.00 | 0.01 | yes | 84.5 to 89.4 |
 | 650.7 | a_193_369# | 82.2 | 132.2 | 79.6 | 4L to 16L | 22.79, 22.65, 22.59 | 22.52 | 0.00 of 1.00 | 0.07 | yes | 100.5 to 104.3 |
-| 1500.0 | a_193_369# | 88.1 | 138.1 | 34.4 | 4L to 16L | -22.30, -22.94, -23.25 | -23.56 | 0.02 of 1.00 | 0.30 | yes | 106.3 to 111.5 |
+| 1500.0 | a_193_369# | 88.1 | 138.1 | 34.4 | 4L to 16L | -22.30, -22.92, -23.25 | -23.55 | 0.01 of 1.00 | 0.32 | yes | 106.3 to 111.5 |
 
 ### three_state_disable cell_fall (1 to Z)
 
@@ -55,12 +55,12 @@ The limits ran at reltol 1e-06 with the largest step tau/200 on the cell_rise (0
 | slew | gate | gate settled | tail opened | t_eff | loads | constants | c_inf | leave-out move | last doubling | converged | kit |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | 10.0 | TE_B | 7.5 | 57.5 | 166.2 | 4L to 16L | 4.88, 4.95, 4.90 | 4.94 | 0.09 of 1.00 | 0.05 | yes | 29.0 to 32.0 |
-| 23.1 | TE_B | 17.3 | 67.3 | 156.2 | 4L to 16L | 2.51, 2.57, 2.50 | 2.53 | 0.11 of 1.00 | 0.08 | yes | 26.4 to 30.2 |
+| 23.1 | TE_B | 17.3 | 67.3 | 156.2 | 4L to 16L | 2.50, 2.57, 2.50 | 2.54 | 0.10 of 1.00 | 0.07 | yes | 26.4 to 30.2 |
 | 53.1 | TE_B | 39.8 | 89.8 | 153.5 | 4L to 16L | -2.75, -2.72, -2.78 | -2.77 | 0.09 of 1.00 | 0.07 | yes | 27.2 to 33.4 |
 | 122.5 | TE_B | 91.9 | 141.9 | 144.7 | 4L to 16L | -14.21, -14.27, -14.38 | -14.41 | 0.08 of 1.00 | 0.11 | yes | 25.7 to 35.5 |
 | 282.3 | TE_B | 211.7 | 261.7 | 119.3 | 4L to 16L | -40.70, -41.37, -41.80 | -42.13 | 0.09 of 1.00 | 0.43 | yes | 24.1 to 41.8 |
 | 650.7 | TE_B | 488.1 | 538.1 | 56.6 | 4L to 16L | -101.76, -104.97, -106.69 | -108.30 | 0.12 of 2.17 | 1.72 | yes | 19.3 to 58.1 |
-| 1500.0 | TE_B | 1125.0 | 1175.0 | -93.0 | 4L to 32L | -225.98, -240.80, -248.63, -252.60 | -256.68 | 0.63 of 5.13 | 3.97 | yes | 10.4 to 97.6 |
+| 1500.0 | TE_B | 1125.0 | 1175.0 | -93.0 | 4L to 32L | -225.98, -240.80, -248.63, -252.60 | -256.68 | 0.64 of 5.13 | 3.97 | yes | 10.4 to 97.6 |
 
 ### Solver checks
 
@@ -88,19 +88,19 @@ The opening check misses on the cell_rise (0 to Z) edge, so that edge is no valu
 | edge | slew | R kOhm | t_eff | t_held | c_inf | difference | allowed | agreed |
 |---|---|---|---|---|---|---|---|---|
 | cell_fall (1 to Z) | 10.0 | 535, 1070, 2140 | 166.21, 328.26, 651.94 | 5.01 | 4.94 | 0.07 | 1.00 | yes |
-| cell_fall (1 to Z) | 23.1 | 535, 1070, 2140 | 156.18, 310.71, 619.18 | 2.81 | 2.53 | 0.28 | 1.00 | yes |
+| cell_fall (1 to Z) | 23.1 | 535, 1070, 2140 | 156.18, 310.71, 619.18 | 2.81 | 2.54 | 0.27 | 1.00 | yes |
 | cell_fall (1 to Z) | 53.1 | 535, 1070, 2140 | 153.51, 310.84, 624.84 | -2.47 | -2.77 | 0.30 | 1.00 | yes |
 | cell_fall (1 to Z) | 122.5 | 535, 1070, 2140 | 144.74, 306.89, 629.33 | -13.71 | -14.41 | 0.71 | 1.00 | yes |
 | cell_fall (1 to Z) | 282.3 | 535, 1070, 2140 | 119.30, 286.52, 618.49 | -42.99 | -42.13 | -0.86 | 1.00 | yes |
 | cell_fall (1 to Z) | 650.7 | 535, 1070, 2140 | 56.60, 228.75, 569.35 | -108.18 | -108.30 | 0.11 | 2.17 | yes |
-| cell_fall (1 to Z) | 1500.0 | 535, 1070, 2140 | -93.03, 85.38, 434.14 | -255.30 | -256.68 | 1.37 | 5.13 | yes |
+| cell_fall (1 to Z) | 1500.0 | 535, 1070, 2140 | -93.03, 85.38, 434.14 | -255.30 | -256.68 | 1.38 | 5.13 | yes |
 | cell_rise (0 to Z) | 10.0 | 213, 426, 852 | 46.60, 76.85, 137.20 | 16.64 | 16.76 | -0.11 | 1.00 | yes |
 | cell_rise (0 to Z) | 23.1 | 213, 426, 852 | 61.24, 101.91, 183.25 | 20.56 | 20.82 | -0.26 | 1.00 | yes |
 | cell_rise (0 to Z) | 53.1 | 213, 426, 852 | 73.94, 121.67, 217.03 | 26.38 | 26.45 | -0.07 | 1.00 | yes |
 | cell_rise (0 to Z) | 122.5 | 213, 426, 852 | 84.05, 136.68, 241.75 | 31.78 | 31.74 | 0.04 | 1.00 | yes |
 | cell_rise (0 to Z) | 282.3 | 213, 426, 852 | 88.83, 144.96, 256.71 | 33.73 | 33.53 | 0.20 | 1.00 | yes |
 | cell_rise (0 to Z) | 650.7 | 213, 426, 852 | 79.65, 138.03, 254.22 | 22.43 | 22.52 | -0.09 | 1.00 | yes |
-| cell_rise (0 to Z) | 1500.0 | 213, 426, 852 | 34.42, 94.16, 212.85 | -23.72 | -23.56 | -0.16 | 1.00 | yes |
+| cell_rise (0 to Z) | 1500.0 | 213, 426, 852 | 34.42, 94.16, 212.85 | -23.72 | -23.55 | -0.17 | 1.00 | yes |
 
 ### Off the grid
 
@@ -111,7 +111,7 @@ table's index reads its own limit there.
 | edge | slew | added to the index | c_inf | table | share | converged |
 |---|---|---|---|---|---|---|
 | cell_rise (0 to Z) | 16.5 | no | 18.85 | 18.79 | 0.03 | yes |
-| cell_fall (1 to Z) | 16.5 | no | 3.77 | 3.73 | 0.02 | yes |
+| cell_fall (1 to Z) | 16.5 | no | 3.77 | 3.74 | 0.02 | yes |
 | cell_rise (0 to Z) | 38.1 | no | 24.16 | 23.64 | 0.26 | yes |
 | cell_fall (1 to Z) | 38.1 | no | -0.13 | -0.12 | 0.00 | yes |
 | cell_rise (0 to Z) | 87.8 | no | 29.80 | 29.10 | 0.35 | yes |
@@ -238,7 +238,7 @@ The limits ran at reltol 1e-06 with the largest step tau/200 on the cell_rise (0
 | 122.5 | a_301_47# | 110.5 | 160.5 | 119.9 | 4L to 16L | 69.22, 69.14, 69.13 | 69.09 | 0.02 of 1.38 | 0.02 | yes | 116.7 to 117.3 |
 | 282.3 | a_301_47# | 154.4 | 204.4 | 144.6 | 4L to 16L | 91.22, 90.98, 90.87 | 90.75 | 0.00 of 1.81 | 0.12 | yes | 156.6 to 157.9 |
 | 650.7 | a_301_47# | 209.6 | 259.6 | 164.1 | 4L to 16L | 109.86, 109.11, 108.74 | 108.37 | 0.00 of 2.17 | 0.37 | yes | 207.3 to 209.4 |
-| 1500.0 | a_301_47# | 270.9 | 320.9 | 159.1 | 4L to 16L | 107.31, 105.04, 103.88 | 102.74 | 0.02 of 2.05 | 1.16 | yes | 265.5 to 268.1 |
+| 1500.0 | a_301_47# | 270.9 | 320.9 | 159.1 | 4L to 16L | 107.31, 105.04, 103.88 | 102.74 | 0.03 of 2.05 | 1.16 | yes | 265.5 to 268.1 |
 
 ### three_state_disable cell_fall (1 to Z)
 
@@ -290,7 +290,7 @@ The opening check misses on the cell_rise (0 to Z) edge, so that edge is no valu
 | cell_rise (0 to Z) | 122.5 | 26, 52, 104 | 119.94, 171.75, 274.80 | 69.26 | 69.09 | 0.17 | 1.38 | yes |
 | cell_rise (0 to Z) | 282.3 | 26, 52, 104 | 144.57, 199.53, 308.92 | 90.64 | 90.75 | -0.11 | 1.81 | yes |
 | cell_rise (0 to Z) | 650.7 | 26, 52, 104 | 164.10, 221.18, 334.66 | 108.36 | 108.37 | -0.01 | 2.17 | yes |
-| cell_rise (0 to Z) | 1500.0 | 26, 52, 104 | 159.11, 217.54, 333.25 | 102.99 | 102.74 | 0.25 | 2.05 | yes |
+| cell_rise (0 to Z) | 1500.0 | 26, 52, 104 | 159.11, 217.54, 333.25 | 102.99 | 102.74 | 0.24 | 2.05 | yes |
 
 The held runs miss on the cell_fall (1 to Z) edge, so that edge is no value: held runs at slew 282.3 ps give t_held -44.55 ps against the limit over the load -43.44 ps, 1.11 ps apart, over 1.00 ps.
 
@@ -450,7 +450,7 @@ A confirming row repeats the check at the slowest slew and the largest load used
 | edge | reltol | largest step | slew | load | constants | tighter constants | move | holds | confirming |
 |---|---|---|---|---|---|---|---|---|---|
 | cell_rise (0 to Z) | 1e-06 | tau/200 | 1500.0 | 16L | -155.03, -155.03, -155.03 | -155.02, -155.03, -155.02 | 0.006 | yes | no |
-| cell_fall (1 to Z) | 1e-06 | tau/200 | 1500.0 | 16L | 370.13, 370.88, 369.73 | 370.20, 370.95, 369.77 | 0.077 | yes | no |
+| cell_fall (1 to Z) | 1e-06 | tau/200 | 1500.0 | 16L | 370.13, 370.88, 369.73 | 370.20, 370.95, 369.77 | 0.076 | yes | no |
 | cell_rise (0 to Z) | 1e-06 | tau/200 | 1500.0 | 128L | -177.87, -177.87, -177.88 | -177.87, -177.86, -177.87 | 0.009 | yes | yes |
 
 ### Opening checks
@@ -564,9 +564,9 @@ The opening check misses on the cell_rise (0 to Z) edge, so that edge is no valu
 | cell_fall (1 to Z) | 10.0 | 131, 262, 524 | 166.89, 329.57, 654.89 | 4.27 | 4.68 | -0.40 | 1.00 | yes |
 | cell_fall (1 to Z) | 23.1 | 131, 262, 524 | 155.17, 308.77, 615.50 | 2.50 | 2.25 | 0.26 | 1.00 | yes |
 | cell_fall (1 to Z) | 53.1 | 131, 262, 524 | 146.59, 297.35, 598.20 | -2.84 | -3.14 | 0.30 | 1.00 | yes |
-| cell_fall (1 to Z) | 122.5 | 131, 262, 524 | 136.23, 290.75, 597.69 | -14.07 | -14.89 | 0.81 | 1.00 | yes |
+| cell_fall (1 to Z) | 122.5 | 131, 262, 524 | 136.23, 290.75, 597.70 | -14.10 | -14.89 | 0.79 | 1.00 | yes |
 | cell_fall (1 to Z) | 282.3 | 131, 262, 524 | 109.44, 267.93, 582.68 | -44.57 | -43.50 | -1.07 | 1.00 | no |
-| cell_fall (1 to Z) | 650.7 | 131, 262, 524 | 44.59, 207.28, 528.81 | -110.42 | -110.81 | 0.39 | 2.22 | yes |
+| cell_fall (1 to Z) | 650.7 | 131, 262, 524 | 44.59, 207.28, 528.81 | -110.42 | -110.81 | 0.38 | 2.22 | yes |
 | cell_fall (1 to Z) | 1500.0 | 131, 262, 524 | -108.75, 59.74, 388.26 | -260.31 | -261.57 | 1.27 | 5.23 | yes |
 | cell_rise (0 to Z) | 10.0 | 52, 104, 208 | 51.35, 79.44, 135.52 | 23.47 | 23.00 | 0.47 | 1.00 | yes |
 | cell_rise (0 to Z) | 23.1 | 52, 104, 208 | 67.03, 106.12, 184.21 | 28.13 | 27.99 | 0.13 | 1.00 | yes |
