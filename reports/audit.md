@@ -1,8 +1,8 @@
 # Audit of the kit's Liberty against the transistors
 
-Written by `unfloat-audit audit --variants plain extracted --cells sky130_fd_sc_hd__ebufn_1 sky130_fd_sc_hd__ebufn_2 sky130_fd_sc_hd__ebufn_8 sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__einvp_8 sky130_fd_sc_hd__einvn_4` in the run `unfloat-audit characterise --corner POINT --probes full on each netlist, the typical corner before the enable start bench and the kit initialisation, tt_100C_1v80 and ff_100C_1v95 before the kit initialisation`. It read 18 files at 16 distinct points for 6 cell(s)
-on the plain and extracted netlists, and took 1076 s of wall time with 2 ngspice processes at once.
-Of its decks, 192 were simulated and 0 taken from the cache.
+Written by `unfloat-audit audit --variants plain extracted --cells sky130_fd_sc_hd__ebufn_1 sky130_fd_sc_hd__ebufn_2 sky130_fd_sc_hd__ebufn_8 sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__einvp_8 sky130_fd_sc_hd__einvn_4` in the run `make variant SET=all PROBES=full on each netlist and the two make corners runs named in reports/corners.md`. It read 18 files at 16 distinct points for 6 cell(s)
+on the plain and extracted netlists, and took 197 s of wall time with 8 ngspice processes at once.
+Of its decks, 0 were simulated and 192 taken from the cache.
 
 Each cell runs once at each point and on each netlist, with that point's device models, supply and temperature. Four
 operating points with Z pulled to each rail through 1 MOhm show whether Z is driven or floats at each level
@@ -12,18 +12,18 @@ of a point is compared with the runs of that point. `three_state` and `function`
 with the larger driver-off value, where a ratio beyond 1.35 either way is a finding. Every finding is a row
 of `audit_findings.csv`, with its netlist and the line of the kit's attribute.
 
-## Findings per file (161 / 222 in all)
+## Findings per file (197 / 222 in all)
 
 Each count is plain / extracted.
 
 | File | Corner | `three_state` | `timing_type` | `timing_sense` | `related_pin` | `function` | `pg_pin` | `capacitance` | `load_index` | `disable` | All |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| sky130_fd_sc_hd__ff_100C_1v65.lib | ff_100C_1v65 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 3 / 6 | 6 / 6 | 0 / 0 | 9 / 12 |
+| sky130_fd_sc_hd__ff_100C_1v65.lib | ff_100C_1v65 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 3 / 6 | 6 / 6 | 6 / 0 | 15 / 12 |
 | sky130_fd_sc_hd__ff_100C_1v95.lib | ff_100C_1v95 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 3 / 6 | 6 / 6 | 6 / 0 | 15 / 12 |
-| sky130_fd_sc_hd__ff_n40C_1v56.lib | ff_n40C_1v56 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 6 | 6 / 6 | 0 / 0 | 7 / 12 |
-| sky130_fd_sc_hd__ff_n40C_1v65.lib | ff_n40C_1v65 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 6 | 6 / 6 | 0 / 0 | 7 / 12 |
-| sky130_fd_sc_hd__ff_n40C_1v76.lib | ff_n40C_1v76 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 6 | 6 / 6 | 0 / 0 | 7 / 12 |
-| sky130_fd_sc_hd__ff_n40C_1v95.lib | ff_n40C_1v95 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 6 | 6 / 6 | 0 / 0 | 7 / 12 |
+| sky130_fd_sc_hd__ff_n40C_1v56.lib | ff_n40C_1v56 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 6 | 6 / 6 | 6 / 0 | 13 / 12 |
+| sky130_fd_sc_hd__ff_n40C_1v65.lib | ff_n40C_1v65 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 6 | 6 / 6 | 6 / 0 | 13 / 12 |
+| sky130_fd_sc_hd__ff_n40C_1v76.lib | ff_n40C_1v76 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 6 | 6 / 6 | 6 / 0 | 13 / 12 |
+| sky130_fd_sc_hd__ff_n40C_1v95.lib | ff_n40C_1v95 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 6 | 6 / 6 | 6 / 0 | 13 / 12 |
 | sky130_fd_sc_hd__ff_n40C_1v95_ccsnoise.lib | ff_n40C_1v95 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 6 | 6 / 6 | 0 / 0 | 7 / 12 |
 | sky130_fd_sc_hd__ss_100C_1v40.lib | ss_100C_1v40 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 4 / 6 | 6 / 6 | 0 / 0 | 10 / 12 |
 | sky130_fd_sc_hd__ss_100C_1v60.lib | ss_100C_1v60 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 4 / 6 | 6 / 6 | 0 / 0 | 10 / 12 |
@@ -33,7 +33,7 @@ Each count is plain / extracted.
 | sky130_fd_sc_hd__ss_n40C_1v44.lib | ss_n40C_1v44 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 2 / 6 | 6 / 6 | 0 / 0 | 8 / 12 |
 | sky130_fd_sc_hd__ss_n40C_1v60.lib | ss_n40C_1v60 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 6 | 6 / 6 | 0 / 0 | 7 / 12 |
 | sky130_fd_sc_hd__ss_n40C_1v60_ccsnoise.lib | ss_n40C_1v60 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 6 | 6 / 6 | 0 / 0 | 7 / 12 |
-| sky130_fd_sc_hd__ss_n40C_1v76.lib | ss_n40C_1v76 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 6 | 6 / 6 | 0 / 0 | 7 / 12 |
+| sky130_fd_sc_hd__ss_n40C_1v76.lib | ss_n40C_1v76 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 6 | 6 / 6 | 6 / 0 | 13 / 12 |
 | sky130_fd_sc_hd__tt_025C_1v80.lib | tt_025C_1v80 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 2 / 6 | 6 / 6 | 6 / 6 | 14 / 18 |
 | sky130_fd_sc_hd__tt_100C_1v80.lib | tt_100C_1v80 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 3 / 6 | 6 / 6 | 6 / 0 | 15 / 12 |
 
@@ -73,19 +73,19 @@ counts about twice in the measured value.
 | sky130_fd_sc_hd__ebufn_1 | Z | 2.260 | 1.595 | -29.4 % | 3.461 | +53.1 % | 0.753 |
 | sky130_fd_sc_hd__ebufn_2 | A | 1.818 | 1.331 | -26.8 % | 2.005 | +10.3 % | 0.546 |
 | sky130_fd_sc_hd__ebufn_2 | TE_B | 4.083 | 3.184 | -22.0 % | 4.177 | +2.3 % | 0.799 |
-| sky130_fd_sc_hd__ebufn_2 | Z | 2.754 | 3.168 | +15.0 % | 5.224 | +89.7 % | 0.771 |
+| sky130_fd_sc_hd__ebufn_2 | Z | 2.754 | 3.167 | +15.0 % | 5.224 | +89.7 % | 0.771 |
 | sky130_fd_sc_hd__ebufn_8 | A | 4.474 | 4.113 | -8.1 % | 4.822 | +7.8 % | 0.592 |
 | sky130_fd_sc_hd__ebufn_8 | TE_B | 10.539 | 9.466 | -10.2 % | 11.643 | +10.5 % | 1.683 |
-| sky130_fd_sc_hd__ebufn_8 | Z | 9.750 | 12.671 | +30.0 % | 18.602 | +90.8 % | 2.448 |
+| sky130_fd_sc_hd__ebufn_8 | Z | 9.750 | 12.669 | +29.9 % | 18.602 | +90.8 % | 2.448 |
 | sky130_fd_sc_hd__einvp_1 | A | 2.403 | 2.057 | -14.4 % | 2.649 | +10.3 % | 0.422 |
 | sky130_fd_sc_hd__einvp_1 | TE | 2.523 | 1.910 | -24.3 % | 2.779 | +10.2 % | 0.645 |
 | sky130_fd_sc_hd__einvp_1 | Z | 1.926 | 1.595 | -17.2 % | 2.857 | +48.3 % | 0.575 |
 | sky130_fd_sc_hd__einvp_8 | A | 16.535 | 16.457 | -0.5 % | 18.928 | +14.5 % | 1.823 |
 | sky130_fd_sc_hd__einvp_8 | TE | 9.071 | 8.615 | -5.0 % | 10.366 | +14.3 % | 1.304 |
-| sky130_fd_sc_hd__einvp_8 | Z | 9.484 | 12.671 | +33.6 % | 18.092 | +90.8 % | 1.652 |
+| sky130_fd_sc_hd__einvp_8 | Z | 9.484 | 12.670 | +33.6 % | 18.092 | +90.8 % | 1.652 |
 | sky130_fd_sc_hd__einvn_4 | A | 8.227 | 8.228 | +0.0 % | 9.371 | +13.9 % | 0.951 |
 | sky130_fd_sc_hd__einvn_4 | TE_B | 6.683 | 5.814 | -13.0 % | 6.951 | +4.0 % | 0.875 |
-| sky130_fd_sc_hd__einvn_4 | Z | 4.680 | 6.336 | +35.4 % | 9.168 | +95.9 % | 0.681 |
+| sky130_fd_sc_hd__einvn_4 | Z | 4.680 | 6.335 | +35.4 % | 9.168 | +95.9 % | 0.681 |
 
 On the inputs the plain values lie -26.8 % to +0.0 % from the kit's and the extracted ones +0.9 % to +14.5 %. The extracted value lies nearer the kit's on 8 of 12 input pins.
 
@@ -180,10 +180,16 @@ drawn under the build folder. Only those of the typical point are committed.
 
 | Point | Netlist | Kit median | Signoff | Arcs written | Arcs left out | Combinational delay | Combinational slew | Enable delay | Enable slew | Disable |
 |---|---|---:|---|---:|---:|---:|---:|---:|---:|---|
-| ff_100C_1v95 | plain | 13.57 % | 4 of 130 items not passed | 11 | 7 | +5.29 % | +13.57 % | +2.15 % | +11.02 % | -40.1 ps (581 kit entries) |
+| ff_100C_1v65 | plain | 14.47 % | pass, 137 items | 12 | 6 | +6.51 % | +17.80 % | +3.42 % | +15.49 % | -50.4 ps (588 kit entries) |
+| ff_100C_1v95 | plain | 13.37 % | 3 of 130 items not passed | 11 | 7 | +4.81 % | +12.87 % | +1.98 % | +10.71 % | -40.3 ps (581 kit entries) |
+| ff_n40C_1v56 | plain | 13.96 % | pass, 137 items | 17 | 1 | +7.23 % | +14.99 % | +3.64 % | +16.92 % | -50.0 ps (588 kit entries) |
+| ff_n40C_1v65 | plain | 14.70 % | pass, 137 items | 16 | 2 | +5.95 % | +14.73 % | +3.03 % | +14.30 % | -48.0 ps (588 kit entries) |
+| ff_n40C_1v76 | plain | 13.61 % | pass, 137 items | 17 | 1 | +4.94 % | +14.15 % | +1.47 % | +11.61 % | -43.7 ps (588 kit entries) |
+| ff_n40C_1v95 | plain | 13.75 % | pass, 137 items | 18 | 0 | +3.79 % | +13.07 % | -0.92 % | +10.08 % | -41.2 ps (588 kit entries) |
+| ss_n40C_1v76 | plain | 13.87 % | pass, 137 items | 16 | 2 | -15.20 % | -4.82 % | -16.97 % | -3.10 % | -75.7 ps (581 kit entries) |
 | tt_100C_1v80 | plain | 11.53 % | 1 of 137 items not passed | 12 | 6 | -6.22 % | +5.89 % | -9.64 % | +5.54 % | -59.5 ps (588 kit entries) |
 
-Not characterised on the plain netlist: ff_100C_1v65, ff_n40C_1v56, ff_n40C_1v65, ff_n40C_1v76, ff_n40C_1v95, ss_100C_1v40, ss_100C_1v60, ss_n40C_1v28, ss_n40C_1v35, ss_n40C_1v40, ss_n40C_1v44, ss_n40C_1v60, ss_n40C_1v76.
+Not characterised on the plain netlist: ss_100C_1v40, ss_100C_1v60, ss_n40C_1v28, ss_n40C_1v35, ss_n40C_1v40, ss_n40C_1v44, ss_n40C_1v60.
 
 Not characterised on the extracted netlist: ff_100C_1v65, ff_100C_1v95, ff_n40C_1v56, ff_n40C_1v65, ff_n40C_1v76, ff_n40C_1v95, ss_100C_1v40, ss_100C_1v60, ss_n40C_1v28, ss_n40C_1v35, ss_n40C_1v40, ss_n40C_1v44, ss_n40C_1v60, ss_n40C_1v76, tt_100C_1v80.
 

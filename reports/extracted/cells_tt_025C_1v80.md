@@ -1,6 +1,6 @@
 # Capacitance and delay tables at tt_025C_1v80, extracted netlist
 
-Written by `unfloat-audit report --corner tt_025C_1v80 --variant extracted` from the cached ngspice runs of `unfloat-audit characterise --corner tt_025C_1v80 --variant extracted --probes full -j 6`.
+Written by `unfloat-audit report --corner tt_025C_1v80 --variant extracted` from the cached ngspice runs of `make SET=all PROBES=full JOBS=3`.
 
 Capacitances are charge over swing in fF. Z is measured with the driver off at both data levels, and the larger
 is written.
@@ -12,7 +12,7 @@ is written.
 | sky130_fd_sc_hd__ebufn_8 | 4.821 | 4.822 | 11.642 | 11.643 | 17.042 | 18.602 | 18.602 |
 | sky130_fd_sc_hd__einvp_1 | 2.649 | 2.649 | 2.779 | 2.767 | 2.857 | 2.819 | 2.857 |
 | sky130_fd_sc_hd__einvp_8 | 18.924 | 18.928 | 10.366 | 10.265 | 18.092 | 16.063 | 18.092 |
-| sky130_fd_sc_hd__einvn_4 | 9.369 | 9.371 | 6.950 | 6.951 | 9.168 | 8.142 | 9.168 |
+| sky130_fd_sc_hd__einvn_4 | 9.369 | 9.371 | 6.950 | 6.951 | 9.168 | 8.141 | 9.168 |
 
 Each table is compared with direct runs at the middle of every slew interval, the middle of every load interval
 and every cell centre of its final grid. The share is the worst error over the bound of 5 % or 2 ps, whichever is

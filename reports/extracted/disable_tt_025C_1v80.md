@@ -1,6 +1,6 @@
 # Disable arcs at tt_025C_1v80, extracted netlist
 
-Written by `unfloat-audit report --corner tt_025C_1v80 --variant extracted` from the cached ngspice runs of `unfloat-audit characterise --corner tt_025C_1v80 --variant extracted --probes full -j 6`.
+Written by `unfloat-audit report --corner tt_025C_1v80 --variant extracted` from the cached ngspice runs of `make SET=all PROBES=full JOBS=3`.
 
 Each disable constant is the limit c_inf of the cell's turn-off time as the load grows without bound, one value per
 slew of the table's index. At each load the residue of eleven pull resistances a factor of root two apart is fitted by
@@ -30,7 +30,7 @@ its load axis at the slew. Times are in ps.
 
 ## sky130_fd_sc_hd__ebufn_1
 
-L is 78.26 fF. The disable work ran 1250 transients, held runs and checks included.
+L is 78.26 fF. The disable work ran 1228 transients, held runs and checks included.
 The written tables hold 9 slews, the kit's 7 and 2 added between them.
 The limits ran at reltol 1e-06 with the largest step tau/200 on the cell_rise (0 to Z) edge and reltol 1e-06 with the largest step tau/200 on the cell_fall (1 to Z) edge.
 
@@ -133,7 +133,7 @@ Off-grid check (full probes):
 
 ## sky130_fd_sc_hd__ebufn_2
 
-L is 128.19 fF. The disable work ran 1250 transients, held runs and checks included.
+L is 128.19 fF. The disable work ran 1228 transients, held runs and checks included.
 The written tables hold 9 slews, the kit's 7 and 2 added between them.
 The limits ran at reltol 1e-06 with the largest step tau/200 on the cell_rise (0 to Z) edge and reltol 1e-06 with the largest step tau/200 on the cell_fall (1 to Z) edge.
 
@@ -162,8 +162,8 @@ The limits ran at reltol 1e-06 with the largest step tau/200 on the cell_rise (0
 | 53.1 | TE_B | 39.8 | 89.8 | 119.2 | 4L to 16L | -5.99, -6.03, -6.06 | -6.08 | 0.00 of 1.00 | 0.02 | yes | 35.3 to 38.5 |
 | 122.5 | TE_B | 91.9 | 141.9 | 96.0 | 4L to 16L | -23.53, -23.66, -23.74 | -23.80 | 0.01 of 1.00 | 0.07 | yes | 27.9 to 34.4 |
 | 282.3 | TE_B | 211.7 | 261.7 | 51.3 | 4L to 16L | -63.58, -64.24, -64.59 | -64.92 | 0.02 of 1.30 | 0.35 | yes | 11.9 to 22.7 |
-| 650.7 | TE_B | 488.1 | 538.1 | -46.6 | 4L to 16L | -155.04, -157.91, -159.38 | -160.82 | 0.04 of 3.22 | 1.48 | yes | -23.2 to -2.2 |
-| 1500.0 | TE_B | 1125.0 | 1175.0 | -270.2 | 4L to 16L | -351.21, -364.41, -371.38 | -377.98 | 0.37 of 7.56 | 6.97 | yes | -103.7 to -60.9 |
+| 650.7 | TE_B | 488.1 | 538.1 | -46.6 | 4L to 16L | -155.04, -157.91, -159.38 | -160.82 | 0.04 of 3.22 | 1.47 | yes | -23.2 to -2.2 |
+| 1500.0 | TE_B | 1125.0 | 1175.0 | -270.2 | 4L to 16L | -351.21, -364.41, -371.38 | -377.98 | 0.37 of 7.56 | 6.96 | yes | -103.7 to -60.9 |
 
 ### Solver checks
 
@@ -172,13 +172,13 @@ A confirming row repeats the check at the slowest slew and the largest load used
 | edge | reltol | largest step | slew | load | constants | tighter constants | move | holds | confirming |
 |---|---|---|---|---|---|---|---|---|---|
 | cell_rise (0 to Z) | 1e-06 | tau/200 | 1500.0 | 16L | 66.09, 66.15, 65.99 | 66.03, 66.07, 65.98 | 0.083 | yes | no |
-| cell_fall (1 to Z) | 1e-06 | tau/200 | 1500.0 | 16L | -371.38, -371.53, -371.31 | -371.37, -371.52, -371.29 | 0.017 | yes | no |
+| cell_fall (1 to Z) | 1e-06 | tau/200 | 1500.0 | 16L | -371.38, -371.52, -371.31 | -371.37, -371.52, -371.29 | 0.016 | yes | no |
 
 ### Opening checks
 
 | edge | slew | load | delay | constants | later constants | move | holds |
 |---|---|---|---|---|---|---|---|
-| cell_rise (0 to Z) | 10.0 | 4L | 500 | 28.25, 28.23, 28.27 | 28.29, 28.27, 28.30 | 0.036 | yes |
+| cell_rise (0 to Z) | 10.0 | 4L | 500 | 28.25, 28.24, 28.27 | 28.29, 28.27, 28.30 | 0.036 | yes |
 | cell_fall (1 to Z) | 10.0 | 4L | 500 | 5.40, 5.42, 5.30 | 5.51, 5.54, 5.43 | 0.129 | yes |
 
 ### Held runs
@@ -188,7 +188,7 @@ A confirming row repeats the check at the slowest slew and the largest load used
 | cell_fall (1 to Z) | 10.0 | 269, 538, 1076 | 153.01, 300.40, 595.12 | 5.75 | 5.36 | 0.40 | 1.00 | yes |
 | cell_fall (1 to Z) | 23.1 | 269, 538, 1076 | 136.56, 271.12, 540.09 | 2.29 | 1.93 | 0.36 | 1.00 | yes |
 | cell_fall (1 to Z) | 53.1 | 269, 538, 1076 | 119.17, 244.74, 495.58 | -5.79 | -6.08 | 0.28 | 1.00 | yes |
-| cell_fall (1 to Z) | 122.5 | 269, 538, 1076 | 96.02, 217.87, 460.36 | -23.42 | -23.80 | 0.38 | 1.00 | yes |
+| cell_fall (1 to Z) | 122.5 | 269, 538, 1076 | 96.02, 217.87, 460.36 | -23.42 | -23.80 | 0.39 | 1.00 | yes |
 | cell_fall (1 to Z) | 282.3 | 269, 538, 1076 | 51.31, 172.06, 411.69 | -65.69 | -64.92 | -0.77 | 1.30 | yes |
 | cell_fall (1 to Z) | 650.7 | 269, 538, 1076 | -46.58, 74.81, 314.03 | -160.84 | -160.82 | -0.02 | 3.22 | yes |
 | cell_fall (1 to Z) | 1500.0 | 269, 538, 1076 | -270.16, -145.43, 95.59 | -378.02 | -377.98 | -0.05 | 7.56 | yes |
@@ -223,7 +223,7 @@ table's index reads its own limit there.
 | cell_rise (0 to Z) | 558.6 | no | 84.65 | 84.14 | 0.12 | yes |
 | cell_fall (1 to Z) | 558.6 | no | -136.96 | -136.94 | 0.00 | yes |
 | cell_rise (0 to Z) | 863.1 | no | 83.83 | 82.41 | 0.34 | yes |
-| cell_fall (1 to Z) | 863.1 | no | -215.46 | -215.33 | 0.01 | yes |
+| cell_fall (1 to Z) | 863.1 | no | -215.46 | -215.32 | 0.01 | yes |
 | cell_rise (0 to Z) | 1075.4 | yes | 79.55 | 79.55 | 0.00 | yes |
 | cell_fall (1 to Z) | 1075.4 | yes | -269.83 | -269.83 | 0.00 | yes |
 | cell_rise (0 to Z) | 1287.7 | no | 73.25 | 72.49 | 0.21 | yes |
@@ -236,7 +236,7 @@ Off-grid check (full probes):
 
 ## sky130_fd_sc_hd__ebufn_8
 
-L is 390.62 fF. The disable work ran 1147 transients, held runs and checks included.
+L is 390.62 fF. The disable work ran 1125 transients, held runs and checks included.
 The written tables hold 8 slews, the kit's 7 and 1 added between them.
 The limits ran at reltol 1e-06 with the largest step tau/200 on the cell_rise (0 to Z) edge and reltol 1e-06 with the largest step tau/200 on the cell_fall (1 to Z) edge.
 
@@ -248,7 +248,7 @@ The limits ran at reltol 1e-06 with the largest step tau/200 on the cell_rise (0
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | 10.0 | a_301_47# | 85.3 | 135.3 | 95.4 | 4L to 16L | 41.93, 42.03, 42.02 | 42.07 | 0.05 of 1.00 | 0.01 | yes | 70.5 to 70.6 |
 | 23.1 | a_301_47# | 89.9 | 139.9 | 104.6 | 4L to 16L | 47.14, 47.05, 47.03 | 46.98 | 0.03 of 1.00 | 0.02 | yes | 74.5 to 75.1 |
-| 53.1 | a_301_47# | 101.1 | 151.1 | 116.3 | 4L to 16L | 58.01, 57.96, 57.90 | 57.88 | 0.04 of 1.16 | 0.06 | yes | 84.5 to 85.5 |
+| 53.1 | a_301_47# | 101.1 | 151.1 | 116.3 | 4L to 16L | 58.01, 57.95, 57.90 | 57.87 | 0.02 of 1.16 | 0.05 | yes | 84.5 to 85.5 |
 | 122.5 | a_301_47# | 127.7 | 177.7 | 137.9 | 4L to 16L | 79.80, 79.73, 79.72 | 79.69 | 0.02 of 1.59 | 0.01 | yes | 110.0 to 110.5 |
 | 282.3 | a_301_47# | 181.0 | 231.0 | 166.5 | 4L to 16L | 108.84, 108.60, 108.49 | 108.38 | 0.02 of 2.17 | 0.10 | yes | 149.1 to 150.2 |
 | 650.7 | a_301_47# | 253.3 | 303.3 | 194.5 | 4L to 16L | 138.31, 137.46, 137.08 | 136.66 | 0.04 of 2.73 | 0.38 | yes | 201.5 to 201.7 |
@@ -298,7 +298,7 @@ A confirming row repeats the check at the slowest slew and the largest load used
 | cell_fall (1 to Z) | 1500.0 | 65, 130, 261 | -251.22, -106.52, 174.17 | -378.49 | -379.35 | 0.87 | 7.59 | yes |
 | cell_rise (0 to Z) | 10.0 | 21, 42, 84 | 95.45, 149.17, 256.33 | 42.32 | 42.07 | 0.25 | 1.00 | yes |
 | cell_rise (0 to Z) | 23.1 | 21, 42, 84 | 104.57, 162.59, 278.30 | 47.21 | 46.98 | 0.23 | 1.00 | yes |
-| cell_rise (0 to Z) | 53.1 | 21, 42, 84 | 116.28, 175.00, 292.16 | 58.12 | 57.88 | 0.24 | 1.16 | yes |
+| cell_rise (0 to Z) | 53.1 | 21, 42, 84 | 116.28, 175.00, 292.16 | 58.12 | 57.87 | 0.25 | 1.16 | yes |
 | cell_rise (0 to Z) | 122.5 | 21, 42, 84 | 137.92, 196.90, 314.42 | 79.80 | 79.69 | 0.11 | 1.59 | yes |
 | cell_rise (0 to Z) | 282.3 | 21, 42, 84 | 166.47, 225.58, 343.33 | 108.30 | 108.38 | -0.08 | 2.17 | yes |
 | cell_rise (0 to Z) | 650.7 | 21, 42, 84 | 194.55, 253.94, 371.93 | 136.72 | 136.66 | 0.06 | 2.73 | yes |
@@ -319,7 +319,7 @@ table's index reads its own limit there.
 | cell_rise (0 to Z) | 87.8 | no | 69.79 | 68.78 | 0.29 | yes |
 | cell_fall (1 to Z) | 87.8 | no | -16.06 | -15.88 | 0.09 | yes |
 | cell_rise (0 to Z) | 202.4 | no | 96.45 | 94.03 | 0.50 | yes |
-| cell_fall (1 to Z) | 202.4 | no | -45.01 | -45.23 | 0.10 | yes |
+| cell_fall (1 to Z) | 202.4 | no | -45.02 | -45.23 | 0.10 | yes |
 | cell_rise (0 to Z) | 466.5 | no | 126.30 | 122.52 | 0.60 | yes |
 | cell_fall (1 to Z) | 466.5 | no | -113.81 | -113.64 | 0.03 | yes |
 | cell_rise (0 to Z) | 863.1 | no | 143.09 | 141.09 | 0.28 | yes |
@@ -327,7 +327,7 @@ table's index reads its own limit there.
 | cell_rise (0 to Z) | 1075.4 | yes | 145.51 | 145.51 | 0.00 | yes |
 | cell_fall (1 to Z) | 1075.4 | yes | -270.42 | -270.42 | 0.00 | yes |
 | cell_rise (0 to Z) | 1287.7 | no | 145.13 | 144.06 | 0.15 | yes |
-| cell_fall (1 to Z) | 1287.7 | no | -325.08 | -324.89 | 0.01 | yes |
+| cell_fall (1 to Z) | 1287.7 | no | -325.09 | -324.89 | 0.01 | yes |
 
 Off-grid check (full probes):
 
@@ -336,7 +336,7 @@ Off-grid check (full probes):
 
 ## sky130_fd_sc_hd__einvp_1
 
-L is 78.84 fF. The disable work ran 1077 transients, held runs and checks included.
+L is 78.84 fF. The disable work ran 1055 transients, held runs and checks included.
 The written tables hold the kit's 7 slews.
 The limits ran at reltol 1e-06 with the largest step tau/200 on the cell_rise (0 to Z) edge and reltol 1e-07 with the largest step tau/400 on the cell_fall (1 to Z) edge.
 
@@ -430,7 +430,7 @@ table's index reads its own limit there.
 
 ## sky130_fd_sc_hd__einvp_8
 
-L is 413.24 fF. The disable work ran 1110 transients, held runs and checks included.
+L is 413.24 fF. The disable work ran 1088 transients, held runs and checks included.
 The written tables hold the kit's 7 slews.
 The limits ran at reltol 1e-06 with the largest step tau/200 on the cell_rise (0 to Z) edge and reltol 1e-06 with the largest step tau/200 on the cell_fall (1 to Z) edge.
 
@@ -469,7 +469,7 @@ A confirming row repeats the check at the slowest slew and the largest load used
 | edge | reltol | largest step | slew | load | constants | tighter constants | move | holds | confirming |
 |---|---|---|---|---|---|---|---|---|---|
 | cell_rise (0 to Z) | 1e-06 | tau/200 | 1500.0 | 16L | -199.96, -199.95, -199.96 | -199.94, -199.93, -199.95 | 0.018 | yes | no |
-| cell_fall (1 to Z) | 1e-06 | tau/200 | 1500.0 | 16L | 508.60, 509.11, 508.26 | 508.64, 509.13, 508.34 | 0.071 | yes | no |
+| cell_fall (1 to Z) | 1e-06 | tau/200 | 1500.0 | 16L | 508.60, 509.11, 508.26 | 508.64, 509.13, 508.33 | 0.070 | yes | no |
 | cell_rise (0 to Z) | 1e-06 | tau/200 | 1500.0 | 128L | -226.07, -226.07, -226.06 | -226.07, -226.07, -226.07 | 0.004 | yes | yes |
 
 ### Opening checks
@@ -526,7 +526,7 @@ Off-grid check (full probes):
 
 ## sky130_fd_sc_hd__einvn_4
 
-L is 249.13 fF. The disable work ran 1250 transients, held runs and checks included.
+L is 249.13 fF. The disable work ran 1228 transients, held runs and checks included.
 The written tables hold 9 slews, the kit's 7 and 2 added between them.
 The limits ran at reltol 1e-06 with the largest step tau/200 on the cell_rise (0 to Z) edge and reltol 1e-06 with the largest step tau/200 on the cell_fall (1 to Z) edge.
 
