@@ -62,16 +62,20 @@ DR6    Six cells in two variants exceed CI's time.                              
                                                                                     and ngspice CPU time of its own work, in all and for each cell
                                                                                     (DE7). On a clean clone pinned to two cores ``.ci/run`` took 2527 s
                                                                                     under the limit over the load (DE11), against 2353 s on the commit
-                                                                                    that added the corner step. The other corners run only under
-                                                                                    ``make``, all in one pool with a thread per corner and the dearest
-                                                                                    deck first. Arc and off-grid decks are cut to a bounded estimated
-                                                                                    cost. The pooled case of ``make bench``, ebufn_1 and einvp_1 at
+                                                                                    that added the corner step, and 1170 s for commit 07854a4 in a
+                                                                                    later session, with a corner run at the lowest priority on all
+                                                                                    eight cores beside it. The other corners run only under ``make``,
+                                                                                    all in one pool with a thread per corner and the dearest deck
+                                                                                    first. Arc and off-grid decks are cut to a bounded estimated cost.
+                                                                                    The pooled case of ``make bench``, ebufn_1 and einvp_1 at
                                                                                     ``tt_025C_1v80`` and ``ff_n40C_1v95``, took 6523 s at ``-j 1``
-                                                                                    beside other work and 728 s at ``-j 8`` alone, with wall time
-                                                                                    times jobs over ngspice CPU at 1.155, about 7.3 against a lone
-                                                                                    single job (``reports/bench_pool.md``). The run of three corners
-                                                                                    before the limit over the load took 44 682 s of ngspice CPU. Not
-                                                                                    built: the temperature runs, and the 16-point run in one piece.
+                                                                                    beside other work and 728 s at ``-j 8`` alone, with wall time times
+                                                                                    jobs over ngspice CPU at 1.155, about 7.3 against a lone single job
+                                                                                    (``reports/bench_pool.md``). The run of three corners before the
+                                                                                    limit over the load took 44 682 s of ngspice CPU, and the first run
+                                                                                    of four points under it 3915 s of wall time and 28 109 s of ngspice
+                                                                                    CPU at eight jobs. Not built: the temperature runs, and the
+                                                                                    16-point run in one piece.
 DR7    Z capacitance at one bias misses by 19 %, and Z differs with A.              Built. Z is measured at both data levels and the larger is written.
                                                                                     Every charge value is compared with the AC admittance of the same
                                                                                     pin and state averaged over 144 biases, within 0.05 fF (data
@@ -201,11 +205,11 @@ A fifth review, of the change to the limit over the load and of the load convent
 No.    Finding                                                                      Test or run that covers it
 =====  ===========================================================================  ===================================================================
 DE9    A fixture of minus the written Z capacitance on Z, meant to tell signoff     Withdrawn. The tables keep signoff's convention, the load outside
-       the total-net-capacitance convention, leaves a net negative capacitance in   the cell, and the manual states it. Not built: the audit finding on
-       signoff's benches, and OpenSTA refuses a negative load.                      the kit's load index (its smallest Z load is 0.5 fF plus its own Z
-                                                                                    capacitance) and the per-path figure of the timed-path check stand
-                                                                                    in ``signoff/pending`` (``unbuilt:audit:load_index``,
-                                                                                    ``unbuilt:busmux:timed_paths``).
+       the total-net-capacitance convention, leaves a net negative capacitance in   the cell, and the manual states it. Built: the audit reports the
+       signoff's benches, and OpenSTA refuses a negative load.                      kit's load index on every installed file, its smallest Z load 0.5
+                                                                                    fF plus its own Z capacitance (``reports/audit.md``). Not built: the
+                                                                                    per-path figure of the timed-path check, which stands in
+                                                                                    ``signoff/pending`` (``unbuilt:busmux:timed_paths``).
 DE10   A disable arc with one-dimensional delay tables and no transition group      Built. Each disable arc carries scalar ``rise_transition`` and
        makes OpenSTA warn about missing rise and fall transitions.                  ``fall_transition`` of zero, with the reason in the manual.
                                                                                     ``tests/test_writer.py`` has OpenSTA read a written library that
@@ -234,10 +238,12 @@ DE13   The plan's 33 CPU-hours for the main job did not match the three-point   
 DE14   Setting signoff's ``unlike_kit`` on the corners whose kit tables carry the   Withdrawn. Signoff's ``reference`` stays the gate. The extracted
        offset would switch the ``reference`` check off everywhere and move the      corner stays out of both extracted libraries and is listed with its
        gate to the one frame that passes.                                           median in ``signoff/pending``.
-DE15   The IHP tables start at 1 fF plus the edge's own rise or fall capacitance,   Not built: the audit's per-table offset and the attribute it
-       not plus ``capacitance``.                                                    matches stand in ``signoff/pending``
-                                                                                    (``unbuilt:audit:load_index``).
-DE16   Interpolating the kit at the load plus its Z capacitance leaves the largest  Not built: the audit figure in the kit's convention, with the
-       load of every table outside the kit's index.                                 entries it cannot compare, stands in ``signoff/pending``
-                                                                                    (``unbuilt:audit:load_index``).
+DE15   The IHP tables start at 1 fF plus the edge's own rise or fall capacitance,   Built on sky130 and tested on a sg13g2 table: the audit derives each
+       not plus ``capacitance``.                                                    table's offset and names the attribute it matches
+                                                                                    (``tests/test_audit.py``). The audit does not run on the installed
+                                                                                    sg13g2 files yet (``unbuilt:sg13g2:cells``,
+                                                                                    ``miss:audit:sg13g2_max_capacitance_precision``).
+DE16   Interpolating the kit at the load plus its Z capacitance leaves the largest  Built. The median in the kit's convention counts the entries past the
+       load of every table outside the kit's index.                                 kit's index and leaves them out, as a figure that gates nothing
+                                                                                    (``reports/audit.md``).
 =====  ===========================================================================  ===================================================================

@@ -69,19 +69,30 @@ Two checks that stop a single-corner step leave parts out instead within ``chara
 
 Each point is then written under ``build/lib/plain/<corner>/``, merged into ``build/lib/plain/<corner>.lib``, reported under ``reports/corners/``, and its rows in ``signoff/pending`` written. A point whose library, reports or rows fail is named in ``build/corners_failed.txt`` and make goes on to the next point. After signoff and ``reports/corners.md``, which shows such a point as failed, make names the failed points and stops with an error. One signoff run judges every point by ``signoff/unfloat_sky130_corners.toml``, which has a ``[[corner]]`` for each with its process, supply and temperature. A point whose library is left out keeps its ``[[corner]]`` without a ``lib``. ``unfloat-audit corners-report`` then writes ``reports/corners.md``, a row per point with the cells and arcs written and left out, signoff's kit median and verdict, and the worst off-grid error of each arc class.
 
-Two points are characterised under the limit over the load and the start bench, ``tt_100C_1v80`` and ``ff_100C_1v95``, each by ``unfloat-audit characterise --corner <point> --variant plain --probes full``, both before the runs read the kit's ngspice initialisation. ``tt_100C_1v80`` ran in two pieces, a first run of three points that was stopped and a second of that point alone that took the first one's decks from the cache, so no wall time or ngspice CPU of a whole run is measured. ``reports/corners.md`` and ``reports/corners/`` give their figures.
+Nine points are characterised in the present build, all after the runs read the kit's ngspice initialisation. ``tt_025C_1v80`` ran in the main job (``make variant VARIANT=plain SET=all``), and the other eight in two ``make corners`` runs of four points each at eight jobs. The first, ``CORNERS="tt_100C_1v80 ff_100C_1v95 ff_100C_1v65 ff_n40C_1v95"``, took 3915 s of wall time and 28 109 s of ngspice CPU for its characterisation, about 7000 s a point. The second, ``CORNERS="ff_n40C_1v56 ff_n40C_1v65 ff_n40C_1v76 ss_n40C_1v76"``, was stopped after 33 minutes at four jobs and started again at eight, taking the first part's decks from the cache, so its cost is not measured whole. ``reports/corners.md`` and ``reports/corners/`` give the figures of each point.
 
-=============  ==========  ==============================  ==========================================================
-Point          Kit median  Signoff                         Left out
-=============  ==========  ==============================  ==========================================================
-tt_100C_1v80   11.533 %    one enable fall item fails,     the library, from the corner configuration; six disable
-                           from signoff's start            arcs, by the opening check
-ff_100C_1v95   13.568 %    three enable rise items fail    the library, from the corner configuration; six disable
-                                                           arcs, by the opening check; einvp_8's enable arc, whose
-                                                           cell_fall misses the off-grid bound by a factor of 1.06
-=============  ==========  ==============================  ==========================================================
+=============  ==========  ===========================  ============  ===================================================
+Point          Kit median  Signoff                      Arcs written  Left out
+=============  ==========  ===========================  ============  ===================================================
+tt_025C_1v80   11.833 %    one enable fall item fails,  17 of 18      ebufn_2's disable arc (opening check); the library,
+                           from signoff's start                       from signoff
+tt_100C_1v80   11.533 %    one enable fall item fails,  12 of 18      the six disable arcs (opening check); the library,
+                           from signoff's start                       from the corner configuration
+ff_100C_1v65   14.470 %    every item passes            12 of 18      the six disable arcs (opening check)
+ff_100C_1v95   13.372 %    two enable rise items fail,  11 of 18      the six disable arcs (opening check, and einvp_8's
+                           from signoff's start                       limit at 1.5 ns); einvp_8's enable arc (off grid,
+                                                                      factor 1.06); the library, from the corner
+                                                                      configuration
+ff_n40C_1v56   13.964 %    every item passes            17 of 18      ebufn_8's disable arc (opening check)
+ff_n40C_1v65   14.696 %    every item passes            16 of 18      ebufn_8's disable arc (opening check); einvp_8's
+                                                                      (held runs at 10 ps, 2.75 ps against 1.35 ps)
+ff_n40C_1v76   13.606 %    every item passes            17 of 18      ebufn_8's disable arc (opening check)
+ff_n40C_1v95   13.750 %    every item passes            18 of 18
+ss_n40C_1v76   13.872 %    every item passes            16 of 18      ebufn_2's disable arc (opening check); einvp_1's
+                                                                      (its limit at 10 ps does not converge)
+=============  ==========  ===========================  ============  ===================================================
 
-The kit medians come from the signoff runs of the corner configuration that held each library. At ``tt_100C_1v80`` the failing item is einvp_1's enable fall, which a run of signoff's own deck traces to its start (Start of the enable edge, above). At ``ff_100C_1v95`` three enable rise items of the ebufn cells fail. Both the start and the kit's compatibility mode move that edge there (ngspice set-up and output, below), so the point must run again with the initialisation before its library is judged. At both points every disable arc misses the opening check, which moves the constants by 0.20 to 0.90 ps against its 0.2 ps bound, and three held-run checks at each point, all at the 282.3 ps slew, miss by 0.02 to 0.11 ps past 1 ps. Each library stands in ``signoff/pending`` with its figures. ``ff_n40C_1v95`` and ``ss_100C_1v40`` were characterised in an earlier build before the limit over the load and have no results in this one. The other points are not characterised yet.
+The kit medians and verdicts come from the signoff runs that held each library: the second corner run for the six points whose libraries stand in the corner configuration, the first for ``tt_100C_1v80`` and ``ff_100C_1v95``, and a run of ``signoff/unfloat_sky130_cells.toml`` on the six-cell library for ``tt_025C_1v80``. Signoff passes every item that names the six points in the corner configuration, and its last line there is SIGNOFF OPEN only for the rows of the points without a library. Each failing item at the other three points is an enable arc whose run signoff starts from a recent disable (Start of the enable edge, above). Signoff's own decks of those items, run here with Z held at the rail from the operating point until 20 ps before the edge, land within 0.33 ps of the tables, so those libraries stay out with rows in ``signoff/pending`` that give both figures. At the three 100 °C points every disable arc is left out, all but einvp_8's at ``ff_100C_1v95`` by the opening check (Checks of the value, below). ``ss_100C_1v40`` was characterised in an earlier build before the limit over the load and has no results in this one. The other six ``ss`` points are not characterised yet.
 
 Netlists
 --------
@@ -125,7 +136,7 @@ The enable delay depends on how long Z was held at the rail it leaves before the
 
 The tables keep the start from an operating point with Z held at the rail, which is how ``.ic`` starts the bench. It is the slowest start and the case of a bus that another driver has held for long. Each cell at each point also runs the enable edge 1 ns after an operating point with Z floating, pulled to the rail through 1 kOhm from 1 ps after the operating point and left floating 20 ps before the edge, at the slowest slew and the smallest load. The spread, the table's value less that start's, is reported per point in ``reports/corners.md`` as a finding, and no arc is left out for it. Signoff's arcs runs start from a disable shortly before the edge, so where signoff's enable items disagree with the tables for this reason, the library stays out and its row's reason starts with 'tool:'.
 
-At ``tt_100C_1v80`` signoff's arcs check puts einvp_1's enable fall at slew 1288 ps and 2.647 fF at 17 ps against the table's 20.33 ps. Signoff's deck for that item enables the cell from its operating point, disables it at 2 ns, pulls Z to the rail through 5.7 kOhm from 2.43 to 3.96 ns, and raises TE from 5.07 ns, at ``reltol`` 1e-3. That deck, run here in ngspice, reads 17.00 ps. The same deck with TE low and Z pulled to the rail from the operating point reads 20.15 ps when the pull ends at 3.96 ns and 20.16 ps when it ends 20 ps before the edge. The difference is therefore the start, and not the solver or the bench. At the slowest slew and smallest load of that point, the start bench puts the floating start 3.5 to 11.6 ps under the tables, the table always the slower, over the six cells and both edges (``reports/corners.md``).
+At ``tt_100C_1v80`` signoff's arcs check puts einvp_1's enable fall at slew 1288 ps and 2.647 fF at 17 ps against the table's 20.33 ps. Signoff's deck for that item enables the cell from its operating point, disables it at 2 ns, pulls Z to the rail through 5.7 kOhm from 2.43 to 3.96 ns, and raises TE from 5.07 ns, at ``reltol`` 1e-3. That deck, run here in ngspice, reads 17.00 ps. The same deck with TE low and Z pulled to the rail from the operating point reads 20.15 ps when the pull ends at 3.96 ns and 20.16 ps when it ends 20 ps before the edge. The difference is therefore the start, and not the solver or the bench. At the slowest slew and smallest load of that point, the start bench puts the floating start 3.5 to 11.6 ps under the tables, the table always the slower, over the six cells and both edges (``reports/corners.md``). Runs of signoff's own decks with Z held at the rail from the operating point explain the other failing enable items the same way: einvp_8's enable fall between points at ``tt_025C_1v80`` on both netlists (3.57 ps against the table's 3.572 ps on the plain one, 36.50 against 36.49 ps on the extracted one) and the enable rise of ebufn_2 and ebufn_8 at ``ff_100C_1v95`` (50.96 against 51.29 ps and 37.44 against 37.65 ps). Over the nine points characterised the spread lies between 1.8 and 12.3 ps, and the table is always the slower.
 
 Capacitance
 ~~~~~~~~~~~
@@ -196,6 +207,21 @@ off grid            the middle of every slew interval under ``make``,  ``c_inf``
                     of the last interval in CI                         2 ps
 synthetic drivers   every corner, before any cell                      each driver's limit within 1 ps of its hand answer
 ==================  =================================================  ================================================================
+
+The opening check finds more than an early opening. The opening decks of ebufn_1's 1 to Z edge (10 ps, 4L), from a ``.ci/run`` at ``tt_025C_1v80`` and from the corner run at ``tt_100C_1v80`` (Corners, above), were copied and run again with every tail opened later still, and their constants were fitted by the project's own code. The synthetic instant driver's opening deck was run the same way.
+
+=====================================  ============  ============  ===============
+Tail opened after the measured time    ebufn_1 at    ebufn_1 at    instant driver
+                                       tt_025C_1v80  tt_100C_1v80
+=====================================  ============  ============  ===============
+50 ps (the written value)              3.28 ps       4.88 ps       45.00 ps
+550 ps (the opening check)             3.12 ps       4.58 ps       45.00 ps
+1050 ps                                3.03 ps       4.45 ps       45.00 ps
+2050 ps                                2.92 ps       4.32 ps       45.01 ps
+5050 ps                                2.62 ps       3.93 ps       45.07 ps
+=====================================  ============  ============  ===============
+
+The cell's constant keeps falling by about 0.1 ps for each nanosecond of later opening at both temperatures, while the ideal driver's holds, so the cell's internal nodes go on relaxing long after the released gate has settled. The first 500 ps move the constant by 0.16 ps at 25 °C and by 0.30 ps at 100 °C, and at 100 °C that is past the 0.2 ps bound. At the three 100 °C points characterised so far the check misses on at least one edge of every cell. At -40 °C it misses on ebufn_8 at three ``ff`` points, where most of the move comes from one leave-out fit at the first opening (at ``ff_n40C_1v56`` 1.91, 2.06 and 1.56 ps against 1.58, 1.58 and 1.57 ps), and on ebufn_2 at ``ss_n40C_1v76`` by 0.31 ps.
 
 The solver search starts at ``reltol`` 1e-6 with a largest step of R C/200 and tightens until a setting holds. When ``reltol`` 1e-8 against 1e-9 still moves a constant more than 0.2 ps, the edge keeps the setting whose move was least, for the report, and the arc is left out. The tightest setting is not kept, because on ebufn_8 at tt 1e-8 against 1e-9 moved a constant by 1.34 ps and a grid transient at 1e-8 stopped on a time step too small.
 
