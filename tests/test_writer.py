@@ -9,7 +9,7 @@ from liberty.parser import parse_liberty
 from unfloat_audit.kit import Cell
 from unfloat_audit.liberty import Waveform
 from unfloat_audit.synthetic import synthetic_header
-from unfloat_audit.writer import cell_text, format_number, header_text, table_text, template_name, timing_sense
+from unfloat_audit.writer import cell_text, format_number, header_text, index_row, table_text, template_name, timing_sense
 
 PORTS = ("A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z")
 EBUFN = Cell("sky130_fd_sc_hd__ebufn_1", PORTS, "A", "TE_B", "Z", "A", "TE_B")
@@ -173,6 +173,63 @@ def test_header_writes_the_driver_waveform_in_nanoseconds():
     assert waveform.get_array("index_1").ravel() == pytest.approx([0.1, 1.5])
     assert waveform.get_array("index_2").ravel() == pytest.approx([0.0, 0.5, 1.0])
     assert waveform.get_array("values")[1] == pytest.approx([0.0, 1.25, 2.5])
+
+
+# the index axes
+
+def test_an_index_keeps_seven_digits_where_they_increase():
+    assert index_row([0.01, 0.2236068, 0.223607, 5.0]) == "0.01, 0.2236068, 0.223607, 5"
+
+
+def test_an_index_takes_the_digits_that_keep_it_increasing():
+    # 1.7747680 and 1.7747683 ns of the kit's waveform at ss_n40C_1v60 print alike to seven digits
+    assert index_row([0.6299605, 1.774768, 1.7747683, 1.77477]) == "0.6299605, 1.774768, 1.7747683, 1.77477"
+
+
+def test_an_index_just_past_twelve_digits_fails():
+    with pytest.raises(ValueError, match="more than 12 digits"):
+        index_row([1.0, 1.0 + 2e-13])
+    assert index_row([1.0, 1.0 + 2e-11]) == "1, 1.00000000002"
+
+
+@pytest.mark.parametrize("values", [[0.1, 0.1], [0.2, 0.1], [0.1, float("nan")]])
+def test_an_index_that_does_not_increase_fails(values):
+    with pytest.raises(ValueError, match="does not increase|not finite"):
+        index_row(values)
+
+
+KIT_WAVEFORM_SLEWS = np.array([0.01, 0.0281727, 0.07937, 0.2236068, 0.223607, 0.6299605, 0.629961, 1.774768, 1.7747683, 1.77477, 2.5, 5.0]) * 1e-9
+
+
+def waveform_header():
+    made = header()
+    levels = np.array([0.0, 0.5, 1.0])
+    made.waveform = Waveform(KIT_WAVEFORM_SLEWS, levels, np.outer(KIT_WAVEFORM_SLEWS / 0.6, levels), True)
+    return made
+
+
+def test_opensta_reads_the_kit_waveform_index_of_ss_n40C_1v60_without_a_warning(tmp_path):
+    groups = full_groups()
+    text = header_text(KIT, waveform_header(), "plain", shapes_of(groups)) + cell_text(KIT, EBUFN, header(), 10.0096, groups, capacitance()) + "}\n"
+    path, _ = library_file(tmp_path, text)
+
+    assert '1.774768, 1.7747683, 1.77477' in text
+    assert opensta_messages(tmp_path, path) == []
+
+
+def test_opensta_warns_about_the_same_index_at_seven_digits(tmp_path):
+    # the seven-digit print of the same axis, so that the check above can fail
+    groups = full_groups()
+    text = header_text(KIT, waveform_header(), "plain", shapes_of(groups)) + cell_text(KIT, EBUFN, header(), 10.0096, groups, capacitance()) + "}\n"
+    seven = ", ".join(format_number(v) for v in KIT_WAVEFORM_SLEWS / 1e-9)
+    assert text.count("1.774768, 1.7747683, 1.77477") == 1
+    text = text.replace(", ".join(f"{v:.8g}" for v in KIT_WAVEFORM_SLEWS / 1e-9), seven)
+    assert seven in text
+    path, _ = library_file(tmp_path, text)
+
+    messages = opensta_messages(tmp_path, path)
+
+    assert len(messages) == 1 and "non-increasing table index" in messages[0], messages
 
 
 # cell

@@ -16,6 +16,24 @@ def row(values):
     return ", ".join(format_number(v) for v in values)
 
 
+def index_row(values):
+    """An index axis printed with the fewest significant digits, seven to twelve, that keep it strictly increasing.
+
+    The kit's driver waveform at ss_n40C_1v60 indexes 1.774768 and 1.7747683 ns, which seven digits print alike,
+    and OpenSTA warns of a non-increasing index.
+    """
+    values = np.asarray(values, dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ValueError("an index value is not finite")
+    if np.any(np.diff(values) <= 0):
+        raise ValueError(f"the index {', '.join(f'{v:.12g}' for v in values)} does not increase")
+    for digits in range(7, 13):
+        printed = [f"{v:.{digits}g}" for v in values]
+        if np.all(np.diff([float(text) for text in printed]) > 0):
+            return ", ".join(printed)
+    raise ValueError(f"the index {', '.join(f'{v:.12g}' for v in values)} needs more than 12 digits to increase")
+
+
 def template_name(table):
     if table.ndim == 1:
         return f"unfloat_disable_{table.shape[0]}"
@@ -26,9 +44,9 @@ def table_text(name, index_1, index_2, values, time_unit, capacitance_unit, inde
     """A delay or slew table, over slew and load, or over slew alone where index_2 is None."""
     pad = " " * indent
     values = np.asarray(values)
-    lines = [f'{pad}{name} ("{template_name(values)}") {{', f'{pad}    index_1 ("{row(np.asarray(index_1) / time_unit)}");']
+    lines = [f'{pad}{name} ("{template_name(values)}") {{', f'{pad}    index_1 ("{index_row(np.asarray(index_1) / time_unit)}");']
     if values.ndim == 2:
-        lines.append(f'{pad}    index_2 ("{row(np.asarray(index_2) / capacitance_unit)}");')
+        lines.append(f'{pad}    index_2 ("{index_row(np.asarray(index_2) / capacitance_unit)}");')
         lines.append(f"{pad}    values ( \\")
         body = [f'{pad}        "{row(r)}"' for r in values / time_unit]
         lines.append(", \\\n".join(body) + " \\")
@@ -182,8 +200,8 @@ def header_text(kit, header, variant, shapes):
             f'        index_2 ("{", ".join(str(k + 1) for k in range(len(waveform.levels)))}");',
             "    }",
             "    normalized_driver_waveform (unfloat_driver_waveform) {",
-            f'        index_1 ("{row(waveform.slews / header.time_unit)}");',
-            f'        index_2 ("{row(waveform.levels)}");',
+            f'        index_1 ("{index_row(waveform.slews / header.time_unit)}");',
+            f'        index_2 ("{index_row(waveform.levels)}");',
             "        values ( \\",
             ", \\\n".join(f'            "{row(r / header.time_unit)}"' for r in waveform.times) + " \\",
             "        );",
