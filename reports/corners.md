@@ -1,6 +1,6 @@
 # Every point on the plain netlist
 
-Written by `unfloat-audit corners-report --variant plain` from the cached runs of `make CORNERS="tt_100C_1v80 ff_100C_1v95 ff_100C_1v65 ff_n40C_1v95" PROBES=full JOBS=8, make CORNERS="ff_n40C_1v56 ff_n40C_1v65 ff_n40C_1v76 ss_n40C_1v76" PROBES=full JOBS=8 and make variant VARIANT=plain SET=all PROBES=full JOBS=4`.
+Written by `unfloat-audit corners-report --variant plain` from the cached runs of `make CORNERS="tt_100C_1v80 ff_100C_1v95 ff_100C_1v65 ff_n40C_1v95" PROBES=full JOBS=8, make CORNERS="ff_n40C_1v56 ff_n40C_1v65 ff_n40C_1v76 ss_n40C_1v76" PROBES=full JOBS=8, make CORNERS=ss_n40C_1v60 PROBES=full JOBS=6 and make variant VARIANT=plain SET=all PROBES=full JOBS=4`.
 
 Each point is characterised for the 6 cells with its own models, supply, temperature, thresholds and index
 grid, and written as a library of its own. A cell is left out where its capacitance bench disagrees with itself, and an
@@ -23,7 +23,7 @@ probes only where its tables converge on both edges.
 | ss_n40C_1v35 | not characterised | | | | | | | |
 | ss_n40C_1v40 | not characterised | | | | | | | |
 | ss_n40C_1v44 | not characterised | | | | | | | |
-| ss_n40C_1v60 | not characterised | | | | | | | |
+| ss_n40C_1v60 | 6 of 6 | 12 | 6 | 14.604 | pass, 137 items | 0.59 (-6.9 ps) | 0.57 (+43.0 ps) | 0.58 (-2.6 ps) |
 | ss_n40C_1v76 | 6 of 6 | 16 | 2 | 13.872 | pass, 137 items | 0.52 (+1.0 ps) | 0.43 (-1.7 ps) | 0.59 (-2.4 ps) |
 | tt_025C_1v80 | 6 of 6 | 17 | 1 | 11.833 | 1 of 137 items not passed | 0.58 (-6.0 ps) | 0.59 (-15.2 ps) | 0.58 (-1.2 ps) |
 | tt_100C_1v80 | 6 of 6 | 12 | 6 | 11.533 | 1 of 137 items not passed | 0.57 (+1.1 ps) | 0.54 (-4.6 ps) | not run |
@@ -110,6 +110,18 @@ It is a finding, and no arc is left out for it.
 | ff_n40C_1v95 | einvp_8 | fall | 1500.0 | 10.006 | -139.99 | -143.41 | +3.42 |
 | ff_n40C_1v95 | einvn_4 | rise | 1500.0 | 5.189 | 225.53 | 220.24 | +5.29 |
 | ff_n40C_1v95 | einvn_4 | fall | 1500.0 | 5.189 | 341.55 | 336.15 | +5.40 |
+| ss_n40C_1v60 | ebufn_1 | rise | 5000.0 | 2.745 | 2300.75 | 2279.35 | +21.40 |
+| ss_n40C_1v60 | ebufn_1 | fall | 5000.0 | 2.745 | 1955.13 | 1944.24 | +10.89 |
+| ss_n40C_1v60 | ebufn_2 | rise | 5000.0 | 3.143 | 2157.68 | 2129.44 | +28.24 |
+| ss_n40C_1v60 | ebufn_2 | fall | 5000.0 | 3.143 | 2120.60 | 2105.40 | +15.19 |
+| ss_n40C_1v60 | ebufn_8 | rise | 5000.0 | 10.099 | 2109.00 | 2077.72 | +31.28 |
+| ss_n40C_1v60 | ebufn_8 | fall | 5000.0 | 10.099 | 2481.09 | 2459.57 | +21.53 |
+| ss_n40C_1v60 | einvp_1 | rise | 5000.0 | 2.326 | 789.14 | 778.59 | +10.56 |
+| ss_n40C_1v60 | einvp_1 | fall | 5000.0 | 2.326 | 527.15 | 516.78 | +10.37 |
+| ss_n40C_1v60 | einvp_8 | rise | 5000.0 | 9.080 | 973.32 | 957.76 | +15.56 |
+| ss_n40C_1v60 | einvp_8 | fall | 5000.0 | 9.080 | 383.63 | 368.37 | +15.26 |
+| ss_n40C_1v60 | einvn_4 | rise | 5000.0 | 4.712 | 2094.07 | 2061.84 | +32.23 |
+| ss_n40C_1v60 | einvn_4 | fall | 5000.0 | 4.712 | 2209.80 | 2192.81 | +16.99 |
 | ss_n40C_1v76 | ebufn_1 | rise | 1500.0 | 2.772 | 721.19 | 713.45 | +7.74 |
 | ss_n40C_1v76 | ebufn_1 | fall | 1500.0 | 2.772 | 609.39 | 605.24 | +4.15 |
 | ss_n40C_1v76 | ebufn_2 | rise | 1500.0 | 3.218 | 665.30 | 655.43 | +9.87 |
