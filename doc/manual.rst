@@ -69,7 +69,7 @@ Two checks that stop a single-corner step leave parts out instead within ``chara
 
 Each point is then written under ``build/lib/plain/<corner>/``, merged into ``build/lib/plain/<corner>.lib``, reported under ``reports/corners/``, and its rows in ``signoff/pending`` written. A point whose library, reports or rows fail is named in ``build/corners_failed.txt`` and make goes on to the next point. After signoff and ``reports/corners.md``, which shows such a point as failed, make names the failed points and stops with an error. One signoff run judges every point by ``signoff/unfloat_sky130_corners.toml``, which has a ``[[corner]]`` for each with its process, supply and temperature. A point whose library is left out keeps its ``[[corner]]`` without a ``lib``. ``unfloat-audit corners-report`` then writes ``reports/corners.md``, a row per point with the cells and arcs written and left out, signoff's kit median and verdict, and the worst off-grid error of each arc class.
 
-Nine points are characterised in the present build, all after the runs read the kit's ngspice initialisation. ``tt_025C_1v80`` ran in the main job (``make variant VARIANT=plain SET=all``), and the other eight in two ``make corners`` runs of four points each at eight jobs. The first, ``CORNERS="tt_100C_1v80 ff_100C_1v95 ff_100C_1v65 ff_n40C_1v95"``, took 3915 s of wall time and 28 109 s of ngspice CPU for its characterisation, about 7000 s a point. The second, ``CORNERS="ff_n40C_1v56 ff_n40C_1v65 ff_n40C_1v76 ss_n40C_1v76"``, was stopped after 33 minutes at four jobs and started again at eight, taking the first part's decks from the cache, so its cost is not measured whole. ``reports/corners.md`` and ``reports/corners/`` give the figures of each point.
+Ten points are characterised in the present build, all after the runs read the kit's ngspice initialisation. ``tt_025C_1v80`` ran in the main job (``make variant VARIANT=plain SET=all``), eight points in two ``make corners`` runs of four points each at eight jobs, and ``ss_n40C_1v60`` in a third run of its own at six jobs. The first, ``CORNERS="tt_100C_1v80 ff_100C_1v95 ff_100C_1v65 ff_n40C_1v95"``, took 3915 s of wall time and 28 109 s of ngspice CPU for its characterisation, about 7000 s a point. The second, ``CORNERS="ff_n40C_1v56 ff_n40C_1v65 ff_n40C_1v76 ss_n40C_1v76"``, was stopped after 33 minutes at four jobs and started again at eight, taking the first part's decks from the cache, so its cost is not measured whole. The third took 1316 s of wall time and 7078 s of ngspice CPU. ``reports/corners.md`` and ``reports/corners/`` give the figures of each point.
 
 =============  ==========  ===========================  ============  ===================================================
 Point          Kit median  Signoff                      Arcs written  Left out
@@ -88,11 +88,13 @@ ff_n40C_1v65   14.696 %    every item passes            16 of 18      ebufn_8's 
                                                                       (held runs at 10 ps, 2.75 ps against 1.35 ps)
 ff_n40C_1v76   13.606 %    every item passes            17 of 18      ebufn_8's disable arc (opening check)
 ff_n40C_1v95   13.750 %    every item passes            18 of 18
+ss_n40C_1v60   14.604 %    every item passes            12 of 18      the six disable arcs (the linear synthetic driver
+                                                                      at the 8.33 ns ramp, and ebufn_2's opening check)
 ss_n40C_1v76   13.872 %    every item passes            16 of 18      ebufn_2's disable arc (opening check); einvp_1's
                                                                       (its limit at 10 ps does not converge)
 =============  ==========  ===========================  ============  ===================================================
 
-The kit medians and verdicts come from the signoff runs that held each library: the second corner run for the six points whose libraries stand in the corner configuration, the first for ``tt_100C_1v80`` and ``ff_100C_1v95``, and a run of ``signoff/unfloat_sky130_cells.toml`` on the six-cell library for ``tt_025C_1v80``. Signoff passes every item that names the six points in the corner configuration, and its last line there is SIGNOFF OPEN only for the rows of the points without a library. Each failing item at the other three points is an enable arc whose run signoff starts from a recent disable (Start of the enable edge, above). Signoff's own decks of those items, run here with Z held at the rail from the operating point until 20 ps before the edge, land within 0.33 ps of the tables, so those libraries stay out with rows in ``signoff/pending`` that give both figures. At the three 100 °C points every disable arc is left out, all but einvp_8's at ``ff_100C_1v95`` by the opening check (Checks of the value, below). ``ss_100C_1v40`` was characterised in an earlier build before the limit over the load and has no results in this one. The other six ``ss`` points are not characterised yet.
+The kit medians and verdicts come from the signoff runs that held each library: a run of the corner configuration after the third corner run for the seven points whose libraries stand in it, the first for ``tt_100C_1v80`` and ``ff_100C_1v95``, and a run of ``signoff/unfloat_sky130_cells.toml`` on the six-cell library for ``tt_025C_1v80``. Signoff passes every item that names those seven points, and its last line there is SIGNOFF OPEN only for the rows of the points without a library. Its first run after the third corner run failed on ``ss_n40C_1v60``, whose library printed the kit's driver waveform index with two equal values (Written library, below), and the run was made again on the library written once that was mended. Each failing item at the other three points is an enable arc whose run signoff starts from a recent disable (Start of the enable edge, above). Signoff's own decks of those items, run here with Z held at the rail from the operating point until 20 ps before the edge, land within 0.33 ps of the tables, so those libraries stay out with rows in ``signoff/pending`` that give both figures. At the three 100 °C points every disable arc is left out, all but einvp_8's at ``ff_100C_1v95`` by the opening check (Checks of the value, below). ``ss_100C_1v40`` was characterised in an earlier build before the limit over the load and has no results in this one. The other five ``ss`` points are not characterised yet.
 
 Netlists
 --------
@@ -136,7 +138,7 @@ The enable delay depends on how long Z was held at the rail it leaves before the
 
 The tables keep the start from an operating point with Z held at the rail, which is how ``.ic`` starts the bench. It is the slowest start and the case of a bus that another driver has held for long. Each cell at each point also runs the enable edge 1 ns after an operating point with Z floating, pulled to the rail through 1 kOhm from 1 ps after the operating point and left floating 20 ps before the edge, at the slowest slew and the smallest load. The spread, the table's value less that start's, is reported per point in ``reports/corners.md`` as a finding, and no arc is left out for it. Signoff's arcs runs start from a disable shortly before the edge, so where signoff's enable items disagree with the tables for this reason, the library stays out and its row's reason starts with 'tool:'.
 
-At ``tt_100C_1v80`` signoff's arcs check puts einvp_1's enable fall at slew 1288 ps and 2.647 fF at 17 ps against the table's 20.33 ps. Signoff's deck for that item enables the cell from its operating point, disables it at 2 ns, pulls Z to the rail through 5.7 kOhm from 2.43 to 3.96 ns, and raises TE from 5.07 ns, at ``reltol`` 1e-3. That deck, run here in ngspice, reads 17.00 ps. The same deck with TE low and Z pulled to the rail from the operating point reads 20.15 ps when the pull ends at 3.96 ns and 20.16 ps when it ends 20 ps before the edge. The difference is therefore the start, and not the solver or the bench. At the slowest slew and smallest load of that point, the start bench puts the floating start 3.5 to 11.6 ps under the tables, the table always the slower, over the six cells and both edges (``reports/corners.md``). Runs of signoff's own decks with Z held at the rail from the operating point explain the other failing enable items the same way: einvp_8's enable fall between points at ``tt_025C_1v80`` on both netlists (3.57 ps against the table's 3.572 ps on the plain one, 36.50 against 36.49 ps on the extracted one) and the enable rise of ebufn_2 and ebufn_8 at ``ff_100C_1v95`` (50.96 against 51.29 ps and 37.44 against 37.65 ps). Over the nine points characterised the spread lies between 1.8 and 12.3 ps, and the table is always the slower.
+At ``tt_100C_1v80`` signoff's arcs check puts einvp_1's enable fall at slew 1288 ps and 2.647 fF at 17 ps against the table's 20.33 ps. Signoff's deck for that item enables the cell from its operating point, disables it at 2 ns, pulls Z to the rail through 5.7 kOhm from 2.43 to 3.96 ns, and raises TE from 5.07 ns, at ``reltol`` 1e-3. That deck, run here in ngspice, reads 17.00 ps. The same deck with TE low and Z pulled to the rail from the operating point reads 20.15 ps when the pull ends at 3.96 ns and 20.16 ps when it ends 20 ps before the edge. The difference is therefore the start, and not the solver or the bench. At the slowest slew and smallest load of that point, the start bench puts the floating start 3.5 to 11.6 ps under the tables, the table always the slower, over the six cells and both edges (``reports/corners.md``). Runs of signoff's own decks with Z held at the rail from the operating point explain the other failing enable items the same way: einvp_8's enable fall between points at ``tt_025C_1v80`` on both netlists (3.57 ps against the table's 3.572 ps on the plain one, 36.50 against 36.49 ps on the extracted one) and the enable rise of ebufn_2 and ebufn_8 at ``ff_100C_1v95`` (50.96 against 51.29 ps and 37.44 against 37.65 ps). Over the ten points characterised the spread lies between 1.8 and 32.2 ps, the largest at ``ss_n40C_1v60``, and the table is always the slower.
 
 Capacitance
 ~~~~~~~~~~~
@@ -270,7 +272,7 @@ The linear driver runs at the shortest and the longest ramp of the corner being 
 Written library
 ---------------
 
-Each cell goes to ``build/lib/<variant>/<corner>/<cell>.cell`` and make merges the files under ``header.part`` into ``build/lib/<variant>/<corner>.lib``. The CI sample uses the same names under ``build/lib/<variant>/sample/``. The library name is the kit's with ``_unfloat_<variant>`` added, and the cell names are the kit's. Each table carries its own indices. Pin capacitances, ``max_transition`` and ``max_capacitance`` come from the project's runs and grids, and the header repeats the kit file's thresholds, units, operating conditions and driver waveform. ``lib/`` holds the committed typical corner of the CI sample for each variant whose typical corner passes, copied there by ``make sample VARIANT=<variant>``, which the ``[[rebuilt]]`` check of ``signoff/unfloat_sky130.toml`` compares with each rebuild of that variant. The six-cell library is configured for signoff in ``signoff/unfloat_sky130_cells.toml`` and is not committed. It is not signed at present: signoff's run of einvp_8's enable fall between index points starts from Z pulled to the rail for 1.5 ns after a recent disable, where the project's bench starts from Z held at the rail, and the two disagree by more than the bound. The make variable ``SIGNED_CELL_VARIANTS`` is therefore empty, and the row ``miss:signoff:cells_plain_unsigned`` gives both figures.
+Each cell goes to ``build/lib/<variant>/<corner>/<cell>.cell`` and make merges the files under ``header.part`` into ``build/lib/<variant>/<corner>.lib``. The CI sample uses the same names under ``build/lib/<variant>/sample/``. The library name is the kit's with ``_unfloat_<variant>`` added, and the cell names are the kit's. Each table carries its own indices. An index is printed with seven significant digits, or with as many up to twelve as keep it strictly increasing. The kit's driver waveform at ``ss_n40C_1v60`` indexes 1.774768 and 1.7747683 ns, which seven digits print alike, and OpenSTA warns of a non-increasing index. Pin capacitances, ``max_transition`` and ``max_capacitance`` come from the project's runs and grids, and the header repeats the kit file's thresholds, units, operating conditions and driver waveform. ``lib/`` holds the committed typical corner of the CI sample for each variant whose typical corner passes, copied there by ``make sample VARIANT=<variant>``, which the ``[[rebuilt]]`` check of ``signoff/unfloat_sky130.toml`` compares with each rebuild of that variant. The six-cell library is configured for signoff in ``signoff/unfloat_sky130_cells.toml`` and is not committed. It is not signed at present: signoff's run of einvp_8's enable fall between index points starts from Z pulled to the rail for 1.5 ns after a recent disable, where the project's bench starts from Z held at the rail, and the two disagree by more than the bound. The make variable ``SIGNED_CELL_VARIANTS`` is therefore empty, and the row ``miss:signoff:cells_plain_unsigned`` gives both figures.
 
 Audit
 -----
