@@ -62,15 +62,15 @@ DR6    Six cells in two variants exceed CI's time.                              
                                                                                     and ngspice CPU time of its own work, in all and for each cell
                                                                                     (DE7). On a clean clone pinned to two cores ``.ci/run`` took 2527 s
                                                                                     under the limit over the load (DE11), against 2353 s on the commit
-                                                                                    that added the corner step, and 1170 s for commit 07854a4 in a
-                                                                                    later session, with a corner run at the lowest priority on all
-                                                                                    eight cores beside it. The other corners run only under ``make``,
-                                                                                    all in one pool with a thread per corner and the dearest deck
-                                                                                    first. Arc and off-grid decks are cut to a bounded estimated cost.
-                                                                                    The pooled case of ``make bench``, ebufn_1 and einvp_1 at
-                                                                                    ``tt_025C_1v80`` and ``ff_n40C_1v95``, took 6523 s at ``-j 1``
-                                                                                    beside other work and 728 s at ``-j 8`` alone, with wall time times
-                                                                                    jobs over ngspice CPU at 1.155, about 7.3 against a lone single job
+                                                                                    that added the corner step, and 1170 s for commit 07854a4, with a
+                                                                                    corner run at the lowest priority on all eight cores beside it. The
+                                                                                    other corners run only under ``make``, all in one pool with a
+                                                                                    thread per corner and the dearest deck first. Arc and off-grid
+                                                                                    decks are cut to a bounded estimated cost. The pooled case of
+                                                                                    ``make bench``, ebufn_1 and einvp_1 at ``tt_025C_1v80`` and
+                                                                                    ``ff_n40C_1v95``, took 6523 s at ``-j 1`` beside other work and 728
+                                                                                    s at ``-j 8`` alone, with wall time times jobs over ngspice CPU at
+                                                                                    1.155, about 7.3 against a lone single job
                                                                                     (``reports/bench_pool.md``). The run of three corners before the
                                                                                     limit over the load took 44 682 s of ngspice CPU, and the first run
                                                                                     of four points under it 3915 s of wall time and 28 109 s of ngspice
