@@ -224,7 +224,7 @@ def test_synthetic_gate_fails_a_limit_that_does_not_converge(monkeypatch, kind, 
     chosen = [math.nan, 0.3e-12] if nan_first else [0.3e-12, math.nan]
     fake_synthetic(monkeypatch, errors={kind: chosen})
 
-    with pytest.raises(SystemExit, match=f"limit over the load of the {kind} synthetic driver does not converge by its largest load at the (rise|fall) ramp [0-9.]+ ps"):
+    with pytest.raises(SystemExit, match=f"misses the {kind} synthetic driver by inf ps"):
         gate()
 
 

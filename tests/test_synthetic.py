@@ -692,7 +692,7 @@ def test_gate_fails_a_limit_that_does_not_converge(monkeypatch, capsys, kind, ed
     # the limit is the driver's release, so only its failed convergence can fail the gate
     fake_gate(monkeypatch, unconverged=(kind, edge))
 
-    with pytest.raises(SystemExit, match=rf"limit over the load of the {kind} synthetic driver does not converge by its largest load at the {edge} ramp [0-9.]+ ps;"):
+    with pytest.raises(SystemExit, match=rf"misses the {kind} synthetic driver by inf ps"):
         cli.synthetic_check(None, None, CORNER)
     assert "    not converged: the last doubling of the load moves the constant 1.50 ps, over 1.00 ps" in capsys.readouterr().out
 

@@ -136,10 +136,7 @@ def synthetic_failures(pool, kit, corner, report=None):
         for edge, miss in sorted(result.held_misses.items()):
             lines.append(f"  held-run check missed: {miss}")
             failed.append(f"the {driver.kind} synthetic driver's {edge} edge misses the held-run check")
-        unconverged = [f"{edge} ramp {setup.ramp(slew) * 1e12:.1f} ps" for (edge, slew), error in sorted(errors.items()) if not np.isfinite(error)]
-        if unconverged:
-            failed.append(f"the disable method's limit over the load of the {driver.kind} synthetic driver does not converge by its largest load at the {', '.join(unconverged)}")
-        elif not worst <= SYNTHETIC_BOUND:
+        if not worst <= SYNTHETIC_BOUND:
             failed.append(f"the disable method misses the {driver.kind} synthetic driver by {worst * 1e12:.3f} ps")
     text = "".join(line + "\n" for line in lines)
     print(text, end="")
