@@ -97,7 +97,7 @@ A confirming row repeats the check at the slowest slew and the largest load used
 | cell_rise (0 to Z) | 1774.8 | 188, 376, 752 | 292.19, 341.91, 440.43 | 244.31 | 243.87 | 0.44 | 4.88 | yes |
 | cell_rise (0 to Z) | 5000.0 | 188, 376, 752 | 397.73, 448.43, 547.30 | 352.09 | 350.86 | 1.23 | 7.02 | yes |
 
-The synthetic drivers miss at this corner, so no disable arc is written: the disable method's limit over the load of the linear synthetic driver does not converge by its largest load at the fall ramp 8333.3 ps, rise ramp 8333.3 ps.
+The synthetic drivers miss at this corner, so no disable arc is written: the disable method misses the linear synthetic driver by inf ps.
 
 ### Off the grid
 
@@ -208,7 +208,7 @@ The opening check misses on the cell_fall (1 to Z) edge, so that edge is no valu
 | cell_rise (0 to Z) | 1774.8 | 92, 184, 368 | 350.16, 398.93, 495.40 | 303.54 | 303.01 | 0.53 | 6.06 | yes |
 | cell_rise (0 to Z) | 5000.0 | 92, 184, 368 | 536.51, 586.33, 683.20 | 492.24 | 490.57 | 1.68 | 9.81 | yes |
 
-The synthetic drivers miss at this corner, so no disable arc is written: the disable method's limit over the load of the linear synthetic driver does not converge by its largest load at the fall ramp 8333.3 ps, rise ramp 8333.3 ps.
+The synthetic drivers miss at this corner, so no disable arc is written: the disable method misses the linear synthetic driver by inf ps.
 
 ### Off the grid
 
@@ -300,7 +300,7 @@ A confirming row repeats the check at the slowest slew and the largest load used
 | cell_rise (0 to Z) | 1774.8 | 23, 45, 91 | 380.57, 429.00, 524.40 | 335.04 | 334.20 | 0.84 | 6.68 | yes |
 | cell_rise (0 to Z) | 5000.0 | 23, 45, 91 | 548.90, 598.57, 694.50 | 506.08 | 504.83 | 1.25 | 10.10 | yes |
 
-The synthetic drivers miss at this corner, so no disable arc is written: the disable method's limit over the load of the linear synthetic driver does not converge by its largest load at the fall ramp 8333.3 ps, rise ramp 8333.3 ps.
+The synthetic drivers miss at this corner, so no disable arc is written: the disable method misses the linear synthetic driver by inf ps.
 
 ### Off the grid
 
@@ -410,7 +410,7 @@ A confirming row repeats the check at the slowest slew and the largest load used
 | cell_rise (0 to Z) | 1774.8 | 188, 376, 752 | -469.07, -412.51, -310.74 | -502.90 | -503.03 | 0.13 | 10.06 | yes |
 | cell_rise (0 to Z) | 5000.0 | 188, 376, 752 | -1413.52, -1343.14, -1234.50 | -1419.65 | -1418.57 | -1.07 | 28.37 | yes |
 
-The synthetic drivers miss at this corner, so no disable arc is written: the disable method's limit over the load of the linear synthetic driver does not converge by its largest load at the fall ramp 8333.3 ps, rise ramp 8333.3 ps.
+The synthetic drivers miss at this corner, so no disable arc is written: the disable method misses the linear synthetic driver by inf ps.
 
 ### Off the grid
 
@@ -509,7 +509,7 @@ A confirming row repeats the check at the slowest slew and the largest load used
 | cell_rise (0 to Z) | 1774.8 | 23, 45, 91 | -470.69, -415.45, -316.75 | -502.36 | -502.95 | 0.59 | 10.06 | yes |
 | cell_rise (0 to Z) | 5000.0 | 23, 45, 91 | -1415.19, -1345.64, -1239.81 | -1418.17 | -1417.65 | -0.52 | 28.35 | yes |
 
-The synthetic drivers miss at this corner, so no disable arc is written: the disable method's limit over the load of the linear synthetic driver does not converge by its largest load at the fall ramp 8333.3 ps, rise ramp 8333.3 ps.
+The synthetic drivers miss at this corner, so no disable arc is written: the disable method misses the linear synthetic driver by inf ps.
 
 ### Off the grid
 
@@ -606,7 +606,7 @@ A confirming row repeats the check at the slowest slew and the largest load used
 | cell_rise (0 to Z) | 1774.8 | 46, 91, 182 | 291.90, 340.36, 436.05 | 245.89 | 245.35 | 0.54 | 4.91 | yes |
 | cell_rise (0 to Z) | 5000.0 | 46, 91, 182 | 352.02, 401.63, 497.79 | 308.55 | 307.27 | 1.28 | 6.15 | yes |
 
-The synthetic drivers miss at this corner, so no disable arc is written: the disable method's limit over the load of the linear synthetic driver does not converge by its largest load at the fall ramp 8333.3 ps, rise ramp 8333.3 ps.
+The synthetic drivers miss at this corner, so no disable arc is written: the disable method misses the linear synthetic driver by inf ps.
 
 ### Off the grid
 
