@@ -192,6 +192,12 @@ def test_an_index_just_past_twelve_digits_fails():
     assert index_row([1.0, 1.0 + 2e-11]) == "1, 1.00000000002"
 
 
+@pytest.mark.parametrize("values", [[], [[0.1, 0.2]]])
+def test_an_empty_or_nested_index_fails(values):
+    with pytest.raises(ValueError, match="one or more values in a row"):
+        index_row(values)
+
+
 @pytest.mark.parametrize("values", [[0.1, 0.1], [0.2, 0.1], [0.1, float("nan")]])
 def test_an_index_that_does_not_increase_fails(values):
     with pytest.raises(ValueError, match="does not increase|not finite"):

@@ -23,6 +23,8 @@ def index_row(values):
     and OpenSTA warns of a non-increasing index.
     """
     values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0:
+        raise ValueError("an index needs one or more values in a row")
     if not np.all(np.isfinite(values)):
         raise ValueError("an index value is not finite")
     if np.any(np.diff(values) <= 0):
