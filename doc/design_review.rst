@@ -83,6 +83,9 @@ DR7    Z capacitance at one bias misses by 19 %, and Z differs with A.          
                                                                                     both netlists. Z's admittance is taken at 50 kHz, the time scale of
                                                                                     the charge ramp, because at 100 Hz the extracted ebufn_8 and
                                                                                     einvp_8 read 0.16 to 0.19 fF above their charge.
+                                                                                    The inputs' admittance is taken at 1 kHz, because at 1 MHz
+                                                                                    ebufn_1's data input at ``ss_n40C_1v28`` read 0.958 fF against
+                                                                                    1.102 fF by charge, and 1.102 fF at 1 kHz.
                                                                                     ``tests/test_admittance.py`` doubles the smallest value of each
                                                                                     class in the committed capacitance reports of both variants and
                                                                                     shows that it fails, and compares the admittance of a synthetic

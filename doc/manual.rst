@@ -145,17 +145,17 @@ Capacitance
 
 Input capacitance is charge over swing on a ramp of the middle index slew, rise and fall separately, with the output free. The transient's largest step is 2 ps. At 10 ps the rising data charge of einvp_8 at ``ff_n40C_1v56`` read 0.10 fF under its admittance, and that of einvn_4 0.05 fF under, with the cell switching fast during the ramp. At 2 ps the rise, the fall and the admittance of einvp_8 there agree within 0.002 fF. The data pin is measured with the cell enabled, the enable pin with the data input low. Z is driven through 1 Ohm by a 10 us ramp from 5 % below ground to 5 % above the supply and back, with the driver off, at both data levels. The charge in each of 36 voltage bins on the way up, less the charge on the way down, gives the bin's capacitance with any DC current cancelled. The larger of the two levels' totals is written. The same run gives the drive resistance at each output level against a 100 kOhm pull.
 
-Every one of these capacitances has a second measurement in a deck of its own, the AC admittance of the same pin in the same state, averaged over 144 DC biases at the centres of equal steps across the swing. The inputs are measured at 1 MHz. Z is measured at 50 kHz, the frequency whose half period is the charge bench's 10 us ramp, because its admittance falls above 10 kHz. At 100 Hz the extracted ebufn_8 and einvp_8 read 0.16 to 0.19 fF above their charge values, which missed the bound, and at 50 kHz they lie within 0.04 fF. The data inputs of ebufn_2 and ebufn_8 fall by 2 % between 10 and 100 MHz, so no single frequency suits every pin. For the data input of an enabled cell the small-signal capacitance peaks near the switching level through the Miller effect, and the step across the swing has to resolve that peak. At 144 biases the average moves by less than 0.03 % when the count is doubled. Each charge value must lie within the absolute bound of its pin class from the admittance average.
+Every one of these capacitances has a second measurement in a deck of its own, the AC admittance of the same pin in the same state, averaged over 144 DC biases at the centres of equal steps across the swing. The inputs are measured at 1 kHz, where their admittance is quasi-static at every point. At the cold low-supply points the output pole of a cell's first stage near its switching level lies below 1 MHz, and ebufn_1's data input at ``ss_n40C_1v28`` reads 0.958 fF at 1 MHz, 1.036 fF at 100 kHz and 1.102 fF at 1 kHz against 1.102 fF by charge. At 1 MHz the data inputs of all six cells missed their bound at ``ss_n40C_1v28``, of five at ``ss_n40C_1v35``, four at ``ss_n40C_1v40`` and three at ``ss_n40C_1v44`` in the first corner run with those points, and those cells were left out of their libraries. Z is measured at 50 kHz, the frequency whose half period is the charge bench's 10 us ramp, because its admittance falls above 10 kHz. At 100 Hz the extracted ebufn_8 and einvp_8 read 0.16 to 0.19 fF above their charge values, which missed the bound, and at 50 kHz they lie within 0.04 fF. The data inputs of ebufn_2 and ebufn_8 fall by 2 % between 10 and 100 MHz, so no single frequency suits every pin. For the data input of an enabled cell the small-signal capacitance peaks near the switching level through the Miller effect, and the step across the swing has to resolve that peak. At 144 biases the average moves by less than 0.03 % when the count is doubled. Each charge value must lie within the absolute bound of its pin class from the admittance average.
 
 ==================  ========  ===================================  =================================  ============================
 Pin class           Bound     Worst of the six cells, plain        Worst of the six cells, extracted  Smallest value of the class
 ==================  ========  ===================================  =================================  ============================
-data input          0.05 fF   0.006 fF (einvp_8, rise)             0.002 fF (einvp_8, rise)           1.33 fF (ebufn_1, plain)
-enable input        0.30 fF   0.128 fF (einvp_8, fall)             0.068 fF (einvp_8, rise)           1.88 fF (einvp_1, plain)
-three-state output  0.15 fF   0.039 fF (einvp_8, data low)         0.033 fF (einvp_8, data low)       1.34 fF (ebufn_1, plain)
+data input          0.05 fF   0.006 fF (einvp_8, rise)             0.003 fF (einvp_8, rise)           1.33 fF (ebufn_1, plain)
+enable input        0.30 fF   0.206 fF (einvp_8, fall)             0.084 fF (einvp_8, fall)           1.88 fF (einvp_1, plain)
+three-state output  0.15 fF   0.037 fF (einvp_8, data low)         0.032 fF (einvp_8, data low)       1.34 fF (ebufn_1, plain)
 ==================  ========  ===================================  =================================  ============================
 
-Each bound is at least twice the worst disagreement found on the six cells at ``tt_025C_1v80`` in both variants, and lies under the smallest value of its class, so a doubled value of the smallest cell fails (``tests/test_admittance.py``, on the committed reports of both variants). ``unfloat-audit capacitance`` writes ``capacitance_<corner>.md`` and a CSV of the same rows, and stops the run on a miss. The figures above come from ``make variants JOBS=2`` at ``tt_025C_1v80``, after the step of the input transient became 2 ps.
+Each bound lies under the smallest value of its class, so a doubled value of the smallest cell fails (``tests/test_admittance.py``, on the committed reports of both variants). The data input and three-state output bounds are more than twice the worst disagreement of the six cells at ``tt_025C_1v80`` in both variants. The enable input bound was set at twice the worst at 1 MHz, and at 1 kHz it is 1.46 times the worst, einvp_8's falling enable charge, which lies under its admittance while the rising charge agrees within 0.002 fF. The falling enable charge of einvp_8 is thus about 2 % low against the quasi-static value, and the bound was not widened for it. Over the 15 other points at 1 kHz the worst disagreements are 0.023 fF (data input, einvp_8 at ``ss_n40C_1v44``), 0.269 fF (enable input, einvp_8's fall at ``ff_100C_1v65``) and 0.104 fF (three-state output, einvp_8 at ``ss_n40C_1v28``), from ``unfloat-audit capacitance`` at each point in a scratch build. ``unfloat-audit capacitance`` writes ``capacitance_<corner>.md`` and a CSV of the same rows, and stops the run on a miss. The figures in the table come from ``make capacitance VARIANT=plain`` and ``VARIANT=extracted`` at ``tt_025C_1v80`` after the inputs moved to 1 kHz.
 
 Disable arcs
 ~~~~~~~~~~~~

@@ -38,7 +38,7 @@ REPORTS = [Path(__file__).resolve().parents[1] / "reports" / folder / "capacitan
 CLASSES = ("data input", "enable input", "three-state output")
 DRIVER = Driver("instant", 1 / 8.4e3, 2e-15, (30e-12, 45e-12))
 HAND_CAPACITANCE = {"data": 1.1e-15, "enable": 2.2e-15, "output0": 1.3e-15, "output1": 1.6e-15}
-HAND_FREQUENCY = {"data": 1e6, "enable": 1e6, "output0": 50e3, "output1": 50e3}
+HAND_FREQUENCY = {"data": 1e3, "enable": 1e3, "output0": 50e3, "output1": 50e3}
 
 # Capacitances stay in farads, and pytest.approx gets abs=0 on them, since its default absolute tolerance
 # of 1e-12 would pass any two femtofarad values.

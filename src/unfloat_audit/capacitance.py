@@ -173,15 +173,16 @@ def capacitance_result(setup, values, deck):
 
 # Z is measured at the frequency whose half period is the charge bench's ramp, 50 kHz, because its average falls
 # above 10 kHz. At 100 Hz the extracted ebufn_8 and einvp_8 read 0.16 to 0.19 fF above their charge, at 50 kHz
-# within 0.04 fF in both variants. The inputs are measured at 1 MHz. The enable input of einvn_4 moves by 1 %
-# between 100 Hz and 1 kHz, and the data inputs of ebufn_2 and ebufn_8 fall by 2 % between 10 and 100 MHz.
-INPUT_FREQUENCY = 1e6
+# within 0.04 fF in both variants. The inputs are measured at 1 kHz, because at the cold low-supply points the
+# first stage's output pole near its switching level lies below 1 MHz: ebufn_1's data input at ss_n40C_1v28 reads
+# 0.958 fF at 1 MHz, 1.036 fF at 100 kHz and 1.102 fF at 1 kHz, against 1.102 fF by charge.
+INPUT_FREQUENCY = 1e3
 OUTPUT_FREQUENCY = 1 / (2 * OUTPUT_RAMP)
 ADMITTANCE_POINTS = 144
 SECTIONS = ("data", "enable", "output0", "output1")
 SWEPT = {"data": ("vdata", "data_ac"), "enable": ("venable", "enable_ac"), "output0": ("vout", "out_ac"), "output1": ("vout", "out_ac")}
 
-# at least twice the worst disagreement of the six cells at tt_025C_1v80 in both variants, and under the smallest value of each class
+# each under the smallest value of its class, and at least 1.46 times the worst disagreement at tt_025C_1v80
 DATA_INPUT_BOUND = 0.05e-15
 ENABLE_INPUT_BOUND = 0.3e-15
 OUTPUT_BOUND = 0.15e-15

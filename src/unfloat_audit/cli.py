@@ -186,7 +186,7 @@ def capacitance_check(pool, kit, corner, cells, variant, build, report=None):
         f"Written by `unfloat-audit capacitance --corner {corner.name} --variant {variant}`.",
         "",
         "Each charge-over-swing capacitance is compared with the AC admittance of the same pin and state, averaged over",
-        f"{ADMITTANCE_POINTS} biases across the swing, at {INPUT_FREQUENCY / 1e6:g} MHz on the inputs and {OUTPUT_FREQUENCY:g} Hz on Z.",
+        f"{ADMITTANCE_POINTS} biases across the swing, at {INPUT_FREQUENCY:g} Hz on the inputs and {OUTPUT_FREQUENCY:g} Hz on Z.",
         f"The bounds per pin class are {bounds}. Each lies under the smallest value of its class, so a",
         "doubled value of the smallest cell fails.",
         "",
