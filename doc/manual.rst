@@ -69,7 +69,7 @@ Two checks that stop a single-corner step leave parts out instead within ``chara
 
 Each point is then written under ``build/lib/plain/<corner>/``, merged into ``build/lib/plain/<corner>.lib``, reported under ``reports/corners/``, and its rows in ``signoff/pending`` written. A point whose library, reports or rows fail is named in ``build/corners_failed.txt`` and make goes on to the next point. After signoff and ``reports/corners.md``, which shows such a point as failed, make names the failed points and stops with an error. One signoff run judges every point by ``signoff/unfloat_sky130_corners.toml``, which has a ``[[corner]]`` for each with its process, supply and temperature. A point whose library is left out keeps its ``[[corner]]`` without a ``lib``. ``unfloat-audit corners-report`` then writes ``reports/corners.md``, a row per point with the cells and arcs written and left out, signoff's kit median and verdict, and the worst off-grid error of each arc class.
 
-Ten points are characterised in the present build, all after the runs read the kit's ngspice initialisation. ``tt_025C_1v80`` ran in the main job (``make variant VARIANT=plain SET=all``), eight points in two ``make corners`` runs of four points each at eight jobs, and ``ss_n40C_1v60`` in a third run of its own at six jobs. The first, ``CORNERS="tt_100C_1v80 ff_100C_1v95 ff_100C_1v65 ff_n40C_1v95"``, took 3915 s of wall time and 28 109 s of ngspice CPU for its characterisation, about 7000 s a point. The second, ``CORNERS="ff_n40C_1v56 ff_n40C_1v65 ff_n40C_1v76 ss_n40C_1v76"``, was stopped after 33 minutes at four jobs and started again at eight, taking the first part's decks from the cache, so its cost is not measured whole. The third took 1316 s of wall time and 7078 s of ngspice CPU. ``reports/corners.md`` and ``reports/corners/`` give the figures of each point.
+All 16 points are characterised in the present build, all after the runs read the kit's ngspice initialisation. ``tt_025C_1v80`` ran in the main job (``make variant VARIANT=plain SET=all``). The other 15 ran in one ``make corners JOBS=7`` run, which simulated the six ``ss`` points not characterised before and took the other nine from the cache of three earlier runs. Its characterisation took 9875 s of wall time and 48 492 s of ngspice CPU, about 8100 s a new point. The first of the earlier runs, of four points, took 3915 s and 28 109 s at eight jobs, and the third, of ``ss_n40C_1v60`` alone, 1316 s and 7078 s at six. No run has characterised all 16 points from an empty cache. A second ``make corners JOBS=8`` run followed once the inputs' admittance moved to 1 kHz (Capacitance, below). It simulated only the 90 admittance decks and spent 4117 s reading the other decks from the cache, with one Python process busy. ``reports/corners.md`` and ``reports/corners/`` give the figures of each point.
 
 =============  ==========  ===========================  ============  ===================================================
 Point          Kit median  Signoff                      Arcs written  Left out
@@ -88,13 +88,25 @@ ff_n40C_1v65   14.696 %    every item passes            16 of 18      ebufn_8's 
                                                                       (held runs at 10 ps, 2.75 ps against 1.35 ps)
 ff_n40C_1v76   13.606 %    every item passes            17 of 18      ebufn_8's disable arc (opening check)
 ff_n40C_1v95   13.750 %    every item passes            18 of 18
+ss_100C_1v40   16.464 %    four enable fall items       12 of 18      the six disable arcs (the linear synthetic driver,
+                           fail, from signoff's start                 and other checks); the library
+ss_100C_1v60   16.466 %    two enable fall items fail,  12 of 18      the six disable arcs (the linear synthetic driver,
+                           from signoff's start                       and other checks); the library
+ss_n40C_1v28   14.599 %    one enable fall item fails,  12 of 18      the six disable arcs (the linear synthetic driver,
+                           from signoff's start                       and other checks); the library
+ss_n40C_1v35   13.545 %    three enable items fail,     12 of 18      the six disable arcs (the linear synthetic driver,
+                           from signoff's start                       and other checks); the library
+ss_n40C_1v40   13.898 %    three enable items fail,     12 of 18      the six disable arcs (the linear synthetic driver,
+                           from signoff's start                       and other checks); the library
+ss_n40C_1v44   14.423 %    one enable fall item fails,  12 of 18      the six disable arcs (the linear synthetic driver,
+                           from signoff's start                       and other checks); the library
 ss_n40C_1v60   14.604 %    every item passes            12 of 18      the six disable arcs (the linear synthetic driver
                                                                       at the 8.33 ns ramp, and ebufn_2's opening check)
 ss_n40C_1v76   13.872 %    every item passes            16 of 18      ebufn_2's disable arc (opening check); einvp_1's
                                                                       (its limit at 10 ps does not converge)
 =============  ==========  ===========================  ============  ===================================================
 
-The kit medians and verdicts come from the signoff runs that held each library: a run of the corner configuration after the third corner run for the seven points whose libraries stand in it, the first for ``tt_100C_1v80`` and ``ff_100C_1v95``, and a run of ``signoff/unfloat_sky130_cells.toml`` on the six-cell library for ``tt_025C_1v80``. Signoff passes every item that names those seven points, and its last line there is SIGNOFF OPEN only for the rows of the points without a library. Its first run after the third corner run failed on ``ss_n40C_1v60``, whose library printed the kit's driver waveform index with two equal values (Written library, below), and the run was made again on the library written once that was mended. Each failing item at the other three points is an enable arc whose run signoff starts from a recent disable (Start of the enable edge, above). Signoff's own decks of those items, run here with Z held at the rail from the operating point until 20 ps before the edge, land within 0.33 ps of the tables, so those libraries stay out with rows in ``signoff/pending`` that give both figures. At the three 100 °C points every disable arc is left out, all but einvp_8's at ``ff_100C_1v95`` by the opening check (Checks of the value, below). ``ss_100C_1v40`` was characterised in an earlier build before the limit over the load and has no results in this one. The other five ``ss`` points are not characterised yet.
+The kit medians and verdicts come from the signoff runs that held each library: the run of the corner configuration in the second corner run for the six ``ss`` points first characterised there, a run of the corner configuration after that for the seven points whose libraries stand in it, the first corner run for ``tt_100C_1v80`` and ``ff_100C_1v95``, and a run of ``signoff/unfloat_sky130_cells.toml`` on the six-cell library for ``tt_025C_1v80``. Signoff passes every item that names those seven points, and its last line there is SIGNOFF OPEN for the rows of the points without a library. Each failing item at the other nine points is an enable arc whose run signoff starts from a recent disable (Start of the enable edge, above). Signoff's own decks of one item or more at each of seven of those points, run here with Z held at the rail from the operating point until 20 ps before the edge, land within 2.4 ps (0.5 %) of the tables, so those libraries stay out with rows in ``signoff/pending`` that give both figures. At ``ss_n40C_1v28`` and ``ss_n40C_1v40`` no deck of signoff's was run here, and their rows say so. At the three 100 °C points every disable arc is left out, all but einvp_8's at ``ff_100C_1v95`` by the opening check (Checks of the value, below). At every ``ss`` point but ``ss_n40C_1v76`` the disable method misses the linear synthetic driver, with a limit that does not converge or an edge that misses a check, and every disable arc there is left out.
 
 Netlists
 --------

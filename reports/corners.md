@@ -1,6 +1,6 @@
 # Every point on the plain netlist
 
-Written by `unfloat-audit corners-report --variant plain` from the cached runs of `make CORNERS="tt_100C_1v80 ff_100C_1v95 ff_100C_1v65 ff_n40C_1v95" PROBES=full JOBS=8, make CORNERS="ff_n40C_1v56 ff_n40C_1v65 ff_n40C_1v76 ss_n40C_1v76" PROBES=full JOBS=8, make CORNERS=ss_n40C_1v60 PROBES=full JOBS=6 and make variant VARIANT=plain SET=all PROBES=full JOBS=4`.
+Written by `unfloat-audit corners-report --variant plain` from the cached runs of `make CORNERS=all PROBES=full JOBS=8`.
 
 Each point is characterised for the 6 cells with its own models, supply, temperature, thresholds and index
 grid, and written as a library of its own. A cell is left out where its capacitance bench disagrees with itself, and an
@@ -17,12 +17,12 @@ probes only where its tables converge on both edges.
 | ff_n40C_1v65 | 6 of 6 | 16 | 2 | 14.696 | pass, 137 items | 0.59 (+1.5 ps) | 0.53 (-18.9 ps) | 0.59 (-1.4 ps) |
 | ff_n40C_1v76 | 6 of 6 | 17 | 1 | 13.606 | pass, 137 items | 0.51 (-1.2 ps) | 0.54 (-1.1 ps) | 0.51 (-1.0 ps) |
 | ff_n40C_1v95 | 6 of 6 | 18 | 0 | 13.750 | pass, 137 items | 0.56 (+1.2 ps) | 0.50 (-1.7 ps) | 0.57 (-1.1 ps) |
-| ss_100C_1v40 | not characterised | | | | | | | |
-| ss_100C_1v60 | not characterised | | | | | | | |
-| ss_n40C_1v28 | not characterised | | | | | | | |
-| ss_n40C_1v35 | not characterised | | | | | | | |
-| ss_n40C_1v40 | not characterised | | | | | | | |
-| ss_n40C_1v44 | not characterised | | | | | | | |
+| ss_100C_1v40 | 6 of 6 | 12 | 6 | 16.464 | 4 of 137 items not passed | 0.56 (+1.5 ps) | 0.53 (+2.8 ps) | not run |
+| ss_100C_1v60 | 6 of 6 | 12 | 6 | 16.466 | 2 of 137 items not passed | 0.56 (+1.2 ps) | 0.74 (-1.5 ps) | not run |
+| ss_n40C_1v28 | 6 of 6 | 12 | 6 | 14.599 | 1 of 137 items not passed | 0.51 (+1.0 ps) | 0.46 (+1.3 ps) | not run |
+| ss_n40C_1v35 | 6 of 6 | 12 | 6 | 13.545 | 3 of 137 items not passed | 0.59 (+1.5 ps) | 0.48 (+1.1 ps) | 0.34 (-65.2 ps) |
+| ss_n40C_1v40 | 6 of 6 | 12 | 6 | 13.898 | 3 of 137 items not passed | 0.58 (+13.6 ps) | 0.59 (+5.3 ps) | 0.43 (-18.1 ps) |
+| ss_n40C_1v44 | 6 of 6 | 12 | 6 | 14.423 | 1 of 137 items not passed | 0.52 (+19.4 ps) | 0.58 (+8.5 ps) | 0.56 (-4.7 ps) |
 | ss_n40C_1v60 | 6 of 6 | 12 | 6 | 14.604 | pass, 137 items | 0.59 (-6.9 ps) | 0.57 (+43.0 ps) | 0.58 (-2.6 ps) |
 | ss_n40C_1v76 | 6 of 6 | 16 | 2 | 13.872 | pass, 137 items | 0.52 (+1.0 ps) | 0.43 (-1.7 ps) | 0.59 (-2.4 ps) |
 | tt_025C_1v80 | 6 of 6 | 17 | 1 | 11.833 | 1 of 137 items not passed | 0.58 (-6.0 ps) | 0.59 (-15.2 ps) | 0.58 (-1.2 ps) |
@@ -110,6 +110,78 @@ It is a finding, and no arc is left out for it.
 | ff_n40C_1v95 | einvp_8 | fall | 1500.0 | 10.006 | -139.99 | -143.41 | +3.42 |
 | ff_n40C_1v95 | einvn_4 | rise | 1500.0 | 5.189 | 225.53 | 220.24 | +5.29 |
 | ff_n40C_1v95 | einvn_4 | fall | 1500.0 | 5.189 | 341.55 | 336.15 | +5.40 |
+| ss_100C_1v40 | ebufn_1 | rise | 10000.0 | 2.738 | 2249.18 | 2173.14 | +76.04 |
+| ss_100C_1v40 | ebufn_1 | fall | 10000.0 | 2.738 | 1718.06 | 1683.81 | +34.25 |
+| ss_100C_1v40 | ebufn_2 | rise | 10000.0 | 3.018 | 1887.54 | 1781.35 | +106.19 |
+| ss_100C_1v40 | ebufn_2 | fall | 10000.0 | 3.018 | 2038.48 | 1988.22 | +50.26 |
+| ss_100C_1v40 | ebufn_8 | rise | 10000.0 | 9.709 | 1771.54 | 1652.32 | +119.22 |
+| ss_100C_1v40 | ebufn_8 | fall | 10000.0 | 9.709 | 2897.33 | 2826.15 | +71.18 |
+| ss_100C_1v40 | einvp_1 | rise | 10000.0 | 2.411 | 955.95 | 930.51 | +25.44 |
+| ss_100C_1v40 | einvp_1 | fall | 10000.0 | 2.411 | 636.61 | 591.81 | +44.79 |
+| ss_100C_1v40 | einvp_8 | rise | 10000.0 | 9.615 | 1504.47 | 1464.38 | +40.09 |
+| ss_100C_1v40 | einvp_8 | fall | 10000.0 | 9.615 | 302.77 | 235.88 | +66.89 |
+| ss_100C_1v40 | einvn_4 | rise | 10000.0 | 4.958 | 1781.31 | 1662.92 | +118.39 |
+| ss_100C_1v40 | einvn_4 | fall | 10000.0 | 4.958 | 2358.22 | 2303.00 | +55.22 |
+| ss_100C_1v60 | ebufn_1 | rise | 5000.0 | 2.770 | 910.28 | 878.45 | +31.83 |
+| ss_100C_1v60 | ebufn_1 | fall | 5000.0 | 2.770 | 780.24 | 765.76 | +14.48 |
+| ss_100C_1v60 | ebufn_2 | rise | 5000.0 | 3.105 | 730.36 | 687.52 | +42.84 |
+| ss_100C_1v60 | ebufn_2 | fall | 5000.0 | 3.105 | 913.47 | 891.38 | +22.09 |
+| ss_100C_1v60 | ebufn_8 | rise | 5000.0 | 9.957 | 669.56 | 621.52 | +48.04 |
+| ss_100C_1v60 | ebufn_8 | fall | 5000.0 | 9.957 | 1311.72 | 1278.16 | +33.56 |
+| ss_100C_1v60 | einvp_1 | rise | 5000.0 | 2.454 | 282.66 | 271.07 | +11.59 |
+| ss_100C_1v60 | einvp_1 | fall | 5000.0 | 2.454 | 80.66 | 62.27 | +18.40 |
+| ss_100C_1v60 | einvp_8 | rise | 5000.0 | 10.016 | 592.46 | 573.54 | +18.92 |
+| ss_100C_1v60 | einvp_8 | fall | 5000.0 | 10.016 | -84.01 | -110.58 | +26.58 |
+| ss_100C_1v60 | einvn_4 | rise | 5000.0 | 5.138 | 677.11 | 629.64 | +47.47 |
+| ss_100C_1v60 | einvn_4 | fall | 5000.0 | 5.138 | 1059.29 | 1034.90 | +24.39 |
+| ss_n40C_1v28 | ebufn_1 | rise | 5000.0 | 2.666 | 3849.57 | 3816.82 | +32.75 |
+| ss_n40C_1v28 | ebufn_1 | fall | 5000.0 | 2.666 | 3455.92 | 3441.53 | +14.39 |
+| ss_n40C_1v28 | ebufn_2 | rise | 5000.0 | 2.934 | 3654.47 | 3613.41 | +41.05 |
+| ss_n40C_1v28 | ebufn_2 | fall | 5000.0 | 2.934 | 3649.82 | 3629.39 | +20.43 |
+| ss_n40C_1v28 | ebufn_8 | rise | 5000.0 | 9.477 | 3598.96 | 3554.59 | +44.38 |
+| ss_n40C_1v28 | ebufn_8 | fall | 5000.0 | 9.477 | 4083.43 | 4054.81 | +28.62 |
+| ss_n40C_1v28 | einvp_1 | rise | 5000.0 | 2.231 | 2254.18 | 2226.85 | +27.33 |
+| ss_n40C_1v28 | einvp_1 | fall | 5000.0 | 2.231 | 1625.23 | 1609.72 | +15.51 |
+| ss_n40C_1v28 | einvp_8 | rise | 5000.0 | 8.214 | 2351.01 | 2318.56 | +32.44 |
+| ss_n40C_1v28 | einvp_8 | fall | 5000.0 | 8.214 | 1455.26 | 1431.93 | +23.33 |
+| ss_n40C_1v28 | einvn_4 | rise | 5000.0 | 4.325 | 3574.61 | 3529.15 | +45.47 |
+| ss_n40C_1v28 | einvn_4 | fall | 5000.0 | 4.325 | 3759.31 | 3736.92 | +22.40 |
+| ss_n40C_1v35 | ebufn_1 | rise | 10000.0 | 2.687 | 6179.59 | 6130.31 | +49.28 |
+| ss_n40C_1v35 | ebufn_1 | fall | 10000.0 | 2.687 | 5483.64 | 5461.33 | +22.31 |
+| ss_n40C_1v35 | ebufn_2 | rise | 10000.0 | 2.986 | 5889.03 | 5822.10 | +66.93 |
+| ss_n40C_1v35 | ebufn_2 | fall | 10000.0 | 2.986 | 5808.53 | 5777.64 | +30.89 |
+| ss_n40C_1v35 | ebufn_8 | rise | 10000.0 | 9.644 | 5800.73 | 5726.33 | +74.40 |
+| ss_n40C_1v35 | ebufn_8 | fall | 10000.0 | 9.644 | 6529.50 | 6487.24 | +42.26 |
+| ss_n40C_1v35 | einvp_1 | rise | 10000.0 | 2.252 | 2884.70 | 2857.61 | +27.09 |
+| ss_n40C_1v35 | einvp_1 | fall | 10000.0 | 2.252 | 2175.37 | 2148.59 | +26.78 |
+| ss_n40C_1v35 | einvp_8 | rise | 10000.0 | 8.472 | 3112.22 | 3076.58 | +35.64 |
+| ss_n40C_1v35 | einvp_8 | fall | 10000.0 | 8.472 | 1878.00 | 1837.25 | +40.75 |
+| ss_n40C_1v35 | einvn_4 | rise | 10000.0 | 4.408 | 5765.45 | 5687.94 | +77.51 |
+| ss_n40C_1v35 | einvn_4 | fall | 10000.0 | 4.408 | 6018.41 | 5983.79 | +34.62 |
+| ss_n40C_1v40 | ebufn_1 | rise | 10000.0 | 2.700 | 5684.89 | 5637.90 | +46.99 |
+| ss_n40C_1v40 | ebufn_1 | fall | 10000.0 | 2.700 | 4995.14 | 4973.77 | +21.37 |
+| ss_n40C_1v40 | ebufn_2 | rise | 10000.0 | 3.022 | 5404.78 | 5340.95 | +63.83 |
+| ss_n40C_1v40 | ebufn_2 | fall | 10000.0 | 3.022 | 5311.43 | 5281.92 | +29.51 |
+| ss_n40C_1v40 | ebufn_8 | rise | 10000.0 | 9.752 | 5317.69 | 5246.60 | +71.09 |
+| ss_n40C_1v40 | ebufn_8 | fall | 10000.0 | 9.752 | 6010.07 | 5969.73 | +40.34 |
+| ss_n40C_1v40 | einvp_1 | rise | 10000.0 | 2.267 | 2445.31 | 2421.79 | +23.52 |
+| ss_n40C_1v40 | einvp_1 | fall | 10000.0 | 2.267 | 1816.97 | 1792.00 | +24.97 |
+| ss_n40C_1v40 | einvp_8 | rise | 10000.0 | 8.580 | 2687.86 | 2655.64 | +32.22 |
+| ss_n40C_1v40 | einvp_8 | fall | 10000.0 | 8.580 | 1527.57 | 1489.64 | +37.94 |
+| ss_n40C_1v40 | einvn_4 | rise | 10000.0 | 4.470 | 5284.11 | 5210.08 | +74.03 |
+| ss_n40C_1v40 | einvn_4 | fall | 10000.0 | 4.470 | 5513.55 | 5480.44 | +33.11 |
+| ss_n40C_1v44 | ebufn_1 | rise | 5000.0 | 2.710 | 2971.44 | 2945.60 | +25.85 |
+| ss_n40C_1v44 | ebufn_1 | fall | 5000.0 | 2.710 | 2621.45 | 2609.19 | +12.26 |
+| ss_n40C_1v44 | ebufn_2 | rise | 5000.0 | 3.048 | 2814.53 | 2780.41 | +34.12 |
+| ss_n40C_1v44 | ebufn_2 | fall | 5000.0 | 3.048 | 2800.07 | 2782.74 | +17.33 |
+| ss_n40C_1v44 | ebufn_8 | rise | 5000.0 | 9.832 | 2764.74 | 2727.12 | +37.63 |
+| ss_n40C_1v44 | ebufn_8 | fall | 5000.0 | 9.832 | 3193.05 | 3168.55 | +24.50 |
+| ss_n40C_1v44 | einvp_1 | rise | 5000.0 | 2.278 | 1381.01 | 1365.86 | +15.14 |
+| ss_n40C_1v44 | einvp_1 | fall | 5000.0 | 2.278 | 1015.81 | 1003.26 | +12.55 |
+| ss_n40C_1v44 | einvp_8 | rise | 5000.0 | 8.587 | 1550.47 | 1530.11 | +20.35 |
+| ss_n40C_1v44 | einvp_8 | fall | 5000.0 | 8.587 | 859.10 | 840.37 | +18.73 |
+| ss_n40C_1v44 | einvn_4 | rise | 5000.0 | 4.519 | 2745.84 | 2706.91 | +38.93 |
+| ss_n40C_1v44 | einvn_4 | fall | 5000.0 | 4.519 | 2898.77 | 2879.43 | +19.34 |
 | ss_n40C_1v60 | ebufn_1 | rise | 5000.0 | 2.745 | 2300.75 | 2279.35 | +21.40 |
 | ss_n40C_1v60 | ebufn_1 | fall | 5000.0 | 2.745 | 1955.13 | 1944.24 | +10.89 |
 | ss_n40C_1v60 | ebufn_2 | rise | 5000.0 | 3.143 | 2157.68 | 2129.44 | +28.24 |

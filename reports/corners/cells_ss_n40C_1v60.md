@@ -1,6 +1,6 @@
 # Capacitance and delay tables at ss_n40C_1v60, plain netlist
 
-Written by `unfloat-audit report --corner ss_n40C_1v60 --variant plain` from the cached ngspice runs of `make CORNERS=ss_n40C_1v60 PROBES=full JOBS=6`.
+Written by `unfloat-audit report --corner ss_n40C_1v60 --variant plain` from the cached ngspice runs of `make CORNERS=all PROBES=full JOBS=8`.
 
 Capacitances are charge over swing in fF. Z is measured with the driver off at both data levels, and the larger
 is written.

@@ -1,6 +1,6 @@
 # Capacitance and delay tables at ss_n40C_1v76, plain netlist
 
-Written by `unfloat-audit report --corner ss_n40C_1v76 --variant plain` from the cached ngspice runs of `make CORNERS=ff_n40C_1v56 ff_n40C_1v65 ff_n40C_1v76 ss_n40C_1v76 PROBES=full JOBS=8`.
+Written by `unfloat-audit report --corner ss_n40C_1v76 --variant plain` from the cached ngspice runs of `make CORNERS=all PROBES=full JOBS=8`.
 
 Capacitances are charge over swing in fF. Z is measured with the driver off at both data levels, and the larger
 is written.

@@ -1,6 +1,6 @@
 # Capacitance and delay tables at tt_100C_1v80, plain netlist
 
-Written by `unfloat-audit report --corner tt_100C_1v80 --variant plain` from the cached ngspice runs of `make CORNERS=tt_100C_1v80 ff_100C_1v95 ff_100C_1v65 ff_n40C_1v95 PROBES=full JOBS=8`.
+Written by `unfloat-audit report --corner tt_100C_1v80 --variant plain` from the cached ngspice runs of `make CORNERS=all PROBES=full JOBS=8`.
 
 Capacitances are charge over swing in fF. Z is measured with the driver off at both data levels, and the larger
 is written.

@@ -1,6 +1,6 @@
 # Disable arcs at ff_n40C_1v76, plain netlist
 
-Written by `unfloat-audit report --corner ff_n40C_1v76 --variant plain` from the cached ngspice runs of `make CORNERS=ff_n40C_1v56 ff_n40C_1v65 ff_n40C_1v76 ss_n40C_1v76 PROBES=full JOBS=8`.
+Written by `unfloat-audit report --corner ff_n40C_1v76 --variant plain` from the cached ngspice runs of `make CORNERS=all PROBES=full JOBS=8`.
 
 Each disable constant is the limit c_inf of the cell's turn-off time as the load grows without bound, one value per
 slew of the table's index. At each load the residue of eleven pull resistances a factor of root two apart is fitted by

@@ -1,6 +1,6 @@
 # Disable arcs at ss_n40C_1v60, plain netlist
 
-Written by `unfloat-audit report --corner ss_n40C_1v60 --variant plain` from the cached ngspice runs of `make CORNERS=ss_n40C_1v60 PROBES=full JOBS=6`.
+Written by `unfloat-audit report --corner ss_n40C_1v60 --variant plain` from the cached ngspice runs of `make CORNERS=all PROBES=full JOBS=8`.
 
 Each disable constant is the limit c_inf of the cell's turn-off time as the load grows without bound, one value per
 slew of the table's index. At each load the residue of eleven pull resistances a factor of root two apart is fitted by
