@@ -1,7 +1,7 @@
 # Audit of the kit's Liberty against the transistors
 
 Written by `unfloat-audit audit --variants plain extracted --cells sky130_fd_sc_hd__ebufn_1 sky130_fd_sc_hd__ebufn_2 sky130_fd_sc_hd__ebufn_8 sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__einvp_8 sky130_fd_sc_hd__einvn_4` in the run `make variant SET=all PROBES=full on each netlist and the make corners runs named in reports/corners.md`. It read 18 files at 16 distinct points for 6 cell(s)
-on the plain and extracted netlists, and took 221 s of wall time with 8 ngspice processes at once.
+on the plain and extracted netlists, and took 151 s of wall time with 6 ngspice processes at once.
 Of its decks, 0 were simulated and 192 taken from the cache.
 
 Each cell runs once at each point and on each netlist, with that point's device models, supply and temperature. Four
@@ -12,7 +12,7 @@ of a point is compared with the runs of that point. `three_state` and `function`
 with the larger driver-off value, where a ratio beyond 1.35 either way is a finding. Every finding is a row
 of `audit_findings.csv`, with its netlist and the line of the kit's attribute.
 
-## Findings per file (203 / 222 in all)
+## Findings per file (239 / 222 in all)
 
 Each count is plain / extracted.
 
@@ -25,12 +25,12 @@ Each count is plain / extracted.
 | sky130_fd_sc_hd__ff_n40C_1v76.lib | ff_n40C_1v76 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 6 | 6 / 6 | 6 / 0 | 13 / 12 |
 | sky130_fd_sc_hd__ff_n40C_1v95.lib | ff_n40C_1v95 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 6 | 6 / 6 | 6 / 0 | 13 / 12 |
 | sky130_fd_sc_hd__ff_n40C_1v95_ccsnoise.lib | ff_n40C_1v95 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 6 | 6 / 6 | 0 / 0 | 7 / 12 |
-| sky130_fd_sc_hd__ss_100C_1v40.lib | ss_100C_1v40 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 4 / 6 | 6 / 6 | 0 / 0 | 10 / 12 |
-| sky130_fd_sc_hd__ss_100C_1v60.lib | ss_100C_1v60 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 4 / 6 | 6 / 6 | 0 / 0 | 10 / 12 |
-| sky130_fd_sc_hd__ss_n40C_1v28.lib | ss_n40C_1v28 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 2 / 6 | 6 / 6 | 0 / 0 | 8 / 12 |
-| sky130_fd_sc_hd__ss_n40C_1v35.lib | ss_n40C_1v35 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 2 / 6 | 6 / 6 | 0 / 0 | 8 / 12 |
-| sky130_fd_sc_hd__ss_n40C_1v40.lib | ss_n40C_1v40 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 2 / 6 | 6 / 6 | 0 / 0 | 8 / 12 |
-| sky130_fd_sc_hd__ss_n40C_1v44.lib | ss_n40C_1v44 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 2 / 6 | 6 / 6 | 0 / 0 | 8 / 12 |
+| sky130_fd_sc_hd__ss_100C_1v40.lib | ss_100C_1v40 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 4 / 6 | 6 / 6 | 6 / 0 | 16 / 12 |
+| sky130_fd_sc_hd__ss_100C_1v60.lib | ss_100C_1v60 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 4 / 6 | 6 / 6 | 6 / 0 | 16 / 12 |
+| sky130_fd_sc_hd__ss_n40C_1v28.lib | ss_n40C_1v28 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 2 / 6 | 6 / 6 | 6 / 0 | 14 / 12 |
+| sky130_fd_sc_hd__ss_n40C_1v35.lib | ss_n40C_1v35 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 2 / 6 | 6 / 6 | 6 / 0 | 14 / 12 |
+| sky130_fd_sc_hd__ss_n40C_1v40.lib | ss_n40C_1v40 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 2 / 6 | 6 / 6 | 6 / 0 | 14 / 12 |
+| sky130_fd_sc_hd__ss_n40C_1v44.lib | ss_n40C_1v44 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 2 / 6 | 6 / 6 | 6 / 0 | 14 / 12 |
 | sky130_fd_sc_hd__ss_n40C_1v60.lib | ss_n40C_1v60 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 6 | 6 / 6 | 6 / 0 | 13 / 12 |
 | sky130_fd_sc_hd__ss_n40C_1v60_ccsnoise.lib | ss_n40C_1v60 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 6 | 6 / 6 | 0 / 0 | 7 / 12 |
 | sky130_fd_sc_hd__ss_n40C_1v76.lib | ss_n40C_1v76 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 6 | 6 / 6 | 6 / 0 | 13 / 12 |
@@ -186,11 +186,15 @@ drawn under the build folder. Only those of the typical point are committed.
 | ff_n40C_1v65 | plain | 14.70 % | pass, 137 items | 16 | 2 | +5.95 % | +14.73 % | +3.03 % | +14.30 % | -48.0 ps (588 kit entries) |
 | ff_n40C_1v76 | plain | 13.61 % | pass, 137 items | 17 | 1 | +4.94 % | +14.15 % | +1.47 % | +11.61 % | -43.7 ps (588 kit entries) |
 | ff_n40C_1v95 | plain | 13.75 % | pass, 137 items | 18 | 0 | +3.79 % | +13.07 % | -0.92 % | +10.08 % | -41.2 ps (588 kit entries) |
+| ss_100C_1v40 | plain | 16.46 % | 4 of 137 items not passed | 12 | 6 | -19.82 % | -11.90 % | -20.81 % | -10.36 % | -153.6 ps (567 kit entries) |
+| ss_100C_1v60 | plain | 16.47 % | 2 of 137 items not passed | 12 | 6 | -19.46 % | -11.23 % | -21.26 % | -8.90 % | -112.7 ps (588 kit entries) |
+| ss_n40C_1v28 | plain | 14.60 % | 1 of 137 items not passed | 12 | 6 | -15.12 % | -4.33 % | -15.63 % | -4.53 % | -168.2 ps (567 kit entries) |
+| ss_n40C_1v35 | plain | 13.54 % | 3 of 137 items not passed | 12 | 6 | -14.89 % | -7.41 % | -15.10 % | -7.15 % | -172.3 ps (581 kit entries) |
+| ss_n40C_1v40 | plain | 13.90 % | 3 of 137 items not passed | 12 | 6 | -15.41 % | -8.79 % | -15.20 % | -8.67 % | -171.9 ps (567 kit entries) |
+| ss_n40C_1v44 | plain | 14.42 % | 1 of 137 items not passed | 12 | 6 | -15.95 % | -8.41 % | -16.13 % | -8.11 % | -145.2 ps (588 kit entries) |
 | ss_n40C_1v60 | plain | 14.60 % | pass, 137 items | 12 | 6 | -16.51 % | -9.01 % | -16.56 % | -6.57 % | -109.3 ps (588 kit entries) |
 | ss_n40C_1v76 | plain | 13.87 % | pass, 137 items | 16 | 2 | -15.20 % | -4.82 % | -16.97 % | -3.10 % | -75.7 ps (581 kit entries) |
 | tt_100C_1v80 | plain | 11.53 % | 1 of 137 items not passed | 12 | 6 | -6.22 % | +5.89 % | -9.64 % | +5.54 % | -59.5 ps (588 kit entries) |
-
-Not characterised on the plain netlist: ss_100C_1v40, ss_100C_1v60, ss_n40C_1v28, ss_n40C_1v35, ss_n40C_1v40, ss_n40C_1v44.
 
 Not characterised on the extracted netlist: ff_100C_1v65, ff_100C_1v95, ff_n40C_1v56, ff_n40C_1v65, ff_n40C_1v76, ff_n40C_1v95, ss_100C_1v40, ss_100C_1v60, ss_n40C_1v28, ss_n40C_1v35, ss_n40C_1v40, ss_n40C_1v44, ss_n40C_1v60, ss_n40C_1v76, tt_100C_1v80.
 
