@@ -85,7 +85,8 @@ DR7    Z capacitance at one bias misses by 19 %, and Z differs with A.          
                                                                                     einvp_8 read 0.16 to 0.19 fF above their charge.
                                                                                     The inputs' admittance is taken at 1 kHz, because at 1 MHz
                                                                                     ebufn_1's data input at ``ss_n40C_1v28`` read 0.958 fF against
-                                                                                    1.102 fF by charge, and 1.102 fF at 1 kHz.
+                                                                                    1.102 fF by charge, and 1.102 fF at 1 kHz; ``tests/test_admittance.py``
+                                                                                    runs that pin at both frequencies.
                                                                                     ``tests/test_admittance.py`` doubles the smallest value of each
                                                                                     class in the committed capacitance reports of both variants and
                                                                                     shows that it fails, and compares the admittance of a synthetic

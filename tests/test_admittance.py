@@ -28,7 +28,12 @@ from unfloat_audit.capacitance import (
     agreement_csv,
     agreement_table,
     capacitance_agreement,
+    capacitance_deck,
+    capacitance_result,
 )
+from unfloat_audit import characterise as characterisation
+from unfloat_audit.kit import load_kit
+from unfloat_audit.liberty import discover_corners, find_corner
 from unfloat_audit.pool import Pool
 from unfloat_audit.results import SimulationError
 from unfloat_audit.synthetic import Driver, parameters, synthetic_setup
@@ -394,3 +399,27 @@ def test_smallest_picks_the_least_charge_in_either_order():
 
     assert smallest(rows, "data input")["charge_fF"] == "1.2"
     assert smallest(rows[::-1], "data input")["charge_fF"] == "1.2"
+
+
+# the inputs' frequency at the coldest, lowest supply
+
+@pytest.fixture(scope="module")
+def cold_low_supply(tmp_path_factory):
+    kit = load_kit("sky130")
+    corner = find_corner(discover_corners(kit.liberty_dir, kit.liberty_glob), "ss_n40C_1v28")
+    cell = next(cell for cell in kit.cells if cell.name == "sky130_fd_sc_hd__ebufn_1")
+    made = characterisation.prepare(kit, corner, cell, "plain", tmp_path_factory.mktemp("build"))[0]
+    fast = admittance_deck(made, input_frequency=1e6)
+    decks = [capacitance_deck(made), admittance_deck(made), dataclasses.replace(fast, name=f"{fast.name}.1MHz")]
+    outputs = Pool(tmp_path_factory.mktemp("cold"), jobs=1, progress=io.StringIO()).run(decks)
+    charge = capacitance_result(made, outputs[0], decks[0].name)
+    return charge, admittance_result(made, outputs[1], decks[1].name), admittance_result(made, outputs[2], decks[2].name)
+
+
+def test_the_data_input_admittance_is_quasi_static_at_the_cold_low_supply_point(cold_low_supply):
+    charge, chosen, fast = cold_low_supply
+
+    # 1.102 fF by charge at ss_n40C_1v28; 0.958 fF at 1 MHz, where the first stage's pole cuts the Miller charge
+    assert charge.data_rise == pytest.approx(1.102e-15, abs=0.005 * FF)
+    assert abs(chosen.data - charge.data_rise) <= DATA_INPUT_BOUND
+    assert charge.data_rise - fast.data > 2 * DATA_INPUT_BOUND
