@@ -74,8 +74,10 @@ DR6    Six cells in two variants exceed CI's time.                              
                                                                                     (``reports/bench_pool.md``). The run of three corners before the
                                                                                     limit over the load took 44 682 s of ngspice CPU, and the first run
                                                                                     of four points under it 3915 s of wall time and 28 109 s of ngspice
-                                                                                    CPU at eight jobs. Not built: the temperature runs, and the
-                                                                                    16-point run in one piece.
+                                                                                    CPU at eight jobs. The run of the 15 other points at seven jobs,
+                                                                                    with nine from the cache, took 9875 s and 48 492 s for its
+                                                                                    characterisation. Not built: the temperature runs, and a 16-point
+                                                                                    run from an empty cache.
 DR7    Z capacitance at one bias misses by 19 %, and Z differs with A.              Built. Z is measured at both data levels and the larger is written.
                                                                                     Every charge value is compared with the AC admittance of the same
                                                                                     pin and state averaged over 144 biases, within 0.05 fF (data
