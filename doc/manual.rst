@@ -106,7 +106,7 @@ ss_n40C_1v76   13.872 %    every item passes            16 of 18      ebufn_2's 
                                                                       (its limit at 10 ps does not converge)
 =============  ==========  ===========================  ============  ===================================================
 
-The kit medians and verdicts come from the signoff runs that held each library: the run of the corner configuration in the second corner run for the six ``ss`` points first characterised there, a run of the corner configuration after that for the seven points whose libraries stand in it, the first corner run for ``tt_100C_1v80`` and ``ff_100C_1v95``, and a run of ``signoff/unfloat_sky130_cells.toml`` on the six-cell library for ``tt_025C_1v80``. Signoff passes every item that names those seven points, and its last line there is SIGNOFF OPEN for the rows of the points without a library. Each failing item at the other nine points is an enable arc whose run signoff starts from a recent disable (Start of the enable edge, above). Signoff's own decks of one item or more at each of seven of those points, run here with Z held at the rail from the operating point until 20 ps before the edge, land within 2.4 ps (0.5 %) of the tables, so those libraries stay out with rows in ``signoff/pending`` that give both figures. At ``ss_n40C_1v28`` and ``ss_n40C_1v40`` no deck of signoff's was run here, and their rows say so. At the three 100 °C points every disable arc is left out, all but einvp_8's at ``ff_100C_1v95`` by the opening check (Checks of the value, below). At every ``ss`` point but ``ss_n40C_1v76`` the disable method misses the linear synthetic driver, with a limit that does not converge or an edge that misses a check, and every disable arc there is left out.
+The kit medians and verdicts come from the signoff runs that held each library: the run of the corner configuration in the second corner run for the six ``ss`` points first characterised there, a run of the corner configuration after that for the seven points whose libraries stand in it, the first corner run for ``tt_100C_1v80`` and ``ff_100C_1v95``, and a run of ``signoff/unfloat_sky130_cells.toml`` on the six-cell library for ``tt_025C_1v80``. Signoff passes every item that names those seven points, and its last line there is SIGNOFF OPEN for the rows of the points without a library. Each failing item at the other nine points is an enable arc whose run signoff starts from a recent disable (Start of the enable edge, above). Signoff's own decks of one item or more at each of seven of those points, run here with Z held at the rail from the operating point until 20 ps before the edge, land within 2.4 ps (0.5 %) of the tables, so those libraries stay out with rows in ``signoff/pending`` that give both figures. At ``ss_n40C_1v28`` and ``ss_n40C_1v40`` no deck of signoff's was run here, and their rows say so. At ``tt_100C_1v80``, ``ff_100C_1v65`` and ``ff_100C_1v95`` every disable arc is left out, all but einvp_8's at ``ff_100C_1v95`` by the opening check (Checks of the value, below). At every ``ss`` point but ``ss_n40C_1v76`` the disable method misses the linear synthetic driver, with a limit that does not converge or an edge that misses a check, and every disable arc there is left out.
 
 Netlists
 --------

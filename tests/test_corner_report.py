@@ -433,3 +433,10 @@ def test_a_failed_point_stands_as_failed(kit):
     assert f"| {CORNER} | failed after characterisation |" in text
     assert f"pending rows of {CORNER} failed after characterisation" in text
     assert "| no characterised point |" in text
+
+
+def test_the_report_names_the_signoff_reports_it_read_in_order(kit):
+    first, second = "build/signoff/b/report.json", "build/signoff/a/report.json"
+    text = corners_report([Point(CORNER, True, failed=True)], [kit.cell(EBUFN.name)], "unfloat-audit corners-report", "", [first, second])
+
+    assert f"Signoff's figures come from `{first}`, `{second}`, the first that judged a point." in text

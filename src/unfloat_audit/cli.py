@@ -621,7 +621,7 @@ def corners_summary(arguments, pool):
         state = "failed" if summary.failed else "characterised" if summary.characterised else "not characterised"
         print(f"{corner.name}: {state}, {summary.verdict}", flush=True)
     command = shlex.join(["unfloat-audit", "corners-report", "--variant", arguments.variant])
-    text = corner_points.corners_report(points, cells, command, arguments.run)
+    text = corner_points.corners_report(points, cells, command, arguments.run, arguments.signoff_report)
     path = Path(arguments.output)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)

@@ -198,9 +198,10 @@ def share_text(worst):
     return f"{worst.share:.2f} ({worst.error * 1e12:+.1f} ps)"
 
 
-def corners_report(points, cells, command, run):
+def corners_report(points, cells, command, run, sources=()):
     """reports/corners.md: a row per point."""
     made = f" from the cached runs of `{run}`" if run else ""
+    read = f" Signoff's figures come from {', '.join(f'`{source}`' for source in sources)}, the first that judged a point." if sources else ""
     lines = [
         "# Every point on the plain netlist",
         "",
@@ -211,7 +212,7 @@ def corners_report(points, cells, command, run):
         "arc where it misses a bound. The kit median and the verdict are signoff's, the verdict counting its items that name the",
         "point. The off-grid columns give the worst share of the bound (5 % or 2 ps, whichever is larger) over the cells and",
         "tables of each arc class, with the error at that probe. A share above 1 misses. The disable class runs its off-grid",
-        "probes only where its tables converge on both edges.",
+        f"probes only where its tables converge on both edges.{read}",
         "",
         "| point | cells written | arcs written | arcs left out | kit median % | signoff | combinational | enable | disable |",
         "|---|---|---|---|---|---|---|---|---|",

@@ -17,7 +17,7 @@ Two commands do all set-up on a fresh machine.
 
 The build today covers the six cells at `tt_025C_1v80` on the kit's plain netlist and on the netlist that the project's Magic script extracts from the kit's layout, and the audit of the kit's attributes, Z capacitance and load index in all 18 installed corner files on both. The disable arcs are written as the limit over the load, over the slew index alone. At `tt_025C_1v80` five of the six cells' disable arcs are written on each netlist. ebufn_2's on the plain netlist and einvp_1's on the extracted one miss the opening check by 0.03 and 0.02 ps and are listed (`reports/disable_tt_025C_1v80.md`, `reports/extracted/disable_tt_025C_1v80.md`, from `make variant SET=all PROBES=full` on each netlist). The committed CI sample holds the disable arcs of ebufn_1 and einvp_1. The extracted library's only corner misses signoff's 10 % median (16.025 %), so it is left out, listed, and not signed. Everything else in the specification, and every arc left out, stands in `signoff/pending`.
 
-Each of the other 15 corners is characterised on the plain netlist, in one `make corners` run that took nine points from the cache of earlier runs, all with the kit's ngspice initialisation. At `ff_100C_1v65`, `ff_n40C_1v56`, `ff_n40C_1v65`, `ff_n40C_1v76`, `ff_n40C_1v95`, `ss_n40C_1v60` and `ss_n40C_1v76` signoff passes every item of the corner configuration, and `ff_n40C_1v95` holds all 18 arcs. At `tt_100C_1v80`, `ff_100C_1v95` and the six other `ss` points signoff's enable runs start from a recent disable, where the tables start from Z held at the rail, and those libraries stay out of the corner configuration with both figures in `signoff/pending`. At the 100 °C points every disable arc is left out, nearly all by the opening check, and at seven `ss` points every disable arc is left out by the linear synthetic driver (`reports/corners.md`).
+Each of the other 15 corners is characterised on the plain netlist, in one `make corners` run that took nine points from the cache of earlier runs, all with the kit's ngspice initialisation. At `ff_100C_1v65`, `ff_n40C_1v56`, `ff_n40C_1v65`, `ff_n40C_1v76`, `ff_n40C_1v95`, `ss_n40C_1v60` and `ss_n40C_1v76` signoff passes every item of the corner configuration, and `ff_n40C_1v95` holds all 18 arcs. At `tt_100C_1v80`, `ff_100C_1v95` and the six other `ss` points signoff's enable runs start from a recent disable, where the tables start from Z held at the rail, and those libraries stay out of the corner configuration with both figures in `signoff/pending`. At the tt and ff points at 100 °C every disable arc is left out, nearly all by the opening check, and at seven `ss` points every disable arc is left out by the linear synthetic driver (`reports/corners.md`).
 
 ## Tools the project needs
 

@@ -7,7 +7,7 @@ grid, and written as a library of its own. A cell is left out where its capacita
 arc where it misses a bound. The kit median and the verdict are signoff's, the verdict counting its items that name the
 point. The off-grid columns give the worst share of the bound (5 % or 2 ps, whichever is larger) over the cells and
 tables of each arc class, with the error at that probe. A share above 1 misses. The disable class runs its off-grid
-probes only where its tables converge on both edges.
+probes only where its tables converge on both edges. Signoff's figures come from `build/signoff/unfloat_sky130_corners-plain/report.json`, `build/signoff/unfloat_sky130_corners-plain-ss/report.json`, `build/signoff/unfloat_sky130_corners-plain-first/report.json`, `build/signoff/unfloat_sky130_cells-plain/report.json`, the first that judged a point.
 
 | point | cells written | arcs written | arcs left out | kit median % | signoff | combinational | enable | disable |
 |---|---|---|---|---|---|---|---|---|
