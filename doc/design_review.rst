@@ -46,10 +46,12 @@ DR3    The sg13g2 Liberty files lack a driver waveform, name processes different
                                                                                     through the kit description, and a kit named nokit fails
                                                                                     (``tests/test_liberty.py``, ``tests/test_kit.py``). Not built: the
                                                                                     header test on a sg13g2 file and the sg13g2 cells.
-DR4    OpenSTA adds the driver's own pin capacitance to its net load.               Not built: the timed-path check stands in ``signoff/pending``. The
-                                                                                    median study of DR2 bears on the choice. The kit's tables fit the
-                                                                                    extracted netlist within 8.13 % once each load is taken less the
-                                                                                    kit's own Z capacitance, against 15.73 % as indexed, so the kit
+DR4    OpenSTA adds the driver's own pin capacitance to its net load.               Fails on the written library where a three-state net carries little
+                                                                                    wire, because the tables place the load outside the cell. The
+                                                                                    timed-path check is not built and stands in ``signoff/pending``.
+                                                                                    The median study of DR2 bears on the choice. The kit's tables fit
+                                                                                    the extracted netlist within 8.13 % once each load is taken less
+                                                                                    the kit's own Z capacitance, against 15.73 % as indexed, so the kit
                                                                                     appears to index its tables by total net capacitance.
 DR5    ABC cannot map with three-state cells alone, and OpenSTA binds a cell name   Not built: the bus-mux check stands in ``signoff/pending``.
        to the library read last.

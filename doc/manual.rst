@@ -172,7 +172,7 @@ Each bound lies under the smallest value of its class, so a doubled value of the
 Disable arcs
 ~~~~~~~~~~~~
 
-``three_state_disable`` rise is the 0 to Z transition and fall the 1 to Z transition. The written value of each edge and slew is ``t_release``, the cell's own turn-off time, taken as the limit of the cell's part of the disable time as the load grows without bound. It does not depend on the load, so each disable table is written over the slew index alone, on a one-dimensional template of ``input_net_transition``.
+``three_state_disable`` rise is the 0 to Z transition and fall the 1 to Z transition. The written value of each edge and slew is ``t_release``, the cell's own turn-off time, taken as the limit of the cell's part of the disable time as the load grows without bound. The limit has no load axis, so each disable table is written over the slew index alone. At a finite load, most at slow slews, the cell's part of the disable time differs from ``t_release`` by about beta/C (The limit over the load). The table's template is one-dimensional, of ``input_net_transition``.
 
 Each disable arc also carries scalar ``rise_transition`` and ``fall_transition`` of zero, as the kit's own disable arcs do. Z floats once the driver has let go, so the arc has no output slew of its own, and OpenSTA warns about a delay table without its transition group.
 
